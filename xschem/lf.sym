@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 60 -60 60 -60 -20 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vctl dir=inout}
+L 4 60 0 80 0 {}
+T {vctl} 55 -6 0 1 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=preset[1:0] dir=in}
+L 4 -80 0 -60 0 {}
+T {preset[1:0]} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=boost dir=in}
+L 4 -80 20 -60 20 {}
+T {boost} -55 14 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+L 4 60 20 80 20 {}
+T {vdd} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+L 4 60 40 80 40 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
+T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}
