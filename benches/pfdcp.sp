@@ -1,0 +1,162 @@
+pfdcp: detector, pump and filter charge against phase offset
+* ----------------------------------------------------------------------------
+* pfdcp.sp: detection-chain charge per reference cycle
+* ----------------------------------------------------------------------------
+
+.param vfrac = 0.5
+
+* ---- phase offsets (fdiv after ref), one per reference cycle ----------------
+* Cycles 0 and 1 settle the chain, cycles 2 to 12 are measured in this order.
+.param o2  = -200p  o3  = -100p  o4  = -40p  o5  = -20p  o6  = -10p
+.param o7  = 0      o8  = 10p    o9  = 20p   o10 = 40p   o11 = 100p  o12 = 200p
+
+.param period = 20n  lead = 4n  edge = 80p  width = 10n
+
+* ---- supplies and controls --------------------------------------------------
+vsupply  vdd   0  {vdd}
+venable  en    0  {vdd}
+* the detector leaves reset before the first edge, as the sequencer releases it
+vstart   start 0  pwl(0 0 2n 0 2.1n {vdd})
+vlow     low   0  0
+vhigh    high  0  {vdd}
+
+* ---- clock drivers: 1 kohm source, two inverters ----------------------------
+.subckt driver in out vdd vss
+rsource in a 1k
+xp1 b   a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xn1 b   a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
+xn2 out b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+.ends
+
+vref ref_source 0 pulse(0 {vdd} {lead} {edge} {edge} {width-edge} {period})
+vfdiv fdiv_source 0 pwl(
++ 0 0
++ {lead}                 0  {lead+edge}                 {vdd}
++ {lead+width}            {vdd}  {lead+width+edge}        0
++ {lead+period}          0  {lead+period+edge}          {vdd}
++ {lead+period+width}     {vdd}  {lead+period+width+edge} 0
++ {lead+2*period+o2}     0  {lead+2*period+o2+edge}     {vdd}
++ {lead+2*period+o2+width} {vdd}  {lead+2*period+o2+width+edge} 0
++ {lead+3*period+o3}     0  {lead+3*period+o3+edge}     {vdd}
++ {lead+3*period+o3+width} {vdd}  {lead+3*period+o3+width+edge} 0
++ {lead+4*period+o4}     0  {lead+4*period+o4+edge}     {vdd}
++ {lead+4*period+o4+width} {vdd}  {lead+4*period+o4+width+edge} 0
++ {lead+5*period+o5}     0  {lead+5*period+o5+edge}     {vdd}
++ {lead+5*period+o5+width} {vdd}  {lead+5*period+o5+width+edge} 0
++ {lead+6*period+o6}     0  {lead+6*period+o6+edge}     {vdd}
++ {lead+6*period+o6+width} {vdd}  {lead+6*period+o6+width+edge} 0
++ {lead+7*period+o7}     0  {lead+7*period+o7+edge}     {vdd}
++ {lead+7*period+o7+width} {vdd}  {lead+7*period+o7+width+edge} 0
++ {lead+8*period+o8}     0  {lead+8*period+o8+edge}     {vdd}
++ {lead+8*period+o8+width} {vdd}  {lead+8*period+o8+width+edge} 0
++ {lead+9*period+o9}     0  {lead+9*period+o9+edge}     {vdd}
++ {lead+9*period+o9+width} {vdd}  {lead+9*period+o9+width+edge} 0
++ {lead+10*period+o10}   0  {lead+10*period+o10+edge}   {vdd}
++ {lead+10*period+o10+width} {vdd}  {lead+10*period+o10+width+edge} 0
++ {lead+11*period+o11}   0  {lead+11*period+o11+edge}   {vdd}
++ {lead+11*period+o11+width} {vdd}  {lead+11*period+o11+width+edge} 0
++ {lead+12*period+o12}   0  {lead+12*period+o12+edge}   {vdd}
++ {lead+12*period+o12+width} {vdd}  {lead+12*period+o12+width+edge} 0 )
+
+xdrive_ref  ref_source  ref  vdd 0 driver
+xdrive_fdiv fdiv_source fdiv vdd 0 driver
+
+* ---- chain under test -------------------------------------------------------
+xbias en ibias_cp ibias_vco vdd 0 bias
+* the ring's bias diode stands in as the second bias load
+xring_load ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+
+xpfd ref fdiv start up upb dn dnb vdd 0 pfd
+* icp = 16 (Icp = 28 Iu), boost low
+xcp up upb dn dnb high low low low low low ibias_cp en pump vdd 0 cp
+* zero-volt ammeter between pump and filter
+vprobe pump vctl 0
+xlf vctl low low low vdd 0 lf
+
+* control voltage starts at vfrac of the supply
+.ic v(vctl)={vfrac*vdd}
+
+.control
+set num_threads=1
+* A tight truncation limit keeps each cycle's charge within 0.1 fC at a
+* 50 ps step, at a quarter of the time a 5 ps step costs.
+option trtol=1
+tran 1p 264n 0 50p
+
+* ---- charge and offset of each measured cycle -------------------------------
+let count = 11
+let offset = vector(count)
+let charge = vector(count)
+let ok = 1
+let half = 0.5*v(vdd)[0]
+let t_end = time[length(time) - 1]
+let k = 0
+while k < count
+  let cycle = k + 2
+  let t_from = 4n + 20n*cycle - 2n
+  let t_to = t_from + 20n
+  let qk = 1e9
+  let tr = -1
+  let tf = -1
+  meas tran qk integ i(vprobe) from=$&t_from to=$&t_to
+  let rise = cycle + 1
+  meas tran tr when v(ref)=$&half rise=$&rise
+  meas tran tf when v(fdiv)=$&half rise=$&rise
+  * integ returns zero for a window past the end, so check the window as well
+  if t_to > t_end
+    let ok = 0
+  end
+  if qk > 1e8
+    let ok = 0
+  end
+  if tr < 0
+    let ok = 0
+  end
+  if tf < 0
+    let ok = 0
+  end
+  let charge[k] = qk
+  let offset[k] = tf - tr
+  let k = k + 1
+end
+
+* ---- zero crossing nearest zero offset --------------------------------------
+let crossing = 0
+let found = 0
+let k = 0
+while k < count - 1
+  let a = charge[k]
+  let b = charge[k+1]
+  if a*b <= 0
+    if a <> b
+      let x = offset[k] - a*(offset[k+1] - offset[k])/(b - a)
+      if found = 0
+        let crossing = x
+        let found = 1
+      end
+      if abs(x) < abs(crossing)
+        let crossing = x
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* ---- gain at 10 ps against gain at 200 ps ------------------------------------
+* Index 4 and 6 hold -10 and +10 ps, 0 and 10 hold -200 and +200 ps.
+let gain_small = (charge[6] - charge[4])/(offset[6] - offset[4])
+let gain_large = (charge[10] - charge[0])/(offset[10] - offset[0])
+let dz = 100*gain_small/gain_large
+let static = 1e12*abs(crossing)
+
+if ok = 1
+  if found = 1
+    echo "static_phase_ps = $&static"
+  end
+  echo "dz_gain_pct = $&dz"
+else
+  echo "error: a charge or edge measure failed"
+end
+.endc
+.end
