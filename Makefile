@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock test check clean
+.PHONY: all venv schematics netlists bench lock test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -26,6 +26,12 @@ $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VPY) -m pip install -q -r requirements.txt
 	@touch $@
+
+# ---- schematics from their device tables ---------------------------------
+
+# not run by all or CI; the sheets are committed with their tables
+schematics:
+	for script in bias lf pfd cp divider; do $(PYTHON) xschem/draw/$$script.py || exit 1; done
 
 # ---- leaf netlists --------------------------------------------------------
 
