@@ -1,0 +1,201 @@
+vco ring bench
+* ---------------------------------------------------------------------------
+* vco.sp: ring frequency over all bands and the control window
+* ---------------------------------------------------------------------------
+
+* ---- supplies and controls -------------------------------------------------
+vring   vring   0  {vdd}
+vbuf    vbuf    0  {vdd}
+vaux    vaux    0  {vdd}
+vss     vss     0  0
+vctl    vctl    0  {0.5*vdd}
+ven     en      0  {vdd}
+vmc     mc      0  0
+vrst    rst     0  0
+vb4     band4   0  0
+vb3     band3   0  0
+vb2     band2   0  0
+vb1     band1   0  0
+vb0     band0   0  0
+
+* ---- ring, its loads and its bias -------------------------------------------
+xbias   en ibias_cp ibias vaux vss                           bias
+xvco    vctl band4 band3 band2 band1 band0 en ibias ck vring vss  vco
+xbuf    ck out vbuf vss                                      outbuf
+cload   out vss 100f
+xpre    ck mc rst pck vaux vss                               presc45
+
+* pump's bias diode and the counters' clock input
+xcpd    ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpckp   pckb pck vaux vaux sky130_fd_pr__pfet_01v8 L=0.15 W=2
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpckn   pckb pck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+cpck    pckb vss 5f
+
+* The ring is released from a rail state so that every run starts at once.
+.ic v(xvco.n1)=0
+
+.control
+set num_threads=1
+
+* ---- settings -------------------------------------------------------------
+let vd      = @vring[dc]
+let half    = vd/2
+let skip    = 3
+let last    = 9
+let fracs   = vector(3)*0.2 + 0.3
+let flo     = vector(32)*0
+let fmid    = vector(32)*0
+let fhi     = vector(32)*0
+let fkv     = vector(3)*0
+let kband   = -1
+let bad     = 0
+let period  = 3n
+let ring_mw = -1
+let buf_mw  = -1
+set table   = vco_table.txt
+echo "band vfrac f_ghz" > $table
+
+* ---- 96 runs over bands and window, then three around mid-rail ------------
+let job = 0
+while job lt 99
+  if job lt 96
+    let fi   = floor(job/32)
+    let band = job - 32*fi
+    let frac = fracs[fi]
+    if band eq 0
+      let period = 3n
+    end
+  else
+    if job eq 96
+      let err = abs(fmid - 1)
+      let kband = 0
+      let b = 1
+      while b lt 32
+        if err[b] lt err[kband]
+          let kband = b
+        end
+        let b = b + 1
+      end
+      let period = 1n/fmid[kband]
+    end
+    let band = kband
+    let frac = 0.45 + 0.05*(job - 96)
+  end
+
+  alter vctl dc = frac*vd
+  let k = 0
+  foreach source vb0 vb1 vb2 vb3 vb4
+    let bit = floor(band/2^k) - 2*floor(band/2^(k+1))
+    alter $source dc = bit*vd
+    let k = k + 1
+  end
+
+  * Bands rise in frequency, so the last period bounds this run. A run that
+  * finds too few edges is repeated once at twice the length.
+  let tries = 0
+  let f = -1
+  while tries lt 2
+    let tstop = (last + 2)*period*(1 + tries)
+    let tmax  = period/50
+    tran $&tmax $&tstop 0 $&tmax
+    set run = $curplot
+    let t1 = -1
+    let t2 = -1
+    let fr = -1
+    let pr = -1
+    let pb = -1
+    meas tran t1 when v(ck)=$&half rise=$&skip
+    meas tran t2 when v(ck)=$&half rise=$&last
+    if t1 gt 0 and t2 gt t1
+      let fr = (last - skip)/(t2 - t1)
+      let ir = -1
+      let ib = -1
+      meas tran ir avg i(vring) from=$&t1 to=$&t2
+      meas tran ib avg i(vbuf) from=$&t1 to=$&t2
+      let pr = -ir*vd*1e3
+      let pb = -ib*vd*1e3
+    end
+    setplot const
+    let f = {$run}.fr
+
+    * supply power at the Kvco band, mid-rail
+    if job eq 97
+      let ring_mw = {$run}.pr
+      let buf_mw  = {$run}.pb
+    end
+    destroy $run
+    if f gt 0
+      let tries = 2
+    else
+      let tries = tries + 1
+    end
+  end
+
+  if f le 0
+    echo "error: no oscillation in band $&band at $&frac VDD"
+    let bad = bad + 1
+  else
+    let period = 1/f
+  end
+  let fg = f/1e9
+  echo "$&band $&frac $&fg" >> $table
+  if job lt 96
+    if fi eq 0
+      let flo[band] = fg
+    end
+    if fi eq 1
+      let fmid[band] = fg
+    end
+    if fi eq 2
+      let fhi[band] = fg
+    end
+  else
+    let fkv[job - 96] = fg
+  end
+  let job = job + 1
+end
+
+* ---- figures ----------------------------------------------------------------
+* A failed run prints no figure, so every row of this bench reads as missing.
+if bad gt 0
+  echo "error: $&bad runs gave no frequency"
+  quit 1
+end
+
+let overlap = 1e3
+let step    = -1e3
+let b = 0
+while b lt 31
+  let ov = 200*(fhi[b] - flo[b + 1])/(fhi[b] + flo[b + 1])
+  let st = 100*(fmid[b + 1] - fmid[b])/fmid[b]
+  if ov lt overlap
+    let overlap = ov
+  end
+  if st gt step
+    let step = st
+  end
+  let b = b + 1
+end
+
+let f_low_ghz      = vecmin(flo)
+let f_high_ghz     = vecmax(fhi)
+let overlap_pct    = overlap
+let step_max_pct   = step
+let kvco_mhz_v     = (fkv[2] - fkv[0])*1e3/(0.1*vd)
+let f_mid_low_ghz  = fmid[0]
+let f_mid_high_ghz = fmid[31]
+echo "kvco_band = $&kband"
+echo "f_low_ghz = $&f_low_ghz"
+echo "f_high_ghz = $&f_high_ghz"
+echo "overlap_pct = $&overlap_pct"
+echo "step_max_pct = $&step_max_pct"
+echo "kvco_mhz_v = $&kvco_mhz_v"
+echo "f_mid_low_ghz = $&f_mid_low_ghz"
+echo "f_mid_high_ghz = $&f_mid_high_ghz"
+echo "ring_mw = $&ring_mw"
+echo "outbuf_mw = $&buf_mw"
+.endc
+.end
