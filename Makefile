@@ -31,7 +31,7 @@ $(VPY): requirements.txt
 
 # not run by all or CI; the sheets are committed with their tables
 schematics:
-	for script in bias lf pfd cp divider; do $(PYTHON) xschem/draw/$$script.py || exit 1; done
+	for script in bias lf pfd cp divider vco; do $(PYTHON) xschem/draw/$$script.py || exit 1; done
 
 # ---- leaf netlists --------------------------------------------------------
 

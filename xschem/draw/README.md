@@ -2,12 +2,12 @@
 
 ## 1 Design
 
-The leaf schematics of the bias, filter, detector, pump and divider cells are written by Python
-scripts from device tables. Each script holds the devices of its cells with their sizes, nets and
-reasons, and `schematic.py` turns a table into an xschem sheet. Every device is placed on a grid,
-each of its pins is tied to its net by a `lab_pin` label, and its reason is printed beside it. The
-ports are taken from the cell's symbol in the order of its pins. The symbols are written by hand and
-are never generated.
+The leaf schematics of the bias, filter, detector, pump, divider, oscillator and output buffer cells
+are written by Python scripts from device tables. Each script holds the devices of its cells with
+their sizes, nets and reasons, and `schematic.py` turns a table into an xschem sheet. Every device
+is placed on a grid, each of its pins is tied to its net by a `lab_pin` label, and its reason is
+printed beside it. The ports are taken from the cell's symbol in the order of its pins. The symbols
+are kept as they stand, and no script writes them.
 
 The scripts need Python 3 and its standard library only.
 
@@ -22,6 +22,7 @@ The following table lists the scripts and the sheets they write.
 | `pfd.py`     | `xschem/pfd.sch`                                    |
 | `cp.py`      | `xschem/cp.sch`                                     |
 | `divider.py` | `xschem/presc45.sch`, `xschem/pcount.sch`, `xschem/scount.sch` |
+| `vco.py`     | `xschem/vco.sch`, `xschem/outbuf.sch`               |
 
 ## 3 Use
 
