@@ -203,14 +203,22 @@ def ring_run(setup, name, points, stop, title):
     return np.array(frequencies)
 
 
+def nearest_band(bands, target):
+    """Index of the band nearest target, skipping bands that gave NaN."""
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 1 or bands.size == 0:
+        raise RunError("ring: expected one frequency a band")
+    if np.all(np.isnan(bands)):
+        raise RunError("ring: no band oscillates")
+    return int(np.nanargmin(np.abs(bands - target)))
+
+
 def ring_table(setup):
     """Band at mid-rail nearest 1.0 GHz, then f against vctl in that band."""
     target = N_LOCK * F_REF
     bands = ring_run(setup, "ring_bands", [(code, 0.5) for code in range(32)], "25n",
                      "ring frequency against band at mid-rail")
-    if np.all(np.isnan(bands)):
-        raise RunError("ring: no band oscillates")
-    band = int(np.nanargmin(np.abs(bands - target)))
+    band = nearest_band(bands, target)
 
     fractions = np.round(np.arange(0.30, 0.701, 0.05), 3)
     frequency = ring_run(setup, "ring_vctl", [(band, fraction) for fraction in fractions], "30n",
@@ -268,14 +276,46 @@ quit
     output = ngspice(setup, "pump", text)
     up = rows(output, "pump_up", 32, 2)[:, 1]
     down = -rows(output, "pump_dn", 32, 2)[:, 1]
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise RunError("pump: a current has the wrong sign")
+    if not (np.all(up > 0) and np.all(down > 0)):
+        raise RunError("pump: a current is missing or has the wrong sign")
     return {"up": up, "down": down}
 
 
 # ---- filter ---------------------------------------------------------------
 
 FILTER_SWEEP = np.logspace(3, 9, 61)
+
+
+def fit_filter(frequencies, admittance):
+    """Conductance, R, C1 and C2 fitted to the admittance at vctl."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size == 0 or admittance.shape != frequencies.shape:
+        raise RunError(f"filter: {admittance.size} admittances for {frequencies.size} frequencies")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
+        raise RunError("filter: sweep holds NaN or infinity")
+
+    points = []
+    for frequency in (1e3, 1e6, 100e6):
+        point = int(np.argmin(np.abs(frequencies - frequency)))
+        if abs(frequencies[point] / frequency - 1) > 1e-3:
+            raise RunError(f"filter: sweep has no point at {frequency:g} Hz")
+        points.append(point)
+    w_low, w_middle, w_high = 2 * math.pi * frequencies[points]
+    low, middle, high = admittance[points]
+
+    # Fixed point on Y = G + jwC2 + jwC1 / (1 + jwRC1): G at 1 kHz, C2 at
+    # 100 MHz, then R and C1 from the series branch at 1 MHz.
+    conductance, c2, resistance, c1 = low.real, high.imag / w_high, 0.0, 0.0
+    for _ in range(30):
+        branch = 1 / (middle - conductance - 1j * w_middle * c2)
+        resistance, c1 = branch.real, -1 / (w_middle * branch.imag)
+        conductance = (low - 1j * w_low * c1 / (1 + 1j * w_low * resistance * c1)).real
+        c2 = (high - 1j * w_high * c1 / (1 + 1j * w_high * resistance * c1)).imag / w_high
+    values = (conductance, resistance, c1, c2)
+    if not (all(math.isfinite(value) for value in values) and resistance > 0 and c1 > 0 and c2 > 0):
+        raise RunError(f"filter: fit gave R {resistance:g}, C1 {c1:g}, C2 {c2:g}, G {conductance:g}")
+    return float(conductance), float(resistance), float(c1), float(c2)
 
 
 def filter_values(setup, band, vctl):
@@ -317,20 +357,7 @@ quit
     if not np.allclose(table[:, 0], FILTER_SWEEP, rtol=1e-3):
         raise RunError("filter: sweep frequencies differ from the expected ones")
     admittance = table[:, 1] + 1j * table[:, 2]
-    points = [int(np.argmin(np.abs(FILTER_SWEEP - frequency))) for frequency in (1e3, 1e6, 100e6)]
-    w_low, w_middle, w_high = 2 * math.pi * FILTER_SWEEP[points]
-    low, middle, high = admittance[points]
-
-    # Fixed point on Y = G + jwC2 + jwC1 / (1 + jwRC1): G at 1 kHz, C2 at
-    # 100 MHz, then R and C1 from the series branch at 1 MHz.
-    conductance, c2, resistance, c1 = low.real, high.imag / w_high, 0.0, 0.0
-    for _ in range(30):
-        branch = 1 / (middle - conductance - 1j * w_middle * c2)
-        resistance, c1 = branch.real, -1 / (w_middle * branch.imag)
-        conductance = (low - 1j * w_low * c1 / (1 + 1j * w_low * resistance * c1)).real
-        c2 = (high - 1j * w_high * c1 / (1 + 1j * w_high * resistance * c1)).imag / w_high
-    if not (resistance > 0 and c1 > 0 and c2 > 0):
-        raise RunError(f"filter: fit gave R {resistance:g}, C1 {c1:g}, C2 {c2:g}")
+    conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, admittance)
     return {"r": resistance, "c1": c1, "c2": c2, "impedance": 1 / admittance}
 
 
@@ -347,7 +374,11 @@ def open_loop(frequency, icp, kvco, lf, n):
 
 def crossover(icp, kvco, lf, n):
     """Unity-gain frequency and phase margin with the sampling lag."""
+    if not np.all(np.isfinite(lf["impedance"])):
+        raise RunError("loop gain: the filter impedance holds NaN or infinity")
     low, high = FILTER_SWEEP[0], FILTER_SWEEP[-1]
+    if not abs(open_loop(low, icp, kvco, lf, n)) > 1 > abs(open_loop(high, icp, kvco, lf, n)):
+        raise RunError(f"loop gain: no unity crossing between {low:g} and {high:g} Hz")
     for _ in range(200):
         middle = math.sqrt(low * high)
         if abs(open_loop(middle, icp, kvco, lf, n)) > 1:
@@ -362,6 +393,8 @@ def crossover(icp, kvco, lf, n):
 
 def choose_icp(pump, kvco, lf):
     mean = (pump["up"] + pump["down"]) / 2
+    if mean.size == 0 or not np.all(np.isfinite(mean)):
+        raise RunError("pump: the current table is empty or holds NaN")
     fc = np.array([crossover(current, kvco, lf, N_LOCK)[0] for current in mean])
     code = int(np.argmin(np.abs(fc - FC_TARGET)))
     return code, float(mean[code])
