@@ -121,42 +121,17 @@ while k < count
   let k = k + 1
 end
 
-* ---- zero crossing nearest zero offset --------------------------------------
-let crossing = 0
-let found = 0
-let k = 0
-while k < count - 1
-  let a = charge[k]
-  let b = charge[k+1]
-  if a*b <= 0
-    if a <> b
-      let x = offset[k] - a*(offset[k+1] - offset[k])/(b - a)
-      if found = 0
-        let crossing = x
-        let found = 1
-      end
-      if abs(x) < abs(crossing)
-        let crossing = x
-      end
-    end
-  end
-  let k = k + 1
-end
-
-* ---- gain at 10 ps against gain at 200 ps ------------------------------------
-* Index 4 and 6 hold -10 and +10 ps, 0 and 10 hold -200 and +200 ps.
-let gain_small = (charge[6] - charge[4])/(offset[6] - offset[4])
-let gain_large = (charge[10] - charge[0])/(offset[10] - offset[0])
-let dz = 100*gain_small/gain_large
-let static = 1e12*abs(crossing)
-
+* ---- run table --------------------------------------------------------------
+* The table is written by wrdata at numdgt digits because echo keeps only six.
 if ok = 1
-  if found = 1
-    echo "static_phase_ps = $&static"
-  end
-  echo "dz_gain_pct = $&dz"
+  set numdgt = 15
+  set wr_singlescale
+  set wr_vecnames
+  setscale offset
+  wrdata pfdcp_table.txt charge
 else
   echo "error: a charge or edge measure failed"
+  quit 1
 end
 .endc
 .end

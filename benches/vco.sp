@@ -46,17 +46,15 @@ let half    = vd/2
 let skip    = 3
 let last    = 9
 let fracs   = vector(3)*0.2 + 0.3
-let flo     = vector(32)*0
 let fmid    = vector(32)*0
-let fhi     = vector(32)*0
-let fkv     = vector(3)*0
 let kband   = -1
 let bad     = 0
 let period  = 3n
 let ring_mw = -1
 let buf_mw  = -1
-set table   = vco_table.txt
-echo "band vfrac f_ghz" > $table
+let codes   = vector(99)*0
+let vfrac   = vector(99)*0
+let f_ghz   = vector(99)*0
 
 * ---- 96 runs over bands and window, then three around mid-rail ------------
 let job = 0
@@ -141,22 +139,28 @@ while job lt 99
     let period = 1/f
   end
   let fg = f/1e9
-  echo "$&band $&frac $&fg" >> $table
+  let codes[job] = band
+  let vfrac[job] = frac
+  let f_ghz[job] = fg
   if job lt 96
-    if fi eq 0
-      let flo[band] = fg
-    end
     if fi eq 1
       let fmid[band] = fg
     end
-    if fi eq 2
-      let fhi[band] = fg
-    end
-  else
-    let fkv[job - 96] = fg
   end
   let job = job + 1
 end
+
+* ---- run table --------------------------------------------------------------
+* The table is written by wrdata at numdgt digits because echo keeps only six,
+* which would move the last digit of the figures in ring_figures.py.
+set numdgt = 15
+set wr_singlescale
+set wr_vecnames
+let band = codes
+setscale band
+wrdata vco_table.txt vfrac f_ghz
+echo "vdd" > vco_supply.txt
+echo "$&vd" >> vco_supply.txt
 
 * ---- figures ----------------------------------------------------------------
 * A failed run prints no figure, so every row of this bench reads as missing.
@@ -165,36 +169,7 @@ if bad gt 0
   quit 1
 end
 
-let overlap = 1e3
-let step    = -1e3
-let b = 0
-while b lt 31
-  let ov = 200*(fhi[b] - flo[b + 1])/(fhi[b] + flo[b + 1])
-  let st = 100*(fmid[b + 1] - fmid[b])/fmid[b]
-  if ov lt overlap
-    let overlap = ov
-  end
-  if st gt step
-    let step = st
-  end
-  let b = b + 1
-end
-
-let f_low_ghz      = vecmin(flo)
-let f_high_ghz     = vecmax(fhi)
-let overlap_pct    = overlap
-let step_max_pct   = step
-let kvco_mhz_v     = (fkv[2] - fkv[0])*1e3/(0.1*vd)
-let f_mid_low_ghz  = fmid[0]
-let f_mid_high_ghz = fmid[31]
 echo "kvco_band = $&kband"
-echo "f_low_ghz = $&f_low_ghz"
-echo "f_high_ghz = $&f_high_ghz"
-echo "overlap_pct = $&overlap_pct"
-echo "step_max_pct = $&step_max_pct"
-echo "kvco_mhz_v = $&kvco_mhz_v"
-echo "f_mid_low_ghz = $&f_mid_low_ghz"
-echo "f_mid_high_ghz = $&f_mid_high_ghz"
 echo "ring_mw = $&ring_mw"
 echo "outbuf_mw = $&buf_mw"
 .endc

@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -184,3 +185,25 @@ def mean_power(time, current, vdd, start, stop):
     drawn = -np.interp(window, time, current)
     charge = np.sum((drawn[1:] + drawn[:-1]) * np.diff(window)) / 2
     return vdd * charge / (stop - start)
+
+
+# ---- post scripts ---------------------------------------------------------
+
+def post_figures(figures, *names):
+    """Print the figures computed from tables in the run folder (SIGNOFF_DIR).
+
+    Returns the exit status, 1 when a table is missing or a check fails.
+    """
+    directory = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not directory:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        values = figures(*(read_wrdata(os.path.join(directory, name)) for name in names))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # six significant digits, as the decks' echo prints them
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# test_chain_figures.py: known answers for the detector bench figures
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import chain_figures  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+OFFSET_PS = [-200, -100, -40, -20, -10, 0, 10, 20, 40, 100, 200]
+
+
+def figures(tmp_path, offset_ps, charge_fc):
+    rows = "".join(f"{o * 1e-12!r} {q * 1e-15!r}\n" for o, q in zip(offset_ps, charge_fc))
+    path = tmp_path / "pfdcp_table.txt"
+    path.write_text(" offset charge\n" + rows)
+    return chain_figures.figures(read_wrdata(str(path)))
+
+
+# ---- known answers --------------------------------------------------------
+
+def test_linear(tmp_path):
+    result = figures(tmp_path, OFFSET_PS, [2 * (o - 13) for o in OFFSET_PS])
+    assert result["static_phase_ps"] == pytest.approx(13.0)
+    assert result["dz_gain_pct"] == pytest.approx(100.0)
+
+
+def test_dead_zone(tmp_path):
+    scale = {-10: 0.3, 10: 0.3, -200: 1.2, 200: 1.2}
+    result = figures(tmp_path, OFFSET_PS, [o * scale.get(o, 1) for o in OFFSET_PS])
+    assert result["dz_gain_pct"] == pytest.approx(25.0)
+
+
+# ---- crossing nearest zero in both orders ---------------------------------
+
+@pytest.mark.parametrize("charge_fc", [
+    [5, 5, 5, -5, -5, -5, -3, 7, 9, 9, 9],
+    [-9, -9, -9, -7, 3, 5, 5, 5, -5, -5, -5],
+])
+def test_nearest_crossing(tmp_path, charge_fc):
+    assert figures(tmp_path, OFFSET_PS, charge_fc)["static_phase_ps"] == pytest.approx(13.0)
+
+
+# ---- missing and garbled tables -------------------------------------------
+
+@pytest.mark.parametrize("offset_ps, charge_fc", [
+    (OFFSET_PS[:-1], OFFSET_PS[:-1]),
+    (OFFSET_PS[:5] + [10, 0] + OFFSET_PS[7:], OFFSET_PS),
+    (OFFSET_PS, [1] * 11),
+    (OFFSET_PS, [1] * 5 + [2] * 6),
+])
+def test_garbled(tmp_path, offset_ps, charge_fc):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, offset_ps, charge_fc)
+
+
+def test_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        chain_figures.figures(read_wrdata(str(tmp_path / "pfdcp_table.txt")))
+
+
+def test_no_charge_column(tmp_path):
+    path = tmp_path / "pfdcp_table.txt"
+    path.write_text(" offset current\n" + "".join(f"{o}e-12 {o}e-15\n" for o in OFFSET_PS))
+    with pytest.raises(MeasureError):
+        chain_figures.figures(read_wrdata(str(path)))

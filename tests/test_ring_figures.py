@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# test_ring_figures.py: known answers for the ring bench figures
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import ring_figures  # noqa: E402
+from measure import MeasureError, post_figures, read_wrdata  # noqa: E402
+
+FILES = ("vco_table.txt", "vco_supply.txt")
+
+
+def runs(mid, kvco_band):
+    """Sweep and Kvco rows, each band rising 1 GHz per unit of VDD fraction."""
+    rows = [(band, fraction, f + fraction - 0.5)
+            for fraction in (0.3, 0.5, 0.7) for band, f in enumerate(mid)]
+    rows += [(kvco_band, fraction, mid[kvco_band] + fraction - 0.5)
+             for fraction in (0.45, 0.5, 0.55)]
+    return rows
+
+
+def figures(tmp_path, rows, vdd="1.8"):
+    table = "".join(f"{band} {fraction!r} {f!r}\n" for band, fraction, f in rows)
+    (tmp_path / FILES[0]).write_text(" band vfrac f_ghz\n" + table)
+    (tmp_path / FILES[1]).write_text(f"vdd\n{vdd}\n")
+    return ring_figures.figures(*(read_wrdata(str(tmp_path / name)) for name in FILES))
+
+
+def ramp(start, step=0.04):
+    return [start + step * band for band in range(32)]
+
+
+def dent(pair):
+    """Bases 30 MHz apart with one 300 MHz step after band pair."""
+    return [0.7 + 0.03 * band + (0.27 if band > pair else 0) for band in range(32)]
+
+
+# ---- known answers --------------------------------------------------------
+
+def test_ramp(tmp_path):
+    result = figures(tmp_path, runs(ramp(0.71), 7))
+    assert result["f_low_ghz"] == pytest.approx(0.51)
+    assert result["f_high_ghz"] == pytest.approx(2.15)
+    assert result["overlap_pct"] == pytest.approx(18.6528, rel=1e-5)
+    assert result["step_max_pct"] == pytest.approx(5.63380, rel=1e-5)
+    assert result["kvco_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["f_mid_low_ghz"] == pytest.approx(0.71)
+    assert result["f_mid_high_ghz"] == pytest.approx(1.95)
+
+
+# ---- worst picks in both orders -------------------------------------------
+
+@pytest.mark.parametrize("pair, kvco_band, overlap, step", [
+    (2, 3, 10.9890, 39.4737),
+    (28, 10, 5.91716, 19.4805),
+])
+def test_dent(tmp_path, pair, kvco_band, overlap, step):
+    result = figures(tmp_path, runs(dent(pair), kvco_band))
+    assert result["overlap_pct"] == pytest.approx(overlap, rel=1e-5)
+    assert result["step_max_pct"] == pytest.approx(step, rel=1e-5)
+
+
+@pytest.mark.parametrize("start, kvco_band", [(0.71, 7), (0.69, 8)])
+def test_kvco_band_nearest(tmp_path, start, kvco_band):
+    result = figures(tmp_path, runs(ramp(start), kvco_band))
+    assert result["kvco_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+
+
+def test_kvco_band_other(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, runs(ramp(0.71), 8))
+
+
+# ---- missing and garbled tables -------------------------------------------
+
+def short(rows):
+    return rows[:-1]
+
+
+def no_band(rows):
+    return rows[:64] + [(1,) + rows[64][1:]] + rows[65:]
+
+
+def no_fraction(rows):
+    return [(band, 0.65 if fraction == 0.7 else fraction, f) for band, fraction, f in rows]
+
+
+def dead(rows):
+    return rows[:40] + [rows[40][:2] + (-1e-9,)] + rows[41:]
+
+
+@pytest.mark.parametrize("garble", [short, no_band, no_fraction, dead])
+def test_garbled(tmp_path, garble):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, garble(runs(ramp(0.71), 7)))
+
+
+@pytest.mark.parametrize("vdd", ["0", "x"])
+def test_bad_supply(tmp_path, vdd):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, runs(ramp(0.71), 7), vdd)
+
+
+def test_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_figures(ring_figures.figures, *FILES) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_prints_figures(tmp_path, monkeypatch, capsys):
+    figures(tmp_path, runs(ramp(0.71), 7))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_figures(ring_figures.figures, *FILES) == 0
+    assert "kvco_mhz_v = 555.556\n" in capsys.readouterr().out
+
+
+def test_no_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post_figures(ring_figures.figures, *FILES) == 1
