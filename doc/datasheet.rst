@@ -52,7 +52,75 @@ N    P   S   Output
 22   5   2   1.1 GHz
 ==== === === =========
 
-RESULTS_SECTION
+3. Results
+==========
+
+The table gives every row of the specification at the three sign-off corners. Each figure comes
+from the schematic netlists with junction areas and estimated wire loads, through the bench named
+beside it, as run by ``make check`` (``signoff run signoff/pll.toml``). The static phase error is
+the worst of 12 fixed-seed mismatch samples at vctl of 0.3, 0.5 and 0.7·VDD, and the dead-zone gain
+is the range over those three voltages. Rows of the model and the logic are not built yet and are
+listed in ``signoff/pending``.
+
+================ ================= ============= ============= ============= ========= ==========
+Row              Limit             tt            ss_hot        ff_cold       Bench     Source
+================ ================= ============= ============= ============= ========= ==========
+range_low        ≤ 0.9 GHz         F_LOW                                     vco       schematic
+range_high       ≥ 1.1 GHz         F_HIGH                                    vco       schematic
+band_overlap     ≥ 5 %             OVERLAP                                   vco       schematic
+static_phase     ≤ 60 ps           STATIC                                    pfdcp     schematic
+dead_zone        50 to 150 %       DEADZONE                                  pfdcp     schematic
+lock_typical     ≤ 100 ps          LOCK_TT       (not judged)  (not judged)  loop      schematic
+lock_corners     ≤ 100 ps          LOCK                                      loop      schematic
+lock_start       ≥ 1000 ps         START                                     loop      schematic
+spur             ≤ −35 dBc         SPUR                                      loop      schematic
+power            ≤ 14 mW           POWER         (not judged)  (not judged)  loop      schematic
+bandwidth        1.75 to 3.25 MHz  pending                                   model     model
+phase_margin     ≥ 55°             pending                                   model     model
+relock           ≤ 1000 ns         pending                                   model     model
+jitter           ≤ 12 ps           pending                                   model     model
+agreement        ≤ 20 %            pending                                   loop      model
+logic and flow   see the limits    pending                                   logic     RTL
+================ ================= ============= ============= ============= ========= ==========
+
+4. Loop parameters
+==================
+
+The ``loop`` bench measures the blocks at each corner before its lock run, picks the band and pump
+code, and presets vctl at the voltage of lock. The crossover and phase margin below are computed
+at N = 20 from the measured impedance at vctl (filter with pump and ring attached), the measured
+pump currents and the ring's gain at lock, with the sampling lag included. They stand for the model
+rows until the model is built.
+
+=================================== ========== ========== ==========
+Quantity (``loop`` bench, schematic) tt         ss_hot     ff_cold
+=================================== ========== ========== ==========
+Band at lock                        BAND
+Ring gain at lock (MHz/V)           KVCO
+Pump code and Icp (µA)              ICP
+Crossover fc (MHz)                  FC
+Phase margin (°)                    PM
+CPU time of the loop job (minutes)  CPU
+=================================== ========== ========== ==========
+
+The ring bench and the divider bench give the ranges below. The divider must count right at 1.2
+times the highest frequency that the band search can probe, which is band 31 at 0.5·VDD.
+
+=========================================== ========== ========== ==========
+Quantity (schematic)                         tt         ss_hot     ff_cold
+=========================================== ========== ========== ==========
+Ring gain at 0.45 to 0.55·VDD (MHz/V)        KVCOB
+Largest band step (%)                        STEP
+Band 0 at 0.5·VDD (GHz)                      MIDLOW
+Band 31 at 0.5·VDD (GHz)                     MIDHIGH
+Divider fmax, every N exact (GHz)            3.2 (grid)  2.5        3.2 (grid)
+Ring power at lock band (mW)                 RINGMW
+Buffer power into 100 fF (mW)                BUFMW
+=========================================== ========== ========== ==========
+
+The divider figures come from ``make bench BENCH=divider`` (``benches/divider.sp``), whose
+frequency grid stops at 3.2 GHz. Its count is exact for N = 18, 20 and 22 at every corner, and the
+first ``fdiv`` edge comes exactly N ``ck`` cycles after the release of ``rst``.
 
 5. Control logic
 ================
@@ -71,6 +139,10 @@ which closes a failing case found in review.
 * While locked, the count difference of each 128-cycle window is carried into the next. Loss of
   lock is flagged, and lock cleared, when the carried difference reaches two counts, so a steady
   error of 0.7% is caught as surely as a large jump.
+* On wake the divider's ``rst`` must fall close to a ``ref`` edge, so that its first counted
+  ``ck`` edge, which can fall anywhere in one ring period, lands centred on the next ``ref`` edge.
+  With ``rst`` 300 ps after the edge, the first pump pulse reaches 1.07 ns for about 10% of ring
+  phases at tt (``benches/wake.sp``, phase sweep).
 * The held band must stay inside the control window over temperature and supply after
   calibration. The drift budget and its compensation through ``ibias_vco`` are still open.
 
@@ -95,3 +167,36 @@ chapters 2 to 4), with the changes below.
   with VDD over a resistor matched to the filter, so the crossover holds over corners.
 * The loop bandwidth is 2.5 MHz, a twentieth of the 50 MHz reference, against about 0.4 MHz in the
   original, because relock from standby must finish within 1 µs.
+
+7. Runs at the crossings
+========================
+
+Each block's shortest bench was run once outside CI at the crossings of the ranges, with plain
+ngspice and a header written like the sign-off one. The table lists the results, all on the
+schematics.
+
+============ ==================================================== =============================================
+Block        Condition                                            Result
+============ ==================================================== =============================================
+bias         ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C            Starts at both ramps, 6.19 and 17.30 µA out
+vco          ss, 1.71 V, −40 °C, res and cap high                 0.407 to 1.245 GHz, overlap 9.5%, step 5.04%
+vco          ff, 1.71 V, 125 °C, res and cap low                  0.638 to 1.485 GHz, overlap 11.5%
+vco          ss, 1.71 V, 125 °C, res and cap low                  0.564 to 1.263 GHz, overlap 10.0%
+vco          ff, 1.89 V, −40 °C, res and cap high                 0.595 to 1.889 GHz, overlap 12.4%, step 5.03%
+pfdcp        ss, 1.71 V, −40 °C                                   static phase 9.3 to 10.0 ps, gain 92 to 102%
+pfdcp        ff, 1.71 V, 125 °C                                   static phase 0.9 to 14.0 ps, gain 111 to 120%
+divider      ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C            Exact to 2.3 and 3.2 GHz
+============ ==================================================== =============================================
+
+The bias output falls to 6.19 µA at the slow and cold crossing. The ring and pump keep working
+there, but the spread is wide and belongs to the beta multiplier itself. The lock run was not run
+at the crossings.
+
+8. Open items
+=============
+
+Every row, cell and fault not met or not built yet is listed in ``signoff/pending`` with its
+reason, and CI prints that list. The planted fault that removes the detector's reset delay is not
+caught. Without its delay chain the detector's own reset loop still keeps t_on at 151 to 248 ps,
+over three times the pump's turn-on of 44 to 75 ps, so no dead zone appears. The pump is not slowed
+to catch it.
