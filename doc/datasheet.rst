@@ -60,21 +60,25 @@ from the schematic netlists with junction areas and estimated wire loads, throug
 beside it, as run by ``make check`` (``signoff run signoff/pll.toml``). The static phase error is
 the worst of 12 fixed-seed mismatch samples at vctl of 0.3, 0.5 and 0.7·VDD, and the dead-zone gain
 is the range over those three voltages. Rows of the model and the logic are not built yet and are
-listed in ``signoff/pending``.
+listed in ``signoff/pending``. The rows ``search_low``, ``search_high`` and ``search_step`` are the
+project's own: they hold the reach of the band search at its 0.5·VDD preset.
 
 ================ ================= ============= ============= ============= ========= ==========
 Row              Limit             tt            ss_hot        ff_cold       Bench     Source
 ================ ================= ============= ============= ============= ========= ==========
-range_low        ≤ 0.9 GHz         F_LOW                                     vco       schematic
-range_high       ≥ 1.1 GHz         F_HIGH                                    vco       schematic
-band_overlap     ≥ 5 %             OVERLAP                                   vco       schematic
-static_phase     ≤ 60 ps           STATIC                                    pfdcp     schematic
-dead_zone        50 to 150 %       DEADZONE                                  pfdcp     schematic
-lock_typical     ≤ 100 ps          LOCK_TT       (not judged)  (not judged)  loop      schematic
-lock_corners     ≤ 100 ps          LOCK                                      loop      schematic
-lock_start       ≥ 1000 ps         START                                     loop      schematic
-spur             ≤ −35 dBc         SPUR                                      loop      schematic
-power            ≤ 14 mW           POWER         (not judged)  (not judged)  loop      schematic
+range_low        ≤ 0.9 GHz         0.570         0.404         0.822         vco       schematic
+range_high       ≥ 1.1 GHz         1.534         1.196         1.992         vco       schematic
+band_overlap     ≥ 5 %             12.07         10.32         13.25         vco       schematic
+static_phase     ≤ 60 ps           35.0          52.2          27.2          pfdcp     schematic
+dead_zone        50 to 150 %       108 to 125    106 to 127    113 to 128    pfdcp     schematic
+lock_typical     ≤ 100 ps          25.8          (not judged)  (not judged)  loop      schematic
+lock_corners     ≤ 100 ps          25.8          57.1          4.4           loop      schematic
+lock_start       ≥ 1000 ps         1309          1298          1320          loop      schematic
+spur             ≤ −35 dBc         −62.5         −57.6         −70.0         loop      schematic
+power            ≤ 14 mW           2.73          (not judged)  (not judged)  loop      schematic
+search_low       ≤ 0.927 GHz       0.624         0.440         0.905         vco       schematic
+search_high      ≥ 1.067 GHz       1.430         1.120         1.858         vco       schematic
+search_step      ≤ 6 %             3.94          4.62          3.24          vco       schematic
 bandwidth        1.75 to 3.25 MHz  pending                                   model     model
 phase_margin     ≥ 55°             pending                                   model     model
 relock           ≤ 1000 ns         pending                                   model     model
@@ -90,33 +94,34 @@ The ``loop`` bench measures the blocks at each corner before its lock run, picks
 code, and presets vctl at the voltage of lock. The crossover and phase margin below are computed
 at N = 20 from the measured impedance at vctl (filter with pump and ring attached), the measured
 pump currents and the ring's gain at lock, with the sampling lag included. They stand for the model
-rows until the model is built.
+rows until the model is built. All figures in the table come from the ``loop`` bench on the
+schematics.
 
 =================================== ========== ========== ==========
-Quantity (``loop`` bench, schematic) tt         ss_hot     ff_cold
+Quantity                            tt         ss_hot     ff_cold
 =================================== ========== ========== ==========
-Band at lock                        BAND
-Ring gain at lock (MHz/V)           KVCO
-Pump code and Icp (µA)              ICP
-Crossover fc (MHz)                  FC
-Phase margin (°)                    PM
-CPU time of the loop job (minutes)  CPU
+Band at lock                        20         28         6
+Ring gain at lock (MHz/V)           266        253        366
+Pump code and Icp (µA)              16, 83.0   20, 75.2   7, 71.1
+Crossover fc (MHz)                  2.49       2.49       2.52
+Phase margin (°)                    57.5       55.9       57.3
+CPU time of the loop job (minutes)  8.2        7.3        8.3
 =================================== ========== ========== ==========
 
 The ring bench and the divider bench give the ranges below. The divider must count right at 1.2
 times the highest frequency that the band search can probe, which is band 31 at 0.5·VDD.
 
-=========================================== ========== ========== ==========
+============================================ ========== ========== ==========
 Quantity (schematic)                         tt         ss_hot     ff_cold
-=========================================== ========== ========== ==========
-Ring gain at 0.45 to 0.55·VDD (MHz/V)        KVCOB
-Largest band step (%)                        STEP
-Band 0 at 0.5·VDD (GHz)                      MIDLOW
-Band 31 at 0.5·VDD (GHz)                     MIDHIGH
-Divider fmax, every N exact (GHz)            3.2 (grid)  2.5        3.2 (grid)
-Ring power at lock band (mW)                 RINGMW
-Buffer power into 100 fF (mW)                BUFMW
-=========================================== ========== ========== ==========
+============================================ ========== ========== ==========
+Ring gain at 0.45 to 0.55·VDD (MHz/V)        360        327        368
+Largest band step (%)                        3.94       4.62       3.24
+Band 0 at 0.5·VDD (GHz)                      0.624      0.440      0.905
+Band 31 at 0.5·VDD (GHz)                     1.430      1.120      1.858
+Divider fmax, every N exact (GHz)            3.2 (grid) 2.5        3.2 (grid)
+Ring power near 1 GHz (mW)                   1.45       1.10       1.94
+Buffer power into 100 fF (mW)                0.61       0.56       0.68
+============================================ ========== ========== ==========
 
 The divider figures come from ``make bench BENCH=divider`` (``benches/divider.sp``), whose
 frequency grid stops at 3.2 GHz. Its count is exact for N = 18, 20 and 22 at every corner, and the

@@ -24,7 +24,29 @@ of 18, 20 or 22 give 0.9, 1.0 or 1.1 GHz. The oscillator is a three-stage curren
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `make check` (`signoff run signoff/pll.toml`) on the schematic
+netlists, with junction areas and estimated wire loads. The static phase error is the worst of 12
+fixed-seed mismatch samples at three control voltages. The datasheet (`doc/datasheet.rst`) gives
+every row, the loop parameters and the runs outside CI.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.3·VDD | ≤ 0.9 GHz | 0.570 | 0.404 | 0.822 | `vco`, schematic |
+| Highest frequency, band 31 at 0.7·VDD | ≥ 1.1 GHz | 1.534 | 1.196 | 1.992 | `vco`, schematic |
+| Band overlap | ≥ 5 % | 12.1 | 10.3 | 13.2 | `vco`, schematic |
+| Static phase error, 12 samples | ≤ 60 ps | 35.0 | 52.2 | 27.2 | `pfdcp`, schematic |
+| Dead-zone gain | 50 to 150 % | 108 to 125 | 106 to 127 | 113 to 128 | `pfdcp`, schematic |
+| Lock, last 10 reference cycles | ≤ 100 ps | 25.8 | 57.1 | 4.4 | `loop`, whole loop on transistors |
+| Phase error at start | ≥ 1000 ps | 1309 | 1298 | 1320 | `loop`, whole loop on transistors |
+| Reference spur | ≤ −35 dBc | −62.5 | −57.6 | −70.0 | `loop`, whole loop on transistors |
+| Power, buffer loaded | ≤ 14 mW | 2.73 | | | `loop`, whole loop on transistors |
+| Crossover at N = 20 | 1.75 to 3.25 MHz | 2.49 | 2.49 | 2.52 | `loop`, from measured blocks (the model row is pending) |
+| Phase margin at N = 20 | ≥ 55° | 57.5 | 55.9 | 57.3 | `loop`, from measured blocks (the model row is pending) |
+
+Relock from standby, random jitter, the model's agreement with the transistors, the control logic
+and its flow are not built yet. They stand in `signoff/pending`, and CI prints that list.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 ## Tools
 
