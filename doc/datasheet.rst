@@ -105,7 +105,7 @@ Ring gain at lock (MHz/V)           266        253        366
 Pump code and Icp (µA)              16, 83.0   20, 75.2   7, 71.1
 Crossover fc (MHz)                  2.49       2.49       2.52
 Phase margin (°)                    57.5       55.9       57.3
-CPU time of the loop job (minutes)  8.2        7.3        8.3
+CPU time of the loop job (minutes)  9.6        6.9        9.0
 =================================== ========== ========== ==========
 
 The ring bench and the divider bench give the ranges below. The divider must count right at 1.2

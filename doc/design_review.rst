@@ -86,7 +86,7 @@ The first review found eleven faults. The table lists them in the order they wer
      - Costs margin
      - The loop job prints its CPU minutes under a goal of 20 a corner.
      - ``loop.cpu_minutes`` at each corner, in the datasheet.
-     - 7.3 to 8.3 CPU minutes a corner, bounded by a goal of 20
+     - 6.9 to 9.6 CPU minutes a corner, bounded by a goal of 20
    * - 10
      - A 600 ps reset pulse at 5% mismatch used the whole static phase budget.
      - Costs margin
