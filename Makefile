@@ -53,9 +53,15 @@ bench: netlists venv
 
 # ---- lock run and its plot ------------------------------------------------
 
+# signoff sim exits 1 while the agreement row has no model to compare, so the
+# lock run is judged by its own row here
 lock: netlists venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(VPY) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+	@mkdir -p build
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) > build/lock.$(CORNER).log 2>&1
+	@cat build/lock.$(CORNER).log
+	grep -q '^row lock_corners, met' build/lock.$(CORNER).log
+	$(VPY) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.csv \
+	  --output doc/lock_transient.png --title "Lock at N = 20, whole loop on transistors, $(CORNER)"
 
 # ---- tests and sign-off ---------------------------------------------------
 
