@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv schematics netlists bench lock test check clean
+.PHONY: all venv netlists bench lock logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -26,12 +26,6 @@ $(VPY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VPY) -m pip install -q -r requirements.txt
 	@touch $@
-
-# ---- schematics from their device tables ---------------------------------
-
-# not run by all or CI; the sheets are committed with their tables
-schematics:
-	for script in bias lf pfd cp divider vco; do $(PYTHON) xschem/draw/$$script.py || exit 1; done
 
 # ---- leaf netlists --------------------------------------------------------
 
@@ -62,6 +56,15 @@ lock: netlists venv
 	grep -q '^row lock_corners, met' build/lock.$(CORNER).log
 	$(VPY) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.csv \
 	  --output doc/lock_transient.png --title "Lock at N = 20, whole loop on transistors, $(CORNER)"
+
+# ---- logic ----------------------------------------------------------------
+
+logic:
+	sh tb/run.sh
+
+# synthesis check of the RTL, no latches allowed
+logic-synth:
+	TMPDIR=/tmp yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; select -assert-none t:$$_DLATCH*'
 
 # ---- tests and sign-off ---------------------------------------------------
 
