@@ -4,11 +4,14 @@ pfdcp: detector, pump and filter charge against phase offset
 * ----------------------------------------------------------------------------
 
 .param vfrac = 0.5
+.param code = 0
 
 * ---- phase offsets (fdiv after ref), one per reference cycle ----------------
 * Cycles 0 and 1 settle the chain, cycles 2 to 12 are measured in this order.
+* Cycle 13 leads with fdiv by 2 ns, so the pump sinks alone for 2 ns.
 .param o2  = -200p  o3  = -100p  o4  = -40p  o5  = -20p  o6  = -10p
 .param o7  = 0      o8  = 10p    o9  = 20p   o10 = 40p   o11 = 100p  o12 = 200p
+.param o13 = -2n
 
 .param period = 20n  lead = 4n  edge = 80p  width = 10n
 
@@ -19,6 +22,13 @@ venable  en    0  {vdd}
 vstart   start 0  pwl(0 0 2n 0 2.1n {vdd})
 vlow     low   0  0
 vhigh    high  0  {vdd}
+
+* icp code, one level per bit
+vicp4 icp4 0 {vdd*floor(code/16)}
+vicp3 icp3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vicp2 icp2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vicp1 icp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
 
 * ---- clock drivers: 1 kohm source, two inverters ----------------------------
 .subckt driver in out vdd vss
@@ -57,80 +67,111 @@ vfdiv fdiv_source 0 pwl(
 + {lead+11*period+o11}   0  {lead+11*period+o11+edge}   {vdd}
 + {lead+11*period+o11+width} {vdd}  {lead+11*period+o11+width+edge} 0
 + {lead+12*period+o12}   0  {lead+12*period+o12+edge}   {vdd}
-+ {lead+12*period+o12+width} {vdd}  {lead+12*period+o12+width+edge} 0 )
++ {lead+12*period+o12+width} {vdd}  {lead+12*period+o12+width+edge} 0
++ {lead+13*period+o13}   0  {lead+13*period+o13+edge}   {vdd}
++ {lead+13*period+o13+width} {vdd}  {lead+13*period+o13+width+edge} 0 )
 
 xdrive_ref  ref_source  ref  vdd 0 driver
 xdrive_fdiv fdiv_source fdiv vdd 0 driver
 
 * ---- chain under test -------------------------------------------------------
 xbias en ibias_cp ibias_vco vdd 0 bias
-* the ring's bias diode stands in as the second bias load
-xring_load ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
 
 xpfd ref fdiv start up upb dn dnb vdd 0 pfd
-* icp = 16 (Icp = 28 Iu), boost low
-xcp up upb dn dnb high low low low low low ibias_cp en pump vdd 0 cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 low ibias_cp en pump vdd 0 cp
 * zero-volt ammeter between pump and filter
 vprobe pump vctl 0
 xlf vctl low low low vdd 0 lf
+
+* The ring's input loads vctl and its converter stays biased from ibias_vco.
+* Its enable is low, so the bench runs no oscillator.
+xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 
 * control voltage starts at vfrac of the supply
 .ic v(vctl)={vfrac*vdd}
 
 .control
 set num_threads=1
-* A tight truncation limit keeps each cycle's charge within 0.1 fC at a
-* 50 ps step, at a quarter of the time a 5 ps step costs.
-option trtol=1
-tran 1p 264n 0 50p
+* Results are kept in variables, because each analysis opens a new plot and
+* vectors stay behind in the plot that made them.
+set ok = 1
 
-* ---- charge and offset of each measured cycle -------------------------------
-let count = 11
-let offset = vector(count)
-let charge = vector(count)
-let ok = 1
-let half = 0.5*v(vdd)[0]
-let t_end = time[length(time) - 1]
-let k = 0
-while k < count
-  let cycle = k + 2
-  let t_from = 4n + 20n*cycle - 2n
-  let t_to = t_from + 20n
-  let qk = 1e9
-  let tr = -1
-  let tf = -1
-  meas tran qk integ i(vprobe) from=$&t_from to=$&t_to
-  let rise = cycle + 1
-  meas tran tr when v(ref)=$&half rise=$&rise
-  meas tran tf when v(fdiv)=$&half rise=$&rise
-  * integ returns zero for a window past the end, so check the window as well
-  if t_to > t_end
-    let ok = 0
+* ---- charge and offset of each measured cycle, at each code -----------------
+* A 10 ps step keeps each cycle's charge within about 0.1 fC. At 20 to 50 ps
+* the charge near zero offset wanders by 0.3 to 1 fC from cycle to cycle,
+* which at code 0 is 10 to 35 ps of phase and swings the dead-zone gain.
+option trtol=1
+set dummy_mv = 0
+set dummy_end_mv = 0
+foreach pick 0 31
+  alterparam code = $pick
+  reset
+  tran 1p 284n 0 10p
+
+  let count = 11
+  let offset = vector(count)
+  let charge = vector(count)
+  let half = 0.5*v(vdd)[0]
+  let t_end = time[length(time) - 1]
+  let k = 0
+  while k < count
+    let cycle = k + 2
+    let t_from = 4n + 20n*cycle - 2n
+    let t_to = t_from + 20n
+    let qk = 1e9
+    let tr = -1
+    let tf = -1
+    meas tran qk integ i(vprobe) from=$&t_from to=$&t_to
+    let rise = cycle + 1
+    meas tran tr when v(ref)=$&half rise=$&rise
+    meas tran tf when v(fdiv)=$&half rise=$&rise
+    * integ returns zero for a window past the end, so check the window as well
+    if t_to > t_end or qk > 1e8 or tr < 0 or tf < 0
+      set ok = 0
+    end
+    let charge[k] = qk
+    let offset[k] = tf - tr
+    let k = k + 1
   end
-  if qk > 1e8
-    let ok = 0
+
+  * dummy against vctl from the down edge of cycle 13 to the next ref edge,
+  * and what is left of it at that edge
+  let t_down = 4n + 20n*13 - 2n
+  let t_next = t_down + 20n
+  let excursion = -1
+  let residual = -1
+  let gap = abs(v(xcp.dummy) - v(vctl))
+  meas tran excursion max gap from=$&t_down to=$&t_next
+  meas tran residual find gap at=$&t_next
+  if excursion < 0 or residual < 0 or t_next > t_end
+    set ok = 0
   end
-  if tr < 0
-    let ok = 0
+  let excursion_mv = 1e3*excursion
+  let residual_mv = 1e3*residual
+  if excursion_mv > $dummy_mv
+    set dummy_mv = $&excursion_mv
   end
-  if tf < 0
-    let ok = 0
+  if residual_mv > $dummy_end_mv
+    set dummy_end_mv = $&residual_mv
   end
-  let charge[k] = qk
-  let offset[k] = tf - tr
-  let k = k + 1
+
+  * The table is written by wrdata at numdgt digits because echo keeps only six.
+  if $ok = 1
+    set numdgt = 15
+    set wr_singlescale
+    set wr_vecnames
+    setscale offset
+    set table = pfdcp_code$pick
+    wrdata {$table}.txt charge
+  end
 end
 
-* ---- run table --------------------------------------------------------------
-* The table is written by wrdata at numdgt digits because echo keeps only six.
-if ok = 1
-  set numdgt = 15
-  set wr_singlescale
-  set wr_vecnames
-  setscale offset
-  wrdata pfdcp_table.txt charge
+* ---- figures ----------------------------------------------------------------
+if $ok = 1
+  echo "dummy_excursion_mv = $dummy_mv"
+  echo "dummy_residual_mv = $dummy_end_mv"
 else
-  echo "error: a charge or edge measure failed"
+  echo "error: a charge, edge or level measure failed"
   quit 1
 end
 .endc

@@ -45,11 +45,13 @@ vref  ref_source  0 pulse(0 {vdd} {lead} {edge} {edge} {period/2-edge} {period})
 vck   ck_source   0 pulse(0 {vdd} {start+skew} 150p 150p 350p 1n)
 vrst  rst_source  0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 ven   en_source   0 pwl(0 0 {enable} 0 {enable+edge} {vdd})
+vcpen cp_source   0 pwl(0 0 {release} 0 {release+edge} {vdd})
 
 xdrive_ref ref_source ref    vdd 0 driver
 xdrive_ck  ck_source  ck     vdd 0 driver rsource=100
 xdrive_rst rst_source rst    vdd 0 driver
 xdrive_en  en_source  pfd_en vdd 0 driver
+xdrive_cp  cp_source  cp_en  vdd 0 driver
 
 * ---- blocks ------------------------------------------------------------------
 xbias high ibias_cp ibias_vco vdd 0 bias
@@ -59,8 +61,8 @@ xdiv ck low high low high low low rst fdiv vdd 0 divider
 
 xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd
 
-* icp = 16, pump enabled from the start because it needs 140 ns to deliver
-xcp up upb dn dnb high low low low low boost ibias_cp high vctl vdd 0 cp
+* icp = 16, pump enabled with rst as the sequencer does
+xcp up upb dn dnb high low low low low boost ibias_cp cp_en vctl vdd 0 cp
 
 xlf vctl preset1 low boost vdd 0 lf
 
@@ -68,9 +70,18 @@ xlf vctl preset1 low boost vdd 0 lf
 * carries its wire load, because the bench clock drives the divider.
 xvco vctl high low low low low ring_en ibias_vco ring_ck vdd 0 vco
 
+* ---- pump turn-on after its enable -------------------------------------------
+* A second pump has up and boost held high and its output held at mid-rail,
+* and shares cp_en. Its current steps from Icp to 4 Icp when en admits the
+* boost array, so it shows how soon the pump delivers after enable.
+xbias_on high ibias_on ibias_on_vco vdd 0 bias
+xring_on ibias_on_vco ibias_on_vco 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+xcp_on high low low high high low low low low high ibias_on cp_en on_out vdd 0 cp
+von on_out 0 {0.5*vdd}
+
 .control
 set num_threads=1
-save ref fdiv up dn vctl pfd_en
+save ref fdiv up dn vctl pfd_en cp_en i(von)
 * A tight truncation limit holds the pulse widths within a few ps of a 5 ps
 * step, so the standby part can run at a 100 ps step.
 option trtol=1
@@ -93,6 +104,21 @@ meas tran up_on    when v(up)=$&half     rise=1 td=$&t_enable
 meas tran up_off   when v(up)=$&half     fall=1 td=$&up_on
 meas tran dn_on    when v(dn)=$&half     rise=1 td=$&t_enable
 meas tran dn_off   when v(dn)=$&half     fall=1 td=$&dn_on
+
+* ---- pump turn-on ------------------------------------------------------------
+* Time from cp_en at half supply until the held pump's current last enters
+* 10% of its value at the end of the run. A current that never leaves that
+* band, before or after cp_en, counts as no delay.
+let t_cp_en = -1
+let t_settle = -1
+let i_on = i(von)
+let i_final = i_on[length(i_on) - 1]
+let off_band = abs(i_on - i_final) gt 0.1*abs(i_final)
+meas tran t_cp_en when v(cp_en)=$&half rise=1
+meas tran t_settle when off_band=0.5 fall=last
+if t_settle < 0 and vecmax(off_band) = 0
+  let t_settle = 0
+end
 
 * ---- up through standby ------------------------------------------------------
 let up_high = v(up) gt half
@@ -118,6 +144,9 @@ end
 if standby_up < 0 or vctl_before < 0 or vctl_after < 0
   let ok = 0
 end
+if i_final < 1u or t_cp_en < 0 or t_settle < 0
+  let ok = 0
+end
 if ok = 1
   let first_up_ps = 1e12*(up_off - up_on)
   let first_dn_ps = 1e12*(dn_off - dn_on)
@@ -129,9 +158,14 @@ if ok = 1
   let standby_up_ps = 1e12*standby_up
   let vctl_step_mv = 1e3*(vctl_after - vctl_before)
   print first_pulse_ps first_up_ps first_dn_ps first_offset_ps
-  print standby_up_ps vctl_step_mv
+  let cp_on_ns = 0
+  if t_settle > t_cp_en
+    let cp_on_ns = 1e9*(t_settle - t_cp_en)
+  end
+  print standby_up_ps vctl_step_mv cp_on_ns
 else
   echo "error: an edge or level measure failed"
+  quit 1
 end
 .endc
 .end

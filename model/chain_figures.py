@@ -3,17 +3,21 @@
 # chain_figures.py: static phase and dead-zone gain of the detector
 # ---------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
 
-from measure import MeasureError, column, post_figures
+from measure import MeasureError, column, read_wrdata
 
 CYCLES = 11
 
 # rows of -10 and +10 ps, then -200 and +200 ps, in the deck's cycle order
 SMALL = (4, 6)
 LARGE = (0, 10)
+
+# lowest and highest icp code, which bound any code the calibration picks
+CODES = (0, 31)
 
 
 def crossing(offset, charge):
@@ -49,5 +53,32 @@ def figures(table):
     }
 
 
+def code_figures(directory):
+    """Figures of every code's table, each under its shared name and its own."""
+    lines = []
+    for code in CODES:
+        values = figures(read_wrdata(os.path.join(directory, f"pfdcp_code{code}.txt")))
+        for name, value in values.items():
+            lines.append((name, value))
+            lines.append((f"code{code}_{name}", value))
+    return lines
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not directory:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        lines = code_figures(directory)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # six significant digits, as the decks' echo prints them
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(post_figures(figures, "pfdcp_table.txt"))
+    sys.exit(main())

@@ -68,3 +68,46 @@ def test_no_charge_column(tmp_path):
     path.write_text(" offset current\n" + "".join(f"{o}e-12 {o}e-15\n" for o in OFFSET_PS))
     with pytest.raises(MeasureError):
         chain_figures.figures(read_wrdata(str(path)))
+
+
+# ---- one table per code ---------------------------------------------------
+
+def write_table(directory, code, offset_ps, charge_fc):
+    rows = "".join(f"{o * 1e-12!r} {q * 1e-15!r}\n" for o, q in zip(offset_ps, charge_fc))
+    (directory / f"pfdcp_code{code}.txt").write_text(" offset charge\n" + rows)
+
+
+@pytest.mark.parametrize("low, high", [(13, 29), (29, 13)])
+def test_codes_in_both_orders(tmp_path, low, high):
+    write_table(tmp_path, 0, OFFSET_PS, [2 * (o - low) for o in OFFSET_PS])
+    write_table(tmp_path, 31, OFFSET_PS, [3 * (o + high) for o in OFFSET_PS])
+    lines = chain_figures.code_figures(str(tmp_path))
+    shared = [value for name, value in lines if name == "static_phase_ps"]
+    assert shared == pytest.approx([low, high])
+    named = dict(lines)
+    assert named["code0_static_phase_ps"] == pytest.approx(low)
+    assert named["code31_static_phase_ps"] == pytest.approx(high)
+    assert named["code31_dz_gain_pct"] == pytest.approx(100.0)
+
+
+def test_code_missing(tmp_path):
+    write_table(tmp_path, 0, OFFSET_PS, OFFSET_PS)
+    with pytest.raises(MeasureError):
+        chain_figures.code_figures(str(tmp_path))
+
+
+def test_main_fails_without_tables(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain_figures.main() == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_main_prints_every_code(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path, 0, OFFSET_PS, [2 * (o - 13) for o in OFFSET_PS])
+    write_table(tmp_path, 31, OFFSET_PS, [2 * (o + 7) for o in OFFSET_PS])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain_figures.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out.count("static_phase_ps = 13") == 1
+    assert out.count("static_phase_ps = 7") == 1
+    assert len([line for line in out if line.startswith("dz_gain_pct = ")]) == 2

@@ -6,8 +6,7 @@ S {}
 E {}
 T {----------------------------------------------------------------
 pfd.sch: tristate phase-frequency detector
-Written by xschem/draw/pfd.py. Edit the table there and rerun.
-----------------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
+----------------------------------------------------------------} 0 -700 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=fdiv}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=en}
@@ -17,313 +16,391 @@ C {opin.sym} 0 200 0 0 {name=p6 lab=dn}
 C {opin.sym} 0 240 0 0 {name=p7 lab=dnb}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 0 320 0 0 {name=p9 lab=vss}
-T {up flop} 400 -140 0 0 0.3 0.3 {}
+T {up flop} 400 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP_pre_ck_up L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l_MP_pre_ck_up_D lab=pre_up}
-C {lab_pin.sym} 380 0 0 0 {name=l_MP_pre_ck_up_G lab=ref}
-C {lab_pin.sym} 420 -30 0 1 {name=l_MP_pre_ck_up_S lab=vdd}
-C {lab_pin.sym} 420 0 0 1 {name=l_MP_pre_ck_up_B lab=vdd}
-T {precharges x while the clock is low} 540 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
+T {precharges x while the clock is low} 440 6 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 140 0 0 {name=MP_pre_rst_up L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l_MP_pre_rst_up_D lab=x_up}
-C {lab_pin.sym} 380 140 0 0 {name=l_MP_pre_rst_up_G lab=rst}
-C {lab_pin.sym} 420 110 0 1 {name=l_MP_pre_rst_up_S lab=pre_up}
-C {lab_pin.sym} 420 140 0 1 {name=l_MP_pre_rst_up_B lab=vdd}
-T {opens the precharge path during reset} 540 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=MN_clr_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 250 0 1 {name=l_MN_clr_up_D lab=x_up}
-C {lab_pin.sym} 380 280 0 0 {name=l_MN_clr_up_G lab=rst}
-C {lab_pin.sym} 420 310 0 1 {name=l_MN_clr_up_S lab=vss}
-C {lab_pin.sym} 420 280 0 1 {name=l_MN_clr_up_B lab=vss}
-T {clears x, twice the precharge stack for a fast reset} 540 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 420 0 0 {name=MP_qb_up L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=l_MP_qb_up_D lab=qb_up}
-C {lab_pin.sym} 380 420 0 0 {name=l_MP_qb_up_G lab=x_up}
-C {lab_pin.sym} 420 390 0 1 {name=l_MP_qb_up_S lab=vdd}
-C {lab_pin.sym} 420 420 0 1 {name=l_MP_qb_up_B lab=vdd}
-T {lvt turns on early in the x fall, 60 ps off t_on} 540 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=MN_ck_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 530 0 1 {name=l_MN_ck_up_D lab=qb_up}
-C {lab_pin.sym} 380 560 0 0 {name=l_MN_ck_up_G lab=ref}
-C {lab_pin.sym} 420 590 0 1 {name=l_MN_ck_up_S lab=stack_up}
-C {lab_pin.sym} 420 560 0 1 {name=l_MN_ck_up_B lab=vss}
-T {evaluate stack, overrides the keeper on the clock edge} 540 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MN_x_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 670 0 1 {name=l_MN_x_up_D lab=stack_up}
-C {lab_pin.sym} 380 700 0 0 {name=l_MN_x_up_G lab=x_up}
-C {lab_pin.sym} 420 730 0 1 {name=l_MN_x_up_S lab=vss}
-C {lab_pin.sym} 420 700 0 1 {name=l_MN_x_up_B lab=vss}
-T {evaluate stack, same size as the clocked device} 540 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 840 0 0 {name=MP_inv_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l_MP_inv_up_D lab=q_up}
-C {lab_pin.sym} 380 840 0 0 {name=l_MP_inv_up_G lab=qb_up}
-C {lab_pin.sym} 420 810 0 1 {name=l_MP_inv_up_S lab=vdd}
-C {lab_pin.sym} 420 840 0 1 {name=l_MP_inv_up_B lab=vdd}
-T {internal q, drives the reset NAND and both output paths} 540 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=MN_inv_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 950 0 1 {name=l_MN_inv_up_D lab=q_up}
-C {lab_pin.sym} 380 980 0 0 {name=l_MN_inv_up_G lab=qb_up}
-C {lab_pin.sym} 420 1010 0 1 {name=l_MN_inv_up_S lab=vss}
-C {lab_pin.sym} 420 980 0 1 {name=l_MN_inv_up_B lab=vss}
-T {internal q pull-down, fast q fall shortens t_on} 540 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1120 0 0 {name=MP_keep_up L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1150 0 1 {name=l_MP_keep_up_D lab=qb_up}
-C {lab_pin.sym} 380 1120 0 0 {name=l_MP_keep_up_G lab=q_up}
-C {lab_pin.sym} 420 1090 0 1 {name=l_MP_keep_up_S lab=vdd}
-C {lab_pin.sym} 420 1120 0 1 {name=l_MP_keep_up_B lab=vdd}
-T {weak keeper, long so the evaluate stack wins} 540 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1260 0 0 {name=MN_keep_up L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 1 {name=l_MN_keep_up_D lab=qb_up}
-C {lab_pin.sym} 380 1260 0 0 {name=l_MN_keep_up_G lab=q_up}
-C {lab_pin.sym} 420 1290 0 1 {name=l_MN_keep_up_S lab=vss}
-C {lab_pin.sym} 420 1260 0 1 {name=l_MN_keep_up_B lab=vss}
-T {weak keeper holds qb low through long acquisition pulses} 540 1250 0 0 0.2 0.2 {}
-T {down flop} 1200 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP_pre_ck_dn L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l_MP_pre_ck_dn_D lab=pre_dn}
-C {lab_pin.sym} 1180 0 0 0 {name=l_MP_pre_ck_dn_G lab=fdiv}
-C {lab_pin.sym} 1220 -30 0 1 {name=l_MP_pre_ck_dn_S lab=vdd}
-C {lab_pin.sym} 1220 0 0 1 {name=l_MP_pre_ck_dn_B lab=vdd}
-T {precharges x while the clock is low} 1340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MP_pre_rst_dn L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l_MP_pre_rst_dn_D lab=x_dn}
-C {lab_pin.sym} 1180 140 0 0 {name=l_MP_pre_rst_dn_G lab=rst}
-C {lab_pin.sym} 1220 110 0 1 {name=l_MP_pre_rst_dn_S lab=pre_dn}
-C {lab_pin.sym} 1220 140 0 1 {name=l_MP_pre_rst_dn_B lab=vdd}
-T {opens the precharge path during reset} 1340 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MN_clr_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 250 0 1 {name=l_MN_clr_dn_D lab=x_dn}
-C {lab_pin.sym} 1180 280 0 0 {name=l_MN_clr_dn_G lab=rst}
-C {lab_pin.sym} 1220 310 0 1 {name=l_MN_clr_dn_S lab=vss}
-C {lab_pin.sym} 1220 280 0 1 {name=l_MN_clr_dn_B lab=vss}
-T {clears x, twice the precharge stack for a fast reset} 1340 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 420 0 0 {name=MP_qb_dn L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 1 {name=l_MP_qb_dn_D lab=qb_dn}
-C {lab_pin.sym} 1180 420 0 0 {name=l_MP_qb_dn_G lab=x_dn}
-C {lab_pin.sym} 1220 390 0 1 {name=l_MP_qb_dn_S lab=vdd}
-C {lab_pin.sym} 1220 420 0 1 {name=l_MP_qb_dn_B lab=vdd}
-T {lvt turns on early in the x fall, 60 ps off t_on} 1340 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=MN_ck_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l_MN_ck_dn_D lab=qb_dn}
-C {lab_pin.sym} 1180 560 0 0 {name=l_MN_ck_dn_G lab=fdiv}
-C {lab_pin.sym} 1220 590 0 1 {name=l_MN_ck_dn_S lab=stack_dn}
-C {lab_pin.sym} 1220 560 0 1 {name=l_MN_ck_dn_B lab=vss}
-T {evaluate stack, overrides the keeper on the clock edge} 1340 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MN_x_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 1 {name=l_MN_x_dn_D lab=stack_dn}
-C {lab_pin.sym} 1180 700 0 0 {name=l_MN_x_dn_G lab=x_dn}
-C {lab_pin.sym} 1220 730 0 1 {name=l_MN_x_dn_S lab=vss}
-C {lab_pin.sym} 1220 700 0 1 {name=l_MN_x_dn_B lab=vss}
-T {evaluate stack, same size as the clocked device} 1340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 840 0 0 {name=MP_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l_MP_inv_dn_D lab=q_dn}
-C {lab_pin.sym} 1180 840 0 0 {name=l_MP_inv_dn_G lab=qb_dn}
-C {lab_pin.sym} 1220 810 0 1 {name=l_MP_inv_dn_S lab=vdd}
-C {lab_pin.sym} 1220 840 0 1 {name=l_MP_inv_dn_B lab=vdd}
-T {internal q, drives the reset NAND and both output paths} 1340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 980 0 0 {name=MN_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 950 0 1 {name=l_MN_inv_dn_D lab=q_dn}
-C {lab_pin.sym} 1180 980 0 0 {name=l_MN_inv_dn_G lab=qb_dn}
-C {lab_pin.sym} 1220 1010 0 1 {name=l_MN_inv_dn_S lab=vss}
-C {lab_pin.sym} 1220 980 0 1 {name=l_MN_inv_dn_B lab=vss}
-T {internal q pull-down, fast q fall shortens t_on} 1340 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1120 0 0 {name=MP_keep_dn L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1150 0 1 {name=l_MP_keep_dn_D lab=qb_dn}
-C {lab_pin.sym} 1180 1120 0 0 {name=l_MP_keep_dn_G lab=q_dn}
-C {lab_pin.sym} 1220 1090 0 1 {name=l_MP_keep_dn_S lab=vdd}
-C {lab_pin.sym} 1220 1120 0 1 {name=l_MP_keep_dn_B lab=vdd}
-T {weak keeper, long so the evaluate stack wins} 1340 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1260 0 0 {name=MN_keep_dn L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l_MN_keep_dn_D lab=qb_dn}
-C {lab_pin.sym} 1180 1260 0 0 {name=l_MN_keep_dn_G lab=q_dn}
-C {lab_pin.sym} 1220 1290 0 1 {name=l_MN_keep_dn_S lab=vss}
-C {lab_pin.sym} 1220 1260 0 1 {name=l_MN_keep_dn_B lab=vss}
-T {weak keeper holds qb low through long acquisition pulses} 1340 1250 0 0 0.2 0.2 {}
-T {up outputs} 2000 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP_buf_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l_MP_buf_up_D lab=qi_up}
-C {lab_pin.sym} 1980 0 0 0 {name=l_MP_buf_up_G lab=q_up}
-C {lab_pin.sym} 2020 -30 0 1 {name=l_MP_buf_up_S lab=vdd}
-C {lab_pin.sym} 2020 0 0 1 {name=l_MP_buf_up_B lab=vdd}
-T {first inverter of the true path} 2140 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 140 0 0 {name=MN_buf_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 110 0 1 {name=l_MN_buf_up_D lab=qi_up}
-C {lab_pin.sym} 1980 140 0 0 {name=l_MN_buf_up_G lab=q_up}
-C {lab_pin.sym} 2020 170 0 1 {name=l_MN_buf_up_S lab=vss}
-C {lab_pin.sym} 2020 140 0 1 {name=l_MN_buf_up_B lab=vss}
-T {first inverter of the true path} 2140 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 280 0 0 {name=MP_out_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 310 0 1 {name=l_MP_out_up_D lab=up}
-C {lab_pin.sym} 1980 280 0 0 {name=l_MP_out_up_G lab=qi_up}
-C {lab_pin.sym} 2020 250 0 1 {name=l_MP_out_up_S lab=vdd}
-C {lab_pin.sym} 2020 280 0 1 {name=l_MP_out_up_B lab=vdd}
-T {half size, the slower up edges cancel the pump switching offset (static phase 30 to 7 ps at tt)} 2140 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MN_out_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 390 0 1 {name=l_MN_out_up_D lab=up}
-C {lab_pin.sym} 1980 420 0 0 {name=l_MN_out_up_G lab=qi_up}
-C {lab_pin.sym} 2020 450 0 1 {name=l_MN_out_up_S lab=vss}
-C {lab_pin.sym} 2020 420 0 1 {name=l_MN_out_up_B lab=vss}
-T {half size, the slower up edges cancel the pump switching offset (static phase 30 to 7 ps at tt)} 2140 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 560 0 0 {name=MP_tg_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 590 0 1 {name=l_MP_tg_up_D lab=qt_up}
-C {lab_pin.sym} 1980 560 0 0 {name=l_MP_tg_up_G lab=vss}
-C {lab_pin.sym} 2020 530 0 1 {name=l_MP_tg_up_S lab=q_up}
-C {lab_pin.sym} 2020 560 0 1 {name=l_MP_tg_up_B lab=vdd}
-T {always-on pass gate stands in for one inverter delay} 2140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 700 0 0 {name=MN_tg_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 1 {name=l_MN_tg_up_D lab=qt_up}
-C {lab_pin.sym} 1980 700 0 0 {name=l_MN_tg_up_G lab=vdd}
-C {lab_pin.sym} 2020 730 0 1 {name=l_MN_tg_up_S lab=q_up}
-C {lab_pin.sym} 2020 700 0 1 {name=l_MN_tg_up_B lab=vss}
-T {always-on pass gate stands in for one inverter delay} 2140 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 840 0 0 {name=MP_outb_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l_MP_outb_up_D lab=upb}
-C {lab_pin.sym} 1980 840 0 0 {name=l_MP_outb_up_G lab=qt_up}
-C {lab_pin.sym} 2020 810 0 1 {name=l_MP_outb_up_S lab=vdd}
-C {lab_pin.sym} 2020 840 0 1 {name=l_MP_outb_up_B lab=vdd}
-T {half size, the slower up edges cancel the pump switching offset (static phase 30 to 7 ps at tt)} 2140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 980 0 0 {name=MN_outb_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 950 0 1 {name=l_MN_outb_up_D lab=upb}
-C {lab_pin.sym} 1980 980 0 0 {name=l_MN_outb_up_G lab=qt_up}
-C {lab_pin.sym} 2020 1010 0 1 {name=l_MN_outb_up_S lab=vss}
-C {lab_pin.sym} 2020 980 0 1 {name=l_MN_outb_up_B lab=vss}
-T {half size, the slower up edges cancel the pump switching offset (static phase 30 to 7 ps at tt)} 2140 970 0 0 0.2 0.2 {}
-T {down outputs} 2800 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP_buf_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 1 {name=l_MP_buf_dn_D lab=qi_dn}
-C {lab_pin.sym} 2780 0 0 0 {name=l_MP_buf_dn_G lab=q_dn}
-C {lab_pin.sym} 2820 -30 0 1 {name=l_MP_buf_dn_S lab=vdd}
-C {lab_pin.sym} 2820 0 0 1 {name=l_MP_buf_dn_B lab=vdd}
-T {first inverter of the true path} 2940 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 140 0 0 {name=MN_buf_dn L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 110 0 1 {name=l_MN_buf_dn_D lab=qi_dn}
-C {lab_pin.sym} 2780 140 0 0 {name=l_MN_buf_dn_G lab=q_dn}
-C {lab_pin.sym} 2820 170 0 1 {name=l_MN_buf_dn_S lab=vss}
-C {lab_pin.sym} 2820 140 0 1 {name=l_MN_buf_dn_B lab=vss}
-T {first inverter of the true path} 2940 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 280 0 0 {name=MP_out_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 310 0 1 {name=l_MP_out_dn_D lab=dn}
-C {lab_pin.sym} 2780 280 0 0 {name=l_MP_out_dn_G lab=qi_dn}
-C {lab_pin.sym} 2820 250 0 1 {name=l_MP_out_dn_S lab=vdd}
-C {lab_pin.sym} 2820 280 0 1 {name=l_MP_out_dn_B lab=vdd}
-T {twice size, drives the nfet switches and the dn wire} 2940 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 420 0 0 {name=MN_out_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 390 0 1 {name=l_MN_out_dn_D lab=dn}
-C {lab_pin.sym} 2780 420 0 0 {name=l_MN_out_dn_G lab=qi_dn}
-C {lab_pin.sym} 2820 450 0 1 {name=l_MN_out_dn_S lab=vss}
-C {lab_pin.sym} 2820 420 0 1 {name=l_MN_out_dn_B lab=vss}
-T {twice size, drives the nfet switches and the dn wire} 2940 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 560 0 0 {name=MP_tg_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 590 0 1 {name=l_MP_tg_dn_D lab=qt_dn}
-C {lab_pin.sym} 2780 560 0 0 {name=l_MP_tg_dn_G lab=vss}
-C {lab_pin.sym} 2820 530 0 1 {name=l_MP_tg_dn_S lab=q_dn}
-C {lab_pin.sym} 2820 560 0 1 {name=l_MP_tg_dn_B lab=vdd}
-T {always-on pass gate stands in for one inverter delay} 2940 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MN_tg_dn L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 670 0 1 {name=l_MN_tg_dn_D lab=qt_dn}
-C {lab_pin.sym} 2780 700 0 0 {name=l_MN_tg_dn_G lab=vdd}
-C {lab_pin.sym} 2820 730 0 1 {name=l_MN_tg_dn_S lab=q_dn}
-C {lab_pin.sym} 2820 700 0 1 {name=l_MN_tg_dn_B lab=vss}
-T {always-on pass gate stands in for one inverter delay} 2940 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 840 0 0 {name=MP_outb_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l_MP_outb_dn_D lab=dnb}
-C {lab_pin.sym} 2780 840 0 0 {name=l_MP_outb_dn_G lab=qt_dn}
-C {lab_pin.sym} 2820 810 0 1 {name=l_MP_outb_dn_S lab=vdd}
-C {lab_pin.sym} 2820 840 0 1 {name=l_MP_outb_dn_B lab=vdd}
-T {twice size, drives the nfet switches and the dn wire} 2940 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 980 0 0 {name=MN_outb_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 950 0 1 {name=l_MN_outb_dn_D lab=dnb}
-C {lab_pin.sym} 2780 980 0 0 {name=l_MN_outb_dn_G lab=qt_dn}
-C {lab_pin.sym} 2820 1010 0 1 {name=l_MN_outb_dn_S lab=vss}
-C {lab_pin.sym} 2820 980 0 1 {name=l_MN_outb_dn_B lab=vss}
-T {twice size, drives the nfet switches and the dn wire} 2940 970 0 0 0.2 0.2 {}
-T {reset gate and delay} 3600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MP_and_a L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 30 0 1 {name=l_MP_and_a_D lab=both_b}
-C {lab_pin.sym} 3580 0 0 0 {name=l_MP_and_a_G lab=q_up}
-C {lab_pin.sym} 3620 -30 0 1 {name=l_MP_and_a_S lab=vdd}
-C {lab_pin.sym} 3620 0 0 1 {name=l_MP_and_a_B lab=vdd}
-T {NAND of both internal outputs} 3740 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 140 0 0 {name=MP_and_b L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 1 {name=l_MP_and_b_D lab=both_b}
-C {lab_pin.sym} 3580 140 0 0 {name=l_MP_and_b_G lab=q_dn}
-C {lab_pin.sym} 3620 110 0 1 {name=l_MP_and_b_S lab=vdd}
-C {lab_pin.sym} 3620 140 0 1 {name=l_MP_and_b_B lab=vdd}
-T {NAND of both internal outputs} 3740 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 280 0 0 {name=MN_and_a L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 250 0 1 {name=l_MN_and_a_D lab=both_b}
-C {lab_pin.sym} 3580 280 0 0 {name=l_MN_and_a_G lab=q_up}
-C {lab_pin.sym} 3620 310 0 1 {name=l_MN_and_a_S lab=and_mid}
-C {lab_pin.sym} 3620 280 0 1 {name=l_MN_and_a_B lab=vss}
-T {NAND series stack, twice the pull-up} 3740 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 420 0 0 {name=MN_and_b L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 390 0 1 {name=l_MN_and_b_D lab=and_mid}
-C {lab_pin.sym} 3580 420 0 0 {name=l_MN_and_b_G lab=q_dn}
-C {lab_pin.sym} 3620 450 0 1 {name=l_MN_and_b_S lab=vss}
-C {lab_pin.sym} 3620 420 0 1 {name=l_MN_and_b_B lab=vss}
-T {NAND series stack, twice the pull-up} 3740 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 560 0 0 {name=MP_delay_1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 590 0 1 {name=l_MP_delay_1_D lab=delay_1}
-C {lab_pin.sym} 3580 560 0 0 {name=l_MP_delay_1_G lab=both_b}
-C {lab_pin.sym} 3620 530 0 1 {name=l_MP_delay_1_S lab=vdd}
-C {lab_pin.sym} 3620 560 0 1 {name=l_MP_delay_1_B lab=vdd}
-T {reset delay, 110 ps at ss_hot, puts t_on at 360 ps against 400 ps max} 3740 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 700 0 0 {name=MN_delay_1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 670 0 1 {name=l_MN_delay_1_D lab=delay_1}
-C {lab_pin.sym} 3580 700 0 0 {name=l_MN_delay_1_G lab=both_b}
-C {lab_pin.sym} 3620 730 0 1 {name=l_MN_delay_1_S lab=vss}
-C {lab_pin.sym} 3620 700 0 1 {name=l_MN_delay_1_B lab=vss}
-T {reset delay, 110 ps at ss_hot, puts t_on at 360 ps against 400 ps max} 3740 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 840 0 0 {name=MP_delay_2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 870 0 1 {name=l_MP_delay_2_D lab=both_delayed}
-C {lab_pin.sym} 3580 840 0 0 {name=l_MP_delay_2_G lab=delay_1}
-C {lab_pin.sym} 3620 810 0 1 {name=l_MP_delay_2_S lab=vdd}
-C {lab_pin.sym} 3620 840 0 1 {name=l_MP_delay_2_B lab=vdd}
-T {reset delay, 110 ps at ss_hot, puts t_on at 360 ps against 400 ps max} 3740 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 980 0 0 {name=MN_delay_2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 950 0 1 {name=l_MN_delay_2_D lab=both_delayed}
-C {lab_pin.sym} 3580 980 0 0 {name=l_MN_delay_2_G lab=delay_1}
-C {lab_pin.sym} 3620 1010 0 1 {name=l_MN_delay_2_S lab=vss}
-C {lab_pin.sym} 3620 980 0 1 {name=l_MN_delay_2_B lab=vss}
-T {reset delay, 110 ps at ss_hot, puts t_on at 360 ps against 400 ps max} 3740 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1120 0 0 {name=MP_rst_a L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1150 0 1 {name=l_MP_rst_a_D lab=rst}
-C {lab_pin.sym} 3580 1120 0 0 {name=l_MP_rst_a_G lab=both_delayed}
-C {lab_pin.sym} 3620 1090 0 1 {name=l_MP_rst_a_S lab=vdd}
-C {lab_pin.sym} 3620 1120 0 1 {name=l_MP_rst_a_B lab=vdd}
-T {rst = both high or en low, drives both clear devices} 3740 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1260 0 0 {name=MP_rst_b L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1290 0 1 {name=l_MP_rst_b_D lab=rst}
-C {lab_pin.sym} 3580 1260 0 0 {name=l_MP_rst_b_G lab=en}
-C {lab_pin.sym} 3620 1230 0 1 {name=l_MP_rst_b_S lab=vdd}
-C {lab_pin.sym} 3620 1260 0 1 {name=l_MP_rst_b_B lab=vdd}
-T {en low holds both flops in reset} 3740 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1400 0 0 {name=MN_rst_a L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1370 0 1 {name=l_MN_rst_a_D lab=rst}
-C {lab_pin.sym} 3580 1400 0 0 {name=l_MN_rst_a_G lab=both_delayed}
-C {lab_pin.sym} 3620 1430 0 1 {name=l_MN_rst_a_S lab=rst_mid}
-C {lab_pin.sym} 3620 1400 0 1 {name=l_MN_rst_a_B lab=vss}
-T {NAND series stack, twice the pull-up} 3740 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1540 0 0 {name=MN_rst_b L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1510 0 1 {name=l_MN_rst_b_D lab=rst_mid}
-C {lab_pin.sym} 3580 1540 0 0 {name=l_MN_rst_b_G lab=en}
-C {lab_pin.sym} 3620 1570 0 1 {name=l_MN_rst_b_S lab=vss}
-C {lab_pin.sym} 3620 1540 0 1 {name=l_MN_rst_b_B lab=vss}
-T {NAND series stack, twice the pull-up} 3740 1530 0 0 0.2 0.2 {}
-T {wires} 4400 -140 0 0 0.3 0.3 {}
-C {capa.sym} 4400 0 0 0 {name=C_wire_up m=1 value=3f}
-C {lab_pin.sym} 4400 -30 1 0 {name=l_C_wire_up_p lab=up}
-C {lab_pin.sym} 4400 30 3 0 {name=l_C_wire_up_m lab=vss}
-T {3 fF, short route to the pump switches} 4540 -10 0 0 0.2 0.2 {}
-C {capa.sym} 4400 140 0 0 {name=C_wire_upb m=1 value=3f}
-C {lab_pin.sym} 4400 110 1 0 {name=l_C_wire_upb_p lab=upb}
-C {lab_pin.sym} 4400 170 3 0 {name=l_C_wire_upb_m lab=vss}
-T {3 fF, short route to the pump switches} 4540 130 0 0 0.2 0.2 {}
-C {capa.sym} 4400 280 0 0 {name=C_wire_dn m=1 value=3f}
-C {lab_pin.sym} 4400 250 1 0 {name=l_C_wire_dn_p lab=dn}
-C {lab_pin.sym} 4400 310 3 0 {name=l_C_wire_dn_m lab=vss}
-T {3 fF, short route to the pump switches} 4540 270 0 0 0.2 0.2 {}
-C {capa.sym} 4400 420 0 0 {name=C_wire_dnb m=1 value=3f}
-C {lab_pin.sym} 4400 390 1 0 {name=l_C_wire_dnb_p lab=dnb}
-C {lab_pin.sym} 4400 450 3 0 {name=l_C_wire_dnb_m lab=vss}
-T {3 fF, short route to the pump switches} 4540 410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 140 0 1 {name=l2 sig_type=std_logic lab=vdd}
+T {opens the precharge path during reset} 440 146 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN_clr_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 300 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {clears x, twice the precharge stack for a fast reset} 440 306 0 0 0.2 0.2 {}
+N 420 -30 420 -60 {lab=vdd}
+C {lab_pin.sym} 420 -60 3 0 {name=l4 sig_type=std_logic lab=vdd}
+N 420 30 420 110 {lab=pre_up}
+N 420 170 420 270 {lab=x_up}
+N 420 330 420 360 {lab=vss}
+C {lab_pin.sym} 420 360 1 0 {name=l5 sig_type=std_logic lab=vss}
+N 360 0 380 0 {lab=ref}
+C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=ref}
+N 360 140 380 140 {lab=rst}
+C {lab_pin.sym} 360 140 0 0 {name=l7 sig_type=std_logic lab=rst}
+N 360 300 380 300 {lab=rst}
+C {lab_pin.sym} 360 300 0 0 {name=l8 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP_qb_up L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
+T {lvt turns on early in the x fall, 60 ps off t_on} 1040 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MN_ck_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 160 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {evaluate stack, overrides the keeper on the clock edge} 1040 166 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN_x_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 300 0 1 {name=l11 sig_type=std_logic lab=vss}
+T {evaluate stack, same size as the clocked device} 1040 306 0 0 0.2 0.2 {}
+N 1020 -30 1020 -60 {lab=vdd}
+N 420 -60 1020 -60 {lab=vdd}
+N 1020 30 1020 130 {lab=qb_up}
+N 1020 190 1020 270 {lab=stack_up}
+N 1020 330 1020 360 {lab=vss}
+N 420 360 1020 360 {lab=vss}
+N 960 160 980 160 {lab=ref}
+C {lab_pin.sym} 960 160 0 0 {name=l12 sig_type=std_logic lab=ref}
+N 420 220 700 220 {lab=x_up}
+N 700 220 700 0 {lab=x_up}
+N 700 0 980 0 {lab=x_up}
+N 700 220 700 300 {lab=x_up}
+N 700 300 980 300 {lab=x_up}
+C {lab_pin.sym} 700 220 0 0 {name=l13 sig_type=std_logic lab=x_up}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP_inv_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {internal q, drives the reset NAND and both output paths} 1540 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MN_inv_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 160 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {internal q pull-down, fast q fall shortens t_on} 1540 166 0 0 0.2 0.2 {}
+N 1520 -30 1520 -60 {lab=vdd}
+N 1020 -60 1520 -60 {lab=vdd}
+N 1520 30 1520 130 {lab=q_up}
+N 1520 190 1520 360 {lab=vss}
+N 1020 360 1520 360 {lab=vss}
+N 1020 80 1400 80 {lab=qb_up}
+N 1400 0 1400 160 {lab=qb_up}
+N 1400 0 1480 0 {lab=qb_up}
+N 1400 160 1480 160 {lab=qb_up}
+C {lab_pin.sym} 1400 80 0 0 {name=l16 sig_type=std_logic lab=qb_up}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP_keep_up L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 0 0 1 {name=l17 sig_type=std_logic lab=vdd}
+T {weak keeper, long so the evaluate stack wins} 2140 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=MN_keep_up L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 160 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {weak keeper holds qb low through long acquisition pulses} 2140 166 0 0 0.2 0.2 {}
+N 2120 -30 2120 -60 {lab=vdd}
+N 1520 -60 2120 -60 {lab=vdd}
+N 2120 30 2120 130 {lab=qb_up}
+C {lab_pin.sym} 2120 80 0 1 {name=l19 sig_type=std_logic lab=qb_up}
+N 2120 190 2120 360 {lab=vss}
+N 1520 360 2120 360 {lab=vss}
+N 1520 80 2020 80 {lab=q_up}
+N 2020 0 2020 160 {lab=q_up}
+N 2020 0 2080 0 {lab=q_up}
+N 2020 160 2080 160 {lab=q_up}
+C {lab_pin.sym} 2020 80 0 0 {name=l20 sig_type=std_logic lab=q_up}
+T {dn flop} 400 600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP_pre_ck_dn L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 800 0 1 {name=l21 sig_type=std_logic lab=vdd}
+T {precharges x while the clock is low} 440 806 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 940 0 0 {name=MP_pre_rst_dn L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 940 0 1 {name=l22 sig_type=std_logic lab=vdd}
+T {opens the precharge path during reset} 440 946 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MN_clr_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1100 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {clears x, twice the precharge stack for a fast reset} 440 1106 0 0 0.2 0.2 {}
+N 420 770 420 740 {lab=vdd}
+C {lab_pin.sym} 420 740 3 0 {name=l24 sig_type=std_logic lab=vdd}
+N 420 830 420 910 {lab=pre_dn}
+N 420 970 420 1070 {lab=x_dn}
+N 420 1130 420 1160 {lab=vss}
+C {lab_pin.sym} 420 1160 1 0 {name=l25 sig_type=std_logic lab=vss}
+N 360 800 380 800 {lab=fdiv}
+C {lab_pin.sym} 360 800 0 0 {name=l26 sig_type=std_logic lab=fdiv}
+N 360 940 380 940 {lab=rst}
+C {lab_pin.sym} 360 940 0 0 {name=l27 sig_type=std_logic lab=rst}
+N 360 1100 380 1100 {lab=rst}
+C {lab_pin.sym} 360 1100 0 0 {name=l28 sig_type=std_logic lab=rst}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=MP_qb_dn L=0.35 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 800 0 1 {name=l29 sig_type=std_logic lab=vdd}
+T {lvt turns on early in the x fall, 60 ps off t_on} 1040 806 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 960 0 0 {name=MN_ck_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 960 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {evaluate stack, overrides the keeper on the clock edge} 1040 966 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MN_x_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1100 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {evaluate stack, same size as the clocked device} 1040 1106 0 0 0.2 0.2 {}
+N 1020 770 1020 740 {lab=vdd}
+N 420 740 1020 740 {lab=vdd}
+N 1020 830 1020 930 {lab=qb_dn}
+N 1020 990 1020 1070 {lab=stack_dn}
+N 1020 1130 1020 1160 {lab=vss}
+N 420 1160 1020 1160 {lab=vss}
+N 960 960 980 960 {lab=fdiv}
+C {lab_pin.sym} 960 960 0 0 {name=l32 sig_type=std_logic lab=fdiv}
+N 420 1020 700 1020 {lab=x_dn}
+N 700 1020 700 800 {lab=x_dn}
+N 700 800 980 800 {lab=x_dn}
+N 700 1020 700 1100 {lab=x_dn}
+N 700 1100 980 1100 {lab=x_dn}
+C {lab_pin.sym} 700 1020 0 0 {name=l33 sig_type=std_logic lab=x_dn}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MP_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 800 0 1 {name=l34 sig_type=std_logic lab=vdd}
+T {internal q, drives the reset NAND and both output paths} 1540 806 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MN_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 960 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {internal q pull-down, fast q fall shortens t_on} 1540 966 0 0 0.2 0.2 {}
+N 1520 770 1520 740 {lab=vdd}
+N 1020 740 1520 740 {lab=vdd}
+N 1520 830 1520 930 {lab=q_dn}
+N 1520 990 1520 1160 {lab=vss}
+N 1020 1160 1520 1160 {lab=vss}
+N 1020 880 1400 880 {lab=qb_dn}
+N 1400 800 1400 960 {lab=qb_dn}
+N 1400 800 1480 800 {lab=qb_dn}
+N 1400 960 1480 960 {lab=qb_dn}
+C {lab_pin.sym} 1400 880 0 0 {name=l36 sig_type=std_logic lab=qb_dn}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MP_keep_dn L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 800 0 1 {name=l37 sig_type=std_logic lab=vdd}
+T {weak keeper, long so the evaluate stack wins} 2140 806 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MN_keep_dn L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 960 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {weak keeper holds qb low through long acquisition pulses} 2140 966 0 0 0.2 0.2 {}
+N 2120 770 2120 740 {lab=vdd}
+N 1520 740 2120 740 {lab=vdd}
+N 2120 830 2120 930 {lab=qb_dn}
+C {lab_pin.sym} 2120 880 0 1 {name=l39 sig_type=std_logic lab=qb_dn}
+N 2120 990 2120 1160 {lab=vss}
+N 1520 1160 2120 1160 {lab=vss}
+N 1520 880 2020 880 {lab=q_dn}
+N 2020 800 2020 960 {lab=q_dn}
+N 2020 800 2080 800 {lab=q_dn}
+N 2020 960 2080 960 {lab=q_dn}
+C {lab_pin.sym} 2020 880 0 0 {name=l40 sig_type=std_logic lab=q_dn}
+T {up outputs} 2800 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP_buf_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 0 0 1 {name=l41 sig_type=std_logic lab=vdd}
+T {first inverter of the true path} 2840 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MN_buf_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 160 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP_out_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 0 0 1 {name=l43 sig_type=std_logic lab=vdd}
+T {half the down driver, the slower up edges cancel the pump switching offset} 3240 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 160 0 0 {name=MN_out_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 160 0 1 {name=l44 sig_type=std_logic lab=vss}
+N 2820 -30 2820 -60 {lab=vdd}
+N 3220 -30 3220 -60 {lab=vdd}
+N 2820 -60 3220 -60 {lab=vdd}
+C {lab_pin.sym} 2820 -60 3 0 {name=l45 sig_type=std_logic lab=vdd}
+N 2820 190 2820 220 {lab=vss}
+N 3220 190 3220 220 {lab=vss}
+N 2820 220 3220 220 {lab=vss}
+C {lab_pin.sym} 2820 220 1 0 {name=l46 sig_type=std_logic lab=vss}
+N 2780 0 2780 160 {lab=q_up}
+N 2760 80 2780 80 {lab=q_up}
+C {lab_pin.sym} 2760 80 0 0 {name=l47 sig_type=std_logic lab=q_up}
+N 2820 30 2820 130 {lab=qi_up}
+N 2820 80 3140 80 {lab=qi_up}
+N 3140 0 3140 160 {lab=qi_up}
+N 3140 0 3180 0 {lab=qi_up}
+N 3140 160 3180 160 {lab=qi_up}
+N 3220 30 3220 130 {lab=up}
+N 3220 80 3320 80 {lab=up}
+C {lab_pin.sym} 3320 80 0 1 {name=l48 sig_type=std_logic lab=up}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MP_tg_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 400 0 1 {name=l49 sig_type=std_logic lab=vdd}
+T {always-on pass gate stands in for one inverter delay} 2840 406 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 560 0 0 {name=MN_tg_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 560 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 2760 400 2780 400 {lab=vss}
+C {lab_pin.sym} 2760 400 0 0 {name=l51 sig_type=std_logic lab=vss}
+N 2760 560 2780 560 {lab=vdd}
+C {lab_pin.sym} 2760 560 0 0 {name=l52 sig_type=std_logic lab=vdd}
+N 2820 370 2820 350 {lab=q_up}
+C {lab_pin.sym} 2820 350 0 1 {name=l53 sig_type=std_logic lab=q_up}
+N 2820 590 2820 610 {lab=q_up}
+C {lab_pin.sym} 2820 610 0 1 {name=l54 sig_type=std_logic lab=q_up}
+N 2820 430 2820 530 {lab=qt_up}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MP_outb_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 400 0 1 {name=l55 sig_type=std_logic lab=vdd}
+T {half the down driver, the slower up edges cancel the pump switching offset} 3240 406 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 560 0 0 {name=MN_outb_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 560 0 1 {name=l56 sig_type=std_logic lab=vss}
+N 3220 370 3220 340 {lab=vdd}
+C {lab_pin.sym} 3220 340 3 0 {name=l57 sig_type=std_logic lab=vdd}
+N 3220 590 3220 620 {lab=vss}
+C {lab_pin.sym} 3220 620 1 0 {name=l58 sig_type=std_logic lab=vss}
+N 2820 480 3140 480 {lab=qt_up}
+N 3140 400 3140 560 {lab=qt_up}
+N 3140 400 3180 400 {lab=qt_up}
+N 3140 560 3180 560 {lab=qt_up}
+N 3220 430 3220 530 {lab=upb}
+N 3220 480 3320 480 {lab=upb}
+C {lab_pin.sym} 3320 480 0 1 {name=l59 sig_type=std_logic lab=upb}
+C {capa.sym} 3520 140 0 0 {name=C_wire_up m=1 value=3f}
+N 3320 80 3520 80 {lab=up}
+N 3520 80 3520 110 {lab=up}
+N 3520 170 3520 190 {lab=vss}
+C {lab_pin.sym} 3520 190 1 0 {name=l60 sig_type=std_logic lab=vss}
+C {capa.sym} 3520 540 0 0 {name=C_wire_upb m=1 value=3f}
+N 3320 480 3520 480 {lab=upb}
+N 3520 480 3520 510 {lab=upb}
+N 3520 570 3520 590 {lab=vss}
+C {lab_pin.sym} 3520 590 1 0 {name=l61 sig_type=std_logic lab=vss}
+T {3 fF, short route to the pump} 3560 140 0 0 0.2 0.2 {}
+T {dn outputs} 2800 700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_buf_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 900 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {first inverter of the true path} 2840 906 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1060 0 0 {name=MN_buf_dn L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1060 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 900 0 0 {name=MP_out_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 900 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {drives the nfet switches, whose gates swing to vctl plus Vt} 3240 906 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1060 0 0 {name=MN_out_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1060 0 1 {name=l65 sig_type=std_logic lab=vss}
+N 2820 870 2820 840 {lab=vdd}
+N 3220 870 3220 840 {lab=vdd}
+N 2820 840 3220 840 {lab=vdd}
+C {lab_pin.sym} 2820 840 3 0 {name=l66 sig_type=std_logic lab=vdd}
+N 2820 1090 2820 1120 {lab=vss}
+N 3220 1090 3220 1120 {lab=vss}
+N 2820 1120 3220 1120 {lab=vss}
+C {lab_pin.sym} 2820 1120 1 0 {name=l67 sig_type=std_logic lab=vss}
+N 2780 900 2780 1060 {lab=q_dn}
+N 2760 980 2780 980 {lab=q_dn}
+C {lab_pin.sym} 2760 980 0 0 {name=l68 sig_type=std_logic lab=q_dn}
+N 2820 930 2820 1030 {lab=qi_dn}
+N 2820 980 3140 980 {lab=qi_dn}
+N 3140 900 3140 1060 {lab=qi_dn}
+N 3140 900 3180 900 {lab=qi_dn}
+N 3140 1060 3180 1060 {lab=qi_dn}
+N 3220 930 3220 1030 {lab=dn}
+N 3220 980 3320 980 {lab=dn}
+C {lab_pin.sym} 3320 980 0 1 {name=l69 sig_type=std_logic lab=dn}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1300 0 0 {name=MP_tg_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1300 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {always-on pass gate stands in for one inverter delay} 2840 1306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1460 0 0 {name=MN_tg_dn L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1460 0 1 {name=l71 sig_type=std_logic lab=vss}
+N 2760 1300 2780 1300 {lab=vss}
+C {lab_pin.sym} 2760 1300 0 0 {name=l72 sig_type=std_logic lab=vss}
+N 2760 1460 2780 1460 {lab=vdd}
+C {lab_pin.sym} 2760 1460 0 0 {name=l73 sig_type=std_logic lab=vdd}
+N 2820 1270 2820 1250 {lab=q_dn}
+C {lab_pin.sym} 2820 1250 0 1 {name=l74 sig_type=std_logic lab=q_dn}
+N 2820 1490 2820 1510 {lab=q_dn}
+C {lab_pin.sym} 2820 1510 0 1 {name=l75 sig_type=std_logic lab=q_dn}
+N 2820 1330 2820 1430 {lab=qt_dn}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1300 0 0 {name=MP_outb_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1300 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {drives the nfet switches, whose gates swing to vctl plus Vt} 3240 1306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1460 0 0 {name=MN_outb_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1460 0 1 {name=l77 sig_type=std_logic lab=vss}
+N 3220 1270 3220 1240 {lab=vdd}
+C {lab_pin.sym} 3220 1240 3 0 {name=l78 sig_type=std_logic lab=vdd}
+N 3220 1490 3220 1520 {lab=vss}
+C {lab_pin.sym} 3220 1520 1 0 {name=l79 sig_type=std_logic lab=vss}
+N 2820 1380 3140 1380 {lab=qt_dn}
+N 3140 1300 3140 1460 {lab=qt_dn}
+N 3140 1300 3180 1300 {lab=qt_dn}
+N 3140 1460 3180 1460 {lab=qt_dn}
+N 3220 1330 3220 1430 {lab=dnb}
+N 3220 1380 3320 1380 {lab=dnb}
+C {lab_pin.sym} 3320 1380 0 1 {name=l80 sig_type=std_logic lab=dnb}
+C {capa.sym} 3520 1040 0 0 {name=C_wire_dn m=1 value=3f}
+N 3320 980 3520 980 {lab=dn}
+N 3520 980 3520 1010 {lab=dn}
+N 3520 1070 3520 1090 {lab=vss}
+C {lab_pin.sym} 3520 1090 1 0 {name=l81 sig_type=std_logic lab=vss}
+C {capa.sym} 3520 1440 0 0 {name=C_wire_dnb m=1 value=3f}
+N 3320 1380 3520 1380 {lab=dnb}
+N 3520 1380 3520 1410 {lab=dnb}
+N 3520 1470 3520 1490 {lab=vss}
+C {lab_pin.sym} 3520 1490 1 0 {name=l82 sig_type=std_logic lab=vss}
+T {3 fF, short route to the pump} 3560 1040 0 0 0.2 0.2 {}
+T {reset gate and delay} 400 1500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1700 0 0 {name=MP_and_a L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1700 0 1 {name=l83 sig_type=std_logic lab=vdd}
+T {NAND of both internal outputs} 440 1706 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=MP_and_b L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1700 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1860 0 0 {name=MN_and_a L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1860 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {NAND series stack, twice the pull-up} 440 1866 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=MN_and_b L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2000 0 1 {name=l86 sig_type=std_logic lab=vss}
+N 420 1670 420 1640 {lab=vdd}
+N 620 1670 620 1640 {lab=vdd}
+N 420 1640 620 1640 {lab=vdd}
+C {lab_pin.sym} 420 1640 3 0 {name=l87 sig_type=std_logic lab=vdd}
+N 420 1730 420 1830 {lab=both_b}
+N 620 1730 620 1780 {lab=both_b}
+N 420 1780 620 1780 {lab=both_b}
+N 420 1890 420 1970 {lab=and_mid}
+N 420 2030 420 2060 {lab=vss}
+C {lab_pin.sym} 420 2060 1 0 {name=l88 sig_type=std_logic lab=vss}
+N 360 1700 380 1700 {lab=q_up}
+C {lab_pin.sym} 360 1700 0 0 {name=l89 sig_type=std_logic lab=q_up}
+N 360 1860 380 1860 {lab=q_up}
+C {lab_pin.sym} 360 1860 0 0 {name=l90 sig_type=std_logic lab=q_up}
+N 560 1700 580 1700 {lab=q_dn}
+C {lab_pin.sym} 560 1700 0 0 {name=l91 sig_type=std_logic lab=q_dn}
+N 360 2000 380 2000 {lab=q_dn}
+C {lab_pin.sym} 360 2000 0 0 {name=l92 sig_type=std_logic lab=q_dn}
+N 620 1780 820 1780 {lab=both_b}
+C {lab_pin.sym} 820 1780 0 1 {name=l93 sig_type=std_logic lab=both_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1700 0 0 {name=MP_delay_1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1700 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {reset delay, 110 ps at ss_hot, puts t_on at 360 ps against 400 ps max} 1340 1706 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1860 0 0 {name=MN_delay_1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1860 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1700 0 0 {name=MP_delay_2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1700 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1860 0 0 {name=MN_delay_2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1860 0 1 {name=l97 sig_type=std_logic lab=vss}
+N 1320 1670 1320 1640 {lab=vdd}
+N 1720 1670 1720 1640 {lab=vdd}
+N 1320 1640 1720 1640 {lab=vdd}
+C {lab_pin.sym} 1320 1640 3 0 {name=l98 sig_type=std_logic lab=vdd}
+N 1320 1890 1320 1920 {lab=vss}
+N 1720 1890 1720 1920 {lab=vss}
+N 1320 1920 1720 1920 {lab=vss}
+C {lab_pin.sym} 1320 1920 1 0 {name=l99 sig_type=std_logic lab=vss}
+N 1280 1700 1280 1860 {lab=both_b}
+N 1260 1780 1280 1780 {lab=both_b}
+C {lab_pin.sym} 1260 1780 0 0 {name=l100 sig_type=std_logic lab=both_b}
+N 1320 1730 1320 1830 {lab=delay_1}
+N 1320 1780 1640 1780 {lab=delay_1}
+N 1640 1700 1640 1860 {lab=delay_1}
+N 1640 1700 1680 1700 {lab=delay_1}
+N 1640 1860 1680 1860 {lab=delay_1}
+N 1720 1730 1720 1830 {lab=both_delayed}
+N 1720 1780 1820 1780 {lab=both_delayed}
+C {lab_pin.sym} 1820 1780 0 1 {name=l101 sig_type=std_logic lab=both_delayed}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1700 0 0 {name=MP_rst_a L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1700 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {rst = both high or en low, drives both clear devices} 2340 1706 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1700 0 0 {name=MP_rst_b L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1700 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1860 0 0 {name=MN_rst_a L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1860 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {NAND series stack, twice the pull-up} 2340 1866 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MN_rst_b L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2000 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {en low holds both flops in reset} 2340 2006 0 0 0.2 0.2 {}
+N 2320 1670 2320 1640 {lab=vdd}
+N 2520 1670 2520 1640 {lab=vdd}
+N 2320 1640 2520 1640 {lab=vdd}
+C {lab_pin.sym} 2320 1640 3 0 {name=l106 sig_type=std_logic lab=vdd}
+N 2320 1730 2320 1830 {lab=rst}
+N 2520 1730 2520 1780 {lab=rst}
+N 2320 1780 2520 1780 {lab=rst}
+N 2320 1890 2320 1970 {lab=rst_mid}
+N 2320 2030 2320 2060 {lab=vss}
+C {lab_pin.sym} 2320 2060 1 0 {name=l107 sig_type=std_logic lab=vss}
+N 2260 1700 2280 1700 {lab=both_delayed}
+C {lab_pin.sym} 2260 1700 0 0 {name=l108 sig_type=std_logic lab=both_delayed}
+N 2260 1860 2280 1860 {lab=both_delayed}
+C {lab_pin.sym} 2260 1860 0 0 {name=l109 sig_type=std_logic lab=both_delayed}
+N 2460 1700 2480 1700 {lab=en}
+C {lab_pin.sym} 2460 1700 0 0 {name=l110 sig_type=std_logic lab=en}
+N 2260 2000 2280 2000 {lab=en}
+C {lab_pin.sym} 2260 2000 0 0 {name=l111 sig_type=std_logic lab=en}
+N 2520 1780 2720 1780 {lab=rst}
+C {lab_pin.sym} 2720 1780 0 1 {name=l112 sig_type=std_logic lab=rst}
