@@ -6,7 +6,6 @@ S {}
 E {}
 T {----------------------------------------------------------------
 bias.sch: beta-multiplier bias with start-up
-Written by xschem/draw/bias.py. Edit the table there and rerun.
 ----------------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=en}
 C {opin.sym} 0 40 0 0 {name=p2 lab=ibias_cp}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {----------------------------------------------------------------
 outbuf.sch: tapered inverter chain into 100 fF
-Written by xschem/draw/vco.py. Edit the table there and rerun.
 ----------------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=ck}
 C {opin.sym} 0 40 0 0 {name=p2 lab=out}

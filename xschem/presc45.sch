@@ -6,7 +6,6 @@ S {}
 E {}
 T {----------------------------------------------------------------
 presc45.sch: TSPC divide-by-4/5 prescaler
-Written by xschem/draw/divider.py. Edit the table there and rerun.
 ----------------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
 T {rst holds q2 and pck high. With mc high the prescaler then waits one ck edge
 into a divide-by-5 cycle, so the first pck edge comes on the fourth ck edge after rst falls.} 0 -340 0 0 0.25 0.25 {}

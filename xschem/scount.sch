@@ -6,7 +6,6 @@ S {}
 E {}
 T {----------------------------------------------------------------
 scount.sch: TSPC swallow counter driving the modulus
-Written by xschem/draw/divider.py. Edit the table there and rerun.
 ----------------------------------------------------------------} 0 -560 0 0 0.4 0.4 {}
 T {While rst is high the count is forced to 1, so mc is high for the first
 prescaler cycle after release, which makes the first fdiv edge exactly N ck edges late.} 0 -340 0 0 0.25 0.25 {}
