@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# characterise.py: block tables and the transistor lock run
+# characterise.py: block tables, model parameters and the lock run
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -11,22 +11,45 @@ import re
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
 import measure  # noqa: E402
+import noise_budget  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 F_REF = 50e6
-N_LOCK = 20
-P_LOCK, S_LOCK = 5, 0
-FC_TARGET = 2.5e6
+T_REF = 1 / F_REF
+DIVIDES = {18: (4, 2), 20: (5, 0), 22: (5, 2)}
 
-BLOCKS = ["bias", "pfd", "cp", "lf", "vco", "outbuf", "divider"]
-DIVIDER_CELLS = ["presc45", "pcount", "scount"]
+# ratio of the lock run and sign of its start error (+1: ref leads)
+LOCK_PLAN = {"tt": (20, +1), "ss_hot": (22, -1), "ff_cold": (18, +1)}
+
+# ---- wake sequence ----------------------------------------------------------
+WAKE_EDGE = 10e-9            # ref edge k = 0 at the source
+LOGIC_DELAY = 0.3e-9         # controls follow their ref edge by this
+WAKE_CYCLES = 2              # W
+BOOST_CYCLES = 40
+RELOCK_LIMIT = 1e-6
+JUDGE_CYCLES = 10
+START_ERROR = 1.2e-9         # least start error aimed at; the row asks for 1 ns
+
+# ---- calibration rule of pll_ctrl ------------------------------------------
+SEARCH_WINDOW = 128
+GAIN_WINDOW = 1024
+MULTIPLIERS = range(11, 45)
+ICP_OFFSET = 12
+
+# ring grid in fractions of VDD; None marks the three preset taps
+GRID = [0.30, 0.35, 0.40, None, None, None, 0.60, 0.65, 0.70]
+MID = 4
+FILTER_FRACTIONS = [0.3, 0.4, 0.5, 0.6, 0.7]
+FILTER_SWEEP = np.logspace(3, 9, 61)
+TIMING_POINTS = re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)")
+ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)")
 
 
 class RunError(RuntimeError):
@@ -41,250 +64,281 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-# ---- netlists -------------------------------------------------------------
+def code_values(prefix, value, width):
+    """.param values of a code's bits, most significant first."""
+    return {f"{prefix}{width - 1 - index}": bit for index, bit in enumerate(bits(value, width))}
+
+
+# ---- decks ------------------------------------------------------------------
 
 class Setup:
-    """Paths of the header, the cells and the run folder, and the corner."""
+    """Header, cell netlist, run folder and corner of one bench run."""
 
-    def __init__(self, header, cells, folder, vdd, corner, behavioural=()):
+    def __init__(self, header, cells, folder, vdd, corner):
         self.header = header
         self.cells = cells
         self.folder = folder
         self.vdd = vdd
         self.corner = corner
-        self.behavioural = set(behavioural)
-
-    def includes(self, blocks):
-        lines = [f".include {self.header}"]
-        if self.cells:
-            lines.append(f".include {self.cells}")
-        for block in blocks:
-            if block in self.behavioural:
-                lines.append(f".include {ROOT}/benches/behavioural/{block}.spice")
-            elif block == "divider":
-                lines.append(f".include {ROOT}/spice/divider.spice")
-        return "\n".join(lines)
+        self.points = 0
 
 
-def cell_bundle(folder, transistor):
-    """One file holding the leaf netlists of the blocks run on transistors."""
-    cells = []
-    for block in transistor:
-        cells += DIVIDER_CELLS if block == "divider" else [block]
-    path = os.path.join(folder, "cells.spice")
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def snapshot(cells, folder):
+    """The cell netlist with its includes copied in, so that every deck of the
+    run simulates the same netlists even if they are rebuilt meanwhile."""
+    if not os.path.isfile(cells):
+        raise RunError(f"no cell netlist {cells}")
+    lines = []
+    with open(cells) as handle:
+        for line in handle:
+            found = INCLUDE.match(line)
+            if not found:
+                lines.append(line)
+                continue
+            path = os.path.join(os.path.dirname(os.path.abspath(cells)), found.group(1))
+            if not os.path.isfile(path):
+                raise RunError(f"{cells}: no included file {path}")
+            with open(path) as part:
+                lines.append(f"* ---- {found.group(1)}\n" + part.read() + "\n")
+    path = os.path.join(folder, "cells_snapshot.spice")
     with open(path, "w") as handle:
-        for cell in cells:
-            source = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
-            if not os.path.isfile(source):
-                raise RunError(f"no netlist {source}")
-            with open(source) as part:
-                handle.write(part.read() + "\n")
+        handle.write("".join(lines))
     return path
 
 
-# ---- ngspice --------------------------------------------------------------
-
-FATAL = re.compile(r"(?im)^\s*(error|.*timestep too small|.*singular matrix|.*no such vector|.*not found"
-                   r"|warning from checkvalid|warning : ic on non-existent node)")
-
-
-def ngspice(setup, name, text):
-    deck = os.path.join(setup.folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    started = time.time()
-    done = subprocess.run(["ngspice", "-b", deck], cwd=setup.folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    with open(os.path.join(setup.folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if done.returncode != 0:
-        raise RunError(f"{name}: ngspice exit {done.returncode}")
-    fault = FATAL.search(output)
-    if fault:
-        raise RunError(f"{name}: {fault.group(0).strip()}")
-    log(f"{name}: {time.time() - started:.1f} s")
+def run(setup, name, values=None, tag=None):
+    """Run benches/NAME.sp and add its accepted time points to the count."""
+    os.environ.setdefault("ROOT", ROOT)
+    try:
+        output = decks.run_deck(name, setup.folder, setup.header, setup.cells, values, tag)
+    except decks.DeckError as error:
+        raise RunError(str(error)) from None
+    counts = TIMING_POINTS.findall(output)
+    if counts:
+        setup.points += int(counts[-1])
     return output
 
 
+def deck_file(setup, tag, name):
+    return os.path.join(setup.folder, tag, name)
+
+
 def rows(output, tag, count, width):
-    """Numbers echoed on lines that start with tag, exactly count rows of width."""
-    found = []
+    try:
+        return decks.rows(output, tag, count, width)
+    except decks.DeckError as error:
+        raise RunError(str(error)) from None
+
+
+# ---- preset taps ----------------------------------------------------------
+
+def preset_resistance(thevenin, series):
+    """Switch resistance r from the tap's source resistance at vctl.
+
+    The tap reaches vctl through r and C1's top through another r, and R joins
+    the two, so the resistance at vctl is r || (R + r).
+    """
+    if not (thevenin > 0 and series > 0 and thevenin < series):
+        raise RunError(f"preset: source resistance {thevenin:g} with R {series:g}")
+    b = series - 2 * thevenin
+    return (-b + math.sqrt(b * b + 4 * series * thevenin)) / 2
+
+
+def preset_table(setup):
+    output = run(setup, "table_preset")
+    taps = rows(output, "preset_tap", 3, 2)
+    if taps[:, 0].tolist() != [1, 2, 3]:
+        raise RunError("preset: taps out of order")
+    (thevenin,), = rows(output, "preset_source", 1, 1)
+    taps = taps[:, 1]
+    if not (0 < taps[0] < taps[1] < taps[2] < setup.vdd):
+        raise RunError(f"preset: taps {taps} not rising inside the supply")
+    return {"taps": taps, "thevenin": float(thevenin)}
+
+
+# ---- ring table -------------------------------------------------------------
+
+def ring_grid(vdd, taps):
+    grid, tap = [], iter(taps)
+    for fraction in GRID:
+        grid.append(float(next(tap)) if fraction is None else fraction * vdd)
+    if np.any(np.diff(grid) <= 0):
+        raise RunError(f"ring: grid {grid} is not rising")
+    return np.array(grid)
+
+
+def ring_table(setup, grid, targets):
+    """f(band, vctl), every band at the mid-rail tap and bands in reach of a
+    target over the whole grid. Points not run hold 0."""
+    targets = list(targets) + [targets[-1]] * (3 - len(targets))
+    values = {f"g{index}": float(level) for index, level in enumerate(grid)}
+    values.update(target_a=float(targets[0]), target_b=float(targets[1]), target_c=float(targets[2]))
+    output = run(setup, "table_ring", values)
+    table = rows(output, "ring", 32, len(grid) + 1)
+    (failures,), = rows(output, "ring_failures", 1, 1)
+    if failures:
+        raise RunError(f"ring: {int(failures)} points without oscillation")
+    if table[:, 0].tolist() != list(range(32)):
+        raise RunError("ring: bands out of order")
+    frequency = table[:, 1:]
+    if np.any(frequency[:, MID] <= 0):
+        raise RunError("ring: a band has no mid-rail frequency")
+    return frequency
+
+
+def full_bands(frequency):
+    return [band for band in range(32) if np.all(frequency[band] > 0)]
+
+
+def either_side(mid, target):
+    """Bands nearest target at mid-rail from below and from above."""
+    mid = np.asarray(mid, dtype=float)
+    below = [band for band in range(mid.size) if mid[band] <= target]
+    above = [band for band in range(mid.size) if mid[band] >= target]
+    return (max(below, key=lambda band: mid[band]) if below else None,
+            min(above, key=lambda band: mid[band]) if above else None)
+
+
+def local_slope(grid, frequency, vctl):
+    """Slope of the table segment holding vctl (Hz/V)."""
+    grid = np.asarray(grid, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(frequency <= 0):
+        raise RunError("slope: the band is not measured over the whole grid")
+    segment = int(np.clip(np.searchsorted(grid, vctl) - 1, 0, grid.size - 2))
+    return float((frequency[segment + 1] - frequency[segment]) / (grid[segment + 1] - grid[segment]))
+
+
+def lock_voltage(grid, frequency, target):
+    """vctl where the band's table meets target, inside the grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(np.diff(frequency) <= 0):
+        raise RunError("ring: frequency not rising with vctl")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise RunError(f"ring: {target / 1e9:.4f} GHz outside {frequency[0] / 1e9:.4f} to "
+                       f"{frequency[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequency, grid))
+
+
+# ---- calibration rule ---------------------------------------------------------
+
+def window_count(frequency, n, window):
+    """fdiv edges in a window of reference cycles, whole periods only."""
+    return math.floor(window * frequency / (n * F_REF) + 1e-9)
+
+
+def band_search(mid, n):
+    """Band that pll_ctrl's search keeps: a successive approximation on the
+    mid-rail count, then both neighbours, nearest count to the window."""
+    mid = np.asarray(mid, dtype=float)
+    if mid.shape != (32,) or not np.all(mid > 0):
+        raise RunError("band search: needs 32 positive mid-rail frequencies")
+    best, best_error = None, math.inf
+
+    def visit(band):
+        nonlocal best, best_error
+        count = window_count(mid[band], n, SEARCH_WINDOW)
+        error = abs(count - SEARCH_WINDOW)
+        if error < best_error:
+            best, best_error = band, error
+        return count
+
+    trial, bit = 16, 16
+    while True:
+        result = trial if visit(trial) <= SEARCH_WINDOW else trial & ~bit
+        if bit == 1:
+            break
+        bit >>= 1
+        trial = result | bit
+    visit(max(result - 1, 0))
+    if result != 31:
+        visit(result + 1)
+    return best, best_error
+
+
+def gain_target():
+    """Eight times the gain register's reset value in rtl/pll_ctrl.sv."""
+    path = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
+    try:
+        with open(path) as handle:
+            found = re.findall(r"GAIN_DEFAULT\s*=\s*8'd(\d+)\s*;", handle.read())
+    except OSError:
+        raise RunError(f"calibration: cannot read {path}") from None
+    if len(found) != 1:
+        raise RunError(f"calibration: {len(found)} GAIN_DEFAULT values in {path}")
+    return 8 * int(found[0])
+
+
+def gain_code(f_low, f_high, n):
+    """icp that pll_ctrl's gain step picks from counts at the 0.45 and 0.55 taps,
+    and whether the code saturates."""
+    delta = window_count(f_high, n, GAIN_WINDOW) - window_count(f_low, n, GAIN_WINDOW)
+    target = gain_target()
+    best, best_error = None, math.inf
+    for multiplier in MULTIPLIERS:
+        error = abs(multiplier * delta - target)
+        if error < best_error:
+            best, best_error = multiplier, error
+    if best == MULTIPLIERS[0]:
+        return 0, True
+    if best == MULTIPLIERS[-1]:
+        return 31, True
+    return best - ICP_OFFSET, False
+
+
+def calibrate(frequency, n):
+    band, _ = band_search(frequency[:, MID], n)
+    if frequency[band, MID - 1] <= 0 or frequency[band, MID + 1] <= 0:
+        raise RunError(f"calibration: band {band} has no preset points")
+    code, saturated = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
+    return band, code, saturated
+
+
+# ---- pump table -------------------------------------------------------------
+
+PUMP_KINDS = [("up", 0), ("dn", 0), ("up", 1), ("dn", 1)]
+
+
+def pump_table(setup, first=0, last=31):
+    """Up and down currents (A, positive) at codes first to last, normal and
+    boosted, over the deck's vctl grid. Codes not run hold 0."""
+    output = run(setup, "table_pump", {"code_first": first, "code_last": last},
+                 tag=f"table_pump_{first}_{last}")
+    grid = None
     for line in output.splitlines():
         fields = line.split()
-        if fields and fields[0] == tag:
-            try:
-                found.append([float(field) for field in fields[1:]])
-            except ValueError:
-                raise RunError(f"{tag}: garbled line {line!r}") from None
-            if len(found[-1]) != width:
-                raise RunError(f"{tag}: {len(found[-1])} numbers in {line!r}, expected {width}")
-    if len(found) != count:
-        raise RunError(f"{tag}: {len(found)} rows, expected {count}")
-    return np.array(found)
+        if fields and fields[0] == "pump_vctl":
+            grid = rows(line, "pump_vctl", 1, len(fields) - 1)[0]
+    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise RunError("pump: no rising vctl grid")
+    count = last - first + 1
+    tables = {}
+    for direction, boost in PUMP_KINDS:
+        found = rows(output, f"pump_{direction}", 2 * count, grid.size + 2)
+        found = found[found[:, 0] == boost]
+        if found.shape[0] != count or found[:, 1].tolist() != list(range(first, last + 1)):
+            raise RunError(f"pump: {direction} rows of boost {boost} out of order")
+        table = np.zeros((32, grid.size))
+        table[first:last + 1] = found[:, 2:]
+        if np.any(table[first:last + 1] <= 0):
+            raise RunError(f"pump: {direction} current of boost {boost} missing or of the wrong sign")
+        tables[(direction, boost)] = table
+    return grid, tables
 
 
-def levels(prefix, values):
-    return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {{{value} * vdd}}" for index, value in values)
+def pump_current(grid, tables, code, vctl, boost):
+    """Mean of up and down at vctl, held flat beyond the grid."""
+    up = np.interp(vctl, grid, tables[("up", boost)][code])
+    down = np.interp(vctl, grid, tables[("dn", boost)][code])
+    if not (up > 0 and down > 0):
+        raise RunError(f"pump: code {code} not measured")
+    return float((up + down) / 2)
 
 
-# ---- ring table -----------------------------------------------------------
-
-RING_SETTLE = 10e-9
-
-# The ring is enabled from the operating point, which settles its bias, and is
-# started by holding its first stage low in that operating point. Started by
-# en instead, it runs up to 20% fast for the first 100 ns at ff_cold while the
-# bias output recovers from the rail.
-RING_START = {"transistor": "n1", "behavioural": "a"}
-
-
-def ring_start(setup):
-    return RING_START["behavioural" if "vco" in setup.behavioural else "transistor"]
-
-
-def ring_deck(setup, points, stop, title):
-    """Ring with its buffer, 100 fF and the prescaler as load, one tran a point.
-
-    The counters are left out to save time, with 5 fF standing in for their
-    clock input on pck.
-    """
-    runs = []
-    for index, (code, fraction) in enumerate(points):
-        runs.append("\n".join([
-            *(f"alter vband{4 - bit} dc = {level * setup.vdd}" for bit, level in enumerate(bits(code, 5))),
-            f"alter vvctl dc = {fraction * setup.vdd}",
-            f"tran 20p {stop} 0 20p",
-            f"wrdata ring_{index}.txt v(ck)",
-            "destroy all"]))
-    if "divider" in setup.behavioural:
-        load = "xdiv ck p3 p2 p1 p0 s1 s0 rst fdiv vdd 0 divider"
-    else:
-        load = "xpresc ck lo rst pck vdd 0 presc45\nCpck pck 0 5f"
-    return f"""{title}
-{setup.includes(["bias", "vco", "outbuf", "divider"])}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vvctl vctl 0 0
-{levels("band", [(index, 0) for index in range(5)])}
-{levels("p", [(index, level) for index, level in zip((3, 2, 1, 0), bits(P_LOCK, 4))])}
-{levels("s", [(index, level) for index, level in zip((1, 0), bits(S_LOCK, 2))])}
-Vrst rst 0 0
-Vlo lo 0 0
-xbias en nc_cp ibias vdd 0 bias
-Xdiode nc_cp nc_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
-xvco vctl band4 band3 band2 band1 band0 en ibias ck vdd 0 vco
-xbuf ck out vdd 0 outbuf
-Cout out 0 100f
-{load}
-.ic v(xvco.{ring_start(setup)}) = 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save ck
-{chr(10).join(runs)}
-quit
-.endc
-.end
-"""
-
-
-def ring_run(setup, name, points, stop, title):
-    """Frequency of each point, NaN where the ring gave fewer than three edges."""
-    ngspice(setup, name, ring_deck(setup, points, stop, title))
-    frequencies = []
-    for index in range(len(points)):
-        table = measure.read_wrdata(os.path.join(setup.folder, f"ring_{index}.txt"))
-        time_axis = measure.column(table, "time")
-        edges = measure.edge_times(time_axis, measure.column(table, "v(ck)"), setup.vdd / 2)
-        edges = edges[edges > RING_SETTLE]
-        frequencies.append(measure.frequency(edges) if edges.size >= 3 else math.nan)
-        os.remove(os.path.join(setup.folder, f"ring_{index}.txt"))
-    return np.array(frequencies)
-
-
-def nearest_band(bands, target):
-    """Index of the band nearest target, skipping bands that gave NaN."""
-    bands = np.asarray(bands, dtype=float)
-    if bands.ndim != 1 or bands.size == 0:
-        raise RunError("ring: expected one frequency a band")
-    if np.all(np.isnan(bands)):
-        raise RunError("ring: no band oscillates")
-    return int(np.nanargmin(np.abs(bands - target)))
-
-
-def ring_table(setup):
-    """Band at mid-rail nearest 1.0 GHz, then f against vctl in that band."""
-    target = N_LOCK * F_REF
-    bands = ring_run(setup, "ring_bands", [(code, 0.5) for code in range(32)], "25n",
-                     "ring frequency against band at mid-rail")
-    band = nearest_band(bands, target)
-
-    fractions = np.round(np.arange(0.30, 0.701, 0.05), 3)
-    frequency = ring_run(setup, "ring_vctl", [(band, fraction) for fraction in fractions], "30n",
-                         "ring frequency against vctl")
-    vctl = fractions * setup.vdd
-    log("ring bands (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in bands))
-    log(f"ring band {band} against vctl (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in frequency))
-    if np.any(np.isnan(frequency)) or np.any(np.diff(frequency) <= 0):
-        raise RunError(f"band {band}: frequency not rising with vctl")
-    if not frequency[0] <= target <= frequency[-1]:
-        raise RunError(f"band {band}: {frequency[0]/1e9:.3f} to {frequency[-1]/1e9:.3f} GHz misses 1.0 GHz")
-
-    vctl_lock = float(np.interp(target, frequency, vctl))
-    nearest = np.argsort(np.abs(vctl - vctl_lock))[:3]
-    kvco = float(np.polyfit(vctl[nearest], frequency[nearest], 1)[0])
-    return {"band": band, "vctl_lock": vctl_lock, "kvco": kvco, "bands": bands, "sweep": frequency}
-
-
-# ---- pump table -----------------------------------------------------------
-
-def pump_table(setup, vctl):
-    """Up and down currents into vctl at every icp code, DC."""
-    runs = []
-    for code in range(32):
-        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-            runs.append("\n".join([
-                *(f"alter vicp{4 - index} dc = {level * setup.vdd}" for index, level in enumerate(bits(code, 5))),
-                f"alter vup dc = {up * setup.vdd}", f"alter vupb dc = {(1 - up) * setup.vdd}",
-                f"alter vdn dc = {dn * setup.vdd}", f"alter vdnb dc = {(1 - dn) * setup.vdd}",
-                "op",
-                "let current = i(vout)",
-                f"echo pump_{state} {code} $&current",
-                "destroy all"]))
-    text = f"""pump currents against icp code
-{setup.includes(["bias", "cp"])}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vboost boost 0 0
-Vup up 0 0
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 0
-{levels("icp", [(index, 0) for index in range(5)])}
-Vout out 0 {vctl}
-xbias en ibias nc_vco vdd 0 bias
-Xdiode nc_vco nc_vco 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 boost ibias en out vdd 0 cp
-.control
-set num_threads=1
-{chr(10).join(runs)}
-quit
-.endc
-.end
-"""
-    output = ngspice(setup, "pump", text)
-    up = rows(output, "pump_up", 32, 2)[:, 1]
-    down = -rows(output, "pump_dn", 32, 2)[:, 1]
-    if not (np.all(up > 0) and np.all(down > 0)):
-        raise RunError("pump: a current is missing or has the wrong sign")
-    return {"up": up, "down": down}
-
-
-# ---- filter ---------------------------------------------------------------
-
-FILTER_SWEEP = np.logspace(3, 9, 61)
-
+# ---- filter -----------------------------------------------------------------
 
 def fit_filter(frequencies, admittance):
     """Conductance, R, C1 and C2 fitted to the admittance at vctl."""
@@ -318,50 +372,33 @@ def fit_filter(frequencies, admittance):
     return float(conductance), float(resistance), float(c1), float(c2)
 
 
-def filter_values(setup, band, vctl):
-    """Impedance at vctl from 1 kHz to 1 GHz, and R, C1 and C2 fitted to it.
-
-    The pump and the ring stay connected and enabled, so the impedance holds
-    their input capacitance as it does in the loop.
-    """
-    text = f"""vctl admittance
-{setup.includes(["bias", "cp", "lf", "vco"])}
-Vdd vdd 0 {{vdd}}
-Vhi hi 0 {{vdd}}
-Vlo lo 0 0
-Vsrc vctl 0 DC {vctl} AC 1
-xbias hi ibias_cp ibias_vco vdd 0 bias
-xcp lo hi lo hi lo lo lo lo lo lo ibias_cp hi vctl vdd 0 cp
-xlf vctl lo lo lo vdd 0 lf
-xvco vctl {" ".join("hi" if level else "lo" for level in bits(band, 5))} hi ibias_vco ck vdd 0 vco
-.control
-set num_threads=1
-ac dec 10 1k 1g
-let conductance = real(-i(vsrc))
-let susceptance = imag(-i(vsrc))
-let hertz = real(frequency)
-let index = 0
-while index < length(hertz)
-  let point = hertz[index]
-  let real_part = conductance[index]
-  let imaginary_part = susceptance[index]
-  echo filter $&point $&real_part $&imaginary_part
-  let index = index + 1
-end
-quit
-.endc
-.end
-"""
-    output = ngspice(setup, "filter", text)
-    table = rows(output, "filter", FILTER_SWEEP.size, 3)
-    if not np.allclose(table[:, 0], FILTER_SWEEP, rtol=1e-3):
-        raise RunError("filter: sweep frequencies differ from the expected ones")
-    admittance = table[:, 1] + 1j * table[:, 2]
-    conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, admittance)
-    return {"r": resistance, "c1": c1, "c2": c2, "impedance": 1 / admittance}
+def filter_table(setup):
+    """Admittance at vctl per boost and control fraction, pump and ring attached."""
+    output = run(setup, "table_filter")
+    table = rows(output, "filter", 2 * len(FILTER_FRACTIONS) * FILTER_SWEEP.size, 5)
+    sweeps = {}
+    for boost in (0, 1):
+        for fraction in FILTER_FRACTIONS:
+            part = table[(table[:, 0] == boost) & np.isclose(table[:, 1], fraction)]
+            if part.shape[0] != FILTER_SWEEP.size or not np.allclose(part[:, 2], FILTER_SWEEP, rtol=1e-3):
+                raise RunError(f"filter: sweep of boost {boost} at {fraction} VDD is incomplete")
+            sweeps[(boost, fraction)] = part[:, 3] + 1j * part[:, 4]
+    return sweeps
 
 
-# ---- loop response --------------------------------------------------------
+def admittance_at(sweeps, boost, vctl, vdd):
+    """Admittance interpolated in vctl between the swept fractions."""
+    fraction = float(np.clip(vctl / vdd, FILTER_FRACTIONS[0], FILTER_FRACTIONS[-1]))
+    upper = next(index for index, value in enumerate(FILTER_FRACTIONS) if value >= fraction - 1e-12)
+    lower = max(upper - 1, 0)
+    if upper == lower:
+        return sweeps[(boost, FILTER_FRACTIONS[upper])]
+    share = (fraction - FILTER_FRACTIONS[lower]) / (FILTER_FRACTIONS[upper] - FILTER_FRACTIONS[lower])
+    return ((1 - share) * sweeps[(boost, FILTER_FRACTIONS[lower])]
+            + share * sweeps[(boost, FILTER_FRACTIONS[upper])])
+
+
+# ---- loop response ----------------------------------------------------------
 
 def open_loop(frequency, icp, kvco, lf, n):
     """Icp Kvco Z / (s N), with Z interpolated from the measured sweep."""
@@ -391,79 +428,399 @@ def crossover(icp, kvco, lf, n):
     return fc, 180 + angle - lag
 
 
-def choose_icp(pump, kvco, lf):
-    mean = (pump["up"] + pump["down"]) / 2
-    if mean.size == 0 or not np.all(np.isfinite(mean)):
-        raise RunError("pump: the current table is empty or holds NaN")
-    fc = np.array([crossover(current, kvco, lf, N_LOCK)[0] for current in mean])
-    code = int(np.argmin(np.abs(fc - FC_TARGET)))
-    return code, float(mean[code])
+# ---- timing tables ------------------------------------------------------------
+
+WAKE_BIN = 2.5e-9
+WAKE_SETTLED = 30e-9
 
 
-# ---- lock run -------------------------------------------------------------
-
-START_ERROR = 1.3e-9
-BENCH_DELAY = 0.1e-9
-
-
-def lock_deck(setup, band, code, vctl, stop, step, solver, ref_delay):
-    """Whole loop from preset codes, with no ref edge when ref_delay is None."""
-    if ref_delay is None:
-        reference = "Vref    refsrc  0 0"
-    else:
-        reference = f"Vref    refsrc  0 PULSE(0 {{vdd}} {ref_delay * 1e9:.4f}n 80p 80p 9.92n 20n)"
-    control = {
-        "band": bits(band, 5), "icp": bits(code, 5), "p": bits(P_LOCK, 4), "s": bits(S_LOCK, 2)}
-    level = {name: [("hi" if value else "lo") for value in values] for name, values in control.items()}
-    return f"""whole loop lock at N = 20
-{setup.includes(BLOCKS)}
-.include {ROOT}/spice/pll_core.spice
-{".options klu" if solver == "klu" else ""}
-
-* supplies and controls
-Vdd     vdd     0 {{vdd}}
-Vbench  vbench  0 {{vdd}}
-Vhi     hi      0 {{vdd}}
-Vlo     lo      0 0
-Vbias   en_bias 0 {{vdd}}
-Vcp     en_cp   0 {{vdd}}
-Vvco    en_vco  0 {{vdd}}
-Vrst    rst_div 0 PWL(0 {{vdd}} 7.6n {{vdd}} 7.65n 0)
-Vpfd    en_pfd  0 PWL(0 0 12n 0 12.05n {{vdd}})
-
-* The pump and the ring are on from the operating point, because both take
-* over 100 ns to settle after en rises. The PFD holds the pump off until
-* 12 ns, and the divider leaves reset at 7.6 ns.
-
-* reference through 50 ohm and two bench inverters
-{reference}
-Rref    refsrc  refa 50
-Xpa     refb refa vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=2
-Xna     refb refa 0      0      sky130_fd_pr__nfet_01v8 L=0.15 W=1
-Xpb     ref  refb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=2
-Xnb     ref  refb 0      0      sky130_fd_pr__nfet_01v8 L=0.15 W=1
-
-* loop at band {band}, icp {code}, P = {P_LOCK}, S = {S_LOCK}
-xcore ref fdiv out {" ".join(level["band"])} {" ".join(level["icp"])} lo lo lo
-+ {" ".join(level["p"])} {" ".join(level["s"])} en_bias en_vco en_pfd en_cp rst_div vdd 0 pll_core
-Cout out 0 100f
-
-.ic v(xcore.vctl) = {vctl:.4f} v(xcore.xvco.{ring_start(setup)}) = 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save ref fdiv out xcore.vctl vdd#branch
-tran 5p {stop} 0 {step}
-wrdata lock.txt v(ref) v(fdiv) v(xcore.vctl) v(out) i(vdd)
-quit
-.endc
-.end
-"""
+def wake_ratio(ck_edges, enable, bin_width=WAKE_BIN, settled=WAKE_SETTLED):
+    """Ring frequency after enable over its mean in the last `settled` seconds,
+    averaged over bins of whole periods. Returns bin times and ratios."""
+    ck_edges = measure._time_axis(ck_edges, "ck edges")
+    ck_edges = ck_edges[ck_edges > enable]
+    if ck_edges.size < 8:
+        raise measure.MeasureError(f"wake: {ck_edges.size} ck edges after enable")
+    end = ck_edges[-1]
+    if end - enable < 2 * settled:
+        raise measure.MeasureError("wake: run shorter than twice the settling window")
+    final = measure.frequency(ck_edges, end - settled, end)
+    times, ratios = [], []
+    start = ck_edges[0]
+    while start < end - settled:
+        inside = ck_edges[(ck_edges >= start) & (ck_edges <= start + bin_width)]
+        if inside.size < 2:
+            inside = ck_edges[ck_edges >= start][:2]
+        times.append((inside[0] + inside[-1]) / 2 - enable)
+        ratios.append((inside.size - 1) / (inside[-1] - inside[0]) / final)
+        start = inside[-1]
+    times.append(end - enable)
+    ratios.append(1.0)
+    return np.array(times), np.array(ratios)
 
 
-def analyse(setup, path):
+def wake_table(setup, band):
+    run(setup, "table_wake", code_values("b", band, 5))
+    table = measure.read_wrdata(deck_file(setup, "table_wake", "wake.txt"))
+    time_axis = measure.column(table, "time")
+    half = setup.vdd / 2
+    enable = measure.edge_times(time_axis, measure.column(table, "v(en_vco)"), half)
+    if enable.size != 1:
+        raise RunError(f"wake: {enable.size} en_vco edges")
+    ck = measure.edge_times(time_axis, measure.column(table, "v(ck)"), half)
+    return wake_ratio(ck, enable[0])
+
+
+def reset_pulse(up_on, up_off, dn_on, dn_off):
+    """Shorter of the up and dn pulses with aligned inputs."""
+    widths = (up_off - up_on, dn_off - dn_on)
+    if not all(0 < width < T_REF / 2 for width in widths):
+        raise measure.MeasureError(f"detector: pulse widths {widths}")
+    return min(widths)
+
+
+def pfd_table(setup):
+    output = run(setup, "table_pfd")
+    (up_on, up_off, dn_on, dn_off), = rows(output, "pfd_pulse", 1, 4)
+    return reset_pulse(up_on, up_off, dn_on, dn_off)
+
+
+def divider_latency(release, ck_edges, fdiv_edges, n):
+    """First fdiv edge after release less the n-th ck edge after release."""
+    ck_edges = measure._time_axis(ck_edges, "ck edges")
+    after = ck_edges[ck_edges > release]
+    fdiv_edges = np.asarray(fdiv_edges, dtype=float)
+    fdiv_edges = fdiv_edges[fdiv_edges > release]
+    if after.size < n or fdiv_edges.size < 1:
+        raise measure.MeasureError(f"divider: {after.size} ck and {fdiv_edges.size} fdiv edges after release")
+    latency = fdiv_edges[0] - after[n - 1]
+    period = np.median(np.diff(after))
+    if not 0 < latency < period:
+        raise measure.MeasureError(f"divider: first fdiv edge {latency * 1e12:.0f} ps after ck edge {n}, "
+                                   "so the count is off")
+    return float(latency)
+
+
+def divider_table(setup):
+    run(setup, "table_divider")
+    table = measure.read_wrdata(deck_file(setup, "table_divider", "divider.txt"))
+    time_axis = measure.column(table, "time")
+    half = setup.vdd / 2
+    release = measure.edge_times(time_axis, measure.column(table, "v(rst)"), half, rising=False)
+    if release.size != 1:
+        raise RunError(f"divider: {release.size} reset releases")
+    return divider_latency(release[0], measure.edge_times(time_axis, measure.column(table, "v(ck)"), half),
+                           measure.edge_times(time_axis, measure.column(table, "v(fdiv)"), half), 20)
+
+
+def delivery_delay(time, current, enable, final):
+    """Charge-equivalent delay of the pump after enable: the time a step of
+    the final current would need to deliver the same charge by the run's end."""
+    time = measure._time_axis(time)
+    current = measure._series(current, "current", time.size)
+    if not final > 0:
+        raise measure.MeasureError("pump on: final current must be positive")
+    if not time[0] <= enable < time[-1]:
+        raise measure.MeasureError("pump on: enable outside the run")
+    late = time >= time[-1] - 10e-9
+    if abs(np.mean(current[late]) / final - 1) > 0.03:
+        raise measure.MeasureError(f"pump on: {np.mean(current[late]) * 1e6:.2f} uA at the end of the run, "
+                                   f"table gives {final * 1e6:.2f} uA")
+    inside = time >= enable
+    window = np.concatenate(([enable], time[inside]))
+    delivered = np.interp(window, time, current)
+    charge = np.sum((delivered[1:] + delivered[:-1]) * np.diff(window)) / 2
+    return float(max(time[-1] - enable - charge / final, 0.0))
+
+
+def pump_on_table(setup, code, vctl, final):
+    values = code_values("i", code, 5)
+    values["vctl"] = float(vctl)
+    run(setup, "table_pump_on", values)
+    table = measure.read_wrdata(deck_file(setup, "table_pump_on", "pump_on.txt"))
+    time_axis = measure.column(table, "time")
+    enable = measure.edge_times(time_axis, measure.column(table, "v(en_cp)"), setup.vdd / 2)
+    if enable.size != 1:
+        raise RunError(f"pump on: {enable.size} en_cp edges")
+    return delivery_delay(time_axis, measure.column(table, "i(vout)"), enable[0], final)
+
+
+# ---- block measurements -------------------------------------------------------
+
+def measure_blocks(setup, targets, codes):
+    """Every table the model needs, ring bands in reach of targets and pump
+    codes from codes(frequency) over the grid."""
+    blocks = {"preset": preset_table(setup)}
+    grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
+    blocks["ring_vctl"] = grid
+    blocks["ring"] = ring_table(setup, grid, targets)
+    log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][:, MID]))
+    for band in full_bands(blocks["ring"]):
+        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
+
+    first, last = codes(blocks["ring"])
+    blocks["pump_vctl"], blocks["pump"] = pump_table(setup, first, last)
+    sweeps = filter_table(setup)
+    blocks["filter"] = sweeps
+    conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, sweeps[(0, 0.5)])
+    _, resistance_boost, _, _ = fit_filter(FILTER_SWEEP, sweeps[(1, 0.5)])
+    blocks.update(r=resistance, r_boost=resistance_boost, c1=c1, c2=c2, g_leak=max(conductance, 0.0))
+    blocks["preset_r"] = preset_resistance(blocks["preset"]["thevenin"], resistance)
+    blocks["t_reset"] = pfd_table(setup)
+    blocks["t_div"] = divider_table(setup)
+    log(f"R {resistance / 1e3:.2f} k (boost {resistance_boost / 1e3:.2f} k), C1 {c1 * 1e12:.2f} p, "
+        f"C2 {c2 * 1e12:.3f} p, G {conductance:.3g} S, preset taps "
+        + " ".join(f"{tap:.4f}" for tap in blocks["preset"]["taps"])
+        + f" V through {blocks['preset_r'] / 1e3:.2f} k, reset pulse {blocks['t_reset'] * 1e12:.0f} ps, "
+        f"divider latency {blocks['t_div'] * 1e12:.0f} ps")
+    return blocks
+
+
+def timing_blocks(setup, blocks, band, code):
+    """Wake transient of the ring in band, and the pump's delay at code."""
+    blocks["wake_t"], blocks["wake_ratio"] = wake_table(setup, band)
+    tap = float(blocks["preset"]["taps"][1])
+    final = float(np.interp(tap, blocks["pump_vctl"], blocks["pump"][("up", 0)][code]))
+    blocks["t_cp_on"] = pump_on_table(setup, code, tap, final)
+    log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at "
+        f"{blocks['wake_t'][0] * 1e9:.2f} ns; pump at code {code} on after {blocks['t_cp_on'] * 1e9:.1f} ns")
+
+
+# ---- parameter file -----------------------------------------------------------
+
+def number_text(value):
+    return f"{float(value):.9g}"
+
+
+def parameter_text(blocks, corner, vdd, origin):
+    """The model's parameter file, first comment naming the run that made it."""
+    lines = [f"# {origin}",
+             "# ring and pump rows hold 0 at points the run did not simulate",
+             f"corner {corner}", f"vdd {number_text(vdd)}", f"f_ref {number_text(F_REF)}",
+             f"r {number_text(blocks['r'])}", f"r_boost {number_text(blocks['r_boost'])}",
+             f"c1 {number_text(blocks['c1'])}", f"c2 {number_text(blocks['c2'])}",
+             f"g_leak {number_text(blocks['g_leak'])}",
+             "preset_v " + " ".join(number_text(tap) for tap in blocks["preset"]["taps"]),
+             f"preset_r {number_text(blocks['preset_r'])}",
+             f"t_reset {number_text(blocks['t_reset'])}", f"t_div {number_text(blocks['t_div'])}",
+             f"t_cp_on {number_text(blocks['t_cp_on'])}",
+             "ring_vctl " + " ".join(number_text(level) for level in blocks["ring_vctl"])]
+    lines += [f"f {band} " + " ".join(number_text(value) for value in blocks["ring"][band]) for band in range(32)]
+    lines.append("pump_vctl " + " ".join(number_text(level) for level in blocks["pump_vctl"]))
+    for key, kind in (("up", ("up", 0)), ("dn", ("dn", 0)), ("up_boost", ("up", 1)), ("dn_boost", ("dn", 1))):
+        lines += [f"{key} {code} " + " ".join(number_text(value) for value in blocks["pump"][kind][code])
+                  for code in range(32)]
+    lines.append("wake_t " + " ".join(number_text(value) for value in blocks["wake_t"]))
+    lines.append("wake_ratio " + " ".join(number_text(value) for value in blocks["wake_ratio"]))
+    return "\n".join(lines) + "\n"
+
+
+# ---- model runs ---------------------------------------------------------------
+
+MODEL_SOURCES = ["model/pll_model.sv", "model/model_tb.sv"]
+MODEL_LINE = re.compile(r"^error\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def model_binary(folder):
+    binary = os.path.join(folder, "model.vvp")
+    if not os.path.isfile(binary):
+        sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+        missing = [source for source in sources if not os.path.isfile(source)]
+        if missing:
+            raise RunError(f"model: no {', '.join(missing)}")
+        done = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RunError(f"model: iverilog failed\n{done.stdout}{done.stderr}")
+    return binary
+
+
+def run_model(folder, params, plusargs, tag):
+    """Run model_tb and return its figures and its detector errors."""
+    arguments = [f"+params={params}"] + [f"+{name}={value}" for name, value in plusargs.items()]
+    done = subprocess.run(["vvp", "-n", model_binary(folder), *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    with open(os.path.join(folder, f"model_{tag}.log"), "w") as handle:
+        handle.write(" ".join(arguments) + "\n" + output)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(fatal|error):", output):
+        raise RunError(f"model {tag}: run failed, see model_{tag}.log")
+    figures, errors = {}, []
+    for line in output.splitlines():
+        found = MODEL_LINE.match(line)
+        if found:
+            errors.append([float(found.group(index)) for index in (2, 3, 4)])
+            continue
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                figures[fields[0]] = float(fields[2])
+            except ValueError:
+                raise RunError(f"model {tag}: garbled line {line!r}") from None
+    for name in ("relock_ns", "assert_failures"):
+        if name not in figures:
+            raise RunError(f"model {tag}: no {name} in its output")
+    return figures, np.array(errors).reshape(-1, 3)
+
+
+NEVER_NS = 1e9
+
+
+def check_relock(relock_ns, errors, wake):
+    """The model bench's relock against the one read here from its errors."""
+    try:
+        own = measure.relock_time(errors[:, 0] * 1e-9, errors[:, 1] * 1e-12, wake, 100e-12, JUDGE_CYCLES)
+    except measure.MeasureError:
+        if relock_ns >= NEVER_NS:
+            return
+        raise RunError(f"relock: model gives {relock_ns:g} ns, its errors never settle") from None
+    if abs(own * 1e9 - relock_ns) > 1:
+        raise RunError(f"relock: model gives {relock_ns:g} ns, its errors give {own * 1e9:.1f} ns")
+
+
+HARNESS_SOURCES = ["rtl/fdiv_counter.sv", "rtl/pll_ctrl.sv", "model/pll_model.sv", "tb/calibrate_tb.sv"]
+
+
+def cold_start(folder, params, n):
+    """Band and icp that pll_ctrl picks in a cold start around the model."""
+    binary = os.path.join(folder, "calibrate.vvp")
+    if not os.path.isfile(binary):
+        sources = [os.path.join(ROOT, source) for source in HARNESS_SOURCES]
+        done = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RunError(f"cold start: iverilog failed\n{done.stdout}{done.stderr}")
+    p, s = DIVIDES[n]
+    done = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+p={p}", f"+s={s}"], cwd=ROOT,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    with open(os.path.join(folder, f"cold_start_{n}.log"), "w") as handle:
+        handle.write(output)
+    figures = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            figures[fields[0]] = fields[2]
+    try:
+        band, code = int(figures["band"]), int(figures["icp"])
+        failed = int(figures["cal_fail"]) or not int(figures["lock"]) or int(figures["assert_failures"])
+    except (KeyError, ValueError):
+        raise RunError(f"cold start at N{n}: output incomplete, see cold_start_{n}.log") from None
+    if done.returncode != 0 or failed:
+        raise RunError(f"cold start at N{n}: no calibrated lock, see cold_start_{n}.log")
+    return band, code
+
+
+ALIGN_TOLERANCE = 20e-12
+
+
+def align_model(folder, params, plusargs, first_fdiv):
+    """Model run whose first fdiv edge falls on the transistor run's.
+
+    The model's ring starts at an arbitrary phase, which moves its first fdiv
+    edge by up to one ck period against the transistors'. Its en_vco is moved
+    by the difference, twice at most, so that both runs start from the same
+    phase error.
+    """
+    plusargs = dict(plusargs)
+    for attempt in range(3):
+        figures, errors = run_model(folder, params, plusargs, "agreement")
+        if errors.shape[0] == 0 or "first_fdiv_ns" not in figures:
+            raise RunError("model: no detector cycle in the agreement run")
+        shift = first_fdiv - figures["first_fdiv_ns"] * 1e-9
+        if abs(shift) <= ALIGN_TOLERANCE:
+            log(f"model en_vco moved by {float(plusargs['t_en_vco']) - float(plusargs['t_wake']):.4f} ns "
+                "after the ref edge to align the first fdiv edge")
+            return figures, errors
+        if attempt == 2 or abs(shift) > 2e-9:
+            raise RunError(f"model: first fdiv edge {shift * 1e12:.0f} ps from the transistor run's")
+        plusargs["t_en_vco"] = f"{float(plusargs['t_en_vco']) + shift * 1e9:.6f}"
+
+
+def sequence_plusargs(band, code, n, times):
+    p, s = DIVIDES[n]
+    plusargs = {"band": band, "icp": code, "p": p, "s": s}
+    plusargs.update({name: f"{value * 1e9:.6f}" for name, value in times.items()})
+    return plusargs
+
+
+def nominal_sequence(stop):
+    """Wake sequence at the logic's own edges, in seconds."""
+    release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
+    pfd_on = WAKE_EDGE + WAKE_CYCLES * T_REF + T_REF / 2 + LOGIC_DELAY
+    return {"t_ref0": WAKE_EDGE, "t_wake": WAKE_EDGE, "t_en_vco": WAKE_EDGE + LOGIC_DELAY,
+            "t_release": release, "t_en_cp": release, "t_en_pfd": pfd_on,
+            "t_boost_on": release, "t_boost_off": pfd_on + BOOST_CYCLES * T_REF, "t_stop": stop}
+
+
+# ---- lock run -------------------------------------------------------------------
+
+def lock_values(band, code, n, release, stop, probe, step="20p"):
+    p, s = DIVIDES[n]
+    falling = WAKE_EDGE + T_REF / 2 + math.floor((release - WAKE_EDGE - T_REF / 2) / T_REF + 1) * T_REF
+    pfd_on = falling + LOGIC_DELAY
+    values = {"wake": WAKE_EDGE, "delay": LOGIC_DELAY, "release": release,
+              "pfd_on": pfd_on if not probe else stop + 1e-9,
+              "boost_on": 1, "boost_off": pfd_on + BOOST_CYCLES * T_REF,
+              "stop": stop, "step": step, "probe": 1 if probe else 0}
+    values.update(code_values("b", band, 5))
+    values.update(code_values("i", code, 5))
+    values.update(code_values("p", p, 4))
+    values.update(code_values("s", s, 2))
+    return values
+
+
+def controls(output):
+    (en_vco, rst_div, preset, en_cp, en_pfd, boost_on, boost_off), = rows(output, "controls", 1, 7)
+    return {"t_en_vco": en_vco, "t_release": rst_div, "t_preset": preset, "t_en_cp": en_cp,
+            "t_en_pfd": en_pfd, "t_boost_on": boost_on, "t_boost_off": boost_off}
+
+
+def choose_release(ck_edges, ref_edges, first_fdiv, release_crossing, release, sign):
+    """Release time that gives the smallest start error of the given sign that
+    is still START_ERROR or more, and that error.
+
+    The divider counts from the first ck edge after rst_div falls, so a
+    release midway between two ck edges starts the count at the later one. The
+    probe's own release fixes the count offset and the latency, and the ring
+    runs the same way whatever the release, so each candidate moves the first
+    fdiv edge by whole ck periods. Candidates span a tenth more than a
+    reference cycle, so that a slow ring still sweeps the whole cycle.
+    """
+    ck_edges = measure._time_axis(ck_edges, "ck edges")
+    ref_edges = measure._time_axis(ref_edges, "ref edges")
+    start = int(np.searchsorted(ck_edges, release_crossing))
+    counted = int(np.searchsorted(ck_edges, first_fdiv)) - 1
+    if start >= ck_edges.size or counted < start:
+        raise measure.MeasureError("release: no ck edge between release and the first fdiv edge")
+    offset, latency = counted - start, first_fdiv - ck_edges[counted]
+    driver = release_crossing - release
+    best = None
+    for index in range(start + 1, ck_edges.size - offset):
+        crossing = (ck_edges[index - 1] + ck_edges[index]) / 2
+        candidate = crossing - driver
+        if candidate < release or candidate >= release + 1.1 * T_REF:
+            continue
+        edge = ck_edges[index + offset] + latency
+        error = edge - ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        if sign * error >= START_ERROR and (best is None or abs(error) < abs(best[1])):
+            best = (candidate, error)
+    if best is None:
+        raise measure.MeasureError("release: no release in one reference cycle gives the start error")
+    return best
+
+
+def run_counts(output):
+    points, iterations = TIMING_POINTS.findall(output), ITERATIONS.findall(output)
+    if not points or not iterations:
+        raise RunError("lock: ngspice printed no time point or iteration count")
+    return int(points[-1]), int(iterations[-1])
+
+
+def locked_ratio(out_edges, ref_edges, start, stop):
+    """Output frequency over ref frequency between two ref edges."""
+    return measure.frequency(out_edges, start, stop) / measure.frequency(ref_edges, start, stop)
+
+
+def analyse(setup, path, n):
     table = measure.read_wrdata(path)
     time_axis = measure.column(table, "time")
     half = setup.vdd / 2
@@ -471,8 +828,8 @@ def analyse(setup, path):
     fdiv = measure.edge_times(time_axis, measure.column(table, "v(fdiv)"), half)
     out = measure.edge_times(time_axis, measure.column(table, "v(out)"), half)
     paired, error = measure.phase_errors(ref, fdiv)
-    if paired.size < 20:
-        raise RunError(f"only {paired.size} detector cycles")
+    if paired.size < JUDGE_CYCLES + 2:
+        raise RunError(f"lock: only {paired.size} detector cycles")
 
     vctl = np.interp(paired, time_axis, measure.column(table, "v(xcore.vctl)"))
     with open(os.path.join(setup.folder, "lock_transient.csv"), "w") as handle:
@@ -480,57 +837,78 @@ def analyse(setup, path):
         for instant, value, level in zip(paired, error, vctl):
             handle.write(f"{instant * 1e9:.4f},{value * 1e12:.3f},{level:.5f}\n")
 
-    start, stop = paired[-10], paired[-1]
+    start, stop = paired[-JUDGE_CYCLES], paired[-1]
     locked = out[(out >= start) & (out <= stop)]
+    ratio = locked_ratio(out, ref, start, stop)
     return {
-        "lock_ps": measure.worst_abs(error[-10:]) * 1e12,
+        "lock_ps": measure.worst_abs(error[-JUDGE_CYCLES:]) * 1e12,
         "start_ps": abs(error[0]) * 1e12,
         "spur_dbc": measure.spur_dbc(locked, F_REF),
         "power_mw": measure.mean_power(time_axis, measure.column(table, "i(vdd)"), setup.vdd, start, stop) * 1e3,
-        "f_lock_ghz": measure.frequency(out, start, stop) / 1e9,
-    }
+        "ratio": ratio,
+        "ratio_error": ratio - n,
+    }, paired, error, float(measure.column(table, "v(xcore.vctl)")[0])
 
 
-# ---- entry points ---------------------------------------------------------
+def lock(setup, band, code, n, sign):
+    """Probe the release, then run the wake to lock on transistors."""
+    stop = WAKE_EDGE + RELOCK_LIMIT + (JUDGE_CYCLES + 0.5) * T_REF
+    release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
+    probe_stop = release + 2.1 * T_REF + 5e-9
+    output = run(setup, "lock", lock_values(band, code, n, release, probe_stop, True), tag="probe")
+    times = controls(output)
+    table = measure.read_wrdata(deck_file(setup, "probe", "probe.txt"))
+    time_axis = measure.column(table, "time")
+    half = setup.vdd / 2
+    fdiv = measure.edge_times(time_axis, measure.column(table, "v(fdiv)"), half)
+    fdiv = fdiv[fdiv > times["t_release"]]
+    if fdiv.size < 1:
+        raise RunError("probe: no fdiv edge after the release")
+    chosen, predicted = choose_release(
+        measure.edge_times(time_axis, measure.column(table, "v(xcore.ck)"), half),
+        measure.edge_times(time_axis, measure.column(table, "v(ref)"), half),
+        fdiv[0], times["t_release"], release, sign)
+    log(f"release {(chosen - release) * 1e9:.3f} ns after edge {WAKE_CYCLES}, predicted start error "
+        f"{predicted * 1e12:.0f} ps")
 
-def characterise(setup):
-    ring = ring_table(setup)
-    lf = filter_values(setup, ring["band"], ring["vctl_lock"])
-    pump = pump_table(setup, ring["vctl_lock"])
-    code, icp = choose_icp(pump, ring["kvco"], lf)
-    fc, margin = crossover(icp, ring["kvco"], lf, N_LOCK)
-    log(f"band {ring['band']}, vctl {ring['vctl_lock']:.3f} V, icp code {code}, "
-        f"R {lf['r']/1e3:.2f} k, C1 {lf['c1']*1e12:.2f} p, C2 {lf['c2']*1e12:.3f} p, "
-        f"up {pump['up'][code]*1e6:.1f} uA, down {pump['down'][code]*1e6:.1f} uA")
-    return ring, lf, pump, code, {
-        "kvco_mhz_v": ring["kvco"] / 1e6, "icp_ua": icp * 1e6, "fc_mhz": fc / 1e6, "pm_deg_n20": margin}
+    output = run(setup, "lock", lock_values(band, code, n, chosen, stop, False), tag="lock")
+    times = controls(output)
+    points, iterations = run_counts(output)
+    results, paired, error, vctl0 = analyse(setup, deck_file(setup, "lock", "lock.txt"), n)
+    table = measure.read_wrdata(deck_file(setup, "lock", "lock.txt"))
+    ref = measure.edge_times(measure.column(table, "time"), measure.column(table, "v(ref)"), half)
+    fdiv = measure.edge_times(measure.column(table, "time"), measure.column(table, "v(fdiv)"), half)
+    fdiv = fdiv[fdiv > times["t_release"]]
+    if fdiv.size < 1:
+        raise RunError("lock: no fdiv edge after the release")
+    times["t_first_fdiv"] = float(fdiv[0])
+    times["t_ref0"] = float(ref[0])
+    times["t_wake"] = float(ref[0])
+    times["t_stop"] = stop
+    return results, paired, error, vctl0, times, {"lock_points": points, "lock_iterations": iterations}
 
 
-def first_fdiv(setup, ring, code, solver):
-    """Time of the first fdiv edge after the divider's release, with no ref."""
-    ngspice(setup, "release", lock_deck(setup, ring["band"], code, ring["vctl_lock"], "40n", "20p", solver, None))
-    table = measure.read_wrdata(os.path.join(setup.folder, "lock.txt"))
-    edges = measure.edge_times(measure.column(table, "time"), measure.column(table, "v(fdiv)"), setup.vdd / 2)
-    if edges.size < 1:
-        raise RunError("release: no fdiv edge in 40 ns")
-    return float(edges[0])
+def agreement(transistor_times, transistor_errors, model_times, model_errors, tolerance=1e-9):
+    """Worst difference of the detector error, paired cycle by cycle on the
+    ref edge, in percent of the transistor run's first error."""
+    transistor_times = measure._series(transistor_times, "transistor times")
+    transistor_errors = measure._series(transistor_errors, "transistor errors", transistor_times.size)
+    model_times = measure._series(model_times, "model times")
+    model_errors = measure._series(model_errors, "model errors", model_times.size)
+    if transistor_errors.size != transistor_times.size or model_errors.size != model_times.size:
+        raise measure.MeasureError("agreement: times and errors differ in length")
+    if transistor_errors[0] == 0:
+        raise measure.MeasureError("agreement: the transistor run starts with no error")
+    worst = 0.0
+    for instant, value in zip(transistor_times, transistor_errors):
+        nearest = int(np.argmin(np.abs(model_times - instant)))
+        if abs(model_times[nearest] - instant) > tolerance:
+            raise measure.MeasureError(f"agreement: no model cycle at {instant * 1e9:.2f} ns")
+        worst = max(worst, abs(model_errors[nearest] - value))
+    return 100 * worst / abs(transistor_errors[0])
 
 
-def lock(setup, ring, code, stop, step, solver):
-    """Lock run with the first ref edge placed START_ERROR ahead of fdiv's.
-
-    The ring and divider start the same way in both runs, so a short run
-    without ref finds fdiv's first edge and the start error is set exactly.
-    """
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ref_delay = first_fdiv(setup, ring, code, solver) - START_ERROR - BENCH_DELAY
-    if ref_delay < 13e-9:
-        raise RunError(f"release: first fdiv edge too early for the PFD enable, ref at {ref_delay * 1e9:.2f} ns")
-    ngspice(setup, "lock", lock_deck(setup, ring["band"], code, ring["vctl_lock"], stop, step, solver, ref_delay))
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
-    return analyse(setup, os.path.join(setup.folder, "lock.txt")), cpu
-
+# ---- entry points ---------------------------------------------------------------
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -545,46 +923,174 @@ def environment(name):
     return value
 
 
+def origin_line(entry, corner):
+    return (f"generated by 'characterise.py {entry}' at corner {corner} from block simulations "
+            "(schematic netlists)")
+
+
+def loop_entry(setup):
+    n, sign = LOCK_PLAN[setup.corner]
+    target = n * F_REF
+    picked = {}
+
+    def codes(frequency):
+        band, code, saturated = calibrate(frequency, n)
+        if saturated:
+            raise RunError(f"calibration: icp saturates at code {code} in band {band}")
+        picked.update(band=band, code=code)
+        return code, code
+
+    blocks = measure_blocks(setup, [target], codes)
+    band, code = picked["band"], picked["code"]
+    log(f"N{n}: band {band}, icp {code} by the calibration rule")
+    timing_blocks(setup, blocks, band, code)
+    params = os.path.join(setup.folder, "params.txt")
+    with open(params, "w") as handle:
+        handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("loop", setup.corner)))
+
+    results, paired, error, vctl0, times, counts = lock(setup, band, code, n, sign)
+    plusargs = sequence_plusargs(band, code, n, {key: value for key, value in times.items()
+                                                 if key not in ("t_preset", "t_first_fdiv")})
+    plusargs["vctl0"] = f"{vctl0:.6f}"
+    figures, model_errors = align_model(setup.folder, params, plusargs, times["t_first_fdiv"])
+    results["agree_pct"] = agreement(paired, error, model_errors[:, 0] * 1e-9, model_errors[:, 1] * 1e-12)
+    results["model_assert_failures"] = figures["assert_failures"]
+    results.update(counts)
+    return results
+
+
+def model_entry(setup):
+    targets = [n * F_REF for n in DIVIDES]
+
+    # Every pump code costs about half a minute of DC sweeps, so the table
+    # spans the codes the calibration picks in every band in reach, two more
+    # either side.
+    def codes(frequency):
+        picked = []
+        for n in DIVIDES:
+            for band in either_side(frequency[:, MID], n * F_REF):
+                if band is not None and np.all(frequency[band] > 0):
+                    picked.append(gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)[0])
+        if not picked:
+            raise RunError("calibration: no band in reach of any ratio")
+        return max(min(picked) - 2, 0), min(max(picked) + 2, 31)
+
+    blocks = measure_blocks(setup, targets, codes)
+    frequency, grid = blocks["ring"], blocks["ring_vctl"]
+    mid = frequency[:, MID]
+    steps = mid[1:] / mid[:-1] - 1
+    residual = float(np.max(np.abs(steps))) / 2 + 1 / SEARCH_WINDOW
+
+    rule = {n: calibrate(frequency, n)[:2] for n in DIVIDES}
+    timing_blocks(setup, blocks, *rule[20])
+    params = os.path.join(setup.folder, "params.txt")
+    with open(params, "w") as handle:
+        handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("model", setup.corner)))
+
+    # calibration picks from the cold-start harness, or the rule in Python
+    picks = {}
+    harness = os.path.isfile(os.path.join(ROOT, HARNESS_SOURCES[-1]))
+    if not harness:
+        print("calibration picks come from the documented rule of pll_ctrl in Python, "
+              "because tb/calibrate_tb.sv is missing", flush=True)
+    for n in DIVIDES:
+        if harness:
+            picks[n] = cold_start(setup.folder, params, n)
+        else:
+            picks[n] = rule[n]
+        log(f"N{n}: band {picks[n][0]}, icp {picks[n][1]} "
+            f"({'cold-start harness' if harness else 'rule in Python'}; the rule gives band {rule[n][0]}, "
+            f"icp {rule[n][1]})")
+
+    figures = {"bw_mhz": [], "pm_deg": [], "boost_bw_mhz": [], "boost_pm_deg": []}
+    for n, (band, code) in picks.items():
+        target = n * F_REF
+        lock_point = lock_voltage(grid, frequency[band], target)
+        ends = [lock_voltage(grid, frequency[band], min(max(frequency[band, MID] * (1 + side * residual),
+                                                            frequency[band, 0]), frequency[band, -1]))
+                for side in (-1, 1)]
+        for label, vctl in (("lock", lock_point), ("low", ends[0]), ("high", ends[1])):
+            kvco = local_slope(grid, frequency[band], vctl)
+            icp = pump_current(blocks["pump_vctl"], blocks["pump"], code, vctl, 0)
+            lf = {"impedance": 1 / admittance_at(blocks["filter"], 0, vctl, setup.vdd)}
+            fc, margin = crossover(icp, kvco, lf, n)
+            figures["bw_mhz"].append(fc / 1e6)
+            figures["pm_deg"].append(margin)
+            log(f"N{n} {label}: vctl {vctl:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, icp {icp * 1e6:.1f} uA, "
+                f"fc {fc / 1e6:.3f} MHz, margin {margin:.1f} deg")
+            if label == "lock":
+                boosted = pump_current(blocks["pump_vctl"], blocks["pump"], code, vctl, 1)
+                lf = {"impedance": 1 / admittance_at(blocks["filter"], 1, vctl, setup.vdd)}
+                fc, margin = crossover(boosted, kvco, lf, n)
+                figures["boost_bw_mhz"].append(fc / 1e6)
+                figures["boost_pm_deg"].append(margin)
+
+    # random jitter at N = 20, lock point of the picked band
+    band, code = picks[20]
+    vctl = lock_voltage(grid, frequency[band], 20 * F_REF)
+    try:
+        noise = noise_budget.estimate(
+            setup, band, vctl, local_slope(grid, frequency[band], vctl),
+            pump_current(blocks["pump_vctl"], blocks["pump"], code, vctl, 0),
+            blocks["r"], blocks["c1"], blocks["c2"], 20, F_REF,
+            impedance=1 / admittance_at(blocks["filter"], 0, vctl, setup.vdd), frequencies=FILTER_SWEEP,
+            icp_code=code, workers=1)
+    except (noise_budget.NoiseError, decks.DeckError) as error:
+        raise RunError(f"noise: {error}") from None
+    figures["rj_ps"] = [noise["rj_ps"]]
+    log("noise at N20: " + ", ".join(f"{name} {value:.4g}" for name, value in noise.items()))
+
+    # relock from standby in the bands either side of each target
+    figures["relock_ns"], failures = [], 0
+    stop = WAKE_EDGE + 3e-6
+    for n in DIVIDES:
+        sides = either_side(mid, n * F_REF)
+        if sides == (None, None):
+            raise RunError(f"relock: no band at N{n}")
+        for side, band in zip(("below", "above"), sides):
+            if band is None:
+                log(f"relock at N{n}: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail, "
+                    "so only the other side runs")
+                continue
+            code, _ = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
+            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop))
+            result, errors = run_model(setup.folder, params, plusargs, f"relock_{n}_{band}")
+            check_relock(result["relock_ns"], errors, WAKE_EDGE)
+            figures["relock_ns"].append(result["relock_ns"])
+            failures += int(result["assert_failures"])
+            log(f"relock N{n}, band {band} ({mid[band] / (n * F_REF) - 1:+.2%} at mid-rail), icp {code}: "
+                f"{result['relock_ns']:.0f} ns, {int(result['assert_failures'])} assertion failures")
+    figures["assert_failures"] = [failures]
+    figures["table_points"] = [setup.points]
+    return figures, failures
+
+
 def main():
     parser = argparse.ArgumentParser(prog="characterise.py")
-    parser.add_argument("entry", choices=["loop", "swap"])
-    parser.add_argument("--behavioural", default="", help="blocks left behavioural (swap)")
-    parser.add_argument("--stop", default="1.2u", help="lock run length")
-    parser.add_argument("--step", default="20p", help="lock run max step")
-    # KLU gave the sparse solver's lock figures to six digits at tt, 20% faster.
-    parser.add_argument("--solver", choices=["sparse", "klu"], default="klu")
+    parser.add_argument("entry", choices=["loop", "model"])
     arguments = parser.parse_args()
 
+    failed = False
     try:
+        folder = os.path.abspath(environment("SIGNOFF_DIR"))
+        setup = Setup(environment("SIGNOFF_HEADER"), snapshot(environment("SIGNOFF_NETLIST"), folder), folder,
+                      float(environment("SIGNOFF_VDD")), environment("SIGNOFF_CORNER"))
+        if setup.corner not in LOCK_PLAN:
+            raise RunError(f"no plan for corner {setup.corner}")
         if arguments.entry == "loop":
-            setup = Setup(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                          environment("SIGNOFF_DIR"), float(environment("SIGNOFF_VDD")),
-                          environment("SIGNOFF_CORNER"))
+            figures = {name: [value] for name, value in loop_entry(setup).items()}
         else:
-            behavioural = [block for block in arguments.behavioural.split(",") if block]
-            unknown = set(behavioural) - set(BLOCKS)
-            if unknown:
-                raise RunError(f"unknown blocks {', '.join(sorted(unknown))}")
-            folder = os.path.abspath(environment("SIGNOFF_DIR"))
-            os.makedirs(folder, exist_ok=True)
-            transistor = [block for block in BLOCKS if block not in behavioural]
-            header = environment("SIGNOFF_HEADER")
-            cells = cell_bundle(folder, transistor) if transistor else None
-            setup = Setup(header, cells, folder, float(os.environ.get("SIGNOFF_VDD", "1.8")),
-                          os.environ.get("SIGNOFF_CORNER", "tt"), behavioural)
-
-        ring, lf, pump, code, figures = characterise(setup)
-        results, lock_cpu = lock(setup, ring, code, arguments.stop, arguments.step, arguments.solver)
-        log(f"lock at {results.pop('f_lock_ghz'):.4f} GHz, ngspice CPU of the lock run {lock_cpu:.2f} min")
+            figures, failures = model_entry(setup)
+            failed = failures > 0
     except (RunError, measure.MeasureError) as error:
         log(f"characterise: {error}")
         return 1
 
-    figures.update(results)
-    figures["cpu_minutes"] = cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    figures["cpu_minutes"] = [cpu_minutes()]
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -133,6 +133,20 @@ def worst_abs(values):
     return float(np.max(np.abs(_series(values, "values"))))
 
 
+def relock_time(times, errors, wake, tolerance=100e-12, hold=10):
+    """Time from wake to the first detector cycle of the run within tolerance
+    that lasts to the end, which must hold at least hold cycles."""
+    times = _time_axis(times, "cycle times")
+    errors = _series(errors, "errors", times.size)
+    if errors.size != times.size:
+        raise MeasureError("cycle times and errors differ in length")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if times.size - first < hold:
+        raise MeasureError(f"{times.size - first} settled cycles at the end, need {hold}")
+    return float(times[first] - wake)
+
+
 # ---- reference spur -------------------------------------------------------
 
 def spur_dbc(edges, f_ref):

@@ -28,7 +28,7 @@ def main():
     parser = argparse.ArgumentParser(prog="plot_lock.py")
     parser.add_argument("transient", help="lock_transient.csv of a loop run")
     parser.add_argument("--output", default="doc/lock_transient.png")
-    parser.add_argument("--title", default="Lock at N = 20, tt")
+    parser.add_argument("--title", default="Wake to lock, loop bench at tt, schematic netlists")
     arguments = parser.parse_args()
 
     data = read(arguments.transient)

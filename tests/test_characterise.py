@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_characterise.py: known answers for the filter fit and loop choices
+# test_characterise.py: known answers for the tables, picks and lock run
 # ---------------------------------------------------------------------------
 
 import math
@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import characterise  # noqa: E402
+import measure  # noqa: E402
 from characterise import RunError  # noqa: E402
 
 SWEEP = characterise.FILTER_SWEEP
@@ -128,52 +129,390 @@ def test_crossover_outside_sweep(icp):
         characterise.crossover(icp, KVCO, ideal_filter(), N)
 
 
-# ---- pump code ------------------------------------------------------------
+# ---- calibration rule -------------------------------------------------------
 
-@pytest.mark.parametrize("targets, code", [
-    ([1.0e6, 2.0e6, 2.45e6, 2.7e6, 4.0e6, 6.0e6], 2),
-    ([6.0e6, 4.0e6, 2.7e6, 2.45e6, 2.0e6, 1.0e6], 3),
-    ([1.0e6, 1.8e6, 2.2e6, 2.55e6, 3.5e6], 3),
-    ([3.5e6, 2.55e6, 2.2e6, 1.8e6, 1.0e6], 1),
+# 32 bands 3% apart, band 16 at 1.0 GHz
+LADDER = 1e9 * 1.03 ** (np.arange(32) - 16)
+
+
+@pytest.mark.parametrize("n, band", [(20, 16), (18, 12), (22, 19)])
+def test_band_search_known(n, band):
+    found, error = characterise.band_search(LADDER, n)
+    assert found == band
+    assert error <= 2
+
+
+def test_band_search_nearest_either_side():
+    # target between bands 16 and 17, nearer 17 in one case and 16 in the other
+    above = LADDER / 1.028
+    assert characterise.band_search(above, 20)[0] == 17
+    below = LADDER / 1.004
+    assert characterise.band_search(below, 20)[0] == 16
+
+
+def test_band_search_garbled():
+    with pytest.raises(RunError):
+        characterise.band_search(LADDER[:31], 20)
+    with pytest.raises(RunError):
+        characterise.band_search(np.where(np.arange(32) == 5, 0.0, LADDER), 20)
+
+
+def test_gain_code_known():
+    # 48 counts between the taps: 1328 / 48 is nearest 28 = 12 + icp
+    n = 20
+    f_low = 1e9
+    delta = 48 * n * characterise.F_REF / characterise.GAIN_WINDOW
+    code, saturated = characterise.gain_code(f_low, f_low + delta + 1, n)
+    assert (code, saturated) == (16, False)
+    code, _ = characterise.gain_code(f_low, f_low + 2 * delta + 1, n)
+    assert code == 2
+
+
+def test_gain_target_from_rtl(monkeypatch, tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_ctrl.sv").write_text("  localparam logic [7:0] GAIN_DEFAULT   = 8'd150;\n")
+    monkeypatch.setattr(characterise, "ROOT", str(tmp_path))
+    assert characterise.gain_target() == 1200
+
+
+def test_gain_target_missing(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "ROOT", str(tmp_path))
+    with pytest.raises(RunError):
+        characterise.gain_target()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_ctrl.sv").write_text("localparam GAIN = 1;\n")
+    with pytest.raises(RunError):
+        characterise.gain_target()
+
+
+def test_gain_code_saturates_both_ends():
+    n = 20
+    unit = n * characterise.F_REF / characterise.GAIN_WINDOW
+    assert characterise.gain_code(1e9, 1e9 + 200 * unit, n) == (0, True)
+    assert characterise.gain_code(1e9, 1e9 + 10 * unit, n) == (31, True)
+    assert characterise.gain_code(1e9 + 40 * unit, 1e9, n) == (0, True)
+
+
+def test_either_side():
+    assert characterise.either_side(LADDER, 1.01e9) == (16, 17)
+    assert characterise.either_side(LADDER[::-1], 1.01e9) == (15, 14)
+    assert characterise.either_side(LADDER, 1e12) == (31, None)
+
+
+# ---- ring table -------------------------------------------------------------
+
+GRID = np.array([0.54, 0.63, 0.72, 0.81, 0.90, 0.99, 1.08, 1.17, 1.26])
+
+
+def test_local_slope_segment():
+    frequency = 0.8e9 + 300e6 * GRID + 200e6 * np.maximum(GRID - 0.9, 0)
+    assert characterise.local_slope(GRID, frequency, 0.85) == pytest.approx(300e6)
+    assert characterise.local_slope(GRID, frequency, 1.2) == pytest.approx(500e6)
+    assert characterise.local_slope(GRID, frequency, 0.1) == pytest.approx(300e6)
+
+
+def test_local_slope_unmeasured():
+    frequency = 0.8e9 + 300e6 * GRID
+    frequency[0] = 0
+    with pytest.raises(RunError):
+        characterise.local_slope(GRID, frequency, 0.9)
+
+
+def test_lock_voltage():
+    frequency = 0.8e9 + 250e6 * GRID
+    assert characterise.lock_voltage(GRID, frequency, 1.025e9) == pytest.approx(0.9)
+    with pytest.raises(RunError):
+        characterise.lock_voltage(GRID, frequency, 2e9)
+    with pytest.raises(RunError):
+        characterise.lock_voltage(GRID, frequency[::-1], 1.025e9)
+
+
+def test_ring_grid_taps():
+    grid = characterise.ring_grid(1.8, [0.81, 0.9, 0.99])
+    assert grid[3:6].tolist() == [0.81, 0.9, 0.99]
+    assert grid[0] == pytest.approx(0.54)
+    with pytest.raises(RunError):
+        characterise.ring_grid(1.8, [0.99, 0.9, 0.81])
+
+
+# ---- preset -------------------------------------------------------------------
+
+def test_preset_resistance_known():
+    r, series = 2000.0, 15000.0
+    thevenin = r * (series + r) / (2 * r + series)
+    assert characterise.preset_resistance(thevenin, series) == pytest.approx(r)
+    with pytest.raises(RunError):
+        characterise.preset_resistance(20000.0, series)
+    with pytest.raises(RunError):
+        characterise.preset_resistance(-1.0, series)
+
+
+# ---- timing tables --------------------------------------------------------------
+
+def test_wake_ratio_known():
+    # ring at 0.9 GHz for 20 ns after enable, then 1.0 GHz
+    enable = 5e-9
+    edges = list(enable + 0.5e-9 + np.arange(18) / 0.9e9)
+    while edges[-1] < enable + 120e-9:
+        edges.append(edges[-1] + 1e-9)
+    times, ratios = characterise.wake_ratio(np.array(edges), enable)
+    assert ratios[0] == pytest.approx(0.9, rel=1e-3)
+    assert ratios[-1] == 1.0
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(60e-9, times, ratios) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_wake_ratio_short_run():
+    with pytest.raises(measure.MeasureError):
+        characterise.wake_ratio(5e-9 + np.arange(40) * 1e-9, 5e-9)
+
+
+def test_reset_pulse_both_orders():
+    assert characterise.reset_pulse(1e-9, 1.3e-9, 1e-9, 1.25e-9) == pytest.approx(0.25e-9)
+    assert characterise.reset_pulse(1e-9, 1.25e-9, 1e-9, 1.3e-9) == pytest.approx(0.25e-9)
+    with pytest.raises(measure.MeasureError):
+        characterise.reset_pulse(1e-9, 0.9e-9, 1e-9, 1.3e-9)
+
+
+def test_divider_latency():
+    ck = 0.3e-9 + np.arange(40) * 1e-9
+    release = 4.8e-9
+    fdiv = [ck[ck > release][19] + 0.45e-9]
+    assert characterise.divider_latency(release, ck, fdiv, 20) == pytest.approx(0.45e-9)
+    # one count too many shows as a latency past a period
+    with pytest.raises(measure.MeasureError):
+        characterise.divider_latency(release, ck, [fdiv[0] + 1e-9], 20)
+    with pytest.raises(measure.MeasureError):
+        characterise.divider_latency(release, ck[:10], fdiv, 20)
+
+
+def test_delivery_delay_known():
+    time = np.linspace(0, 100e-9, 10001)
+    current = np.where(time > 25e-9, 80e-6, 0.0)
+    assert characterise.delivery_delay(time, current, 5e-9, 80e-6) == pytest.approx(20e-9, abs=0.05e-9)
+    ramp = np.clip((time - 5e-9) / 20e-9, 0, 1) * 80e-6
+    assert characterise.delivery_delay(time, ramp, 5e-9, 80e-6) == pytest.approx(10e-9, abs=0.05e-9)
+
+
+def test_delivery_delay_unsettled():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        characterise.delivery_delay(time, time * 1e3, 5e-9, 80e-6)
+    with pytest.raises(measure.MeasureError):
+        characterise.delivery_delay(time, np.full(time.size, 80e-6), 5e-9, -1.0)
+
+
+# ---- lock run -------------------------------------------------------------------
+
+def test_choose_release_places_error():
+    ck = 10.4e-9 + np.arange(120) * 1.07e-9
+    ref = 10e-9 + np.arange(8) * 20e-9
+    release = 50.3e-9
+    # probe: release crossing at 50.45 ns, count from the next ck edge, first
+    # fdiv 20 edges later plus 0.45 ns
+    crossing = release + 0.15e-9
+    first = ck[np.searchsorted(ck, crossing) + 19] + 0.45e-9
+    for sign in (1, -1):
+        chosen, error = characterise.choose_release(ck, ref, first, crossing, release, sign)
+        assert release <= chosen < release + 22e-9
+        assert characterise.START_ERROR <= sign * error < characterise.START_ERROR + 1.07e-9
+        edge = ck[np.searchsorted(ck, chosen + 0.15e-9) + 19] + 0.45e-9
+        assert error == pytest.approx(edge - ref[np.argmin(np.abs(ref - edge))], abs=1e-15)
+
+
+def test_choose_release_short_probe():
+    ck = 10.4e-9 + np.arange(30) * 1e-9
+    ref = 10e-9 + np.arange(3) * 20e-9
+    with pytest.raises(measure.MeasureError):
+        characterise.choose_release(ck, ref, 80e-9, 50.45e-9, 50.3e-9, 1)
+
+
+def test_locked_ratio():
+    ref = np.arange(30) * 20e-9
+    out = np.arange(30 * 22) * 20e-9 / 22
+    assert characterise.locked_ratio(out, ref, ref[5], ref[25]) == pytest.approx(22, abs=1e-9)
+    out = np.arange(30 * 21) * 20e-9 / 21
+    assert characterise.locked_ratio(out, ref, ref[5], ref[25]) - 22 == pytest.approx(-1, abs=1e-9)
+
+
+def test_run_counts():
+    text = "Transient iterations = 120\nAccepted timepoints = 50\nTransient iterations = 300\nAccepted timepoints = 90\n"
+    assert characterise.run_counts(text) == (90, 300)
+    with pytest.raises(RunError):
+        characterise.run_counts("Accepted timepoints = 90\n")
+    with pytest.raises(RunError):
+        characterise.run_counts("")
+
+
+def test_agreement_known():
+    times = np.arange(10) * 20e-9
+    transistor = np.linspace(2e-9, 0, 10)
+    model = transistor.copy()
+    model[4] += 0.2e-9
+    assert characterise.agreement(times, transistor, times, model) == pytest.approx(10)
+    model = transistor.copy()
+    model[6] -= 0.4e-9
+    assert characterise.agreement(times, transistor, times, model) == pytest.approx(20)
+    assert characterise.agreement(times, -transistor, times, -model) == pytest.approx(20)
+
+
+def test_agreement_worst_in_both_orders():
+    times = np.arange(4) * 20e-9
+    transistor = np.array([1e-9, 0.5e-9, 0.2e-9, 0.0])
+    first = transistor + np.array([0, 0.1e-9, 0.3e-9, 0])
+    second = transistor + np.array([0, 0.3e-9, 0.1e-9, 0])
+    assert characterise.agreement(times, transistor, times, first) == pytest.approx(30)
+    assert characterise.agreement(times, transistor, times, second) == pytest.approx(30)
+
+
+def test_agreement_garbled():
+    times = np.arange(4) * 20e-9
+    errors = np.array([1e-9, 0.5e-9, 0.2e-9, 0.0])
+    with pytest.raises(measure.MeasureError):
+        characterise.agreement(times, errors, times[:3], errors[:3])
+    with pytest.raises(measure.MeasureError):
+        characterise.agreement(times, errors, times + 5e-9, errors)
+    with pytest.raises(measure.MeasureError):
+        characterise.agreement(times, np.zeros(4), times, errors)
+    with pytest.raises(measure.MeasureError):
+        characterise.agreement(times, errors[:3], times, errors)
+
+
+# ---- model runs -------------------------------------------------------------------
+
+def test_model_output_parsed(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "error 1 70.0000 1500.000 0.90000\nerror 2 90.0000 -20.000 0.89000\nrelock_ns = 300\nassert_failures = 0\n"
+        stderr = ""
+    monkeypatch.setattr(characterise, "model_binary", lambda folder: "model.vvp")
+    monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: Done())
+    figures, errors = characterise.run_model(str(tmp_path), "params.txt", {"band": 3}, "case")
+    assert figures == {"relock_ns": 300, "assert_failures": 0}
+    assert errors.tolist() == [[70.0, 1500.0, 0.9], [90.0, -20.0, 0.89]]
+
+
+@pytest.mark.parametrize("stdout, code", [
+    ("relock_ns = 300\n", 0),
+    ("relock_ns = 300\nassert_failures = x\n", 0),
+    ("relock_ns = 300\nassert_failures = 0\n", 1),
+    ("FATAL: bad file\nrelock_ns = 300\nassert_failures = 0\n", 0),
 ])
-def test_choose_icp_nearest(targets, code):
-    mean = np.array([current_for(fc) for fc in targets])
-    pump = {"up": 1.25 * mean, "down": 0.75 * mean}
-    chosen, current = characterise.choose_icp(pump, KVCO, ideal_filter())
-    assert chosen == code
-    assert current == pytest.approx(mean[code])
-
-
-def test_choose_icp_garbled():
+def test_model_output_garbled(tmp_path, monkeypatch, stdout, code):
+    class Done:
+        returncode = code
+        stderr = ""
+    Done.stdout = stdout
+    monkeypatch.setattr(characterise, "model_binary", lambda folder: "model.vvp")
+    monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(RunError):
-        characterise.choose_icp({"up": np.array([]), "down": np.array([])}, KVCO, ideal_filter())
-    with pytest.raises(ValueError):
-        characterise.choose_icp({"up": np.full(32, 7e-5), "down": np.full(31, 7e-5)}, KVCO, ideal_filter())
-    with pytest.raises(KeyError):
-        characterise.choose_icp({"up": np.full(32, 7e-5)}, KVCO, ideal_filter())
+        characterise.run_model(str(tmp_path), "params.txt", {}, "case")
 
 
-def test_choose_icp_nan_current():
-    pump = {"up": np.array([np.nan, 7e-5]), "down": np.array([np.nan, 7e-5])}
+def test_parameter_text_keys():
+    grid = GRID
+    blocks = {
+        "r": 15e3, "r_boost": 7.5e3, "c1": 24e-12, "c2": 0.8e-12, "g_leak": 1e-9,
+        "preset": {"taps": [0.81, 0.9, 0.99]}, "preset_r": 2e3, "t_reset": 3e-10, "t_div": 4.6e-10,
+        "t_cp_on": 5e-9, "ring_vctl": grid, "ring": np.outer(1.03 ** np.arange(32), 0.8e9 + 250e6 * grid),
+        "pump_vctl": grid, "pump": {kind: np.full((32, grid.size), 80e-6) for kind in characterise.PUMP_KINDS},
+        "wake_t": np.array([1e-9, 5e-9]), "wake_ratio": np.array([0.9, 1.0])}
+    text = characterise.parameter_text(blocks, "tt", 1.8, "generated by a test")
+    lines = text.splitlines()
+    assert lines[0] == "# generated by a test"
+    keys = [line.split()[0] for line in lines if not line.startswith("#")]
+    for key in ("f", "up", "dn", "up_boost", "dn_boost"):
+        assert keys.count(key) == 32
+    singles = {"corner", "vdd", "f_ref", "r", "r_boost", "c1", "c2", "g_leak", "preset_v", "preset_r",
+               "t_reset", "t_div", "t_cp_on", "ring_vctl", "pump_vctl", "wake_t", "wake_ratio"}
+    assert {key for key in keys if keys.count(key) == 1} == singles
+    ring_line = next(line for line in lines if line.startswith("f 31 "))
+    assert float(ring_line.split()[2]) == pytest.approx(1.03 ** 31 * (0.8e9 + 250e6 * 0.54), rel=1e-8)
+
+
+def test_check_relock():
+    times = 10 + np.arange(60) * 20.0
+    errors = np.column_stack((times, np.where(np.arange(60) < 20, 1500.0, 30.0), np.full(60, 0.9)))
+    characterise.check_relock(400.0, errors, 10e-9)
     with pytest.raises(RunError):
-        characterise.choose_icp(pump, KVCO, ideal_filter())
+        characterise.check_relock(800.0, errors, 10e-9)
+    errors[-1, 1] = 500.0
+    characterise.check_relock(characterise.NEVER_NS, errors, 10e-9)
+    with pytest.raises(RunError):
+        characterise.check_relock(400.0, errors, 10e-9)
 
 
-# ---- band -----------------------------------------------------------------
+def test_snapshot_copies_includes(tmp_path):
+    (tmp_path / "a.spice").write_text(".subckt a x\n.ends\n")
+    (tmp_path / "b.spice").write_text(".subckt b y\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{tmp_path}/a.spice"\n.include b.spice\n')
+    text = open(characterise.snapshot(str(cells), str(tmp_path))).read()
+    assert ".subckt a x" in text and ".subckt b y" in text and ".include" not in text
 
-@pytest.mark.parametrize("bands, band", [
-    ([0.80e9, 0.97e9, 1.05e9, 1.30e9], 1),
-    ([1.30e9, 1.05e9, 0.97e9, 0.80e9], 2),
-    ([0.90e9, 1.02e9, 1.10e9, 1.20e9], 1),
-    ([1.20e9, 1.10e9, 1.02e9, 0.90e9], 2),
-    ([math.nan, 0.96e9, 1.03e9, math.nan], 2),
-    ([math.nan, 1.03e9, 0.96e9, math.nan], 1),
+
+def test_snapshot_missing(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text('.include "absent.spice"\n')
+    with pytest.raises(RunError):
+        characterise.snapshot(str(cells), str(tmp_path))
+    with pytest.raises(RunError):
+        characterise.snapshot(str(tmp_path / "none.spice"), str(tmp_path))
+
+
+def fake_run(monkeypatch, stdout, code=0):
+    class Done:
+        returncode = code
+        stderr = ""
+    Done.stdout = stdout
+    monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: Done())
+
+
+COLD = "band = 21\nicp = 9\ndelta = 50\ncal_fail = 0\nlock = 1\nlock_us = 80.1\nvctl_lock = 0.86\nassert_failures = 0\n"
+
+
+def test_cold_start_parsed(tmp_path, monkeypatch):
+    (tmp_path / "calibrate.vvp").write_text("")
+    fake_run(monkeypatch, COLD)
+    assert characterise.cold_start(str(tmp_path), "params.txt", 20) == (21, 9)
+
+
+@pytest.mark.parametrize("stdout, code", [
+    (COLD.replace("icp = 9", "icp = x"), 0),
+    (COLD.replace("band = 21\n", ""), 0),
+    (COLD.replace("cal_fail = 0", "cal_fail = 1"), 0),
+    (COLD.replace("lock = 1", "lock = 0"), 0),
+    (COLD.replace("assert_failures = 0", "assert_failures = 2"), 0),
+    (COLD, 1),
 ])
-def test_nearest_band(bands, band):
-    assert characterise.nearest_band(bands, 1e9) == band
-
-
-@pytest.mark.parametrize("bands", [[], [math.nan, math.nan], [[1e9, 1.1e9]]])
-def test_nearest_band_garbled(bands):
+def test_cold_start_refused(tmp_path, monkeypatch, stdout, code):
+    (tmp_path / "calibrate.vvp").write_text("")
+    fake_run(monkeypatch, stdout, code)
     with pytest.raises(RunError):
-        characterise.nearest_band(bands, 1e9)
+        characterise.cold_start(str(tmp_path), "params.txt", 20)
+
+
+def test_align_model_moves_en_vco(monkeypatch):
+    calls = []
+
+    def fake(folder, params, plusargs, tag):
+        calls.append(float(plusargs["t_en_vco"]))
+        # first fdiv edge follows en_vco one for one
+        first = 61.3 + (float(plusargs["t_en_vco"]) - 10.4)
+        return {"first_fdiv_ns": first, "relock_ns": 300, "assert_failures": 0}, np.ones((3, 3))
+
+    monkeypatch.setattr(characterise, "run_model", fake)
+    plusargs = {"t_en_vco": "10.400000", "t_wake": "10.0"}
+    figures, _ = characterise.align_model("folder", "params", plusargs, 61.75e-9)
+    assert calls[-1] == pytest.approx(10.85)
+    assert figures["first_fdiv_ns"] == pytest.approx(61.75)
+    assert plusargs["t_en_vco"] == "10.400000"
+
+
+def test_align_model_gives_up(monkeypatch):
+    monkeypatch.setattr(characterise, "run_model", lambda *args: ({"first_fdiv_ns": 70.0}, np.ones((3, 3))))
+    with pytest.raises(RunError):
+        characterise.align_model("folder", "params", {"t_en_vco": "10.4", "t_wake": "10"}, 71e-9)
+    monkeypatch.setattr(characterise, "run_model", lambda *args: ({"first_fdiv_ns": 70.0}, np.ones((0, 3))))
+    with pytest.raises(RunError):
+        characterise.align_model("folder", "params", {"t_en_vco": "10.4", "t_wake": "10"}, 70e-9)

@@ -165,3 +165,32 @@ def test_power_window_outside():
         measure.mean_power([0.0, 1e-9], [-1e-3, -1e-3], 1.8, 0.0, 2e-9)
     with pytest.raises(MeasureError):
         measure.mean_power([0.0, 1e-9], [-1e-3], 1.8, 0.0, 1e-9)
+
+
+# ---- relock ---------------------------------------------------------------
+
+def test_relock_known():
+    times = 10e-9 + np.arange(40) * 20e-9
+    errors = np.where(np.arange(40) < 12, 1.5e-9, 50e-12)
+    assert measure.relock_time(times, errors, 10e-9) == pytest.approx(12 * 20e-9)
+    assert measure.relock_time(times, -errors, 10e-9) == pytest.approx(12 * 20e-9)
+
+
+def test_relock_late_excursion_counts():
+    times = np.arange(40) * 20e-9
+    errors = np.full(40, 20e-12)
+    errors[:5] = 1e-9
+    errors[20] = -150e-12
+    assert measure.relock_time(times, errors, 0.0) == pytest.approx(21 * 20e-9)
+
+
+def test_relock_not_settled():
+    times = np.arange(40) * 20e-9
+    errors = np.full(40, 20e-12)
+    errors[35] = 200e-12
+    with pytest.raises(MeasureError):
+        measure.relock_time(times, errors, 0.0)
+    with pytest.raises(MeasureError):
+        measure.relock_time(times, errors[:30], 0.0)
+    with pytest.raises(MeasureError):
+        measure.relock_time(times, np.where(times > 1e-7, np.nan, errors), 0.0)
