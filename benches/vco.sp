@@ -47,18 +47,21 @@ let skip    = 3
 let last    = 9
 let fracs   = vector(3)*0.2 + 0.3
 let fmid    = vector(32)*0
+let pring   = vector(32)*0
+let pbuf    = vector(32)*0
 let kband   = -1
 let bad     = 0
 let period  = 3n
 let ring_mw = -1
 let buf_mw  = -1
-let codes   = vector(99)*0
-let vfrac   = vector(99)*0
-let f_ghz   = vector(99)*0
+let codes   = vector(100)*0
+let vfrac   = vector(100)*0
+let f_ghz   = vector(100)*0
+let kfracs  = vector(4)*0.1 + 0.35
 
-* ---- 96 runs over bands and window, then three around mid-rail ------------
+* ---- 96 runs over bands and window, then four on the Kvco band -------------
 let job = 0
-while job lt 99
+while job lt 100
   if job lt 96
     let fi   = floor(job/32)
     let band = job - 32*fi
@@ -80,7 +83,7 @@ while job lt 99
       let period = 1n/fmid[kband]
     end
     let band = kband
-    let frac = 0.45 + 0.05*(job - 96)
+    let frac = kfracs[job - 96]
   end
 
   alter vctl dc = frac*vd
@@ -117,13 +120,9 @@ while job lt 99
       let pb = -ib*vd*1e3
     end
     setplot const
-    let f = {$run}.fr
-
-    * supply power at the Kvco band, mid-rail
-    if job eq 97
-      let ring_mw = {$run}.pr
-      let buf_mw  = {$run}.pb
-    end
+    let f  = {$run}.fr
+    let pr = {$run}.pr
+    let pb = {$run}.pb
     destroy $run
     if f gt 0
       let tries = 2
@@ -144,7 +143,9 @@ while job lt 99
   let f_ghz[job] = fg
   if job lt 96
     if fi eq 1
-      let fmid[band] = fg
+      let fmid[band]  = fg
+      let pring[band] = pr
+      let pbuf[band]  = pb
     end
   end
   let job = job + 1
@@ -169,6 +170,8 @@ if bad gt 0
   quit 1
 end
 
+let ring_mw = pring[kband]
+let buf_mw  = pbuf[kband]
 echo "kvco_band = $&kband"
 echo "ring_mw = $&ring_mw"
 echo "outbuf_mw = $&buf_mw"

@@ -8,6 +8,7 @@ import sys
 
 import matplotlib
 import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -47,6 +48,7 @@ def main():
     parser.add_argument("tables", nargs="+", metavar="CORNER=TABLE",
                         help="vco_table.txt of a vco bench run, named by its corner")
     parser.add_argument("--output", default="doc/vco_tuning.png")
+    parser.add_argument("--title", help="figure title, naming the run and its source")
     arguments = parser.parse_args()
 
     corners = []
@@ -73,7 +75,14 @@ def main():
     scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(0, BANDS - 1))
     bar = figure.colorbar(scale, ax=axes[0].tolist(), fraction=0.04, pad=0.02)
     bar.set_label("band code")
-    figure.savefig(arguments.output)
+    if arguments.title:
+        figure.suptitle(arguments.title, fontsize=10)
+
+    # A 64-colour palette keeps the committed plot small.
+    figure.canvas.draw()
+    pixels = np.asarray(figure.canvas.buffer_rgba())[:, :, :3]
+    image = Image.fromarray(pixels).quantize(colors=64)
+    image.save(arguments.output, optimize=True)
     return 0
 
 

@@ -11,7 +11,7 @@ from measure import MeasureError, column, post_figures
 
 BANDS     = 32
 SWEEP     = (0.3, 0.5, 0.7)
-KVCO      = (0.45, 0.5, 0.55)
+KVCO      = (0.35, 0.45, 0.55, 0.65)
 TOLERANCE = 1e-6
 
 
@@ -39,7 +39,7 @@ def figures(table, supply):
     if vdd.size != 1 or not vdd[0] > 0:
         raise MeasureError("supply must be one positive voltage")
 
-    # sweep first, then the three Kvco runs
+    # sweep first, then the four Kvco runs
     sweep, tail = slice(None, -len(KVCO)), slice(-len(KVCO), None)
     low, mid, high = curves(band[sweep], vfrac[sweep], f_ghz[sweep])
 
@@ -47,16 +47,28 @@ def figures(table, supply):
     nearest = np.argmin(np.abs(mid - 1))
     if np.any(band[tail] != nearest) or not np.allclose(vfrac[tail], KVCO, rtol=0, atol=TOLERANCE):
         raise MeasureError(f"the last {len(KVCO)} runs are not band {nearest} at {KVCO} VDD")
-    kvco_low, _, kvco_high = f_ghz[tail]
+
+    # local gain at the window ends and at mid-rail, each from its nearest pair
+    f_035, f_045, f_055, f_065 = f_ghz[tail]
+    volt = 0.05 * vdd[0]
+    gain_low  = (f_035 - low[nearest]) * 1e3 / volt
+    gain_mid  = (f_055 - f_045) * 1e3 / (2 * volt)
+    gain_high = (high[nearest] - f_065) * 1e3 / volt
+    if not gain_mid > 0:
+        raise MeasureError(f"band {nearest} gains {gain_mid:g} MHz/V at mid-rail, need a positive gain")
+    spread = 100 * max(abs(gain_low / gain_mid - 1), abs(gain_high / gain_mid - 1))
 
     return {
-        "f_low_ghz":      low.min(),
-        "f_high_ghz":     high.max(),
-        "overlap_pct":    np.min(200 * (high[:-1] - low[1:]) / (high[:-1] + low[1:])),
-        "step_max_pct":   np.max(100 * (mid[1:] - mid[:-1]) / mid[:-1]),
-        "kvco_mhz_v":     (kvco_high - kvco_low) * 1e3 / (0.1 * vdd[0]),
-        "f_mid_low_ghz":  mid[0],
-        "f_mid_high_ghz": mid[-1],
+        "f_low_ghz":       low.min(),
+        "f_high_ghz":      high.max(),
+        "overlap_pct":     np.min(200 * (high[:-1] - low[1:]) / (high[:-1] + low[1:])),
+        "step_max_pct":    np.max(100 * (mid[1:] - mid[:-1]) / mid[:-1]),
+        "kvco_low_mhz_v":  gain_low,
+        "kvco_mid_mhz_v":  gain_mid,
+        "kvco_high_mhz_v": gain_high,
+        "kvco_spread_pct": spread,
+        "f_mid_low_ghz":   mid[0],
+        "f_mid_high_ghz":  mid[-1],
     }
 
 

@@ -14,12 +14,20 @@ from measure import MeasureError, post_figures, read_wrdata  # noqa: E402
 FILES = ("vco_table.txt", "vco_supply.txt")
 
 
-def runs(mid, kvco_band):
-    """Sweep and Kvco rows, each band rising 1 GHz per unit of VDD fraction."""
-    rows = [(band, fraction, f + fraction - 0.5)
-            for fraction in (0.3, 0.5, 0.7) for band, f in enumerate(mid)]
-    rows += [(kvco_band, fraction, mid[kvco_band] + fraction - 0.5)
-             for fraction in (0.45, 0.5, 0.55)]
+def runs(mid, kvco_band, curve=None):
+    """Sweep and Kvco rows, each band rising 1 GHz per unit of VDD fraction.
+
+    curve maps a VDD fraction to the Kvco band's frequency instead.
+    """
+    def frequency(band, fraction):
+        if curve is not None and band == kvco_band:
+            return curve[fraction]
+        return mid[band] + fraction - 0.5
+
+    rows = [(band, fraction, frequency(band, fraction))
+            for fraction in (0.3, 0.5, 0.7) for band in range(len(mid))]
+    rows += [(kvco_band, fraction, frequency(kvco_band, fraction))
+             for fraction in (0.35, 0.45, 0.55, 0.65)]
     return rows
 
 
@@ -47,7 +55,10 @@ def test_ramp(tmp_path):
     assert result["f_high_ghz"] == pytest.approx(2.15)
     assert result["overlap_pct"] == pytest.approx(18.6528, rel=1e-5)
     assert result["step_max_pct"] == pytest.approx(5.63380, rel=1e-5)
-    assert result["kvco_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_low_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_mid_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_high_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_spread_pct"] == pytest.approx(0, abs=1e-6)
     assert result["f_mid_low_ghz"] == pytest.approx(0.71)
     assert result["f_mid_high_ghz"] == pytest.approx(1.95)
 
@@ -67,7 +78,34 @@ def test_dent(tmp_path, pair, kvco_band, overlap, step):
 @pytest.mark.parametrize("start, kvco_band", [(0.71, 7), (0.69, 8)])
 def test_kvco_band_nearest(tmp_path, start, kvco_band):
     result = figures(tmp_path, runs(ramp(start), kvco_band))
-    assert result["kvco_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_mid_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+
+
+# ---- local gain over the window -------------------------------------------
+
+# Band 7 of ramp(0.71) sits at 0.99 GHz at mid-rail. Over 0.05 VDD (90 mV) a
+# 10 MHz step is 111.1 MHz/V and a 30 MHz step 333.3 MHz/V; the mid gain is
+# 50 MHz over 180 mV, 277.8 MHz/V.
+SLOW_LOW  = {0.3: 0.90, 0.35: 0.91, 0.45: 0.965, 0.5: 0.99, 0.55: 1.015, 0.65: 1.06, 0.7: 1.09}
+SLOW_HIGH = {0.3: 0.87, 0.35: 0.90, 0.45: 0.965, 0.5: 0.99, 0.55: 1.015, 0.65: 1.07, 0.7: 1.08}
+
+
+@pytest.mark.parametrize("curve, low, high, spread", [
+    (SLOW_LOW, 111.111, 333.333, 60),
+    (SLOW_HIGH, 333.333, 111.111, 60),
+])
+def test_local_gain(tmp_path, curve, low, high, spread):
+    result = figures(tmp_path, runs(ramp(0.71), 7, curve))
+    assert result["kvco_low_mhz_v"] == pytest.approx(low, rel=1e-5)
+    assert result["kvco_mid_mhz_v"] == pytest.approx(277.778, rel=1e-5)
+    assert result["kvco_high_mhz_v"] == pytest.approx(high, rel=1e-5)
+    assert result["kvco_spread_pct"] == pytest.approx(spread, rel=1e-5)
+
+
+def test_falling_gain(tmp_path):
+    curve = {fraction: 1.5 - fraction for fraction in (0.3, 0.35, 0.45, 0.5, 0.55, 0.65, 0.7)}
+    with pytest.raises(MeasureError):
+        figures(tmp_path, runs(ramp(0.71), 7, curve))
 
 
 def test_kvco_band_other(tmp_path):
@@ -115,7 +153,7 @@ def test_prints_figures(tmp_path, monkeypatch, capsys):
     figures(tmp_path, runs(ramp(0.71), 7))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_figures(ring_figures.figures, *FILES) == 0
-    assert "kvco_mhz_v = 555.556\n" in capsys.readouterr().out
+    assert "kvco_mid_mhz_v = 555.556\n" in capsys.readouterr().out
 
 
 def test_no_run_folder(monkeypatch):
