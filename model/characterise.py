@@ -329,6 +329,61 @@ def pump_table(setup, first=0, last=31):
     return grid, tables
 
 
+def pump_codes(setup, groups):
+    """Pump tables over every code: the code ranges in groups are simulated
+    and the rest filled by fill_pump. Returns grid, tables and the codes run."""
+    grid, merged, measured = None, None, set()
+    for first, last in groups:
+        part_grid, tables = pump_table(setup, first, last)
+        if grid is None:
+            grid = part_grid
+            merged = {kind: np.zeros((32, grid.size)) for kind in PUMP_KINDS}
+        elif part_grid.shape != grid.shape or not np.allclose(part_grid, grid):
+            raise RunError(f"pump: codes {first} to {last} ran on another vctl grid")
+        for kind in PUMP_KINDS:
+            merged[kind][first:last + 1] = tables[kind][first:last + 1]
+        measured.update(range(first, last + 1))
+    if grid is None:
+        raise RunError("pump: no codes to simulate")
+    measured = sorted(measured)
+    return grid, fill_pump(merged, measured), measured
+
+
+def fill_pump(tables, measured):
+    """Rows of the codes not simulated, linear in ICP_OFFSET + code between
+    the nearest simulated codes on either side, as the pump is binary weighted."""
+    measured = sorted(set(measured))
+    if not measured or measured[0] != 0 or measured[-1] != 31:
+        raise RunError("pump: codes 0 and 31 must both be simulated")
+    weights = ICP_OFFSET + np.array(measured, dtype=float)
+    filled = {}
+    for kind, table in tables.items():
+        table = np.array(table, dtype=float)
+        missing = [code for code in measured if not np.all(table[code] > 0)]
+        if missing:
+            raise RunError(f"pump: {kind[0]} rows of boost {kind[1]} missing at simulated codes {missing}")
+        for code in range(32):
+            if code in measured:
+                continue
+            upper = int(np.searchsorted(measured, code))
+            lower = upper - 1
+            share = (ICP_OFFSET + code - weights[lower]) / (weights[upper] - weights[lower])
+            table[code] = (1 - share) * table[measured[lower]] + share * table[measured[upper]]
+        filled[kind] = table
+    return filled
+
+
+def code_ranges(codes):
+    """Runs of consecutive codes as (first, last) pairs."""
+    ranges = []
+    for code in sorted(set(codes)):
+        if ranges and code == ranges[-1][1] + 1:
+            ranges[-1] = (ranges[-1][0], code)
+        else:
+            ranges.append((code, code))
+    return ranges
+
+
 def pump_current(grid, tables, code, vctl, boost):
     """Mean of up and down at vctl, held flat beyond the grid."""
     up = np.interp(vctl, grid, tables[("up", boost)][code])
@@ -436,7 +491,8 @@ WAKE_SETTLED = 30e-9
 
 def wake_ratio(ck_edges, enable, bin_width=WAKE_BIN, settled=WAKE_SETTLED):
     """Ring frequency after enable over its mean in the last `settled` seconds,
-    averaged over bins of whole periods. Returns bin times and ratios."""
+    averaged over bins of whole periods. Returns bin times, ratios and the
+    settled frequency."""
     ck_edges = measure._time_axis(ck_edges, "ck edges")
     ck_edges = ck_edges[ck_edges > enable]
     if ck_edges.size < 8:
@@ -456,7 +512,16 @@ def wake_ratio(ck_edges, enable, bin_width=WAKE_BIN, settled=WAKE_SETTLED):
         start = inside[-1]
     times.append(end - enable)
     ratios.append(1.0)
-    return np.array(times), np.array(ratios)
+    return np.array(times), np.array(ratios), final
+
+
+def settled_ratio(frequency, band, settled):
+    """Settled wake frequency over the ring table in band at the 10 tap,
+    the grid point the wake deck holds vctl at."""
+    table = frequency[band, MID]
+    if not (table > 0 and settled > 0):
+        raise RunError(f"wake: band {band} reads {table:g} Hz in the table and {settled:g} Hz settled")
+    return float(settled / table)
 
 
 def wake_table(setup, band):
@@ -469,6 +534,21 @@ def wake_table(setup, band):
         raise RunError(f"wake: {enable.size} en_vco edges")
     ck = measure.edge_times(time_axis, measure.column(table, "v(ck)"), half)
     return wake_ratio(ck, enable[0])
+
+
+def boost_off_charges(output):
+    """Excess charge into vctl at boost's falling edge and over the pulses
+    after it, from the deck's `boost_off` line (C)."""
+    q_boosted, q_edge, q_after, q_fall, q_rest = rows(output, "boost_off", 1, 5)[0]
+    if not (q_boosted > 0 and q_after > 0):
+        raise RunError(f"boost off: settled charges {q_boosted:g} and {q_after:g} C, expected positive")
+    return float(q_fall), float(q_rest)
+
+
+def boost_off_table(setup, code, vctl):
+    values = code_values("i", code, 5)
+    values["vctl"] = vctl
+    return boost_off_charges(run(setup, "table_boost_off", values))
 
 
 def reset_pulse(up_on, up_off, dn_on, dn_off):
@@ -547,9 +627,10 @@ def pump_on_table(setup, code, vctl, final):
 
 # ---- block measurements -------------------------------------------------------
 
-def measure_blocks(setup, targets, codes):
-    """Every table the model needs, ring bands in reach of targets and pump
-    codes from codes(frequency) over the grid."""
+def measure_blocks(setup, targets, codes, wake_n):
+    """Every table the model needs: ring bands in reach of targets, the ring's
+    wake in the band picked for wake_n, and pump codes from codes(frequency),
+    where frequency is the ring table scaled to the settled ring."""
     blocks = {"preset": preset_table(setup)}
     grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
     blocks["ring_vctl"] = grid
@@ -558,8 +639,14 @@ def measure_blocks(setup, targets, codes):
     for band in full_bands(blocks["ring"]):
         log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
 
-    first, last = codes(blocks["ring"])
-    blocks["pump_vctl"], blocks["pump"] = pump_table(setup, first, last)
+    band, _ = band_search(blocks["ring"][:, MID], wake_n)
+    blocks["wake_t"], blocks["wake_ratio"], settled = wake_table(setup, band)
+    blocks["ring_settled"] = settled_ratio(blocks["ring"], band, settled)
+    log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
+        f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+
+    blocks["pump_vctl"], blocks["pump"], blocks["pump_codes"] = pump_codes(
+        setup, code_ranges(codes(blocks["ring"] * blocks["ring_settled"])))
     sweeps = filter_table(setup)
     blocks["filter"] = sweeps
     conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, sweeps[(0, 0.5)])
@@ -576,14 +663,15 @@ def measure_blocks(setup, targets, codes):
     return blocks
 
 
-def timing_blocks(setup, blocks, band, code):
-    """Wake transient of the ring in band, and the pump's delay at code."""
-    blocks["wake_t"], blocks["wake_ratio"] = wake_table(setup, band)
+def timing_blocks(setup, blocks, code):
+    """Pump delay after enable and excess charge at boost off, both at code
+    with vctl at the 10 tap."""
     tap = float(blocks["preset"]["taps"][1])
     final = float(np.interp(tap, blocks["pump_vctl"], blocks["pump"][("up", 0)][code]))
     blocks["t_cp_on"] = pump_on_table(setup, code, tap, final)
-    log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at "
-        f"{blocks['wake_t'][0] * 1e9:.2f} ns; pump at code {code} on after {blocks['t_cp_on'] * 1e9:.1f} ns")
+    blocks["q_boost_fall"], blocks["q_boost_next"] = boost_off_table(setup, code, tap)
+    log(f"pump at code {code}: on after {blocks['t_cp_on'] * 1e9:.1f} ns, boost off adds "
+        f"{blocks['q_boost_fall'] * 1e15:.2f} fC at the edge and {blocks['q_boost_next'] * 1e15:.2f} fC after")
 
 
 # ---- parameter file -----------------------------------------------------------
@@ -594,8 +682,11 @@ def number_text(value):
 
 def parameter_text(blocks, corner, vdd, origin):
     """The model's parameter file, first comment naming the run that made it."""
+    codes = ", ".join(f"{first}" if first == last else f"{first} to {last}"
+                      for first, last in code_ranges(blocks["pump_codes"]))
     lines = [f"# {origin}",
-             "# ring and pump rows hold 0 at points the run did not simulate",
+             "# ring rows hold 0 at points the run did not simulate",
+             f"# pump rows simulated at codes {codes}, the others interpolated linearly in {ICP_OFFSET} + code",
              f"corner {corner}", f"vdd {number_text(vdd)}", f"f_ref {number_text(F_REF)}",
              f"r {number_text(blocks['r'])}", f"r_boost {number_text(blocks['r_boost'])}",
              f"c1 {number_text(blocks['c1'])}", f"c2 {number_text(blocks['c2'])}",
@@ -604,6 +695,9 @@ def parameter_text(blocks, corner, vdd, origin):
              f"preset_r {number_text(blocks['preset_r'])}",
              f"t_reset {number_text(blocks['t_reset'])}", f"t_div {number_text(blocks['t_div'])}",
              f"t_cp_on {number_text(blocks['t_cp_on'])}",
+             f"ring_settled {number_text(blocks['ring_settled'])}",
+             f"q_boost_fall {number_text(blocks['q_boost_fall'])}",
+             f"q_boost_next {number_text(blocks['q_boost_next'])}",
              "ring_vctl " + " ".join(number_text(level) for level in blocks["ring_vctl"])]
     lines += [f"f {band} " + " ".join(number_text(value) for value in blocks["ring"][band]) for band in range(32)]
     lines.append("pump_vctl " + " ".join(number_text(level) for level in blocks["pump_vctl"]))
@@ -656,9 +750,11 @@ def run_model(folder, params, plusargs, tag):
                 figures[fields[0]] = float(fields[2])
             except ValueError:
                 raise RunError(f"model {tag}: garbled line {line!r}") from None
-    for name in ("relock_ns", "assert_failures"):
+    for name in ("relock_ns", "assert_failures", "param_defaults"):
         if name not in figures:
             raise RunError(f"model {tag}: no {name} in its output")
+    if figures["param_defaults"] != 0:
+        raise RunError(f"model {tag}: {figures['param_defaults']:g} keys of {params} taken at their defaults")
     return figures, np.array(errors).reshape(-1, 3)
 
 
@@ -938,12 +1034,12 @@ def loop_entry(setup):
         if saturated:
             raise RunError(f"calibration: icp saturates at code {code} in band {band}")
         picked.update(band=band, code=code)
-        return code, code
+        return [0, code, 31]
 
-    blocks = measure_blocks(setup, [target], codes)
+    blocks = measure_blocks(setup, [target], codes, n)
     band, code = picked["band"], picked["code"]
     log(f"N{n}: band {band}, icp {code} by the calibration rule")
-    timing_blocks(setup, blocks, band, code)
+    timing_blocks(setup, blocks, code)
     params = os.path.join(setup.folder, "params.txt")
     with open(params, "w") as handle:
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("loop", setup.corner)))
@@ -962,9 +1058,9 @@ def loop_entry(setup):
 def model_entry(setup):
     targets = [n * F_REF for n in DIVIDES]
 
-    # Every pump code costs about half a minute of DC sweeps, so the table
-    # spans the codes the calibration picks in every band in reach, two more
-    # either side.
+    # Every pump code costs about half a minute of DC sweeps, so only the ends
+    # and the codes the calibration picks in every band in reach, one more
+    # either side, are simulated.
     def codes(frequency):
         picked = []
         for n in DIVIDES:
@@ -973,16 +1069,16 @@ def model_entry(setup):
                     picked.append(gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)[0])
         if not picked:
             raise RunError("calibration: no band in reach of any ratio")
-        return max(min(picked) - 2, 0), min(max(picked) + 2, 31)
+        return [0, 31] + list(range(max(min(picked) - 1, 0), min(max(picked) + 1, 31) + 1))
 
-    blocks = measure_blocks(setup, targets, codes)
-    frequency, grid = blocks["ring"], blocks["ring_vctl"]
+    blocks = measure_blocks(setup, targets, codes, 20)
+    frequency, grid = blocks["ring"] * blocks["ring_settled"], blocks["ring_vctl"]
     mid = frequency[:, MID]
     steps = mid[1:] / mid[:-1] - 1
     residual = float(np.max(np.abs(steps))) / 2 + 1 / SEARCH_WINDOW
 
     rule = {n: calibrate(frequency, n)[:2] for n in DIVIDES}
-    timing_blocks(setup, blocks, *rule[20])
+    timing_blocks(setup, blocks, rule[20][1])
     params = os.path.join(setup.folder, "params.txt")
     with open(params, "w") as handle:
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("model", setup.corner)))

@@ -255,11 +255,58 @@ def test_wake_ratio_known():
     edges = list(enable + 0.5e-9 + np.arange(18) / 0.9e9)
     while edges[-1] < enable + 120e-9:
         edges.append(edges[-1] + 1e-9)
-    times, ratios = characterise.wake_ratio(np.array(edges), enable)
+    times, ratios, settled = characterise.wake_ratio(np.array(edges), enable)
+    assert settled == pytest.approx(1e9, rel=1e-6)
     assert ratios[0] == pytest.approx(0.9, rel=1e-3)
     assert ratios[-1] == 1.0
     assert np.all(np.diff(times) > 0)
     assert np.interp(60e-9, times, ratios) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_settled_ratio_known():
+    # band 7 reads 1.02 GHz at the 10 tap, other points and bands differ
+    table = np.outer(1.03 ** np.arange(32), np.linspace(0.8e9, 1.2e9, 9))
+    table[7, characterise.MID] = 1.02e9
+    assert characterise.settled_ratio(table, 7, 1.0098e9) == pytest.approx(0.99, rel=1e-9)
+    assert characterise.settled_ratio(table, 7, 1.0404e9) == pytest.approx(1.02, rel=1e-9)
+
+
+def test_settled_ratio_garbled():
+    table = np.zeros((32, 9))
+    with pytest.raises(RunError):
+        characterise.settled_ratio(table, 7, 1e9)
+    table[7, characterise.MID] = 1e9
+    with pytest.raises(RunError):
+        characterise.settled_ratio(table, 7, 0.0)
+
+
+def test_measure_blocks_scales_ring(monkeypatch):
+    # ring 2% slow once settled: the pump codes are picked on the scaled table
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    seen = {}
+
+    def codes(frequency):
+        seen["frequency"] = frequency
+        return [0, 31]
+
+    def wake(setup, band):
+        seen["band"] = band
+        return np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.98 * ring[band, characterise.MID]
+
+    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
+    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets: ring)
+    monkeypatch.setattr(characterise, "wake_table", wake)
+    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups: (GRID, {}, [0, 31]))
+    monkeypatch.setattr(characterise, "filter_table", lambda setup: {(0, 0.5): None, (1, 0.5): None})
+    monkeypatch.setattr(characterise, "fit_filter", lambda frequencies, sweep: (1e-9, 15e3, 24e-12, 0.8e-12))
+    monkeypatch.setattr(characterise, "preset_resistance", lambda thevenin, series: 2e3)
+    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
+    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
+    blocks = characterise.measure_blocks(characterise.Setup("h", "c", ".", 1.8, "tt"), [1e9], codes, 20)
+    assert seen["band"] == 16
+    assert blocks["ring_settled"] == pytest.approx(0.98, rel=1e-9)
+    assert np.allclose(seen["frequency"], 0.98 * ring, rtol=1e-12)
 
 
 def test_wake_ratio_short_run():
@@ -378,25 +425,132 @@ def test_agreement_garbled():
         characterise.agreement(times, errors[:3], times, errors)
 
 
+def test_boost_off_known():
+    output = "boost_off 2.59362E-13 2.74361E-13 6.2308E-14 1.49995E-14 2.92505E-14\n"
+    q_fall, q_rest = characterise.boost_off_charges(output)
+    assert q_fall == pytest.approx(1.49995e-14, rel=1e-9)
+    assert q_rest == pytest.approx(2.92505e-14, rel=1e-9)
+    q_fall, q_rest = characterise.boost_off_charges("boost_off 2.6e-13 2.6e-13 6.2e-14 -4e-15 3e-15\n")
+    assert (q_fall, q_rest) == (-4e-15, 3e-15)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "boost_off 2.6e-13 2.7e-13 6.2e-14 1.5e-14\n",
+    "boost_off 2.6e-13 2.7e-13 6.2e-14 1.5e-14 x\n",
+    "boost_off 2.6e-13 2.7e-13 6.2e-14 1.5e-14 nan\n",
+    "boost_off 2.6e-13 2.7e-13 6.2e-14 1.5e-14 2.9e-14\nboost_off 2.6e-13 2.7e-13 6.2e-14 1.5e-14 2.9e-14\n",
+    "boost_off 0 2.7e-13 6.2e-14 1.5e-14 2.9e-14\n",
+    "boost_off 2.6e-13 2.7e-13 -6.2e-14 1.5e-14 2.9e-14\n",
+])
+def test_boost_off_garbled(output):
+    with pytest.raises(RunError):
+        characterise.boost_off_charges(output)
+
+
+# ---- pump rows at every code ------------------------------------------------------
+
+def pump_rows(measured, value):
+    tables = {kind: np.zeros((32, GRID.size)) for kind in characterise.PUMP_KINDS}
+    for kind in tables:
+        for code in measured:
+            tables[kind][code] = value(code)
+    return tables
+
+
+def test_fill_pump_binary_weighted():
+    unit = 5e-6 * (1 + GRID / 10)
+    tables = pump_rows([0, 9, 10, 31], lambda code: unit * (12 + code))
+    filled = characterise.fill_pump(tables, [0, 9, 10, 31])
+    for kind in characterise.PUMP_KINDS:
+        for code in range(32):
+            assert np.allclose(filled[kind][code], unit * (12 + code), rtol=1e-12)
+
+
+def test_fill_pump_between_nearest_codes():
+    # rows off the binary weights, so each filled code must use its own neighbours
+    levels = {0: 10e-6, 9: 40e-6, 10: 50e-6, 31: 100e-6}
+    tables = pump_rows(levels, lambda code: np.full(GRID.size, levels[code]))
+    filled = characterise.fill_pump(tables, list(levels))
+    for kind in characterise.PUMP_KINDS:
+        assert filled[kind][3] == pytest.approx(np.full(GRID.size, 20e-6), rel=1e-12)
+        assert filled[kind][20] == pytest.approx(np.full(GRID.size, 50e-6 + 50e-6 * 10 / 21), rel=1e-12)
+        assert filled[kind][9] == pytest.approx(np.full(GRID.size, 40e-6))
+        assert filled[kind][31] == pytest.approx(np.full(GRID.size, 100e-6))
+    assert np.all(tables[("up", 0)][3] == 0)
+
+
+@pytest.mark.parametrize("measured, rows", [
+    ([0, 9, 31], [0, 31]),
+    ([9, 31], [9, 31]),
+    ([0, 9], [0, 9]),
+    ([], []),
+])
+def test_fill_pump_missing(measured, rows):
+    tables = pump_rows(rows, lambda code: np.full(GRID.size, 1e-5 * (12 + code)))
+    with pytest.raises(RunError):
+        characterise.fill_pump(tables, measured)
+
+
+def test_fill_pump_missing_one_kind():
+    tables = pump_rows([0, 31], lambda code: np.full(GRID.size, 1e-5 * (12 + code)))
+    tables[("dn", 1)][31, 4] = 0
+    with pytest.raises(RunError):
+        characterise.fill_pump(tables, [0, 31])
+
+
+def test_code_ranges():
+    assert characterise.code_ranges([31, 9, 0, 10, 8, 11]) == [(0, 0), (8, 11), (31, 31)]
+    assert characterise.code_ranges([0, 31, 30]) == [(0, 0), (30, 31)]
+
+
+def test_pump_codes_merges_groups(monkeypatch):
+    runs = []
+
+    def table(setup, first, last):
+        runs.append((first, last))
+        return GRID, pump_rows(range(first, last + 1), lambda code: np.full(GRID.size, 1e-5 * (12 + code)))
+
+    monkeypatch.setattr(characterise, "pump_table", table)
+    grid, tables, measured = characterise.pump_codes(None, [(0, 0), (9, 10), (31, 31)])
+    assert runs == [(0, 0), (9, 10), (31, 31)]
+    assert measured == [0, 9, 10, 31]
+    assert tables[("up", 1)][20] == pytest.approx(np.full(GRID.size, 32e-5), rel=1e-12)
+
+
+def test_pump_codes_other_grid(monkeypatch):
+    def table(setup, first, last):
+        grid = GRID if first == 0 else GRID + 0.01
+        return grid, pump_rows(range(first, last + 1), lambda code: np.full(GRID.size, 1e-5))
+
+    monkeypatch.setattr(characterise, "pump_table", table)
+    with pytest.raises(RunError):
+        characterise.pump_codes(None, [(0, 0), (31, 31)])
+
+
 # ---- model runs -------------------------------------------------------------------
 
 def test_model_output_parsed(tmp_path, monkeypatch):
     class Done:
         returncode = 0
-        stdout = "error 1 70.0000 1500.000 0.90000\nerror 2 90.0000 -20.000 0.89000\nrelock_ns = 300\nassert_failures = 0\n"
+        stdout = ("error 1 70.0000 1500.000 0.90000\nerror 2 90.0000 -20.000 0.89000\nrelock_ns = 300\n"
+                  "assert_failures = 0\nparam_defaults = 0\n")
         stderr = ""
     monkeypatch.setattr(characterise, "model_binary", lambda folder: "model.vvp")
     monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: Done())
     figures, errors = characterise.run_model(str(tmp_path), "params.txt", {"band": 3}, "case")
-    assert figures == {"relock_ns": 300, "assert_failures": 0}
+    assert figures == {"relock_ns": 300, "assert_failures": 0, "param_defaults": 0}
     assert errors.tolist() == [[70.0, 1500.0, 0.9], [90.0, -20.0, 0.89]]
 
 
 @pytest.mark.parametrize("stdout, code", [
-    ("relock_ns = 300\n", 0),
-    ("relock_ns = 300\nassert_failures = x\n", 0),
-    ("relock_ns = 300\nassert_failures = 0\n", 1),
-    ("FATAL: bad file\nrelock_ns = 300\nassert_failures = 0\n", 0),
+    ("relock_ns = 300\nparam_defaults = 0\n", 0),
+    ("relock_ns = 300\nassert_failures = x\nparam_defaults = 0\n", 0),
+    ("relock_ns = 300\nassert_failures = 0\nparam_defaults = 0\n", 1),
+    ("FATAL: bad file\nrelock_ns = 300\nassert_failures = 0\nparam_defaults = 0\n", 0),
+    ("relock_ns = 300\nassert_failures = 0\n", 0),
+    ("relock_ns = 300\nassert_failures = 0\nparam_defaults = 3\n", 0),
+    ("relock_ns = 300\nassert_failures = 0\nparam_defaults = x\n", 0),
 ])
 def test_model_output_garbled(tmp_path, monkeypatch, stdout, code):
     class Done:
@@ -416,7 +570,8 @@ def test_parameter_text_keys():
         "preset": {"taps": [0.81, 0.9, 0.99]}, "preset_r": 2e3, "t_reset": 3e-10, "t_div": 4.6e-10,
         "t_cp_on": 5e-9, "ring_vctl": grid, "ring": np.outer(1.03 ** np.arange(32), 0.8e9 + 250e6 * grid),
         "pump_vctl": grid, "pump": {kind: np.full((32, grid.size), 80e-6) for kind in characterise.PUMP_KINDS},
-        "wake_t": np.array([1e-9, 5e-9]), "wake_ratio": np.array([0.9, 1.0])}
+        "wake_t": np.array([1e-9, 5e-9]), "wake_ratio": np.array([0.9, 1.0]), "pump_codes": [0, 8, 9, 10, 31],
+        "ring_settled": 0.99268, "q_boost_fall": 1.5e-14, "q_boost_next": 2.93e-14}
     text = characterise.parameter_text(blocks, "tt", 1.8, "generated by a test")
     lines = text.splitlines()
     assert lines[0] == "# generated by a test"
@@ -424,8 +579,13 @@ def test_parameter_text_keys():
     for key in ("f", "up", "dn", "up_boost", "dn_boost"):
         assert keys.count(key) == 32
     singles = {"corner", "vdd", "f_ref", "r", "r_boost", "c1", "c2", "g_leak", "preset_v", "preset_r",
-               "t_reset", "t_div", "t_cp_on", "ring_vctl", "pump_vctl", "wake_t", "wake_ratio"}
+               "t_reset", "t_div", "t_cp_on", "ring_vctl", "pump_vctl", "wake_t", "wake_ratio",
+               "ring_settled", "q_boost_fall", "q_boost_next"}
     assert {key for key in keys if keys.count(key) == 1} == singles
+    assert "# pump rows simulated at codes 0, 8 to 10, 31, the others interpolated linearly in 12 + code" in lines
+    values = {line.split()[0]: line.split()[1:] for line in lines if not line.startswith("#")}
+    assert [float(values[key][0]) for key in ("ring_settled", "q_boost_fall", "q_boost_next")] == \
+        [0.99268, 1.5e-14, 2.93e-14]
     ring_line = next(line for line in lines if line.startswith("f 31 "))
     assert float(ring_line.split()[2]) == pytest.approx(1.03 ** 31 * (0.8e9 + 250e6 * 0.54), rel=1e-8)
 
@@ -516,3 +676,31 @@ def test_align_model_gives_up(monkeypatch):
     monkeypatch.setattr(characterise, "run_model", lambda *args: ({"first_fdiv_ns": 70.0}, np.ones((0, 3))))
     with pytest.raises(RunError):
         characterise.align_model("folder", "params", {"t_en_vco": "10.4", "t_wake": "10"}, 70e-9)
+
+
+def test_loop_entry_wiring(monkeypatch, tmp_path):
+    # band 16 sits on 1.0 GHz at N = 20, the pump runs the ends and the pick
+    ring = np.outer(LADDER, np.linspace(0.8, 1.2, 9))
+    seen = {}
+
+    def blocks(setup, targets, codes, wake_n):
+        seen["codes"], seen["wake_n"] = codes(ring), wake_n
+        return {}
+
+    def model(folder, params, plusargs, first_fdiv):
+        seen["plusargs"] = plusargs
+        return {"assert_failures": 0}, np.array([[100.0, 1000.0, 0.9], [120.0, 100.0, 0.9]])
+
+    monkeypatch.setattr(characterise, "measure_blocks", blocks)
+    monkeypatch.setattr(characterise, "timing_blocks", lambda setup, found, code: seen.update(timing=code))
+    monkeypatch.setattr(characterise, "parameter_text", lambda *args: "corner tt\n")
+    monkeypatch.setattr(characterise, "lock", lambda setup, band, code, n, sign: (
+        {"lock_ps": 10.0}, np.array([100e-9, 120e-9]), np.array([1000e-12, 50e-12]), 0.9,
+        {"t_first_fdiv": 101e-9, "t_release": 60e-9}, {"lock_points": 1, "lock_iterations": 2}))
+    monkeypatch.setattr(characterise, "align_model", model)
+    results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"))
+    code = seen["timing"]
+    assert seen["wake_n"] == 20
+    assert seen["codes"] == [0, code, 31]
+    assert seen["plusargs"]["band"] == 16 and seen["plusargs"]["icp"] == code
+    assert results["agree_pct"] == pytest.approx(5.0)
