@@ -13,145 +13,502 @@ The detection chain has no dead zone. The tristate PFD keeps both pump switches 
 pulse sized at the slow corner, and the current-steering pump keeps its sources running and steers
 them between the filter and a dummy node that a replica buffer holds at the control voltage. Small
 phase errors are therefore corrected linearly. The pump's unit current is a fraction of VDD over a
-resistor matched to the filter's resistor, so Icp·R holds over process and temperature.
+resistor matched to the filter's resistor, so Icp·R holds over process and temperature. A boost
+array three times the normal one, with its own cascodes and switches, raises the current to
+4·Icp while the filter's resistor is halved for 40 reference cycles after a wake.
 
 The ring oscillator has three lightly starved stages at twice the minimum channel length. Its
 range is set by a 5-bit bank of switched MIM capacitors and its fine tuning by the control voltage.
-The divider is a TSPC 4/5 prescaler with program and swallow counters (N = 4P + S).
+vctl drives the gate of a native NMOS with light degeneration, whose square law bends its current
+up where the ring's frequency bends down with current, so the gain holds within about 25% over the
+window. That current and a floor are mirrored into the tails. The converter keeps running in
+standby, and only the tail gates are parked, so vctl sees no charge step at wake. The filter's
+C2 is 0.2 pF, sized with the pump and ring attached to vctl. The divider is a TSPC 4/5 prescaler
+with program and swallow counters (N = 4P + S).
+
+The control logic (``pll_ctrl``) starts the loop, finds the band, sets the pump code from a
+measured gain, detects lock and loss of lock, and holds the band and code through standby.
 
 2. Blocks and ports
 ===================
 
 Each leaf block is an xschem schematic in ``xschem/``. The divider and the analog core above them
-are SPICE in ``spice/``. Every port below is in addition to ``vdd`` and ``vss``, and every control
-is a rail-to-rail level.
+are SPICE in ``spice/``, and the logic is SystemVerilog in ``rtl/``. Every analog port below is in
+addition to ``vdd`` and ``vss``, and every control is a rail-to-rail level. The blocks are listed
+below.
 
-=========== =========================================================== ==========================================
-Block       Ports                                                       Function
-=========== =========================================================== ==========================================
-bias        en, ibias_cp, ibias_vco                                     Beta multiplier with start-up, 10 µA outputs
-pfd         ref, fdiv, en, up, upb, dn, dnb                             Tristate PFD, reset through a sized delay
-cp          up, upb, dn, dnb, icp[4:0], boost, ibias, en, out           Icp = Iu·(12 + icp), ×4 with boost
-lf          vctl, preset[1:0], boost                                    R + C1 in parallel with C2, preset ladder
-vco         vctl, band[4:0], en, ibias, ck                              Three starved stages, 32 MIM bands
-outbuf      ck, out                                                     Tapered inverter chain into 100 fF
-presc45     ck, mc, rst, pck                                            TSPC ÷4/÷5
-pcount      pck, p[3:0], rst, fdiv, load                                TSPC program counter
-scount      pck, s[1:0], load, rst, mc                                  TSPC swallow counter
-divider     ck, p[3:0], s[1:0], rst, fdiv                               N = 4P + S
-pll_core    ref, fdiv, out, band, icp, boost, preset, p, s, enables     The whole analog loop
-=========== =========================================================== ==========================================
+======== ======================================================= =================================================
+Block    Ports                                                   Function
+======== ======================================================= =================================================
+bias     en, ibias_cp, ibias_vco                                 Beta multiplier with start-up, 10 µA outputs
+pfd      ref, fdiv, en, up, upb, dn, dnb                         Tristate PFD, reset through a sized delay
+cp       up, upb, dn, dnb, icp[4:0], boost, ibias, en, out       Icp = Iu·(12 + icp), boost array adds 3·Icp
+lf       vctl, preset[1:0], boost                                R + C1 in parallel with 0.2 pF C2, preset ladder
+vco      vctl, band[4:0], en, ibias, ck                          Native-NMOS converter, three stages, 32 MIM bands
+outbuf   ck, out                                                 Tapered inverter chain into 100 fF
+presc45  ck, mc, rst, pck                                        TSPC ÷4/÷5
+pcount   pck, p[3:0], rst, fdiv, load                            TSPC program counter
+scount   pck, s[1:0], load, rst, mc                              TSPC swallow counter
+divider  ck, p[3:0], s[1:0], rst, fdiv                           N = 4P + S
+pll_core ref, fdiv, out, band, icp, boost, preset, p, s, enables The whole analog loop
+pll_ctrl ref_clk, rst_n, stby, fdiv, register port, controls     Sequencer, calibration, lock, standby
+======== ======================================================= =================================================
+
+The controls of ``pll_core`` are ``band[4:0]``, ``icp[4:0]``, ``boost``, ``preset[1:0]``, ``p[3:0]``,
+``s[1:0]``, ``en_bias``, ``en_vco``, ``en_pfd``, ``en_cp`` and ``rst_div``, and ``pll_ctrl`` drives
+each of them from ``ref_clk``. Its register port is ``reg_we``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``
+and ``reg_rdata[7:0]``, and it reports ``lock``, ``lol`` and ``cal_fail``.
 
 The divide settings are listed below.
 
-==== === === =========
-N    P   S   Output
-==== === === =========
-18   4   2   0.9 GHz
-20   5   0   1.0 GHz
-22   5   2   1.1 GHz
-==== === === =========
+== = = =======
+N  P S Output
+== = = =======
+18 4 2 0.9 GHz
+20 5 0 1.0 GHz
+22 5 2 1.1 GHz
+== = = =======
 
 3. Results
 ==========
 
-The table gives every row of the specification at the three sign-off corners. Each figure comes
-from the schematic netlists with junction areas and estimated wire loads, through the bench named
-beside it, as run by ``make check`` (``signoff run signoff/pll.toml``). The static phase error is
-the worst of 12 fixed-seed mismatch samples at vctl of 0.3, 0.5 and 0.7·VDD, and the dead-zone gain
-is the range over those three voltages. Rows of the model and the logic are not built yet and are
-listed in ``signoff/pending``. The rows ``search_low``, ``search_high`` and ``search_step`` are the
-project's own: they hold the reach of the band search at its 0.5·VDD preset.
+The table below gives every row of ``signoff/pll.toml`` and of the specification at the three
+sign-off corners, with the best figure that the runs so far give. Each figure names its bench and
+its source. The schematic figures are taken with junction areas and estimated wire loads, and the
+model figures come from the loop model on parameters measured from the schematic blocks at the same
+corner. A range gives the spread over divide ratios, control voltages or samples. The status says
+whether the row is met on the runs named, not met, or not run in full.
 
-================ ================= ============= ============= ============= ========= ==========
-Row              Limit             tt            ss_hot        ff_cold       Bench     Source
-================ ================= ============= ============= ============= ========= ==========
-range_low        ≤ 0.9 GHz         0.570         0.404         0.822         vco       schematic
-range_high       ≥ 1.1 GHz         1.534         1.196         1.992         vco       schematic
-band_overlap     ≥ 5 %             12.07         10.32         13.25         vco       schematic
-static_phase     ≤ 60 ps           35.0          52.2          27.2          pfdcp     schematic
-dead_zone        50 to 150 %       108 to 125    106 to 127    113 to 128    pfdcp     schematic
-lock_typical     ≤ 100 ps          25.8          (not judged)  (not judged)  loop      schematic
-lock_corners     ≤ 100 ps          25.8          57.1          4.4           loop      schematic
-lock_start       ≥ 1000 ps         1309          1298          1320          loop      schematic
-spur             ≤ −35 dBc         −62.5         −57.6         −70.0         loop      schematic
-power            ≤ 14 mW           2.73          (not judged)  (not judged)  loop      schematic
-search_low       ≤ 0.927 GHz       0.624         0.440         0.905         vco       schematic
-search_high      ≥ 1.067 GHz       1.430         1.120         1.858         vco       schematic
-search_step      ≤ 6 %             3.94          4.62          3.24          vco       schematic
-bandwidth        1.75 to 3.25 MHz  pending                                   model     model
-phase_margin     ≥ 55°             pending                                   model     model
-relock           ≤ 1000 ns         pending                                   model     model
-jitter           ≤ 12 ps           pending                                   model     model
-agreement        ≤ 20 %            pending                                   loop      model
-logic and flow   see the limits    pending                                   logic     RTL
-================ ================= ============= ============= ============= ========= ==========
+=================== ================== ============ ============ ============ ======= ========= ===============
+Row                 Limit              tt           ss_hot       ff_cold      Bench   Source    Status
+=================== ================== ============ ============ ============ ======= ========= ===============
+range_low           ≤ 0.9 GHz          0.491        0.354        0.729        vco     schematic met
+range_high          ≥ 1.1 GHz          1.458        1.162        1.894        vco     schematic met
+band_overlap        ≥ 5 %              19.1         13.5         20.5         vco     schematic met
+search_low          ≤ 0.927 GHz        0.573        0.403        0.850        vco     schematic met
+search_high         ≥ 1.067 GHz        1.327        1.075        1.724        vco     schematic met
+search_step         ≤ 6 %              4.07         5.00         3.18         vco     schematic met
+ring_gain           250 to 400 MHz/V   338          283          329          vco     schematic met
+ring_gain_spread    ≤ 25 %             25.1         22.4         27.5         vco     schematic not met
+bandwidth           1.75 to 3.25 MHz   2.50 to 2.74 2.33 to 2.79 2.51 to 2.81 model   model     met
+phase_margin        ≥ 55°              66.7 to 67.2 67.5 to 68.9 64.7 to 64.8 model   model     met
+relock              ≤ 1000 ns          60 to 480    100 to 600   80 to 280    model   model     met
+jitter              ≤ 12 ps            9.20         11.6         6.57         model   model     met
+jitter_stretch      ≤ 9 ps (stretch)   9.20         11.6         6.57         model   model     not met
+agreement           ≤ 20 %             20.8         34.8         17.7         loop    model     not met
+static_phase        ≤ 60 ps            21.0         34.8         18.5         pfdcp   schematic not run in full
+dead_zone           50 to 150 %        84 to 113    108 to 134   71 to 146    pfdcp   schematic not run in full
+lock_typical        ≤ 100 ps           50.9         (tt only)    (tt only)    loop    schematic met
+lock_corners        ≤ 100 ps           50.9         85.3         14.6         loop    schematic met
+lock_start          ≥ 1000 ps          1866         1541         2235         loop    schematic met
+lock_ratio          −0.05 to 0.05      −0.0043      −0.0081      −0.0012      loop    schematic met
+spur                ≤ −35 dBc          −48.2        −46.1        −61.7        loop    schematic met
+power               ≤ 14 mW            3.32         (tt only)    (tt only)    loop    schematic met
+divide_18, _20, _22 exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
+divide_18_top, ...  exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
+divide_top_clock    ≥ 1.2              1.25         1.25         1.25         divider schematic met
+divide_latency      ≤ 0 cycles         0            0            0            divider schematic met
+preset_leak         ≤ 5 ps             0.002        0.25         0.002        lf      schematic met
+pump_match          ≤ 3 %              0.46         0.51         0.54         pump    schematic met
+boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
+boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
+boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
+dummy_recovery      ≤ 100 mV           50           40.7         57           pfdcp   schematic not run in full
+pump_on             ≤ 5 ns             0.43         not run      not run      wake    schematic not run in full
+logic_failures      ≤ 0                3            (one run)    (one run)    logic   model     not met
+logic_cases         ≥ 6                23           (one run)    (one run)    logic   model     met
+logic_reset         ≤ 0                0            (one run)    (one run)    logic   RTL       met
+flow_route          0 violations       not built                              flow    layout    not built
+flow_setup_slow     ≥ 0 ns             not built                              flow    layout    not built
+flow_hold_slow      ≥ 0 ns             not built                              flow    layout    not built
+flow_setup_fast     ≥ 0 ns             not built                              flow    layout    not built
+flow_hold_fast      ≥ 0 ns             not built                              flow    layout    not built
+loop_work           ≤ 295000 (stretch) 273381       252609       294448       loop    schematic met
+=================== ================== ============ ============ ============ ======= ========= ===============
+
+The runs behind the table are listed below. None of them is the sign-off run itself.
+
+======= =================================================================================
+Bench   Run
+======= =================================================================================
+vco     Ring bench on the current sheet, every corner
+model   Model bench at each corner, ring sheets before the converter was scaled by eight
+model   Jitter from the noise budget alone on the current ring, every corner
+loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold), ring before the scaling
+pfdcp   Current pump, two samples at ss_hot, nominal at 0.3 and 0.5·VDD at tt and ff_cold
+pump    Pump bench, nominal, every corner
+divider Divider bench with ring sheets of the previous converter
+lf      Filter bench, every corner
+wake    Wake bench at tt
+logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of the model bench
+======= =================================================================================
+
+The jitter comes from ``model/noise_budget.py`` run alone on the current ring with stand-in loop
+values (R 15 kΩ, C1 24 pF, C2 0.8 pF, and the band, gain and pump code of the earlier loop runs).
+The model bench gave 8.55, 20.6 and 5.19 ps at tt, ss_hot and ff_cold on earlier rings. The specification
+asks for the static phase error on an extracted detector-and-pump bench. The detector and pump are
+not drawn yet, so these figures are schematic, and the 12-sample run has not been repeated on the
+current pump. The tt and ff_cold figures of ``static_phase``, ``dead_zone`` and ``dummy_recovery``
+omit 0.7·VDD. The agreement row is judged by the loop bench. With the ring's settled frequency and
+the boost-off charge added to the model, a rerun against the same transistor runs gives 6.9% at tt
+and 10.1% at ss_hot (ff_cold not run), but that model is not yet in a bench run. The loop runs
+predate the current ring, whose converter adds 1.5 mW at tt on the ring bench, so the power row
+has still to be rerun.
+
+The table comes from the runs named above. The sign-off run (``make check``) is recorded in the
+closing note of the change, and its figures replace these when it is made.
 
 4. Loop parameters
 ==================
 
-The ``loop`` bench measures the blocks at each corner before its lock run, picks the band and pump
-code, and presets vctl at the voltage of lock. The crossover and phase margin below are computed
-at N = 20 from the measured impedance at vctl (filter with pump and ring attached), the measured
-pump currents and the ring's gain at lock, with the sampling lag included. They stand for the model
-rows until the model is built. All figures in the table come from the ``loop`` bench on the
-schematics.
+4.1 Loop dynamics
+-----------------
 
-=================================== ========== ========== ==========
-Quantity                            tt         ss_hot     ff_cold
-=================================== ========== ========== ==========
-Band at lock                        20         28         6
-Ring gain at lock (MHz/V)           266        253        366
-Pump code and Icp (µA)              16, 83.0   20, 75.2   7, 71.1
-Crossover fc (MHz)                  2.49       2.49       2.52
-Phase margin (°)                    57.5       55.9       57.3
-CPU time of the loop job (minutes)  9.6        6.9        9.0
-=================================== ========== ========== ==========
+The model bench (``python3 model/characterise.py model``) measures every block at the corner on
+the schematic netlists, runs the cold-start harness to pick the band and pump code at each N, and
+computes the loop at the calibrated code, at the lock point and at both ends of the window that the
+band residual allows. Kvco is the local slope of the ring table there, Icp the mean of the up and
+down currents at that vctl, and Z the impedance measured at vctl with the pump and ring attached,
+with the sampling lag included. Relock is run in the model from standby, in the bands on either
+side of each target. Its figures are listed below.
 
-The ring bench and the divider bench give the ranges below. The divider must count right at 1.2
-times the highest frequency that the band search can probe, which is band 31 at 0.5·VDD.
+=============================== ============ ============ ============
+Quantity (model bench)          tt           ss_hot       ff_cold
+=============================== ============ ============ ============
+Band at N = 18, 20, 22          20, 23, 26   27, 29, 31   1, 7, 12
+Pump code at N = 18, 20, 22     9, 10, 10    15, 16, 18   10, 11, 11
+Crossover (MHz)                 2.50 to 2.74 2.33 to 2.79 2.51 to 2.81
+Phase margin (°)                66.7 to 67.2 67.5 to 68.9 64.7 to 64.8
+Boosted crossover (MHz)         5.15 to 5.47 5.07 to 5.20 5.07 to 5.67
+Boosted phase margin (°)        57.1 to 58.0 59.0 to 59.5 54.7 to 55.9
+Relock from standby (ns)        60 to 480    100 to 600   80 to 280
+Model assertion failures        0            0            0
+CPU time of the bench (minutes) 10.1         9.5          13.0
+=============================== ============ ============ ============
 
-============================================ ========== ========== ==========
-Quantity (schematic)                         tt         ss_hot     ff_cold
-============================================ ========== ========== ==========
-Ring gain at 0.45 to 0.55·VDD (MHz/V)        360        327        368
-Largest band step (%)                        3.94       4.62       3.24
-Band 0 at 0.5·VDD (GHz)                      0.624      0.440      0.905
-Band 31 at 0.5·VDD (GHz)                     1.430      1.120      1.858
-Divider fmax, every N exact (GHz)            3.2 (grid) 2.5        3.2 (grid)
-Ring power near 1 GHz (mW)                   1.45       1.10       1.94
-Buffer power into 100 fF (mW)                0.61       0.56       0.68
-============================================ ========== ========== ==========
+At ss_hot, N = 22 has no band above its target at mid-rail, so relock runs only from below there.
+The boosted margin is printed and has no row. It falls to 54.7° at ff_cold.
 
-The divider figures come from ``make bench BENCH=divider`` (``benches/divider.sp``), whose
-frequency grid stops at 3.2 GHz. Its count is exact for N = 18, 20 and 22 at every corner, and the
-first ``fdiv`` edge comes exactly N ``ck`` cycles after the release of ``rst``.
+4.2 Wake and lock on transistors
+--------------------------------
+
+The loop bench (``python3 model/characterise.py loop``) runs the whole loop on transistors as a
+wake from standby. The band and pump code come from the calibration rule, vctl is preset to
+mid-rail by the filter's own ladder and released, and the release group is placed so that the first
+detector error is at least 1.2 ns. The reference leads at tt and ff_cold and ``fdiv`` leads at
+ss_hot. The run lasts 1 µs plus ten reference cycles after the wake edge. Its figures are listed
+below, all from the schematic.
+
+================================= ======= ======= =======
+Quantity (loop bench)             tt      ss_hot  ff_cold
+================================= ======= ======= =======
+Divide ratio N                    20      22      18
+Band and pump code                23, 9   31, 17  3, 8
+Error at start (ps)               1866    1541    2235
+Worst error, last 10 cycles (ps)  50.9    85.3    14.6
+Output over reference             19.9957 21.9919 17.9988
+Reference spur (dBc)              −48.2   −46.1   −61.7
+Power, buffer loaded (mW)         3.32    3.01    4.05
+Newton iterations of the wake run 273381  252609  294448
+CPU time of the bench (minutes)   22.1    20.0    23.5
+================================= ======= ======= =======
+
+When boost falls, 40 cycles after the wake edge, the pump puts about 44 fC of extra charge on vctl
+at tt and the detector error jumps from −15 to −242 ps. It stays over 100 ps for about 100 ns, so
+the transistor loop is within 100 ps about 960 ns after the wake edge at tt, against 300 to 400 ns
+in the model of the loop bench. The kick is visible in ``doc/lock_transient.png``.
+
+.. figure:: lock_transient.png
+
+   Wake from standby to lock at tt, N = 20 (loop bench, schematic netlists).
+
+4.3 Ring
+--------
+
+The ring bench measures every band at 0.3, 0.5 and 0.7·VDD and the gain of the band nearest 1 GHz
+at mid-rail over four points of the window. Its figures are listed below, from the current sheet
+(converter at eight times the current with eight copies of each device, tail mirror ratio 1.41).
+
+=============================== ===== ====== =======
+Quantity (vco bench, schematic) tt    ss_hot ff_cold
+=============================== ===== ====== =======
+Band nearest 1 GHz at 0.5·VDD   23    30     9
+Ring gain at 0.3·VDD (MHz/V)    397   314    407
+Ring gain at 0.5·VDD (MHz/V)    338   283    329
+Ring gain at 0.7·VDD (MHz/V)    253   219    238
+Largest gain departure (%)      25.1  22.4   27.5
+Largest band step (%)           4.07  5.00   3.18
+Band 0 at 0.5·VDD (GHz)         0.573 0.403  0.850
+Band 31 at 0.5·VDD (GHz)        1.327 1.075  1.724
+Ring power near 1 GHz (mW)      2.92  2.06   4.35
+Buffer power into 100 fF (mW)   0.61  0.58   0.67
+=============================== ===== ====== =======
+
+The gain is high at 0.3·VDD and low at 0.7·VDD, because near 1 GHz the L = 0.3 µm stages run
+close to their unstarved speed. The converter's current follows vctl and the full-drive floor, both
+of which rise at 1.89 V and −40 °C, so the ring takes 4.35 mW at ff_cold. Band steps reach 5.00% at ss_hot against a design target of 4%,
+because the fixed MIM load of each stage was removed to reach 1.067 GHz there.
+
+In runs outside CI on the previous converter (schematic), the ring was within 0.5% of its settled
+frequency 8 to 17 ns after ``en`` at the three corners, with a vctl step under 0.001 mV. At tt, a
+band calibrated at one temperature extreme and run at the other, at the same supply, locks at 0.46
+to 0.59·VDD, or 0.44 to 0.63·VDD with a half-step residual. A change of supply after calibration is
+not held, because between 1.71 and 1.89 V the ring moves 15 to 22% at the same vctl fraction.
+
+.. figure:: vco_tuning.png
+
+   Ring tuning at tt, ss_hot and ff_cold (vco bench, schematic, previous converter).
+
+4.4 Filter
+----------
+
+The filter's C2 is 0.2 pF of MIM. With the pump's output and the ring's native-gate input on vctl,
+the capacitance there is 0.28 to 0.33 pF from 1 to 300 MHz, so C1/C2 is about 80 and the pole sits
+near 14·fc. That was measured with the ring's previous converter, whose gate was about 2 fF. The
+current converter's eight gates add about 20 fF by estimate, which costs about 0.2° of the boosted
+margin at ff_cold. The filter bench runs the released filter with vctl forced, and a standby preset
+sequence with the bias on, the pump idle and the ring stopped. Its figures are listed below, from
+the schematic.
+
+================================= =================== =================== ===================
+Quantity (lf bench, schematic)    tt                  ss_hot              ff_cold
+================================= =================== =================== ===================
+Settle to 0.45·VDD from 0.5 (ns)  669                 945                 475
+Settle to 0.50·VDD (ns)           827                 1147                596
+Settle to 0.55·VDD from 0.45 (ns) 859                 1214                595
+Taps 01, 10, 11 (% of VDD)        45.10, 50.09, 55.08 45.12, 50.11, 55.10 45.07, 50.07, 55.06
+Released leakage (nA)             0.004               0.496               0.004
+Leakage as static phase (ps)      0.002               0.25                0.002
+R/2 (kΩ)                          7.53                9.01                6.30
+Boost switch, worst (Ω)           171                 231                 127
+================================= =================== =================== ===================
+
+Settling is to within 2 mV of the tap. The gain calibration settles 32 reference cycles before each
+count window by default, while the slowest preset change seen (1.28 µs at ss, 1.71 V, −40 °C) takes
+64. The default of ``SETTLE`` is not yet checked against that crossing.
+
+4.5 Pump
+--------
+
+The boost array is three times the normal array and shares its unit gates, with its own cascodes
+and switches. Both arrays, the bias and the replica buffer run in standby, ``en`` admits the boost
+array, and the detector's reset holds the normal switches on the dummy branch. The replica buffer
+is a two-stage amplifier that sinks 200 µA, or 800 µA while boost is high. The pump bench measures
+up and down currents alone into a held output over 0.3 to 0.7·VDD at codes 0 and 31. Its figures
+are listed below, nominal and from the schematic.
+
+================================ ===== ====== =======
+Quantity (pump bench, schematic) tt    ss_hot ff_cold
+================================ ===== ====== =======
+Up and down mismatch (%)         0.46  0.51   0.54
+Boosted mismatch (%)             0.47  0.51   0.55
+Boost ratio                      4.000 4.000  4.000
+================================ ===== ====== =======
+
+On a 2 ns down-first pulse the dummy node swings up to 0.86 V from vctl and is back within 57 mV at
+the next reference edge (pfdcp bench). The boosted pump delivers within 10% of its current 0.43 ns
+after ``en`` at tt (wake bench).
+
+4.6 Divider
+-----------
+
+The divider bench measures the ring in band 31 at 0.7·VDD, the highest frequency in the control
+window, and counts N = 18, 20 and 22 at the lock frequency and at 1.25 times that ring frequency.
+Its count is exact at both clocks at every corner, and the first ``fdiv`` edge comes exactly N
+``ck`` cycles after ``rst`` falls. The clocks are listed below.
+
+=================================== ===== ====== =======
+Quantity (divider bench, schematic) tt    ss_hot ff_cold
+=================================== ===== ====== =======
+Band 31 at 0.7·VDD (GHz)            1.460 1.163  1.895
+Top clock of the count rows (GHz)   1.825 1.454  2.369
+=================================== ===== ====== =======
 
 5. Control logic
 ================
 
-The control logic (``pll_ctrl``, SystemVerilog, clocked by ``ref``) is not built yet, so the loop
-is run with its controls driven from the testbench. It must keep to the rules below, each of
-which closes a failing case found in review.
+The control logic (``pll_ctrl``, ``rtl/``) is synthesisable SystemVerilog clocked by ``ref``. After
+reset the bias is enabled, and 16 cycles later the ring starts with vctl preset to mid-rail. The
+band search is a successive approximation over ``band[4:0]`` followed by the two neighbours of its
+result, each counted over 128 reference cycles with vctl preset to 0.5·VDD, the divider running and
+the detector and pump held off. The band whose count is nearest 128 is kept, and ``cal_fail`` is set
+when it misses by more than the tolerance (3 counts, 2.3%). The gain calibration counts ``fdiv``
+over 1024 cycles at 0.45 and at 0.55·VDD, and the difference ΔC sets ``icp`` to the code whose
+(12 + icp)·ΔC is nearest the gain target. The pump gives Icp·R = (12 + icp)·VDD/40 by
+construction and the filter's impedance at 2.5 MHz is 0.967·R, so a 2.5 MHz crossover needs
+(12 + icp)·ΔC = 2π·2.5 MHz·40·102.4/(0.967·f_ref) = 1331, held as 166 units of 8 counts. A code
+beyond either end is clipped and sets ``cal_fail``. A preset settles for 32 cycles before every
+window. The pump never drives vctl during calibration, and vctl stays within 0.35 to 0.65·VDD.
 
-* Band search and gain calibration run with the divider counting, the PFD held in reset and vctl
-  preset by the filter's ladder (0.5·VDD for the search, 0.45 and 0.55·VDD for the gain). The pump
-  never drives vctl during calibration, and vctl stays within 0.35 to 0.65·VDD.
-* A write of P or S is a mode change. Lock is cleared, and band search and calibration run again.
-* A calibration-valid flag is cleared by reset, by a recalibration and by a write of P or S, and is
-  set when gain calibration ends. A wake from standby without it runs band search and calibration
-  before the loop is closed. A standby entered during a search leaves the flag clear.
-* While locked, the count difference of each 128-cycle window is carried into the next. Loss of
-  lock is flagged, and lock cleared, when the carried difference reaches two counts, so a steady
-  error of 0.7% is caught as surely as a large jump.
-* On wake the divider's ``rst`` must fall close to a ``ref`` edge, so that its first counted
-  ``ck`` edge, which can fall anywhere in one ring period, lands centred on the next ``ref`` edge.
-  With ``rst`` 300 ps after the edge, the first pump pulse reaches 1.07 ns for about 10% of ring
-  phases at tt (``benches/wake.sp``, phase sweep).
-* The held band must stay inside the control window over temperature and supply after
-  calibration. The drift budget and its compensation through ``ibias_vco`` are still open.
+The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
+released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at
+the falling edge after it, and boost runs until the falling edge after k = W + 40. The ``fdiv``
+counter (``fdiv_counter``) runs in its own clock domain and is read in gray code through a two-flop
+synchroniser on the falling ``ref`` edge, half a period from the ``fdiv`` edges in lock, so that
+each window's count is exact there. Lock is declared after four consecutive windows of exactly 128.
+While locked the count differences are carried from window to window, and ``lol`` is set and lock
+cleared when the sum reaches two counts, so a steady error of 0.7% is caught as surely as a large
+jump. ``stby`` passes through a two-flop synchroniser, and k = 0 is the edge that raises
+``en_vco``. The register port is ignored for two cycles after reset is released.
 
-6. Changes from the SiGe BiCMOS original
+The registers are listed below. A write of an illegal value, or to a read-only or unused address,
+is refused whole and sets ``reg_err``. An accepted write of ``DIV`` or of the ``recal`` bit is a mode
+change. Lock and ``cal_valid`` are cleared and the search and gain calibration run again, and in
+standby only the flag is cleared and the wake runs them. ``cal_valid`` is cleared by reset, by a
+recalibration and by a write of P or S, and set when the gain calibration ends, so a wake without
+it, including a standby entered during a search, runs band search and calibration before the loop
+is closed.
+
+======= ======== =========================================================== ===== =========================================
+Address Name     Bits                                                        Reset Notes
+======= ======== =========================================================== ===== =========================================
+0x0     CTRL     [0] boost_en, [1] lol_recal, [2] recal                      0x01  recal is write-only, reads 0
+0x1     DIV      [3:0] P, [5:4] S                                            0x05  refused unless S < P and 18 ≤ 4P + S ≤ 22
+0x2     BAND     [4:0] band found                                            16    read-only
+0x3     BAND_OVR [4:0] band, [7] enable                                      0x10  enabled, the search is skipped
+0x4     ICP      [4:0] icp found                                             16    read-only
+0x5     ICP_OVR  [4:0] icp, [7] enable                                       0x10  enabled, the gain calibration is skipped
+0x6     SETTLE   [7:0] ref cycles before each window                         32    not 0
+0x7     TOL      [3:0] search tolerance, [7:4] lol limit                     0x23  counts, the lol limit is not 0
+0x8     BOOST    [7:0] boost length in ref cycles                            40    0 gives no boost
+0x9     WAKE     [3:0] W                                                     2     1 to 15
+0xA     GAIN     [7:0] gain target in units of 8 counts                      166   not 0
+0xB     DELTA    [7:0] ΔC of the last gain calibration                       0     read-only, clipped to 0 to 255
+0xC     STATUS   [0] lock, [1] lol, [2] cal_fail, [3] cal_valid, [4] reg_err 0x00  lol and reg_err clear on a written 1
+0xD     STATE    [2:0] state                                                 0     read-only, coded as below
+======= ======== =========================================================== ===== =========================================
+
+The states are coded as follows.
+
+==== ======= ==========================================================
+Code State   Outputs
+==== ======= ==========================================================
+0    start   bias enabled, ring off, divider held, preset 10
+1    search  ring on, divider running, detector and pump off, preset 10
+2    gain    as the search, preset 01 then 11
+3    solve   pump code computed, preset 10
+4    park    divider held, preset 10, for the settling time
+5    close   waiting for k = W
+6    track   loop closed, lock detection
+7    standby bias on, everything else off, preset 10, band and icp held
+==== ======= ==========================================================
+
+A calibration takes about 3,330 reference cycles (67 µs) with the default settling time, and lock
+is declared after five more windows. On the synthetic parameter set a cold start locks 79.37 µs
+after reset is released at N = 18, 20 and 22 (``tb/calibrate_tb.sv``). The band search resolves the
+mid-rail frequency to one count in 128 cycles (0.8%), so two bands whose errors differ by less than
+one count may be chosen either way.
+
+The self-checking bench (``tb/pll_ctrl_tb.sv``, run by ``tb/run.sh``) closes four copies of the logic
+around the model, on the tt, ss_hot and ff_cold parameter files of the model bench and on a
+hand-made set whose bands cannot reach the target. It runs 23 cases: cold starts at every N, standby
+and wake, refused writes, overrides, steady errors of ±0.7% with and without ``lol_recal``, a divide
+change while locked, a P or S write in standby, standby during a search, reset during calibration,
+a calibration that cannot succeed and pump codes past either end. Monitors check the legal output
+sequence on every edge. On the measured files it reports 3 failures. At ff_cold, N = 20, the pump
+code is 11 against an ideal 9, and the override case at tt does not lock within 1000 reference
+cycles. The reset test (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are
+listed below (model on the measured files).
+
+======= ======================== ======================== ========================
+Corner  N = 18 band, icp (ideal) N = 20 band, icp (ideal) N = 22 band, icp (ideal)
+======= ======================== ======================== ========================
+tt      20, 9 (8)                23, 9 or 10 (9)          26, 9 (9)
+ss_hot  27, 15 (14)              29, 16 (16)              31, 18 (17)
+ff_cold 1, 10 (9)                7, 11 (9)                12, 11 (10)
+======= ======================== ======================== ========================
+
+The logic synthesises in Yosys with no latch (``make logic-synth``). Two rules are still open. On
+wake the divider's ``rst`` must fall close to a ``ref`` edge, so that its first counted ``ck`` edge,
+which can fall anywhere in one ring period, lands centred on the next ``ref`` edge. With ``rst``
+300 ps after the edge, the first pump pulse reaches 1.07 ns for about 10% of ring phases at tt
+(``benches/wake.sp``, phase sweep). The held band must also stay inside the control window over
+temperature and supply after calibration. The ring's converter compensates temperature, but a
+supply change after calibration is left to the loss-of-lock detection and a recalibration.
+
+6. Loop model
+=============
+
+The loop model (``model/pll_model.sv``) is real-number SystemVerilog run by Icarus Verilog. Its PFD
+is tristate with the measured reset pulse and is held in reset while ``en_pfd`` is low. The pump
+takes its up and down currents from the measured tables at the present vctl and code, the boosted
+tables while ``boost`` is high, and starts t_cp_on after ``en_cp``. The filter and the preset
+ladder are integrated in closed form between events, and the ring is a phase accumulator on the
+measured f(band, vctl) times its measured wake ratio. The divider counts N = 4P + S ring cycles,
+resets synchronously and adds its latency. Every parameter comes from one file per corner written
+by ``characterise.py model``, and ``make params`` copies them to ``tests/cases/``.
+
+The ring table is scaled by ``ring_settled``, the ratio of the ring's settled frequency in the wake
+run to the table's at the same band and tap (0.9927 at tt, 0.9851 at ss_hot). When boost falls, the
+pump's measured excess charge is placed on C2 in two parts, ``q_boost_fall`` at the edge and
+``q_boost_next`` with the next pump pulse (15.0 and 29.3 fC at tt, 16.9 and 52.2 fC at ss_hot,
+``benches/table_boost_off.sp``). A file without these keys loads with 1, 0 and 0 and the model
+prints how many it defaulted.
+
+The model checks the assertions below and counts every failure.
+
+============= =================================================================================
+Assertion     Condition
+============= =================================================================================
+Rails         0 ≤ vctl ≤ VDD at every event
+Preset window 0.35 to 0.65·VDD once a preset has held for five time constants with the pump off
+Cycle slip    no skipped or repeated reference edge after lock is seen
+Boost         boost does not change while the pump drives
+============= =================================================================================
+
+A 500 ps phase step from lock agrees with a linear sampled third-order loop to 0.7% of the step,
+and the integration agrees with a 5 ps step to 0.1 ps (model, synthetic parameter set,
+``tests/test_model.py``). Against the transistor wake runs of the loop bench the worst difference
+in detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% at ff_cold without
+the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. The rest at tt is the charge
+deficit of long boosted pulses, and at ss_hot a static offset of about 60 ps between model and
+transistors, neither of which is modelled.
+
+7. Noise budget
+===============
+
+Random jitter is an estimate (``model/noise_budget.py``), because ngspice has no periodic noise
+analysis and its devices are silent in transient. Three kinds of block simulation at the corner
+feed it. The first is the ring's impulse sensitivity, measured from 2 fC charge kicks, 16 on each
+stage output at points spread over the cycle, in one transient compared against an unkicked one. A
+second run at twice the charge must double the phase steps within 10%. The second is the noise
+current that each device drives into each stage output, from ``.noise`` at 12 points of the cycle
+with the stage outputs held at their voltages there. White noise enters through the mean square of
+the noise-weighted sensitivity and flicker noise through its mean, after Hajimiri and Lee. A device
+that feeds several stages, such as the tail master, adds coherently. The third is the pump's output
+noise, from ``.noise`` with its switches held on at the lock voltage, scaled by the detector's reset
+pulse, with t_on·f_ref for white noise and its square for flicker noise. The filter resistor adds
+4kTR. The reference is taken as a 50 MHz crystal oscillator with −130 dBc/Hz at 1 kHz, falling
+20 dB a decade to a floor of −155 dBc/Hz. Each source is shaped by the loop gain
+G = Icp·Kvco·Z/(s·N). The ring is high-passed by 1/(1 + G) and the others are low-passed by
+N·G/(1 + G). The total is integrated from 10 kHz to 25 MHz, and rj = sqrt(2∫L)/(2π·f_out). The
+divider, the detector's edge noise and the output buffer are not included.
+
+A DC current injected into the tail-bias node moved the ring's frequency as the estimate's own path
+predicts, within 1% (tt). With half the bias points or half the kicks, L(1 MHz) moved by 1 dB or
+less. The estimate costs about 3 CPU minutes a corner. Its figures at N = 20 are listed below
+(schematic, estimate), for the current ring with the stand-in loop values of section 3.
+
+==================================== ===== ====== =======
+Quantity (noise budget, estimate)    tt    ss_hot ff_cold
+==================================== ===== ====== =======
+Ring L(1 MHz), free running (dBc/Hz) −84.7 −83.8  −86.4
+Ring white part at 1 MHz (dBc/Hz)    −90.4 −87.7  −93.9
+Ring share (ps)                      9.10  11.52  6.50
+Random jitter, 10 kHz to 25 MHz (ps) 9.20  11.60  6.57
+==================================== ===== ====== =======
+
+The tail master diode is half of the ring's L(1 MHz) at tt, and the bias cell and the tails' own
+flicker noise come next. The ring misses −92 dBc/Hz at tt, and the jitter misses the 9 ps stretch
+row at tt and ss_hot. The pump, the filter resistor and the reference add about 1.1, 0.7 and 0.2 ps
+at tt.
+
+.. figure:: phase_noise.png
+
+   Output phase noise by source at tt, N = 20 (noise budget, schematic, estimate). The plot is of
+   the ring before its converter was scaled by eight, with a ring share of 19.5 ps.
+
+8. Changes from the SiGe BiCMOS original
 ========================================
 
 The loop follows the 10 and 20 GHz synthesizers of M. Sié, "Monolithic microwave frequency
@@ -159,49 +516,91 @@ synthesizers at 10 and 20 GHz in 0.25 and 0.35 µm SiGe BiCMOS technologies" (do
 chapters 2 to 4), with the changes below.
 
 * The ECL 4/5 prescaler and programmable divider (chapter 2) are replaced by TSPC cells. CMOS at
-  1.8 V has no fast bipolar pair, and TSPC flip-flops reach the 1.3 to 2.6 GHz needed here with no
+  1.8 V has no fast bipolar pair, and TSPC flip-flops reach the 1.2 to 2.4 GHz needed here with no
   static current.
 * The LC oscillators of chapter 4 are replaced by a three-stage ring with switched MIM bands. The
   ring needs no inductor and is far smaller than a tank at 1 GHz. Its wider spread over corners is
   taken up by the bands and a calibration, and its higher phase noise by the wide loop bandwidth.
+  A native-NMOS converter in square law keeps its gain within about 25% over the window, where a
+  starved ring is otherwise S-shaped.
 * The PFD keeps its delayed reset against the dead zone (chapter 3, section 3.1.4). The XOR filter
   of the reset spikes is not used, because a current-steering pump whose sources stay on gives
   equal up and down charge at balance.
 * The pump's simple mirrors (chapter 3, section 3.2) become cascoded steering with a replica-held
   dummy branch, so that up and down currents match over the control window. Its current scales
-  with VDD over a resistor matched to the filter, so the crossover holds over corners.
+  with VDD over a resistor matched to the filter, so the crossover holds over corners, and a
+  matched boost array speeds the relock.
 * The loop bandwidth is 2.5 MHz, a twentieth of the 50 MHz reference, against about 0.4 MHz in the
   original, because relock from standby must finish within 1 µs.
 
-7. Runs at the crossings
+9. Runs at the crossings
 ========================
 
-Each block's shortest bench was run once outside CI at the crossings of the ranges, with plain
-ngspice and a header written like the sign-off one. The table lists the results, all on the
-schematics.
+Each block's shortest bench was run once outside CI at the crossings of the ranges
+(``make crossings``), with plain ngspice, a header written like the sign-off one and one mismatch
+sample. The crossings are listed below.
 
-============ ==================================================== =============================================
-Block        Condition                                            Result
-============ ==================================================== =============================================
-bias         ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C            Starts at both ramps, 6.19 and 17.30 µA out
-vco          ss, 1.71 V, −40 °C, res and cap high                 0.407 to 1.245 GHz, overlap 9.5%, step 5.04%
-vco          ff, 1.71 V, 125 °C, res and cap low                  0.638 to 1.485 GHz, overlap 11.5%
-vco          ss, 1.71 V, 125 °C, res and cap low                  0.564 to 1.263 GHz, overlap 10.0%
-vco          ff, 1.89 V, −40 °C, res and cap high                 0.595 to 1.889 GHz, overlap 12.4%, step 5.03%
-pfdcp        ss, 1.71 V, −40 °C                                   static phase 9.3 to 10.0 ps, gain 92 to 102%
-pfdcp        ff, 1.71 V, 125 °C                                   static phase 0.9 to 14.0 ps, gain 111 to 120%
-divider      ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C            Exact to 2.3 and 3.2 GHz
-============ ==================================================== =============================================
+========== ======= ====== =========== ========================
+Crossing   Process VDD    Temperature Resistors and capacitors
+========== ======= ====== =========== ========================
+ss_cold    ss      1.71 V −40 °C      high
+ff_hot     ff      1.71 V 125 °C      low
+ss_rc_low  ss      1.71 V 125 °C      low
+ff_rc_high ff      1.89 V −40 °C      high
+========== ======= ====== =========== ========================
 
-The bias output falls to 6.19 µA at the slow and cold crossing. The ring and pump keep working
-there, but the spread is wide and belongs to the beta multiplier itself. The lock run was not run
-at the crossings.
+The runs used the current detector and pump sheets and the ring's previous converter, except the
+ff_rc_high divider and pfdcp runs, which used an interim ring with a fingered converter. The
+results are listed below, all on the schematics.
 
-8. Open items
-=============
+======= ========== ============================================================================
+Block   Crossing   Result
+======= ========== ============================================================================
+bias    all four   Starts, 6.19, 17.30, 17.75 and 6.47 µA out
+vco     ss_cold    0.319 to 1.228 GHz, overlap 24.2%, step 5.31%, gain 424 MHz/V, spread 32.3%
+vco     ff_hot     0.653 to 1.488 GHz, overlap 9.3%, step 3.06%, gain 197 MHz/V, spread 32.1%
+vco     ss_rc_low  0.533 to 1.219 GHz, overlap 10.6%, step 2.99%, gain 211 MHz/V, spread 24.1%
+vco     ff_rc_high 0.465 to 1.792 GHz, overlap 25.2%, step 5.41%, gain 431 MHz/V, spread 25.6%
+divider all four   Exact at lock and at 1.25 times band 31 (1.22 to 1.94 GHz), latency 0
+lf      all four   Leakage 0.25 ps or less, settling up to 1281 ns, switch up to 272 Ω
+pfdcp   ss_cold    Dead-zone gain 28 to 182% nominal, static phase 65 ps nominal, 51 ps sampled
+pfdcp   ff_hot     Dead-zone gain 96 to 113%, static phase 14.0 ps nominal, 11.8 ps sampled
+pfdcp   ss_rc_low  Dead-zone gain 109 to 125%, static phase 33.3 ps nominal, 34.9 ps sampled
+pfdcp   ff_rc_high Dead-zone gain 71 to 151%, static phase 19.0 ps nominal, 2.5 ps sampled
+======= ========== ============================================================================
+
+Every range, overlap, step, divider and filter row holds at the crossings. The dead-zone row is
+missed at ss_cold (code 0 gives 182, 54 and 28% at 0.3, 0.5 and 0.7·VDD) and at ff_rc_high
+(150.7%). The ring's gain misses the ``ring_gain`` row at every crossing (197 to 431 MHz/V) and its
+spread misses ``ring_gain_spread`` at all but ss_rc_low. The nominal static phase at ss_cold
+reached 65 ps, where the row is judged on the samples. The bias falls to 6.19 µA at the slow and
+cold crossing, a spread that belongs to the beta multiplier itself. The lock run, the wake bench,
+the pump bench, the model and 11 of the 12 mismatch samples were not run at the crossings, and the
+ring's current converter has not been run there.
+
+10. Open items
+==============
 
 Every row, cell and fault not met or not built yet is listed in ``signoff/pending`` with its
-reason, and CI prints that list. The planted fault that removes the detector's reset delay is not
-caught. Without its delay chain the detector's own reset loop still keeps t_on at 151 to 248 ps,
-over three times the pump's turn-on of 44 to 75 ps, so no dead zone appears. The pump is not slowed
-to catch it.
+reason, and CI prints that list. The main items are listed here.
+
+* Not built: the detector and pump drawn in Magic, extracted and put back in the loop, with the
+  layout fault, and the logic's stock OpenROAD flow with its route and slack rows.
+* The logic acts only around the model. The transistor loop runs with its controls from the
+  testbench in the logic's order.
+* Not met: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at tt and ss_hot,
+  ``logic_failures`` (3), and the stretch row ``jitter_stretch``. The ring misses the −92 dBc/Hz
+  target of the review.
+* Not run in full: the 12-sample ``static_phase`` and ``dead_zone`` runs on the current pump,
+  ``dummy_recovery`` at 0.7·VDD at tt and ff_cold, ``pump_on`` at ss_hot and ff_cold, the power
+  row with the current ring, and the noise estimate inside the model bench on the current ring.
+* The dead-zone row is missed at the ss_cold and ff_rc_high crossings, and the gain rows at every
+  crossing.
+* The boost-off kick of the pump costs the transistor loop about 100 ns at tt. Its device is not
+  found.
+* The planted fault that removes the detector's reset delay is not caught. Without its delay chain
+  the detector's own reset loop still gives t_on well over the pump's turn-on, so no dead zone
+  appears. It was last measured on the previous pump, and the pump is not slowed to catch it. The
+  fault ``logic_carry_dropped`` is caught on hand-made parameter sets (4 failures) and has not been
+  run on the measured files. The fault ``lf_boost_gate_swapped`` drops the crossover to 1.39 to
+  1.54 MHz in scratch admittance runs, and has not been run through the model bench.

@@ -5,11 +5,11 @@ design_review.rst: review findings and the runs behind them
 1. Review of the plan
 =====================
 
-The plan was reviewed twice before circuit work, against the specification alone. Each finding
-below is a concrete failing case, its severity, the change made to the plan, and the test or run
-that shows it. The status column says what the project runs now. A finding whose part is not built
-yet keeps its rule in that part's description (the datasheet, section 5) and its case in
-``signoff/pending``.
+The plan was reviewed twice before circuit work, against the specification alone, and the first
+closed loop on transistors was reviewed once more. Each finding below is a concrete failing case,
+its severity, the change made, and the test or run that shows it. The status column gives the
+state of the runs named, as fixed, partly or open, with the figure and its source. Every open case
+is also listed in ``signoff/pending``.
 
 2. First review
 ===============
@@ -30,81 +30,94 @@ The first review found eleven faults. The table lists them in the order they wer
      - The loop-gain budget lost the 2π of fc = Icp·R·Kvco/(2π·N), which put fc near 1.5 MHz at
        N = 22 and far lower at weak Kvco, and the old code map spanned 2.75:1 where 3.26:1 is needed.
      - Blocks the product
-     - R ≈ 15 kΩ, C1 ≈ 24 pF, C2 ≈ 0.8 pF, Kvco 250 to 400 MHz/V, Icp = Iu·(12 + icp).
-     - ``loop`` prints ``fc_mhz`` and ``pm_deg_n20`` from the measured Kvco, Icp, R and C at every
-       corner. The rows ``bandwidth`` and ``phase_margin`` wait for the model.
-     - fc and phase margin printed at every corner (2.49 to 2.52 MHz, 55.9 to 57.5°); model rows pending
+     - R ≈ 15 kΩ, C1 ≈ 24 pF, C2 of 0.2 pF with the pump and ring on vctl, Kvco 250 to 400 MHz/V,
+       Icp = Iu·(12 + icp).
+     - ``model.bw_mhz`` and ``model.pm_deg`` at N = 18, 20 and 22, at the lock point and at both
+       ends of the residual window, every corner.
+     - Fixed. 2.33 to 2.81 MHz and 64.7 to 68.9° (model bench, schematic blocks)
    * - 2
      - Calibrating Icp·Kvco/C leaves fc to follow the kit's R·C spread (×1.33 at ss_hot), so a
        perfect calibration still gives 3.2 to 3.6 MHz there.
      - Misses two limits
      - Iu = α·VDD/Rref with Rref matched to the filter's R, so Icp·R holds by construction, and
        the logic measures Kvco·VDD.
-     - Pump cell with matched Rref; model rows and the logic-bench corner case wait for the
-       model and logic.
-     - Built in ``cp``; model rows pending
+     - Model rows at every corner. Logic bench cold starts at N = 18, 20 and 22 on the measured
+       tt, ss_hot and ff_cold parameter files, icp within one step of ideal.
+     - Partly. Model rows met. The logic bench picks icp 11 against an ideal 9 at ff_cold, N = 20
    * - 3
      - The gain calibration could not count with the divider held, and a 32-cycle pump drive
        pushed vctl into the rail at ss_hot.
      - Blocks the product
      - vctl preset to 0.45 and 0.55·VDD with the divider running and the PFD in reset.
-     - Model assertion on 0.35 to 0.65·VDD during calibration (not built).
-     - Pending
+     - Model assertion on 0.35 to 0.65·VDD during calibration, and the logic bench's window
+       monitor in every count window.
+     - Fixed. No assertion in the model bench at three corners, no window failure in the logic
+       bench on the measured files
    * - 4
      - Relock from mid-rail took 1.0 µs at tt and up to 1.64 µs at ss_hot.
      - Misses a limit
      - Wake boost: Icp × 4 and R / 2 for 40 reference cycles, band steps of 4% or less.
-     - Boost is built in ``cp`` and ``lf``. ``model.relock_ns`` waits for the model.
-     - Boost built; relock pending
+     - ``model.relock_ns`` on each side of each target band, every corner.
+     - Partly. 60 to 600 ns in the model. The transistor wake at tt settles in about 960 ns
+       because of the boost-off kick, which the model now carries but the bench does not yet
    * - 5
      - A PFD left running through standby drove the pump for 20 ns at wake and slipped a cycle.
      - Misses a limit
-     - PFD held in reset while ``en`` is low and enabled after the divider's release edge.
-     - Transistor wake bench (``benches/wake.sp``): pfd, cp, lf and divider, 50 reference cycles
-       with ``en`` low, first pump pulse under 1 ns.
-     - First pulse 253 to 516 ps at the aligned phase; up to 1.07 ns at other ring phases, open
+     - PFD held in reset with the pump, and enabled at the falling ``ref`` edge after the
+       divider's release.
+     - Transistor wake bench (``benches/wake.sp``), the loop bench's wake from standby, and the
+       logic bench's standby and wake cases.
+     - Open. First pulse 301 ps at tt (wake bench). The release is not yet centred on the
+       reference edge, and other ring phases reach 1.07 ns
    * - 6
      - A divide change while locked moved vctl past 0.7·VDD with lock still asserted.
      - Costs margin
      - A write of P or S clears lock and reruns band search and calibration.
-     - Logic-bench case (not built).
-     - Pending
+     - Logic bench, divide change from 20 to 22 while locked.
+     - Fixed. Lock drops, calibration reruns, vctl stays within 0.3 to 0.7·VDD (logic bench,
+       model)
    * - 7
      - The ring span missed 1.1 GHz at ss_hot, and ff_cold left f_low no margin.
      - Misses a limit
-     - Span at tt of 0.60 to 1.70 GHz, counters correct to 1.2 times the highest probed frequency.
-     - ``vco`` at all three corners, and ``benches/divider.sp`` at that frequency.
-     - Met at every corner; divider exact to 2.5 GHz at ss_hot against 1.34 GHz needed
+     - Span at tt of 0.49 to 1.46 GHz, counters correct at 1.25 times band 31 at 0.7·VDD.
+     - ``vco`` rows and the divider rows at every corner.
+     - Fixed. Every divider count exact at 1.25 times the top band (divider bench, schematic)
    * - 8
      - At 150 MHz/V a 6% band step left 4.3% overlap at ss_hot.
      - Misses a limit
      - Kvco of 250 MHz/V or more and band steps of 4% or less.
      - ``vco.overlap_pct`` at every corner.
-     - Met, 10.3% or more at every corner
+     - Fixed for the overlap, 13.5% or more (vco bench, schematic). Steps reach 4.07% at tt and
+       5.00% at ss_hot against the 4% target
    * - 9
      - The switch to the two-run scheme timed the transistor run alone, not the whole job.
      - Costs margin
-     - The loop job prints its CPU minutes under a goal of 20 a corner.
-     - ``loop.cpu_minutes`` at each corner, in the datasheet.
-     - 6.9 to 9.6 CPU minutes a corner, bounded by a goal of 20
+     - The loop job's work is bounded by a goal on the wake run's Newton iterations.
+     - ``loop.lock_iterations`` under a goal of 295,000, and ``loop.cpu_minutes`` printed.
+     - Partly. 252,609 to 294,448 iterations, but 20.0 to 23.5 CPU minutes a corner against the
+       plan's 20
    * - 10
      - A 600 ps reset pulse at 5% mismatch used the whole static phase budget.
      - Costs margin
      - t_on of 400 ps or less, currents matched within 3%, preset leakage bounded.
-     - ``pfdcp.static_phase_ps``, 12 samples, every corner, vctl at 0.3, 0.5 and 0.7·VDD.
-     - Met, 52 ps worst sample (ss_hot, 0.7·VDD)
+     - ``pfdcp.static_phase_ps`` with 12 samples at every corner, ``pump.match_pct`` and
+       ``lf.leak_ps``.
+     - Partly. Match 0.55% and leakage 0.25 ps at worst. The 12-sample run is not repeated on the
+       new pump, and two samples at ss_hot give 34.8 ps
    * - 11
      - A ring at −90 dBc/Hz at 1 MHz misses the 9 ps stretch row at ff_cold.
      - Costs margin
      - Ring L(1 MHz) of −92 dBc/Hz or better at tt.
-     - ``model.rj_ps`` with phase noise by source (not built).
-     - Pending
+     - ``model.rj_ps`` and ``ring_l1m_dbc`` from the noise budget, phase noise by source in
+       ``doc/phase_noise.png``.
+     - Open. −84.7 dBc/Hz at tt. Jitter 9.2, 11.6 and 6.6 ps at tt, ss_hot and ff_cold, which
+       meets 12 ps and misses the 9 ps stretch at tt and ss_hot (noise budget, schematic, estimate)
 
 3. Second review
 ================
 
 The second review worked four more cases through the plan. None was simulated by the review
-itself. The table gives each case as it holds for the plan and what was run here.
+itself. The table gives each case and what was run here.
 
 .. list-table::
    :header-rows: 1
@@ -122,39 +135,113 @@ itself. The table gives each case as it holds for the plan and what was run here
        search, so calibration fails while every row passes.
      - Misses a limit in the field
      - Require 0.9 to 1.1 GHz at 0.5·VDD at every corner, with band steps within 4%.
-     - ``vco`` prints ``f_mid_low_ghz`` and ``f_mid_high_ghz`` (bands 0 and 31 at 0.5·VDD) at
-       every corner.
-     - Fixed in the ring; relock with the actual residual pending
+     - Rows ``search_low``, ``search_high`` and ``search_step``, and ``model.relock_ns`` with the
+       measured residual on each side.
+     - Fixed. Band 31 at 0.5·VDD is 1.075 GHz at ss_hot, 0.7% over the row (vco bench). Steps
+       reach 5.00%, inside the 6% row but over the 4% target
    * - R2.2
      - A band calibrated cold and held while the die warms can drift out of the control window,
        because nothing bounds the ring's drift after calibration.
      - Loses lock in the field
-     - Budget held-band drift over temperature and supply inside the window, compensated through
-       ``ibias_vco``; a case calibrated at one extreme that holds lock at the other.
-     - Ring bench at tt with ``--at temp=-40`` and ``--at temp=125`` (schematic). The band
-       calibrated for 1.0 GHz at −40 °C (band 20, 1.009 GHz at 0.5·VDD) still reaches 1.019 GHz at
-       0.7·VDD at 125 °C, and at 1.1 GHz band 23 reaches 1.110 GHz. The held band stays in the
-       window at tt with 1 to 2% to spare, which a half-step residual can use up. The case at the
-       slow and fast corners needs the model and logic.
-     - Open, listed
+     - Compensate the held band's drift in the ring's converter (one ibias unit against a
+       full-drive device), and run a case calibrated at one extreme that holds lock at the other.
+     - Ring runs at tt, −40 and 125 °C, 1.71 and 1.89 V (outside CI, schematic).
+     - Partly. Lock at 0.44 to 0.63·VDD with a half-step residual at tt. Not run at ss or ff, not
+       rerun on the current converter. A supply change after calibration moves the ring 15 to 22%
    * - R2.3
      - Standby can wake on a band never calibrated for the current divide ratio (a P or S write
        in standby, or standby during the first search).
      - Loses lock in the field
      - A calibration-valid flag, cleared by reset, recalibration or a P/S write, set after gain
-       calibration; a wake without it runs band search and calibration first.
-     - Logic-bench cases for both sequences (logic not built).
-     - Pending
+       calibration. A wake without it runs band search and calibration first.
+     - Logic bench, a P/S write in standby and standby during a search.
+     - Fixed. Both cases pass (logic bench, model)
    * - R2.4
      - A steady frequency error just under 1% gives window counts of 127 or 128, so loss of lock
        is never flagged while the divider slips a cycle every 143 reference cycles.
      - Loses lock in the field
      - Carry the count difference from window to window while locked, and flag loss of lock when
        the sum reaches two.
-     - Logic-bench case with a 0.7% steady error (logic not built).
-     - Pending
+     - Logic bench, ±0.7% steady error. The planted fault ``logic_carry_dropped`` removes the
+       carry.
+     - Fixed. ``lol`` after 2 windows (logic bench, model). The fault gives 4 failures
 
-4. Runs behind the findings
+4. Review of the first loop
+===========================
+
+The first closed loop on transistors was reviewed by reading its netlists, benches and logs and by
+short runs of single blocks. It found seven faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 12
+     - The ring's tuning was S-shaped. Band 20 at tt ran from 33 to 411 MHz/V over the window, so
+       a lock near 0.3·VDD dropped the crossover to 0.3 to 0.7 MHz and the margin to 25°.
+     - Misses two limits
+     - vctl drives a lightly degenerated native NMOS in square law, mirrored into the tails with
+       a floor current.
+     - Rows ``ring_gain`` and ``ring_gain_spread``, and the model's bandwidth and margin at the
+       lock point and both window ends with the local slope.
+     - Partly. Gain 397, 338 and 253 MHz/V at 0.3, 0.5 and 0.7·VDD (tt). Spread 25.1% at tt and
+       27.5% at ff_cold against 25% (vco bench). Model rows met
+   * - 13
+     - The margin at ss_hot had no headroom. The ring's load behind its vctl gate added about
+       0.3 pF to C2, which the 100 MHz fit did not see, and the boosted margin was 45 to 48°.
+     - Misses a limit
+     - C2 of 0.2 pF sized with the pump and ring attached. The ring loads vctl only with its
+       converter's gates (about 20 fF). Kvco is the local slope at lock.
+     - ``model.pm_deg`` at every corner and N, boosted margin printed.
+     - Fixed. 64.7° or more, and 54.7 to 59.5° in boost, the lowest at ff_cold (model bench)
+   * - 14
+     - The pump's boost was neither matched nor simulated (ratio 3.1 to 3.9, mismatch to −32% at
+       ss_hot, code 20).
+     - Misses a limit
+     - A boost array of three times the normal one, with its own cascodes and switches.
+     - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, and boosted
+       tables in every parameter file.
+     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). No boosted case in
+       the detector-and-pump bench
+   * - 15
+     - The divider's count was never judged, so a divider counting 19 or 21 passed every lock row.
+     - Misses a limit
+     - Divider rows at N = 18, 20 and 22 at lock and at the top clock, and the wake runs at all
+       three N.
+     - Divider rows and ``lock_ratio``.
+     - Fixed. Every count exact, ratio error −0.0081 at worst (divider and loop benches)
+   * - 16
+     - No bench woke the blocks that wake. vctl dropped 127 mV when the ring was enabled, and the
+       pump needed 69 to 140 ns.
+     - Misses a limit
+     - The ring's converter and the pump's bias run in standby, and only the tail gates and the
+       boost switches are gated. The lock run is the wake itself.
+     - Loop bench wake from standby, ``wake.cp_on_ns``, and the model's wake ratio and t_cp_on.
+     - Partly. vctl step under 0.001 mV, ring within 0.5% after 8 to 17 ns (outside CI, previous
+       converter), pump 0.43 ns at tt. The pump row is not run at ss_hot or ff_cold
+   * - 17
+     - The lock run started at the lock voltage with ref leading, and the replica buffer sank only
+       10 µA, so fdiv leading let the dummy node run away.
+     - Costs margin
+     - Start from the mid-rail preset with an error of 1.2 ns or more of either sign and a fixed
+       length. The buffer sinks 200 µA, 800 µA in boost.
+     - The lock run itself, and ``pfdcp.dummy_residual_mv`` on a down-first pulse.
+     - Fixed. Starts of 1541 to 2235 ps, fdiv leading at ss_hot. Dummy within 57 mV (pfdcp
+       bench, 0.7·VDD run at ss_hot only)
+   * - 18
+     - The leaf sheets were written by a table writer and did not read as drawings.
+     - Costs margin
+     - The writer is removed and the sheets are drawn and edited directly.
+     - Reading the sheets.
+     - Fixed
+
+5. Runs behind the findings
 ===========================
 
 The wake bench was also run with the detector left enabled through standby, in a scratch copy of
@@ -165,4 +252,10 @@ and a vctl step of 12 mV or less with the detector held.
 A sweep of the ring's phase at wake (tt, standby cut to three cycles) moved the first ``fdiv`` edge
 from 0.2 ns before to 0.8 ns after the reference edge, so the first pulse ranged from 294 ps to
 1.07 ns. The divider counts from the first ``ck`` edge after its release, and the release comes
-300 ps after the reference edge. The logic must centre that release on the reference edge.
+300 ps after the reference edge. The release must be centred on the reference edge, which is not
+done yet.
+
+The fault ``lf_boost_gate_swapped`` swaps the gates of the filter's boost pair. In scratch
+admittance runs of the loop bench's deck with the pump code of the good filter, it drops the
+crossover to 1.39 to 1.54 MHz at every corner and the margin to 53.1° at tt and 46.6° at ff_cold,
+so the bandwidth row catches it.

@@ -5,7 +5,10 @@ is an integer-N charge-pump synthesizer built around a dead-zone-free detection 
 phase-frequency detector with a sized reset delay, and a cascoded current-steering pump whose
 dummy branch is held at the control voltage by a replica buffer. A 50 MHz reference and a divide
 of 18, 20 or 22 give 0.9, 1.0 or 1.1 GHz. The oscillator is a three-stage current-starved ring with
-32 switched MIM bands, and the divider is a TSPC 4/5 prescaler with program and swallow counters.
+32 switched MIM bands, tuned through a native-NMOS converter that keeps its gain nearly constant over
+the control window, and the divider is a TSPC 4/5 prescaler with program and swallow counters. The
+control logic (`pll_ctrl`, SystemVerilog) finds the band, sets the pump code from a measured gain,
+detects lock and loss of lock, and holds the calibration through standby.
 
 ```
  ref 50 MHz ─►┌─────┐ up,dn ┌──────┐ vctl ┌────┐      ┌─────────┐ ck ┌────────┐ out
@@ -24,38 +27,59 @@ of 18, 20 or 22 give 0.9, 1.0 or 1.1 GHz. The oscillator is a three-stage curren
 
 ## Results
 
-The figures below come from one `make check` (`signoff run signoff/pll.toml`) on the schematic
-netlists, with junction areas and estimated wire loads. The static phase error is the worst of 12
-fixed-seed mismatch samples at three control voltages. The datasheet (`doc/datasheet.rst`) gives
-every row, the loop parameters and the runs outside CI.
+The figures below come from the runs named in the datasheet (`doc/datasheet.rst`, section 3), not
+yet from one sign-off run. Schematic figures are taken with junction areas and estimated wire
+loads, and model figures come from the loop model on parameters measured from the schematic blocks
+at the same corner. The
+datasheet gives every row of the sign-off configuration, the loop parameters and the runs outside
+CI.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3·VDD | ≤ 0.9 GHz | 0.570 | 0.404 | 0.822 | `vco`, schematic |
-| Highest frequency, band 31 at 0.7·VDD | ≥ 1.1 GHz | 1.534 | 1.196 | 1.992 | `vco`, schematic |
-| Band overlap | ≥ 5 % | 12.1 | 10.3 | 13.2 | `vco`, schematic |
-| Static phase error, 12 samples | ≤ 60 ps | 35.0 | 52.2 | 27.2 | `pfdcp`, schematic |
-| Dead-zone gain | 50 to 150 % | 108 to 125 | 106 to 127 | 113 to 128 | `pfdcp`, schematic |
-| Lock, last 10 reference cycles | ≤ 100 ps | 25.8 | 57.1 | 4.4 | `loop`, whole loop on transistors |
-| Phase error at start | ≥ 1000 ps | 1309 | 1298 | 1320 | `loop`, whole loop on transistors |
-| Reference spur | ≤ −35 dBc | −62.5 | −57.6 | −70.0 | `loop`, whole loop on transistors |
-| Power, buffer loaded | ≤ 14 mW | 2.73 | | | `loop`, whole loop on transistors |
-| Crossover at N = 20 | 1.75 to 3.25 MHz | 2.49 | 2.49 | 2.52 | `loop`, from measured blocks (the model row is pending) |
-| Phase margin at N = 20 | ≥ 55° | 57.5 | 55.9 | 57.3 | `loop`, from measured blocks (the model row is pending) |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.3·VDD | ≤ 0.9 GHz | 0.491 | 0.354 | 0.729 | `vco`, schematic | met |
+| Highest frequency, band 31 at 0.7·VDD | ≥ 1.1 GHz | 1.458 | 1.162 | 1.894 | `vco`, schematic | met |
+| Band overlap | ≥ 5 % | 19.1 | 13.5 | 20.5 | `vco`, schematic | met |
+| Ring gain at mid-rail | 250 to 400 MHz/V | 338 | 283 | 329 | `vco`, schematic | met |
+| Ring gain departure over the window | ≤ 25 % | 25.1 | 22.4 | 27.5 | `vco`, schematic | not met |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.50 to 2.74 | 2.33 to 2.79 | 2.51 to 2.81 | `model`, model | met |
+| Phase margin, N = 18 to 22 | ≥ 55° | 66.7 to 67.2 | 67.5 to 68.9 | 64.7 to 64.8 | `model`, model | met |
+| Relock from standby, worst | ≤ 1000 ns | 480 | 600 | 280 | `model`, model | met |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.20 | 11.6 | 6.57 | noise budget, model (estimate) | met |
+| Random jitter, stretch | ≤ 9 ps | 9.20 | 11.6 | 6.57 | noise budget, model (estimate) | not met |
+| Model against transistors | ≤ 20 % | 20.8 | 34.8 | 17.7 | `loop`, model | not met |
+| Static phase error | ≤ 60 ps | 21.0 | 34.8 | 18.5 | `pfdcp`, schematic | not run in full |
+| Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | not run in full |
+| Lock, last 10 reference cycles | ≤ 100 ps | 50.9 | 85.3 | 14.6 | `loop`, whole loop on transistors | met |
+| Phase error at start | ≥ 1000 ps | 1866 | 1541 | 2235 | `loop`, whole loop on transistors | met |
+| Output over reference, less N | ±0.05 | −0.0043 | −0.0081 | −0.0012 | `loop`, whole loop on transistors | met |
+| Reference spur | ≤ −35 dBc | −48.2 | −46.1 | −61.7 | `loop`, whole loop on transistors | met |
+| Power, buffer loaded | ≤ 14 mW | 3.32 | | | `loop`, whole loop on transistors | met |
+| Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
+| Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
+| Logic bench failures | 0 | 3 | | | `logic`, model | not met |
+| Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
+| Logic flow, routing and slack | see the limits | not built | | | flow | not built |
 
-Relock from standby, random jitter, the model's agreement with the transistors, the control logic
-and its flow are not built yet. They stand in `signoff/pending`, and CI prints that list.
+The static phase error and dead-zone gain are from two mismatch samples at ss_hot and nominal runs
+at tt and ff_cold, not the 12-sample run, and the specification asks for them on the extracted
+detector and pump, which are not drawn yet. The loop runs predate the ring's current converter.
+The sign-off run is recorded in the closing note of the change.
+
+Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
+the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
+controls driven from the testbench in the logic's order. Every row not met or not run stands in
+`signoff/pending`, and CI prints that list.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 ## Tools
 
-The project needs ngspice 45, xschem 3.4, the SKY130A PDK under `$PDK_ROOT` (`/opt/pdk` by
-default), Python 3 with the packages of `requirements.txt`, GNU make, and the machine's `signoff`
-command. `signoff` is the project's sign-off: it runs every bench at the typical, slow and fast
-corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Only a
-run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed, with their
-reasons, in `signoff/pending`.
+The project needs ngspice 45, xschem 3.4, the SKY130A PDK under `$PDK_ROOT` (`/opt/pdk` by default),
+Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with its `read_slang` front end, Python 3 with the
+packages of `requirements.txt`, GNU make, and the machine's `signoff` command. `signoff` is the
+project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure
+to the specification's limits in `signoff/pll.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
 ## Use
 
@@ -74,6 +98,10 @@ Other targets are listed below.
 | `make netlists` | Netlists every leaf schematic into `build/xschem/` |
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make lock CORNER=ff_cold` | Runs the lock run at another corner |
+| `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
+| `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
+| `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, into `build/crossings/` |
 | `make check` | Runs the whole sign-off, as CI does |
 
 ## Repository
@@ -83,7 +111,9 @@ Other targets are listed below.
 | `xschem/` | Leaf schematics and symbols |
 | `spice/` | `divider.spice` and `pll_core.spice` |
 | `benches/` | ngspice testbenches, and bench-only behavioural blocks in `benches/behavioural/` |
-| `model/` | Characterisation and lock run (`characterise.py`), measurements, plots |
+| `rtl/` | Control logic `pll_ctrl` and its `fdiv` counter (SystemVerilog) |
+| `tb/` | Logic bench, reset test and cold-start harness, with `run.sh` |
+| `model/` | Loop model (`pll_model.sv`), characterisation, model and lock runs (`characterise.py`), noise budget, measurements, plots |
 | `signoff/` | Sign-off configuration, the copy of the limits, `pending`, `attempts/` |
 | `tests/` | Tests of the measurements, with `cases/`, `fixtures/` and planted faults in `faults/` |
 | `doc/` | Datasheet, design review, design-failure notes, plots |
