@@ -174,6 +174,7 @@ module ctrl_harness #(
   localparam int GRID = 64;
 
   real file_vdd, file_f_ref, file_r, file_c1, file_c2;
+  real file_ring_settled;
   real file_preset [1:3];
   real ring_v [0:GRID-1];
   real ring_f [0:32*GRID-1];
@@ -223,6 +224,7 @@ module ctrl_harness #(
       return;
     end
     found = 0;
+    file_ring_settled = 1.0;
     rows  = 0;
     ring_n = 0;
     pump_n = 0;
@@ -252,6 +254,8 @@ module ctrl_harness #(
       end else if (key == "preset_v") begin
         for (int tap = 1; tap <= 3; tap++) file_preset[tap] = token_real(tap);
         found |= 32;
+      end else if (key == "ring_settled") begin
+        file_ring_settled = token_real(1);
       end else if (key == "ring_vctl") begin
         ring_n = token_count - 1;
         for (int k = 0; k < ring_n; k++) ring_v[k] = token_real(k+1);
@@ -295,6 +299,12 @@ module ctrl_harness #(
       1:       begin low = up_i[code*GRID + k-1];   high = up_i[code*GRID + k];   end
       default: begin low = dn_i[code*GRID + k-1];   high = dn_i[code*GRID + k];   end
     endcase
+    // the model scales its ring table by the settled wake frequency, so the
+    // expected counts take the same scale
+    if (table_kind == 0) begin
+      low  = low * file_ring_settled;
+      high = high * file_ring_settled;
+    end
     if (v <= v_low)  return low;
     if (v >= v_high) return high;
     return low + (high - low) * (v - v_low) / (v_high - v_low);
