@@ -90,20 +90,20 @@ search_high         ≥ 1.067 GHz        1.327        1.075        1.724        
 search_step         ≤ 6 %              4.07         5.00         3.18         vco     schematic met
 ring_gain           250 to 400 MHz/V   338          283          329          vco     schematic met
 ring_gain_spread    ≤ 25 %             25.1         22.4         27.5         vco     schematic not met
-bandwidth           1.75 to 3.25 MHz   2.50 to 2.74 2.33 to 2.79 2.51 to 2.81 model   model     met
-phase_margin        ≥ 55°              66.7 to 67.2 67.5 to 68.9 64.7 to 64.8 model   model     met
-relock              ≤ 1000 ns          60 to 480    100 to 600   80 to 280    model   model     met
-jitter              ≤ 12 ps            9.20         11.6         6.57         model   model     met
-jitter_stretch      ≤ 9 ps (stretch)   9.20         11.6         6.57         model   model     not met
-agreement           ≤ 20 %             20.8         34.8         17.7         loop    model     not met
+bandwidth           1.75 to 3.25 MHz   2.44 to 2.70 not measured not measured model   model     met at tt
+phase_margin        ≥ 55°              66.8 to 67.3 not measured not measured model   model     met at tt
+relock              ≤ 1000 ns          900 to 920   not measured 80 to 260    model   model     met at tt
+jitter              ≤ 12 ps            8.96         11.6 (alone) 6.57 (alone) model   model     met at tt
+jitter_stretch      ≤ 9 ps (stretch)   8.96         11.6 (alone) 6.57 (alone) model   model     met at tt
+agreement           ≤ 20 %             30.3         23.0         29.2         loop    model     not met
 static_phase        ≤ 60 ps            21.0         34.8         18.5         pfdcp   schematic not run in full
 dead_zone           50 to 150 %        84 to 113    108 to 134   71 to 146    pfdcp   schematic not run in full
-lock_typical        ≤ 100 ps           50.9         (tt only)    (tt only)    loop    schematic met
-lock_corners        ≤ 100 ps           50.9         85.3         14.6         loop    schematic met
-lock_start          ≥ 1000 ps          1866         1541         2235         loop    schematic met
-lock_ratio          −0.05 to 0.05      −0.0043      −0.0081      −0.0012      loop    schematic met
-spur                ≤ −35 dBc          −48.2        −46.1        −61.7        loop    schematic met
-power               ≤ 14 mW            3.32         (tt only)    (tt only)    loop    schematic met
+lock_typical        ≤ 100 ps           26.2         (tt only)    (tt only)    loop    schematic met
+lock_corners        ≤ 100 ps           26.2         46.4         14.8         loop    schematic met
+lock_start          ≥ 1000 ps          1298         1995         1326         loop    schematic met
+lock_ratio          −0.05 to 0.05      −0.0028      −0.0031      −0.0009      loop    schematic met
+spur                ≤ −35 dBc          −52.8        −47.9        −58.8        loop    schematic met
+power               ≤ 14 mW            4.87         (tt only)    (tt only)    loop    schematic met
 divide_18, _20, _22 exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_18_top, ...  exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_top_clock    ≥ 1.2              1.25         1.25         1.25         divider schematic met
@@ -114,8 +114,8 @@ boost_match         ≤ 3 %              0.47         0.51         0.55         
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
 boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
 dummy_recovery      ≤ 100 mV           50           40.7         57           pfdcp   schematic not run in full
-pump_on             ≤ 5 ns             0.43         not run      not run      wake    schematic not run in full
-logic_failures      ≤ 0                3            (one run)    (one run)    logic   model     not met
+pump_on             ≤ 5 ns             0.43         0.57         0.32         wake    schematic met
+logic_failures      ≤ 0                1            (one run)    (one run)    logic   model     not met
 logic_cases         ≥ 6                23           (one run)    (one run)    logic   model     met
 logic_reset         ≤ 0                0            (one run)    (one run)    logic   RTL       met
 flow_route          0 violations       not built                              flow    layout    not built
@@ -123,37 +123,39 @@ flow_setup_slow     ≥ 0 ns             not built                              
 flow_hold_slow      ≥ 0 ns             not built                              flow    layout    not built
 flow_setup_fast     ≥ 0 ns             not built                              flow    layout    not built
 flow_hold_fast      ≥ 0 ns             not built                              flow    layout    not built
-loop_work           ≤ 295000 (stretch) 273381       252609       294448       loop    schematic met
+loop_work           ≤ 295000 (stretch) 273489       252554       294898       loop    schematic met
 =================== ================== ============ ============ ============ ======= ========= ===============
 
-The runs behind the table are listed below. None of them is the sign-off run itself.
+The runs behind the table are listed below. Each bench was run with ``signoff sim`` at the three
+corners on the committed sheets, one bench at a time. None of them is the sign-off run itself.
 
 ======= =================================================================================
 Bench   Run
 ======= =================================================================================
-vco     Ring bench on the current sheet, every corner
-model   Model bench at each corner, ring sheets before the converter was scaled by eight
-model   Jitter from the noise budget alone on the current ring, every corner
-loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold), ring before the scaling
-pfdcp   Current pump, two samples at ss_hot, nominal at 0.3 and 0.5·VDD at tt and ff_cold
+vco     Ring bench, every corner
+model   Model bench, every corner (``make params``); it stops at ss_hot and ff_cold
+model   Jitter at ss_hot and ff_cold from the noise budget alone on the same ring
+loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
+pfdcp   Two samples at ss_hot, nominal at 0.3 and 0.5·VDD at tt and ff_cold, on the pump
 pump    Pump bench, nominal, every corner
-divider Divider bench with ring sheets of the previous converter
+divider Divider bench, every corner
 lf      Filter bench, every corner
-wake    Wake bench at tt
+wake    Wake bench, every corner
 logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of the model bench
 ======= =================================================================================
 
-The jitter comes from ``model/noise_budget.py`` run alone on the current ring with stand-in loop
-values (R 15 kΩ, C1 24 pF, C2 0.8 pF, and the band, gain and pump code of the earlier loop runs).
-The model bench gave 8.55, 20.6 and 5.19 ps at tt, ss_hot and ff_cold on earlier rings. The specification
-asks for the static phase error on an extracted detector-and-pump bench. The detector and pump are
-not drawn yet, so these figures are schematic, and the 12-sample run has not been repeated on the
-current pump. The tt and ff_cold figures of ``static_phase``, ``dead_zone`` and ``dummy_recovery``
-omit 0.7·VDD. The agreement row is judged by the loop bench. With the ring's settled frequency and
-the boost-off charge added to the model, a rerun against the same transistor runs gives 6.9% at tt
-and 10.1% at ss_hot (ff_cold not run), but that model is not yet in a bench run. The loop runs
-predate the current ring, whose converter adds 1.5 mW at tt on the ring bench, so the power row
-has still to be rerun.
+The model bench stops at ss_hot because the calibration at N = 22 sets ``cal_fail``. Band 31
+settles at 1.059 GHz at the mid-rail preset, 3.7% under 1.1 GHz, where the ring bench, which reads
+the ring in its first cycles, gives 1.075 GHz. At ff_cold a relock case at N = 20 is run in band
+10, which the ring table holds at mid-rail only, so the gain rule gives code 0 and the model's vctl
+reaches the rail. That is a fault of the bench. The jitter at ss_hot and ff_cold therefore comes
+from ``model/noise_budget.py`` run alone on the same ring with stand-in loop values (R 15 kΩ,
+C1 24 pF, C2 0.8 pF). The specification asks for the static phase error on an extracted
+detector-and-pump bench. The detector and pump are not drawn yet, so these figures are schematic,
+and the 12-sample run has not been made on the present pump. The agreement row is judged by the
+loop bench. A scratch rerun of the model against the same transistor runs, with the ring's settled
+frequency and the boost-off charge measured by hand, gave 6.9% at tt and 10.1% at ss_hot, and the
+bench's own measurement of those parameters does not reproduce that yet.
 
 The table comes from the runs named above. The sign-off run (``make check``) is recorded in the
 closing note of the change, and its figures replace these when it is made.

@@ -27,12 +27,11 @@ detects lock and loss of lock, and holds the calibration through standby.
 
 ## Results
 
-The figures below come from the runs named in the datasheet (`doc/datasheet.rst`, section 3), not
-yet from one sign-off run. Schematic figures are taken with junction areas and estimated wire
-loads, and model figures come from the loop model on parameters measured from the schematic blocks
-at the same corner. The
-datasheet gives every row of the sign-off configuration, the loop parameters and the runs outside
-CI.
+The figures below come from the runs of each bench at tt, ss_hot and ff_cold on the committed
+sheets, made one bench at a time with `signoff sim` (the datasheet, section 3, names each run).
+Schematic figures are taken with junction areas and estimated wire loads, and model figures come
+from the loop model on parameters measured from the schematic blocks at the same corner. The
+12-sample static phase run was not made on the present pump.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -41,29 +40,29 @@ CI.
 | Band overlap | ≥ 5 % | 19.1 | 13.5 | 20.5 | `vco`, schematic | met |
 | Ring gain at mid-rail | 250 to 400 MHz/V | 338 | 283 | 329 | `vco`, schematic | met |
 | Ring gain departure over the window | ≤ 25 % | 25.1 | 22.4 | 27.5 | `vco`, schematic | not met |
-| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.50 to 2.74 | 2.33 to 2.79 | 2.51 to 2.81 | `model`, model | met |
-| Phase margin, N = 18 to 22 | ≥ 55° | 66.7 to 67.2 | 67.5 to 68.9 | 64.7 to 64.8 | `model`, model | met |
-| Relock from standby, worst | ≤ 1000 ns | 480 | 600 | 280 | `model`, model | met |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.20 | 11.6 | 6.57 | noise budget, model (estimate) | met |
-| Random jitter, stretch | ≤ 9 ps | 9.20 | 11.6 | 6.57 | noise budget, model (estimate) | not met |
-| Model against transistors | ≤ 20 % | 20.8 | 34.8 | 17.7 | `loop`, model | not met |
-| Static phase error | ≤ 60 ps | 21.0 | 34.8 | 18.5 | `pfdcp`, schematic | not run in full |
-| Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | not run in full |
-| Lock, last 10 reference cycles | ≤ 100 ps | 50.9 | 85.3 | 14.6 | `loop`, whole loop on transistors | met |
-| Phase error at start | ≥ 1000 ps | 1866 | 1541 | 2235 | `loop`, whole loop on transistors | met |
-| Output over reference, less N | ±0.05 | −0.0043 | −0.0081 | −0.0012 | `loop`, whole loop on transistors | met |
-| Reference spur | ≤ −35 dBc | −48.2 | −46.1 | −61.7 | `loop`, whole loop on transistors | met |
-| Power, buffer loaded | ≤ 14 mW | 3.32 | | | `loop`, whole loop on transistors | met |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.44 to 2.70 | not measured | not measured | `model`, model | met at tt |
+| Phase margin, N = 18 to 22 | ≥ 55° | 66.8 to 67.3 | not measured | not measured | `model`, model | met at tt |
+| Relock from standby, worst | ≤ 1000 ns | 920 | not measured | 260 (5 of 6 cases) | `model`, model | met at tt |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.96 | 11.6 (standalone) | 6.57 (standalone) | `model`, model (estimate) | met at tt |
+| Model against transistors | ≤ 20 % | 30.3 | 23.0 | 29.2 | `loop`, model | not met |
+| Static phase error, worst sample | ≤ 60 ps | 21.0 (nominal) | 34.8 (2 samples) | 18.5 (nominal) | `pfdcp`, schematic | not run in full |
+| Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | met on the runs made |
+| Lock, last 10 reference cycles | ≤ 100 ps | 26.2 | 46.4 | 14.8 | `loop`, whole loop on transistors | met |
+| Phase error at start | ≥ 1000 ps | 1298 | 1995 | 1326 | `loop`, whole loop on transistors | met |
+| Output over reference, less N | ±0.05 | −0.0028 | −0.0031 | −0.0009 | `loop`, whole loop on transistors | met |
+| Reference spur | ≤ −35 dBc | −52.8 | −47.9 | −58.8 | `loop`, whole loop on transistors | met |
+| Power, buffer loaded | ≤ 14 mW | 4.87 | | | `loop`, whole loop on transistors | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
-| Logic bench failures | 0 | 3 | | | `logic`, model | not met |
+| Pump on after enable | ≤ 5 ns | 0.43 | 0.57 | 0.32 | `wake`, schematic | met |
+| Logic bench failures | 0 | 1 of 23 cases | | | `logic`, model | not met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
 | Logic flow, routing and slack | see the limits | not built | | | flow | not built |
 
-The static phase error and dead-zone gain are from two mismatch samples at ss_hot and nominal runs
-at tt and ff_cold, not the 12-sample run, and the specification asks for them on the extracted
-detector and pump, which are not drawn yet. The loop runs predate the ring's current converter.
-The sign-off run is recorded in the closing note of the change.
+The model bench stops at ss_hot, because no band reaches 1.1 GHz at the mid-rail preset once the
+ring has settled, so the calibration at N = 22 fails, and at ff_cold, where a relock case is run in
+a band that its ring table holds at mid-rail only. Both stand in `signoff/pending` with their
+figures.
 
 Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
 the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
@@ -99,6 +98,7 @@ Other targets are listed below.
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make lock CORNER=ff_cold` | Runs the lock run at another corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
+| `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, into `build/crossings/` |
