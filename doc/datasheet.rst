@@ -177,19 +177,22 @@ side of each target. Its figures are listed below.
 =============================== ============ ============ ============
 Quantity (model bench)          tt           ss_hot       ff_cold
 =============================== ============ ============ ============
-Band at N = 18, 20, 22          20, 23, 26   27, 29, 31   1, 7, 12
-Pump code at N = 18, 20, 22     9, 10, 10    15, 16, 18   10, 11, 11
-Crossover (MHz)                 2.50 to 2.74 2.33 to 2.79 2.51 to 2.81
-Phase margin (°)                66.7 to 67.2 67.5 to 68.9 64.7 to 64.8
-Boosted crossover (MHz)         5.15 to 5.47 5.07 to 5.20 5.07 to 5.67
-Boosted phase margin (°)        57.1 to 58.0 59.0 to 59.5 54.7 to 55.9
-Relock from standby (ns)        60 to 480    100 to 600   80 to 280
-Model assertion failures        0            0            0
-CPU time of the bench (minutes) 10.1         9.5          13.0
+Band at N = 18, 20, 22          20, 23, 26   27, 30, none 4, 9, 14
+Pump code at N = 18, 20, 22     9, 9, 10     15, 15, none 8, 9, 9
+Crossover (MHz)                 2.44 to 2.70 stopped      2.44 to 2.73
+Phase margin (°)                66.8 to 67.3 stopped      64.7 to 64.8
+Boosted crossover (MHz)         4.95 to 5.44 stopped      5.09 to 5.48
+Boosted phase margin (°)        57.2 to 58.5 stopped      55.1 to 55.9
+Relock from standby (ns)        900 to 920   stopped      80 to 260
+Random jitter at N = 20 (ps)    8.96         stopped      7.03
+CPU time of the bench (minutes) 14.9         stopped      15.2
 =============================== ============ ============ ============
 
-At ss_hot, N = 22 has no band above its target at mid-rail, so relock runs only from below there.
-The boosted margin is printed and has no row. It falls to 54.7° at ff_cold.
+The bench stops at ss_hot, because the calibration at N = 22 finds no band within its tolerance
+(band 31 settles at 1.059 GHz at mid-rail). At ff_cold it prints its figures and then exits 1,
+because one relock case (band 10 at N = 20) runs in a band that the ring table holds at mid-rail
+only and two model assertions fire, so sign-off takes no ff_cold figure. The ff_cold column is read
+from that run's log. The boosted margin is printed and has no row.
 
 4.2 Wake and lock on transistors
 --------------------------------
@@ -205,14 +208,15 @@ below, all from the schematic.
 Quantity (loop bench)             tt      ss_hot  ff_cold
 ================================= ======= ======= =======
 Divide ratio N                    20      22      18
-Band and pump code                23, 9   31, 17  3, 8
-Error at start (ps)               1866    1541    2235
-Worst error, last 10 cycles (ps)  50.9    85.3    14.6
-Output over reference             19.9957 21.9919 17.9988
-Reference spur (dBc)              −48.2   −46.1   −61.7
-Power, buffer loaded (mW)         3.32    3.01    4.05
-Newton iterations of the wake run 273381  252609  294448
-CPU time of the bench (minutes)   22.1    20.0    23.5
+Band and pump code                23, 9   31, 18  4, 8
+Error at start (ps)               1298    −1995   1326
+Worst error, last 10 cycles (ps)  26.2    46.4    14.8
+Output over reference             19.9972 21.9969 17.9991
+Reference spur (dBc)              −52.8   −47.9   −58.8
+Power, buffer loaded (mW)         4.87    4.10    6.34
+Model against transistors (%)     30.3    23.0    29.2
+Newton iterations of the wake run 273489  252554  294898
+CPU time of the bench (minutes)   27.2    24.1    29.2
 ================================= ======= ======= =======
 
 When boost falls, 40 cycles after the wake edge, the pump puts about 44 fC of extra charge on vctl
@@ -407,9 +411,9 @@ hand-made set whose bands cannot reach the target. It runs 23 cases: cold starts
 and wake, refused writes, overrides, steady errors of ±0.7% with and without ``lol_recal``, a divide
 change while locked, a P or S write in standby, standby during a search, reset during calibration,
 a calibration that cannot succeed and pump codes past either end. Monitors check the legal output
-sequence on every edge. On the measured files it reports 3 failures. At ff_cold, N = 20, the pump
-code is 11 against an ideal 9, and the override case at tt does not lock within 1000 reference
-cycles. The reset test (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are
+sequence on every edge. On the measured files of ``make params`` it reports 1 failure. At ff_cold
+the band search keeps band 4, 1.74 counts from the target, where band 3 is 0.53 counts from it,
+and the bench allows one count. The reset test (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are
 listed below (model on the measured files).
 
 ======= ======================== ======================== ========================
@@ -507,8 +511,8 @@ at tt.
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at tt, N = 20 (noise budget, schematic, estimate). The plot is of
-   the ring before its converter was scaled by eight, with a ring share of 19.5 ps.
+   Output phase noise by source at tt, N = 20 (model bench, schematic, estimate), with the ring's
+   converter scaled by eight. The ring's share is 8.88 ps of 8.96 ps.
 
 8. Changes from the SiGe BiCMOS original
 ========================================
