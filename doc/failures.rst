@@ -229,6 +229,15 @@ Each note gives what failed, its cause and the fix.
 * The ff_cold agreement run drove the model's vctl to 1.896 V in the first cycle and fired the
   rails assertion. The model holds the pump current flat beyond the table's grid. Taking the
   current to zero at the rails is open.
+* The model bench stopped at ss_hot. The calibration at N = 22 set ``cal_fail``, because band 31
+  settles at 1.059 GHz at the mid-rail preset, 3.7% under 1.1 GHz, while the ring bench, which reads
+  the ring in its first cycles, gives 1.075 GHz and passes ``search_high``. Not fixed: the ring
+  needs more reach at its top band, and the ring bench should read the settled ring.
+* At ff_cold a relock case ran in band 10, which the ring table holds at mid-rail only. The grid
+  bands are chosen in the ring deck from the raw table, and the settled-frequency scaling applied
+  afterwards moved band 9 under the target, so band 10 became the band above it. The gain rule gave
+  code 0, vctl reached the rail and two model assertions fired. Not fixed: the grid must be chosen
+  after the scaling, or cover one more band either side.
 
 11. Control logic
 =================
@@ -251,6 +260,11 @@ Each note gives what failed, its cause and the fix.
   called on an element of a string array, reads a ``"\r"`` literal as the letter r, and cannot pass
   a string parameter on from another parameter. The model and benches copy to a plain string
   first, use byte codes, and name the corner files as literals.
+
+* The logic bench counted band 4 at ff_cold as 1.82 counts from the target where band 3 was 0.45
+  counts from it. The bench computed its expected counts from the raw ring table while the model
+  scales it by ``ring_settled``. The bench now scales the table the same way, which leaves band 4
+  at 1.74 counts against 0.53, still one failure.
 
 12. Noise budget
 ================
