@@ -146,7 +146,9 @@ while pass lt 2
     let band = band + 1
   end
 
-  * bands nearest each target at mid-rail, below and above
+  * bands nearest each target at mid-rail, below and above, and one more
+  * either side, because the settled-frequency scaling applied later can move
+  * a band across the target
   if pass eq 0
     let t = 0
     while t lt 3
@@ -165,9 +167,15 @@ while pass lt 2
       end
       if below ge 0
         let reach[below] = 1
+        if below gt 0
+          let reach[below - 1] = 1
+        end
       end
       if above ge 0
         let reach[above] = 1
+        if above lt 31
+          let reach[above + 1] = 1
+        end
       end
       let t = t + 1
     end

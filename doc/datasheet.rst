@@ -90,11 +90,11 @@ search_high         ≥ 1.067 GHz        1.327        1.075        1.724        
 search_step         ≤ 6 %              4.07         5.00         3.18         vco     schematic met
 ring_gain           250 to 400 MHz/V   338          283          329          vco     schematic met
 ring_gain_spread    ≤ 25 %             25.1         22.4         27.5         vco     schematic not met
-bandwidth           1.75 to 3.25 MHz   2.44 to 2.70 not measured not measured model   model     met at tt
-phase_margin        ≥ 55°              66.8 to 67.3 not measured not measured model   model     met at tt
-relock              ≤ 1000 ns          900 to 920   not measured 80 to 260    model   model     met at tt
-jitter              ≤ 12 ps            8.96         11.6 (alone) 6.57 (alone) model   model     met at tt
-jitter_stretch      ≤ 9 ps (stretch)   8.96         11.6 (alone) 6.57 (alone) model   model     met at tt
+bandwidth           1.75 to 3.25 MHz   2.44 to 2.70 not measured 2.44 to 2.73 model   model     met at tt, ff_cold
+phase_margin        ≥ 55°              66.8 to 67.3 not measured 64.7 to 64.8 model   model     met at tt, ff_cold
+relock              ≤ 1000 ns          900 to 920   not measured 80 to 300    model   model     met at tt, ff_cold
+jitter              ≤ 12 ps            8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
+jitter_stretch      ≤ 9 ps (stretch)   8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
 agreement           ≤ 20 %             30.3         23.0         29.2         loop    model     not met
 static_phase        ≤ 60 ps            21.0         34.8         18.5         pfdcp   schematic not run in full
 dead_zone           50 to 150 %        84 to 113    108 to 134   71 to 146    pfdcp   schematic not run in full
@@ -133,8 +133,8 @@ corners on the committed sheets, one bench at a time. None of them is the sign-o
 Bench   Run
 ======= =================================================================================
 vco     Ring bench, every corner
-model   Model bench, every corner (``make params``); it stops at ss_hot and ff_cold
-model   Jitter at ss_hot and ff_cold from the noise budget alone on the same ring
+model   Model bench, every corner (``make params``), ff_cold rerun with the ring deck fixed
+model   Jitter at ss_hot from the noise budget alone on the same ring
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
 pfdcp   Two samples at ss_hot, nominal at 0.3 and 0.5·VDD at tt and ff_cold, on the pump
 pump    Pump bench, nominal, every corner
@@ -146,9 +146,9 @@ logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of the model
 
 The model bench stops at ss_hot because the calibration at N = 22 sets ``cal_fail``. Band 31
 settles at 1.059 GHz at the mid-rail preset, 3.7% under 1.1 GHz, where the ring bench, which reads
-the ring in its first cycles, gives 1.075 GHz. At ff_cold a relock case at N = 20 is run in band
-10, which the ring table holds at mid-rail only, so the gain rule gives code 0 and the model's vctl
-reaches the rail. That is a fault of the bench. The jitter at ss_hot and ff_cold therefore comes
+the ring in its first cycles, gives 1.075 GHz. At ff_cold the bench was rerun after its ring deck
+was given one more band either side of each target (the first run took a relock band that the
+table held at mid-rail only). The jitter at ss_hot comes
 from ``model/noise_budget.py`` run alone on the same ring with stand-in loop values (R 15 kΩ,
 C1 24 pF, C2 0.8 pF). The specification asks for the static phase error on an extracted
 detector-and-pump bench. The detector and pump are not drawn yet, so these figures are schematic,
@@ -183,16 +183,15 @@ Crossover (MHz)                 2.44 to 2.70 stopped      2.44 to 2.73
 Phase margin (°)                66.8 to 67.3 stopped      64.7 to 64.8
 Boosted crossover (MHz)         4.95 to 5.44 stopped      5.09 to 5.48
 Boosted phase margin (°)        57.2 to 58.5 stopped      55.1 to 55.9
-Relock from standby (ns)        900 to 920   stopped      80 to 260
+Relock from standby (ns)        900 to 920   stopped      80 to 300
 Random jitter at N = 20 (ps)    8.96         stopped      7.03
 CPU time of the bench (minutes) 14.9         stopped      15.2
 =============================== ============ ============ ============
 
 The bench stops at ss_hot, because the calibration at N = 22 finds no band within its tolerance
-(band 31 settles at 1.059 GHz at mid-rail). At ff_cold it prints its figures and then exits 1,
-because one relock case (band 10 at N = 20) runs in a band that the ring table holds at mid-rail
-only and two model assertions fire, so sign-off takes no ff_cold figure. The ff_cold column is read
-from that run's log. The boosted margin is printed and has no row.
+(band 31 settles at 1.059 GHz at mid-rail). The ff_cold column comes from a rerun after the ring
+deck was given one more band either side of each target. The boosted margin is printed and has no
+row.
 
 4.2 Wake and lock on transistors
 --------------------------------

@@ -236,8 +236,8 @@ Each note gives what failed, its cause and the fix.
 * At ff_cold a relock case ran in band 10, which the ring table holds at mid-rail only. The grid
   bands are chosen in the ring deck from the raw table, and the settled-frequency scaling applied
   afterwards moved band 9 under the target, so band 10 became the band above it. The gain rule gave
-  code 0, vctl reached the rail and two model assertions fired. Not fixed: the grid must be chosen
-  after the scaling, or cover one more band either side.
+  code 0, vctl reached the rail and two model assertions fired. The deck now runs one more band
+  either side of each target, and the ff_cold model bench passes (relock 80 to 300 ns).
 
 11. Control logic
 =================

@@ -40,10 +40,10 @@ from the loop model on parameters measured from the schematic blocks at the same
 | Band overlap | ≥ 5 % | 19.1 | 13.5 | 20.5 | `vco`, schematic | met |
 | Ring gain at mid-rail | 250 to 400 MHz/V | 338 | 283 | 329 | `vco`, schematic | met |
 | Ring gain departure over the window | ≤ 25 % | 25.1 | 22.4 | 27.5 | `vco`, schematic | not met |
-| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.44 to 2.70 | not measured | not measured | `model`, model | met at tt |
-| Phase margin, N = 18 to 22 | ≥ 55° | 66.8 to 67.3 | not measured | not measured | `model`, model | met at tt |
-| Relock from standby, worst | ≤ 1000 ns | 920 | not measured | 260 (5 of 6 cases) | `model`, model | met at tt |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.96 | 11.6 (standalone) | 6.57 (standalone) | `model`, model (estimate) | met at tt |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.44 to 2.70 | not measured | 2.44 to 2.73 | `model`, model | met at tt and ff_cold |
+| Phase margin, N = 18 to 22 | ≥ 55° | 66.8 to 67.3 | not measured | 64.7 to 64.8 | `model`, model | met at tt and ff_cold |
+| Relock from standby, worst | ≤ 1000 ns | 920 | not measured | 300 | `model`, model | met at tt and ff_cold |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.96 | 11.6 (noise budget alone) | 7.03 | `model`, model (estimate) | met at tt and ff_cold |
 | Model against transistors | ≤ 20 % | 30.3 | 23.0 | 29.2 | `loop`, model | not met |
 | Static phase error, worst sample | ≤ 60 ps | 21.0 (nominal) | 34.8 (2 samples) | 18.5 (nominal) | `pfdcp`, schematic | not run in full |
 | Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | met on the runs made |
@@ -60,9 +60,8 @@ from the loop model on parameters measured from the schematic blocks at the same
 | Logic flow, routing and slack | see the limits | not built | | | flow | not built |
 
 The model bench stops at ss_hot, because no band reaches 1.1 GHz at the mid-rail preset once the
-ring has settled, so the calibration at N = 22 fails, and at ff_cold, where a relock case is run in
-a band that its ring table holds at mid-rail only. Both stand in `signoff/pending` with their
-figures.
+ring has settled, so the calibration at N = 22 fails. The rows stand in `signoff/pending` with
+their figures.
 
 Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
 the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
