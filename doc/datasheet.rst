@@ -96,7 +96,7 @@ relock              ≤ 1000 ns          900 to 920   not measured 80 to 300    
 jitter              ≤ 12 ps            8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
 jitter_stretch      ≤ 9 ps (stretch)   8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
 agreement           ≤ 20 %             30.3         23.0         29.2         loop    model     not met
-static_phase        ≤ 60 ps            21.0         34.8         18.5         pfdcp   schematic not run in full
+static_phase        ≤ 60 ps            21.0         48.8         18.5         pfdcp   schematic not run in full
 dead_zone           50 to 150 %        84 to 113    108 to 134   71 to 146    pfdcp   schematic not run in full
 lock_typical        ≤ 100 ps           26.2         (tt only)    (tt only)    loop    schematic met
 lock_corners        ≤ 100 ps           26.2         46.4         14.8         loop    schematic met
@@ -136,7 +136,7 @@ vco     Ring bench, every corner
 model   Model bench, every corner (``make params``), ff_cold rerun with the ring deck fixed
 model   Jitter at ss_hot from the noise budget alone on the same ring
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   Two samples at ss_hot, nominal at 0.3 and 0.5·VDD at tt and ff_cold, on the pump
+pfdcp   31 of the 36 sample runs at ss_hot, nominal at every vfrac at tt and ff_cold
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
@@ -152,7 +152,7 @@ table held at mid-rail only). The jitter at ss_hot comes
 from ``model/noise_budget.py`` run alone on the same ring with stand-in loop values (R 15 kΩ,
 C1 24 pF, C2 0.8 pF). The specification asks for the static phase error on an extracted
 detector-and-pump bench. The detector and pump are not drawn yet, so these figures are schematic,
-and the 12-sample run has not been made on the present pump. The agreement row is judged by the
+and the 12-sample run was made at ss_hot only (worst 48.8 ps at code 0 and 0.3·VDD, 31 of 36 runs ended), against a design target of 40 ps. The agreement row is judged by the
 loop bench. A scratch rerun of the model against the same transistor runs, with the ring's settled
 frequency and the boost-off charge measured by hand, gave 6.9% at tt and 10.1% at ss_hot, and the
 bench's own measurement of those parameters does not reproduce that yet.
