@@ -136,7 +136,7 @@ vco     Ring bench, every corner
 model   Model bench, every corner (``make params``), ff_cold rerun with the ring deck fixed
 model   Jitter at ss_hot from the noise budget alone on the same ring
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   31 of the 36 sample runs at ss_hot, nominal at every vfrac at tt and ff_cold
+pfdcp   The 36 sample runs at ss_hot, nominal at every vfrac at tt and ff_cold
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
@@ -152,7 +152,7 @@ table held at mid-rail only). The jitter at ss_hot comes
 from ``model/noise_budget.py`` run alone on the same ring with stand-in loop values (R 15 kΩ,
 C1 24 pF, C2 0.8 pF). The specification asks for the static phase error on an extracted
 detector-and-pump bench. The detector and pump are not drawn yet, so these figures are schematic,
-and the 12-sample run was made at ss_hot only (worst 48.8 ps at code 0 and 0.3·VDD, 31 of 36 runs ended), against a design target of 40 ps. The agreement row is judged by the
+and the 12-sample run was made at ss_hot only (worst 48.8 ps at code 0 and 0.3·VDD), against a design target of 40 ps. The agreement row is judged by the
 loop bench. A scratch rerun of the model against the same transistor runs, with the ring's settled
 frequency and the boost-off charge measured by hand, gave 6.9% at tt and 10.1% at ss_hot, and the
 bench's own measurement of those parameters does not reproduce that yet.

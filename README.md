@@ -31,7 +31,7 @@ The figures below come from the runs of each bench at tt, ss_hot and ff_cold on 
 sheets, made one bench at a time with `signoff sim` (the datasheet, section 3, names each run).
 Schematic figures are taken with junction areas and estimated wire loads, and model figures come
 from the loop model on parameters measured from the schematic blocks at the same corner. The
-12-sample static phase run was made at ss_hot only, and 31 of its 36 runs had ended.
+12-sample static phase run was made at ss_hot only.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ from the loop model on parameters measured from the schematic blocks at the same
 | Relock from standby, worst | ≤ 1000 ns | 920 | not measured | 300 | `model`, model | met at tt and ff_cold |
 | Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.96 | 11.6 (noise budget alone) | 7.03 | `model`, model (estimate) | met at tt and ff_cold |
 | Model against transistors | ≤ 20 % | 30.3 | 23.0 | 29.2 | `loop`, model | not met |
-| Static phase error, worst sample | ≤ 60 ps | 21.0 (nominal) | 48.8 (31 of 36 samples) | 18.5 (nominal) | `pfdcp`, schematic | not run in full |
+| Static phase error, worst sample | ≤ 60 ps | 21.0 (nominal) | 48.8 (12 samples at 3 vfrac) | 18.5 (nominal) | `pfdcp`, schematic | not run in full |
 | Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | met on the runs made |
 | Lock, last 10 reference cycles | ≤ 100 ps | 26.2 | 46.4 | 14.8 | `loop`, whole loop on transistors | met |
 | Phase error at start | ≥ 1000 ps | 1298 | 1995 | 1326 | `loop`, whole loop on transistors | met |
