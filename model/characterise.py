@@ -71,16 +71,7 @@ def code_values(prefix, value, width):
 
 # ---- decks ------------------------------------------------------------------
 
-class Setup:
-    """Header, cell netlist, run folder and corner of one bench run."""
-
-    def __init__(self, header, cells, folder, vdd, corner):
-        self.header = header
-        self.cells = cells
-        self.folder = folder
-        self.vdd = vdd
-        self.corner = corner
-        self.points = 0
+Setup = decks.Setup
 
 
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)

@@ -21,6 +21,18 @@ class DeckError(RuntimeError):
     pass
 
 
+class Setup:
+    """Header, cell netlist, run folder and corner of one bench run."""
+
+    def __init__(self, header, cells, folder, vdd, corner):
+        self.header = header
+        self.cells = cells
+        self.folder = folder
+        self.vdd = vdd
+        self.corner = corner
+        self.points = 0
+
+
 def value_lines(values):
     """One .param line a value, in the order given."""
     lines = []

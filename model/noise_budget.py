@@ -674,13 +674,7 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
 # Command line
 # ---------------------------------------------------------------------------
 
-class Setup:
-    def __init__(self, header, cells, folder, vdd, corner):
-        self.header = header
-        self.cells = cells
-        self.folder = folder
-        self.vdd = vdd
-        self.corner = corner
+Setup = decks.Setup
 
 
 def header_supply(header):
