@@ -22,7 +22,7 @@ CROSSINGS = {
     "ff_rc_high": ("ff", 1.89, -40, "high", "high"),
 }
 
-BENCHES = ["bias", "lf", "vco", "divider", "pfdcp"]
+BENCHES = ["bias", "lf", "vco", "divider", "pfdcp", "model"]
 SWEEPS  = {"pfdcp": {"vfrac": [0.3, 0.5, 0.7]}}
 SAMPLED = {"pfdcp"}
 
@@ -38,14 +38,30 @@ class CrossingError(RuntimeError):
 # ---- header ---------------------------------------------------------------
 
 def template():
-    """Header lines of a run that signoff wrote, up to the supply parameter."""
+    """Header lines of a run that signoff wrote, up to the supply parameter,
+    and the .spiceinit that signoff ran it with."""
     for path in sorted(glob.glob(os.path.join(ROOT, "build", "signoff", "**", "run.sp"), recursive=True)):
         with open(path) as handle:
             lines = handle.read().splitlines()
+        init = spiceinit(os.path.dirname(path))
+        if init is None:
+            continue
         for index, line in enumerate(lines):
             if line.startswith(".param vdd="):
-                return lines[:index + 1]
-    raise CrossingError("no run.sp with a header under build/signoff; run one bench with signoff sim first")
+                return lines[:index + 1], init
+    raise CrossingError("no run.sp with a header and a .spiceinit under build/signoff; "
+                        "run one bench with signoff sim first")
+
+
+def spiceinit(folder):
+    """The .spiceinit of signoff's output folder above a run folder, or None."""
+    while folder.startswith(os.path.join(ROOT, "build", "signoff")):
+        path = os.path.join(folder, "spice", ".spiceinit")
+        if os.path.isfile(path):
+            with open(path) as handle:
+                return handle.read()
+        folder = os.path.dirname(folder)
+    return None
 
 
 def substitute(lines, pattern, replacement, expected):
@@ -88,9 +104,44 @@ def deck_body(path, values):
     return text
 
 
+def run_command(job):
+    """A command bench run as signoff runs it: header, cells and .spiceinit as
+    files, named in the environment."""
+    folder, (lines, init), bench, _, cells, environment, mismatch = job
+    os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
+    with open(os.path.join(folder, "spice", ".spiceinit"), "w") as handle:
+        handle.write(init)
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("".join(f'.include "{cell}"\n' for cell in cells))
+    environment = dict(os.environ, **environment, SIGNOFF_DIR=folder,
+                       SIGNOFF_HEADER=os.path.join(folder, "header.spice"),
+                       SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"),
+                       SPICE_USERINIT_DIR=os.path.join(folder, "spice"))
+
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", bench["command"]], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    figures = [match.groups() for match in map(FIGURE.match, done.stdout.splitlines()) if match]
+    if done.returncode != 0:
+        return folder, None, f"exit {done.returncode}: {done.stdout.strip()[-200:]}"
+    if not figures:
+        return folder, None, "no figures"
+    return folder, [(name, float(value), mismatch) for name, value in figures], None
+
+
 def run_case(job):
-    folder, lines, bench, values, cells, environment, mismatch = job
+    if job[2].get("command"):
+        return run_command(job)
+    folder, (lines, init), bench, values, cells, environment, mismatch = job
     os.makedirs(folder, exist_ok=True)
+
+    # The kit bins fingered devices by W/nf only under signoff's settings, so
+    # every run reads the same .spiceinit as a sign-off run.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write("".join(f'.include "{cell}"\n' for cell in cells))
     params = [f".param {name}={value}" for name, value in values.items()]
@@ -128,7 +179,7 @@ def configuration(path):
     if "include" in config:
         with open(os.path.join(ROOT, config["include"]), "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
-    benches = {bench["name"]: bench for bench in config.get("bench", []) if "deck" in bench}
+    benches = {bench["name"]: bench for bench in config.get("bench", []) if "deck" in bench or "cell" in bench}
     cells = [os.path.join(ROOT, "build", "xschem", f"{cell}.spice") for cell in config["library"]["cells"]]
     return benches, rows, cells
 
@@ -201,7 +252,7 @@ def main():
         missing = [cell for cell in cells if not os.path.isfile(cell)]
         if missing:
             raise CrossingError(f"no netlist {missing[0]}; run make netlists")
-        lines = template()
+        lines, init = template()
         chosen = [name for name in arguments.only.split(",") if name] or list(CROSSINGS)
         unknown = [name for name in chosen if name not in CROSSINGS]
         names = [name for name in arguments.benches.split(",") if name]
@@ -213,12 +264,13 @@ def main():
         for crossing in chosen:
             process, vdd, temp, res, cap = CROSSINGS[crossing]
             environment = {"SIGNOFF_CORNER": crossing, "SIGNOFF_PROCESS": process,
-                           "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+                           "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+                           "SIGNOFF_RES": res, "SIGNOFF_CAP": cap}
             for name in names:
                 for tag, values, seed, mismatch in cases(name, arguments.samples):
                     folder = os.path.join(ROOT, arguments.output, crossing, name + tag)
                     text = header(lines, process, vdd, temp, res, cap, seed, mismatch)
-                    jobs.append(((crossing, name), (folder, text, benches[name], values, cells,
+                    jobs.append(((crossing, name), (folder, (text, init), benches[name], values, cells,
                                                     dict(environment, SIGNOFF_SEED=str(seed)), mismatch)))
     except (CrossingError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)

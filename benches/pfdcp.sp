@@ -90,6 +90,15 @@ xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 * control voltage starts at vfrac of the supply
 .ic v(vctl)={vfrac*vdd}
 
+* ---- simulator tolerance ----------------------------------------------------
+* The charge a cycle near zero offset is set by the truncation-error tolerance
+* across each pump pulse, not by the step limit. At the default reltol and
+* trtol a 10 ps step left it up to 0.22 fC off a reltol 1e-5 run, which read
+* the code 0 dead-zone gain at tt as 84% against 111%. These values hold every
+* charge within 0.06 fC of that run at the three corners. They are given as a
+* dot option, because the reset before each code drops options set in .control.
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 * Results are kept in variables, because each analysis opens a new plot and
@@ -97,16 +106,14 @@ set num_threads=1
 set ok = 1
 
 * ---- charge and offset of each measured cycle, at each code -----------------
-* A 10 ps step keeps each cycle's charge within about 0.1 fC. At 20 to 50 ps
-* the charge near zero offset wanders by 0.3 to 1 fC from cycle to cycle,
-* which at code 0 is 10 to 35 ps of phase and swings the dead-zone gain.
-option trtol=1
+* The step limit acts between pulses only. At 100 ps every charge stays within
+* 0.06 fC of the reference, where 150 and 200 ps reach 0.1 fC at ff_cold.
 set dummy_mv = 0
 set dummy_end_mv = 0
 foreach pick 0 31
   alterparam code = $pick
   reset
-  tran 1p 284n 0 10p
+  tran 1p 284n 0 100p
 
   let count = 11
   let offset = vector(count)

@@ -22,16 +22,22 @@ xvco    vctl high vss vss vss vss high ibias_vco ck vdd vss                 vco
 xbuf    ck out vdd vss                                                      outbuf
 cload   out vss 100f
 
+.csparam fraction_first = {fraction_first}  fraction_last = {fraction_last}
+
 .control
 set num_threads=1
 set numdgt = 9
 let vd = @vsupply[dc]
+let steps = floor((fraction_last - fraction_first)/0.1 + 0.5)
 
 * ---- one sweep per boost and control voltage, 1 kHz to 1 GHz ----------------
+* Control fractions run from fraction_first to fraction_last in steps of 0.1.
 foreach boost 0 1
   alter vboost dc = $boost*vd
-  foreach fraction 0.3 0.4 0.5 0.6 0.7
-    alter vsrc dc = $fraction*vd
+  let step = 0
+  while step le steps
+    let fraction = fraction_first + 0.1*step
+    alter vsrc dc = fraction*vd
     ac dec 10 1k 1g
     let conductance = real(-i(vsrc))
     let susceptance = imag(-i(vsrc))
@@ -41,10 +47,11 @@ foreach boost 0 1
       let point = hertz[index]
       let real_part = conductance[index]
       let imaginary_part = susceptance[index]
-      echo filter $boost $fraction $&point $&real_part $&imaginary_part
+      echo filter $boost $&fraction $&point $&real_part $&imaginary_part
       let index = index + 1
     end
     destroy all
+    let step = step + 1
   end
 end
 quit

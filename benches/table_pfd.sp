@@ -33,12 +33,18 @@ xcp     up upb dn dnb high vss vss vss vss vss ibias_cp high vctl vdd vss cp
 xvcob   ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The pulse widths are set by the Newton tolerance more than by the step.
+* With reltol 1e-4 and 50 ps they agree with a 5 ps, reltol 1e-5 run within
+* 1 ps at tt, where the default tolerance at 10 ps was 1.1 ps off. The second
+* pulse pair ends by 26 ns.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt = 9
 let half = @vsupply[dc]/2
 save up dn ref
-tran 10p 50n 0 10p
+tran 5p 28n 0 50p
 
 * second cycle, so the first edge's start-up is left out
 let up_on = -1

@@ -41,6 +41,7 @@ cpck    pckb vss 5f
 .csparam g0 = {g0}  g1 = {g1}  g2 = {g2}  g3 = {g3}  g4 = {g4}
 .csparam g5 = {g5}  g6 = {g6}  g7 = {g7}  g8 = {g8}
 .csparam target_a = {target_a}  target_b = {target_b}  target_c = {target_c}
+.csparam row_band = {row_band}  row_mid = {row_mid}
 .ic v(xvco.n1)=0
 
 .control
@@ -51,8 +52,11 @@ set num_threads=1
 * search and the gain calibration read the table at a grid point.
 let vd      = @vsupply[dc]
 let half    = vd/2
+* The frequency is counted from rising edge 3 to 7. Against runs at half the
+* step it is within 0.18% in every band at mid-rail at tt, as it is when
+* counted to edge 9.
 let skip    = 3
-let last    = 9
+let last    = 7
 let grid    = vector(9)
 let grid[0] = g0
 let grid[1] = g1
@@ -76,6 +80,13 @@ let bad     = 0
 * mid-rail tap. Frequency rises with band and vctl, so the previous run's
 * period bounds the next one. A run that finds too few edges is repeated once
 * at twice the length.
+* With row_band -2 only the mid-rail tap runs. With row_band 0 to 31 only
+* that band's window runs, from the mid-rail frequency row_mid of an earlier
+* run, so its runs are the same as in a run of every band.
+if row_band ge 0
+  let table[9*row_band + 4] = row_mid
+  let reach[row_band] = 1
+end
 let pass = 0
 while pass lt 2
   let band = 0
@@ -85,12 +96,12 @@ while pass lt 2
     if pass eq 0
       let point = 4
     end
-    if pass eq 1
+    if pass eq 1 and reach[band] gt 0
       let period = 1.6/table[9*band + 4]
     end
     while point lt 9
       let go = 0
-      if pass eq 0 and point eq 4
+      if pass eq 0 and point eq 4 and row_band lt 0
         let go = 1
       end
       if pass eq 1 and reach[band] gt 0 and point ne 4
@@ -149,7 +160,7 @@ while pass lt 2
   * bands nearest each target at mid-rail, below and above, and one more
   * either side, because the settled-frequency scaling applied later can move
   * a band across the target
-  if pass eq 0
+  if pass eq 0 and row_band eq -1
     let t = 0
     while t lt 3
       let below = -1

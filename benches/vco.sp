@@ -54,18 +54,32 @@ let bad     = 0
 let period  = 3n
 let ring_mw = -1
 let buf_mw  = -1
-let codes   = vector(100)*0
-let vfrac   = vector(100)*0
-let f_ghz   = vector(100)*0
-let kfracs  = vector(4)*0.1 + 0.35
+let codes   = vector(102)*0
+let vfrac   = vector(102)*0
+let f_ghz   = vector(102)*0
+let kskip   = 10
+let klast   = 40
+let settle  = 400
+let window  = 100
+let sf_ghz  = vector(2)*0
+let sprev   = vector(2)*0
+compose kfracs values 0.3 0.35 0.45 0.55 0.65 0.7
+compose sband  values 0 31
 
-* ---- 96 runs over bands and window, then four on the Kvco band -------------
+* ---- 96 runs over bands and window, then six on the Kvco band --------------
+* The Kvco runs share one time step and read later cycles, because the gain is
+* a difference of frequencies 0.05 VDD apart and a step of period/50 moved the
+* spread by up to 0.8 of a point.
 let job = 0
-while job lt 100
+while job lt 102
   if job lt 96
     let fi   = floor(job/32)
     let band = job - 32*fi
     let frac = fracs[fi]
+    let rise1 = skip
+    let rise2 = last
+    let steps = 50
+    let slack = 1
     if band eq 0
       let period = 3n
     end
@@ -80,10 +94,15 @@ while job lt 100
         end
         let b = b + 1
       end
-      let period = 1n/fmid[kband]
+      let kperiod = 1n/fmid[kband]
     end
     let band = kband
     let frac = kfracs[job - 96]
+    let rise1 = kskip
+    let rise2 = klast
+    let steps = 100
+    let slack = 1.3
+    let period = kperiod
   end
 
   alter vctl dc = frac*vd
@@ -99,8 +118,8 @@ while job lt 100
   let tries = 0
   let f = -1
   while tries lt 2
-    let tstop = (last + 2)*period*(1 + tries)
-    let tmax  = period/50
+    let tstop = (rise2 + 2)*period*slack*(1 + tries)
+    let tmax  = period/steps
     tran $&tmax $&tstop 0 $&tmax
     set run = $curplot
     let t1 = -1
@@ -108,10 +127,10 @@ while job lt 100
     let fr = -1
     let pr = -1
     let pb = -1
-    meas tran t1 when v(ck)=$&half rise=$&skip
-    meas tran t2 when v(ck)=$&half rise=$&last
+    meas tran t1 when v(ck)=$&half rise=$&rise1
+    meas tran t2 when v(ck)=$&half rise=$&rise2
     if t1 gt 0 and t2 gt t1
-      let fr = (last - skip)/(t2 - t1)
+      let fr = (rise2 - rise1)/(t2 - t1)
       let ir = -1
       let ib = -1
       meas tran ir avg i(vring) from=$&t1 to=$&t2
@@ -151,6 +170,69 @@ while job lt 100
   let job = job + 1
 end
 
+* ---- bands 0 and 31 at mid-rail, settled ------------------------------------
+* The plates behind open band switches drift for hundreds of cycles after the
+* start, so these two runs last settle cycles and are read over the last two
+* windows.
+let job = 0
+while job lt 2
+  let band = sband[job]
+  alter vctl dc = half
+  let k = 0
+  foreach source vb0 vb1 vb2 vb3 vb4
+    let bit = floor(band/2^k) - 2*floor(band/2^(k+1))
+    alter $source dc = bit*vd
+    let k = k + 1
+  end
+  let period = 3n
+  if fmid[band] gt 0
+    let period = 1/(fmid[band]*1e9)
+  end
+  let first  = settle - 2*window
+  let middle = settle - window
+
+  * The run is 10% longer than the first cycles' period asks for, because the
+  * ring can settle slower than it starts (ss, -40 C) and a short first try
+  * leaves a failed measure in the log.
+  let tries = 0
+  let f = -1
+  while tries lt 2
+    let tstop = 1.1*(settle + 2)*period*(1 + tries)
+    let tmax  = period/50
+    tran $&tmax $&tstop 0 $&tmax
+    set run = $curplot
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    let fr = -1
+    let fp = -1
+    meas tran t1 when v(ck)=$&half rise=$&first
+    meas tran t2 when v(ck)=$&half rise=$&middle
+    meas tran t3 when v(ck)=$&half rise=$&settle
+    if t1 gt 0 and t2 gt t1 and t3 gt t2
+      let fp = window/(t2 - t1)
+      let fr = window/(t3 - t2)
+    end
+    setplot const
+    let f  = {$run}.fr
+    let fp = {$run}.fp
+    destroy $run
+    if f gt 0
+      let tries = 2
+    else
+      let tries = tries + 1
+    end
+  end
+
+  if f le 0
+    echo "error: band $&band at mid-rail did not run $&settle cycles"
+    let bad = bad + 1
+  end
+  let sf_ghz[job] = f/1e9
+  let sprev[job]  = fp/1e9
+  let job = job + 1
+end
+
 * ---- run table --------------------------------------------------------------
 * The table is written by wrdata at numdgt digits because echo keeps only six,
 * which would move the last digit of the figures in ring_figures.py.
@@ -160,6 +242,11 @@ set wr_vecnames
 let band = codes
 setscale band
 wrdata vco_table.txt vfrac f_ghz
+let band = sband
+let f_ghz = sf_ghz
+let f_before_ghz = sprev
+setscale band
+wrdata vco_settled.txt f_ghz f_before_ghz
 echo "vdd" > vco_supply.txt
 echo "$&vd" >> vco_supply.txt
 

@@ -7,8 +7,10 @@ wake: first pump pulse and control step after standby
 
 * ---- timing ------------------------------------------------------------------
 * Rising ref edges come at lead + k*period, and wake is the edge that ends
-* the standby cycles.
-.param period = 20n  lead = 10n  edge = 80p  cycles = 50
+* the standby cycles. The run starts from the standby operating point, so five
+* standby cycles give the same first pulse, pump turn-on and control step as
+* fifty (tt, within 0.2 ps and 0.01 mV) at half the cost.
+.param period = 20n  lead = 10n  edge = 80p  cycles = 5
 .param wake   = {lead + cycles*period}
 * rst and preset follow the wake edge as logic clocked by ref would
 .param release = {wake + 300p}

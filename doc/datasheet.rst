@@ -82,28 +82,28 @@ whether the row is met on the runs named, not met, or not run in full.
 =================== ================== ============ ============ ============ ======= ========= ===============
 Row                 Limit              tt           ss_hot       ff_cold      Bench   Source    Status
 =================== ================== ============ ============ ============ ======= ========= ===============
-range_low           ≤ 0.9 GHz          0.491        0.354        0.729        vco     schematic met
-range_high          ≥ 1.1 GHz          1.458        1.162        1.894        vco     schematic met
-band_overlap        ≥ 5 %              19.1         13.5         20.5         vco     schematic met
-search_low          ≤ 0.927 GHz        0.573        0.403        0.850        vco     schematic met
-search_high         ≥ 1.067 GHz        1.327        1.075        1.724        vco     schematic met
-search_step         ≤ 6 %              4.07         5.00         3.18         vco     schematic met
-ring_gain           250 to 400 MHz/V   338          283          329          vco     schematic met
-ring_gain_spread    ≤ 25 %             25.1         22.4         27.5         vco     schematic not met
-bandwidth           1.75 to 3.25 MHz   2.44 to 2.70 not measured 2.44 to 2.73 model   model     met at tt, ff_cold
-phase_margin        ≥ 55°              66.8 to 67.3 not measured 64.7 to 64.8 model   model     met at tt, ff_cold
-relock              ≤ 1000 ns          900 to 920   not measured 80 to 300    model   model     met at tt, ff_cold
-jitter              ≤ 12 ps            8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
-jitter_stretch      ≤ 9 ps (stretch)   8.96         11.6 (alone) 7.03         model   model     met at tt, ff_cold
-agreement           ≤ 20 %             30.3         23.0         29.2         loop    model     not met
-static_phase        ≤ 60 ps            21.0         48.8         18.5         pfdcp   schematic not run in full
-dead_zone           50 to 150 %        84 to 113    108 to 134   71 to 146    pfdcp   schematic not run in full
-lock_typical        ≤ 100 ps           26.2         (tt only)    (tt only)    loop    schematic met
-lock_corners        ≤ 100 ps           26.2         46.4         14.8         loop    schematic met
-lock_start          ≥ 1000 ps          1298         1995         1326         loop    schematic met
-lock_ratio          −0.05 to 0.05      −0.0028      −0.0031      −0.0009      loop    schematic met
-spur                ≤ −35 dBc          −52.8        −47.9        −58.8        loop    schematic met
-power               ≤ 14 mW            4.87         (tt only)    (tt only)    loop    schematic met
+range_low           ≤ 0.9 GHz          0.494        0.358        0.734        vco     schematic met
+range_high          ≥ 1.1 GHz          1.520        1.217        1.965        vco     schematic met
+band_overlap        ≥ 5 %              18.8         13.0         20.3         vco     schematic met
+search_low          ≤ 0.927 GHz        0.578        0.408        0.859        vco     schematic met
+search_high         ≥ 1.067 GHz        1.384        1.127        1.790        vco     schematic met
+search_step         ≤ 6 %              4.24         5.24         3.32         vco     schematic met
+ring_gain           250 to 400 MHz/V   339          283          336          vco     schematic met
+ring_gain_spread    ≤ 25 %             25.1         22.2         27.5         vco     schematic not met
+bandwidth           1.75 to 3.25 MHz   2.41 to 2.62 2.26 to 2.74 2.36 to 2.63 model   model     met
+phase_margin        ≥ 55°              67.0 to 67.3 67.5 to 68.9 64.6 to 64.8 model   model     met
+relock              ≤ 1000 ns          900 to 920   920 to 1000  60 to 300    model   model     met
+jitter              ≤ 12 ps            9.00         10.73        7.32         model   model     met
+jitter_stretch      ≤ 9 ps (stretch)   9.00         10.73        7.32         model   model     missed at tt, ss_hot
+agreement           ≤ 20 %             31.5         27.5         21.5         loop    model     not met
+static_phase        ≤ 60 ps            21.1         49.2         16.3         pfdcp   schematic met on the runs made
+dead_zone           50 to 150 %        107 to 117   109 to 118   105 to 113   pfdcp   schematic met
+lock_typical        ≤ 100 ps           27.1         (tt only)    (tt only)    loop    schematic met
+lock_corners        ≤ 100 ps           27.1         62.3         14.3         loop    schematic met
+lock_start          ≥ 1000 ps          1255         1938         1811         loop    schematic met
+lock_ratio          −0.05 to 0.05      −0.0030      −0.0039      −0.0020      loop    schematic met
+spur                ≤ −35 dBc          −54.5        −43.3        −63.5        loop    schematic met
+power               ≤ 14 mW            4.85         (tt only)    (tt only)    loop    schematic met
 divide_18, _20, _22 exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_18_top, ...  exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_top_clock    ≥ 1.2              1.25         1.25         1.25         divider schematic met
@@ -113,52 +113,43 @@ pump_match          ≤ 3 %              0.46         0.51         0.54         
 boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
 boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV           50           40.7         57           pfdcp   schematic not run in full
+dummy_recovery      ≤ 100 mV           54.7         41.9         60.4         pfdcp   schematic met
 pump_on             ≤ 5 ns             0.43         0.57         0.32         wake    schematic met
-logic_failures      ≤ 0                1            (one run)    (one run)    logic   model     not met
-logic_cases         ≥ 6                23           (one run)    (one run)    logic   model     met
+logic_failures      ≤ 0                0            (one run)    (one run)    logic   model     met
+logic_cases         ≥ 6                27           (one run)    (one run)    logic   model     met
 logic_reset         ≤ 0                0            (one run)    (one run)    logic   RTL       met
 flow_route          0 violations       not built                              flow    layout    not built
 flow_setup_slow     ≥ 0 ns             not built                              flow    layout    not built
 flow_hold_slow      ≥ 0 ns             not built                              flow    layout    not built
 flow_setup_fast     ≥ 0 ns             not built                              flow    layout    not built
 flow_hold_fast      ≥ 0 ns             not built                              flow    layout    not built
-loop_work           ≤ 295000 (stretch) 273489       252554       294898       loop    schematic met
+loop_work           ≤ 295000 (goal)    274027       252729       295573       loop    schematic missed at ff_cold
 =================== ================== ============ ============ ============ ======= ========= ===============
 
-The runs behind the table are listed below. Each bench was run with ``signoff sim`` at the three
-corners on the committed sheets, one bench at a time. None of them is the sign-off run itself.
+The runs behind the table are listed below. Each bench was run with ``signoff sim`` on the committed
+sheets, one bench at a time. None of them is the sign-off run itself.
 
 ======= =================================================================================
 Bench   Run
 ======= =================================================================================
 vco     Ring bench, every corner
-model   Model bench, every corner (``make params``), ff_cold rerun with the ring deck fixed
-model   Jitter at ss_hot from the noise budget alone on the same ring
+model   Model bench, every corner (``make params``)
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   The 36 sample runs at ss_hot, nominal at every vfrac at tt and ff_cold
+pfdcp   Nominal at every vfrac and corner, 12 samples at ss_hot and every vfrac (reltol
+        1e-4, trtol 1, 100 ps step)
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
-wake    Wake bench, every corner
-logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of the model bench
+wake    Wake bench at tt with five standby cycles, every corner with fifty
+logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of ``make params``
 ======= =================================================================================
 
-The model bench stops at ss_hot because the calibration at N = 22 sets ``cal_fail``. Band 31
-settles at 1.059 GHz at the mid-rail preset, 3.7% under 1.1 GHz, where the ring bench, which reads
-the ring in its first cycles, gives 1.075 GHz. At ff_cold the bench was rerun after its ring deck
-was given one more band either side of each target (the first run took a relock band that the
-table held at mid-rail only). The jitter at ss_hot comes
-from ``model/noise_budget.py`` run alone on the same ring with stand-in loop values (R 15 kΩ,
-C1 24 pF, C2 0.8 pF). The specification asks for the static phase error on an extracted
-detector-and-pump bench. The detector and pump are not drawn yet, so these figures are schematic,
-and the 12-sample run was made at ss_hot only (worst 48.8 ps at code 0 and 0.3·VDD), against a design target of 40 ps. The agreement row is judged by the
-loop bench. A scratch rerun of the model against the same transistor runs, with the ring's settled
-frequency and the boost-off charge measured by hand, gave 6.9% at tt and 10.1% at ss_hot, and the
-bench's own measurement of those parameters does not reproduce that yet.
-
-The table comes from the runs named above. The sign-off run (``make check``) is recorded in the
-closing note of the change, and its figures replace these when it is made.
+The specification asks for the static phase error on an extracted detector-and-pump bench. The
+detector and pump are not drawn yet, so these figures are schematic. The 12-sample run was made at
+ss_hot only (worst 49.2 ps at code 0 and 0.3·VDD, sample 8), against a design target of 40 ps, and
+CI runs the samples at every corner. The pump and wake figures come from runs before the ring's
+band switches were narrowed, and the pump bench does not load the ring. The jitter stretch row
+misses by 0.001 ps at tt and by 1.7 ps at ss_hot, where the ring's noise is 10.6 of the 10.7 ps.
 
 4. Loop parameters
 ==================
@@ -177,21 +168,21 @@ side of each target. Its figures are listed below.
 =============================== ============ ============ ============
 Quantity (model bench)          tt           ss_hot       ff_cold
 =============================== ============ ============ ============
-Band at N = 18, 20, 22          20, 23, 26   27, 30, none 4, 9, 14
-Pump code at N = 18, 20, 22     9, 9, 10     15, 15, none 8, 9, 9
-Crossover (MHz)                 2.44 to 2.70 stopped      2.44 to 2.73
-Phase margin (°)                66.8 to 67.3 stopped      64.7 to 64.8
-Boosted crossover (MHz)         4.95 to 5.44 stopped      5.09 to 5.48
-Boosted phase margin (°)        57.2 to 58.5 stopped      55.1 to 55.9
-Relock from standby (ns)        900 to 920   stopped      80 to 300
-Random jitter at N = 20 (ps)    8.96         stopped      7.03
-CPU time of the bench (minutes) 14.9         stopped      15.2
+Band at N = 18, 20, 22          19, 22, 25   26, 29, 31   3, 8, 13
+Pump code at N = 18, 20, 22     8, 9, 9      13, 15, 15   8, 8, 8
+Crossover (MHz)                 2.41 to 2.62 2.26 to 2.74 2.36 to 2.63
+Phase margin (°)                67.0 to 67.3 67.5 to 68.9 64.6 to 64.8
+Boosted crossover (MHz)         5.00 to 5.23 4.91 to 5.36 4.77 to 5.28
+Boosted phase margin (°)        57.8 to 58.4 58.2 to 59.9 55.5 to 56.4
+Relock from standby (ns)        900 to 920   920 to 1000  60 to 300
+Random jitter at N = 20 (ps)    9.00         10.73        7.32
+CPU time of the bench (minutes) 12.4         10.8         14.1
 =============================== ============ ============ ============
 
-The bench stops at ss_hot, because the calibration at N = 22 finds no band within its tolerance
-(band 31 settles at 1.059 GHz at mid-rail). The ff_cold column comes from a rerun after the ring
-deck was given one more band either side of each target. The boosted margin is printed and has no
-row.
+The figures come from ``make params`` (the model bench at the three corners, three jobs at once) on
+the current sheets. The worst relock, 1000 ns at ss_hot, is the N = 18 case in band 27 with a
++3.56% residual, and meets the row with no margin. Every relock is held back by the boost-off kick
+of the pump (section 4.2). The boosted margin is printed and has no row.
 
 4.2 Wake and lock on transistors
 --------------------------------
@@ -207,21 +198,28 @@ below, all from the schematic.
 Quantity (loop bench)             tt      ss_hot  ff_cold
 ================================= ======= ======= =======
 Divide ratio N                    20      22      18
-Band and pump code                23, 9   31, 18  4, 8
-Error at start (ps)               1298    −1995   1326
-Worst error, last 10 cycles (ps)  26.2    46.4    14.8
-Output over reference             19.9972 21.9969 17.9991
-Reference spur (dBc)              −52.8   −47.9   −58.8
-Power, buffer loaded (mW)         4.87    4.10    6.34
-Model against transistors (%)     30.3    23.0    29.2
-Newton iterations of the wake run 273489  252554  294898
-CPU time of the bench (minutes)   27.2    24.1    29.2
+Band and pump code                22, 8   31, 15  3, 8
+Error at start (ps)               1255    −1938   1811
+Worst error, last 10 cycles (ps)  27.1    62.3    14.3
+Output over reference             19.9970 21.9961 17.9980
+Reference spur (dBc)              −54.5   −43.3   −63.5
+Power, buffer loaded (mW)         4.85    3.86    6.42
+Model against transistors (%)     31.5    27.5    21.5
+Newton iterations of the wake run 274027  252729  295573
+CPU time of the bench (minutes)   26.1    23.3    27.8
 ================================= ======= ======= =======
 
-When boost falls, 40 cycles after the wake edge, the pump puts about 44 fC of extra charge on vctl
-at tt and the detector error jumps from −15 to −242 ps. It stays over 100 ps for about 100 ns, so
-the transistor loop is within 100 ps about 960 ns after the wake edge at tt, against 300 to 400 ns
-in the model of the loop bench. The kick is visible in ``doc/lock_transient.png``.
+The bench simulates only the tables its model comparison reads: the ring's mid-rail column and the
+picked band's row, the picked pump code and the filter at 0.5·VDD. The CPU times above were taken
+with three corners running at once beside other jobs, and vary by up to 1.6 times with the load of
+the machine, so the work is bounded by the wake run's Newton iterations (goal 295,000, missed by
+0.2% at ff_cold and listed in ``signoff/pending``).
+
+When boost falls, 40 cycles after the wake edge, the pump puts extra charge on vctl, 15.1 fC at the
+edge and 15.5 fC with the next pulses at tt (16.9 and 33.3 fC at ss_hot, model bench tables). The
+detector error jumps by a few hundred picoseconds and needs about 100 ns to come back within
+100 ps, which sets the relock figures of section 4.1. The kick is visible in
+``doc/lock_transient.png``.
 
 .. figure:: lock_transient.png
 
@@ -230,29 +228,32 @@ in the model of the loop bench. The kick is visible in ``doc/lock_transient.png`
 4.3 Ring
 --------
 
-The ring bench measures every band at 0.3, 0.5 and 0.7·VDD and the gain of the band nearest 1 GHz
-at mid-rail over four points of the window. Its figures are listed below, from the current sheet
-(converter at eight times the current with eight copies of each device, tail mirror ratio 1.41).
+The ring bench measures every band at 0.3, 0.5 and 0.7·VDD, bands 0 and 31 at mid-rail over the
+last 100 of 400 cycles, and the gain of the band nearest 1 GHz at mid-rail from six runs at one
+time step. Its figures are listed below, from the current sheet (converter at eight times the
+current with eight copies of each device, tail mirror ratio 1.41, band switches of bits 2 and 4 at
+half width).
 
-=============================== ===== ====== =======
-Quantity (vco bench, schematic) tt    ss_hot ff_cold
-=============================== ===== ====== =======
-Band nearest 1 GHz at 0.5·VDD   23    30     9
-Ring gain at 0.3·VDD (MHz/V)    397   314    407
-Ring gain at 0.5·VDD (MHz/V)    338   283    329
-Ring gain at 0.7·VDD (MHz/V)    253   219    238
-Largest gain departure (%)      25.1  22.4   27.5
-Largest band step (%)           4.07  5.00   3.18
-Band 0 at 0.5·VDD (GHz)         0.573 0.403  0.850
-Band 31 at 0.5·VDD (GHz)        1.327 1.075  1.724
-Ring power near 1 GHz (mW)      2.92  2.06   4.35
-Buffer power into 100 fF (mW)   0.61  0.58   0.67
-=============================== ===== ====== =======
+================================= ===== ====== =======
+Quantity (vco bench, schematic)   tt    ss_hot ff_cold
+================================= ===== ====== =======
+Band nearest 1 GHz at 0.5·VDD     22    29     9
+Ring gain at 0.3·VDD (MHz/V)      397   316    414
+Ring gain at 0.5·VDD (MHz/V)      339   283    336
+Ring gain at 0.7·VDD (MHz/V)      254   220    244
+Largest gain departure (%)        25.1  22.2   27.5
+Largest band step (%)             4.24  5.24   3.32
+Band 0 at 0.5·VDD, settled (GHz)  0.578 0.408  0.859
+Band 31 at 0.5·VDD, settled (GHz) 1.384 1.127  1.790
+Ring power near 1 GHz (mW)        2.92  2.06   4.36
+Buffer power into 100 fF (mW)     0.61  0.58   0.68
+================================= ===== ====== =======
 
 The gain is high at 0.3·VDD and low at 0.7·VDD, because near 1 GHz the L = 0.3 µm stages run
 close to their unstarved speed. The converter's current follows vctl and the full-drive floor, both
-of which rise at 1.89 V and −40 °C, so the ring takes 4.35 mW at ff_cold. Band steps reach 5.00% at ss_hot against a design target of 4%,
-because the fixed MIM load of each stage was removed to reach 1.067 GHz there.
+of which rise at 1.89 V and −40 °C, so the ring takes 4.36 mW at ff_cold. Band steps reach 5.24%
+at ss_hot against a design target of 4%, because the fixed MIM load and the band switches' drain
+capacitance were cut to reach 1.1 GHz there.
 
 In runs outside CI on the previous converter (schematic), the ring was within 0.5% of its settled
 frequency 8 to 17 ns after ``en`` at the three corners, with a vctl step under 0.001 mV. At tt, a
@@ -262,7 +263,7 @@ not held, because between 1.71 and 1.89 V the ring moves 15 to 22% at the same v
 
 .. figure:: vco_tuning.png
 
-   Ring tuning at tt, ss_hot and ff_cold (vco bench, schematic, previous converter).
+   Ring tuning at tt, ss_hot and ff_cold (vco bench, schematic, first cycles of each run).
 
 4.4 Filter
 ----------
@@ -334,16 +335,23 @@ Top clock of the count rows (GHz)   1.825 1.454  2.369
 
 The control logic (``pll_ctrl``, ``rtl/``) is synthesisable SystemVerilog clocked by ``ref``. After
 reset the bias is enabled, and 16 cycles later the ring starts with vctl preset to mid-rail. The
-band search is a successive approximation over ``band[4:0]`` followed by the two neighbours of its
-result, each counted over 128 reference cycles with vctl preset to 0.5·VDD, the divider running and
-the detector and pump held off. The band whose count is nearest 128 is kept, and ``cal_fail`` is set
-when it misses by more than the tolerance (3 counts, 2.3%). The gain calibration counts ``fdiv``
-over 1024 cycles at 0.45 and at 0.55·VDD, and the difference ΔC sets ``icp`` to the code whose
-(12 + icp)·ΔC is nearest the gain target. The pump gives Icp·R = (12 + icp)·VDD/40 by
-construction and the filter's impedance at 2.5 MHz is 0.967·R, so a 2.5 MHz crossover needs
-(12 + icp)·ΔC = 2π·2.5 MHz·40·102.4/(0.967·f_ref) = 1331, held as 166 units of 8 counts. A code
-beyond either end is clipped and sets ``cal_fail``. A preset settles for 32 cycles before every
-window. The pump never drives vctl during calibration, and vctl stays within 0.35 to 0.65·VDD.
+band search runs with vctl preset to 0.5·VDD, the divider running and the detector and pump held
+off. A successive approximation over ``band[4:0]`` keeps each trial whose ``fdiv`` count over 128
+reference cycles is 128 or less. Its result is then counted over 512 cycles, and the search steps
+one band at a time towards the target, counting each band over 512 cycles, for as long as each
+reads no farther from 512 and on the same side of it. The nearer of the last two bands is kept.
+A 128-cycle count can read one high or one low with the phase at which its window opens, so it
+cannot rank two bands either side of the target. A 512-cycle count is within a quarter count of
+128 of the true frequency, so the nearer band is kept unless the two errors differ by less than
+half a count. ``cal_fail`` is set when the kept band misses by more than the tolerance (3 counts,
+2.3%). The gain calibration counts ``fdiv`` over 1024 cycles at 0.45 and at 0.55·VDD, and the
+difference ΔC sets ``icp`` to the code whose (12 + icp)·ΔC is nearest the gain target. The pump
+gives Icp·R = (12 + icp)·VDD/40 by construction, and the filter's impedance at 2.5 MHz is R
+within 1.2% at every corner, because C2 (0.29 to 0.35 pF with the pump and ring loads) is small
+against C1. A 2.5 MHz crossover therefore needs (12 + icp)·ΔC = 2π·2.5 MHz·40·102.4/f_ref = 1287,
+held as 161 units of 8 counts. A code beyond either end is clipped and sets ``cal_fail``. A preset
+settles for 32 cycles before every window. The pump never drives vctl during calibration, and
+vctl stays within 0.35 to 0.65·VDD.
 
 The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
 released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at
@@ -377,7 +385,7 @@ Address Name     Bits                                                        Res
 0x7     TOL      [3:0] search tolerance, [7:4] lol limit                     0x23  counts, the lol limit is not 0
 0x8     BOOST    [7:0] boost length in ref cycles                            40    0 gives no boost
 0x9     WAKE     [3:0] W                                                     2     1 to 15
-0xA     GAIN     [7:0] gain target in units of 8 counts                      166   not 0
+0xA     GAIN     [7:0] gain target in units of 8 counts                      161   not 0
 0xB     DELTA    [7:0] ΔC of the last gain calibration                       0     read-only, clipped to 0 to 255
 0xC     STATUS   [0] lock, [1] lol, [2] cal_fail, [3] cal_valid, [4] reg_err 0x00  lol and reg_err clear on a written 1
 0xD     STATE    [2:0] state                                                 0     read-only, coded as below

@@ -43,7 +43,9 @@ The first review found eleven faults. The table lists them in the order they wer
        the logic measures Kvco·VDD.
      - Model rows at every corner. Logic bench cold starts at N = 18, 20 and 22 on the measured
        tt, ss_hot and ff_cold parameter files, icp within one step of ideal.
-     - Partly. Model rows met. The logic bench picks icp 11 against an ideal 9 at ff_cold, N = 20
+     - Fixed. Logic bench icp within one step of ideal at every corner and N on the measured
+       files, with the gain target at 161, and model rows met at every corner (logic and model
+       benches, model)
    * - 3
      - The gain calibration could not count with the divider held, and a 32-cycle pump drive
        pushed vctl into the rail at ss_hot.
@@ -58,8 +60,8 @@ The first review found eleven faults. The table lists them in the order they wer
      - Misses a limit
      - Wake boost: Icp × 4 and R / 2 for 40 reference cycles, band steps of 4% or less.
      - ``model.relock_ns`` on each side of each target band, every corner.
-     - Partly. 60 to 600 ns in the model. The transistor wake at tt settles in about 960 ns
-       because of the boost-off kick, which the model now carries but the bench does not yet
+     - Partly. 60 to 1000 ns in the model at the three corners, 1000 ns at ss_hot with no margin.
+       The boost-off kick of the pump holds every relock back by about 500 ns
    * - 5
      - A PFD left running through standby drove the pump for 20 ns at wake and slipped a cycle.
      - Misses a limit
@@ -94,16 +96,17 @@ The first review found eleven faults. The table lists them in the order they wer
      - Costs margin
      - The loop job's work is bounded by a goal on the wake run's Newton iterations.
      - ``loop.lock_iterations`` under a goal of 295,000, and ``loop.cpu_minutes`` printed.
-     - Partly. 252,609 to 294,448 iterations, but 20.0 to 23.5 CPU minutes a corner against the
-       plan's 20
+     - Partly. 252,729 to 295,573 iterations, over the 295,000 goal at ff_cold, and 23 to 28 CPU
+       minutes a corner with three corners running at once (loop bench)
    * - 10
      - A 600 ps reset pulse at 5% mismatch used the whole static phase budget.
      - Costs margin
      - t_on of 400 ps or less, currents matched within 3%, preset leakage bounded.
      - ``pfdcp.static_phase_ps`` with 12 samples at every corner, ``pump.match_pct`` and
        ``lf.leak_ps``.
-     - Partly. Match 0.55% and leakage 0.25 ps at worst. The 12-sample run is not repeated on the
-       new pump, and two samples at ss_hot give 34.8 ps
+     - Partly. Match 0.55% and leakage 0.25 ps at worst. Worst of 12 samples 49.2 ps at ss_hot
+       against 60, over the 40 ps design target (pfdcp bench, schematic); tt and ff_cold samples
+       run only in CI
    * - 11
      - A ring at −90 dBc/Hz at 1 MHz misses the 9 ps stretch row at ff_cold.
      - Costs margin
@@ -137,8 +140,8 @@ itself. The table gives each case and what was run here.
      - Require 0.9 to 1.1 GHz at 0.5·VDD at every corner, with band steps within 4%.
      - Rows ``search_low``, ``search_high`` and ``search_step``, and ``model.relock_ns`` with the
        measured residual on each side.
-     - Fixed. Band 31 at 0.5·VDD is 1.075 GHz at ss_hot, 0.7% over the row (vco bench). Steps
-       reach 5.00%, inside the 6% row but over the 4% target
+     - Fixed. Band 31 at 0.5·VDD settles at 1.127 GHz at ss_hot, 5.6% over the row (vco bench,
+       last 100 of 400 cycles). Steps reach 5.24%, inside the 6% row but over the 4% target
    * - R2.2
      - A band calibrated cold and held while the die warms can drift out of the control window,
        because nothing bounds the ring's drift after calibration.
@@ -190,8 +193,9 @@ short runs of single blocks. It found seven faults.
        a floor current.
      - Rows ``ring_gain`` and ``ring_gain_spread``, and the model's bandwidth and margin at the
        lock point and both window ends with the local slope.
-     - Partly. Gain 397, 338 and 253 MHz/V at 0.3, 0.5 and 0.7·VDD (tt). Spread 25.1% at tt and
-       27.5% at ff_cold against 25% (vco bench). Model rows met
+     - Partly. Gain 397, 339 and 254 MHz/V at 0.3, 0.5 and 0.7·VDD (tt, band 22). Spread 25.1% at
+       tt and 27.5% at ff_cold against 25%, 22.2% at ss_hot (vco bench, six Kvco runs at one step).
+       Model rows at every corner in section 3 of the datasheet
    * - 13
      - The margin at ss_hot had no headroom. The ring's load behind its vctl gate added about
        0.3 pF to C2, which the 100 MHz fit did not see, and the boosted margin was 45 to 48°.
@@ -223,8 +227,9 @@ short runs of single blocks. It found seven faults.
      - The ring's converter and the pump's bias run in standby, and only the tail gates and the
        boost switches are gated. The lock run is the wake itself.
      - Loop bench wake from standby, ``wake.cp_on_ns``, and the model's wake ratio and t_cp_on.
-     - Partly. vctl step under 0.001 mV, ring within 0.5% after 8 to 17 ns (outside CI, previous
-       converter), pump 0.43 ns at tt. The pump row is not run at ss_hot or ff_cold
+     - Fixed. Pump on 0.32 to 0.57 ns at every corner (wake bench), the transistor lock run is a
+       wake from standby at every corner (loop bench), and the model carries the measured wake
+       ratio and pump delay
    * - 17
      - The lock run started at the lock voltage with ref leading, and the replica buffer sank only
        10 µA, so fdiv leading let the dummy node run away.
@@ -232,8 +237,8 @@ short runs of single blocks. It found seven faults.
      - Start from the mid-rail preset with an error of 1.2 ns or more of either sign and a fixed
        length. The buffer sinks 200 µA, 800 µA in boost.
      - The lock run itself, and ``pfdcp.dummy_residual_mv`` on a down-first pulse.
-     - Fixed. Starts of 1541 to 2235 ps, fdiv leading at ss_hot. Dummy within 57 mV (pfdcp
-       bench, 0.7·VDD run at ss_hot only)
+     - Fixed. Starts of 1255 to 1938 ps, fdiv leading at ss_hot (loop bench). Dummy within
+       60.4 mV a period after the pulse at every corner and vfrac (pfdcp bench, nominal)
    * - 18
      - The leaf sheets were written by a table writer and did not read as drawings.
      - Costs margin

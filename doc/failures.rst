@@ -67,7 +67,8 @@ Each note gives what failed, its cause and the fix.
 * The static phase error was 30 ps at tt because the up and dn edges were skewed at the pump's
   switches. The up drivers were halved and the dn drivers doubled, which gives 7 ps.
 * With a 20 ps step limit the detector bench read ``dz_gain_pct`` as 59% against 109% when
-  converged. The bench runs with ``trtol=1`` and a 50 ps step limit, which also cut a run to 11 s.
+  converged. The bench ran with ``trtol=1`` and a 50 ps step limit, which also cut a run to 11 s
+  (that trtol line never took effect, see section 9).
 * One mismatch sample read 246%. The detector came out of the operating point with dn set and the
   dummy node railed for 100 ns. The bench now releases the detector's ``en`` 2 ns into the run.
 * A single-stage dummy buffer had 12 to 26 mV of offset at 0.3·VDD, which gave 81 ps of static
@@ -105,6 +106,25 @@ Each note gives what failed, its cause and the fix.
 * The band overlap at ss_hot was 9.0% against the 10% target. Widening the vctl tail from 14 to
   17 µm gave 10.3%.
 
+* Band 31 at ss_hot reached only 1.075 GHz at mid-rail, and the model's calibration at N = 22 set
+  ``cal_fail``. The converter and tails were not short of headroom (M4 at Vds 1.14 V against Vdsat
+  0.64 V at 0.5·VDD). Band 31 was limited by the drain capacitance of the open band switches, which
+  stays on every node through the MIM units. Wider pull-ups or stage switches slowed the ring, and
+  more tail current raised band 0 at ff_cold by the same ratio. The switches of bits 2 and 4 are now
+  half as wide, and band 31 settles at 1.127 GHz at ss_hot (vco bench, schematic).
+* Halving the switch of bit 3 as well raised the tt gain spread from 25.08 to 25.22%, because bit 3
+  is in circuit in the band nearest 1 GHz at tt. The bit 2 and 4 switches cost 0.16 point at ff_cold
+  for the same reason (27.37 to 27.53%, same deck). Sharing the drain (nf = 2) kept the on
+  resistance but reached only 1.115 GHz, and nf = 2 with more tail current gave 28.2% at ff_cold.
+* The ring bench read band 31 in its first cycles. The plates behind open switches drift for
+  hundreds of cycles, and band 31 runs up to 0.2% faster after 400 cycles than in its first
+  cycles (0.4% slower after a wake from standby). The search rows now use 400-cycle runs read over
+  the last 100 cycles. The script fails the bench if the window before differs by more than 0.1%.
+* The gain spread moved by up to 0.8 point with the time step, because the gain is a difference of
+  frequencies 0.05·VDD apart and the 0.3 and 0.7·VDD points came from sweep runs at period/50. The
+  Kvco band now gets six runs at period/100 read over rises 10 to 40, within 0.06 point of a 5 ps
+  step.
+
 6. Closed loop and lock run
 ===========================
 
@@ -137,6 +157,24 @@ Each note gives what failed, its cause and the fix.
   next pulses, measured with the pump alone and again by replaying the loop's own edges. The
   likely path is the switch of the replica buffer's boost sink, but the device was not isolated.
   The model now carries the charge. The circuit fix is open.
+
+* The loop and model benches took 25.8 and 13.4 CPU minutes at tt. The detector, pump-on and
+  boost-off decks stepped at 10 to 20 ps with the default tolerance, and their figures were
+  limited by the Newton tolerance more than by the step. The loop bench also simulated four ring
+  rows, three pump codes and five filter fractions for a comparison that reads one of each. Those
+  decks now run at reltol 1e-4 with a 50 ps step, the boost-off deck lets boost fall at 235 ns
+  instead of 395 ns, and the loop bench runs only what its comparison reads. The benches take 20.8
+  and 11.0 CPU minutes (loop and model benches, tt, schematic).
+* A longer step for the wake run did not keep its figures. Against a 10 ps, reltol 1e-4 run, a
+  30 ps step moved the start error by 150 ps and the spur by 0.7 dB, and a 50 ps step by 296 ps
+  and 1.0 dB, where the 20 ps step is 62 ps and 0.03 dB off. A 50 ps step at reltol 1e-4 ran
+  longer than the 20 ps step, because the ring switches in every step. The wake run keeps its
+  20 ps step (scratch runs of lock.sp at tt, schematic).
+* A DC iteration limit of 200 cut the pump table's iterations by 64% in a scratch run without the
+  sign-off's .spiceinit and raised them by 58% in the bench. The limit was left at its default.
+* The crossing runs called ngspice without the sign-off's .spiceinit, so fingered devices took
+  another model bin than in the sign-off (one ss_hot sample read 31.0 ps of static phase against
+  49.2 ps). ``benches/crossings.py`` now writes the sign-off's .spiceinit into every run folder.
 
 7. Wake bench
 =============
@@ -200,6 +238,16 @@ Each note gives what failed, its cause and the fix.
   code 0 is 10 to 35 ps and swung ``dz_gain_pct`` from −71% to 249% between samples. Steps of 20
   and 25 ps still wandered. The detector-and-pump bench runs at a 10 ps maximum step, which costs
   about 2.7 times a transient.
+* The same bench then read each cycle's charge 0.1 to 0.22 fC off a reltol 1e-5 run, even at its
+  10 ps step, which gave a code 0 dead-zone gain of 84% at tt against 111%. The error came from the
+  truncation-error tolerance across each pump pulse, not from the step limit. The deck's
+  ``option trtol=1`` in its control section had no effect, because the ``reset`` before each code
+  drops options set there. The deck sets ``.option reltol=1e-4 trtol=1`` and a 100 ps step limit
+  now, which holds every charge within 0.06 fC of the reference at six corner points and three
+  ss_hot samples, and takes a run at tt from 163 to 50 CPU seconds.
+* The wake bench ran fifty standby cycles before the wake edge. It starts from the standby
+  operating point, so five give the same first pulse, pump turn-on and control step (tt, within
+  0.2 ps and 0.01 mV) in 213 CPU seconds against 385.
 * The first ``cp_on_ns`` measure failed, because the normal current no longer depends on ``en``.
   The measuring pump holds boost high, so ``en`` admits the boost array and the current steps from
   Icp to 4·Icp.
@@ -265,6 +313,22 @@ Each note gives what failed, its cause and the fix.
   counts from it. The bench computed its expected counts from the raw ring table while the model
   scales it by ``ring_settled``. The bench now scales the table the same way, which leaves band 4
   at 1.74 counts against 0.53, still one failure.
+* That failure came from the count itself. A 128-cycle count reads one high or one low with the
+  phase at which its window opens. Band 4 read 129 and band 3 read 127, and the tie went to band 4
+  because the successive approximation had counted it first. The search now counts its result, and
+  each band towards the target, over 512 cycles, steps on while each reads no farther on the same
+  side, and keeps the nearer of the last two. On a hand-written set with the same two-band gap at
+  every N, searched at eight settling times, the old rule failed 3 of 24 searches and the new one
+  none (logic bench, model).
+* With the search's new window phases, the gain calibration at ss_hot and N = 20 picked icp 16
+  against an ideal 14. The gain target assumed a filter impedance of 0.967·R at 2.5 MHz, which
+  holds for C2 = 0.8 pF. The measured C2 of 0.29 to 0.35 pF gives R within 1.2%, so every pick sat
+  0.6 to 0.9 code high, and one count of ΔC took it past one step. The target is now 161 units of 8
+  counts, and every pick on the measured files is within one step (logic bench, model).
+* The bench expected ``cal_fail`` clear in every cold start. At ss_hot and N = 22 the old 128-cycle
+  count met that only by reading band 31, 3.36 counts short, as 3 counts. The cold start now
+  expects ``cal_fail`` from the kept band's error against the 3-count tolerance, and accepts either
+  value within a quarter count of it.
 
 12. Noise budget
 ================

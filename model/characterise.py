@@ -39,6 +39,7 @@ START_ERROR = 1.2e-9         # least start error aimed at; the row asks for 1 ns
 
 # ---- calibration rule of pll_ctrl ------------------------------------------
 SEARCH_WINDOW = 128
+FINE_WINDOW   = 512
 GAIN_WINDOW = 1024
 MULTIPLIERS = range(11, 45)
 ICP_OFFSET = 12
@@ -161,22 +162,47 @@ def ring_grid(vdd, taps):
     return np.array(grid)
 
 
-def ring_table(setup, grid, targets):
-    """f(band, vctl), every band at the mid-rail tap and bands in reach of a
-    target over the whole grid. Points not run hold 0."""
+ROWS_IN_REACH = -1
+NO_ROWS = -2
+
+
+def ring_run(setup, grid, targets, row_band, row_mid=0.0, tag="table_ring"):
     targets = list(targets) + [targets[-1]] * (3 - len(targets))
     values = {f"g{index}": float(level) for index, level in enumerate(grid)}
-    values.update(target_a=float(targets[0]), target_b=float(targets[1]), target_c=float(targets[2]))
-    output = run(setup, "table_ring", values)
+    values.update(target_a=float(targets[0]), target_b=float(targets[1]), target_c=float(targets[2]),
+                  row_band=int(row_band), row_mid=float(row_mid))
+    output = run(setup, "table_ring", values, tag=tag)
     table = rows(output, "ring", 32, len(grid) + 1)
     (failures,), = rows(output, "ring_failures", 1, 1)
     if failures:
         raise RunError(f"ring: {int(failures)} points without oscillation")
     if table[:, 0].tolist() != list(range(32)):
         raise RunError("ring: bands out of order")
-    frequency = table[:, 1:]
+    return table[:, 1:]
+
+
+def ring_table(setup, grid, targets, rows_in_reach=True):
+    """f(band, vctl), every band at the mid-rail tap and, unless told not
+    to, bands in reach of a target over the whole grid. Points not run hold 0."""
+    frequency = ring_run(setup, grid, targets, ROWS_IN_REACH if rows_in_reach else NO_ROWS)
     if np.any(frequency[:, MID] <= 0):
         raise RunError("ring: a band has no mid-rail frequency")
+    if not rows_in_reach and np.count_nonzero(frequency) != 32:
+        raise RunError("ring: a run of the mid-rail tap gave other points")
+    return frequency
+
+
+def ring_row(setup, grid, frequency, band):
+    """The table with band's whole row added, run from its mid-rail point."""
+    frequency = np.array(frequency, dtype=float)
+    row = ring_run(setup, grid, [0.0], band, frequency[band, MID], tag=f"table_ring_{band}")
+    others = np.delete(row, band, axis=0)
+    if np.any(others != 0) or np.any(row[band] <= 0) or not math.isclose(row[band, MID], frequency[band, MID],
+                                                                         rel_tol=1e-8):
+        raise RunError(f"ring: the run of band {band} gave other bands or lost its mid-rail point")
+    mid = frequency[band, MID]
+    frequency[band] = row[band]
+    frequency[band, MID] = mid
     return frequency
 
 
@@ -223,31 +249,38 @@ def window_count(frequency, n, window):
 
 def band_search(mid, n):
     """Band that pll_ctrl's search keeps: a successive approximation on the
-    mid-rail count, then both neighbours, nearest count to the window."""
+    128-cycle mid-rail count, then 512-cycle counts from its result towards
+    the target while each band reads no farther and on the same side. The
+    error is returned in counts of the 128-cycle window."""
     mid = np.asarray(mid, dtype=float)
     if mid.shape != (32,) or not np.all(mid > 0):
         raise RunError("band search: needs 32 positive mid-rail frequencies")
-    best, best_error = None, math.inf
-
-    def visit(band):
-        nonlocal best, best_error
-        count = window_count(mid[band], n, SEARCH_WINDOW)
-        error = abs(count - SEARCH_WINDOW)
-        if error < best_error:
-            best, best_error = band, error
-        return count
 
     trial, bit = 16, 16
     while True:
-        result = trial if visit(trial) <= SEARCH_WINDOW else trial & ~bit
+        result = trial if window_count(mid[trial], n, SEARCH_WINDOW) <= SEARCH_WINDOW else trial & ~bit
         if bit == 1:
             break
         bit >>= 1
         trial = result | bit
-    visit(max(result - 1, 0))
-    if result != 31:
-        visit(result + 1)
-    return best, best_error
+
+    def fine_error(band):
+        return window_count(mid[band], n, FINE_WINDOW) - FINE_WINDOW
+
+    best, error = result, fine_error(result)
+    if error != 0:
+        down = error > 0
+        trial = best - 1 if down else best + 1
+        while 0 <= trial <= 31:
+            trial_error = fine_error(trial)
+            same_side = trial_error != 0 and (trial_error > 0) == down
+            take = abs(trial_error) < abs(error) or (abs(trial_error) == abs(error) and same_side)
+            if take:
+                best, error = trial, trial_error
+            if not (take and same_side):
+                break
+            trial = trial - 1 if down else trial + 1
+    return best, abs(error) * SEARCH_WINDOW / FINE_WINDOW
 
 
 def gain_target():
@@ -320,9 +353,10 @@ def pump_table(setup, first=0, last=31):
     return grid, tables
 
 
-def pump_codes(setup, groups):
+def pump_codes(setup, groups, fill=True):
     """Pump tables over every code: the code ranges in groups are simulated
-    and the rest filled by fill_pump. Returns grid, tables and the codes run."""
+    and the rest filled by fill_pump, or held at 0 without fill. Returns grid,
+    tables and the codes run."""
     grid, merged, measured = None, None, set()
     for first, last in groups:
         part_grid, tables = pump_table(setup, first, last)
@@ -337,7 +371,7 @@ def pump_codes(setup, groups):
     if grid is None:
         raise RunError("pump: no codes to simulate")
     measured = sorted(measured)
-    return grid, fill_pump(merged, measured), measured
+    return grid, fill_pump(merged, measured) if fill else merged, measured
 
 
 def fill_pump(tables, measured):
@@ -418,13 +452,19 @@ def fit_filter(frequencies, admittance):
     return float(conductance), float(resistance), float(c1), float(c2)
 
 
-def filter_table(setup):
-    """Admittance at vctl per boost and control fraction, pump and ring attached."""
-    output = run(setup, "table_filter")
-    table = rows(output, "filter", 2 * len(FILTER_FRACTIONS) * FILTER_SWEEP.size, 5)
+def filter_table(setup, fractions=FILTER_FRACTIONS):
+    """Admittance at vctl per boost and control fraction, pump and ring
+    attached. The fractions rise in steps of 0.1."""
+    fractions = list(fractions)
+    if not fractions or not np.allclose(np.diff(fractions), 0.1) or any(
+            value not in FILTER_FRACTIONS for value in fractions):
+        raise RunError(f"filter: fractions {fractions} are not a run of the table's")
+    output = run(setup, "table_filter", {"fraction_first": float(fractions[0]),
+                                         "fraction_last": float(fractions[-1])})
+    table = rows(output, "filter", 2 * len(fractions) * FILTER_SWEEP.size, 5)
     sweeps = {}
     for boost in (0, 1):
-        for fraction in FILTER_FRACTIONS:
+        for fraction in fractions:
             part = table[(table[:, 0] == boost) & np.isclose(table[:, 1], fraction)]
             if part.shape[0] != FILTER_SWEEP.size or not np.allclose(part[:, 2], FILTER_SWEEP, rtol=1e-3):
                 raise RunError(f"filter: sweep of boost {boost} at {fraction} VDD is incomplete")
@@ -618,17 +658,18 @@ def pump_on_table(setup, code, vctl, final):
 
 # ---- block measurements -------------------------------------------------------
 
-def measure_blocks(setup, targets, codes, wake_n):
+def measure_blocks(setup, targets, codes, wake_n, fractions=FILTER_FRACTIONS, fill=True, row_only=False):
     """Every table the model needs: ring bands in reach of targets, the ring's
-    wake in the band picked for wake_n, and pump codes from codes(frequency),
-    where frequency is the ring table scaled to the settled ring."""
+    wake in the band picked for wake_n, pump codes from codes(frequency),
+    where frequency is the ring table scaled to the settled ring, and the
+    filter at the control fractions given. With row_only the ring's window
+    runs only in the band that the search picks for wake_n on the scaled
+    table, and without fill, pump codes not simulated hold 0."""
     blocks = {"preset": preset_table(setup)}
     grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
     blocks["ring_vctl"] = grid
-    blocks["ring"] = ring_table(setup, grid, targets)
+    blocks["ring"] = ring_table(setup, grid, targets, rows_in_reach=not row_only)
     log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][:, MID]))
-    for band in full_bands(blocks["ring"]):
-        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
 
     band, _ = band_search(blocks["ring"][:, MID], wake_n)
     blocks["wake_t"], blocks["wake_ratio"], settled = wake_table(setup, band)
@@ -636,9 +677,16 @@ def measure_blocks(setup, targets, codes, wake_n):
     log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
         f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
 
+    if row_only:
+        band, _ = band_search(blocks["ring"][:, MID] * blocks["ring_settled"], wake_n)
+        blocks["ring"] = ring_row(setup, grid, blocks["ring"], band)
+    for band in full_bands(blocks["ring"]):
+        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
+
     blocks["pump_vctl"], blocks["pump"], blocks["pump_codes"] = pump_codes(
-        setup, code_ranges(codes(blocks["ring"] * blocks["ring_settled"])))
-    sweeps = filter_table(setup)
+        setup, code_ranges(codes(blocks["ring"] * blocks["ring_settled"])), fill)
+    blocks["pump_filled"] = fill
+    sweeps = filter_table(setup, fractions)
     blocks["filter"] = sweeps
     conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, sweeps[(0, 0.5)])
     _, resistance_boost, _, _ = fit_filter(FILTER_SWEEP, sweeps[(1, 0.5)])
@@ -675,9 +723,13 @@ def parameter_text(blocks, corner, vdd, origin):
     """The model's parameter file, first comment naming the run that made it."""
     codes = ", ".join(f"{first}" if first == last else f"{first} to {last}"
                       for first, last in code_ranges(blocks["pump_codes"]))
+    if blocks.get("pump_filled", True):
+        pump_note = f"# pump rows simulated at codes {codes}, the others interpolated linearly in {ICP_OFFSET} + code"
+    else:
+        pump_note = f"# pump rows simulated at codes {codes}, the others hold 0"
     lines = [f"# {origin}",
              "# ring rows hold 0 at points the run did not simulate",
-             f"# pump rows simulated at codes {codes}, the others interpolated linearly in {ICP_OFFSET} + code",
+             pump_note,
              f"corner {corner}", f"vdd {number_text(vdd)}", f"f_ref {number_text(F_REF)}",
              f"r {number_text(blocks['r'])}", f"r_boost {number_text(blocks['r_boost'])}",
              f"c1 {number_text(blocks['c1'])}", f"c2 {number_text(blocks['c2'])}",
@@ -1025,9 +1077,11 @@ def loop_entry(setup):
         if saturated:
             raise RunError(f"calibration: icp saturates at code {code} in band {band}")
         picked.update(band=band, code=code)
-        return [0, code, 31]
+        return [code]
 
-    blocks = measure_blocks(setup, [target], codes, n)
+    # The agreement run holds one band and one pump code and reads the filter
+    # fit at mid-rail, so only those are simulated.
+    blocks = measure_blocks(setup, [target], codes, n, fractions=[0.5], fill=False, row_only=True)
     band, code = picked["band"], picked["code"]
     log(f"N{n}: band {band}, icp {code} by the calibration rule")
     timing_blocks(setup, blocks, code)
@@ -1162,8 +1216,8 @@ def main():
         folder = os.path.abspath(environment("SIGNOFF_DIR"))
         setup = Setup(environment("SIGNOFF_HEADER"), snapshot(environment("SIGNOFF_NETLIST"), folder), folder,
                       float(environment("SIGNOFF_VDD")), environment("SIGNOFF_CORNER"))
-        if setup.corner not in LOCK_PLAN:
-            raise RunError(f"no plan for corner {setup.corner}")
+        if arguments.entry == "loop" and setup.corner not in LOCK_PLAN:
+            raise RunError(f"no lock plan for corner {setup.corner}")
         if arguments.entry == "loop":
             figures = {name: [value] for name, value in loop_entry(setup).items()}
         else:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# ring_figures.py: ring range, band overlap, band step and Kvco
+# ring_figures.py: ring range, band overlap, band step, Kvco, settled ends
 # ---------------------------------------------------------------------------
 
 import sys
@@ -11,7 +11,9 @@ from measure import MeasureError, column, post_figures
 
 BANDS     = 32
 SWEEP     = (0.3, 0.5, 0.7)
-KVCO      = (0.35, 0.45, 0.55, 0.65)
+KVCO      = (0.3, 0.35, 0.45, 0.55, 0.65, 0.7)
+SETTLED   = (0, BANDS - 1)
+DRIFT_PCT = 0.1
 TOLERANCE = 1e-6
 
 
@@ -27,7 +29,23 @@ def curves(band, vfrac, f_ghz):
     return result
 
 
-def figures(table, supply):
+def settled_ends(settled):
+    """Settled frequency of bands 0 and 31 at mid-rail and the drift between
+    the last two windows of each run (percent)."""
+    band, f_end, f_before = (column(settled, name) for name in ("band", "f_ghz", "f_before_ghz"))
+    if band.size != len(SETTLED) or not np.array_equal(band, SETTLED):
+        raise MeasureError(f"settled runs are bands {band.tolist()}, need {list(SETTLED)} in that order")
+    if np.any(f_end <= 0) or np.any(f_before <= 0):
+        raise MeasureError("a settled run has no frequency")
+    drift = 100 * (f_end / f_before - 1)
+    worst = np.argmax(np.abs(drift))
+    if abs(drift[worst]) > DRIFT_PCT:
+        raise MeasureError(f"band {band[worst]:g} moves {drift[worst]:.3f}% between its last two windows, "
+                           f"so it has not settled")
+    return f_end[0], f_end[1], drift[worst]
+
+
+def figures(table, supply, settled):
     band, vfrac, f_ghz = (column(table, name) for name in ("band", "vfrac", "f_ghz"))
     vdd = column(supply, "vdd")
     runs = len(SWEEP) * BANDS + len(KVCO)
@@ -39,7 +57,7 @@ def figures(table, supply):
     if vdd.size != 1 or not vdd[0] > 0:
         raise MeasureError("supply must be one positive voltage")
 
-    # sweep first, then the four Kvco runs
+    # sweep first, then the six Kvco runs
     sweep, tail = slice(None, -len(KVCO)), slice(-len(KVCO), None)
     low, mid, high = curves(band[sweep], vfrac[sweep], f_ghz[sweep])
 
@@ -49,28 +67,32 @@ def figures(table, supply):
         raise MeasureError(f"the last {len(KVCO)} runs are not band {nearest} at {KVCO} VDD")
 
     # local gain at the window ends and at mid-rail, each from its nearest pair
-    f_035, f_045, f_055, f_065 = f_ghz[tail]
+    f_030, f_035, f_045, f_055, f_065, f_070 = f_ghz[tail]
     volt = 0.05 * vdd[0]
-    gain_low  = (f_035 - low[nearest]) * 1e3 / volt
+    gain_low  = (f_035 - f_030) * 1e3 / volt
     gain_mid  = (f_055 - f_045) * 1e3 / (2 * volt)
-    gain_high = (high[nearest] - f_065) * 1e3 / volt
+    gain_high = (f_070 - f_065) * 1e3 / volt
     if not gain_mid > 0:
         raise MeasureError(f"band {nearest} gains {gain_mid:g} MHz/V at mid-rail, need a positive gain")
     spread = 100 * max(abs(gain_low / gain_mid - 1), abs(gain_high / gain_mid - 1))
 
+    # search ends from the settled runs
+    settled_low, settled_high, drift = settled_ends(settled)
+
     return {
-        "f_low_ghz":       low.min(),
-        "f_high_ghz":      high.max(),
-        "overlap_pct":     np.min(200 * (high[:-1] - low[1:]) / (high[:-1] + low[1:])),
-        "step_max_pct":    np.max(100 * (mid[1:] - mid[:-1]) / mid[:-1]),
-        "kvco_low_mhz_v":  gain_low,
-        "kvco_mid_mhz_v":  gain_mid,
-        "kvco_high_mhz_v": gain_high,
-        "kvco_spread_pct": spread,
-        "f_mid_low_ghz":   mid[0],
-        "f_mid_high_ghz":  mid[-1],
+        "f_low_ghz":        low.min(),
+        "f_high_ghz":       high.max(),
+        "overlap_pct":      np.min(200 * (high[:-1] - low[1:]) / (high[:-1] + low[1:])),
+        "step_max_pct":     np.max(100 * (mid[1:] - mid[:-1]) / mid[:-1]),
+        "kvco_low_mhz_v":   gain_low,
+        "kvco_mid_mhz_v":   gain_mid,
+        "kvco_high_mhz_v":  gain_high,
+        "kvco_spread_pct":  spread,
+        "f_mid_low_ghz":    settled_low,
+        "f_mid_high_ghz":   settled_high,
+        "settle_drift_pct": drift,
     }
 
 
 if __name__ == "__main__":
-    sys.exit(post_figures(figures, "vco_table.txt", "vco_supply.txt"))
+    sys.exit(post_figures(figures, "vco_table.txt", "vco_supply.txt", "vco_settled.txt"))

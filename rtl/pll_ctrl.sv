@@ -53,9 +53,11 @@ module pll_ctrl (
 
   localparam int          BIAS_CYCLES   = 16;
   localparam logic [10:0] SEARCH_WINDOW = 11'd128;
+  localparam logic [10:0] FINE_WINDOW   = 11'd512;
   localparam logic [10:0] GAIN_WINDOW   = 11'd1024;
   localparam logic [10:0] LOCK_WINDOW   = 11'd128;
   localparam logic [12:0] TARGET_COUNT  = 13'd128;
+  localparam logic [12:0] FINE_TARGET   = 13'd512;
 
   // register reset values
   localparam logic [3:0] P_DEFAULT      = 4'd5;
@@ -69,8 +71,9 @@ module pll_ctrl (
   // Target of (12 + icp) * dC in units of 8 counts, dC being the count gained
   // over 1024 cycles from the 0.45 to the 0.55 VDD preset. The pump gives
   // Icp R = (12 + icp) VDD / 40 by construction and the filter's |Z| at 2.5 MHz
-  // is 0.967 R, so the product is 2 pi 2.5 MHz 40 102.4 / (0.967 f_ref) = 1331.
-  localparam logic [7:0] GAIN_DEFAULT   = 8'd166;
+  // is R within 1.2% at every corner (C2 of 0.29 to 0.35 pF against C1 of 21
+  // to 27 pF), so the product is 2 pi 2.5 MHz 40 102.4 / f_ref = 1287.
+  localparam logic [7:0] GAIN_DEFAULT   = 8'd161;
 
   // icp = multiplier - 12; the scan runs one code past each end to detect
   // a calibration that saturates
@@ -89,9 +92,9 @@ module pll_ctrl (
   } state_t;
 
   typedef enum logic [1:0] {
-    STEP_SAR            = 2'd0,
-    STEP_NEIGHBOUR_LOW  = 2'd1,
-    STEP_NEIGHBOUR_HIGH = 2'd2
+    STEP_SAR    = 2'd0,
+    STEP_CENTRE = 2'd1,
+    STEP_WALK   = 2'd2
   } search_step_t;
 
   // ==========================================================================
@@ -214,21 +217,34 @@ module pll_ctrl (
   logic               window_end;
   logic signed [12:0] window_error;
   logic [11:0]        error_size;
+  logic               fine;
 
+  search_step_t       search_step;
+
+  assign fine         = state == ST_SEARCH && search_step != STEP_SAR;
   assign window_count = fdiv_count - window_base;
   assign window_end   = measuring && timer == '0;
-  assign window_error = $signed({1'b0, window_count}) - $signed(TARGET_COUNT);
+  assign window_error = $signed({1'b0, window_count}) - $signed(fine ? FINE_TARGET : TARGET_COUNT);
   assign error_size   = window_error < 0 ? 12'(-window_error) : 12'(window_error);
 
   // ---- band search ----------------------------------------------------------
 
-  search_step_t       search_step;
-  logic [4:0]         trial, sar_bit, sar_result, result_next, best_band, best_band_next;
-  logic [11:0]        best_error, best_error_next;
+  // A 128-cycle count can read one high or one low with the phase at which
+  // its window opens, so two bands either side of the target can read the
+  // same error. The final choice is therefore made on 512-cycle counts, from
+  // the successive-approximation result towards the target until the sign
+  // of the error changes. A band that reads no farther on the same side is
+  // taken, because on a monotonic table it lies nearer the target.
+  logic [4:0]         trial, sar_bit, result_next, best_band, walk_next;
+  logic [11:0]        best_error;
+  logic               walk_down, walk_end, fast, same_side, take;
 
-  assign result_next     = window_count <= 12'd128 ? trial : trial & ~sar_bit;
-  assign best_band_next  = error_size < best_error ? trial : best_band;
-  assign best_error_next = error_size < best_error ? error_size : best_error;
+  assign result_next = window_count <= 12'd128 ? trial : trial & ~sar_bit;
+  assign fast        = window_error > 0;
+  assign same_side   = window_error != 0 && fast == walk_down;
+  assign take        = error_size < best_error || (error_size == best_error && same_side);
+  assign walk_end    = walk_down ? trial == 5'd0 : trial == 5'd31;
+  assign walk_next   = walk_down ? trial - 1'b1 : trial + 1'b1;
 
   // ---- gain and pump code ---------------------------------------------------
 
@@ -315,9 +331,9 @@ module pll_ctrl (
       search_step   <= STEP_SAR;
       trial         <= 5'd16;
       sar_bit       <= 5'd16;
-      sar_result    <= '0;
       best_band     <= '0;
       best_error    <= '1;
+      walk_down     <= 1'b0;
       gain_step     <= 1'b0;
       count_low     <= '0;
       gain_delta    <= '0;
@@ -419,34 +435,56 @@ module pll_ctrl (
               else begin
                 measuring   <= 1'b1;
                 window_base <= fdiv_count;
-                timer       <= SEARCH_WINDOW - 1'b1;
+                timer       <= search_step == STEP_SAR ? SEARCH_WINDOW - 1'b1 : FINE_WINDOW - 1'b1;
               end
             end else if (timer != '0) begin
               timer <= timer - 1'b1;
             end else begin
-              best_band  <= best_band_next;
-              best_error <= best_error_next;
-              measuring  <= 1'b0;
-              timer      <= 11'(settle_cycles);
-              if (search_step == STEP_SAR) begin
-                if (sar_bit[0]) begin
-                  search_step <= STEP_NEIGHBOUR_LOW;
-                  sar_result  <= result_next;
-                  trial       <= result_next == '0 ? 5'd0 : result_next - 1'b1;
-                end else begin
-                  sar_bit <= sar_bit >> 1;
-                  trial   <= result_next | (sar_bit >> 1);
+              measuring <= 1'b0;
+              timer     <= 11'(settle_cycles);
+              case (search_step)
+
+                // one bit a window, 128 cycles
+                STEP_SAR:
+                  if (sar_bit[0]) begin
+                    search_step <= STEP_CENTRE;
+                    trial       <= result_next;
+                  end else begin
+                    sar_bit <= sar_bit >> 1;
+                    trial   <= result_next | (sar_bit >> 1);
+                  end
+
+                // result on 512 cycles, sets the walk direction
+                STEP_CENTRE: begin
+                  best_band  <= trial;
+                  best_error <= error_size;
+                  walk_down  <= fast;
+                  if (window_error == 0 || (fast ? trial == 5'd0 : trial == 5'd31)) begin
+                    band_found <= trial;
+                    cal_fail   <= error_size > {6'b0, search_tol, 2'b00};
+                    state      <= ST_GAIN;
+                    gain_step  <= 1'b0;
+                    preset     <= PRESET_LOW;
+                  end else begin
+                    search_step <= STEP_WALK;
+                    trial       <= fast ? trial - 1'b1 : trial + 1'b1;
+                  end
                 end
-              end else if (search_step == STEP_NEIGHBOUR_LOW && sar_result != 5'd31) begin
-                search_step <= STEP_NEIGHBOUR_HIGH;
-                trial       <= sar_result + 1'b1;
-              end else begin
-                band_found <= best_band_next;
-                cal_fail   <= best_error_next > {8'b0, search_tol};
-                state      <= ST_GAIN;
-                gain_step  <= 1'b0;
-                preset     <= PRESET_LOW;
-              end
+
+                // on while each band is taken and on the same side
+                default:
+                  if (take && same_side && !walk_end) begin
+                    best_band  <= trial;
+                    best_error <= error_size;
+                    trial      <= walk_next;
+                  end else begin
+                    band_found <= take ? trial : best_band;
+                    cal_fail   <= (take ? error_size : best_error) > {6'b0, search_tol, 2'b00};
+                    state      <= ST_GAIN;
+                    gain_step  <= 1'b0;
+                    preset     <= PRESET_LOW;
+                  end
+              endcase
             end
           end
 

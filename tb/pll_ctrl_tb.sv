@@ -19,7 +19,8 @@ module ctrl_harness #(
       0:       return "tt";
       1:       return "ss_hot";
       2:       return "ff_cold";
-      default: return "no_band";
+      3:       return "no_band";
+      default: return "band_tie";
     endcase
   endfunction
 
@@ -29,6 +30,7 @@ module ctrl_harness #(
   localparam int  PERIOD      = 20000;  // ps
   localparam real FC_TARGET   = 2.5e6;
   localparam int  LOCK_CYCLES = 8000;
+  localparam real SEARCH_TOL  = 3.0;   // counts of 128, TOL reset value
 
   localparam logic [3:0] ADDR_CTRL     = 4'h0;
   localparam logic [3:0] ADDR_DIV      = 4'h1;
@@ -102,8 +104,13 @@ module ctrl_harness #(
       .ref_clk, .fdiv(fdiv_model), .band, .icp, .boost, .preset, .p, .s,
       .en_bias, .en_vco, .en_pfd, .en_cp, .rst_div
     );
-  end else begin : loop
+  end else if (SET == 3) begin : loop
     pll_model #(.PARAMS("tests/cases/params_no_band.txt")) model (
+      .ref_clk, .fdiv(fdiv_model), .band, .icp, .boost, .preset, .p, .s,
+      .en_bias, .en_vco, .en_pfd, .en_cp, .rst_div
+    );
+  end else begin : loop
+    pll_model #(.PARAMS("tests/cases/params_band_tie.txt")) model (
       .ref_clk, .fdiv(fdiv_model), .band, .icp, .boost, .preset, .p, .s,
       .en_bias, .en_vco, .en_pfd, .en_cp, .rst_div
     );
@@ -505,8 +512,22 @@ module ctrl_harness #(
                      loop.model.f_vco / (4 * p + s) / file_f_ref));
   endtask
 
+  // cal_fail is due when the kept band misses by more than the 3-count
+  // tolerance. Within a quarter count of it, the resolution of a 512-cycle
+  // count, the flag may be read either way.
+  task automatic fail_due(input int n, output bit want);
+    real miss;
+    read(ADDR_BAND, value);
+    miss = file_ok ? band_error(value, n) : 0.0;
+    if (miss > SEARCH_TOL + 0.25)      want = 1'b1;
+    else if (miss < SEARCH_TOL - 0.25) want = 1'b0;
+    else                               want = cal_fail;
+    if (want) $display("%s, divide by %0d: band %0d is %0.2f counts off, cal_fail expected", label,
+                       n, value, miss);
+  endtask
+
   task automatic cold_start(input int n, input string what);
-    bit locked;
+    bit locked, want_fail;
     begin_case($sformatf("%s, divide by %0d", what, n));
     loop.model.lock_seen = 1'b0;
     rst_n = 1'b0;
@@ -524,7 +545,8 @@ module ctrl_harness #(
                      (vco_rise - bias_rise) / PERIOD));
     if (!locked) return;
     loop.model.lock_seen = 1'b1;
-    expect_status(1'b1, 1'b0, 1'b0, 1'b1, what);
+    fail_due(n, want_fail);
+    expect_status(1'b1, 1'b0, want_fail, 1'b1, what);
     check_calibration(n, what);
     check_error(what);
   endtask
@@ -903,6 +925,36 @@ module ctrl_harness #(
     wait_state(ST_STANDBY, 4, what, reached);
   endtask
 
+  // ---- band search between two bands -----------------------------------------
+
+  // A 128-cycle count reads one high or low with the phase at which its window
+  // opens, and that phase follows the settling time. The search is therefore
+  // run at eight settling times from 32 to 95 cycles, each started by a divide
+  // write and stopped once the band is kept.
+  task automatic tie_search(input int n);
+    bit    reached;
+    int    settle;
+    string what;
+    begin_case($sformatf("band search between two bands, divide by %0d", n));
+    loop.model.lock_seen = 1'b0;
+    for (int index = 0; index < 8; index++) begin
+      settle = 32 + 9 * index;
+      what = $sformatf("band search between two bands, divide by %0d, settling %0d", n, settle);
+      write(ADDR_SETTLE, 8'(settle));
+      write(ADDR_DIV, div_word(n));
+      wait_state(ST_SEARCH, 4, what, reached);
+      if (!reached) return;
+      wait_state(ST_GAIN, 3000, what, reached);
+      if (!reached) return;
+      read(ADDR_BAND, value);
+      if (!file_ok) fail($sformatf("%s: no parameter table to judge the band", what));
+      else if (band_error(value, n) > band_error(nearest_band(n), n) + 1.0)
+        fail($sformatf("%s: band %0d is %0.2f counts off, band %0d is %0.2f", what, value,
+                       band_error(value, n), nearest_band(n), band_error(nearest_band(n), n)));
+    end
+    write(ADDR_SETTLE, 8'd32);
+  endtask
+
   // ==========================================================================
   // Suites
   // ==========================================================================
@@ -928,6 +980,7 @@ module ctrl_harness #(
 
   initial begin
     string problem;
+    bit    reached, locked;
     if (SET == 0) self_test;
     read_params(params_path, file_ok, problem);
     if (!file_ok) fail(problem);
@@ -954,10 +1007,20 @@ module ctrl_harness #(
         cold_start(18, "cold start");
         cold_start(22, "cold start");
       end
-      default: begin
+      3: begin
         failing_calibration;
         saturated_code(5'd31, 8'd1, 5'd0);
         saturated_code(5'd0, 8'd255, 5'd31);
+      end
+      default: begin
+        cold_start(20, "cold start");
+        tie_search(18);
+        tie_search(20);
+        tie_search(22);
+        write(ADDR_DIV, div_word(20));
+        wait_state(ST_SEARCH, 4, "divide write of 20", reached);
+        wait_lock(LOCK_CYCLES, "divide write of 20", locked);
+        if (locked) loop.model.lock_seen = 1'b1;
       end
     endcase
 
@@ -980,29 +1043,32 @@ endmodule
 
 module pll_ctrl_tb;
 
-  // one full suite is about 1 ms of loop time
+  // the longest suite, band_tie, is about 1.2 ms of loop time
   localparam int LIMIT_CYCLES = 120000;
 
   ctrl_harness #(.SET(0)) tt ();
   ctrl_harness #(.SET(1)) ss_hot ();
   ctrl_harness #(.SET(2)) ff_cold ();
   ctrl_harness #(.SET(3)) no_band ();
+  ctrl_harness #(.SET(4)) band_tie ();
 
   int failures, cases;
 
   initial begin
     fork
-      wait (tt.done && ss_hot.done && ff_cold.done && no_band.done);
+      wait (tt.done && ss_hot.done && ff_cold.done && no_band.done && band_tie.done);
       repeat (LIMIT_CYCLES) @(posedge tt.ref_clk);
     join_any
     disable fork;
 
-    failures = tt.failures + ss_hot.failures + ff_cold.failures + no_band.failures;
-    cases    = tt.cases + ss_hot.cases + ff_cold.cases + no_band.cases;
-    if (!tt.done)      begin failures++; $display("FAIL tt: suite did not finish"); end
-    if (!ss_hot.done)  begin failures++; $display("FAIL ss_hot: suite did not finish"); end
-    if (!ff_cold.done) begin failures++; $display("FAIL ff_cold: suite did not finish"); end
-    if (!no_band.done) begin failures++; $display("FAIL no_band: suite did not finish"); end
+    failures = tt.failures + ss_hot.failures + ff_cold.failures + no_band.failures
+             + band_tie.failures;
+    cases    = tt.cases + ss_hot.cases + ff_cold.cases + no_band.cases + band_tie.cases;
+    if (!tt.done)       begin failures++; $display("FAIL tt: suite did not finish"); end
+    if (!ss_hot.done)   begin failures++; $display("FAIL ss_hot: suite did not finish"); end
+    if (!ff_cold.done)  begin failures++; $display("FAIL ff_cold: suite did not finish"); end
+    if (!no_band.done)  begin failures++; $display("FAIL no_band: suite did not finish"); end
+    if (!band_tie.done) begin failures++; $display("FAIL band_tie: suite did not finish"); end
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -136,10 +136,12 @@ def icp_rule(delta, target):
 
 
 def sequence_us():
-    """Shortest time from reset release to lock: bias, seven search windows,
-    two gain windows and four exact lock windows."""
+    """Shortest time from reset release to lock: bias, five 128-cycle search
+    windows, at least one 512-cycle search window, two gain windows and four
+    exact lock windows."""
     settle = rtl_constant("SETTLE_DEFAULT")
-    cycles = (rtl_constant("BIAS_CYCLES") + 7 * (settle + rtl_constant("SEARCH_WINDOW"))
+    cycles = (rtl_constant("BIAS_CYCLES") + 5 * (settle + rtl_constant("SEARCH_WINDOW"))
+              + settle + rtl_constant("FINE_WINDOW")
               + 2 * (settle + rtl_constant("GAIN_WINDOW")) + 4 * rtl_constant("LOCK_WINDOW"))
     return cycles * REF_PERIOD_US
 

@@ -101,6 +101,39 @@ def test_fit_non_positive():
         characterise.fit_filter(SWEEP, admittance(SWEEP, 2e-9, -15e3, 24e-12, 0.8e-12))
 
 
+def filter_output(fractions, values=FILTER):
+    lines = []
+    for boost in (0, 1):
+        for fraction in fractions:
+            for frequency, point in zip(SWEEP, admittance(SWEEP, *values)):
+                lines.append(f"filter {boost} {fraction} {frequency:.9g} {point.real:.9g} {point.imag:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_filter_table_one_fraction(monkeypatch):
+    seen = {}
+
+    def run(setup, name, values=None, tag=None):
+        seen.update(values)
+        return filter_output([0.5])
+
+    monkeypatch.setattr(characterise, "run", run)
+    sweeps = characterise.filter_table(None, [0.5])
+    assert seen == {"fraction_first": 0.5, "fraction_last": 0.5}
+    assert set(sweeps) == {(0, 0.5), (1, 0.5)}
+    assert characterise.fit_filter(SWEEP, sweeps[(1, 0.5)])[1] == pytest.approx(15e3, rel=1e-6)
+
+
+def test_filter_table_refuses(monkeypatch):
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: filter_output([0.4, 0.5]))
+    with pytest.raises(RunError, match="fractions"):
+        characterise.filter_table(None, [0.3, 0.5])
+    with pytest.raises(RunError, match="rows"):
+        characterise.filter_table(None, [0.5])
+    with pytest.raises(RunError, match="incomplete"):
+        characterise.filter_table(None, [0.5, 0.6])
+
+
 # ---- crossover ------------------------------------------------------------
 
 @pytest.mark.parametrize("icp", [20e-6, 75e-6, 200e-6])
@@ -150,6 +183,16 @@ def test_band_search_nearest_either_side():
     assert characterise.band_search(below, 20)[0] == 16
 
 
+def test_band_search_between_two_bands():
+    # bands 3 and 4 at 127.47 and 129.74 counts of 128 at N = 18, as at ff_cold;
+    # both read one count off on a 128-cycle window
+    mid = 896.27e6 * (912.23 / 896.27) ** (np.arange(32) - 3)
+    assert characterise.band_search(mid, 18) == (3, 0.75)
+    # the same gap with the nearer band above the target
+    mid = 887.77e6 * (903.73 / 887.77) ** (np.arange(32) - 3)
+    assert characterise.band_search(mid, 18) == (4, 0.5)
+
+
 def test_band_search_garbled():
     with pytest.raises(RunError):
         characterise.band_search(LADDER[:31], 20)
@@ -157,8 +200,9 @@ def test_band_search_garbled():
         characterise.band_search(np.where(np.arange(32) == 5, 0.0, LADDER), 20)
 
 
-def test_gain_code_known():
+def test_gain_code_known(monkeypatch):
     # 48 counts between the taps: 1328 / 48 is nearest 28 = 12 + icp
+    monkeypatch.setattr(characterise, "gain_target", lambda: 1328)
     n = 20
     f_low = 1e9
     delta = 48 * n * characterise.F_REF / characterise.GAIN_WINDOW
@@ -295,10 +339,10 @@ def test_measure_blocks_scales_ring(monkeypatch):
 
     monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
     monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
-    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets: ring)
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: ring)
     monkeypatch.setattr(characterise, "wake_table", wake)
-    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups: (GRID, {}, [0, 31]))
-    monkeypatch.setattr(characterise, "filter_table", lambda setup: {(0, 0.5): None, (1, 0.5): None})
+    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups, fill: (GRID, {}, [0, 31]))
+    monkeypatch.setattr(characterise, "filter_table", lambda setup, fractions: {(0, 0.5): None, (1, 0.5): None})
     monkeypatch.setattr(characterise, "fit_filter", lambda frequencies, sweep: (1e-9, 15e3, 24e-12, 0.8e-12))
     monkeypatch.setattr(characterise, "preset_resistance", lambda thevenin, series: 2e3)
     monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
@@ -307,6 +351,104 @@ def test_measure_blocks_scales_ring(monkeypatch):
     assert seen["band"] == 16
     assert blocks["ring_settled"] == pytest.approx(0.98, rel=1e-9)
     assert np.allclose(seen["frequency"], 0.98 * ring, rtol=1e-12)
+
+
+def test_measure_blocks_row_only(monkeypatch):
+    # settled 3% slow: the search on the scaled table moves the row one band up
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    mids = np.zeros_like(ring)
+    mids[:, characterise.MID] = ring[:, characterise.MID]
+    seen = {}
+
+    def row(setup, grid, frequency, band):
+        seen["row"] = band
+        table = np.array(frequency)
+        table[band] = ring[band]
+        return table
+
+    def codes(frequency):
+        seen["frequency"] = frequency
+        return [9]
+
+    wake = characterise.band_search(ring[:, characterise.MID], 20)[0]
+    picked = characterise.band_search(0.97 * ring[:, characterise.MID], 20)[0]
+    assert picked == wake + 1
+    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
+    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: (
+        seen.update(rows_in_reach=rows_in_reach) or mids))
+    monkeypatch.setattr(characterise, "ring_row", row)
+    monkeypatch.setattr(characterise, "wake_table", lambda setup, band: (
+        np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.97 * ring[band, characterise.MID]))
+    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups, fill: (GRID, {}, [9]))
+    monkeypatch.setattr(characterise, "filter_table", lambda setup, fractions: {(0, 0.5): None, (1, 0.5): None})
+    monkeypatch.setattr(characterise, "fit_filter", lambda frequencies, sweep: (1e-9, 15e3, 24e-12, 0.8e-12))
+    monkeypatch.setattr(characterise, "preset_resistance", lambda thevenin, series: 2e3)
+    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
+    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
+    blocks = characterise.measure_blocks(characterise.Setup("h", "c", ".", 1.8, "tt"), [1e9], codes, 20,
+                                         fractions=[0.5], fill=False, row_only=True)
+    assert seen["rows_in_reach"] is False
+    assert seen["row"] == picked
+    assert characterise.full_bands(blocks["ring"]) == [picked]
+    assert np.allclose(seen["frequency"][picked], 0.97 * ring[picked], rtol=1e-12)
+
+
+def ring_output(table, failures=0):
+    lines = [f"ring {band} " + " ".join(f"{value:.9g}" for value in table[band]) for band in range(32)]
+    return "\n".join(lines + [f"ring_failures {failures}"]) + "\n"
+
+
+def test_ring_row_merged(monkeypatch):
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    mids = np.zeros_like(ring)
+    mids[:, characterise.MID] = ring[:, characterise.MID]
+    seen = {}
+
+    def run(setup, name, values=None, tag=None):
+        seen.update(values)
+        row = np.zeros_like(ring)
+        row[values["row_band"]] = ring[values["row_band"]]
+        return ring_output(row)
+
+    monkeypatch.setattr(characterise, "run", run)
+    table = characterise.ring_row(None, GRID, mids, 7)
+    assert seen["row_band"] == 7 and seen["row_mid"] == ring[7, characterise.MID]
+    assert table[7] == pytest.approx(ring[7], rel=1e-8)
+    assert table[7, characterise.MID] == ring[7, characterise.MID]
+    assert np.array_equal(np.delete(table, 7, axis=0), np.delete(mids, 7, axis=0))
+    assert not np.any(np.delete(mids, 7, axis=0)[:, 0])
+
+
+def test_ring_row_refuses(monkeypatch):
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(ring))
+    with pytest.raises(RunError, match="other bands"):
+        characterise.ring_row(None, GRID, ring, 7)
+    shifted = np.zeros_like(ring)
+    shifted[7] = ring[7] * 1.001
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(shifted))
+    with pytest.raises(RunError, match="mid-rail"):
+        characterise.ring_row(None, GRID, ring, 7)
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(shifted, 1))
+    with pytest.raises(RunError, match="without oscillation"):
+        characterise.ring_row(None, GRID, ring, 7)
+
+
+def test_ring_table_mids_only(monkeypatch):
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    seen = {}
+
+    def run(setup, name, values=None, tag=None):
+        seen.update(values)
+        return ring_output(ring)
+
+    monkeypatch.setattr(characterise, "run", run)
+    assert characterise.ring_table(None, GRID, [1e9]) == pytest.approx(ring, rel=1e-8)
+    assert seen["row_band"] == characterise.ROWS_IN_REACH
+    with pytest.raises(RunError, match="other points"):
+        characterise.ring_table(None, GRID, [1e9], rows_in_reach=False)
+    assert seen["row_band"] == characterise.NO_ROWS
 
 
 def test_wake_ratio_short_run():
@@ -518,6 +660,17 @@ def test_pump_codes_merges_groups(monkeypatch):
     assert tables[("up", 1)][20] == pytest.approx(np.full(GRID.size, 32e-5), rel=1e-12)
 
 
+def test_pump_codes_unfilled(monkeypatch):
+    monkeypatch.setattr(characterise, "pump_table", lambda setup, first, last: (
+        GRID, pump_rows(range(first, last + 1), lambda code: np.full(GRID.size, 1e-5 * (12 + code)))))
+    grid, tables, measured = characterise.pump_codes(None, [(9, 9)], fill=False)
+    assert measured == [9]
+    assert tables[("dn", 0)][9] == pytest.approx(np.full(GRID.size, 21e-5), rel=1e-12)
+    assert not np.any(np.delete(tables[("dn", 0)], 9, axis=0))
+    with pytest.raises(RunError, match="codes 0 and 31"):
+        characterise.pump_codes(None, [(9, 9)])
+
+
 def test_pump_codes_other_grid(monkeypatch):
     def table(setup, first, last):
         grid = GRID if first == 0 else GRID + 0.01
@@ -583,6 +736,9 @@ def test_parameter_text_keys():
                "ring_settled", "q_boost_fall", "q_boost_next"}
     assert {key for key in keys if keys.count(key) == 1} == singles
     assert "# pump rows simulated at codes 0, 8 to 10, 31, the others interpolated linearly in 12 + code" in lines
+    blocks.update(pump_filled=False, pump_codes=[9])
+    assert "# pump rows simulated at codes 9, the others hold 0" in \
+        characterise.parameter_text(blocks, "tt", 1.8, "generated by a test").splitlines()
     values = {line.split()[0]: line.split()[1:] for line in lines if not line.startswith("#")}
     assert [float(values[key][0]) for key in ("ring_settled", "q_boost_fall", "q_boost_next")] == \
         [0.99268, 1.5e-14, 2.93e-14]
@@ -683,8 +839,9 @@ def test_loop_entry_wiring(monkeypatch, tmp_path):
     ring = np.outer(LADDER, np.linspace(0.8, 1.2, 9))
     seen = {}
 
-    def blocks(setup, targets, codes, wake_n):
+    def blocks(setup, targets, codes, wake_n, fractions, fill, row_only):
         seen["codes"], seen["wake_n"] = codes(ring), wake_n
+        seen["fractions"], seen["fill"], seen["row_only"] = fractions, fill, row_only
         return {}
 
     def model(folder, params, plusargs, first_fdiv):
@@ -701,6 +858,7 @@ def test_loop_entry_wiring(monkeypatch, tmp_path):
     results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"))
     code = seen["timing"]
     assert seen["wake_n"] == 20
-    assert seen["codes"] == [0, code, 31]
+    assert seen["codes"] == [code]
+    assert seen["fractions"] == [0.5] and seen["fill"] is False and seen["row_only"] is True
     assert seen["plusargs"]["band"] == 16 and seen["plusargs"]["icp"] == code
     assert results["agree_pct"] == pytest.approx(5.0)

@@ -11,7 +11,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import ring_figures  # noqa: E402
 from measure import MeasureError, post_figures, read_wrdata  # noqa: E402
 
-FILES = ("vco_table.txt", "vco_supply.txt")
+FILES = ("vco_table.txt", "vco_supply.txt", "vco_settled.txt")
+
+# bands 0 and 31 at mid-rail: band, last window, window before (GHz)
+SETTLED = ((0, 0.705, 0.7051), (31, 1.93, 1.9312))
 
 
 def runs(mid, kvco_band, curve=None):
@@ -27,14 +30,16 @@ def runs(mid, kvco_band, curve=None):
     rows = [(band, fraction, frequency(band, fraction))
             for fraction in (0.3, 0.5, 0.7) for band in range(len(mid))]
     rows += [(kvco_band, fraction, frequency(kvco_band, fraction))
-             for fraction in (0.35, 0.45, 0.55, 0.65)]
+             for fraction in ring_figures.KVCO]
     return rows
 
 
-def figures(tmp_path, rows, vdd="1.8"):
+def figures(tmp_path, rows, vdd="1.8", settled=SETTLED):
     table = "".join(f"{band} {fraction!r} {f!r}\n" for band, fraction, f in rows)
     (tmp_path / FILES[0]).write_text(" band vfrac f_ghz\n" + table)
     (tmp_path / FILES[1]).write_text(f"vdd\n{vdd}\n")
+    ends = "".join(" ".join(repr(value) for value in row) + "\n" for row in settled)
+    (tmp_path / FILES[2]).write_text(" band f_ghz f_before_ghz\n" + ends)
     return ring_figures.figures(*(read_wrdata(str(tmp_path / name)) for name in FILES))
 
 
@@ -59,8 +64,9 @@ def test_ramp(tmp_path):
     assert result["kvco_mid_mhz_v"] == pytest.approx(555.556, rel=1e-5)
     assert result["kvco_high_mhz_v"] == pytest.approx(555.556, rel=1e-5)
     assert result["kvco_spread_pct"] == pytest.approx(0, abs=1e-6)
-    assert result["f_mid_low_ghz"] == pytest.approx(0.71)
-    assert result["f_mid_high_ghz"] == pytest.approx(1.95)
+    assert result["f_mid_low_ghz"] == pytest.approx(0.705)
+    assert result["f_mid_high_ghz"] == pytest.approx(1.93)
+    assert result["settle_drift_pct"] == pytest.approx(-0.0621375, rel=1e-5)
 
 
 # ---- worst picks in both orders -------------------------------------------
@@ -79,6 +85,17 @@ def test_dent(tmp_path, pair, kvco_band, overlap, step):
 def test_kvco_band_nearest(tmp_path, start, kvco_band):
     result = figures(tmp_path, runs(ramp(start), kvco_band))
     assert result["kvco_mid_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+
+
+@pytest.mark.parametrize("settled, drift", [
+    (((0, 0.7, 0.69944), (31, 1.9, 1.90095)), 0.0800640),
+    (((0, 0.7, 0.70035), (31, 1.9, 1.90152)), -0.0799360),
+])
+def test_settle_drift_worst(tmp_path, settled, drift):
+    result = figures(tmp_path, runs(ramp(0.71), 7), settled=settled)
+    assert result["settle_drift_pct"] == pytest.approx(drift, rel=1e-4)
+    assert result["f_mid_low_ghz"] == pytest.approx(0.7)
+    assert result["f_mid_high_ghz"] == pytest.approx(1.9)
 
 
 # ---- local gain over the window -------------------------------------------
@@ -100,6 +117,14 @@ def test_local_gain(tmp_path, curve, low, high, spread):
     assert result["kvco_mid_mhz_v"] == pytest.approx(277.778, rel=1e-5)
     assert result["kvco_high_mhz_v"] == pytest.approx(high, rel=1e-5)
     assert result["kvco_spread_pct"] == pytest.approx(spread, rel=1e-5)
+
+
+def test_gain_from_kvco_runs(tmp_path):
+    rows = [(band, fraction, f + 0.05 if band == 7 and fraction in (0.3, 0.7) else f)
+            for band, fraction, f in runs(ramp(0.71), 7)[:96]] + runs(ramp(0.71), 7)[96:]
+    result = figures(tmp_path, rows)
+    assert result["kvco_low_mhz_v"] == pytest.approx(555.556, rel=1e-5)
+    assert result["kvco_high_mhz_v"] == pytest.approx(555.556, rel=1e-5)
 
 
 def test_falling_gain(tmp_path):
@@ -137,6 +162,21 @@ def test_garbled(tmp_path, garble):
         figures(tmp_path, garble(runs(ramp(0.71), 7)))
 
 
+@pytest.mark.parametrize("settled", [
+    ((0, 0.7, 0.7), (31, 1.9, 1.9057)),
+    ((0, 0.7, 0.6979), (31, 1.9, 1.9)),
+    ((0, 0.7, 0.69925), (31, 1.9, 1.9)),
+    ((31, 1.9, 1.9), (0, 0.7, 0.7)),
+    ((0, 0.7, 0.7),),
+    ((0, 0.7, 0.7), (30, 1.9, 1.9)),
+    ((0, 0.7, 0.7), (31, 0.0, 1.9)),
+    ((0, 0.7, -0.7), (31, 1.9, 1.9)),
+])
+def test_bad_settled(tmp_path, settled):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, runs(ramp(0.71), 7), settled=settled)
+
+
 @pytest.mark.parametrize("vdd", ["0", "x"])
 def test_bad_supply(tmp_path, vdd):
     with pytest.raises(MeasureError):
@@ -159,3 +199,11 @@ def test_prints_figures(tmp_path, monkeypatch, capsys):
 def test_no_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post_figures(ring_figures.figures, *FILES) == 1
+
+
+def test_missing_settled(tmp_path, monkeypatch, capsys):
+    figures(tmp_path, runs(ramp(0.71), 7))
+    (tmp_path / FILES[2]).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_figures(ring_figures.figures, *FILES) == 1
+    assert capsys.readouterr().out == ""

@@ -358,8 +358,12 @@ C {lab_pin.sym} 680 650 0 1 {name=l95 lab=bandb4}
 T {static decode, minimum size} -600 780 0 0 0.2 0.2 {}
 
 T {capacitor banks, unit 1.25 x 1.25 um (about 3.9 fF), binary weights} 1100 840 0 0 0.3 0.3 {}
-T {Each switch is 0.5 um wide per unit, which keeps its on resistance under a tenth
-of the unit's reactance at 1.5 GHz. The banks set the band step, about 3% at tt.} 2100 960 0 0 0.2 0.2 {}
+T {Switches are 0.5 um wide per unit, except bits 2 and 4 at 0.25 um. An off switch loads
+its node with its drain capacitance through the MIM unit, and that fixed load sets the
+reach of band 31 at ss_hot. Bit 3 keeps 0.5 um because it is in circuit in the bands near
+1 GHz at tt, where a narrower switch raised the gain spread. Each on switch stays near a
+tenth of its unit's reactance in the bands that use it. The banks set the band step,
+about 3% at tt.} 2100 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 940 0 0 {name=l96 lab=n1}
 N 1100 940 1200 940 {lab=n1}
 N 1200 940 1400 940 {lab=n1}
@@ -388,9 +392,9 @@ N 2000 1030 2000 1060 {lab=cap1_4}
 C {lab_wire.sym} 2000 1045 0 0 {name=l165 lab=cap1_4}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1090 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1090 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1090 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 1090 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1090 0 0 {name=M40 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1090 0 0 {name=M41 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1090 0 0 {name=M41 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1090 0 0 {name=l97 lab=bandb0}
 C {lab_pin.sym} 1360 1090 0 0 {name=l98 lab=bandb1}
 C {lab_pin.sym} 1560 1090 0 0 {name=l99 lab=bandb2}
@@ -406,6 +410,8 @@ C {lab_pin.sym} 1400 1090 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 1600 1090 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1800 1090 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2000 1090 0 1 {name=l111 lab=vss}
+T {bit 2, 0.25 um per unit, less off load} 1500 1150 0 0 0.15 0.15 {}
+T {bit 4, 0.25 um per unit, less off load} 1900 1150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 1240 0 0 {name=l112 lab=n2}
 N 1100 1240 1200 1240 {lab=n2}
 N 1200 1240 1400 1240 {lab=n2}
@@ -434,9 +440,9 @@ N 2000 1330 2000 1360 {lab=cap2_4}
 C {lab_wire.sym} 2000 1345 0 0 {name=l170 lab=cap2_4}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1390 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1390 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1390 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 1390 0 0 {name=M44 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1390 0 0 {name=M45 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1390 0 0 {name=M46 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1390 0 0 {name=M46 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1390 0 0 {name=l113 lab=bandb0}
 C {lab_pin.sym} 1360 1390 0 0 {name=l114 lab=bandb1}
 C {lab_pin.sym} 1560 1390 0 0 {name=l115 lab=bandb2}
@@ -452,6 +458,8 @@ C {lab_pin.sym} 1400 1390 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1600 1390 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1800 1390 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 2000 1390 0 1 {name=l127 lab=vss}
+T {bit 2, 0.25 um per unit, less off load} 1500 1450 0 0 0.15 0.15 {}
+T {bit 4, 0.25 um per unit, less off load} 1900 1450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 1540 0 0 {name=l128 lab=n3}
 N 1100 1540 1200 1540 {lab=n3}
 N 1200 1540 1400 1540 {lab=n3}
@@ -480,9 +488,9 @@ N 2000 1630 2000 1660 {lab=cap3_4}
 C {lab_wire.sym} 2000 1645 0 0 {name=l175 lab=cap3_4}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1690 0 0 {name=M47 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1690 0 0 {name=M48 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1690 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 1690 0 0 {name=M49 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1690 0 0 {name=M50 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1690 0 0 {name=M51 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1690 0 0 {name=M51 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1690 0 0 {name=l129 lab=bandb0}
 C {lab_pin.sym} 1360 1690 0 0 {name=l130 lab=bandb1}
 C {lab_pin.sym} 1560 1690 0 0 {name=l131 lab=bandb2}
@@ -498,6 +506,8 @@ C {lab_pin.sym} 1400 1690 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1600 1690 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1800 1690 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 2000 1690 0 1 {name=l143 lab=vss}
+T {bit 2, 0.25 um per unit, less off load} 1500 1750 0 0 0.15 0.15 {}
+T {bit 4, 0.25 um per unit, less off load} 1900 1750 0 0 0.15 0.15 {}
 
 T {dummy loads, match the n3 tap} 2640 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -31,37 +31,34 @@ The figures below come from the runs of each bench at tt, ss_hot and ff_cold on 
 sheets, made one bench at a time with `signoff sim` (the datasheet, section 3, names each run).
 Schematic figures are taken with junction areas and estimated wire loads, and model figures come
 from the loop model on parameters measured from the schematic blocks at the same corner. The
-12-sample static phase run was made at ss_hot only.
+12-sample static phase run was made at ss_hot only, and CI runs it at every corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3·VDD | ≤ 0.9 GHz | 0.491 | 0.354 | 0.729 | `vco`, schematic | met |
-| Highest frequency, band 31 at 0.7·VDD | ≥ 1.1 GHz | 1.458 | 1.162 | 1.894 | `vco`, schematic | met |
-| Band overlap | ≥ 5 % | 19.1 | 13.5 | 20.5 | `vco`, schematic | met |
-| Ring gain at mid-rail | 250 to 400 MHz/V | 338 | 283 | 329 | `vco`, schematic | met |
-| Ring gain departure over the window | ≤ 25 % | 25.1 | 22.4 | 27.5 | `vco`, schematic | not met |
-| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.44 to 2.70 | not measured | 2.44 to 2.73 | `model`, model | met at tt and ff_cold |
-| Phase margin, N = 18 to 22 | ≥ 55° | 66.8 to 67.3 | not measured | 64.7 to 64.8 | `model`, model | met at tt and ff_cold |
-| Relock from standby, worst | ≤ 1000 ns | 920 | not measured | 300 | `model`, model | met at tt and ff_cold |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 8.96 | 11.6 (noise budget alone) | 7.03 | `model`, model (estimate) | met at tt and ff_cold |
-| Model against transistors | ≤ 20 % | 30.3 | 23.0 | 29.2 | `loop`, model | not met |
-| Static phase error, worst sample | ≤ 60 ps | 21.0 (nominal) | 48.8 (12 samples at 3 vfrac) | 18.5 (nominal) | `pfdcp`, schematic | not run in full |
-| Dead-zone gain | 50 to 150 % | 84 to 113 | 108 to 134 | 71 to 146 | `pfdcp`, schematic | met on the runs made |
-| Lock, last 10 reference cycles | ≤ 100 ps | 26.2 | 46.4 | 14.8 | `loop`, whole loop on transistors | met |
-| Phase error at start | ≥ 1000 ps | 1298 | 1995 | 1326 | `loop`, whole loop on transistors | met |
-| Output over reference, less N | ±0.05 | −0.0028 | −0.0031 | −0.0009 | `loop`, whole loop on transistors | met |
-| Reference spur | ≤ −35 dBc | −52.8 | −47.9 | −58.8 | `loop`, whole loop on transistors | met |
-| Power, buffer loaded | ≤ 14 mW | 4.87 | | | `loop`, whole loop on transistors | met |
+| Lowest frequency, band 0 at 0.3·VDD | ≤ 0.9 GHz | 0.494 | 0.358 | 0.734 | `vco`, schematic | met |
+| Highest frequency, band 31 at 0.7·VDD | ≥ 1.1 GHz | 1.520 | 1.217 | 1.965 | `vco`, schematic | met |
+| Band overlap | ≥ 5 % | 18.8 | 13.0 | 20.3 | `vco`, schematic | met |
+| Band 31 at 0.5·VDD, settled | ≥ 1.067 GHz | 1.384 | 1.127 | 1.790 | `vco`, schematic | met |
+| Ring gain at mid-rail | 250 to 400 MHz/V | 339 | 283 | 336 | `vco`, schematic | met |
+| Ring gain departure over the window | ≤ 25 % | 25.1 | 22.2 | 27.5 | `vco`, schematic | not met |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.41 to 2.62 | 2.26 to 2.74 | 2.36 to 2.63 | `model`, model | met |
+| Phase margin, N = 18 to 22 | ≥ 55° | 67.0 to 67.3 | 67.5 to 68.9 | 64.6 to 64.8 | `model`, model | met |
+| Relock from standby, worst | ≤ 1000 ns | 920 | 1000 | 300 | `model`, model | met, no margin at ss_hot |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.00 | 10.73 | 7.32 | `model`, model (estimate) | met |
+| Model against transistors | ≤ 20 % | 31.5 | 27.5 | 21.5 | `loop`, model | not met |
+| Static phase error | ≤ 60 ps | 21.1 (nominal) | 49.2 (12 samples) | 16.3 (nominal) | `pfdcp`, schematic | met on the runs made |
+| Dead-zone gain | 50 to 150 % | 107 to 117 | 109 to 118 | 105 to 113 | `pfdcp`, schematic | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 27.1 | 62.3 | 14.3 | `loop`, whole loop on transistors | met |
+| Phase error at start | ≥ 1000 ps | 1255 | 1938 | 1811 | `loop`, whole loop on transistors | met |
+| Output over reference, less N | ±0.05 | −0.0030 | −0.0039 | −0.0020 | `loop`, whole loop on transistors | met |
+| Reference spur | ≤ −35 dBc | −54.5 | −43.3 | −63.5 | `loop`, whole loop on transistors | met |
+| Power, buffer loaded | ≤ 14 mW | 4.85 | | | `loop`, whole loop on transistors | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
 | Pump on after enable | ≤ 5 ns | 0.43 | 0.57 | 0.32 | `wake`, schematic | met |
-| Logic bench failures | 0 | 1 of 23 cases | | | `logic`, model | not met |
+| Logic bench failures | 0 | 0 of 27 cases | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
 | Logic flow, routing and slack | see the limits | not built | | | flow | not built |
-
-The model bench stops at ss_hot, because no band reaches 1.1 GHz at the mid-rail preset once the
-ring has settled, so the calibration at N = 22 fails. The rows stand in `signoff/pending` with
-their figures.
 
 Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
 the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
