@@ -96,8 +96,8 @@ relock              ≤ 1000 ns          900 to 920   920 to 1000  60 to 300    
 jitter              ≤ 12 ps            9.00         10.73        7.32         model   model     met
 jitter_stretch      ≤ 9 ps (stretch)   9.00         10.73        7.32         model   model     missed at tt, ss_hot
 agreement           ≤ 20 %             31.5         27.5         21.5         loop    model     not met
-static_phase        ≤ 60 ps            21.1         49.2         16.3         pfdcp   schematic met on the runs made
-dead_zone           50 to 150 %        107 to 117   109 to 118   105 to 113   pfdcp   schematic met
+static_phase        ≤ 60 ps            32.3         49.2         22.3         pfdcp   schematic met
+dead_zone           50 to 150 %        107 to 116   110 to 117   105 to 113   pfdcp   schematic met
 lock_typical        ≤ 100 ps           27.1         (tt only)    (tt only)    loop    schematic met
 lock_corners        ≤ 100 ps           27.1         62.3         14.3         loop    schematic met
 lock_start          ≥ 1000 ps          1255         1938         1811         loop    schematic met
@@ -113,8 +113,8 @@ pump_match          ≤ 3 %              0.46         0.51         0.54         
 boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
 boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV           54.7         41.9         60.4         pfdcp   schematic met
-pump_on             ≤ 5 ns             0.43         0.57         0.32         wake    schematic met
+dummy_recovery      ≤ 100 mV           54.7         37.4         60.4         pfdcp   schematic met
+pump_on             ≤ 5 ns             0.43         0.56         0.32         wake    schematic met
 logic_failures      ≤ 0                0            (one run)    (one run)    logic   model     met
 logic_cases         ≥ 6                27           (one run)    (one run)    logic   model     met
 logic_reset         ≤ 0                0            (one run)    (one run)    logic   RTL       met
@@ -126,8 +126,10 @@ flow_hold_fast      ≥ 0 ns             not built                              
 loop_work           ≤ 295000 (goal)    274027       252729       295573       loop    schematic missed at ff_cold
 =================== ================== ============ ============ ============ ======= ========= ===============
 
-The runs behind the table are listed below. Each bench was run with ``signoff sim`` on the committed
-sheets, one bench at a time. None of them is the sign-off run itself.
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets, and
+every figure in it was also made by the earlier runs listed below, one bench at a time with
+``signoff sim``, except the 12-sample static phase at tt and ff_cold, which only the sign-off run
+made.
 
 ======= =================================================================================
 Bench   Run
@@ -145,11 +147,10 @@ logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of ``make pa
 ======= =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
-detector and pump are not drawn yet, so these figures are schematic. The 12-sample run was made at
-ss_hot only (worst 49.2 ps at code 0 and 0.3·VDD, sample 8), against a design target of 40 ps, and
-CI runs the samples at every corner. The pump and wake figures come from runs before the ring's
-band switches were narrowed, and the pump bench does not load the ring. The jitter stretch row
-misses by 0.001 ps at tt and by 1.7 ps at ss_hot, where the ring's noise is 10.6 of the 10.7 ps.
+detector and pump are not drawn yet, so these figures are schematic. The worst of the 12 samples
+is 49.2 ps at ss_hot (code 0, 0.3·VDD, sample 8), against a design target of 40 ps. The jitter
+stretch row misses by 0.001 ps at tt and by 1.7 ps at ss_hot, where the ring's noise is 10.6 of
+the 10.7 ps.
 
 4. Loop parameters
 ==================
@@ -406,30 +407,36 @@ Code State   Outputs
 7    standby bias on, everything else off, preset 10, band and icp held
 ==== ======= ==========================================================
 
-A calibration takes about 3,330 reference cycles (67 µs) with the default settling time, and lock
-is declared after five more windows. On the synthetic parameter set a cold start locks 79.37 µs
-after reset is released at N = 18, 20 and 22 (``tb/calibrate_tb.sv``). The band search resolves the
-mid-rail frequency to one count in 128 cycles (0.8%), so two bands whose errors differ by less than
-one count may be chosen either way.
+A calibration takes about 4,100 reference cycles (82 µs) with the default settling time. Of these,
+the search takes five 128-cycle windows and two 512-cycle windows, and each further band it steps
+adds one 512-cycle window, which happens only when bands lie less than about half a count apart.
+Lock is declared after five more windows. On the synthetic parameter set a cold start locks
+94.73 µs after reset is released at N = 18, 20 and 22 (``tb/calibrate_tb.sv``).
 
-The self-checking bench (``tb/pll_ctrl_tb.sv``, run by ``tb/run.sh``) closes four copies of the logic
-around the model, on the tt, ss_hot and ff_cold parameter files of the model bench and on a
-hand-made set whose bands cannot reach the target. It runs 23 cases: cold starts at every N, standby
-and wake, refused writes, overrides, steady errors of ±0.7% with and without ``lol_recal``, a divide
-change while locked, a P or S write in standby, standby during a search, reset during calibration,
-a calibration that cannot succeed and pump codes past either end. Monitors check the legal output
-sequence on every edge. On the measured files of ``make params`` it reports 1 failure. At ff_cold
-the band search keeps band 4, 1.74 counts from the target, where band 3 is 0.53 counts from it,
-and the bench allows one count. The reset test (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are
-listed below (model on the measured files).
+The self-checking bench (``tb/pll_ctrl_tb.sv``, run by ``tb/run.sh``) closes five copies of the
+logic around the model. They use the tt, ss_hot and ff_cold parameter files of the model bench, a
+hand-made set whose bands cannot reach the target, and a hand-written set whose target at each N
+falls between two bands 0.53 and 1.74 counts away, as at ff_cold for N = 18 on an earlier ring.
+The bench runs 27 cases: cold starts at every N, standby and wake, refused writes, overrides,
+steady errors of ±0.7% with and without ``lol_recal``, a divide change while locked, a P or S
+write in standby, standby during a search, reset during calibration, a calibration that cannot
+succeed, pump codes past either end, and, on the two-band set, the band search at eight settling
+times for each N. A cold start expects ``cal_fail`` when the kept band misses by more than 3.25
+counts and not below 2.75 counts. Monitors check the legal output sequence on every edge. On the
+measured files of ``make params`` the bench reports no failure, and the reset test
+(``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are listed below (logic bench,
+model on the measured files).
 
 ======= ======================== ======================== ========================
 Corner  N = 18 band, icp (ideal) N = 20 band, icp (ideal) N = 22 band, icp (ideal)
 ======= ======================== ======================== ========================
-tt      20, 9 (8)                23, 9 or 10 (9)          26, 9 (9)
-ss_hot  27, 15 (14)              29, 16 (16)              31, 18 (17)
-ff_cold 1, 10 (9)                7, 11 (9)                12, 11 (10)
+tt      19, 8 (8)                22, 9 (9)                25, 8 or 9 (9)
+ss_hot  26, 13 (13)              29, 15 (14)              31, 15 (16)
+ff_cold 3, 8 (8)                 8, 8 (8)                 13, 8 (8)
 ======= ======================== ======================== ========================
+
+At ff_cold and N = 20 the search keeps band 8 where band 9 is nearest, which the bench accepts,
+because it allows a band whose error is within one count of the nearest band's.
 
 The logic synthesises in Yosys with no latch (``make logic-synth``). Two rules are still open. On
 wake the divider's ``rst`` must fall close to a ``ref`` edge, so that its first counted ``ck`` edge,
@@ -452,11 +459,11 @@ resets synchronously and adds its latency. Every parameter comes from one file p
 by ``characterise.py model``, and ``make params`` copies them to ``tests/cases/``.
 
 The ring table is scaled by ``ring_settled``, the ratio of the ring's settled frequency in the wake
-run to the table's at the same band and tap (0.9927 at tt, 0.9851 at ss_hot). When boost falls, the
-pump's measured excess charge is placed on C2 in two parts, ``q_boost_fall`` at the edge and
-``q_boost_next`` with the next pump pulse (15.0 and 29.3 fC at tt, 16.9 and 52.2 fC at ss_hot,
-``benches/table_boost_off.sp``). A file without these keys loads with 1, 0 and 0 and the model
-prints how many it defaulted.
+run to the table's at the same band and tap (0.9983 at tt, 0.9958 at ss_hot, 0.9992 at ff_cold).
+When boost falls, the pump's measured excess charge is placed on C2 in two parts, ``q_boost_fall``
+at the edge and ``q_boost_next`` with the next pump pulse (15.1 and 15.5 fC at tt, 16.8 and 33.3 fC
+at ss_hot, ``benches/table_boost_off.sp``). A file without these keys loads with 1, 0 and 0 and the
+model prints how many it defaulted.
 
 The model checks the assertions below and counts every failure.
 
@@ -549,9 +556,10 @@ chapters 2 to 4), with the changes below.
 9. Runs at the crossings
 ========================
 
-Each block's shortest bench was run once outside CI at the crossings of the ranges
-(``make crossings``), with plain ngspice, a header written like the sign-off one and one mismatch
-sample. The crossings are listed below.
+Each block's shortest bench, and the model bench, were run once outside CI at the crossings of the
+ranges (``make crossings``), with plain ngspice, the sign-off's header and ``.spiceinit`` with the
+crossing's process, supply, temperature and passives, and one mismatch sample of the detector and
+pump. The crossings are listed below.
 
 ========== ======= ====== =========== ========================
 Crossing   Process VDD    Temperature Resistors and capacitors
@@ -562,34 +570,48 @@ ss_rc_low  ss      1.71 V 125 °C      low
 ff_rc_high ff      1.89 V −40 °C      high
 ========== ======= ====== =========== ========================
 
-The runs used the current detector and pump sheets and the ring's previous converter, except the
-ff_rc_high divider and pfdcp runs, which used an interim ring with a fingered converter. The
-results are listed below, all on the schematics.
+The runs used the committed sheets. The ring runs were repeated once after a ring deck fix (the
+first ss_cold run was voided by a failed measure in a short first try). The results are listed
+below, all on the schematics, and the model figures on parameters measured at the crossing.
 
 ======= ========== ============================================================================
 Block   Crossing   Result
 ======= ========== ============================================================================
-bias    all four   Starts, 6.19, 17.30, 17.75 and 6.47 µA out
-vco     ss_cold    0.319 to 1.228 GHz, overlap 24.2%, step 5.31%, gain 424 MHz/V, spread 32.3%
-vco     ff_hot     0.653 to 1.488 GHz, overlap 9.3%, step 3.06%, gain 197 MHz/V, spread 32.1%
-vco     ss_rc_low  0.533 to 1.219 GHz, overlap 10.6%, step 2.99%, gain 211 MHz/V, spread 24.1%
-vco     ff_rc_high 0.465 to 1.792 GHz, overlap 25.2%, step 5.41%, gain 431 MHz/V, spread 25.6%
-divider all four   Exact at lock and at 1.25 times band 31 (1.22 to 1.94 GHz), latency 0
+bias    all four   Starts, 6.19, 17.30, 17.76 and 6.47 µA out
+vco     ss_cold    0.312 to 1.269 GHz, band 31 at mid-rail 1.078 GHz, overlap 26.2%, step 5.60%,
+                   gain 483 MHz/V, spread 24.5%
+vco     ff_hot     0.653 to 1.530 GHz, band 31 at mid-rail 1.457 GHz, overlap 9.5%, step 3.16%,
+                   gain 202 MHz/V, spread 30.3%
+vco     ss_rc_low  0.535 to 1.264 GHz, band 31 at mid-rail 1.193 GHz, overlap 10.7%, step 3.27%,
+                   gain 217 MHz/V, spread 23.9%
+vco     ff_rc_high 0.520 to 1.935 GHz, band 31 at mid-rail 1.749 GHz, overlap 20.0%, step 5.52%,
+                   gain 360 MHz/V, spread 26.9%
+divider all four   Exact at lock and at 1.25 times band 31 at 0.7·VDD, latency 0
 lf      all four   Leakage 0.25 ps or less, settling up to 1281 ns, switch up to 272 Ω
-pfdcp   ss_cold    Dead-zone gain 28 to 182% nominal, static phase 65 ps nominal, 51 ps sampled
-pfdcp   ff_hot     Dead-zone gain 96 to 113%, static phase 14.0 ps nominal, 11.8 ps sampled
-pfdcp   ss_rc_low  Dead-zone gain 109 to 125%, static phase 33.3 ps nominal, 34.9 ps sampled
-pfdcp   ff_rc_high Dead-zone gain 71 to 151%, static phase 19.0 ps nominal, 2.5 ps sampled
+pfdcp   ss_cold    Dead-zone gain 110 to 118%, static phase 30.4 ps nominal, 26.9 ps sampled
+pfdcp   ff_hot     Dead-zone gain 108 to 114%, static phase 15.1 ps nominal, 15.1 ps sampled
+pfdcp   ss_rc_low  Dead-zone gain 108 to 116%, static phase 33.7 ps nominal, 33.5 ps sampled
+pfdcp   ff_rc_high Dead-zone gain 106 to 116%, static phase 14.8 ps nominal, 11.2 ps sampled
+model   ss_cold    Crossover 2.13 to 2.67 MHz, margin 67.7 to 68.8°, relock 560 to 920 ns,
+                   jitter 14.9 ps
+model   ff_hot     Crossover 2.09 to 2.81 MHz, margin 65.2 to 65.5°, relock 920 to 940 ns,
+                   jitter 7.2 ps
+model   ss_rc_low  Crossover 2.29 to 2.79 MHz, margin 65.0 to 65.4°, relock 920 to 940 ns,
+                   jitter 9.7 ps, two rail assertions (below)
+model   ff_rc_high Crossover 2.20 to 2.81 MHz, margin 67.4 to 68.8°, relock 900 to 960 ns,
+                   jitter 7.6 ps
 ======= ========== ============================================================================
 
-Every range, overlap, step, divider and filter row holds at the crossings. The dead-zone row is
-missed at ss_cold (code 0 gives 182, 54 and 28% at 0.3, 0.5 and 0.7·VDD) and at ff_rc_high
-(150.7%). The ring's gain misses the ``ring_gain`` row at every crossing (197 to 431 MHz/V) and its
-spread misses ``ring_gain_spread`` at all but ss_rc_low. The nominal static phase at ss_cold
-reached 65 ps, where the row is judged on the samples. The bias falls to 6.19 µA at the slow and
-cold crossing, a spread that belongs to the beta multiplier itself. The lock run, the wake bench,
-the pump bench, the model and 11 of the 12 mismatch samples were not run at the crossings, and the
-ring's current converter has not been run there.
+Every range, overlap, step, divider, filter, dead-zone, static phase and dummy row holds at the
+crossings, and the model's crossover and margin hold as well, because the gain calibration follows
+the ring's gain. The ring's gain itself misses ``ring_gain`` at three crossings (202 to 483 MHz/V)
+and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. The model's jitter estimate
+is 14.9 ps at ss_cold against 12 ps, almost all of it from the ring (L(1 MHz) −80.6 dBc/Hz). At
+ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulls the model's vctl 6.7 mV
+below ground during the boosted pulses, which its rail assertion reports. Each of these stands in
+``signoff/pending`` as a case. The bias falls to 6.19 µA at the slow and cold crossing, a spread
+that belongs to the beta multiplier itself. The lock run, the wake bench, the pump bench and 11 of
+the 12 mismatch samples were not run at the crossings.
 
 10. Open items
 ==============
@@ -601,19 +623,17 @@ reason, and CI prints that list. The main items are listed here.
   layout fault, and the logic's stock OpenROAD flow with its route and slack rows.
 * The logic acts only around the model. The transistor loop runs with its controls from the
   testbench in the logic's order.
-* Not met: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at tt and ss_hot,
-  ``logic_failures`` (3), and the stretch row ``jitter_stretch``. The ring misses the −92 dBc/Hz
-  target of the review.
-* Not run in full: the 12-sample ``static_phase`` and ``dead_zone`` runs on the current pump,
-  ``dummy_recovery`` at 0.7·VDD at tt and ff_cold, ``pump_on`` at ss_hot and ff_cold, the power
-  row with the current ring, and the noise estimate inside the model bench on the current ring.
-* The dead-zone row is missed at the ss_cold and ff_rc_high crossings, and the gain rows at every
-  crossing.
-* The boost-off kick of the pump costs the transistor loop about 100 ns at tt. Its device is not
-  found.
+* Not met: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at every corner, the loop bench's
+  work goal at ff_cold (0.2% over), and the stretch row ``jitter_stretch`` at tt and ss_hot. The
+  ring misses the −92 dBc/Hz target of the review (−84.7 dBc/Hz at tt).
+* The relock row is met with no margin at ss_hot (1000 ns). The boost-off kick of the pump, 15 to
+  17 fC at the edge and 9 to 33 fC after it, holds every relock back by about 500 ns, and its
+  device is not found.
+* At the crossings the ring's gain rows miss, the model's jitter estimate reaches 14.9 ps at
+  ss_cold, and a relock at ss_rc_low drives the model's vctl to the ground rail (section 9).
+* The detector-and-pump bench has no boosted case.
 * The planted fault that removes the detector's reset delay is not caught. Without its delay chain
-  the detector's own reset loop still gives t_on well over the pump's turn-on, so no dead zone
-  appears. It was last measured on the previous pump, and the pump is not slowed to catch it. The
-  fault ``logic_carry_dropped`` is caught on hand-made parameter sets (4 failures) and has not been
-  run on the measured files. The fault ``lf_boost_gate_swapped`` drops the crossover to 1.39 to
-  1.54 MHz in scratch admittance runs, and has not been run through the model bench.
+  the detector's own reset loop still gives a reset pulse well over the pump's turn-on, so the
+  dead-zone gain stays at 107 to 125%, and the pump is not slowed to catch it. The faults
+  ``logic_carry_dropped`` (4 failures on the logic bench) and ``lf_boost_gate_swapped`` (crossover
+  1.42 to 1.51 MHz at tt on the model bench) are caught.

@@ -78,6 +78,10 @@ Each note gives what failed, its cause and the fix.
   A lower cascode bias gives 127%.
 * The pump took 195 ns to restart after ``en`` while its reference loop slewed from VDD. ``en``
   now gates only the array's gates, and the pump restarts in 69 ns.
+* The planted fault that removes the reset delay left the delay chain's wires and its
+  ``both_delayed`` label on the sheet, so xschem reported two undriven nets and exited 10. The
+  netlist was still written, so runs by hand went on, but the sign-off counted the build as failed.
+  The patch now removes those wires too, and the patched sheet netlists with exit 0.
 
 5. Ring oscillator
 ==================
@@ -120,6 +124,10 @@ Each note gives what failed, its cause and the fix.
   hundreds of cycles, and band 31 runs up to 0.2% faster after 400 cycles than in its first
   cycles (0.4% slower after a wake from standby). The search rows now use 400-cycle runs read over
   the last 100 cycles. The script fails the bench if the window before differs by more than 0.1%.
+* The first crossing run of the ring at ss_cold was voided by a failed measure. The settled runs
+  are sized from the period of the first cycles, and at ss, 1.71 V and −40 °C the ring settles
+  slower than it starts, so the first try stopped short of its 400th edge and left an error line
+  before the longer retry. The settled runs are now 10% longer than the first cycles ask for.
 * The gain spread moved by up to 0.8 point with the time step, because the gain is a difference of
   frequencies 0.05·VDD apart and the 0.3 and 0.7·VDD points came from sweep runs at period/50. The
   Kvco band now gets six runs at period/100 read over rises 10 to 40, within 0.06 point of a 5 ps

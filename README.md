@@ -27,11 +27,10 @@ detects lock and loss of lock, and holds the calibration through standby.
 
 ## Results
 
-The figures below come from the runs of each bench at tt, ss_hot and ff_cold on the committed
-sheets, made one bench at a time with `signoff sim` (the datasheet, section 3, names each run).
-Schematic figures are taken with junction areas and estimated wire loads, and model figures come
-from the loop model on parameters measured from the schematic blocks at the same corner. The
-12-sample static phase run was made at ss_hot only, and CI runs it at every corner.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of the committed
+sheets (the datasheet, section 3, names each bench). Schematic figures are taken with junction
+areas and estimated wire loads, and model figures come from the loop model on parameters measured
+from the schematic blocks at the same corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -46,8 +45,8 @@ from the loop model on parameters measured from the schematic blocks at the same
 | Relock from standby, worst | ≤ 1000 ns | 920 | 1000 | 300 | `model`, model | met, no margin at ss_hot |
 | Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.00 | 10.73 | 7.32 | `model`, model (estimate) | met |
 | Model against transistors | ≤ 20 % | 31.5 | 27.5 | 21.5 | `loop`, model | not met |
-| Static phase error | ≤ 60 ps | 21.1 (nominal) | 49.2 (12 samples) | 16.3 (nominal) | `pfdcp`, schematic | met on the runs made |
-| Dead-zone gain | 50 to 150 % | 107 to 117 | 109 to 118 | 105 to 113 | `pfdcp`, schematic | met |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 32.3 | 49.2 | 22.3 | `pfdcp`, schematic | met |
+| Dead-zone gain | 50 to 150 % | 107 to 116 | 110 to 117 | 105 to 113 | `pfdcp`, schematic | met |
 | Lock, last 10 reference cycles | ≤ 100 ps | 27.1 | 62.3 | 14.3 | `loop`, whole loop on transistors | met |
 | Phase error at start | ≥ 1000 ps | 1255 | 1938 | 1811 | `loop`, whole loop on transistors | met |
 | Output over reference, less N | ±0.05 | −0.0030 | −0.0039 | −0.0020 | `loop`, whole loop on transistors | met |
@@ -55,7 +54,7 @@ from the loop model on parameters measured from the schematic blocks at the same
 | Power, buffer loaded | ≤ 14 mW | 4.85 | | | `loop`, whole loop on transistors | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
-| Pump on after enable | ≤ 5 ns | 0.43 | 0.57 | 0.32 | `wake`, schematic | met |
+| Pump on after enable | ≤ 5 ns | 0.43 | 0.56 | 0.32 | `wake`, schematic | met |
 | Logic bench failures | 0 | 0 of 27 cases | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
 | Logic flow, routing and slack | see the limits | not built | | | flow | not built |
@@ -97,7 +96,7 @@ Other targets are listed below.
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
-| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, into `build/crossings/` |
+| `make crossings` | Runs each block's shortest bench and the model bench at the crossings of the ranges, into `build/crossings/` |
 | `make check` | Runs the whole sign-off, as CI does |
 
 ## Repository

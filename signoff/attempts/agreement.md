@@ -17,3 +17,11 @@ the wake band and the mid-rail tap, 0.998 at tt, where the hand measurement of a
 0.993, and the worst cycle moved back to the first boosted cycles. A charge deficit of the pump on
 long boosted pulses (0.56 to 0.79 of the table charge while vctl swings, seen in a replay of the
 transistor run) is not modelled in any attempt.
+
+On the current ring sheet, with the switches of band bits 2 and 4 at half width, the method of
+attempt 3 gives 31.5% at tt, 27.5% at ss_hot and 21.5% at ff_cold (loop bench, schematic). A study
+of the tt run before that change found the worst cycle third: in its first boosted cycle the model
+corrected 419 ps of a 1310 ps start against 210 ps on transistors, with the model's vctl at 1.66 V
+during the pulse, past the ring table's end at 1.26 V, where the table is held flat and the model's
+ring follows vctl at once. The ring's response to such spikes and the pump current with vctl past
+the table are not modelled.
