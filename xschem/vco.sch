@@ -361,9 +361,9 @@ T {capacitor banks, unit 1.25 x 1.25 um (about 3.9 fF), binary weights} 1100 840
 T {Switches are 0.5 um wide per unit, except bits 2 and 4 at 0.25 um. An off switch loads
 its node with its drain capacitance through the MIM unit, and that fixed load sets the
 reach of band 31 at ss_hot. Bit 3 keeps 0.5 um because it is in circuit in the bands near
-1 GHz at tt, where a narrower switch raised the gain spread. Each on switch stays near a
-tenth of its unit's reactance in the bands that use it. The banks set the band step,
-about 3% at tt.} 2100 960 0 0 0.2 0.2 {}
+1 GHz at tt, where a narrower switch raised the gain spread. A 0.5 um switch keeps its on
+resistance under a tenth of the unit's reactance at 1.5 GHz, and the 0.25 um ones under a
+fifth. The banks set the band step, about 3% at tt.} 2100 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 940 0 0 {name=l96 lab=n1}
 N 1100 940 1200 940 {lab=n1}
 N 1200 940 1400 940 {lab=n1}
