@@ -118,17 +118,21 @@ foreach n 18 20 22
     alterparam s1=1
     alterparam s0=0
   end
+  * The step must resolve the divider's own edges, which do not speed up
+  * with the clock, so the top runs take about the lock runs' step in time.
+  * Halving it there moves the fdiv edges by less than 1% of a ck period.
   foreach clock 0 1
     if $clock = 0
       let period = 1/($n*50e6)
+      let dt = period/25
       set tag = lock
     else
       let period = $top
+      let dt = period/12.5
       set tag = top
     end
     alterparam per=$&period
     reset
-    let dt = period/25
     let stop = (3*$n + 8)*period
     tran $&dt $&stop 0 $&dt
     wrdata divider_{$n}_{$tag}.txt v(ck) v(fdiv) v(rst) v(vdd)

@@ -51,6 +51,7 @@ ikick3  vss stage3  pulse(0 0 1 5p 5p 10p 1)
 .csparam settle = {settle}
 .csparam charge = {charge}
 .csparam steps = {steps}
+.csparam kick_run = {kick_run}
 
 .ic v(stage1)=0
 
@@ -79,6 +80,7 @@ set ring = $curplot
 setplot const
 let period = {$ring}.measured
 destroy $ring
+rusage accept
 
 * ---- schedule --------------------------------------------------------------
 * Kicks take turns over the three stages, one every gap + 0.206 periods,
@@ -90,39 +92,34 @@ let tstop  = first + (3*count - 0.1)*spacing
 let tmax   = period/steps
 echo "kick_schedule $&period $&spacing $&first $&count"
 
-* ---- reference, one charge and twice the charge ----------------------------
-* The doubled run repeats only the first third of the schedule, enough to
-* check that the phase steps scale with the charge.
-let run = 0
-while run lt 3
-  let amp = run*charge/width
-  let td1 = first
-  let td2 = first + spacing
-  let td3 = first + 2*spacing
-  let per = 3*spacing
-  let tend = tstop
-  if run eq 2
-    let tend = first + (count - 0.1)*spacing
-  end
-  alter @ikick1[pulse] = [ 0 $&amp $&td1 5p 5p 10p $&per ]
-  alter @ikick2[pulse] = [ 0 $&amp $&td2 5p 5p 10p $&per ]
-  alter @ikick3[pulse] = [ 0 $&amp $&td3 5p 5p 10p $&per ]
-  tran $&tmax $&tend 0 $&tmax
-  if run eq 0
-    wrdata kicks_reference.txt v(stage1) v(stage2) v(stage3)
-  end
-  if run eq 1
-    wrdata kicks_single.txt v(stage1) v(stage2) v(stage3)
-  end
-  if run eq 2
-    wrdata kicks_double.txt v(stage1) v(stage2) v(stage3)
-  end
-  set kicked = $curplot
-  setplot const
-  destroy $kicked
-  let run = run + 1
+* ---- reference, one charge or twice the charge ----------------------------
+* kick_run 0, 1 and 2 are three decks that each measure the same period
+* first. The doubled run repeats only the first third of the schedule, enough
+* to check that the phase steps scale with the charge.
+let run = kick_run
+let amp = run*charge/width
+let td1 = first
+let td2 = first + spacing
+let td3 = first + 2*spacing
+let per = 3*spacing
+let tend = tstop
+if run eq 2
+  let tend = first + (count - 0.1)*spacing
 end
-echo "kick_runs 3"
+alter @ikick1[pulse] = [ 0 $&amp $&td1 5p 5p 10p $&per ]
+alter @ikick2[pulse] = [ 0 $&amp $&td2 5p 5p 10p $&per ]
+alter @ikick3[pulse] = [ 0 $&amp $&td3 5p 5p 10p $&per ]
+tran $&tmax $&tend 0 $&tmax
+if run eq 0
+  wrdata kicks_reference.txt v(stage1) v(stage2) v(stage3)
+end
+if run eq 1
+  wrdata kicks_single.txt v(stage1) v(stage2) v(stage3)
+end
+if run eq 2
+  wrdata kicks_double.txt v(stage1) v(stage2) v(stage3)
+end
+echo "kick_runs 1"
 rusage accept
 quit
 .endc

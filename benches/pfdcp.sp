@@ -7,11 +7,13 @@ pfdcp: detector, pump and filter charge against phase offset
 .param code = 0
 
 * ---- phase offsets (fdiv after ref), one per reference cycle ----------------
-* Cycles 0 and 1 settle the chain, cycles 2 to 12 are measured in this order.
-* Cycle 13 leads with fdiv by 2 ns, so the pump sinks alone for 2 ns.
-.param o2  = -200p  o3  = -100p  o4  = -40p  o5  = -20p  o6  = -10p
-.param o7  = 0      o8  = 10p    o9  = 20p   o10 = 40p   o11 = 100p  o12 = 200p
-.param o13 = -2n
+* Cycle 0 settles the chain, cycles 1 to 11 are measured in this order. A
+* second settle cycle moved no charge by more than 0.03 fC, but without any the
+* first measured cycle read 0.07 fC off.
+* Cycle 12 leads with fdiv by 2 ns, so the pump sinks alone for 2 ns.
+.param o1  = -200p  o2  = -100p  o3  = -40p  o4  = -20p  o5  = -10p
+.param o6  = 0      o7  = 10p    o8  = 20p   o9  = 40p   o10 = 100p  o11 = 200p
+.param o12 = -2n
 
 .param period = 20n  lead = 4n  edge = 80p  width = 10n
 
@@ -40,36 +42,36 @@ xn2 out b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends
 
 vref ref_source 0 pulse(0 {vdd} {lead} {edge} {edge} {width-edge} {period})
+* fdiv falls together with ref in every cycle, so that both falling ramps share
+* their breakpoints. The detector acts on rising edges only.
 vfdiv fdiv_source 0 pwl(
 + 0 0
-+ {lead}                 0  {lead+edge}                 {vdd}
-+ {lead+width}            {vdd}  {lead+width+edge}        0
-+ {lead+period}          0  {lead+period+edge}          {vdd}
-+ {lead+period+width}     {vdd}  {lead+period+width+edge} 0
-+ {lead+2*period+o2}     0  {lead+2*period+o2+edge}     {vdd}
-+ {lead+2*period+o2+width} {vdd}  {lead+2*period+o2+width+edge} 0
-+ {lead+3*period+o3}     0  {lead+3*period+o3+edge}     {vdd}
-+ {lead+3*period+o3+width} {vdd}  {lead+3*period+o3+width+edge} 0
-+ {lead+4*period+o4}     0  {lead+4*period+o4+edge}     {vdd}
-+ {lead+4*period+o4+width} {vdd}  {lead+4*period+o4+width+edge} 0
-+ {lead+5*period+o5}     0  {lead+5*period+o5+edge}     {vdd}
-+ {lead+5*period+o5+width} {vdd}  {lead+5*period+o5+width+edge} 0
-+ {lead+6*period+o6}     0  {lead+6*period+o6+edge}     {vdd}
-+ {lead+6*period+o6+width} {vdd}  {lead+6*period+o6+width+edge} 0
-+ {lead+7*period+o7}     0  {lead+7*period+o7+edge}     {vdd}
-+ {lead+7*period+o7+width} {vdd}  {lead+7*period+o7+width+edge} 0
-+ {lead+8*period+o8}     0  {lead+8*period+o8+edge}     {vdd}
-+ {lead+8*period+o8+width} {vdd}  {lead+8*period+o8+width+edge} 0
-+ {lead+9*period+o9}     0  {lead+9*period+o9+edge}     {vdd}
-+ {lead+9*period+o9+width} {vdd}  {lead+9*period+o9+width+edge} 0
-+ {lead+10*period+o10}   0  {lead+10*period+o10+edge}   {vdd}
-+ {lead+10*period+o10+width} {vdd}  {lead+10*period+o10+width+edge} 0
-+ {lead+11*period+o11}   0  {lead+11*period+o11+edge}   {vdd}
-+ {lead+11*period+o11+width} {vdd}  {lead+11*period+o11+width+edge} 0
-+ {lead+12*period+o12}   0  {lead+12*period+o12+edge}   {vdd}
-+ {lead+12*period+o12+width} {vdd}  {lead+12*period+o12+width+edge} 0
-+ {lead+13*period+o13}   0  {lead+13*period+o13+edge}   {vdd}
-+ {lead+13*period+o13+width} {vdd}  {lead+13*period+o13+width+edge} 0 )
++ {lead}                    0      {lead+edge}                 {vdd}
++ {lead+width}              {vdd}  {lead+width+edge}           0
++ {lead+period+o1}          0      {lead+period+o1+edge}       {vdd}
++ {lead+period+width}       {vdd}  {lead+period+width+edge}    0
++ {lead+2*period+o2}        0      {lead+2*period+o2+edge}     {vdd}
++ {lead+2*period+width}     {vdd}  {lead+2*period+width+edge}  0
++ {lead+3*period+o3}        0      {lead+3*period+o3+edge}     {vdd}
++ {lead+3*period+width}     {vdd}  {lead+3*period+width+edge}  0
++ {lead+4*period+o4}        0      {lead+4*period+o4+edge}     {vdd}
++ {lead+4*period+width}     {vdd}  {lead+4*period+width+edge}  0
++ {lead+5*period+o5}        0      {lead+5*period+o5+edge}     {vdd}
++ {lead+5*period+width}     {vdd}  {lead+5*period+width+edge}  0
++ {lead+6*period+o6}        0      {lead+6*period+o6+edge}     {vdd}
++ {lead+6*period+width}     {vdd}  {lead+6*period+width+edge}  0
++ {lead+7*period+o7}        0      {lead+7*period+o7+edge}     {vdd}
++ {lead+7*period+width}     {vdd}  {lead+7*period+width+edge}  0
++ {lead+8*period+o8}        0      {lead+8*period+o8+edge}     {vdd}
++ {lead+8*period+width}     {vdd}  {lead+8*period+width+edge}  0
++ {lead+9*period+o9}        0      {lead+9*period+o9+edge}     {vdd}
++ {lead+9*period+width}     {vdd}  {lead+9*period+width+edge}  0
++ {lead+10*period+o10}      0      {lead+10*period+o10+edge}   {vdd}
++ {lead+10*period+width}    {vdd}  {lead+10*period+width+edge} 0
++ {lead+11*period+o11}      0      {lead+11*period+o11+edge}   {vdd}
++ {lead+11*period+width}    {vdd}  {lead+11*period+width+edge} 0
++ {lead+12*period+o12}      0      {lead+12*period+o12+edge}   {vdd}
++ {lead+12*period+width}    {vdd}  {lead+12*period+width+edge} 0 )
 
 xdrive_ref  ref_source  ref  vdd 0 driver
 xdrive_fdiv fdiv_source fdiv vdd 0 driver
@@ -91,12 +93,10 @@ xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 .ic v(vctl)={vfrac*vdd}
 
 * ---- simulator tolerance ----------------------------------------------------
-* The charge a cycle near zero offset is set by the truncation-error tolerance
-* across each pump pulse, not by the step limit. At the default reltol and
-* trtol a 10 ps step left it up to 0.22 fC off a reltol 1e-5 run, which read
-* the code 0 dead-zone gain at tt as 84% against 111%. These values hold every
-* charge within 0.06 fC of that run at the three corners. They are given as a
-* dot option, because the reset before each code drops options set in .control.
+* The charge of each pump pulse is set by the truncation-error tolerance across
+* the pulse. At the default trtol, or at reltol 1e-3, charges at ff_cold move by
+* 0.1 to 0.3 fC from a reltol 1e-5 run. These are given as a dot option, because
+* the reset before each code drops options set in .control.
 .option reltol=1e-4 trtol=1
 
 .control
@@ -106,44 +106,51 @@ set num_threads=1
 set ok = 1
 
 * ---- charge and offset of each measured cycle, at each code -----------------
-* The step limit acts between pulses only. At 100 ps every charge stays within
-* 0.06 fC of the reference, where 150 and 200 ps reach 0.1 fC at ff_cold.
+* The step limit only lets the quiet part of a cycle pass in a few steps. The
+* tolerance above sets the steps across each pulse.
 set dummy_mv = 0
 set dummy_end_mv = 0
 foreach pick 0 31
   alterparam code = $pick
   reset
-  tran 1p 284n 0 100p
+  tran 1p 263n 0 1n
 
   let count = 11
   let offset = vector(count)
   let charge = vector(count)
   let half = 0.5*v(vdd)[0]
   let t_end = time[length(time) - 1]
+
+  * The charge is read off the running trapezoidal integral of the probe
+  * current, the rule the simulator integrates with. meas integ switches to
+  * Simpson's rule wherever three steps are equal, and across the corners of a
+  * pump pulse that read up to 0.28 fC off at a 400 ps step limit.
+  let delivered = integ(i(vprobe))
   let k = 0
   while k < count
-    let cycle = k + 2
+    let cycle = k + 1
     let t_from = 4n + 20n*cycle - 2n
     let t_to = t_from + 20n
-    let qk = 1e9
+    let q_from = 1e9
+    let q_to = 1e9
     let tr = -1
     let tf = -1
-    meas tran qk integ i(vprobe) from=$&t_from to=$&t_to
+    meas tran q_from find delivered at=$&t_from
+    meas tran q_to find delivered at=$&t_to
     let rise = cycle + 1
     meas tran tr when v(ref)=$&half rise=$&rise
     meas tran tf when v(fdiv)=$&half rise=$&rise
-    * integ returns zero for a window past the end, so check the window as well
-    if t_to > t_end or qk > 1e8 or tr < 0 or tf < 0
+    if t_to > t_end or q_from > 1e8 or q_to > 1e8 or tr < 0 or tf < 0
       set ok = 0
     end
-    let charge[k] = qk
+    let charge[k] = q_to - q_from
     let offset[k] = tf - tr
     let k = k + 1
   end
 
-  * dummy against vctl from the down edge of cycle 13 to the next ref edge,
+  * dummy against vctl from the down edge of cycle 12 to the next ref edge,
   * and what is left of it at that edge
-  let t_down = 4n + 20n*13 - 2n
+  let t_down = 4n + 20n*12 - 2n
   let t_next = t_down + 20n
   let excursion = -1
   let residual = -1

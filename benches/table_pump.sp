@@ -33,6 +33,15 @@ xvco    out vss vss vss vss vss vss ibias_vco ck vdd vss                 vco
 set num_threads=1
 set numdgt = 9
 
+* ---- solver ------------------------------------------------------------------
+* In HSPICE compatibility mode (the sign-off's .spiceinit) ngspice solves
+* every point of a dc sweep as a new operating point from the junction guess,
+* not from the previous point. From there, Newton and gmin stepping both fail
+* on the pump's replica loop (gate_up, through XMP_ref_cas, to ref_node), so
+* each point goes straight to source stepping. The currents differ from the
+* gmin-stepped ones by 6e-5 of their value at most (tt, ss_hot and ff_cold).
+option noopiter gminsteps=0
+
 * ---- one sweep per code, boost and direction ----------------------------------
 * Each sweep starts from its own operating point. A staircase in one
 * transient is no cheaper, because a code step rings for about 100 ns.

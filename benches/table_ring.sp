@@ -41,7 +41,7 @@ cpck    pckb vss 5f
 .csparam g0 = {g0}  g1 = {g1}  g2 = {g2}  g3 = {g3}  g4 = {g4}
 .csparam g5 = {g5}  g6 = {g6}  g7 = {g7}  g8 = {g8}
 .csparam target_a = {target_a}  target_b = {target_b}  target_c = {target_c}
-.csparam row_band = {row_band}  row_mid = {row_mid}
+.csparam row_band = {row_band}
 .ic v(xvco.n1)=0
 
 .control
@@ -81,10 +81,17 @@ let bad     = 0
 * period bounds the next one. A run that finds too few edges is repeated once
 * at twice the length.
 * With row_band -2 only the mid-rail tap runs. With row_band 0 to 31 only
-* that band's window runs, from the mid-rail frequency row_mid of an earlier
-* run, so its runs are the same as in a run of every band.
+* that band's window runs, from the mid-rail column that an earlier run left
+* in ring_mid.raw. The column is read from the binary rawfile, because a
+* printed or .param value loses the last bits of the frequency that sets the
+* window's step, and then its runs would differ from a run of every band.
 if row_band ge 0
-  let table[9*row_band + 4] = row_mid
+  load ring_mid.raw
+  set mids = $curplot
+  setplot const
+  let column = {$mids}.table
+  destroy $mids
+  let table[9*row_band + 4] = column[9*row_band + 4]
   let reach[row_band] = 1
 end
 let pass = 0
@@ -204,6 +211,10 @@ while band lt 32
 end
 echo ring_vctl $&grid
 echo ring_failures $&bad
+if row_band lt 0
+  set filetype = binary
+  write ring_mid.raw table
+end
 rusage all
 quit
 .endc

@@ -79,10 +79,11 @@ while job lt 102
     let rise1 = skip
     let rise2 = last
     let steps = 50
-    let slack = 1
     if band eq 0
       let period = 3n
     end
+    let step_period = period
+    let run_period  = period
   else
     if job eq 96
       let err = abs(fmid - 1)
@@ -101,8 +102,20 @@ while job lt 102
     let rise1 = kskip
     let rise2 = klast
     let steps = 100
-    let slack = 1.3
-    let period = kperiod
+    let step_period = kperiod
+
+    * The run length comes from the sweep's frequency of this band at this
+    * control voltage, on the chord between its sweep points, plus 6%. That
+    * leaves 7% after the last rise at ss and -40 C, where the ring slows as
+    * it runs, and about 10% at the other corners.
+    let fk = f_ghz[32 + kband]
+    if frac lt 0.5
+      let fk = f_ghz[kband] + (fk - f_ghz[kband])*(frac - 0.3)/0.2
+    end
+    if frac gt 0.5
+      let fk = fk + (f_ghz[64 + kband] - fk)*(frac - 0.5)/0.2
+    end
+    let run_period = 1.06n/fk
   end
 
   alter vctl dc = frac*vd
@@ -118,8 +131,8 @@ while job lt 102
   let tries = 0
   let f = -1
   while tries lt 2
-    let tstop = (rise2 + 2)*period*slack*(1 + tries)
-    let tmax  = period/steps
+    let tstop = (rise2 + 1)*run_period*(1 + tries)
+    let tmax  = step_period/steps
     tran $&tmax $&tstop 0 $&tmax
     set run = $curplot
     let t1 = -1

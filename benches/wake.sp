@@ -7,20 +7,25 @@ wake: first pump pulse and control step after standby
 
 * ---- timing ------------------------------------------------------------------
 * Rising ref edges come at lead + k*period, and wake is the edge that ends
-* the standby cycles. The run starts from the standby operating point, so five
-* standby cycles give the same first pulse, pump turn-on and control step as
-* fifty (tt, within 0.2 ps and 0.01 mV) at half the cost.
-.param period = 20n  lead = 10n  edge = 80p  cycles = 5
+* the standby cycles. The run starts from the standby operating point, so
+* three standby cycles are enough.
+.param period = 20n  lead = 10n  edge = 80p  cycles = 3
 .param wake   = {lead + cycles*period}
 * rst and preset follow the wake edge as logic clocked by ref would
 .param release = {wake + 300p}
 .param enable  = {wake + 5n}
-* the ring and the divider's clock start two reference cycles before wake
-.param start   = {wake - 2*period}
+* The ring and the divider's clock start 5 ns before wake, not two reference
+* cycles before it as the ring's enable does in the loop. The ring only loads
+* vctl and the bias here, and the divider needs two ck edges while rst is
+* high. At a 5 ps step this start and three standby cycles give the same
+* figures as the enable's start and five standby cycles, within 0.1 ps and
+* 0.001 mV at tt, ss_hot and ff_cold.
+.param start   = {wake - 5n}
 * The ck phase puts the first fdiv edge on the next ref edge at tt. Any other
 * ring phase moves that edge by up to one ck period.
 .param skew    = 500p
-.param stop    = {wake + 3*period}
+* the run ends 1 ns after the control step is read
+.param stop    = {wake + 2.5*period + 1n}
 .csparam wake = {wake}  period = {period}  stop = {stop}  supply = {vdd}
 
 * ---- supplies and static controls --------------------------------------------
@@ -85,7 +90,8 @@ von on_out 0 {0.5*vdd}
 set num_threads=1
 save ref fdiv up dn vctl pfd_en cp_en i(von)
 * A tight truncation limit holds the pulse widths within a few ps of a 5 ps
-* step, so the standby part can run at a 100 ps step.
+* step, so the standby part can run at a 100 ps step. At trtol=2 the first
+* pulse and offset move by 3 ps and the pump turn-on by 15 ps.
 option trtol=1
 tran 5p $&stop 0 100p
 

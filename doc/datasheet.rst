@@ -138,11 +138,11 @@ vco     Ring bench, every corner
 model   Model bench, every corner (``make params``)
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
 pfdcp   Nominal at every vfrac and corner, 12 samples at ss_hot and every vfrac (reltol
-        1e-4, trtol 1, 100 ps step)
+        1e-4, trtol 1, 1 ns step limit, charge from the running trapezoidal integral)
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
-wake    Wake bench at tt with five standby cycles, every corner with fifty
+wake    Wake bench, every corner
 logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of ``make params``
 ======= =================================================================================
 
@@ -165,6 +165,13 @@ band residual allows. Kvco is the local slope of the ring table there, Icp the m
 down currents at that vctl, and Z the impedance measured at vctl with the pump and ring attached,
 with the sampling lag included. Relock is run in the model from standby, in the bands on either
 side of each target. Its figures are listed below.
+
+The bench runs its decks three at a time. The ring table runs as its mid-rail column and one run
+a band row, each pump code is a run of its own, and the kick reference run of the noise budget
+starts at the band that the calibration rule picks for N = 20, before the cold start confirms it.
+The printed figures do not depend on the order in which the runs finish. Past the ends of the pump
+table's grid (0.05 and 0.95·VDD) the model takes the up current linearly to zero at VDD and the
+down current to zero at ground.
 
 =============================== ============ ============ ============
 Quantity (model bench)          tt           ss_hot       ff_cold
@@ -597,7 +604,7 @@ model   ss_cold    Crossover 2.13 to 2.67 MHz, margin 67.7 to 68.8°, relock 560
 model   ff_hot     Crossover 2.09 to 2.81 MHz, margin 65.2 to 65.5°, relock 920 to 940 ns,
                    jitter 7.2 ps
 model   ss_rc_low  Crossover 2.29 to 2.79 MHz, margin 65.0 to 65.4°, relock 920 to 940 ns,
-                   jitter 9.7 ps, two rail assertions (below)
+                   jitter 9.7 ps, two rail assertions before the pump fix (below)
 model   ff_rc_high Crossover 2.20 to 2.81 MHz, margin 67.4 to 68.8°, relock 900 to 960 ns,
                    jitter 7.6 ps
 ======= ========== ============================================================================
@@ -607,9 +614,11 @@ crossings, and the model's crossover and margin hold as well, because the gain c
 the ring's gain. The ring's gain itself misses ``ring_gain`` at three crossings (202 to 483 MHz/V)
 and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. The model's jitter estimate
 is 14.9 ps at ss_cold against 12 ps, almost all of it from the ring (L(1 MHz) −80.6 dBc/Hz). At
-ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulls the model's vctl 6.7 mV
-below ground during the boosted pulses, which its rail assertion reports. Each of these stands in
-``signoff/pending`` as a case. The bias falls to 6.19 µA at the slow and cold crossing, a spread
+ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulled the model's vctl 6.7 mV
+below ground during the boosted pulses, because the model then held the pump current flat below
+the table's grid. With the current taken to zero at the rails, a rerun of that relock on the
+crossing's saved parameter file gives the same 940 ns and no assertion. The ring gain and jitter
+misses stand in ``signoff/pending`` as cases. The bias falls to 6.19 µA at the slow and cold crossing, a spread
 that belongs to the beta multiplier itself. The lock run, the wake bench, the pump bench and 11 of
 the 12 mismatch samples were not run at the crossings.
 
@@ -629,8 +638,8 @@ reason, and CI prints that list. The main items are listed here.
 * The relock row is met with no margin at ss_hot (1000 ns). The boost-off kick of the pump, 15 to
   17 fC at the edge and 9 to 33 fC after it, holds every relock back by about 500 ns, and its
   device is not found.
-* At the crossings the ring's gain rows miss, the model's jitter estimate reaches 14.9 ps at
-  ss_cold, and a relock at ss_rc_low drives the model's vctl to the ground rail (section 9).
+* At the crossings the ring's gain rows miss and the model's jitter estimate reaches 14.9 ps at
+  ss_cold (section 9).
 * The detector-and-pump bench has no boosted case.
 * The planted fault that removes the detector's reset delay is not caught. Without its delay chain
   the detector's own reset loop still gives a reset pulse well over the pump's turn-on, so the

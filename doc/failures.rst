@@ -47,6 +47,10 @@ Each note gives what failed, its cause and the fix.
 * The divider bench searched for its highest clock in steps, took over 6 CPU minutes at tt and
   needed two figures that could fail. It now measures the ring's band 31 at 0.7·VDD and counts
   once at 1.25 times that frequency, in about 3 minutes.
+* The divider's top-clock runs used a step of period/25 of a 1.5 to 2.5 GHz clock, half the lock
+  runs' step in time. At period/12.5 the fdiv edges move by 2.05 ps or less (0.4% of the period)
+  and every count is the same, so the top runs now use it. The lock runs keep period/25, because
+  at ff_cold a step of period/12.5 there cost more Newton iterations than it saved.
 
 4. Detector and pump
 ====================
@@ -132,6 +136,10 @@ Each note gives what failed, its cause and the fix.
   frequencies 0.05·VDD apart and the 0.3 and 0.7·VDD points came from sweep runs at period/50. The
   Kvco band now gets six runs at period/100 read over rises 10 to 40, within 0.06 point of a 5 ps
   step.
+* The ring bench's sweep and Kvco runs were about a third longer than the edges they read. The
+  sweep runs now end one estimated period after the ninth rise, and the Kvco runs take their
+  length from the sweep's frequency at each control voltage. The figures are the same to the last
+  printed digit, and the bench takes 8% fewer Newton iterations.
 
 6. Closed loop and lock run
 ===========================
@@ -183,6 +191,20 @@ Each note gives what failed, its cause and the fix.
 * The crossing runs called ngspice without the sign-off's .spiceinit, so fingered devices took
   another model bin than in the sign-off (one ss_hot sample read 31.0 ps of static phase against
   49.2 ps). ``benches/crossings.py`` now writes the sign-off's .spiceinit into every run folder.
+* The pump table's dc sweeps spent about 3 of the model bench's 10 CPU minutes at tt in gmin
+  stepping, at nearly every point. In HSPICE compatibility mode ngspice solves each point of a dc
+  sweep as a new operating point from the junction guess, and from there Newton and dynamic gmin
+  stepping both fail on the pump's replica loop (through XMP_ref_cas). The deck now goes straight
+  to source stepping, which cut the pump tables' iterations by 73% at tt, 38% at ss_hot and 59% at
+  ff_cold. The currents moved by 5.6e-5 of their value at most (scratch runs of table_pump.sp,
+  schematic).
+* The model and loop benches ran their decks one after another (587 s and 1119 s at tt in CI),
+  and the planted filter fault, which reruns the model bench at three corners two at a time, took
+  934 s. The benches now run three decks at a time, with the ring table split into its mid-rail
+  column and one run a band row. A row run reads the column from a binary rawfile, because a
+  printed or ``.param`` value lost the last bits of the frequency that sets the row's step. The
+  benches took 229 s and 1025 s at tt on a loaded machine, with the same figures except those from
+  the pump rows, which moved in the fifth digit (``signoff sim``, tt, schematic).
 
 7. Wake bench
 =============
@@ -253,9 +275,24 @@ Each note gives what failed, its cause and the fix.
   drops options set there. The deck sets ``.option reltol=1e-4 trtol=1`` and a 100 ps step limit
   now, which holds every charge within 0.06 fC of the reference at six corner points and three
   ss_hot samples, and takes a run at tt from 163 to 50 CPU seconds.
+* Most of that error was the measurement, not the simulation. ``meas integ`` applies Simpson's
+  rule wherever two or three steps are equal, and across the corners of a pump pulse at the step
+  limit it read each cycle's charge up to 0.22 fC off (10 ps step, default tolerance, tt) and
+  0.28 fC off (400 ps step, trtol 1, ff_cold). The trapezoidal integral of the same probe current
+  was within 0.03 and 0.013 fC of the reference. The deck reads the charge off the running
+  trapezoidal integral now, which allows a 1 ns step limit, one settle cycle and a 263 ns
+  transient. A run takes 35% fewer Newton iterations, and every charge stays within 0.033 fC of a
+  reltol 1e-5 run at all nine corner and vfrac points and two samples (scratch runs of pfdcp.sp
+  with the sign-off's .spiceinit, schematic).
 * The wake bench ran fifty standby cycles before the wake edge. It starts from the standby
   operating point, so five give the same first pulse, pump turn-on and control step (tt, within
   0.2 ps and 0.01 mV) in 213 CPU seconds against 385.
+* The wake bench ran its ring and the divider's clock from the ring's enable, 40 ns before wake,
+  and stopped 10 ns after the control step was read. At a 5 ps step, three standby cycles with
+  both started 5 ns before wake and the run ended 1 ns after the control step give the same
+  figures within 0.1 ps and 0.001 mV at tt, ss_hot and ff_cold. The bench now runs that way in
+  39 to 40% fewer Newton iterations. At its own step the first offset moves by 1 to 3 ps, which is
+  the step's own noise: against the 5 ps run it was off by up to 2.1 ps before and 1.2 ps after.
 * The first ``cp_on_ns`` measure failed, because the normal current no longer depends on ``en``.
   The measuring pump holds boost high, so ``en`` admits the boost array and the current steps from
   Icp to 4·Icp.
@@ -282,9 +319,14 @@ Each note gives what failed, its cause and the fix.
   table in the first cycles at tt), because vctl swings about 0.5 V during the pulse. An extra
   C2 while the pump drives, from the measured up branch, gave 6.1% at tt but 20.7% at ss_hot,
   where the first pulses are down. It was taken out, and the down branch is not measured yet.
-* The ff_cold agreement run drove the model's vctl to 1.896 V in the first cycle and fired the
-  rails assertion. The model holds the pump current flat beyond the table's grid. Taking the
-  current to zero at the rails is open.
+* The ff_cold agreement run drove the model's vctl to 1.890 V in the first cycle and fired the
+  rails assertion, because the model held the pump current flat beyond the table's grid at
+  0.95·VDD. Past the grid the up current now falls linearly to zero at VDD and the down current
+  to zero at ground. Replayed against the saved transistor runs of the last CI, the assertion is
+  gone and the agreement moves from 21.5 to 20.7% at ff_cold and 27.5 to 27.1% at ss_hot (tt
+  unchanged). Every relock of the model bench at the three corners and the crossings is unchanged,
+  and the two rail assertions of the ss_rc_low crossing are gone (model reruns with the saved
+  parameter files).
 * The model bench stopped at ss_hot. The calibration at N = 22 set ``cal_fail``, because band 31
   settles at 1.059 GHz at the mid-rail preset, 3.7% under 1.1 GHz, while the ring bench, which reads
   the ring in its first cycles, gives 1.075 GHz and passes ``search_high``. Not fixed: the ring

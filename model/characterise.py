@@ -5,12 +5,16 @@
 
 import argparse
 import cmath
+import itertools
 import math
 import os
+import queue
 import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import FIRST_COMPLETED, Future, wait
 
 import numpy as np
 
@@ -53,8 +57,121 @@ TIMING_POINTS = re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)")
 ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)")
 
 
+# ngspice and Icarus processes that one command job runs at once
+WORKERS = 3
+
+
 class RunError(RuntimeError):
     pass
+
+
+class Runner:
+    """Jobs on WORKERS threads, the lowest priority number first and then in
+    the order submitted. Each job starts at most one child process at a time.
+    Results are kept by key, so the order in which jobs finish never shows."""
+
+    def __init__(self, workers=WORKERS):
+        self.waiting = queue.PriorityQueue()
+        self.jobs = {}
+        self.failed = Future()
+        self.calls = {}
+        self.unwanted = []
+        self.order = itertools.count()
+        self.lock = threading.Lock()
+        self.busy = 0
+        self.peak = 0
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, key, priority, function, *arguments):
+        with self.lock:
+            if key in self.jobs:
+                raise RunError(f"job {key} submitted twice")
+            self.calls[key] = (function, arguments)
+            future = Future()
+            self.jobs[key] = future
+            if any(unwanted(key) for unwanted in self.unwanted):
+                future.cancel()
+                future.set_running_or_notify_cancel()
+                return future
+        self.waiting.put((priority, next(self.order), future, function, arguments))
+        return future
+
+    def promote(self, key, priority):
+        """Queue a waiting job again at a lower priority number. The worker
+        that takes it first runs it, and the other entry is passed over."""
+        with self.lock:
+            future = self.jobs[key]
+            function, arguments = self.calls[key]
+        if not future.done() and not future.running():
+            self.waiting.put((priority, next(self.order), future, function, arguments))
+
+    def drop(self, unwanted):
+        """Cancel the jobs not started whose key unwanted(key) accepts, now
+        and when submitted later."""
+        with self.lock:
+            self.unwanted.append(unwanted)
+            futures = [future for key, future in self.jobs.items() if unwanted(key)]
+            for future in futures:
+                if not future.cancelled() and future.cancel():
+                    future.set_running_or_notify_cancel()
+
+    def has(self, key):
+        with self.lock:
+            return key in self.jobs
+
+    def result(self, key):
+        """The job's result, or the first failure of any job as soon as there
+        is one, so that a failed run stops the command early."""
+        with self.lock:
+            if key not in self.jobs:
+                raise RunError(f"no job {key}")
+            future = self.jobs[key]
+        if future.cancelled():
+            raise RunError(f"job {key} was dropped")
+        wait([future, self.failed], return_when=FIRST_COMPLETED)
+        if future.done():
+            return future.result()
+        return self.failed.result()
+
+    def work(self):
+        while True:
+            _, _, future, function, arguments = self.waiting.get()
+            if future is None:
+                return
+            with self.lock:
+                if future.running() or future.done() or not future.set_running_or_notify_cancel():
+                    continue
+                self.busy += 1
+                self.peak = max(self.peak, self.busy)
+            try:
+                result = function(*arguments)
+            except BaseException as error:
+                future.set_exception(error)
+                with self.lock:
+                    if not self.failed.done():
+                        self.failed.set_exception(error)
+            else:
+                future.set_result(result)
+            finally:
+                with self.lock:
+                    self.busy -= 1
+
+    def close(self):
+        """Cancel the jobs not started, wait for the rest and raise the first
+        failure of any job that ran, needed or not."""
+        with self.lock:
+            futures = list(self.jobs.items())
+        for _, future in futures:
+            future.cancel()
+        for _ in self.threads:
+            self.waiting.put((math.inf, next(self.order), None, None, None))
+        for thread in self.threads:
+            thread.join()
+        for key, future in futures:
+            if not future.cancelled() and future.exception() is not None:
+                raise future.exception()
 
 
 def log(text):
@@ -101,16 +218,20 @@ def snapshot(cells, folder):
     return path
 
 
-def run(setup, name, values=None, tag=None):
+POINTS_LOCK = threading.Lock()
+
+
+def run(setup, name, values=None, tag=None, inputs=()):
     """Run benches/NAME.sp and add its accepted time points to the count."""
     os.environ.setdefault("ROOT", ROOT)
     try:
-        output = decks.run_deck(name, setup.folder, setup.header, setup.cells, values, tag)
+        output = decks.run_deck(name, setup.folder, setup.header, setup.cells, values, tag, inputs)
     except decks.DeckError as error:
         raise RunError(str(error)) from None
     counts = TIMING_POINTS.findall(output)
     if counts:
-        setup.points += int(counts[-1])
+        with POINTS_LOCK:
+            setup.points += int(counts[-1])
     return output
 
 
@@ -164,14 +285,15 @@ def ring_grid(vdd, taps):
 
 ROWS_IN_REACH = -1
 NO_ROWS = -2
+MID_RAW = "ring_mid.raw"
 
 
-def ring_run(setup, grid, targets, row_band, row_mid=0.0, tag="table_ring"):
+def ring_run(setup, grid, targets, row_band, tag="table_ring", inputs=()):
     targets = list(targets) + [targets[-1]] * (3 - len(targets))
     values = {f"g{index}": float(level) for index, level in enumerate(grid)}
     values.update(target_a=float(targets[0]), target_b=float(targets[1]), target_c=float(targets[2]),
-                  row_band=int(row_band), row_mid=float(row_mid))
-    output = run(setup, "table_ring", values, tag=tag)
+                  row_band=int(row_band))
+    output = run(setup, "table_ring", values, tag=tag, inputs=inputs)
     table = rows(output, "ring", 32, len(grid) + 1)
     (failures,), = rows(output, "ring_failures", 1, 1)
     if failures:
@@ -192,18 +314,70 @@ def ring_table(setup, grid, targets, rows_in_reach=True):
     return frequency
 
 
+def raw_vector(path, name):
+    """One real vector of an ngspice binary rawfile, as written."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError:
+        raise RunError(f"no rawfile {path}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    lines = head.decode("ascii", "replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    names = [line.split()[1] for line in lines if line.startswith("\t")]
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RunError(f"{path}: no variable or point count") from None
+    if not marker or fields.get("Flags", "").strip() != "real" or len(names) != count or name not in names:
+        raise RunError(f"{path}: not a real binary rawfile holding {name}")
+    if len(body) != 8 * count * points:
+        raise RunError(f"{path}: {len(body)} bytes for {count} vectors of {points} points")
+    return np.frombuffer(body, dtype="<f8").reshape(points, count)[:, names.index(name)].copy()
+
+
+def exact_mids(setup, tag="table_ring"):
+    """Mid-rail column as the ring deck holds it, before its print rounds it."""
+    table = raw_vector(os.path.join(setup.folder, tag, MID_RAW), "table")
+    if table.size != 32 * len(GRID):
+        raise RunError(f"ring: {table.size} values in {MID_RAW}")
+    return table.reshape(32, len(GRID))[:, MID]
+
+
+def reach_bands(mids, targets):
+    """Bands whose whole row the ring deck runs: the nearest either side of
+    each target at mid-rail, and one more beyond each, as the deck picks them."""
+    targets = list(targets) + [targets[-1]] * (3 - len(targets))
+    reach = set()
+    for target in targets:
+        below = max((band for band in range(32) if mids[band] <= target), default=-1)
+        above = min((band for band in range(32) if mids[band] >= target), default=-1)
+        if below >= 0:
+            reach.update(band for band in (below - 1, below) if band >= 0)
+        if above >= 0:
+            reach.update(band for band in (above, above + 1) if band <= 31)
+    return sorted(reach)
+
+
+def ring_row_run(setup, grid, band, mid_tag="table_ring"):
+    """Band's whole row, run from the mid-rail column of an earlier run."""
+    return ring_run(setup, grid, [0.0], band, tag=f"table_ring_{band}",
+                    inputs=[os.path.join(setup.folder, mid_tag, MID_RAW)])
+
+
+def merge_row(frequency, band, row):
+    """The table with band's row from its own run added."""
+    frequency = np.array(frequency, dtype=float)
+    others = np.delete(row, band, axis=0)
+    if np.any(others != 0) or np.any(row[band] <= 0) or row[band, MID] != frequency[band, MID]:
+        raise RunError(f"ring: the run of band {band} gave other bands or lost its mid-rail point")
+    frequency[band] = row[band]
+    return frequency
+
+
 def ring_row(setup, grid, frequency, band):
     """The table with band's whole row added, run from its mid-rail point."""
-    frequency = np.array(frequency, dtype=float)
-    row = ring_run(setup, grid, [0.0], band, frequency[band, MID], tag=f"table_ring_{band}")
-    others = np.delete(row, band, axis=0)
-    if np.any(others != 0) or np.any(row[band] <= 0) or not math.isclose(row[band, MID], frequency[band, MID],
-                                                                         rel_tol=1e-8):
-        raise RunError(f"ring: the run of band {band} gave other bands or lost its mid-rail point")
-    mid = frequency[band, MID]
-    frequency[band] = row[band]
-    frequency[band, MID] = mid
-    return frequency
+    return merge_row(frequency, band, ring_row_run(setup, grid, band))
 
 
 def full_bands(frequency):
@@ -247,22 +421,27 @@ def window_count(frequency, n, window):
     return math.floor(window * frequency / (n * F_REF) + 1e-9)
 
 
+def coarse_search(mid, n):
+    """Band of the successive approximation on the 128-cycle mid-rail count."""
+    mid = np.asarray(mid, dtype=float)
+    if mid.shape != (32,) or not np.all(mid > 0):
+        raise RunError("band search: needs 32 positive mid-rail frequencies")
+    trial, bit = 16, 16
+    while True:
+        result = trial if window_count(mid[trial], n, SEARCH_WINDOW) <= SEARCH_WINDOW else trial & ~bit
+        if bit == 1:
+            return result
+        bit >>= 1
+        trial = result | bit
+
+
 def band_search(mid, n):
     """Band that pll_ctrl's search keeps: a successive approximation on the
     128-cycle mid-rail count, then 512-cycle counts from its result towards
     the target while each band reads no farther and on the same side. The
     error is returned in counts of the 128-cycle window."""
     mid = np.asarray(mid, dtype=float)
-    if mid.shape != (32,) or not np.all(mid > 0):
-        raise RunError("band search: needs 32 positive mid-rail frequencies")
-
-    trial, bit = 16, 16
-    while True:
-        result = trial if window_count(mid[trial], n, SEARCH_WINDOW) <= SEARCH_WINDOW else trial & ~bit
-        if bit == 1:
-            break
-        bit >>= 1
-        trial = result | bit
+    result = coarse_search(mid, n)
 
     def fine_error(band):
         return window_count(mid[band], n, FINE_WINDOW) - FINE_WINDOW
@@ -357,9 +536,13 @@ def pump_codes(setup, groups, fill=True):
     """Pump tables over every code: the code ranges in groups are simulated
     and the rest filled by fill_pump, or held at 0 without fill. Returns grid,
     tables and the codes run."""
+    return merge_pump([(first, last, pump_table(setup, first, last)) for first, last in groups], fill)
+
+
+def merge_pump(parts, fill=True):
+    """Pump tables over every code from (first, last, pump_table result) parts."""
     grid, merged, measured = None, None, set()
-    for first, last in groups:
-        part_grid, tables = pump_table(setup, first, last)
+    for first, last, (part_grid, tables) in parts:
         if grid is None:
             grid = part_grid
             merged = {kind: np.zeros((32, grid.size)) for kind in PUMP_KINDS}
@@ -644,7 +827,8 @@ def delivery_delay(time, current, enable, final):
     return float(max(time[-1] - enable - charge / final, 0.0))
 
 
-def pump_on_table(setup, code, vctl, final):
+def pump_on_run(setup, code, vctl):
+    """Time axis, pump current and enable edge of the pump-on deck."""
     values = code_values("i", code, 5)
     values["vctl"] = float(vctl)
     run(setup, "table_pump_on", values)
@@ -653,62 +837,113 @@ def pump_on_table(setup, code, vctl, final):
     enable = measure.edge_times(time_axis, measure.column(table, "v(en_cp)"), setup.vdd / 2)
     if enable.size != 1:
         raise RunError(f"pump on: {enable.size} en_cp edges")
-    return delivery_delay(time_axis, measure.column(table, "i(vout)"), enable[0], final)
+    return time_axis, measure.column(table, "i(vout)"), enable[0]
+
+
+def pump_on_table(setup, code, vctl, final):
+    time_axis, current, enable = pump_on_run(setup, code, vctl)
+    return delivery_delay(time_axis, current, enable, final)
 
 
 # ---- block measurements -------------------------------------------------------
 
-def measure_blocks(setup, targets, codes, wake_n, fractions=FILTER_FRACTIONS, fill=True, row_only=False):
-    """Every table the model needs: ring bands in reach of targets, the ring's
-    wake in the band picked for wake_n, pump codes from codes(frequency),
-    where frequency is the ring table scaled to the settled ring, and the
-    filter at the control fractions given. With row_only the ring's window
-    runs only in the band that the search picks for wake_n on the scaled
-    table, and without fill, pump codes not simulated hold 0."""
-    blocks = {"preset": preset_table(setup)}
+def start_tables(setup, runner, fractions=FILTER_FRACTIONS):
+    """Tables that need nothing from the ring."""
+    runner.submit("preset", 0, preset_table, setup)
+    runner.submit("filter", 2, filter_table, setup, fractions)
+    runner.submit("pfd", 2, pfd_table, setup)
+    runner.submit("divider", 2, divider_table, setup)
+
+
+def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
+    """Preset taps, ring table and the ring's wake.
+
+    The mid-rail column runs first. The wake then runs in the band that the
+    search picks for wake_n, beside the rows of the bands in reach of
+    targets, each row a run of its own. With row_only the one row is that of
+    the band the search picks for wake_n on the table scaled to the settled
+    ring. early(blocks, table) is called once the wake is in, with the table
+    as far as it is known (the mid-rail column).
+    """
+    blocks = {"preset": runner.result("preset")}
     grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
     blocks["ring_vctl"] = grid
-    blocks["ring"] = ring_table(setup, grid, targets, rows_in_reach=not row_only)
-    log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][:, MID]))
+    runner.submit("ring", 0, ring_table, setup, grid, targets, False)
+    frequency = runner.result("ring")
+    log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in frequency[:, MID]))
 
-    band, _ = band_search(blocks["ring"][:, MID], wake_n)
-    blocks["wake_t"], blocks["wake_ratio"], settled = wake_table(setup, band)
-    blocks["ring_settled"] = settled_ratio(blocks["ring"], band, settled)
+    band, _ = band_search(frequency[:, MID], wake_n)
+    runner.submit("wake", 0, wake_table, setup, band)
+    reach = []
+    if not row_only:
+        # the row nearest the wake's ratio first, as the noise runs wait for it
+        reach = sorted(reach_bands(exact_mids(setup), targets),
+                       key=lambda row: abs(frequency[row, MID] - wake_n * F_REF))
+        for row in reach:
+            runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)
+    blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
+    blocks["ring_settled"] = settled_ratio(frequency, band, settled)
     log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
         f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+    if early:
+        early(blocks, frequency)
 
     if row_only:
-        band, _ = band_search(blocks["ring"][:, MID] * blocks["ring_settled"], wake_n)
-        blocks["ring"] = ring_row(setup, grid, blocks["ring"], band)
-    for band in full_bands(blocks["ring"]):
-        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
+        row, _ = band_search(frequency[:, MID] * blocks["ring_settled"], wake_n)
+        runner.submit(("ring", row), 0, ring_row_run, setup, grid, row)
+        reach = [row]
+    for row in sorted(reach):
+        frequency = merge_row(frequency, row, runner.result(("ring", row)))
+    blocks["ring"] = frequency
+    for band in full_bands(frequency):
+        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in frequency[band]))
+    return blocks
 
-    blocks["pump_vctl"], blocks["pump"], blocks["pump_codes"] = pump_codes(
-        setup, code_ranges(codes(blocks["ring"] * blocks["ring_settled"])), fill)
+
+def start_pump(setup, runner, codes):
+    """One run a pump code, since every point of the deck's sweeps is solved
+    from its own start, whatever the codes run with it."""
+    for code in codes:
+        runner.submit(("pump", code), 1, pump_table, setup, code, code)
+
+
+def pump_blocks(runner, blocks, codes, fill=True):
+    parts = [(code, code, runner.result(("pump", code))) for code in codes]
+    blocks["pump_vctl"], blocks["pump"], blocks["pump_codes"] = merge_pump(parts, fill)
     blocks["pump_filled"] = fill
-    sweeps = filter_table(setup, fractions)
+
+
+def table_blocks(runner, blocks):
+    """Filter fit, preset switches, detector and divider."""
+    sweeps = runner.result("filter")
     blocks["filter"] = sweeps
     conductance, resistance, c1, c2 = fit_filter(FILTER_SWEEP, sweeps[(0, 0.5)])
     _, resistance_boost, _, _ = fit_filter(FILTER_SWEEP, sweeps[(1, 0.5)])
     blocks.update(r=resistance, r_boost=resistance_boost, c1=c1, c2=c2, g_leak=max(conductance, 0.0))
     blocks["preset_r"] = preset_resistance(blocks["preset"]["thevenin"], resistance)
-    blocks["t_reset"] = pfd_table(setup)
-    blocks["t_div"] = divider_table(setup)
+    blocks["t_reset"] = runner.result("pfd")
+    blocks["t_div"] = runner.result("divider")
     log(f"R {resistance / 1e3:.2f} k (boost {resistance_boost / 1e3:.2f} k), C1 {c1 * 1e12:.2f} p, "
         f"C2 {c2 * 1e12:.3f} p, G {conductance:.3g} S, preset taps "
         + " ".join(f"{tap:.4f}" for tap in blocks["preset"]["taps"])
         + f" V through {blocks['preset_r'] / 1e3:.2f} k, reset pulse {blocks['t_reset'] * 1e12:.0f} ps, "
         f"divider latency {blocks['t_div'] * 1e12:.0f} ps")
-    return blocks
 
 
-def timing_blocks(setup, blocks, code):
-    """Pump delay after enable and excess charge at boost off, both at code
-    with vctl at the 10 tap."""
+def start_timing(setup, runner, blocks, code):
+    """Pump-on and boost-off decks at code with vctl at the 10 tap."""
+    tap = float(blocks["preset"]["taps"][1])
+    runner.submit("boost_off", 0, boost_off_table, setup, code, tap)
+    runner.submit("pump_on", 1, pump_on_run, setup, code, tap)
+
+
+def timing_blocks(runner, blocks, code):
+    """Pump delay after enable and excess charge at boost off."""
     tap = float(blocks["preset"]["taps"][1])
     final = float(np.interp(tap, blocks["pump_vctl"], blocks["pump"][("up", 0)][code]))
-    blocks["t_cp_on"] = pump_on_table(setup, code, tap, final)
-    blocks["q_boost_fall"], blocks["q_boost_next"] = boost_off_table(setup, code, tap)
+    time_axis, current, enable = runner.result("pump_on")
+    blocks["t_cp_on"] = delivery_delay(time_axis, current, enable, final)
+    blocks["q_boost_fall"], blocks["q_boost_next"] = runner.result("boost_off")
     log(f"pump at code {code}: on after {blocks['t_cp_on'] * 1e9:.1f} ns, boost off adds "
         f"{blocks['q_boost_fall'] * 1e15:.2f} fC at the edge and {blocks['q_boost_next'] * 1e15:.2f} fC after")
 
@@ -819,14 +1054,19 @@ def check_relock(relock_ns, errors, wake):
 HARNESS_SOURCES = ["rtl/fdiv_counter.sv", "rtl/pll_ctrl.sv", "model/pll_model.sv", "tb/calibrate_tb.sv"]
 
 
-def cold_start(folder, params, n):
-    """Band and icp that pll_ctrl picks in a cold start around the model."""
+def harness_binary(folder):
     binary = os.path.join(folder, "calibrate.vvp")
     if not os.path.isfile(binary):
         sources = [os.path.join(ROOT, source) for source in HARNESS_SOURCES]
         done = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
         if done.returncode != 0:
             raise RunError(f"cold start: iverilog failed\n{done.stdout}{done.stderr}")
+    return binary
+
+
+def cold_start(folder, params, n):
+    """Band and icp that pll_ctrl picks in a cold start around the model."""
+    binary = harness_binary(folder)
     p, s = DIVIDES[n]
     done = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+p={p}", f"+s={s}"], cwd=ROOT,
                           capture_output=True, text=True)
@@ -990,7 +1230,8 @@ def analyse(setup, path, n):
 
 
 def lock(setup, band, code, n, sign):
-    """Probe the release, then run the wake to lock on transistors."""
+    """Probe the release, then run the wake to lock on transistors. The line
+    that states the release is returned for the log."""
     stop = WAKE_EDGE + RELOCK_LIMIT + (JUDGE_CYCLES + 0.5) * T_REF
     release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
     probe_stop = release + 2.1 * T_REF + 5e-9
@@ -1007,8 +1248,8 @@ def lock(setup, band, code, n, sign):
         measure.edge_times(time_axis, measure.column(table, "v(xcore.ck)"), half),
         measure.edge_times(time_axis, measure.column(table, "v(ref)"), half),
         fdiv[0], times["t_release"], release, sign)
-    log(f"release {(chosen - release) * 1e9:.3f} ns after edge {WAKE_CYCLES}, predicted start error "
-        f"{predicted * 1e12:.0f} ps")
+    message = (f"release {(chosen - release) * 1e9:.3f} ns after edge {WAKE_CYCLES}, predicted start error "
+               f"{predicted * 1e12:.0f} ps")
 
     output = run(setup, "lock", lock_values(band, code, n, chosen, stop, False), tag="lock")
     times = controls(output)
@@ -1024,7 +1265,7 @@ def lock(setup, band, code, n, sign):
     times["t_ref0"] = float(ref[0])
     times["t_wake"] = float(ref[0])
     times["t_stop"] = stop
-    return results, paired, error, vctl0, times, {"lock_points": points, "lock_iterations": iterations}
+    return results, paired, error, vctl0, times, {"lock_points": points, "lock_iterations": iterations}, message
 
 
 def agreement(transistor_times, transistor_errors, model_times, model_errors, tolerance=1e-9):
@@ -1067,29 +1308,31 @@ def origin_line(entry, corner):
             "(schematic netlists)")
 
 
-def loop_entry(setup):
+def loop_entry(setup, runner):
     n, sign = LOCK_PLAN[setup.corner]
-    target = n * F_REF
-    picked = {}
-
-    def codes(frequency):
-        band, code, saturated = calibrate(frequency, n)
-        if saturated:
-            raise RunError(f"calibration: icp saturates at code {code} in band {band}")
-        picked.update(band=band, code=code)
-        return [code]
 
     # The agreement run holds one band and one pump code and reads the filter
-    # fit at mid-rail, so only those are simulated.
-    blocks = measure_blocks(setup, [target], codes, n, fractions=[0.5], fill=False, row_only=True)
-    band, code = picked["band"], picked["code"]
+    # fit at mid-rail, so only those are simulated. The probe and the lock
+    # run start as soon as the band and the code are known.
+    start_tables(setup, runner, [0.5])
+    blocks = ring_blocks(setup, runner, [n * F_REF], n, row_only=True)
+    band, code, saturated = calibrate(blocks["ring"] * blocks["ring_settled"], n)
+    if saturated:
+        raise RunError(f"calibration: icp saturates at code {code} in band {band}")
+    runner.submit("lock", 0, lock, setup, band, code, n, sign)
+    start_pump(setup, runner, [code])
+    start_timing(setup, runner, blocks, code)
+
+    pump_blocks(runner, blocks, [code], fill=False)
+    table_blocks(runner, blocks)
     log(f"N{n}: band {band}, icp {code} by the calibration rule")
-    timing_blocks(setup, blocks, code)
+    timing_blocks(runner, blocks, code)
     params = os.path.join(setup.folder, "params.txt")
     with open(params, "w") as handle:
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("loop", setup.corner)))
 
-    results, paired, error, vctl0, times, counts = lock(setup, band, code, n, sign)
+    results, paired, error, vctl0, times, counts, message = runner.result("lock")
+    log(message)
     plusargs = sequence_plusargs(band, code, n, {key: value for key, value in times.items()
                                                  if key not in ("t_preset", "t_first_fdiv")})
     plusargs["vctl0"] = f"{vctl0:.6f}"
@@ -1100,48 +1343,180 @@ def loop_entry(setup):
     return results
 
 
-def model_entry(setup):
+def pump_picks(frequency):
+    """Pump codes the model bench simulates. Every code costs some seconds
+    of DC sweeps, so only the ends and the codes the calibration picks in
+    every band in reach, one more either side, are run."""
+    picked = []
+    for n in DIVIDES:
+        for band in either_side(frequency[:, MID], n * F_REF):
+            if band is not None and np.all(frequency[band] > 0):
+                picked.append(gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)[0])
+    if not picked:
+        raise RunError("calibration: no band in reach of any ratio")
+    codes = [0, 31] + list(range(max(min(picked) - 1, 0), min(max(picked) + 1, 31) + 1))
+    return sorted(set(codes))
+
+
+def within_row(row, target):
+    return bool(np.all(row > 0) and np.all(np.diff(row) > 0) and row[0] <= target <= row[-1])
+
+
+# priority of each band's noise runs, by runner and band
+NOISE_PRIORITY = {}
+
+
+def start_noise(setup, runner, cells, band, vctl, priority, kicks=len(noise_budget.KICK_RUNS)):
+    """Kick runs 0 to kicks - 1 of the ring at band and vctl. The reference
+    run then starts the device noise at its bias points, at the priority the
+    band has by then."""
+    NOISE_PRIORITY[(runner, band)] = min(priority, NOISE_PRIORITY.get((runner, band), priority))
+    for index in range(noise_budget.BIAS_POINTS):
+        if runner.has(("ring_noise", band, index)):
+            runner.promote(("ring_noise", band, index), priority)
+    for kick in range(kicks):
+        if runner.has(("kicks", band, kick)):
+            runner.promote(("kicks", band, kick), priority)
+        elif kick == 0:
+            runner.submit(("kicks", band, kick), priority, noise_reference, setup, runner, cells, band, vctl)
+        else:
+            runner.submit(("kicks", band, kick), priority, noise_budget.kick_run, setup, cells, band, vctl, kick)
+
+
+def noise_reference(setup, runner, cells, band, vctl):
+    output = noise_budget.kick_run(setup, cells, band, vctl, 0)
+    _, points = noise_budget.bias_points(noise_budget.kick_reference(setup, band, output), setup.vdd)
+    for index in range(len(points)):
+        runner.submit(("ring_noise", band, index), NOISE_PRIORITY[(runner, band)], noise_budget.ring_noise_point,
+                      setup, cells, band, vctl, points, index)
+    return output, points
+
+
+def start_pump_noise(setup, runner, band, code, vctl, priority):
+    if runner.has(("pump_noise", band, code)):
+        runner.promote(("pump_noise", band, code), priority)
+    else:
+        runner.submit(("pump_noise", band, code), priority, noise_budget.pump_noise,
+                      setup, setup.cells, code, vctl, f"noise_pump_{band}_{code}")
+
+
+def other_noise(band, code):
+    """Keys of the noise runs that are not for band and code."""
+    def other(key):
+        if not isinstance(key, tuple):
+            return False
+        if key[0] in ("kicks", "ring_noise"):
+            return key[1] != band
+        return key[0] == "pump_noise" and key[1:] != (band, code)
+    return other
+
+
+def noise_figures(setup, runner, cells, band, code, vctl, kvco, icp, blocks, impedance):
+    """Random jitter at N = 20 from the noise runs of band and code."""
+    noise_budget.check_loop(setup, vctl, kvco, icp, blocks["r"], blocks["c1"], blocks["c2"], 20, F_REF, code)
+    start_noise(setup, runner, cells, band, vctl, 0)
+    start_pump_noise(setup, runner, band, code, vctl, 0)
+    reference, points = runner.result(("kicks", band, 0))
+    outputs = [reference] + [runner.result(("kicks", band, kick)) for kick in range(1, len(noise_budget.KICK_RUNS))]
+    kicks = noise_budget.ring_kicks(setup, cells, band, vctl, outputs)
+    results = [runner.result(("ring_noise", band, index)) for index in range(len(points))]
+    noise = noise_budget.ring_noise(setup, cells, band, vctl, points, results=results)
+    pump = runner.result(("pump_noise", band, code))
+    figures = noise_budget.budget(setup, kicks, noise, pump, kvco, icp, blocks["r"], blocks["c1"], blocks["c2"], 20,
+                                  F_REF, impedance=impedance, frequencies=FILTER_SWEEP)
+    tags = [f"noise_pump_{band}_{code}", *(noise_budget.kick_tag(band, kick) for kick in range(len(outputs))),
+            *(f"noise_ring_{band}_{index}" for index in range(len(points)))]
+    figures["noise_cpu_minutes"] = noise_budget.cpu_minutes(setup, tags)
+    return figures
+
+
+def model_entry(setup, runner):
     targets = [n * F_REF for n in DIVIDES]
+    start_tables(setup, runner)
+    runner.submit("model_binary", 3, model_binary, setup.folder)
+    harness = os.path.isfile(os.path.join(ROOT, HARNESS_SOURCES[-1]))
+    if harness:
+        runner.submit("harness_binary", 3, harness_binary, setup.folder)
+    cells, _ = noise_budget.probe_cells(setup.cells, setup.folder)
+    timing = {}
 
-    # Every pump code costs about half a minute of DC sweeps, so only the ends
-    # and the codes the calibration picks in every band in reach, one more
-    # either side, are simulated.
-    def codes(frequency):
-        picked = []
-        for n in DIVIDES:
-            for band in either_side(frequency[:, MID], n * F_REF):
-                if band is not None and np.all(frequency[band] > 0):
-                    picked.append(gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)[0])
-        if not picked:
-            raise RunError("calibration: no band in reach of any ratio")
-        return [0, 31] + list(range(max(min(picked) - 1, 0), min(max(picked) + 1, 31) + 1))
+    def early(blocks, table):
+        # The rule's band and code at N = 20 need the mid-rail column and
+        # that band's row only, so the timing decks start before the other
+        # rows are in. So does the kick reference run there, the longest chain
+        # of the noise runs, ahead of the cold start that picks the band it
+        # must have. It is not used if the pick is another band.
+        band, _ = band_search(table[:, MID] * blocks["ring_settled"], 20)
+        if runner.has(("ring", band)):
+            frequency = merge_row(table, band, runner.result(("ring", band))) * blocks["ring_settled"]
+            band, timing["code"], _ = calibrate(frequency, 20)
+            start_timing(setup, runner, blocks, timing["code"])
+            if within_row(frequency[band], 20 * F_REF):
+                start_noise(setup, runner, cells, band, lock_voltage(blocks["ring_vctl"], frequency[band], 20 * F_REF),
+                            1, kicks=1)
 
-    blocks = measure_blocks(setup, targets, codes, 20)
+    blocks = ring_blocks(setup, runner, targets, 20, early=early)
     frequency, grid = blocks["ring"] * blocks["ring_settled"], blocks["ring_vctl"]
     mid = frequency[:, MID]
     steps = mid[1:] / mid[:-1] - 1
     residual = float(np.max(np.abs(steps))) / 2 + 1 / SEARCH_WINDOW
 
+    codes = pump_picks(frequency)
+    start_pump(setup, runner, codes)
     rule = {n: calibrate(frequency, n)[:2] for n in DIVIDES}
-    timing_blocks(setup, blocks, rule[20][1])
+    if "code" not in timing:
+        start_timing(setup, runner, blocks, rule[20][1])
+    elif timing["code"] != rule[20][1]:
+        raise RunError(f"calibration: code {timing['code']} from one row, {rule[20][1]} from the table")
+
+    pump_blocks(runner, blocks, codes)
+    table_blocks(runner, blocks)
+    timing_blocks(runner, blocks, rule[20][1])
     params = os.path.join(setup.folder, "params.txt")
     with open(params, "w") as handle:
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("model", setup.corner)))
 
+    # relock from standby in the bands either side of each target
+    relocks = []
+    stop = WAKE_EDGE + 3e-6
+    for n in DIVIDES:
+        sides = either_side(mid, n * F_REF)
+        if sides == (None, None):
+            raise RunError(f"relock: no band at N{n}")
+        for side, band in zip(("below", "above"), sides):
+            if band is None:
+                relocks.append((n, side, None, None))
+                continue
+            code, _ = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
+            relocks.append((n, side, band, code))
+
     # calibration picks from the cold-start harness, or the rule in Python
     picks = {}
-    harness = os.path.isfile(os.path.join(ROOT, HARNESS_SOURCES[-1]))
+    if harness:
+        runner.result("harness_binary")
+        for n in DIVIDES:
+            runner.submit(("cold_start", n), 0, cold_start, setup.folder, params, n)
+    runner.result("model_binary")
+    for n, side, band, code in relocks:
+        # a band sitting exactly on the target is on both sides and runs once
+        if band is not None and not runner.has(("relock", n, band)):
+            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop))
+            runner.submit(("relock", n, band), 2, run_model, setup.folder, params, plusargs, f"relock_{n}_{band}")
     if not harness:
         print("calibration picks come from the documented rule of pll_ctrl in Python, "
               "because tb/calibrate_tb.sv is missing", flush=True)
     for n in DIVIDES:
-        if harness:
-            picks[n] = cold_start(setup.folder, params, n)
-        else:
-            picks[n] = rule[n]
+        picks[n] = runner.result(("cold_start", n)) if harness else rule[n]
         log(f"N{n}: band {picks[n][0]}, icp {picks[n][1]} "
             f"({'cold-start harness' if harness else 'rule in Python'}; the rule gives band {rule[n][0]}, "
             f"icp {rule[n][1]})")
+
+    # noise runs of the picked band and code; others waiting are not started
+    band, code = picks[20]
+    runner.drop(other_noise(band, code))
+    vctl = lock_voltage(grid, frequency[band], 20 * F_REF)
+    start_noise(setup, runner, cells, band, vctl, 0)
+    start_pump_noise(setup, runner, band, code, vctl, 0)
 
     figures = {"bw_mhz": [], "pm_deg": [], "boost_bw_mhz": [], "boost_pm_deg": []}
     for n, (band, code) in picks.items():
@@ -1170,40 +1545,41 @@ def model_entry(setup):
     band, code = picks[20]
     vctl = lock_voltage(grid, frequency[band], 20 * F_REF)
     try:
-        noise = noise_budget.estimate(
-            setup, band, vctl, local_slope(grid, frequency[band], vctl),
-            pump_current(blocks["pump_vctl"], blocks["pump"], code, vctl, 0),
-            blocks["r"], blocks["c1"], blocks["c2"], 20, F_REF,
-            impedance=1 / admittance_at(blocks["filter"], 0, vctl, setup.vdd), frequencies=FILTER_SWEEP,
-            icp_code=code, workers=1)
+        noise = noise_figures(setup, runner, cells, band, code, vctl, local_slope(grid, frequency[band], vctl),
+                              pump_current(blocks["pump_vctl"], blocks["pump"], code, vctl, 0), blocks,
+                              1 / admittance_at(blocks["filter"], 0, vctl, setup.vdd))
     except (noise_budget.NoiseError, decks.DeckError) as error:
         raise RunError(f"noise: {error}") from None
     figures["rj_ps"] = [noise["rj_ps"]]
     log("noise at N20: " + ", ".join(f"{name} {value:.4g}" for name, value in noise.items()))
 
-    # relock from standby in the bands either side of each target
     figures["relock_ns"], failures = [], 0
-    stop = WAKE_EDGE + 3e-6
-    for n in DIVIDES:
-        sides = either_side(mid, n * F_REF)
-        if sides == (None, None):
-            raise RunError(f"relock: no band at N{n}")
-        for side, band in zip(("below", "above"), sides):
-            if band is None:
-                log(f"relock at N{n}: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail, "
-                    "so only the other side runs")
-                continue
-            code, _ = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
-            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop))
-            result, errors = run_model(setup.folder, params, plusargs, f"relock_{n}_{band}")
-            check_relock(result["relock_ns"], errors, WAKE_EDGE)
-            figures["relock_ns"].append(result["relock_ns"])
-            failures += int(result["assert_failures"])
-            log(f"relock N{n}, band {band} ({mid[band] / (n * F_REF) - 1:+.2%} at mid-rail), icp {code}: "
-                f"{result['relock_ns']:.0f} ns, {int(result['assert_failures'])} assertion failures")
+    for n, side, band, code in relocks:
+        if band is None:
+            log(f"relock at N{n}: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail, "
+                "so only the other side runs")
+            continue
+        result, errors = runner.result(("relock", n, band))
+        check_relock(result["relock_ns"], errors, WAKE_EDGE)
+        figures["relock_ns"].append(result["relock_ns"])
+        failures += int(result["assert_failures"])
+        log(f"relock N{n}, band {band} ({mid[band] / (n * F_REF) - 1:+.2%} at mid-rail), icp {code}: "
+            f"{result['relock_ns']:.0f} ns, {int(result['assert_failures'])} assertion failures")
     figures["assert_failures"] = [failures]
     figures["table_points"] = [setup.points]
     return figures, failures
+
+
+ERRORS = (RunError, measure.MeasureError, decks.DeckError, noise_budget.NoiseError)
+
+
+def stop(runner, error=None):
+    """Close the runner after a failure, logging any other failure it holds."""
+    try:
+        runner.close()
+    except ERRORS as other:
+        if other is not error:
+            log(f"characterise: {other}")
 
 
 def main():
@@ -1212,6 +1588,8 @@ def main():
     arguments = parser.parse_args()
 
     failed = False
+    os.environ.setdefault("ROOT", ROOT)
+    runner = Runner()
     try:
         folder = os.path.abspath(environment("SIGNOFF_DIR"))
         setup = Setup(environment("SIGNOFF_HEADER"), snapshot(environment("SIGNOFF_NETLIST"), folder), folder,
@@ -1219,13 +1597,19 @@ def main():
         if arguments.entry == "loop" and setup.corner not in LOCK_PLAN:
             raise RunError(f"no lock plan for corner {setup.corner}")
         if arguments.entry == "loop":
-            figures = {name: [value] for name, value in loop_entry(setup).items()}
+            figures = {name: [value] for name, value in loop_entry(setup, runner).items()}
         else:
-            figures, failures = model_entry(setup)
+            figures, failures = model_entry(setup, runner)
             failed = failures > 0
-    except (RunError, measure.MeasureError) as error:
+        # every job that ran must have passed, needed or not
+        runner.close()
+    except ERRORS as error:
         log(f"characterise: {error}")
+        stop(runner, error)
         return 1
+    except BaseException:
+        stop(runner)
+        raise
 
     figures["cpu_minutes"] = [cpu_minutes()]
     for name, values in figures.items():

@@ -6,6 +6,8 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
 
 import numpy as np
 
@@ -17,8 +19,25 @@ FATAL = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*singular matri
                    r"|.*not found.*|warning from checkvalid.*|warning : ic on non-existent node.*)$")
 
 
+# CPU seconds of the latest run in each run folder
+CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
+
+
 class DeckError(RuntimeError):
     pass
+
+
+def child(command, folder):
+    """Run command in folder and return its exit code, its output (stdout,
+    then stderr) and its own CPU seconds."""
+    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read() + err.read(), usage.ru_utime + usage.ru_stime
 
 
 class Setup:
@@ -47,12 +66,13 @@ def value_lines(values):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, folder, header, cells=None, values=None, tag=None):
+def run_deck(name, folder, header, cells=None, values=None, tag=None, inputs=()):
     """Copy benches/NAME.sp into FOLDER/TAG and run it there.
 
     The deck includes header.spice, cells.spice and values.spice from its own
     folder, which are written here from the sign-off header, the cell netlist
-    and the values given. Returns ngspice's output.
+    and the values given. Files in inputs are copied in beside them. Returns
+    ngspice's output.
     """
     source = os.path.join(BENCHES, f"{name}.sp")
     if not os.path.isfile(source):
@@ -61,10 +81,15 @@ def run_deck(name, folder, header, cells=None, values=None, tag=None):
         raise DeckError(f"no header {header}")
     if cells is not None and not os.path.isfile(cells):
         raise DeckError(f"no cell netlist {cells}")
+    missing = [path for path in inputs if not os.path.isfile(path)]
+    if missing:
+        raise DeckError(f"{tag or name}: no input {', '.join(missing)}")
 
     work = os.path.join(os.path.abspath(folder), tag or name)
     os.makedirs(work, exist_ok=True)
     shutil.copyfile(source, os.path.join(work, f"{name}.sp"))
+    for path in inputs:
+        shutil.copyfile(path, os.path.join(work, os.path.basename(path)))
     with open(os.path.join(work, "header.spice"), "w") as handle:
         handle.write(f".include {os.path.abspath(header)}\n")
     with open(os.path.join(work, "cells.spice"), "w") as handle:
@@ -72,12 +97,13 @@ def run_deck(name, folder, header, cells=None, values=None, tag=None):
     with open(os.path.join(work, "values.spice"), "w") as handle:
         handle.write(value_lines(values or {}))
 
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    returncode, output, seconds = child(["ngspice", "-b", f"{name}.sp"], work)
+    with CPU_LOCK:
+        CPU_SECONDS[work] = seconds
     with open(os.path.join(work, f"{name}.log"), "w") as handle:
         handle.write(output)
-    if done.returncode != 0:
-        raise DeckError(f"{tag or name}: ngspice exit {done.returncode}")
+    if returncode != 0:
+        raise DeckError(f"{tag or name}: ngspice exit {returncode}")
     fault = FATAL.search(output)
     if fault:
         raise DeckError(f"{tag or name}: {fault.group(0).strip()}")

@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -171,21 +170,69 @@ def kick_phases(rising, moments):
     return (moments - rising[index]) / (rising[index + 1] - rising[index])
 
 
-def ring_kicks(setup, cells, band, vctl):
-    """Impulse sensitivity of each stage output, in rad per coulomb."""
+KICK_RUNS = ["reference", "single", "double"]
+
+
+def kick_tag(band, run):
+    return f"noise_kicks_{band}_{KICK_RUNS[run]}"
+
+
+def kick_run(setup, cells, band, vctl, run):
+    """One of the three kick runs (reference, one charge, twice the charge).
+    Returns its output."""
     values = {"vctl": float(vctl), **band_values(band), "gap": KICK_GAP, "kicks": KICK_COUNT,
-              "settle": KICK_SETTLE, "charge": KICK_CHARGE, "steps": KICK_STEPS}
-    output = decks.run_deck("noise_kicks", setup.folder, setup.header, cells, values)
+              "settle": KICK_SETTLE, "charge": KICK_CHARGE, "steps": KICK_STEPS, "kick_run": run}
+    return decks.run_deck("noise_kicks", setup.folder, setup.header, cells, values, kick_tag(band, run))
+
+
+def kick_points(outputs):
+    """Accepted time points of the three kick runs, their shared period run once."""
+    total = 0
+    for index, output in enumerate(outputs):
+        found = [int(count) for count in TIMEPOINTS.findall(output)]
+        if len(found) != 2 or found[1] < found[0]:
+            raise NoiseError(f"kicks: {len(found)} counts of accepted time points in run {KICK_RUNS[index]}")
+        total += found[1] - found[0] + (found[0] if index == 0 else 0)
+    return total
+
+
+def kick_schedule(output):
+    """Period, kick spacing, first kick and kick count of a kick run."""
     (period, spacing, first, count), = decks.rows(output, "kick_schedule", 1, 4)
     count = int(round(count))
     if count != KICK_COUNT or not 0 < period < spacing:
         raise NoiseError(f"kicks: schedule of {count} kicks at {spacing:g} s for a period of {period:g} s")
     decks.rows(output, "kick_runs", 1, 1)
-    points = timepoints(output, "kicks")
+    return float(period), float(spacing), float(first), count
 
-    work = os.path.join(setup.folder, "noise_kicks")
-    runs = {name: measure.read_wrdata(os.path.join(work, f"kicks_{name}.txt"))
-            for name in ("reference", "single", "double")}
+
+def kick_reference(setup, band, output):
+    """The reference run's table, its rising n1 crossings, the period and
+    the first kick: what the bias points are taken from."""
+    period, _, first, _ = kick_schedule(output)
+    table = measure.read_wrdata(os.path.join(setup.folder, kick_tag(band, 0), "kicks_reference.txt"))
+    time = measure.column(table, "time")
+    rising = measure.edge_times(time, measure.column(table, "v(stage1)"), setup.vdd / 2)
+    return {"period": period, "first": first, "reference": table, "rising": rising}
+
+
+def ring_kicks(setup, cells, band, vctl, outputs=None):
+    """Impulse sensitivity of each stage output, in rad per coulomb, from the
+    three kick runs (run here unless their outputs are given)."""
+    if outputs is None:
+        outputs = [kick_run(setup, cells, band, vctl, run) for run in range(len(KICK_RUNS))]
+    if len(outputs) != len(KICK_RUNS):
+        raise NoiseError(f"kicks: {len(outputs)} runs, expected {len(KICK_RUNS)}")
+    schedules = [kick_schedule(output) for output in outputs]
+    if any(schedule != schedules[0] for schedule in schedules):
+        raise NoiseError("kicks: the runs measured different periods")
+    period, spacing, first, count = schedules[0]
+    points = kick_points(outputs)
+
+    found = kick_reference(setup, band, outputs[0])
+    runs = {"reference": found["reference"]}
+    runs.update({name: measure.read_wrdata(os.path.join(setup.folder, kick_tag(band, index), f"kicks_{name}.txt"))
+                 for index, name in enumerate(KICK_RUNS) if index > 0})
     half = setup.vdd / 2
 
     def edges(table):
@@ -194,8 +241,7 @@ def ring_kicks(setup, cells, band, vctl):
                                        for stage in range(1, STAGES + 1)]))
 
     reference = edges(runs["reference"])
-    time = measure.column(runs["reference"], "time")
-    rising = measure.edge_times(time, measure.column(runs["reference"], "v(stage1)"), half)
+    rising = found["rising"]
 
     # pulse centre: delay, 5 ps rise and half the 10 ps top
     moments = first + np.arange(STAGES * count) * spacing + 10e-12
@@ -209,13 +255,13 @@ def ring_kicks(setup, cells, band, vctl):
     phases = kick_phases(rising, moments)
     stage = np.arange(STAGES * count) % STAGES
     return {
-        "period": float(period),
+        "period": period,
         "phases": [phases[stage == index] for index in range(STAGES)],
         "sensitivity": [single[stage == index] / KICK_CHARGE for index in range(STAGES)],
         "linearity": float(error),
         "reference": runs["reference"],
         "rising": rising,
-        "first": float(first),
+        "first": first,
         "timepoints": points,
     }
 
@@ -298,24 +344,31 @@ def read_spectra(path):
     return frequency, power, flicker, devices
 
 
-def ring_noise(setup, cells, band, vctl, points, workers=2):
-    """Device noise into each stage output at each bias point.
+def ring_noise_point(setup, cells, band, vctl, points, index):
+    """Stage capacitances and device noise spectra of one bias point."""
+    values = {"vctl": float(vctl), **band_values(band),
+              **{f"hold{stage + 1}": float(points[index, stage]) for stage in range(STAGES)}}
+    tag = f"noise_ring_{band}_{index}"
+    output = decks.run_deck("noise_ring", setup.folder, setup.header, cells, values, tag)
+    decks.rows(output, "noise_runs", 1, 1)
+    farad = decks.rows(output, "stage_farad", STAGES, 2)[:, 1]
+    spectra = [read_spectra(os.path.join(setup.folder, tag, f"noise_stage{stage + 1}.txt"))
+               for stage in range(STAGES)]
+    return farad, spectra
+
+
+def ring_noise(setup, cells, band, vctl, points, workers=2, results=None):
+    """Device noise into each stage output at each bias point (run here
+    unless the points' results are given, in point order).
 
     Returns the frequencies and arrays of total and flicker power indexed
     [device, stage, point, frequency] in A^2/Hz, and the stage capacitances.
     """
-    def run(index):
-        values = {"vctl": float(vctl), **band_values(band),
-                  **{f"hold{stage + 1}": float(points[index, stage]) for stage in range(STAGES)}}
-        tag = f"noise_ring_{index}"
-        output = decks.run_deck("noise_ring", setup.folder, setup.header, cells, values, tag)
-        decks.rows(output, "noise_runs", 1, 1)
-        farad = decks.rows(output, "stage_farad", STAGES, 2)[:, 1]
-        spectra = [read_spectra(os.path.join(setup.folder, tag, f"noise_stage{stage + 1}.txt"))
-                   for stage in range(STAGES)]
-        return farad, spectra
-
-    results = parallel(run, range(len(points)), workers)
+    if results is None:
+        results = parallel(lambda index: ring_noise_point(setup, cells, band, vctl, points, index),
+                           range(len(points)), workers)
+    if len(results) != len(points):
+        raise NoiseError(f"ring noise: {len(results)} results for {len(points)} bias points")
     frequency, _, _, devices = results[0][1][0]
     shape = (len(devices), STAGES, len(points), frequency.size)
     power, flicker = np.zeros(shape), np.zeros(shape)
@@ -456,16 +509,16 @@ def ring_devices(kicks, noise, path, offset=1e6):
 # Pump
 # ---------------------------------------------------------------------------
 
-def pump_noise(setup, cells, code, vctl):
+def pump_noise(setup, cells, code, vctl, tag="noise_pump"):
     """Reset pulse width and the held pump's noise current, on and off."""
     if not (isinstance(code, (int, np.integer)) and 0 <= code < 32):
         raise NoiseError(f"pump code {code!r} is not a code from 0 to 31")
     values = {"vctl": float(vctl), **{f"c{bit}": (int(code) >> bit) & 1 for bit in range(5)}}
-    output = decks.run_deck("noise_pump", setup.folder, setup.header, cells, values)
+    output = decks.run_deck("noise_pump", setup.folder, setup.header, cells, values, tag)
     (up, down), = decks.rows(output, "pump_pulse", 1, 2)
     decks.rows(output, "noise_runs", 1, 1)
     points = timepoints(output, "pump")
-    work = os.path.join(setup.folder, "noise_pump")
+    work = os.path.join(setup.folder, tag)
     spectra = {}
     for state in ("on", "off"):
         table = measure.read_wrdata(os.path.join(work, f"noise_pump_{state}.txt"))
@@ -588,10 +641,15 @@ def header_temperature(header):
     return float(found[0]) + CELSIUS
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def cpu_minutes(setup, tags):
+    """CPU minutes of the runs in the given folders of setup.folder."""
+    seconds = 0.0
+    for tag in tags:
+        work = os.path.join(os.path.abspath(setup.folder), tag)
+        if work not in decks.CPU_SECONDS:
+            raise NoiseError(f"no CPU time for the run in {tag}")
+        seconds += decks.CPU_SECONDS[work]
+    return seconds / 60
 
 
 def write_table(path, offsets, parts):
@@ -601,6 +659,17 @@ def write_table(path, offsets, parts):
         for index, offset in enumerate(offsets):
             cells = [f"{10 * math.log10(max(parts[name][index], 1e-300)):.3f}" for name in names]
             handle.write(f"{offset:.6g}," + ",".join(cells) + "\n")
+
+
+def check_loop(setup, vctl, kvco, icp, r, c1, c2, n, f_ref, icp_code):
+    """Refuse loop values that no locked loop has."""
+    if icp_code is None:
+        raise NoiseError("the pump code (icp_code) is needed to set the held pump")
+    for name, value in (("kvco", kvco), ("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("n", n), ("f_ref", f_ref)):
+        if not (isinstance(value, (int, float, np.number)) and math.isfinite(value) and value > 0):
+            raise NoiseError(f"{name} must be a positive number, not {value!r}")
+    if not 0 < vctl < setup.vdd:
+        raise NoiseError(f"vctl {vctl!r} lies outside the supply")
 
 
 def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=None, frequencies=None,
@@ -614,23 +683,18 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
     and each ring device's share of L at 1 MHz as ring_devices.csv, into
     setup.folder.
     """
-    started = cpu_seconds()
-    if icp_code is None:
-        raise NoiseError("the pump code (icp_code) is needed to set the held pump")
-    for name, value in (("kvco", kvco), ("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("n", n), ("f_ref", f_ref)):
-        if not (isinstance(value, (int, float, np.number)) and math.isfinite(value) and value > 0):
-            raise NoiseError(f"{name} must be a positive number, not {value!r}")
-    if not 0 < vctl < setup.vdd:
-        raise NoiseError(f"vctl {vctl!r} lies outside the supply")
-    temperature = header_temperature(setup.header)
+    check_loop(setup, vctl, kvco, icp, r, c1, c2, n, f_ref, icp_code)
+    header_temperature(setup.header)
     os.makedirs(setup.folder, exist_ok=True)
     cells, _ = probe_cells(setup.cells, setup.folder)
 
     # pump beside the kicks, then the ring's bias points
+    runs = range(len(KICK_RUNS))
     if workers > 1:
         with ThreadPoolExecutor(max_workers=1) as pool:
             waiting = pool.submit(pump_noise, setup, setup.cells, icp_code, vctl)
-            kicks = ring_kicks(setup, cells, band, vctl)
+            kicks = ring_kicks(setup, cells, band, vctl,
+                               parallel(lambda run: kick_run(setup, cells, band, vctl, run), runs, workers - 1))
             pump = waiting.result()
     else:
         pump = pump_noise(setup, setup.cells, icp_code, vctl)
@@ -638,6 +702,17 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
     _, points = bias_points(kicks, setup.vdd)
     noise = ring_noise(setup, cells, band, vctl, points, workers)
 
+    figures = budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies)
+    tags = ["noise_pump", *(kick_tag(band, run) for run in runs),
+            *(f"noise_ring_{band}_{index}" for index in range(len(points)))]
+    figures["noise_cpu_minutes"] = cpu_minutes(setup, tags)
+    return figures
+
+
+def budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=None, frequencies=None):
+    """Figures of the estimate from the ring's kicks and noise and the pump's
+    noise, each source shaped by the loop."""
+    temperature = header_temperature(setup.header)
     band_offsets = band_grid()
     table_offsets = np.logspace(3, 8, 101)
     if impedance is not None:
@@ -666,7 +741,6 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
     figures["kick_linearity_pct"] = kicks["linearity"] * 100
     figures["t_on_ps"] = pump["t_on"] * 1e12
     figures["noise_timepoints"] = kicks["timepoints"] + pump["timepoints"]
-    figures["noise_cpu_minutes"] = (cpu_seconds() - started) / 60
     return figures
 
 

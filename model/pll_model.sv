@@ -367,8 +367,15 @@ module pll_model #(
   function real pump_table(input integer line, input real v);
     real a, b;
     begin
-      if (v <= pump_vctl[0]) return pump_i[line * GRID];
-      if (v >= pump_vctl[pump_points - 1]) return pump_i[line * GRID + pump_points - 1];
+      // Past the grid an up current falls linearly to zero at vdd and a down
+      // current to zero at ground, because no pump drives past its own rail.
+      if (v <= pump_vctl[0])
+        return (line % (2 * CODES)) < CODES ? pump_i[line * GRID]
+             : pump_i[line * GRID] * (v > 0.0 ? v / pump_vctl[0] : 0.0);
+      if (v >= pump_vctl[pump_points - 1])
+        return (line % (2 * CODES)) >= CODES ? pump_i[line * GRID + pump_points - 1]
+             : pump_i[line * GRID + pump_points - 1] *
+               (v < vdd ? (vdd - v) / (vdd - pump_vctl[pump_points - 1]) : 0.0);
       while (pump_vctl[pump_segment] < v) pump_segment++;
       while (pump_vctl[pump_segment - 1] > v) pump_segment--;
       a = pump_i[line * GRID + pump_segment - 1];

@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -111,3 +114,57 @@ def test_main_prints_every_code(tmp_path, monkeypatch, capsys):
     assert out.count("static_phase_ps = 13") == 1
     assert out.count("static_phase_ps = 7") == 1
     assert len([line for line in out if line.startswith("dz_gain_pct = ")]) == 2
+
+
+# ---- charge read off the running integral, as the deck reads it ------------
+
+# 2 uA for 1 ns between 100 ps ramps (2.2 fC), then -1 uA for 3 ns between
+# 100 ps ramps (-3.1 fC). The last window runs past the end and must fail.
+INTEGRAL_DECK = """known charge through the probe
+isource 0 out pwl(0 0 1n 0 1.1n 2u 2.1n 2u 2.2n 0 10n 0 10.1n -1u 13.1n -1u 13.2n 0)
+vprobe out load 0
+rload load 0 1k
+.control
+set num_threads=1
+tran 1p 20n 0 1n
+let delivered = integ(i(vprobe))
+compose starts values 0.5n 8n 0.5n 15n
+compose stops values 5n 15n 15n 25n
+let k = 0
+while k < 4
+  let t_from = starts[k]
+  let t_to = stops[k]
+  let q_from = 1e9
+  let q_to = 1e9
+  meas tran q_from find delivered at=$&t_from
+  meas tran q_to find delivered at=$&t_to
+  if q_from > 1e8 or q_to > 1e8
+    echo "charge = failed"
+  else
+    let charge_fc = 1e15*(q_to - q_from)
+    echo "charge = $&charge_fc"
+  end
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def deck_charges(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    deck = tmp_path / "integral.sp"
+    deck.write_text(INTEGRAL_DECK)
+    run = subprocess.run([ngspice, "-b", "-n", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True)
+    return re.findall(r"^charge = (\S+)", run.stdout, flags=re.M)
+
+
+def test_running_integral(tmp_path):
+    charges = deck_charges(tmp_path)
+    assert len(charges) == 4
+    assert float(charges[0]) == pytest.approx(2.2, abs=0.002)
+    assert float(charges[1]) == pytest.approx(-3.1, abs=0.002)
+    assert float(charges[2]) == pytest.approx(-0.9, abs=0.002)
+    assert charges[3] == "failed"

@@ -5,6 +5,9 @@
 import math
 import os
 import sys
+import threading
+import time
+from concurrent import futures
 
 import numpy as np
 import pytest
@@ -324,74 +327,83 @@ def test_settled_ratio_garbled():
         characterise.settled_ratio(table, 7, 0.0)
 
 
-def test_measure_blocks_scales_ring(monkeypatch):
-    # ring 2% slow once settled: the pump codes are picked on the scaled table
-    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
-    seen = {}
+@pytest.fixture
+def runner():
+    jobs = characterise.Runner()
+    yield jobs
+    jobs.close()
 
-    def codes(frequency):
-        seen["frequency"] = frequency
-        return [0, 31]
+
+def tables(monkeypatch, wake):
+    """Preset, grid, wake and the ring-free tables of a fake bench."""
+    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
+    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
+    monkeypatch.setattr(characterise, "wake_table", wake)
+    monkeypatch.setattr(characterise, "filter_table", lambda setup, fractions: {(0, 0.5): None, (1, 0.5): None})
+    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
+    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
+
+
+def test_ring_blocks_scales_ring(monkeypatch, runner):
+    # ring 2% slow once settled; rows of the bands in reach come from their own runs
+    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    mids = np.zeros_like(ring)
+    mids[:, characterise.MID] = ring[:, characterise.MID]
+    seen = {"rows": []}
 
     def wake(setup, band):
         seen["band"] = band
         return np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.98 * ring[band, characterise.MID]
 
-    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
-    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
-    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: ring)
-    monkeypatch.setattr(characterise, "wake_table", wake)
-    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups, fill: (GRID, {}, [0, 31]))
-    monkeypatch.setattr(characterise, "filter_table", lambda setup, fractions: {(0, 0.5): None, (1, 0.5): None})
-    monkeypatch.setattr(characterise, "fit_filter", lambda frequencies, sweep: (1e-9, 15e3, 24e-12, 0.8e-12))
-    monkeypatch.setattr(characterise, "preset_resistance", lambda thevenin, series: 2e3)
-    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
-    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
-    blocks = characterise.measure_blocks(characterise.Setup("h", "c", ".", 1.8, "tt"), [1e9], codes, 20)
+    def row(setup, grid, band):
+        seen["rows"].append(band)
+        table = np.zeros_like(ring)
+        table[band] = ring[band]
+        return table
+
+    tables(monkeypatch, wake)
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: (
+        seen.update(rows_in_reach=rows_in_reach) or mids))
+    monkeypatch.setattr(characterise, "exact_mids", lambda setup: ring[:, characterise.MID])
+    monkeypatch.setattr(characterise, "ring_row_run", row)
+    setup = characterise.Setup("h", "c", ".", 1.8, "tt")
+    characterise.start_tables(setup, runner)
+    blocks = characterise.ring_blocks(setup, runner, [1e9], 20)
+    assert seen["rows_in_reach"] is False
     assert seen["band"] == 16
+    # band 16 sits exactly on 1 GHz, so it is the nearest on both sides
+    assert sorted(seen["rows"]) == [15, 16, 17] and seen["rows"][0] == 16
     assert blocks["ring_settled"] == pytest.approx(0.98, rel=1e-9)
-    assert np.allclose(seen["frequency"], 0.98 * ring, rtol=1e-12)
+    assert characterise.full_bands(blocks["ring"]) == [15, 16, 17]
+    assert np.array_equal(blocks["ring"][15], ring[15])
+    assert np.array_equal(blocks["ring"][:, characterise.MID], ring[:, characterise.MID])
 
 
-def test_measure_blocks_row_only(monkeypatch):
+def test_ring_blocks_row_only(monkeypatch, runner):
     # settled 3% slow: the search on the scaled table moves the row one band up
     ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
     mids = np.zeros_like(ring)
     mids[:, characterise.MID] = ring[:, characterise.MID]
-    seen = {}
+    seen = {"rows": []}
 
-    def row(setup, grid, frequency, band):
-        seen["row"] = band
-        table = np.array(frequency)
+    def row(setup, grid, band):
+        seen["rows"].append(band)
+        table = np.zeros_like(ring)
         table[band] = ring[band]
         return table
-
-    def codes(frequency):
-        seen["frequency"] = frequency
-        return [9]
 
     wake = characterise.band_search(ring[:, characterise.MID], 20)[0]
     picked = characterise.band_search(0.97 * ring[:, characterise.MID], 20)[0]
     assert picked == wake + 1
-    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
-    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
-    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: (
-        seen.update(rows_in_reach=rows_in_reach) or mids))
-    monkeypatch.setattr(characterise, "ring_row", row)
-    monkeypatch.setattr(characterise, "wake_table", lambda setup, band: (
+    tables(monkeypatch, lambda setup, band: (
         np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.97 * ring[band, characterise.MID]))
-    monkeypatch.setattr(characterise, "pump_codes", lambda setup, groups, fill: (GRID, {}, [9]))
-    monkeypatch.setattr(characterise, "filter_table", lambda setup, fractions: {(0, 0.5): None, (1, 0.5): None})
-    monkeypatch.setattr(characterise, "fit_filter", lambda frequencies, sweep: (1e-9, 15e3, 24e-12, 0.8e-12))
-    monkeypatch.setattr(characterise, "preset_resistance", lambda thevenin, series: 2e3)
-    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
-    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
-    blocks = characterise.measure_blocks(characterise.Setup("h", "c", ".", 1.8, "tt"), [1e9], codes, 20,
-                                         fractions=[0.5], fill=False, row_only=True)
-    assert seen["rows_in_reach"] is False
-    assert seen["row"] == picked
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: mids)
+    monkeypatch.setattr(characterise, "ring_row_run", row)
+    setup = characterise.Setup("h", "c", ".", 1.8, "tt")
+    characterise.start_tables(setup, runner, [0.5])
+    blocks = characterise.ring_blocks(setup, runner, [1e9], 20, row_only=True)
+    assert seen["rows"] == [picked]
     assert characterise.full_bands(blocks["ring"]) == [picked]
-    assert np.allclose(seen["frequency"][picked], 0.97 * ring[picked], rtol=1e-12)
 
 
 def ring_output(table, failures=0):
@@ -400,20 +412,22 @@ def ring_output(table, failures=0):
 
 
 def test_ring_row_merged(monkeypatch):
-    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
+    # values as printed, so that the row's own mid-rail point reads back equal
+    ring = np.vectorize(lambda value: float(f"{value:.9g}"))(np.outer(LADDER, np.linspace(0.9, 1.1, 9)))
     mids = np.zeros_like(ring)
     mids[:, characterise.MID] = ring[:, characterise.MID]
     seen = {}
 
-    def run(setup, name, values=None, tag=None):
-        seen.update(values)
+    def run(setup, name, values=None, tag=None, inputs=()):
+        seen.update(values, tag=tag, inputs=inputs)
         row = np.zeros_like(ring)
         row[values["row_band"]] = ring[values["row_band"]]
         return ring_output(row)
 
     monkeypatch.setattr(characterise, "run", run)
-    table = characterise.ring_row(None, GRID, mids, 7)
-    assert seen["row_band"] == 7 and seen["row_mid"] == ring[7, characterise.MID]
+    table = characterise.ring_row(characterise.Setup("h", "c", "/runs", 1.8, "tt"), GRID, mids, 7)
+    assert seen["row_band"] == 7 and seen["tag"] == "table_ring_7"
+    assert seen["inputs"] == [os.path.join("/runs", "table_ring", "ring_mid.raw")]
     assert table[7] == pytest.approx(ring[7], rel=1e-8)
     assert table[7, characterise.MID] == ring[7, characterise.MID]
     assert np.array_equal(np.delete(table, 7, axis=0), np.delete(mids, 7, axis=0))
@@ -422,24 +436,26 @@ def test_ring_row_merged(monkeypatch):
 
 def test_ring_row_refuses(monkeypatch):
     ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
-    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(ring))
+    setup = characterise.Setup("h", "c", "/runs", 1.8, "tt")
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None, inputs=(): ring_output(ring))
     with pytest.raises(RunError, match="other bands"):
-        characterise.ring_row(None, GRID, ring, 7)
+        characterise.ring_row(setup, GRID, ring, 7)
     shifted = np.zeros_like(ring)
     shifted[7] = ring[7] * 1.001
-    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(shifted))
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None, inputs=(): ring_output(shifted))
     with pytest.raises(RunError, match="mid-rail"):
-        characterise.ring_row(None, GRID, ring, 7)
-    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: ring_output(shifted, 1))
+        characterise.ring_row(setup, GRID, ring, 7)
+    monkeypatch.setattr(characterise, "run",
+                        lambda setup, name, values=None, tag=None, inputs=(): ring_output(shifted, 1))
     with pytest.raises(RunError, match="without oscillation"):
-        characterise.ring_row(None, GRID, ring, 7)
+        characterise.ring_row(setup, GRID, ring, 7)
 
 
 def test_ring_table_mids_only(monkeypatch):
     ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
     seen = {}
 
-    def run(setup, name, values=None, tag=None):
+    def run(setup, name, values=None, tag=None, inputs=()):
         seen.update(values)
         return ring_output(ring)
 
@@ -449,6 +465,52 @@ def test_ring_table_mids_only(monkeypatch):
     with pytest.raises(RunError, match="other points"):
         characterise.ring_table(None, GRID, [1e9], rows_in_reach=False)
     assert seen["row_band"] == characterise.NO_ROWS
+
+
+def test_reach_bands_as_the_deck_picks():
+    # nearest below and above each target and one more beyond each
+    assert characterise.reach_bands(LADDER, [0.9e9, 1e9, 1.1e9]) == list(range(11, 22))
+    assert characterise.reach_bands(LADDER, [0.95e9]) == [13, 14, 15, 16]
+    assert characterise.reach_bands(LADDER, [1e9]) == [15, 16, 17]
+    # a target below band 0 or above band 31 takes the one side there is
+    assert characterise.reach_bands(LADDER, [1e6]) == [0, 1]
+    assert characterise.reach_bands(LADDER, [1e12]) == [30, 31]
+    # equal frequencies: the highest band at or below and the lowest at or above
+    flat = np.full(32, 1e9)
+    assert characterise.reach_bands(flat, [1e9]) == [0, 1, 30, 31]
+
+
+def rawfile(path, names, columns, flags="real"):
+    head = ("Title: Constant values\nPlotname: constants\nFlags: " + flags + "\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n"
+            + "".join(f"\t{index}\t{name}\tnotype\n" for index, name in enumerate(names)) + "Binary:\n")
+    body = np.array(columns, dtype="<f8").T.tobytes()
+    path.write_bytes(head.encode() + body)
+
+
+def test_raw_vector_exact(tmp_path):
+    values = 1e9 / 7 * (1 + np.arange(288) / 1e6)
+    rawfile(tmp_path / "mid.raw", ["yes", "table"], [np.zeros(288), values])
+    found = characterise.raw_vector(str(tmp_path / "mid.raw"), "table")
+    assert np.array_equal(found, values)
+
+
+def test_raw_vector_garbled(tmp_path):
+    path = tmp_path / "mid.raw"
+    with pytest.raises(RunError, match="no rawfile"):
+        characterise.raw_vector(str(path), "table")
+    rawfile(path, ["yes", "table"], [np.zeros(4), np.ones(4)])
+    with pytest.raises(RunError, match="holding"):
+        characterise.raw_vector(str(path), "other")
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(RunError, match="bytes"):
+        characterise.raw_vector(str(path), "table")
+    rawfile(path, ["yes", "table"], [np.zeros(4), np.ones(4)], flags="complex")
+    with pytest.raises(RunError, match="real binary"):
+        characterise.raw_vector(str(path), "table")
+    path.write_bytes(b"Title: x\nNo. Points: 4\nBinary:\n" + bytes(64))
+    with pytest.raises(RunError, match="count"):
+        characterise.raw_vector(str(path), "table")
 
 
 def test_wake_ratio_short_run():
@@ -834,31 +896,291 @@ def test_align_model_gives_up(monkeypatch):
         characterise.align_model("folder", "params", {"t_en_vco": "10.4", "t_wake": "10"}, 70e-9)
 
 
-def test_loop_entry_wiring(monkeypatch, tmp_path):
-    # band 16 sits on 1.0 GHz at N = 20, the pump runs the ends and the pick
+def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
+    # band 16 sits on 1.0 GHz at N = 20; the lock run starts before the tables end
     ring = np.outer(LADDER, np.linspace(0.8, 1.2, 9))
-    seen = {}
+    seen = {"pump": []}
+    tables_done = threading.Event()
 
-    def blocks(setup, targets, codes, wake_n, fractions, fill, row_only):
-        seen["codes"], seen["wake_n"] = codes(ring), wake_n
-        seen["fractions"], seen["fill"], seen["row_only"] = fractions, fill, row_only
-        return {}
+    def blocks(setup, jobs, targets, wake_n, row_only):
+        seen["wake_n"], seen["row_only"] = wake_n, row_only
+        return {"ring": ring, "ring_settled": 1.0, "preset": {"taps": [0.81, 0.9, 0.99]}}
+
+    def lock(setup, band, code, n, sign):
+        seen["lock_started_early"] = not tables_done.is_set()
+        return ({"lock_ps": 10.0}, np.array([100e-9, 120e-9]), np.array([1000e-12, 50e-12]), 0.9,
+                {"t_first_fdiv": 101e-9, "t_release": 60e-9}, {"lock_points": 1, "lock_iterations": 2}, "release")
 
     def model(folder, params, plusargs, first_fdiv):
         seen["plusargs"] = plusargs
         return {"assert_failures": 0}, np.array([[100.0, 1000.0, 0.9], [120.0, 100.0, 0.9]])
 
-    monkeypatch.setattr(characterise, "measure_blocks", blocks)
-    monkeypatch.setattr(characterise, "timing_blocks", lambda setup, found, code: seen.update(timing=code))
+    def table(jobs, found):
+        jobs.result("lock")
+        tables_done.set()
+
+    monkeypatch.setattr(characterise, "start_tables", lambda setup, jobs, fractions: seen.update(fractions=fractions))
+    monkeypatch.setattr(characterise, "ring_blocks", blocks)
+    monkeypatch.setattr(characterise, "pump_table", lambda setup, first, last: seen["pump"].append((first, last)))
+    monkeypatch.setattr(characterise, "pump_blocks", lambda jobs, found, codes, fill: seen.update(fill=fill))
+    monkeypatch.setattr(characterise, "table_blocks", table)
+    monkeypatch.setattr(characterise, "start_timing", lambda setup, jobs, found, code: None)
+    monkeypatch.setattr(characterise, "timing_blocks", lambda jobs, found, code: seen.update(timing=code))
     monkeypatch.setattr(characterise, "parameter_text", lambda *args: "corner tt\n")
-    monkeypatch.setattr(characterise, "lock", lambda setup, band, code, n, sign: (
-        {"lock_ps": 10.0}, np.array([100e-9, 120e-9]), np.array([1000e-12, 50e-12]), 0.9,
-        {"t_first_fdiv": 101e-9, "t_release": 60e-9}, {"lock_points": 1, "lock_iterations": 2}))
+    monkeypatch.setattr(characterise, "lock", lock)
     monkeypatch.setattr(characterise, "align_model", model)
-    results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"))
+    results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"), runner)
     code = seen["timing"]
-    assert seen["wake_n"] == 20
-    assert seen["codes"] == [code]
-    assert seen["fractions"] == [0.5] and seen["fill"] is False and seen["row_only"] is True
+    assert seen["wake_n"] == 20 and seen["row_only"] is True
+    assert seen["pump"] == [(code, code)]
+    assert seen["fractions"] == [0.5] and seen["fill"] is False
+    assert seen["lock_started_early"]
     assert seen["plusargs"]["band"] == 16 and seen["plusargs"]["icp"] == code
     assert results["agree_pct"] == pytest.approx(5.0)
+
+
+# ---- runner -----------------------------------------------------------------
+
+def test_runner_keeps_results_by_key():
+    # the first job finishes last; results stay with their keys
+    jobs = characterise.Runner()
+    for index, delay in enumerate([0.3, 0.2, 0.1, 0.0]):
+        jobs.submit(("job", index), 0, lambda index, delay: time.sleep(delay) or index * 10, index, delay)
+    assert [jobs.result(("job", index)) for index in range(4)] == [0, 10, 20, 30]
+    jobs.close()
+
+
+def test_runner_bound_holds():
+    jobs = characterise.Runner()
+    lock, state = threading.Lock(), {"now": 0, "most": 0}
+
+    def job():
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+
+    for index in range(12):
+        jobs.submit(index, 0, job)
+    for index in range(12):
+        jobs.result(index)
+    jobs.close()
+    assert state["most"] == characterise.WORKERS == 3
+    assert jobs.peak == 3
+
+
+def test_runner_priority_then_order():
+    jobs = characterise.Runner(workers=1)
+    gate, order = threading.Event(), []
+    jobs.submit("gate", 0, gate.wait)
+    for key, priority in [("late", 2), ("first", 0), ("second", 0), ("middle", 1)]:
+        jobs.submit(key, priority, order.append, key)
+    gate.set()
+    jobs.result("late")
+    jobs.close()
+    assert order == ["first", "second", "middle", "late"]
+
+
+def test_runner_failure_raised():
+    jobs = characterise.Runner()
+    jobs.submit("good", 0, lambda: 1)
+    jobs.submit("bad", 0, lambda: (_ for _ in ()).throw(RunError("deck failed")))
+    with pytest.raises(RunError, match="deck failed"):
+        jobs.result("bad")
+    assert jobs.result("good") == 1
+    with pytest.raises(RunError, match="deck failed"):
+        jobs.close()
+
+
+def test_runner_failure_stops_the_wait():
+    # a failed job ends the wait for another job at once
+    jobs = characterise.Runner()
+    gate = threading.Event()
+    jobs.submit("slow", 0, gate.wait)
+    jobs.submit("bad", 0, lambda: (_ for _ in ()).throw(RunError("deck failed")))
+    with pytest.raises(RunError, match="deck failed"):
+        jobs.result("slow")
+    gate.set()
+    with pytest.raises(RunError, match="deck failed"):
+        jobs.close()
+
+
+def test_runner_unneeded_failure_still_fails():
+    # nobody asks for the failed job's result, and close still raises it
+    jobs = characterise.Runner()
+    jobs.submit("unread", 0, lambda: (_ for _ in ()).throw(RunError("unread run failed")))
+    jobs.submit("read", 0, lambda: 2)
+    assert jobs.result("read") == 2
+    with pytest.raises(RunError, match="unread run failed"):
+        jobs.close()
+
+
+def test_runner_refuses_a_key_twice_and_unknown_keys():
+    jobs = characterise.Runner()
+    jobs.submit("one", 0, lambda: 1)
+    with pytest.raises(RunError, match="twice"):
+        jobs.submit("one", 0, lambda: 2)
+    with pytest.raises(RunError, match="no job"):
+        jobs.result("two")
+    jobs.close()
+
+
+def test_runner_drop_cancels_waiting_jobs():
+    jobs = characterise.Runner(workers=1)
+    gate, ran = threading.Event(), []
+    jobs.submit("gate", 0, gate.wait)
+    jobs.submit(("noise", 3), 1, ran.append, 3)
+    jobs.submit(("noise", 4), 1, ran.append, 4)
+    jobs.drop(lambda key: key[0] == "noise" and key[1] != 4)
+    jobs.submit(("noise", 5), 1, ran.append, 5)
+    jobs.drop(lambda key: key == ("noise", 5))
+    with pytest.raises(RunError, match="dropped"):
+        jobs.result(("noise", 3))
+    with pytest.raises(RunError, match="dropped"):
+        jobs.result(("noise", 5))
+    gate.set()
+    jobs.result(("noise", 4))
+    jobs.close()
+    assert ran == [4]
+
+
+def test_runner_promote_runs_once_and_first():
+    jobs = characterise.Runner(workers=1)
+    gate, order = threading.Event(), []
+    jobs.submit("gate", 0, gate.wait)
+    jobs.submit("other", 1, order.append, "other")
+    jobs.submit("guess", 2, order.append, "guess")
+    jobs.promote("guess", 0)
+    gate.set()
+    jobs.result("other")
+    jobs.close()
+    assert order == ["guess", "other"]
+
+
+def test_main_fails_on_a_failed_run(monkeypatch, tmp_path):
+    # a run whose result the entry never reads still fails the command
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["characterise.py", "model"])
+
+    def entry(setup, jobs):
+        spare = jobs.submit("spare", 2, lambda: (_ for _ in ()).throw(RunError("spare run failed")))
+        futures.wait([spare])
+        return {"bw_mhz": [2.5]}, 0
+
+    monkeypatch.setattr(characterise, "model_entry", entry)
+    assert characterise.main() == 1
+
+    monkeypatch.setattr(characterise, "model_entry", lambda setup, jobs: ({"bw_mhz": [2.5]}, 0))
+    assert characterise.main() == 0
+
+
+def fake_model_bench(monkeypatch, tmp_path, harness_band_shift):
+    """Every deck of the model bench replaced by known tables; the cold start
+    picks the rule's band moved by harness_band_shift at N = 20."""
+    ring = np.outer(LADDER, np.linspace(0.8, 1.2, 9))
+    mids = np.zeros_like(ring)
+    mids[:, characterise.MID] = ring[:, characterise.MID]
+    used = {"kicks": set(), "pump_noise": set(), "budget": None}
+
+    def row(setup, grid, band):
+        table = np.zeros_like(ring)
+        table[band] = ring[band]
+        return table
+
+    def pump(setup, first, last):
+        tables = {kind: np.zeros((32, GRID.size)) for kind in characterise.PUMP_KINDS}
+        for kind in tables:
+            tables[kind][first:last + 1] = 1e-6 * (characterise.ICP_OFFSET + np.arange(first, last + 1))[:, None]
+        return GRID, tables
+
+    def filter_table(setup, fractions):
+        return {(boost, fraction): admittance(SWEEP, 2e-9, 15e3 / (1 + boost), 24e-12, 0.8e-12)
+                for boost in (0, 1) for fraction in fractions}
+
+    rule = {}
+
+    def cold_start(folder, params, n):
+        band, code = rule[n]
+        return (band + harness_band_shift, code + 1) if n == 20 else (band, code)
+
+    def kick_run(setup, cells, band, vctl, kick):
+        used["kicks"].add((band, kick))
+        return f"kicks {band} {kick}"
+
+    def budget(setup, kicks, noise, pump_found, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies):
+        used["budget"] = (kicks, noise, pump_found)
+        return {"rj_ps": 9.0}
+
+    monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
+    monkeypatch.setattr(characterise, "ring_grid", lambda vdd, taps: GRID)
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: mids)
+    monkeypatch.setattr(characterise, "exact_mids", lambda setup: ring[:, characterise.MID])
+    monkeypatch.setattr(characterise, "ring_row_run", row)
+    monkeypatch.setattr(characterise, "wake_table", lambda setup, band: (
+        np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), ring[band, characterise.MID]))
+    monkeypatch.setattr(characterise, "filter_table", filter_table)
+    monkeypatch.setattr(characterise, "pfd_table", lambda setup: 3e-10)
+    monkeypatch.setattr(characterise, "divider_table", lambda setup: 4.6e-10)
+    monkeypatch.setattr(characterise, "pump_table", pump)
+    monkeypatch.setattr(characterise, "pump_on_run", lambda setup, code, vctl: (
+        np.linspace(0, 100e-9, 101), np.full(101, 1e-6 * (characterise.ICP_OFFSET + code)), 10e-9))
+    monkeypatch.setattr(characterise, "boost_off_table", lambda setup, code, vctl: (15e-15, 15e-15))
+    monkeypatch.setattr(characterise, "model_binary", lambda folder: "model.vvp")
+    monkeypatch.setattr(characterise, "harness_binary", lambda folder: "calibrate.vvp")
+    monkeypatch.setattr(characterise, "cold_start", cold_start)
+    monkeypatch.setattr(characterise, "run_model", lambda folder, params, plusargs, tag: (
+        {"relock_ns": 900.0, "assert_failures": 0.0}, np.zeros((0, 3))))
+    monkeypatch.setattr(characterise, "check_relock", lambda relock_ns, errors, wake: None)
+    monkeypatch.setattr(characterise.noise_budget, "probe_cells", lambda cells, folder: ("noise_cells", []))
+    monkeypatch.setattr(characterise.noise_budget, "kick_run", kick_run)
+    monkeypatch.setattr(characterise.noise_budget, "kick_reference", lambda setup, band, output: {"band": band})
+    monkeypatch.setattr(characterise.noise_budget, "bias_points", lambda found, vdd: (None, np.zeros((2, 3))))
+    monkeypatch.setattr(characterise.noise_budget, "ring_noise_point",
+                        lambda setup, cells, band, vctl, points, index: ("point", band, index))
+    monkeypatch.setattr(characterise.noise_budget, "pump_noise", lambda setup, cells, code, vctl, tag: (
+        used["pump_noise"].add(tag) or tag))
+    monkeypatch.setattr(characterise.noise_budget, "ring_kicks", lambda setup, cells, band, vctl, outputs: outputs)
+    monkeypatch.setattr(characterise.noise_budget, "ring_noise", lambda setup, cells, band, vctl, points, results:
+                        results)
+    monkeypatch.setattr(characterise.noise_budget, "budget", budget)
+    monkeypatch.setattr(characterise.noise_budget, "cpu_minutes", lambda setup, tags: 0.5)
+    frequency = ring
+    rule.update({n: characterise.calibrate(frequency, n)[:2] for n in characterise.DIVIDES})
+    return rule, used
+
+
+@pytest.mark.parametrize("shift", [0, -1])
+def test_model_entry_noise_from_the_picks(monkeypatch, tmp_path, runner, shift):
+    # the noise is that of the cold start's pick, whether the early guess held or not
+    rule, used = fake_model_bench(monkeypatch, tmp_path, shift)
+    setup = characterise.Setup("h", "c", str(tmp_path), 1.8, "tt")
+    figures, failures = characterise.model_entry(setup, runner)
+    band, code = rule[20][0] + shift, rule[20][1] + 1
+    kicks, noise, pump = used["budget"]
+    assert kicks == [f"kicks {band} {kick}" for kick in range(3)]
+    assert noise == [("point", band, index) for index in range(2)]
+    assert pump == f"noise_pump_{band}_{code}"
+    assert list(figures) == ["bw_mhz", "pm_deg", "boost_bw_mhz", "boost_pm_deg", "rj_ps", "relock_ns",
+                             "assert_failures", "table_points"]
+    assert len(figures["bw_mhz"]) == 9 and failures == 0
+    params = (tmp_path / "params.txt").read_text()
+    assert "# pump rows simulated at codes" in params and "t_cp_on" in params
+
+
+def test_coarse_band_and_the_fine_step():
+    # the ff_cold column: the 128-cycle count keeps band 8, the 512-cycle step moves to 9
+    mid = 0.99035e9 * 1.019 ** (np.arange(32) - 8)
+    mid[9] = 1.00903e9
+    assert characterise.coarse_search(mid, 20) == 8
+    assert characterise.band_search(mid, 20)[0] == 9
+    assert characterise.coarse_search(LADDER, 20) == characterise.band_search(LADDER, 20)[0] == 16
+    with pytest.raises(RunError):
+        characterise.coarse_search(LADDER[:31], 20)

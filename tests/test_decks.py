@@ -61,6 +61,23 @@ def test_missing_value_fails(bench):
         decks.run_deck("divider", folder, header, values={"supply": 1.8, "upper": 1000.0})
 
 
+def test_inputs_copied_and_cpu_kept(bench):
+    folder, header = bench
+    data = folder / "column.raw"
+    data.write_bytes(b"\x00\x01binary")
+    decks.run_deck("divider", folder, header, values={"supply": 1.8, "upper": 3000.0, "lower": 1000.0},
+                   tag="with_input", inputs=[str(data)])
+    assert (folder / "with_input" / "column.raw").read_bytes() == b"\x00\x01binary"
+    assert decks.CPU_SECONDS[str(folder / "with_input")] > 0
+
+
+def test_missing_input_fails(bench):
+    folder, header = bench
+    with pytest.raises(decks.DeckError, match="no input"):
+        decks.run_deck("divider", folder, header, values={"supply": 1.8, "upper": 3000.0, "lower": 1000.0},
+                       inputs=[str(folder / "absent.raw")])
+
+
 def test_bad_value_refused():
     with pytest.raises(decks.DeckError):
         decks.value_lines({"upper": float("nan")})

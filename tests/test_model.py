@@ -410,11 +410,31 @@ def test_rail_assertion(compiled, tmp_path):
     assert run.returncode == 0 and run.figures["assert_failures"] == 0, run.output
     assert run.figures["vctl_v"] > 1.7
 
+    # the model takes the current to zero only past the grid, which here ends
+    # at VDD, so each step across the rail fires again
     flat = edited(tmp_path, replace=("up 8 ", "up 8 " + " ".join(["6.8e-05"] * len(PUMP_GRID))))
     run = standby(compiled, flat, **settings)
     assert run.returncode == 0, run.output
-    assert run.figures["assert_failures"] == 1
+    assert run.figures["assert_failures"] >= 1
     assert "outside 0 to 1.80 V" in run.assertions[0]
+
+
+def test_pump_falls_to_zero_past_the_grid(compiled, tmp_path):
+    # grid ending at 0.9 VDD with the up current still flat there: past the
+    # grid it falls to zero at VDD, so vctl climbs toward the rail but stays
+    # inside it
+    settings = dict(t_en_vco=5000, t_release=20, t_en_cp=20, t_en_pfd=25, t_stop=1000)
+    short = " ".join(f"{0.9 * value:.3f}" for value in PUMP_GRID)
+    flat = " ".join(["6.8e-05"] * len(PUMP_GRID))
+    lines = [("pump_vctl " + short if line.startswith("pump_vctl ") else
+              "up 8 " + flat if line.startswith("up 8 ") else line)
+             for line in synthetic_text().splitlines()]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    run = standby(compiled, str(path), **settings)
+    assert run.returncode == 0, run.output
+    assert run.figures["assert_failures"] == 0, run.output
+    assert 1.62 < run.figures["vctl_v"] < 1.8
 
 
 @pytest.mark.parametrize("change, message", [

@@ -100,34 +100,44 @@ def test_kick_without_settled_crossings_fails():
         nb.kick_response(reference[:2], reference[:2], np.array([0.5e-9]), period)
 
 
-def synthetic_kicks(folder, steps, double_scale=2.0):
-    """Kick run tables of a 1 GHz ring whose phase steps are known."""
+def synthetic_kicks(folder, steps, double_scale=2.0, band=20):
+    """Kick run tables of a 1 GHz ring whose phase steps are known, and the
+    three runs' outputs: 1000 points of period run and 100, 200, 300 of their own."""
     period, first, count = 1e-9, 20e-9, nb.KICK_COUNT
     spacing = (nb.KICK_GAP + 0.206) * period
     moments = first + np.arange(3 * count) * spacing + 10e-12
-    work = folder / "noise_kicks"
-    work.mkdir(exist_ok=True)
 
-    def write(name, scale, stop):
+    def write(index, scale, stop):
+        work = folder / nb.kick_tag(band, index)
+        work.mkdir(exist_ok=True)
         time = np.arange(0, stop, 5e-12)
         delay = scale * np.concatenate([[0.0], np.cumsum(steps)])[np.searchsorted(moments, time)]
-        with open(work / f"kicks_{name}.txt", "w") as handle:
+        with open(work / f"kicks_{nb.KICK_RUNS[index]}.txt", "w") as handle:
             handle.write(" time v(stage1) v(stage2) v(stage3)\n")
             for moment, late in zip(time, delay):
                 levels = [0.9 - 0.9 * math.cos(2 * math.pi * ((moment - late) / period - stage / 3))
                           for stage in range(3)]
                 handle.write(f" {moment:.12e} " + " ".join(f"{level:.12e}" for level in levels) + "\n")
 
-    write("reference", 0.0, first + (3 * count - 0.1) * spacing)
-    write("single", 1.0, first + (3 * count - 0.1) * spacing)
-    write("double", double_scale, first + (count - 0.1) * spacing)
-    return f"kick_schedule {period} {spacing} {first} {count}\nkick_runs 3\nAccepted timepoints = 1234\n", moments
+    write(0, 0.0, first + (3 * count - 0.1) * spacing)
+    write(1, 1.0, first + (3 * count - 0.1) * spacing)
+    write(2, double_scale, first + (count - 0.1) * spacing)
+    outputs = [f"Accepted timepoints = 1000\nkick_schedule {period} {spacing} {first} {count}\nkick_runs 1\n"
+               f"Accepted timepoints = {1000 + 100 * (index + 1)}\n" for index in range(3)]
+    return outputs, moments
+
+
+def by_tag(outputs, band=20):
+    """A stand-in deck runner that answers each kick run with its own output."""
+    def run_deck(name, folder, header, cells, values, tag):
+        return outputs[[nb.kick_tag(band, index) for index in range(3)].index(tag)]
+    return run_deck
 
 
 def test_kick_tables_known_answer(tmp_path, monkeypatch):
     steps = 0.5e-12 * np.sin(np.arange(3 * nb.KICK_COUNT))
-    output, moments = synthetic_kicks(tmp_path, steps)
-    monkeypatch.setattr(decks, "run_deck", lambda *arguments, **keywords: output)
+    outputs, moments = synthetic_kicks(tmp_path, steps)
+    monkeypatch.setattr(decks, "run_deck", by_tag(outputs))
     setup = nb.Setup("header", None, str(tmp_path), 1.8, "tt")
     kicks = nb.ring_kicks(setup, "cells", 20, 0.9)
     expected = -2 * math.pi * steps / 1e-9 / nb.KICK_CHARGE
@@ -136,16 +146,40 @@ def test_kick_tables_known_answer(tmp_path, monkeypatch):
         assert kicks["sensitivity"][stage] == pytest.approx(expected[stage::3], rel=1e-3, abs=tolerance)
     assert kicks["period"] == pytest.approx(1e-9)
     assert kicks["linearity"] < 1e-3
-    assert kicks["timepoints"] == 1234
+    # the shared period run counts once
+    assert kicks["timepoints"] == 1000 + 100 + 200 + 300
+    again = nb.ring_kicks(setup, "cells", 20, 0.9, outputs)
+    assert np.array_equal(again["sensitivity"][1], kicks["sensitivity"][1])
 
 
 def test_kick_tables_not_doubled_fail(tmp_path, monkeypatch):
     steps = 0.5e-12 * np.sin(np.arange(3 * nb.KICK_COUNT))
-    output, _ = synthetic_kicks(tmp_path, steps, double_scale=1.0)
-    monkeypatch.setattr(decks, "run_deck", lambda *arguments, **keywords: output)
+    outputs, _ = synthetic_kicks(tmp_path, steps, double_scale=1.0)
+    monkeypatch.setattr(decks, "run_deck", by_tag(outputs))
     setup = nb.Setup("header", None, str(tmp_path), 1.8, "tt")
     with pytest.raises(nb.NoiseError, match="twice the charge"):
         nb.ring_kicks(setup, "cells", 20, 0.9)
+
+
+def test_kick_runs_must_agree(tmp_path):
+    steps = 0.5e-12 * np.sin(np.arange(3 * nb.KICK_COUNT))
+    outputs, _ = synthetic_kicks(tmp_path, steps)
+    setup = nb.Setup("header", None, str(tmp_path), 1.8, "tt")
+    with pytest.raises(nb.NoiseError, match="different periods"):
+        nb.ring_kicks(setup, "cells", 20, 0.9, [outputs[0], outputs[1].replace("1e-09", "1.001e-09"), outputs[2]])
+    with pytest.raises(nb.NoiseError, match="2 runs"):
+        nb.ring_kicks(setup, "cells", 20, 0.9, outputs[:2])
+    with pytest.raises(nb.NoiseError, match="counts of accepted"):
+        nb.ring_kicks(setup, "cells", 20, 0.9, [outputs[0], outputs[1].replace("Accepted timepoints = 1000\n", ""),
+                                               outputs[2]])
+
+
+def test_kick_points_count_the_period_once():
+    outputs = [f"Accepted timepoints = 50\nAccepted timepoints = {50 + own}\n" for own in (7, 11, 13)]
+    assert nb.kick_points(outputs) == 50 + 7 + 11 + 13
+    # swapped counts, a run that lost points
+    with pytest.raises(nb.NoiseError):
+        nb.kick_points(["Accepted timepoints = 60\nAccepted timepoints = 50\n"] + outputs[1:])
 
 
 def test_kick_phases_from_rising_edges():
@@ -239,11 +273,12 @@ def test_missing_kick_output_fails(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.8\n")
     setup = nb.Setup(str(header), None, str(tmp_path), 1.8, "tt")
-    monkeypatch.setattr(decks, "run_deck", lambda *arguments, **keywords: "kick_runs 3\n")
+    monkeypatch.setattr(decks, "run_deck", lambda *arguments, **keywords: "kick_runs 1\n")
     with pytest.raises(decks.DeckError, match="kick_schedule"):
         nb.ring_kicks(setup, "cells", 20, 0.9)
     monkeypatch.setattr(decks, "run_deck", lambda *arguments, **keywords:
-                        "kick_schedule 1e-9 3.2e-9 2e-8 16\nkick_runs 3\nAccepted timepoints = 99\n")
+                        "Accepted timepoints = 9\nkick_schedule 1e-9 3.2e-9 2e-8 16\nkick_runs 1\n"
+                        "Accepted timepoints = 99\n")
     with pytest.raises(measure.MeasureError, match="no such file"):
         nb.ring_kicks(setup, "cells", 20, 0.9)
 

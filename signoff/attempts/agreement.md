@@ -25,3 +25,14 @@ corrected 419 ps of a 1310 ps start against 210 ps on transistors, with the mode
 during the pulse, past the ring table's end at 1.26 V, where the table is held flat and the model's
 ring follows vctl at once. The ring's response to such spikes and the pump current with vctl past
 the table are not modelled.
+
+Two block runs at tt (plain ngspice with the sign-off's `.spiceinit`, schematic netlists) place the
+deficit in the pump. The ring in band 16 at 0.9 V, with vctl stepped up by 0.15 V for 1.25 ns,
+gained 66 ps of phase against 76 ps for a ring that follows vctl at once, so the ring's own lag
+takes about 14%. The detector, pump (code 8, boost high) and the ring's input, driven with fdiv
+1.25 ns behind ref, delivered 300.7 fC a cycle into vctl held at 0.9 V (240 uA, as the pump table
+gives) and 164 fC a cycle into the filter with boost, where vctl peaks at 1.37 V. While it drives,
+the pump therefore loads vctl with about 0.29 pF of its own, about C2 again, which the model's
+filter does not have. The up branch was tried once as an extra C2 (attempt 1's study); the down
+branch is not measured. The model now takes the pump current to zero at the rails past the table's
+grid, which clears the rail assertion at ff_cold but moves the row little (see the loop bench).
