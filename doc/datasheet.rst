@@ -166,8 +166,9 @@ down currents at that vctl, and Z the impedance measured at vctl with the pump a
 with the sampling lag included. Relock is run in the model from standby, in the bands on either
 side of each target. Its figures are listed below.
 
-The bench runs its decks three at a time. The ring table runs as its mid-rail column and one run
-a band row, each pump code is a run of its own, and the kick reference run of the noise budget
+The bench runs up to four decks at a time, but starts more than one only while the machine has a
+processor free, so under the sign-off's full load it runs them one after another. The ring table
+runs as its mid-rail column and one run a band row, each pump code is a run of its own, and the kick reference run of the noise budget
 starts at the band that the calibration rule picks for N = 20, before the cold start confirms it.
 The printed figures do not depend on the order in which the runs finish. Past the ends of the pump
 table's grid (0.05 and 0.95·VDD) the model takes the up current linearly to zero at VDD and the

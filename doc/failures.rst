@@ -200,11 +200,17 @@ Each note gives what failed, its cause and the fix.
   schematic).
 * The model and loop benches ran their decks one after another (587 s and 1119 s at tt in CI),
   and the planted filter fault, which reruns the model bench at three corners two at a time, took
-  934 s. The benches now run three decks at a time, with the ring table split into its mid-rail
+  934 s. The benches now run several decks at a time, with the ring table split into its mid-rail
   column and one run a band row. A row run reads the column from a binary rawfile, because a
   printed or ``.param`` value lost the last bits of the frequency that sets the row's step. The
   benches took 229 s and 1025 s at tt on a loaded machine, with the same figures except those from
   the pump rows, which moved in the fifth digit (``signoff sim``, tt, schematic).
+* With three decks at a time in every model and loop job, the sign-off's first eight jobs ran
+  about 18 processes on the 8 processors. The ring bench took 715 to 771 s instead of 312 to 335 s,
+  the model bench's CPU time rose from 9.8 to 14.5 minutes at tt, and the loop job at ff_cold, the
+  longest, started at 586 s instead of 312 s (``.ci/run`` on a clean clone). A job now runs more
+  than one deck only while the machine's run queue leaves a processor free, which it does in the
+  planted faults and at the end of the spec rows.
 
 7. Wake bench
 =============

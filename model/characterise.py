@@ -14,6 +14,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import FIRST_COMPLETED, Future, wait
 
 import numpy as np
@@ -58,7 +59,26 @@ ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)")
 
 
 # ngspice and Icarus processes that one command job runs at once
-WORKERS = 3
+WORKERS = 4
+
+# The sign-off already runs a job on every processor while it works through
+# the spec rows, and more processes than processors only slow each of them.
+# Beyond the first, a worker therefore starts a run only while the machine's
+# run queue leaves a processor free, which it has when the sign-off runs fewer
+# jobs (faults, the last jobs of the spec). The results do not depend on it.
+ROOM_POLL = 2.0
+
+
+def machine_has_room(path="/proc/loadavg", processors=None):
+    """True while fewer processes are runnable than there are processors,
+    this one included; False where the run queue can't be read."""
+    processors = processors or os.cpu_count() or 1
+    try:
+        with open(path) as handle:
+            runnable = int(handle.read().split()[3].split("/")[0])
+    except (OSError, ValueError, IndexError):
+        return False
+    return runnable <= processors
 
 
 class RunError(RuntimeError):
@@ -68,9 +88,10 @@ class RunError(RuntimeError):
 class Runner:
     """Jobs on WORKERS threads, the lowest priority number first and then in
     the order submitted. Each job starts at most one child process at a time.
-    Results are kept by key, so the order in which jobs finish never shows."""
+    Results are kept by key, so the order in which jobs finish never shows.
+    Every worker but the first takes a job only while room() is true."""
 
-    def __init__(self, workers=WORKERS):
+    def __init__(self, workers=WORKERS, room=machine_has_room):
         self.waiting = queue.PriorityQueue()
         self.jobs = {}
         self.failed = Future()
@@ -80,7 +101,10 @@ class Runner:
         self.lock = threading.Lock()
         self.busy = 0
         self.peak = 0
-        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        self.room = room
+        self.closing = threading.Event()
+        self.threads = [threading.Thread(target=self.work, args=(index,), daemon=True)
+                        for index in range(workers)]
         for thread in self.threads:
             thread.start()
 
@@ -135,9 +159,21 @@ class Runner:
             return future.result()
         return self.failed.result()
 
-    def work(self):
+    def work(self, index):
         while True:
-            _, _, future, function, arguments = self.waiting.get()
+            if index > 0:
+                if self.closing.is_set():
+                    return
+                if not self.room():
+                    time.sleep(ROOM_POLL)
+                    continue
+                try:
+                    entry = self.waiting.get(timeout=ROOM_POLL)
+                except queue.Empty:
+                    continue
+            else:
+                entry = self.waiting.get()
+            _, _, future, function, arguments = entry
             if future is None:
                 return
             with self.lock:
@@ -165,6 +201,7 @@ class Runner:
             futures = list(self.jobs.items())
         for _, future in futures:
             future.cancel()
+        self.closing.set()
         for _ in self.threads:
             self.waiting.put((math.inf, next(self.order), None, None, None))
         for thread in self.threads:

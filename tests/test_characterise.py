@@ -329,7 +329,7 @@ def test_settled_ratio_garbled():
 
 @pytest.fixture
 def runner():
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     yield jobs
     jobs.close()
 
@@ -943,7 +943,7 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
 
 def test_runner_keeps_results_by_key():
     # the first job finishes last; results stay with their keys
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     for index, delay in enumerate([0.3, 0.2, 0.1, 0.0]):
         jobs.submit(("job", index), 0, lambda index, delay: time.sleep(delay) or index * 10, index, delay)
     assert [jobs.result(("job", index)) for index in range(4)] == [0, 10, 20, 30]
@@ -951,7 +951,7 @@ def test_runner_keeps_results_by_key():
 
 
 def test_runner_bound_holds():
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     lock, state = threading.Lock(), {"now": 0, "most": 0}
 
     def job():
@@ -967,8 +967,48 @@ def test_runner_bound_holds():
     for index in range(12):
         jobs.result(index)
     jobs.close()
-    assert state["most"] == characterise.WORKERS == 3
-    assert jobs.peak == 3
+    assert state["most"] == characterise.WORKERS == 4
+    assert jobs.peak == 4
+
+
+def test_runner_waits_for_room():
+    # with the machine full only the first worker runs, one job at a time,
+    # and every job still completes and close returns
+    jobs = characterise.Runner(room=lambda: False)
+    lock, state = threading.Lock(), {"now": 0, "most": 0}
+
+    def job(index):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.02)
+        with lock:
+            state["now"] -= 1
+        return index
+
+    for index in range(6):
+        jobs.submit(index, 0, job, index)
+    assert [jobs.result(index) for index in range(6)] == list(range(6))
+    jobs.close()
+    assert state["most"] == 1 and jobs.peak == 1
+
+
+@pytest.mark.parametrize("text, processors, expected", [
+    ("0.52 0.40 0.31 3/208 4711\n", 8, True),
+    ("8.24 10.03 8.33 8/208 6983\n", 8, True),
+    ("8.24 10.03 8.33 9/208 6983\n", 8, False),
+    ("9.10 9.00 8.90 12/208 6983\n", 4, False),
+    ("0.52 0.40 0.31\n", 8, False),
+    ("0.52 0.40 0.31 x/208 4711\n", 8, False),
+])
+def test_machine_has_room(tmp_path, text, processors, expected):
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    assert characterise.machine_has_room(str(path), processors) is expected
+
+
+def test_machine_has_room_without_the_file(tmp_path):
+    assert characterise.machine_has_room(str(tmp_path / "missing"), 8) is False
 
 
 def test_runner_priority_then_order():
@@ -984,7 +1024,7 @@ def test_runner_priority_then_order():
 
 
 def test_runner_failure_raised():
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     jobs.submit("good", 0, lambda: 1)
     jobs.submit("bad", 0, lambda: (_ for _ in ()).throw(RunError("deck failed")))
     with pytest.raises(RunError, match="deck failed"):
@@ -996,7 +1036,7 @@ def test_runner_failure_raised():
 
 def test_runner_failure_stops_the_wait():
     # a failed job ends the wait for another job at once
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     gate = threading.Event()
     jobs.submit("slow", 0, gate.wait)
     jobs.submit("bad", 0, lambda: (_ for _ in ()).throw(RunError("deck failed")))
@@ -1009,7 +1049,7 @@ def test_runner_failure_stops_the_wait():
 
 def test_runner_unneeded_failure_still_fails():
     # nobody asks for the failed job's result, and close still raises it
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     jobs.submit("unread", 0, lambda: (_ for _ in ()).throw(RunError("unread run failed")))
     jobs.submit("read", 0, lambda: 2)
     assert jobs.result("read") == 2
@@ -1018,7 +1058,7 @@ def test_runner_unneeded_failure_still_fails():
 
 
 def test_runner_refuses_a_key_twice_and_unknown_keys():
-    jobs = characterise.Runner()
+    jobs = characterise.Runner(room=lambda: True)
     jobs.submit("one", 0, lambda: 1)
     with pytest.raises(RunError, match="twice"):
         jobs.submit("one", 0, lambda: 2)
