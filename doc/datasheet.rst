@@ -95,9 +95,9 @@ phase_margin        ≥ 55°              67.0 to 67.3 67.5 to 68.9 64.6 to 64.8
 relock              ≤ 1000 ns          900 to 920   920 to 1000  60 to 300    model   model     met
 jitter              ≤ 12 ps            9.00         10.73        7.32         model   model     met
 jitter_stretch      ≤ 9 ps (stretch)   9.00         10.73        7.32         model   model     missed at tt, ss_hot
-agreement           ≤ 20 %             31.5         27.5         21.5         loop    model     not met
+agreement           ≤ 20 %             31.5         27.1         20.7         loop    model     not met
 static_phase        ≤ 60 ps            32.3         49.2         22.3         pfdcp   schematic met
-dead_zone           50 to 150 %        107 to 116   110 to 117   105 to 113   pfdcp   schematic met
+dead_zone           50 to 150 %        107 to 117   110 to 117   105 to 113   pfdcp   schematic met
 lock_typical        ≤ 100 ps           27.1         (tt only)    (tt only)    loop    schematic met
 lock_corners        ≤ 100 ps           27.1         62.3         14.3         loop    schematic met
 lock_start          ≥ 1000 ps          1255         1938         1811         loop    schematic met
@@ -113,7 +113,7 @@ pump_match          ≤ 3 %              0.46         0.51         0.54         
 boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
 boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV           54.7         37.4         60.4         pfdcp   schematic met
+dummy_recovery      ≤ 100 mV           54.5         37.2         60.1         pfdcp   schematic met
 pump_on             ≤ 5 ns             0.43         0.56         0.32         wake    schematic met
 logic_failures      ≤ 0                0            (one run)    (one run)    logic   model     met
 logic_cases         ≥ 6                27           (one run)    (one run)    logic   model     met
@@ -126,10 +126,9 @@ flow_hold_fast      ≥ 0 ns             not built                              
 loop_work           ≤ 295000 (goal)    274027       252729       295573       loop    schematic missed at ff_cold
 =================== ================== ============ ============ ============ ======= ========= ===============
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets, and
-every figure in it was also made by the earlier runs listed below, one bench at a time with
-``signoff sim``, except the 12-sample static phase at tt and ff_cold, which only the sign-off run
-made.
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets and
+benches. Before it, the benches were run one at a time with ``signoff sim`` as listed below, and
+those runs gave the same figures, to the digits shown, where they overlap.
 
 ======= =================================================================================
 Bench   Run
@@ -137,8 +136,8 @@ Bench   Run
 vco     Ring bench, every corner
 model   Model bench, every corner (``make params``)
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   Nominal at every vfrac and corner, 12 samples at ss_hot and every vfrac (reltol
-        1e-4, trtol 1, 1 ns step limit, charge from the running trapezoidal integral)
+pfdcp   Nominal at tt, nominal and 12 samples at ss_hot and 0.3·VDD (reltol 1e-4, trtol
+        1, 1 ns step limit, charge from the running trapezoidal integral)
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
@@ -185,11 +184,11 @@ Boosted crossover (MHz)         5.00 to 5.23 4.91 to 5.36 4.77 to 5.28
 Boosted phase margin (°)        57.8 to 58.4 58.2 to 59.9 55.5 to 56.4
 Relock from standby (ns)        900 to 920   920 to 1000  60 to 300
 Random jitter at N = 20 (ps)    9.00         10.73        7.32
-CPU time of the bench (minutes) 12.4         10.8         14.1
+CPU time of the bench (minutes) 12.2         11.8         15.8
 =============================== ============ ============ ============
 
-The figures come from ``make params`` (the model bench at the three corners, three jobs at once) on
-the current sheets. The worst relock, 1000 ns at ss_hot, is the N = 18 case in band 27 with a
+The figures come from the model bench in the sign-off run of ``.ci/run`` on the current sheets.
+``make params`` gave the same figures to the digits shown before the pump table's solver change. The worst relock, 1000 ns at ss_hot, is the N = 18 case in band 27 with a
 +3.56% residual, and meets the row with no margin. Every relock is held back by the boost-off kick
 of the pump (section 4.2). The boosted margin is printed and has no row.
 
@@ -213,15 +212,16 @@ Worst error, last 10 cycles (ps)  27.1    62.3    14.3
 Output over reference             19.9970 21.9961 17.9980
 Reference spur (dBc)              −54.5   −43.3   −63.5
 Power, buffer loaded (mW)         4.85    3.86    6.42
-Model against transistors (%)     31.5    27.5    21.5
+Model against transistors (%)     31.5    27.1    20.7
 Newton iterations of the wake run 274027  252729  295573
-CPU time of the bench (minutes)   26.1    23.3    27.8
+CPU time of the bench (minutes)   26.5    24.0    28.8
 ================================= ======= ======= =======
 
 The bench simulates only the tables its model comparison reads: the ring's mid-rail column and the
-picked band's row, the picked pump code and the filter at 0.5·VDD. The CPU times above were taken
-with three corners running at once beside other jobs, and vary by up to 1.6 times with the load of
-the machine, so the work is bounded by the wake run's Newton iterations (goal 295,000, missed by
+picked band's row, the picked pump code and the filter at 0.5·VDD. The CPU times above come from
+the sign-off run of ``.ci/run`` with every processor busy. The same wake runs, with the same
+iteration counts, took 18.6, 16.9 and 20.0 CPU minutes in the previous sign-off run, so CPU time
+varies by up to 1.6 times with the machine and its load, and the work is bounded by the wake run's Newton iterations (goal 295,000, missed by
 0.2% at ff_cold and listed in ``signoff/pending``).
 
 When boost falls, 40 cycles after the wake edge, the pump puts extra charge on vctl, 15.1 fC at the

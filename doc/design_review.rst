@@ -96,8 +96,8 @@ The first review found eleven faults. The table lists them in the order they wer
      - Costs margin
      - The loop job's work is bounded by a goal on the wake run's Newton iterations.
      - ``loop.lock_iterations`` under a goal of 295,000, and ``loop.cpu_minutes`` printed.
-     - Partly. 252,729 to 295,573 iterations, over the 295,000 goal at ff_cold, and 23 to 28 CPU
-       minutes a corner with three corners running at once (loop bench)
+     - Partly. 252,729 to 295,573 iterations, over the 295,000 goal at ff_cold, and 24 to 29 CPU
+       minutes a corner in the sign-off run of ``.ci/run`` (loop bench)
    * - 10
      - A 600 ps reset pulse at 5% mismatch used the whole static phase budget.
      - Costs margin
@@ -238,7 +238,7 @@ short runs of single blocks. It found seven faults.
        length. The buffer sinks 200 µA, 800 µA in boost.
      - The lock run itself, and ``pfdcp.dummy_residual_mv`` on a down-first pulse.
      - Fixed. Starts of 1255 to 1938 ps, fdiv leading at ss_hot (loop bench). Dummy within
-       60.4 mV a period after the pulse at every corner and vfrac (pfdcp bench, nominal)
+       60.1 mV a period after the pulse at every corner and vfrac (pfdcp bench, nominal)
    * - 18
      - The leaf sheets were written by a table writer and did not read as drawings.
      - Costs margin

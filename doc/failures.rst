@@ -206,11 +206,11 @@ Each note gives what failed, its cause and the fix.
   benches took 229 s and 1025 s at tt on a loaded machine, with the same figures except those from
   the pump rows, which moved in the fifth digit (``signoff sim``, tt, schematic).
 * With three decks at a time in every model and loop job, the sign-off's first eight jobs ran
-  about 18 processes on the 8 processors. The ring bench took 715 to 771 s instead of 312 to 335 s,
-  the model bench's CPU time rose from 9.8 to 14.5 minutes at tt, and the loop job at ff_cold, the
-  longest, started at 586 s instead of 312 s (``.ci/run`` on a clean clone). A job now runs more
-  than one deck only while the machine's run queue leaves a processor free, which it does in the
-  planted faults and at the end of the spec rows.
+  about 18 processes on the 8 processors. The ring bench took 715 to 771 s, and the loop job at
+  ff_cold, the longest, started at 586 s. A job now runs more than one deck only while the
+  machine's run queue leaves a processor free, which it does in the planted faults and at the end
+  of the spec rows, and in the next run the ring bench took 395 to 417 s and the loop job at
+  ff_cold started at 395 s (two runs of ``.ci/run`` on clean clones).
 
 7. Wake bench
 =============

@@ -44,9 +44,9 @@ from the schematic blocks at the same corner.
 | Phase margin, N = 18 to 22 | ≥ 55° | 67.0 to 67.3 | 67.5 to 68.9 | 64.6 to 64.8 | `model`, model | met |
 | Relock from standby, worst | ≤ 1000 ns | 920 | 1000 | 300 | `model`, model | met, no margin at ss_hot |
 | Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.00 | 10.73 | 7.32 | `model`, model (estimate) | met |
-| Model against transistors | ≤ 20 % | 31.5 | 27.5 | 21.5 | `loop`, model | not met |
+| Model against transistors | ≤ 20 % | 31.5 | 27.1 | 20.7 | `loop`, model | not met |
 | Static phase error, worst of 12 samples | ≤ 60 ps | 32.3 | 49.2 | 22.3 | `pfdcp`, schematic | met |
-| Dead-zone gain | 50 to 150 % | 107 to 116 | 110 to 117 | 105 to 113 | `pfdcp`, schematic | met |
+| Dead-zone gain | 50 to 150 % | 107 to 117 | 110 to 117 | 105 to 113 | `pfdcp`, schematic | met |
 | Lock, last 10 reference cycles | ≤ 100 ps | 27.1 | 62.3 | 14.3 | `loop`, whole loop on transistors | met |
 | Phase error at start | ≥ 1000 ps | 1255 | 1938 | 1811 | `loop`, whole loop on transistors | met |
 | Output over reference, less N | ±0.05 | −0.0030 | −0.0039 | −0.0020 | `loop`, whole loop on transistors | met |

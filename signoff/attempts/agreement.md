@@ -35,4 +35,5 @@ gives) and 164 fC a cycle into the filter with boost, where vctl peaks at 1.37 V
 the pump therefore loads vctl with about 0.29 pF of its own, about C2 again, which the model's
 filter does not have. The up branch was tried once as an extra C2 (attempt 1's study); the down
 branch is not measured. The model now takes the pump current to zero at the rails past the table's
-grid, which clears the rail assertion at ff_cold but moves the row little (see the loop bench).
+grid, which clears the rail assertion at ff_cold and gives 31.5% at tt, 27.1% at ss_hot and 20.7%
+at ff_cold (loop bench in the sign-off run of `.ci/run`, schematic).
