@@ -950,20 +950,27 @@ def test_runner_keeps_results_by_key():
     jobs.close()
 
 
-def test_runner_bound_holds():
-    jobs = characterise.Runner(room=lambda: True)
+def counting_job(delay):
+    """A job returning its argument, and the most jobs seen running at once."""
     lock, state = threading.Lock(), {"now": 0, "most": 0}
 
-    def job():
+    def job(index):
         with lock:
             state["now"] += 1
             state["most"] = max(state["most"], state["now"])
-        time.sleep(0.05)
+        time.sleep(delay)
         with lock:
             state["now"] -= 1
+        return index
 
+    return job, state
+
+
+def test_runner_bound_holds():
+    jobs = characterise.Runner(room=lambda: True)
+    job, state = counting_job(0.05)
     for index in range(12):
-        jobs.submit(index, 0, job)
+        jobs.submit(index, 0, job, index)
     for index in range(12):
         jobs.result(index)
     jobs.close()
@@ -975,17 +982,7 @@ def test_runner_waits_for_room():
     # with the machine full only the first worker runs, one job at a time,
     # and every job still completes and close returns
     jobs = characterise.Runner(room=lambda: False)
-    lock, state = threading.Lock(), {"now": 0, "most": 0}
-
-    def job(index):
-        with lock:
-            state["now"] += 1
-            state["most"] = max(state["most"], state["now"])
-        time.sleep(0.02)
-        with lock:
-            state["now"] -= 1
-        return index
-
+    job, state = counting_job(0.02)
     for index in range(6):
         jobs.submit(index, 0, job, index)
     assert [jobs.result(index) for index in range(6)] == list(range(6))
