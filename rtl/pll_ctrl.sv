@@ -45,6 +45,7 @@ module pll_ctrl (
   localparam logic [3:0] ADDR_DELTA    = 4'hB;
   localparam logic [3:0] ADDR_STATUS   = 4'hC;
   localparam logic [3:0] ADDR_STATE    = 4'hD;
+  localparam logic [3:0] ADDR_ACQUIRE  = 4'hE;
 
   localparam logic [1:0] PRESET_OFF  = 2'b00;
   localparam logic [1:0] PRESET_LOW  = 2'b01;
@@ -67,6 +68,16 @@ module pll_ctrl (
   localparam logic [3:0] LOL_DEFAULT    = 4'd2;
   localparam logic [7:0] BOOST_DEFAULT  = 8'd40;
   localparam logic [3:0] WAKE_DEFAULT   = 4'd2;
+
+  // Windows allowed from the loop close to lock. Every close of the logic
+  // bench (model, tt, ss_hot and ff_cold files, wake and cold start at N = 18,
+  // 20 and 22) locks at the end of window 5, so 16 leaves eleven of margin.
+  localparam logic [7:0] ACQUIRE_DEFAULT = 8'd16;
+
+  // The first window after the loop closes reads two counts short, because
+  // the divider's first edge comes one period after its release and the count
+  // is read 1.5 periods late. Its difference is carried with this added.
+  localparam logic signed [12:0] START_COUNTS = 13'sd2;
 
   // Target of (12 + icp) * dC in units of 8 counts, dC being the count gained
   // over 1024 cycles from the 0.45 to the 0.55 VDD preset. The pump gives
@@ -142,7 +153,7 @@ module pll_ctrl (
   logic [1:0] div_s;
   logic [4:0] band_found, band_ovr, icp_found, icp_ovr;
   logic       band_ovr_en, icp_ovr_en;
-  logic [7:0] settle_cycles, boost_cycles, gain_target;
+  logic [7:0] settle_cycles, boost_cycles, gain_target, acquire_windows;
   logic [3:0] search_tol, lol_limit, wake_cycles;
   logic       cal_valid, reg_err;
   logic [7:0] gain_report;
@@ -158,13 +169,14 @@ module pll_ctrl (
                    && {2'b00, reg_wdata[5:4]} < reg_wdata[3:0]
                    && n_written >= 6'd18 && n_written <= 6'd22;
 
-  logic ctrl_legal, override_legal, nonzero_legal, tol_legal, wake_legal;
+  logic ctrl_legal, override_legal, nonzero_legal, tol_legal, wake_legal, acquire_legal;
 
   assign ctrl_legal     = reg_wdata[7:3] == '0;
   assign override_legal = reg_wdata[6:5] == '0;
   assign nonzero_legal  = reg_wdata != '0;
   assign tol_legal      = reg_wdata[7:4] != '0;
   assign wake_legal     = reg_wdata[7:4] == '0 && reg_wdata[3:0] != '0;
+  assign acquire_legal  = reg_wdata >= 8'd4;
 
   always_comb
     case (reg_addr)
@@ -175,6 +187,7 @@ module pll_ctrl (
       ADDR_TOL:                    write_legal = tol_legal;
       ADDR_BOOST, ADDR_STATUS:     write_legal = 1'b1;
       ADDR_WAKE:                   write_legal = wake_legal;
+      ADDR_ACQUIRE:                write_legal = acquire_legal;
       default:                     write_legal = 1'b0;
     endcase
 
@@ -201,6 +214,7 @@ module pll_ctrl (
       ADDR_DELTA:    reg_rdata = gain_report;
       ADDR_STATUS:   reg_rdata = {3'b0, reg_err, cal_valid, cal_fail, lol, lock};
       ADDR_STATE:    reg_rdata = {5'b0, state};
+      ADDR_ACQUIRE:  reg_rdata = acquire_windows;
       default:       reg_rdata = 8'h00;
     endcase
 
@@ -262,16 +276,25 @@ module pll_ctrl (
 
   // ---- lock -----------------------------------------------------------------
 
+  // The difference is carried from the close on, locked or not, and rebased
+  // when lock is declared. Unlocked, a window that ends the allowed run
+  // without lock fires lol as well.
   logic [1:0]         exact_run;
+  logic               first_window, lock_next;
+  logic [7:0]         unlocked_windows;
   logic signed [4:0]  carry;
-  logic signed [12:0] carry_next;
+  logic signed [12:0] window_slip, carry_next;
   logic [12:0]        carry_size;
-  logic               lol_fire;
+  logic               carry_fire, acquire_fire, lol_fire;
 
-  assign carry_next = $signed(13'(carry)) + window_error;
-  assign carry_size = carry_next < 0 ? 13'(-carry_next) : 13'(carry_next);
-  assign lol_fire   = state == ST_TRACK && window_end && lock
-                    && carry_size >= {9'b0, lol_limit};
+  assign window_slip  = window_error + (first_window ? START_COUNTS : 13'sd0);
+  assign carry_next   = $signed(13'(carry)) + window_slip;
+  assign carry_size   = carry_next < 0 ? 13'(-carry_next) : 13'(carry_next);
+  assign lock_next    = !lock && window_error == 0 && exact_run == 2'd3;
+  assign carry_fire   = carry_size >= {9'b0, lol_limit};
+  assign acquire_fire = !lock && !lock_next
+                      && {1'b0, unlocked_windows} + 9'd1 >= {1'b0, acquire_windows};
+  assign lol_fire     = state == ST_TRACK && window_end && (carry_fire || acquire_fire);
 
   // ---- wake and boost -------------------------------------------------------
 
@@ -306,6 +329,7 @@ module pll_ctrl (
       lol_limit     <= LOL_DEFAULT;
       boost_cycles  <= BOOST_DEFAULT;
       wake_cycles   <= WAKE_DEFAULT;
+      acquire_windows <= ACQUIRE_DEFAULT;
       gain_target   <= GAIN_DEFAULT;
       gain_report   <= 8'd0;
       cal_valid     <= 1'b0;
@@ -342,6 +366,8 @@ module pll_ctrl (
       multiplier    <= MULTIPLIER_FIRST;
       best_multiplier <= MULTIPLIER_FIRST;
       exact_run     <= '0;
+      first_window  <= 1'b0;
+      unlocked_windows <= '0;
       carry         <= '0;
       wake_count    <= '0;
       boost_timer   <= '0;
@@ -359,6 +385,7 @@ module pll_ctrl (
           ADDR_TOL:      {lol_limit, search_tol} <= reg_wdata;
           ADDR_BOOST:    boost_cycles <= reg_wdata;
           ADDR_WAKE:     wake_cycles <= reg_wdata[3:0];
+          ADDR_ACQUIRE:  acquire_windows <= reg_wdata;
           ADDR_GAIN:     gain_target <= reg_wdata;
           ADDR_STATUS: begin
             if (reg_wdata[1]) lol <= 1'b0;
@@ -571,6 +598,8 @@ module pll_ctrl (
               exact_run   <= '0;
               carry       <= '0;
               lock        <= 1'b0;
+              first_window     <= 1'b1;
+              unlocked_windows <= '0;
             end else begin
               wake_count <= wake_count + 1'b1;
             end
@@ -586,21 +615,25 @@ module pll_ctrl (
             if (timer != '0) begin
               timer <= timer - 1'b1;
             end else begin
-              window_base <= fdiv_count;
-              timer       <= LOCK_WINDOW - 1'b1;
-              if (!lock) begin
-                if (window_error != 0) exact_run <= '0;
-                else if (exact_run == 2'd3) begin
-                  lock      <= 1'b1;
-                  carry     <= '0;
-                  exact_run <= '0;
-                end else exact_run <= exact_run + 1'b1;
-              end else if (lol_fire) begin
-                lock      <= 1'b0;
-                carry     <= '0;
-                exact_run <= '0;
+              window_base  <= fdiv_count;
+              timer        <= LOCK_WINDOW - 1'b1;
+              first_window <= 1'b0;
+              if (lol_fire) begin
+                lock             <= 1'b0;
+                carry            <= '0;
+                exact_run        <= '0;
+                unlocked_windows <= '0;
+              end else if (lock_next) begin
+                lock             <= 1'b1;
+                carry            <= '0;
+                exact_run        <= '0;
+                unlocked_windows <= '0;
               end else begin
                 carry <= 5'(carry_next);
+                if (!lock) begin
+                  unlocked_windows <= unlocked_windows + 1'b1;
+                  exact_run        <= window_error == 0 ? exact_run + 1'b1 : 2'd0;
+                end
               end
             end
           end
