@@ -46,6 +46,7 @@ module ctrl_harness #(
   localparam logic [3:0] ADDR_DELTA    = 4'hB;
   localparam logic [3:0] ADDR_STATUS   = 4'hC;
   localparam logic [3:0] ADDR_STATE    = 4'hD;
+  localparam logic [3:0] ADDR_ACQUIRE  = 4'hE;
 
   localparam logic [2:0] ST_START   = 3'd0;
   localparam logic [2:0] ST_SEARCH  = 3'd1;
@@ -139,6 +140,10 @@ module ctrl_harness #(
 
   task automatic cycles(input int count);
     repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic delay_until(input realtime moment);
+    if (moment > $realtime) #(moment - $realtime);
   endtask
 
   // ---- register port, driven away from the sampling edge ---------------------
@@ -386,6 +391,23 @@ module ctrl_harness #(
 
   realtime bias_rise = 0, vco_rise = 0;
 
+  // ---- windows from the loop close to lock ---------------------------------------
+
+  realtime close_time = 0;
+  int      lock_windows = 0;
+  int      lock_windows_most = 0;
+
+  always @(ctrl.state)
+    if (ctrl.state == ST_TRACK) close_time = $realtime;
+
+  always @(posedge lock)
+    lock_windows = $rtoi(($realtime - close_time) / (128.0 * PERIOD) + 0.5);
+
+  task automatic report_lock_windows(input string what);
+    $display("%s, %s: lock at the end of window %0d after the close", label, what, lock_windows);
+    if (lock_windows > lock_windows_most) lock_windows_most = lock_windows;
+  endtask
+
   always @(posedge en_bias) bias_rise = $realtime;
   always @(posedge en_vco)  vco_rise  = $realtime;
 
@@ -435,6 +457,30 @@ module ctrl_harness #(
     fdiv_forced = 1'b0;
     #(forced_period / 2.0);
   end
+
+  // ---- fdiv of a loop that hunts -------------------------------------------------
+
+  // One pulse 1 ns after every ref edge, as in lock, with a pulse dropped or an
+  // extra one added on request. The falling-edge read sees every edge.
+  bit hunt_run = 1'b0, hunt_add = 1'b0, hunt_drop = 1'b0;
+
+  always @(posedge ref_clk)
+    if (hunt_run) begin
+      #1000;
+      if (hunt_drop) hunt_drop = 1'b0;
+      else begin
+        fdiv_forced = 1'b1;
+        #3000;
+        fdiv_forced = 1'b0;
+      end
+      if (hunt_add) begin
+        hunt_add = 1'b0;
+        #1000;
+        fdiv_forced = 1'b1;
+        #1000;
+        fdiv_forced = 1'b0;
+      end
+    end
 
   // ==========================================================================
   // Steps shared by the cases
@@ -545,6 +591,7 @@ module ctrl_harness #(
                      (vco_rise - bias_rise) / PERIOD));
     if (!locked) return;
     loop.model.lock_seen = 1'b1;
+    report_lock_windows($sformatf("%s, divide by %0d", what, n));
     fail_due(n, want_fail);
     expect_status(1'b1, 1'b0, want_fail, 1'b1, what);
     check_calibration(n, what);
@@ -557,16 +604,21 @@ module ctrl_harness #(
 
   // ---- standby and wake -----------------------------------------------------------
 
+  // stby falls 1 ps after a rising ref edge, the latest it can be seen, and
+  // every wake control is timed in ref edges from that fall.
   task automatic standby_wake(input int standby_cycles);
     logic [4:0] band_held, icp_held;
-    realtime    wake, release_time, pfd_on, boost_on, boost_off, last_bad;
-    int         pairs_before;
+    logic [7:0] boost_length, wake_length;
+    realtime    exit, wake, release_time, pfd_on, boost_on, boost_off, last_bad;
+    int         pairs_before, release_edge, boost_off_edge;
     bit         locked;
     string      what = "standby and wake";
     begin_case(what);
     band_held = band;
     icp_held  = icp;
     loop.model.lock_seen = 1'b0;
+    read(ADDR_BOOST, boost_length);
+    read(ADDR_WAKE, wake_length);
 
     @(negedge ref_clk);
     stby = 1'b1;
@@ -581,9 +633,12 @@ module ctrl_harness #(
     if (band !== band_held || icp !== icp_held)
       fail($sformatf("%s: band %0d icp %0d not held through standby", what, band, icp));
 
-    // k = 0 is the edge that raises en_vco
-    @(negedge ref_clk);
+    @(posedge ref_clk);
+    #1;
     stby = 1'b0;
+    exit = $realtime;
+    boost_on  = 0;
+    boost_off = 0;
     wait (en_vco === 1'b1);
     wake = $realtime;
     pairs_before = loop.model.cycles;
@@ -605,30 +660,43 @@ module ctrl_harness #(
     join_none
 
     // detector error of every pair over three microseconds
-    last_bad = wake;
-    while ($realtime - wake < 3e6) begin
+    last_bad = exit;
+    while ($realtime - exit < 3e6) begin
       @(posedge fdiv_model);
       #1;
       if (magnitude(loop.model.last_error) > 100e-12) last_bad = $realtime;
     end
     disable fork;
 
-    if (release_time - wake != 2 * PERIOD || preset !== 2'b00 || !en_cp)
-      fail($sformatf("%s: release %0.2f cycles after the wake edge", what, (release_time - wake) / PERIOD));
-    if (pfd_on - wake != 2 * PERIOD + PERIOD / 2)
-      fail($sformatf("%s: detector enabled %0.2f cycles after the wake edge", what, (pfd_on - wake) / PERIOD));
-    if (boost_on - wake != 2 * PERIOD || boost_off - wake != 42 * PERIOD + PERIOD / 2)
-      fail($sformatf("%s: boost from %0.2f to %0.2f cycles after the wake edge", what,
-                     (boost_on - wake) / PERIOD, (boost_off - wake) / PERIOD));
+    // edge k after the fall is at exit - 1 ps + k periods
+    release_edge   = 3 + wake_length;
+    boost_off_edge = release_edge + boost_length;
+    if (wake - exit + 1 != 3 * PERIOD)
+      fail($sformatf("%s: en_vco %0.2f edges after stby fell", what, (wake - exit + 1) / PERIOD));
+    if (release_time - exit + 1 != release_edge * PERIOD || preset !== 2'b00 || !en_cp)
+      fail($sformatf("%s: release %0.2f edges after stby fell", what, (release_time - exit + 1) / PERIOD));
+    if (pfd_on - exit + 1 != release_edge * PERIOD + PERIOD / 2)
+      fail($sformatf("%s: detector enabled %0.2f edges after stby fell", what,
+                     (pfd_on - exit + 1) / PERIOD));
+    if (boost_length == 0 ? boost_on != 0
+        : boost_on - exit + 1 != release_edge * PERIOD
+          || boost_off - exit + 1 != boost_off_edge * PERIOD + PERIOD / 2)
+      fail($sformatf("%s: boost from %0.2f to %0.2f edges after stby fell, length %0d", what,
+                     (boost_on - exit + 1) / PERIOD, (boost_off - exit + 1) / PERIOD, boost_length));
     if (loop.model.cycles - pairs_before < 100)
       fail($sformatf("%s: only %0d detector pairs after wake", what, loop.model.cycles - pairs_before));
-    $display("%s: relock %0.0f ns after the wake edge", label, (last_bad - wake) / 1000.0);
-    if (last_bad - wake > 1e6)
-      fail($sformatf("%s: detector error above 100 ps until %0.0f ns after wake", what,
-                     (last_bad - wake) / 1000.0));
+    // The relock limit is judged by the model bench. Here the error must
+    // settle and stay under 100 ps for the last microsecond observed.
+    $display("%s: relock %0.0f ns after stby fell (boost %0d cycles)", label, (last_bad - exit) / 1000.0,
+             boost_length);
+    if (last_bad - exit > 2e6)
+      fail($sformatf("%s: detector error above 100 ps until %0.0f ns after stby fell", what,
+                     (last_bad - exit) / 1000.0));
 
     wait_lock(1000, what, locked);
-    if (locked) loop.model.lock_seen = 1'b1;
+    if (!locked) return;
+    loop.model.lock_seen = 1'b1;
+    report_lock_windows(what);
   endtask
 
   // ---- steady frequency error ---------------------------------------------------
@@ -822,8 +890,8 @@ module ctrl_harness #(
   // ---- refused writes ------------------------------------------------------------------
 
   task automatic refused_writes;
-    logic [3:0] addresses [0:15];
-    logic [7:0] words     [0:15];
+    logic [3:0] addresses [0:16];
+    logic [7:0] words     [0:16];
     logic [7:0] old_value, new_value, status;
     string      what = "refused register writes";
     begin_case(what);
@@ -843,8 +911,9 @@ module ctrl_harness #(
     addresses[13] = ADDR_BAND;     words[13] = 8'h01;
     addresses[14] = ADDR_STATE;    words[14] = 8'h00;
     addresses[15] = 4'hF;          words[15] = 8'h00;
+    addresses[16] = ADDR_ACQUIRE;  words[16] = 8'h03;
 
-    for (int index = 0; index < 16; index++) begin
+    for (int index = 0; index < 17; index++) begin
       read(addresses[index], old_value);
       write(addresses[index], words[index]);
       read(addresses[index], new_value);
@@ -955,6 +1024,142 @@ module ctrl_harness #(
     write(ADDR_SETTLE, 8'd32);
   endtask
 
+  // ---- ring moved after standby ---------------------------------------------------
+
+  // The ring comes back 1.2 times faster on the held band, beyond the band's
+  // reach, so the loop cannot lock. lol must come within two windows of the
+  // close, and the recalibration it starts must find a band that locks.
+  // Boost is off, because a loop this far from lock has pump pulses across
+  // the falling edge where boost ends, which the model cannot represent.
+  task automatic ring_moved(input int n);
+    logic [4:0] band_held;
+    realtime    close;
+    int         count;
+    bit         reached, locked;
+    string      what = "ring scaled by 1.2 after standby";
+    begin_case(what);
+    loop.model.lock_seen = 1'b0;
+    write(ADDR_CTRL, 8'h02);
+    band_held = band;
+
+    @(negedge ref_clk);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, what, reached);
+    loop.model.ring_scale = 1.2;
+    cycles(50);
+    @(negedge ref_clk);
+    stby = 1'b0;
+    wait_state(ST_TRACK, 8, what, reached);
+    if (!reached) return;
+    close = close_time;
+
+    count = 0;
+    while (count < 2 * 128 && !lol) begin
+      @(posedge ref_clk);
+      #2;
+      count++;
+    end
+    if (!lol) fail($sformatf("%s: no lol within two windows of the close", what));
+    else $display("%s: lol at the end of window %0d after the close", label,
+                  $rtoi(($realtime - close) / (128.0 * PERIOD) + 0.5));
+    wait_state(ST_SEARCH, 4, what, reached);
+    expect_status(1'b0, 1'b1, 1'b0, 1'b0, what);
+
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (!locked) return;
+    loop.model.lock_seen = 1'b1;
+    report_lock_windows(what);
+    $display("%s: band %0d held, band %0d found on the faster ring", label, band_held, band);
+    if (band >= band_held)
+      fail($sformatf("%s: band %0d found, the held band was %0d", what, band, band_held));
+    check_error(what);
+    write(ADDR_STATUS, 8'h02);
+    expect_status(1'b1, 1'b0, 1'b0, 1'b1, what);
+
+    // back to the measured ring, recalibrated on the next wake
+    @(negedge ref_clk);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, what, reached);
+    loop.model.lock_seen = 1'b0;
+    loop.model.ring_scale = 1.0;
+    write(ADDR_CTRL, 8'h05);
+    write(ADDR_CTRL, 8'h01);
+    @(negedge ref_clk);
+    stby = 1'b0;
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (!locked) return;
+    loop.model.lock_seen = 1'b1;
+    check_calibration(n, what);
+  endtask
+
+  // ---- lock that never comes -------------------------------------------------------
+
+  // The logic's fdiv gains an edge in one window and loses it in the next, so
+  // no window is exact and the carried difference never reaches two counts.
+  // Only the limit on unlocked windows can flag it. Loss of lock is first
+  // forced by two dropped edges, and the limit is set to 6 windows.
+  task automatic lock_never_comes;
+    logic [7:0] acquire_default;
+    realtime    lost;
+    int         count;
+    bit         locked;
+    string      what = "lock that does not come within the allowed windows";
+    begin_case(what);
+    write(ADDR_CTRL, 8'h01);
+    read(ADDR_ACQUIRE, acquire_default);
+    write(ADDR_ACQUIRE, 8'd6);
+    read(ADDR_ACQUIRE, value);
+    if (value != 8'd6) fail($sformatf("%s: ACQUIRE reads %0d after a write of 6", what, value));
+    if (!lock) fail($sformatf("%s: not locked at the start", what));
+
+    // hand fdiv over while both copies are low
+    @(posedge ref_clk);
+    #15000;
+    hunt_run = 1'b1;
+    force_on = 1'b1;
+
+    cycles(10);
+    hunt_drop = 1'b1;
+    cycles(2);
+    hunt_drop = 1'b1;
+    count = 0;
+    while (count < 3 * 128 && !lol) begin
+      @(posedge ref_clk);
+      #2;
+      count++;
+    end
+    lost = $realtime - 2;
+    if (!lol || lock) fail($sformatf("%s: lol %b lock %b after two dropped edges", what, lol, lock));
+    write(ADDR_STATUS, 8'h02);
+
+    // an edge added in odd windows and dropped in even ones, mid-window
+    for (int window = 1; window <= 6; window++) begin
+      delay_until(lost + ((window - 1) * 128 + 64) * PERIOD);
+      if (window % 2) hunt_add = 1'b1;
+      else            hunt_drop = 1'b1;
+      if (lol || lock)
+        fail($sformatf("%s: lol %b lock %b in window %0d", what, lol, lock, window));
+    end
+    delay_until(lost + 6 * 128 * PERIOD + 2);
+    if (!lol || lock)
+      fail($sformatf("%s: lol %b lock %b at the end of window 6", what, lol, lock));
+    else $display("%s: lol at the end of window 6 of a hunting count", label);
+    if (ctrl.state != ST_TRACK)
+      fail($sformatf("%s: state %0d, the loop should stay closed", what, ctrl.state));
+
+    // steady again: lock returns and holds on the model's own fdiv
+    write(ADDR_STATUS, 8'h02);
+    wait_lock(5 * 128, what, locked);
+    @(posedge ref_clk);
+    #15000;
+    force_on = 1'b0;
+    hunt_run = 1'b0;
+    write(ADDR_ACQUIRE, acquire_default);
+    cycles(2 * 128);
+    if (!lock || lol)
+      fail($sformatf("%s: lock %b lol %b on the model's fdiv again", what, lock, lol));
+  endtask
+
   // ==========================================================================
   // Suites
   // ==========================================================================
@@ -1000,6 +1205,8 @@ module ctrl_harness #(
         reset_in_sequence;
         cold_start(18, "cold start");
         cold_start(22, "cold start");
+        lock_never_comes;
+        ring_moved(22);
       end
       1, 2: begin
         cold_start(20, "cold start");
@@ -1029,6 +1236,8 @@ module ctrl_harness #(
     stby = 1'b1;
     cycles(4);
 
+    if (SET <= 2)
+      $display("%s: lock at most %0d windows after a close", label, lock_windows_most);
     failures += loop.model.assert_failures;
     if (loop.model.assert_failures != 0)
       $display("FAIL %s: %0d model assertions", label, loop.model.assert_failures);
