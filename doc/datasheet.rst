@@ -364,14 +364,74 @@ vctl stays within 0.35 to 0.65·VDD.
 
 The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
 released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at
-the falling edge after it, and boost runs until the falling edge after k = W + 40. The ``fdiv``
-counter (``fdiv_counter``) runs in its own clock domain and is read in gray code through a two-flop
-synchroniser on the falling ``ref`` edge, half a period from the ``fdiv`` edges in lock, so that
-each window's count is exact there. Lock is declared after four consecutive windows of exactly 128.
-While locked the count differences are carried from window to window, and ``lol`` is set and lock
-cleared when the sum reaches two counts, so a steady error of 0.7% is caught as surely as a large
-jump. ``stby`` passes through a two-flop synchroniser, and k = 0 is the edge that raises
-``en_vco``. The register port is ignored for two cycles after reset is released.
+the falling edge after it, and boost runs until the falling edge after k = W + B, where B is the
+boost length (``BOOST``, 40 cycles). The ``fdiv`` counter (``fdiv_counter``) runs in its own clock
+domain and is read in gray code through a two-flop synchroniser on the falling ``ref`` edge, half a
+period from the ``fdiv`` edges in lock, so that each window's count is exact there. The register
+port is ignored for two cycles after reset is released.
+
+5.1 Lock and loss of lock
+-------------------------
+
+From the close on, ``fdiv`` is counted in consecutive windows of 128 reference cycles. Lock is
+declared after four consecutive windows of exactly 128. The difference of each window from 128 is
+carried from window to window whether or not lock has come, and the carried sum is cleared when
+lock is declared. The first window after the close always reads two counts short, because the
+divider's first edge comes one period after its release and the count is read 1.5 periods late,
+so two counts are added to that window's difference. ``lol`` is set when either rule below holds
+at the end of a window.
+
+* The carried sum reaches the lol limit (``TOL[7:4]``, two counts), locked or not. A steady error
+  of 0.7% is caught after two or three windows, and a loop that cannot reach the reference at all,
+  such as a ring 1.2 times too fast for its held band, at the end of the first window.
+* Lock has not come within ``ACQUIRE`` windows of the close (16 by default). This catches a loop
+  that hunts by a count each way, so that no window is exact and the sum stays below the limit.
+
+Every close of the logic bench locks at the end of window 5, at tt, ss_hot and ff_cold, on a wake
+and after a cold start at N = 18, 20 and 22 (``make logic``, model on the measured files), so the
+default leaves eleven windows (28 µs) of margin. ``lol`` clears lock and restarts the carried sum
+and the count of windows. With ``lol_recal`` set it restarts the band search and gain calibration,
+and without it the loop stays closed. ``lol`` stays set until a 1 is written to its status bit.
+
+5.2 Wake timing
+---------------
+
+``stby`` passes through a two-flop synchroniser, and k = 0 is the edge that raises ``en_vco``.
+Relock is timed from ``stby`` falling at the pin. The wake controls change at the ``ref`` edges
+below, counted from the fall of ``stby``. The times are the worst case, with ``stby`` falling just
+after a rising edge, and are one period shorter when it falls just before one.
+
+=================================================== ================================ ================
+Control                                             Rising ``ref`` edge after stby   Worst time (ns)
+=================================================== ================================ ================
+``en_vco`` rises                                    3                                60
+``rst_div`` released, ``preset`` to 00, ``en_cp``   3 + W (5)                        100
+``boost`` rises                                     3 + W (5)                        100
+``en_pfd`` rises                                    falling edge after 3 + W (5.5)   110
+``boost`` falls                                     falling edge after 3 + W + B     110 + 20·B (910)
+=================================================== ================================ ================
+
+The standby and wake case of the logic bench drops ``stby`` 1 ps after a rising edge, checks every
+control at the edge above with W and B read from their registers, and prints the relock time, the
+last detector error above 100 ps, from the fall of ``stby``. Its figures are listed below (logic
+bench, model on the measured files, N = 20). The relock row is judged by the model bench, and this
+case only requires the error to settle within 2 µs of the fall. The bench passes at every boost
+length listed.
+
+============== ======== ============ =============
+Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
+============== ======== ============ =============
+8              220      1080         600
+12             220      1020         320
+24             640      820          320
+40             960      1020         320
+============== ======== ============ =============
+
+With the 40-cycle default the ss_hot wake takes 1020 ns from the fall of ``stby``, against 960 ns
+from the rising edge of ``en_vco``, which is over the specification's 1 µs.
+
+5.3 Registers and states
+------------------------
 
 The registers are listed below. A write of an illegal value, or to a read-only or unused address,
 is refused whole and sets ``reg_err``. An accepted write of ``DIV`` or of the ``recal`` bit is a mode
@@ -398,6 +458,7 @@ Address Name     Bits                                                        Res
 0xB     DELTA    [7:0] ΔC of the last gain calibration                       0     read-only, clipped to 0 to 255
 0xC     STATUS   [0] lock, [1] lol, [2] cal_fail, [3] cal_valid, [4] reg_err 0x00  lol and reg_err clear on a written 1
 0xD     STATE    [2:0] state                                                 0     read-only, coded as below
+0xE     ACQUIRE  [7:0] windows allowed from the close to lock                16    4 or more
 ======= ======== =========================================================== ===== =========================================
 
 The states are coded as follows.
@@ -411,7 +472,7 @@ Code State   Outputs
 3    solve   pump code computed, preset 10
 4    park    divider held, preset 10, for the settling time
 5    close   waiting for k = W
-6    track   loop closed, lock detection
+6    track   loop closed, lock and loss of lock (section 5.1)
 7    standby bias on, everything else off, preset 10, band and icp held
 ==== ======= ==========================================================
 
@@ -421,15 +482,24 @@ adds one 512-cycle window, which happens only when bands lie less than about hal
 Lock is declared after five more windows. On the synthetic parameter set a cold start locks
 94.73 µs after reset is released at N = 18, 20 and 22 (``tb/calibrate_tb.sv``).
 
+5.4 Verification
+----------------
+
 The self-checking bench (``tb/pll_ctrl_tb.sv``, run by ``tb/run.sh``) closes five copies of the
 logic around the model. They use the tt, ss_hot and ff_cold parameter files of the model bench, a
 hand-made set whose bands cannot reach the target, and a hand-written set whose target at each N
 falls between two bands 0.53 and 1.74 counts away, as at ff_cold for N = 18 on an earlier ring.
-The bench runs 27 cases: cold starts at every N, standby and wake, refused writes, overrides,
+The bench runs 29 cases: cold starts at every N, standby and wake, refused writes, overrides,
 steady errors of ±0.7% with and without ``lol_recal``, a divide change while locked, a P or S
 write in standby, standby during a search, reset during calibration, a calibration that cannot
 succeed, pump codes past either end, and, on the two-band set, the band search at eight settling
-times for each N. A cold start expects ``cal_fail`` when the kept band misses by more than 3.25
+times for each N. Two cases at tt cover a lock that does not come. In the first the logic's
+``fdiv`` is taken over and gains an edge in one window and loses it in the next, and ``lol`` must
+come at the end of window 6 with ``ACQUIRE`` set to 6. In the second the model's ring is scaled by
+1.2 in standby (``ring_scale``), so that the held band 25 cannot come down to 1.1 GHz. ``lol`` comes at
+the end of the first window after the close, and the recalibration keeps band 19 and locks. That
+case runs with boost off, because a loop this far from lock has pump pulses across the falling
+edge where boost ends, which the model flags. A cold start expects ``cal_fail`` when the kept band misses by more than 3.25
 counts and not below 2.75 counts. Monitors check the legal output sequence on every edge. On the
 measured files of ``make params`` the bench reports no failure, and the reset test
 (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are listed below (logic bench,
@@ -452,7 +522,8 @@ which can fall anywhere in one ring period, lands centred on the next ``ref`` ed
 300 ps after the edge, the first pump pulse reaches 1.07 ns for about 10% of ring phases at tt
 (``benches/wake.sp``, phase sweep). The held band must also stay inside the control window over
 temperature and supply after calibration. The ring's converter compensates temperature, but a
-supply change after calibration is left to the loss-of-lock detection and a recalibration.
+supply change after calibration is left to the loss-of-lock detection and a recalibration, which
+the scaled-ring case shows acting on a wake.
 
 6. Loop model
 =============

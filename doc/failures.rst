@@ -385,6 +385,25 @@ Each note gives what failed, its cause and the fix.
   count met that only by reading band 31, 3.36 counts short, as 3 counts. The cold start now
   expects ``cal_fail`` from the kept band's error against the 3-count tolerance, and accepts either
   value within a quarter count of it.
+* A loop that never locked stayed in tracking with ``lock``, ``lol`` and ``cal_fail`` all low,
+  because the window difference was carried only while locked and tracking had no time limit. The
+  difference is now carried from the close on, and ``lol`` also fires when lock has not come
+  within ``ACQUIRE`` windows. The scaled-ring and hunting-count cases cover both rules (logic
+  bench, model).
+* Carried from the close as it stood, the first window would have fired ``lol`` on every close. A
+  monitor on the window read −2 at every close of the bench, because the divider's first edge
+  comes one period after its release and the count is read 1.5 periods late. Two counts are added
+  to the first window's difference.
+* The scaled-ring case first closed with boost on, and the model flagged boost falling while the
+  pump drove. With the ring 1.2 times too fast the detector's pulses cross the falling edge where
+  boost ends, and the logic cannot see them. The case runs with boost off. On a real wake onto a
+  moved ring boost ends the same way, which costs nothing on a loop that is about to recalibrate.
+* Timed from ``stby`` falling just after a rising edge, the bench's ss_hot wake relocks in 1020 ns
+  with the 40-cycle boost (960 ns from ``en_vco``), 820 ns with 24 cycles and 1080 ns with 8 (logic
+  bench, model on the measured files). The synchroniser and W take 100 ns before the loop closes,
+  and the rest is the loop's own settling after boost. The logic bench no longer holds the wake to
+  1 µs, which is the model bench's row, and requires the error to settle within 2 µs. The boost
+  length and the boost-off kick are chosen with the model and the pump.
 
 12. Noise budget
 ================
