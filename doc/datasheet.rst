@@ -423,7 +423,9 @@ Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
 ============== ======== ============ =============
 8              220      1080         600
 12             220      1020         320
+16             480      940          320
 24             640      820          320
+32             800      880          320
 40             960      1020         320
 ============== ======== ============ =============
 
