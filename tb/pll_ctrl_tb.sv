@@ -1083,7 +1083,6 @@ module ctrl_harness #(
     loop.model.lock_seen = 1'b0;
     loop.model.ring_scale = 1.0;
     write(ADDR_CTRL, 8'h05);
-    write(ADDR_CTRL, 8'h01);
     @(negedge ref_clk);
     stby = 1'b0;
     wait_lock(LOCK_CYCLES, what, locked);
