@@ -1,6 +1,6 @@
 vco ring bench
 * ---------------------------------------------------------------------------
-* vco.sp: ring frequency over all bands and the control window
+* vco.sp: ring frequency over bands, control window and supply
 * ---------------------------------------------------------------------------
 
 * ---- supplies and controls -------------------------------------------------
@@ -246,6 +246,73 @@ while job lt 2
   let job = job + 1
 end
 
+* ---- supply pushing of the Kvco band ----------------------------------------
+* vctl stays at mid-rail of the corner's supply while every supply and logic
+* level of the bench moves by pstep either side. The difference of the two
+* frequencies is settled within 0.1% from the tenth rise, although each one
+* still creeps by about 0.03% over 400 cycles, so short runs read over rises
+* 10 to 25 and 25 to 40 serve.
+let pstep  = 0.025
+let pmid   = 25
+let psup   = vector(2)*0
+let pf_ghz = vector(2)*0
+let pprev  = vector(2)*0
+let job = 0
+while job lt 2
+  let sup   = vd + (2*job - 1)*pstep
+  let phalf = sup/2
+  alter vring dc = sup
+  alter vbuf  dc = sup
+  alter vaux  dc = sup
+  alter ven   dc = sup
+  alter vctl  dc = half
+  let k = 0
+  foreach source vb0 vb1 vb2 vb3 vb4
+    let bit = floor(kband/2^k) - 2*floor(kband/2^(k+1))
+    alter $source dc = bit*sup
+    let k = k + 1
+  end
+
+  let tries = 0
+  let f = -1
+  while tries lt 2
+    let tstop = 1.1*(klast + 1)*kperiod*(1 + tries)
+    let tmax  = kperiod/50
+    tran $&tmax $&tstop 0 $&tmax
+    set run = $curplot
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    let fr = -1
+    let fp = -1
+    meas tran t1 when v(ck)=$&phalf rise=$&kskip
+    meas tran t2 when v(ck)=$&phalf rise=$&pmid
+    meas tran t3 when v(ck)=$&phalf rise=$&klast
+    if t1 gt 0 and t2 gt t1 and t3 gt t2
+      let fp = (pmid - kskip)/(t2 - t1)
+      let fr = (klast - pmid)/(t3 - t2)
+    end
+    setplot const
+    let f  = {$run}.fr
+    let fp = {$run}.fp
+    destroy $run
+    if f gt 0
+      let tries = 2
+    else
+      let tries = tries + 1
+    end
+  end
+
+  if f le 0
+    echo "error: band $&kband at $&sup V supply did not run $&klast cycles"
+    let bad = bad + 1
+  end
+  let psup[job]   = sup
+  let pf_ghz[job] = f/1e9
+  let pprev[job]  = fp/1e9
+  let job = job + 1
+end
+
 * ---- run table --------------------------------------------------------------
 * The table is written by wrdata at numdgt digits because echo keeps only six,
 * which would move the last digit of the figures in ring_figures.py.
@@ -260,6 +327,11 @@ let f_ghz = sf_ghz
 let f_before_ghz = sprev
 setscale band
 wrdata vco_settled.txt f_ghz f_before_ghz
+let supply = psup
+let f_ghz = pf_ghz
+let f_before_ghz = pprev
+setscale supply
+wrdata vco_pushing.txt f_ghz f_before_ghz
 echo "vdd" > vco_supply.txt
 echo "$&vd" >> vco_supply.txt
 

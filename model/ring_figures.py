@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# ring_figures.py: ring range, band overlap, band step, Kvco, settled ends
+# ring_figures.py: ring range, bands, Kvco, settled ends, pushing
 # ---------------------------------------------------------------------------
 
 import sys
@@ -14,6 +14,7 @@ SWEEP     = (0.3, 0.5, 0.7)
 KVCO      = (0.3, 0.35, 0.45, 0.55, 0.65, 0.7)
 SETTLED   = (0, BANDS - 1)
 DRIFT_PCT = 0.1
+AGREE_PCT = 1.0
 TOLERANCE = 1e-6
 
 
@@ -45,7 +46,39 @@ def settled_ends(settled):
     return f_end[0], f_end[1], drift[worst]
 
 
-def figures(table, supply, settled):
+def pushing(supply, f_end, f_before, vdd):
+    """Frequency change per volt of supply from two runs either side of vdd,
+    read over the last window of each run, and the worst drift between the
+    two windows of a run (percent).
+
+    The slope from the windows before must agree within AGREE_PCT, so that
+    the figure is settled even where each frequency still creeps.
+    """
+    supply, f_end, f_before = (np.asarray(values, dtype=float) for values in (supply, f_end, f_before))
+    if not supply.shape == f_end.shape == f_before.shape == (2,):
+        raise MeasureError(f"pushing needs two runs, have {supply.size}")
+    if not (np.all(np.isfinite([*supply, *f_end, *f_before])) and np.isfinite(vdd) and vdd > 0):
+        raise MeasureError("pushing: a supply or frequency is not a number")
+    if np.any(f_end <= 0) or np.any(f_before <= 0):
+        raise MeasureError("pushing: a run has no frequency")
+    order = np.argsort(supply)
+    supply, f_end, f_before = supply[order], f_end[order], f_before[order]
+    if not supply[0] < vdd < supply[1]:
+        raise MeasureError(f"pushing: runs at {supply.tolist()} V do not sit either side of {vdd:g} V")
+
+    drift = 100 * (f_end / f_before - 1)
+    worst = np.argmax(np.abs(drift))
+    if abs(drift[worst]) > DRIFT_PCT:
+        raise MeasureError(f"pushing: the run at {supply[worst]:g} V moves {drift[worst]:.3f}% between its "
+                           f"windows, so it has not settled")
+    slope = (f_end[1] - f_end[0]) / (supply[1] - supply[0])
+    before = (f_before[1] - f_before[0]) / (supply[1] - supply[0])
+    if abs(slope - before) > AGREE_PCT / 100 * abs(slope):
+        raise MeasureError(f"pushing: {slope:g} a volt over the last windows, {before:g} over the ones before")
+    return slope, drift[worst]
+
+
+def figures(table, supply, settled, supply_runs):
     band, vfrac, f_ghz = (column(table, name) for name in ("band", "vfrac", "f_ghz"))
     vdd = column(supply, "vdd")
     runs = len(SWEEP) * BANDS + len(KVCO)
@@ -79,6 +112,9 @@ def figures(table, supply, settled):
     # search ends from the settled runs
     settled_low, settled_high, drift = settled_ends(settled)
 
+    # supply pushing of the Kvco band at mid-rail
+    moved, _ = pushing(*(column(supply_runs, name) for name in ("supply", "f_ghz", "f_before_ghz")), vdd[0])
+
     return {
         "f_low_ghz":        low.min(),
         "f_high_ghz":       high.max(),
@@ -91,8 +127,9 @@ def figures(table, supply, settled):
         "f_mid_low_ghz":    settled_low,
         "f_mid_high_ghz":   settled_high,
         "settle_drift_pct": drift,
+        "pushing_mhz_v":    moved * 1e3,
     }
 
 
 if __name__ == "__main__":
-    sys.exit(post_figures(figures, "vco_table.txt", "vco_supply.txt", "vco_settled.txt"))
+    sys.exit(post_figures(figures, "vco_table.txt", "vco_supply.txt", "vco_settled.txt", "vco_pushing.txt"))

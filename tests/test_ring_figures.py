@@ -11,10 +11,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import ring_figures  # noqa: E402
 from measure import MeasureError, post_figures, read_wrdata  # noqa: E402
 
-FILES = ("vco_table.txt", "vco_supply.txt", "vco_settled.txt")
+FILES = ("vco_table.txt", "vco_supply.txt", "vco_settled.txt", "vco_pushing.txt")
 
 # bands 0 and 31 at mid-rail: band, last window, window before (GHz)
 SETTLED = ((0, 0.705, 0.7051), (31, 1.93, 1.9312))
+
+# Kvco band 25 mV either side of 1.8 V: supply, last window, window before
+# (GHz). 45 MHz over 50 mV is 900 MHz/V, and 896 MHz/V over the windows before.
+PUSHING = ((1.775, 0.97, 0.9699), (1.825, 1.015, 1.0147))
 
 
 def runs(mid, kvco_band, curve=None):
@@ -34,12 +38,14 @@ def runs(mid, kvco_band, curve=None):
     return rows
 
 
-def figures(tmp_path, rows, vdd="1.8", settled=SETTLED):
+def figures(tmp_path, rows, vdd="1.8", settled=SETTLED, pushing=PUSHING):
     table = "".join(f"{band} {fraction!r} {f!r}\n" for band, fraction, f in rows)
     (tmp_path / FILES[0]).write_text(" band vfrac f_ghz\n" + table)
     (tmp_path / FILES[1]).write_text(f"vdd\n{vdd}\n")
     ends = "".join(" ".join(repr(value) for value in row) + "\n" for row in settled)
     (tmp_path / FILES[2]).write_text(" band f_ghz f_before_ghz\n" + ends)
+    moved = "".join(" ".join(repr(value) for value in row) + "\n" for row in pushing)
+    (tmp_path / FILES[3]).write_text(" supply f_ghz f_before_ghz\n" + moved)
     return ring_figures.figures(*(read_wrdata(str(tmp_path / name)) for name in FILES))
 
 
@@ -67,6 +73,7 @@ def test_ramp(tmp_path):
     assert result["f_mid_low_ghz"] == pytest.approx(0.705)
     assert result["f_mid_high_ghz"] == pytest.approx(1.93)
     assert result["settle_drift_pct"] == pytest.approx(-0.0621375, rel=1e-5)
+    assert result["pushing_mhz_v"] == pytest.approx(900, rel=1e-9)
 
 
 # ---- worst picks in both orders -------------------------------------------
@@ -96,6 +103,82 @@ def test_settle_drift_worst(tmp_path, settled, drift):
     assert result["settle_drift_pct"] == pytest.approx(drift, rel=1e-4)
     assert result["f_mid_low_ghz"] == pytest.approx(0.7)
     assert result["f_mid_high_ghz"] == pytest.approx(1.9)
+
+
+# ---- supply pushing -------------------------------------------------------
+
+@pytest.mark.parametrize("pushing, slope", [
+    (PUSHING, 900),
+    (PUSHING[::-1], 900),
+    (((1.775, 1.015, 1.0147), (1.825, 0.97, 0.9699)), -900),
+    (((1.75, 0.95, 0.9501), (1.85, 1.04, 1.0401)), 900),
+])
+def test_pushing_known_answer(tmp_path, pushing, slope):
+    result = figures(tmp_path, runs(ramp(0.71), 7), pushing=pushing)
+    assert result["pushing_mhz_v"] == pytest.approx(slope, rel=1e-9)
+
+
+# The drift of a run is 100 (last / before - 1), here 0.05% and 0.08% of
+# either sign, so the slopes of the two windows stay within 1%.
+@pytest.mark.parametrize("runs_, drift", [
+    (((1.775, 0.97, 0.97 / 1.0005), (1.825, 1.015, 1.015 / 1.0008)), 0.08),
+    (((1.775, 0.97, 0.97 / 1.0008), (1.825, 1.015, 1.015 / 1.0005)), 0.08),
+    (((1.775, 0.97, 0.97 / 0.9995), (1.825, 1.015, 1.015 / 0.9992)), -0.08),
+    (((1.775, 0.97, 0.97 / 0.9992), (1.825, 1.015, 1.015 / 0.9995)), -0.08),
+])
+def test_pushing_drift_worst(runs_, drift):
+    supply, f_end, f_before = zip(*runs_)
+    slope, worst = ring_figures.pushing(supply, f_end, f_before, 1.8)
+    assert worst == pytest.approx(drift, rel=1e-6)
+    assert slope == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("pushing", [
+    ((1.775, 0.97, 0.97 / 1.0005), (1.825, 1.015, 1.015 / 1.002)),
+    ((1.775, 0.97, 0.97 / 1.002), (1.825, 1.015, 1.015 / 1.0005)),
+])
+def test_pushing_unsettled_run_fails(tmp_path, pushing):
+    with pytest.raises(MeasureError, match="not settled"):
+        figures(tmp_path, runs(ramp(0.71), 7), pushing=pushing)
+
+
+def test_pushing_windows_must_agree(tmp_path):
+    # 900 MHz/V over the last windows against 880 over the ones before
+    pushing = ((1.775, 0.97, 0.9705), (1.825, 1.015, 1.0145))
+    with pytest.raises(MeasureError, match="ones before"):
+        figures(tmp_path, runs(ramp(0.71), 7), pushing=pushing)
+
+
+@pytest.mark.parametrize("pushing", [
+    ((1.775, 0.97, 0.97),),
+    ((1.775, 0.97, 0.97), (1.8, 0.99, 0.99), (1.825, 1.015, 1.015)),
+    ((1.805, 0.97, 0.97), (1.825, 1.015, 1.015)),
+    ((1.775, 0.97, 0.97), (1.795, 1.015, 1.015)),
+    ((1.775, 0.97, 0.97), (1.775, 1.015, 1.015)),
+    ((1.775, 0.0, 0.97), (1.825, 1.015, 1.015)),
+    ((1.775, 0.97, 0.97), (1.825, -1.015, -1.015)),
+])
+def test_bad_pushing(tmp_path, pushing):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, runs(ramp(0.71), 7), pushing=pushing)
+
+
+def test_garbled_pushing_table(tmp_path):
+    figures(tmp_path, runs(ramp(0.71), 7))
+    (tmp_path / FILES[3]).write_text(" vdd f_ghz f_before_ghz\n1.775 0.97 0.97\n1.825 1.015 1.015\n")
+    with pytest.raises(MeasureError, match="no column supply"):
+        ring_figures.figures(*(read_wrdata(str(tmp_path / name)) for name in FILES))
+    (tmp_path / FILES[3]).write_text(" supply f_ghz f_before_ghz\n1.775 0.97\n1.825 1.015 1.015\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(str(tmp_path / FILES[3]))
+
+
+def test_missing_pushing(tmp_path, monkeypatch, capsys):
+    figures(tmp_path, runs(ramp(0.71), 7))
+    (tmp_path / FILES[3]).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_figures(ring_figures.figures, *FILES) == 1
+    assert capsys.readouterr().out == ""
 
 
 # ---- local gain over the window -------------------------------------------
