@@ -1449,10 +1449,12 @@ def other_noise(band, code):
 
 
 def noise_figures(setup, runner, cells, band, code, vctl, kvco, icp, blocks, impedance):
-    """Random jitter at N = 20 from the noise runs of band and code."""
+    """Random jitter at N = 20 from the noise runs of band and code, and
+    the ring's supply pushing there."""
     noise_budget.check_loop(setup, vctl, kvco, icp, blocks["r"], blocks["c1"], blocks["c2"], 20, F_REF, code)
     start_noise(setup, runner, cells, band, vctl, 0)
     start_pump_noise(setup, runner, band, code, vctl, 0)
+    runner.submit(("supply", band), 0, noise_budget.supply_pushing, setup, cells, band, vctl, 20 * F_REF)
     reference, points = runner.result(("kicks", band, 0))
     outputs = [reference] + [runner.result(("kicks", band, kick)) for kick in range(1, len(noise_budget.KICK_RUNS))]
     kicks = noise_budget.ring_kicks(setup, cells, band, vctl, outputs)
@@ -1460,8 +1462,10 @@ def noise_figures(setup, runner, cells, band, code, vctl, kvco, icp, blocks, imp
     noise = noise_budget.ring_noise(setup, cells, band, vctl, points, results=results)
     pump = runner.result(("pump_noise", band, code))
     figures = noise_budget.budget(setup, kicks, noise, pump, kvco, icp, blocks["r"], blocks["c1"], blocks["c2"], 20,
-                                  F_REF, impedance=impedance, frequencies=FILTER_SWEEP)
-    tags = [f"noise_pump_{band}_{code}", *(noise_budget.kick_tag(band, kick) for kick in range(len(outputs))),
+                                  F_REF, impedance=impedance, frequencies=FILTER_SWEEP,
+                                  pushing=runner.result(("supply", band)))
+    tags = [f"noise_pump_{band}_{code}", noise_budget.supply_tag(band),
+            *(noise_budget.kick_tag(band, kick) for kick in range(len(outputs))),
             *(f"noise_ring_{band}_{index}" for index in range(len(points)))]
     figures["noise_cpu_minutes"] = noise_budget.cpu_minutes(setup, tags)
     return figures

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import decks  # noqa: E402
 import measure  # noqa: E402
+import ring_figures  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -39,7 +40,12 @@ GRID = 360
 CRYSTAL_1K = -130.0
 CRYSTAL_FLOOR = -155.0
 
-SOURCES = ["ring", "pump", "resistor", "reference"]
+# Supply noise at the ring's pins, an assumption of the budget: a regulated
+# 1.8 V rail from the chip's own regulator, white from 10 kHz to 25 MHz
+SUPPLY_DENSITY = 20e-9
+SUPPLY_STEP = 0.025
+
+SOURCES = ["ring", "pump", "resistor", "reference", "supply"]
 
 
 TIMEPOINTS = re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)")
@@ -547,6 +553,38 @@ def pump_current_noise(pump, f_ref, offsets):
 
 
 # ---------------------------------------------------------------------------
+# Supply
+# ---------------------------------------------------------------------------
+
+def supply_tag(band):
+    return f"noise_supply_{band}"
+
+
+def supply_pushing(setup, cells, band, vctl, f_out):
+    """Ring frequency change per volt of supply (Hz/V) at band and vctl, from
+    two short runs with every supply moved SUPPLY_STEP either side of the
+    corner's."""
+    if not (isinstance(f_out, (int, float, np.number)) and math.isfinite(f_out) and f_out > 0):
+        raise NoiseError(f"supply: output frequency {f_out!r} is not a positive number")
+    values = {"vctl": float(vctl), **band_values(band), "supply_step": SUPPLY_STEP, "period": 1 / f_out}
+    output = decks.run_deck("noise_supply", setup.folder, setup.header, cells, values, supply_tag(band))
+    runs = decks.rows(output, "supply_run", 2, 3)
+    try:
+        slope, _ = ring_figures.pushing(runs[:, 0], runs[:, 2], runs[:, 1], setup.vdd)
+    except measure.MeasureError as error:
+        raise NoiseError(f"supply: {error}") from None
+    return float(slope)
+
+
+def supply_noise(offsets, pushing, density=SUPPLY_DENSITY):
+    """Free-running L(f) (1/Hz) that white supply noise gives the ring
+    through its pushing (Hz/V)."""
+    if isinstance(pushing, bool) or not (isinstance(pushing, (int, float, np.number)) and math.isfinite(pushing)):
+        raise NoiseError(f"supply pushing {pushing!r} is not a number")
+    return (density * pushing / np.asarray(offsets, dtype=float)) ** 2 / 2
+
+
+# ---------------------------------------------------------------------------
 # Loop shaping
 # ---------------------------------------------------------------------------
 
@@ -575,7 +613,7 @@ def open_loop(offsets, icp, kvco, n, impedance):
     return icp * kvco * impedance / (2j * math.pi * np.asarray(offsets, dtype=float) * n)
 
 
-def shaped(offsets, icp, kvco, n, r, c1, c2, impedance, ring, pump_current, temperature, reference):
+def shaped(offsets, icp, kvco, n, r, c1, c2, impedance, ring, pump_current, temperature, reference, supply):
     """Output L(f) (1/Hz) of each source through the closed loop."""
     offsets = np.asarray(offsets, dtype=float)
     gain = open_loop(offsets, icp, kvco, n, impedance)
@@ -593,6 +631,7 @@ def shaped(offsets, icp, kvco, n, r, c1, c2, impedance, ring, pump_current, temp
         "pump": (2 * math.pi / icp) ** 2 * pump_current * low_pass / 2,
         "resistor": resistor / 2,
         "reference": reference * low_pass,
+        "supply": supply * high_pass,
     }
 
 
@@ -678,8 +717,9 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
 
     The ring's noise comes from its impulse sensitivity (charge kicks) and
     the device noise at points of its cycle, the pump's from .noise with its
-    switches held on, scaled by the reset pulse's duty. Every source is
-    shaped by the loop and integrated over the band. Writes phase_noise.csv,
+    switches held on, scaled by the reset pulse's duty, and the supply's from
+    the ring's measured pushing. Every source is shaped by the loop and
+    integrated over the band. Writes phase_noise.csv,
     and each ring device's share of L at 1 MHz as ring_devices.csv, into
     setup.folder.
     """
@@ -693,25 +733,30 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
     if workers > 1:
         with ThreadPoolExecutor(max_workers=1) as pool:
             waiting = pool.submit(pump_noise, setup, setup.cells, icp_code, vctl)
+            moved = pool.submit(supply_pushing, setup, cells, band, vctl, n * f_ref)
             kicks = ring_kicks(setup, cells, band, vctl,
                                parallel(lambda run: kick_run(setup, cells, band, vctl, run), runs, workers - 1))
             pump = waiting.result()
+            pushing = moved.result()
     else:
         pump = pump_noise(setup, setup.cells, icp_code, vctl)
+        pushing = supply_pushing(setup, cells, band, vctl, n * f_ref)
         kicks = ring_kicks(setup, cells, band, vctl)
     _, points = bias_points(kicks, setup.vdd)
     noise = ring_noise(setup, cells, band, vctl, points, workers)
 
-    figures = budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies)
-    tags = ["noise_pump", *(kick_tag(band, run) for run in runs),
+    figures = budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies,
+                     pushing=pushing)
+    tags = ["noise_pump", supply_tag(band), *(kick_tag(band, run) for run in runs),
             *(f"noise_ring_{band}_{index}" for index in range(len(points)))]
     figures["noise_cpu_minutes"] = cpu_minutes(setup, tags)
     return figures
 
 
-def budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=None, frequencies=None):
-    """Figures of the estimate from the ring's kicks and noise and the pump's
-    noise, each source shaped by the loop."""
+def budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=None, frequencies=None, *,
+           pushing):
+    """Figures of the estimate from the ring's kicks, noise and supply
+    pushing (Hz/V) and the pump's noise, each source shaped by the loop."""
     temperature = header_temperature(setup.header)
     band_offsets = band_grid()
     table_offsets = np.logspace(3, 8, 101)
@@ -722,7 +767,8 @@ def budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref=50e6, imped
         white, slow, isf = ring_estimate(kicks, noise, setup.vdd, offsets)
         ring = white + slow
         parts = shaped(offsets, icp, kvco, n, r, c1, c2, filter_impedance(offsets, r, c1, c2, impedance, frequencies),
-                       ring, pump_current_noise(pump, f_ref, offsets), temperature, crystal(offsets))
+                       ring, pump_current_noise(pump, f_ref, offsets), temperature, crystal(offsets),
+                       supply_noise(offsets, pushing))
         parts["total"] = sum(parts[source] for source in SOURCES)
         parts["ring_free"] = ring
         results[name] = parts
@@ -738,6 +784,8 @@ def budget(setup, kicks, noise, pump, kvco, icp, r, c1, c2, n, f_ref=50e6, imped
     figures["ring_gamma_rms"] = isf["gamma_rms"]
     figures["ring_stage_ff"] = isf["stage_ff"]
     figures["ring_period_ps"] = kicks["period"] * 1e12
+    figures["supply_pushing_mhz_v"] = pushing / 1e6
+    figures["supply_density_nv"] = SUPPLY_DENSITY * 1e9
     figures["kick_linearity_pct"] = kicks["linearity"] * 100
     figures["t_on_ps"] = pump["t_on"] * 1e12
     figures["noise_timepoints"] = kicks["timepoints"] + pump["timepoints"]

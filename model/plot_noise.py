@@ -20,6 +20,7 @@ CURVES = [
     ("pump_dbc_hz",      "pump",               "C1", "-"),
     ("resistor_dbc_hz",  "filter resistor",    "C2", "-"),
     ("reference_dbc_hz", "reference (assumed)", "C3", "-"),
+    ("supply_dbc_hz",    "supply (assumed)",   "C4", "-"),
     ("total_dbc_hz",     "total",              "k",  "-"),
 ]
 

@@ -1152,8 +1152,9 @@ def fake_model_bench(monkeypatch, tmp_path, harness_band_shift):
         used["kicks"].add((band, kick))
         return f"kicks {band} {kick}"
 
-    def budget(setup, kicks, noise, pump_found, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies):
+    def budget(setup, kicks, noise, pump_found, kvco, icp, r, c1, c2, n, f_ref, impedance, frequencies, pushing):
         used["budget"] = (kicks, noise, pump_found)
+        used["pushing"] = pushing
         return {"rj_ps": 9.0}
 
     monkeypatch.setattr(characterise, "preset_table", lambda setup: {"taps": [0.81, 0.9, 0.99], "thevenin": 3e3})
@@ -1187,6 +1188,8 @@ def fake_model_bench(monkeypatch, tmp_path, harness_band_shift):
     monkeypatch.setattr(characterise.noise_budget, "ring_kicks", lambda setup, cells, band, vctl, outputs: outputs)
     monkeypatch.setattr(characterise.noise_budget, "ring_noise", lambda setup, cells, band, vctl, points, results:
                         results)
+    monkeypatch.setattr(characterise.noise_budget, "supply_pushing", lambda setup, cells, band, vctl, f_out: (
+        ("pushing", band, f_out)))
     monkeypatch.setattr(characterise.noise_budget, "budget", budget)
     monkeypatch.setattr(characterise.noise_budget, "cpu_minutes", lambda setup, tags: 0.5)
     frequency = ring
@@ -1205,6 +1208,7 @@ def test_model_entry_noise_from_the_picks(monkeypatch, tmp_path, runner, shift):
     assert kicks == [f"kicks {band} {kick}" for kick in range(3)]
     assert noise == [("point", band, index) for index in range(2)]
     assert pump == f"noise_pump_{band}_{code}"
+    assert used["pushing"] == ("pushing", band, 20 * characterise.F_REF)
     assert list(figures) == ["bw_mhz", "pm_deg", "boost_bw_mhz", "boost_pm_deg", "rj_ps", "relock_ns",
                              "assert_failures", "table_points"]
     assert len(figures["bw_mhz"]) == 9 and failures == 0

@@ -342,6 +342,74 @@ def test_power_law_interpolation():
     assert nb.loglog(frequency, values, targets) == pytest.approx(3e-10 / targets ** 1.2, rel=1e-9)
 
 
+# ---- supply -----------------------------------------------------------------------
+
+def test_supply_noise_known_answer():
+    # 20 nV/rtHz through 1 GHz/V is 20 Hz/rtHz of frequency noise, so at
+    # 1 MHz S_phi = (20 / 1e6)^2 and L = 2e-10, -97.0 dBc/Hz
+    offsets = np.array([1e5, 1e6])
+    found = nb.supply_noise(offsets, 1e9, 20e-9)
+    assert found == pytest.approx([2e-8, 2e-10], rel=1e-12)
+    assert nb.supply_noise(offsets, -1e9, 20e-9) == pytest.approx(found, rel=1e-12)
+    assert nb.supply_noise(offsets, 5e8, 20e-9) == pytest.approx(found / 4, rel=1e-12)
+    for bad in (None, float("nan"), True, "1e9"):
+        with pytest.raises(nb.NoiseError):
+            nb.supply_noise(offsets, bad)
+
+
+def test_supply_jitter_free_running():
+    # a white frequency noise integrates to Kp^2 Sv (1/f1 - 1/f2) in S_phi
+    offsets = nb.band_grid()
+    density = nb.supply_noise(offsets, 1e9, 20e-9)
+    expected = math.sqrt((20.0 ** 2) * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 1e9)
+    assert nb.jitter(offsets, density, 1e9) == pytest.approx(expected, rel=1e-4)
+
+
+def supply_output(low, high):
+    return "".join(f"supply_run {row}\n" for row in (low, high))
+
+
+def test_supply_pushing_from_the_deck(tmp_path, monkeypatch):
+    setup = nb.Setup("header", None, str(tmp_path), 1.8, "tt")
+    seen = {}
+
+    def deck(name, folder, header, cells, values, tag):
+        seen.update(values, name=name, tag=tag)
+        return supply_output("1.775 9.6995e8 9.7e8", "1.825 1.01495e9 1.015e9")
+
+    monkeypatch.setattr(decks, "run_deck", deck)
+    assert nb.supply_pushing(setup, "cells", 22, 0.9, 1e9) == pytest.approx(9e8, rel=1e-9)
+    assert seen["name"] == "noise_supply" and seen["tag"] == nb.supply_tag(22)
+    assert seen["supply_step"] == nb.SUPPLY_STEP and seen["period"] == pytest.approx(1e-9)
+    assert [seen[f"b{bit}"] for bit in range(5)] == [0, 1, 1, 0, 1]
+
+    # the high supply run first, and a falling ring
+    monkeypatch.setattr(decks, "run_deck", lambda *arguments: supply_output(
+        "1.825 1.01495e9 1.015e9", "1.775 9.6995e8 9.7e8"))
+    assert nb.supply_pushing(setup, "cells", 22, 0.9, 1e9) == pytest.approx(9e8, rel=1e-9)
+    monkeypatch.setattr(decks, "run_deck", lambda *arguments: supply_output(
+        "1.775 1.01495e9 1.015e9", "1.825 9.6995e8 9.7e8"))
+    assert nb.supply_pushing(setup, "cells", 22, 0.9, 1e9) == pytest.approx(-9e8, rel=1e-9)
+
+
+@pytest.mark.parametrize("output, error", [
+    ("supply_run 1.775 9.7e8 9.7e8\n", decks.DeckError),
+    (supply_output("1.775 9.7e8 9.7e8", "1.825 1.015e9") , decks.DeckError),
+    (supply_output("1.775 9.7e8 9.7e8", "1.825 nan 1.015e9"), decks.DeckError),
+    (supply_output("1.775 9.7e8 9.7e8", "1.825 x 1.015e9"), decks.DeckError),
+    (supply_output("1.805 9.7e8 9.7e8", "1.825 1.015e9 1.015e9"), nb.NoiseError),
+    (supply_output("1.775 9.7e8 9.7e8", "1.825 1.01e9 1.015e9"), nb.NoiseError),
+    (supply_output("1.775 9.7e8 9.7e8", "1.825 -1.015e9 -1.015e9"), nb.NoiseError),
+])
+def test_garbled_supply_runs_fail(tmp_path, monkeypatch, output, error):
+    setup = nb.Setup("header", None, str(tmp_path), 1.8, "tt")
+    monkeypatch.setattr(decks, "run_deck", lambda *arguments: output)
+    with pytest.raises(error):
+        nb.supply_pushing(setup, "cells", 22, 0.9, 1e9)
+    with pytest.raises(nb.NoiseError):
+        nb.supply_pushing(setup, "cells", 22, 0.9, 0.0)
+
+
 # ---- loop shaping -----------------------------------------------------------------
 
 LOOP = {"icp": 83e-6, "kvco": 266e6, "n": 20, "r": 15e3, "c1": 24e-12, "c2": 0.8e-12}
@@ -360,9 +428,10 @@ def test_loop_shaping_at_known_gain():
     assert nb.filter_impedance(offsets, LOOP["r"], LOOP["c1"], LOOP["c2"]) == pytest.approx(impedance, rel=1e-9)
     ones = np.ones(offsets.size)
     parts = nb.shaped(offsets, LOOP["icp"], LOOP["kvco"], LOOP["n"], LOOP["r"], LOOP["c1"], LOOP["c2"],
-                      impedance, ones, 1e-22 * ones, 300.0, 1e-15 * ones)
+                      impedance, ones, 1e-22 * ones, 300.0, 1e-15 * ones, 3 * ones)
     low_pass = np.abs(LOOP["n"] * gain / (1 + gain)) ** 2
     assert parts["ring"] == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-9)
+    assert parts["supply"] == pytest.approx(3 * np.abs(1 / (1 + gain)) ** 2, rel=1e-9)
     assert parts["reference"] == pytest.approx(1e-15 * low_pass, rel=1e-9)
     assert parts["pump"] == pytest.approx((2 * math.pi / LOOP["icp"]) ** 2 * 1e-22 * low_pass / 2, rel=1e-9)
 
@@ -381,7 +450,7 @@ def test_resistor_noise_through_the_loop():
     transfer = 2 * math.pi * LOOP["kvco"] / s * divider / (1 + gain)
     expected = 4 * nb.BOLTZMANN * 300.0 * LOOP["r"] * np.abs(transfer) ** 2 / 2
     parts = nb.shaped(offsets, LOOP["icp"], LOOP["kvco"], LOOP["n"], LOOP["r"], LOOP["c1"], LOOP["c2"],
-                      impedance, 0 * offsets, 0 * offsets, 300.0, 0 * offsets)
+                      impedance, 0 * offsets, 0 * offsets, 300.0, 0 * offsets, 0 * offsets)
     assert parts["resistor"] == pytest.approx(expected, rel=1e-9)
 
 
