@@ -239,9 +239,10 @@ detector error jumps by a few hundred picoseconds and needs about 100 ns to come
 
 The ring bench measures every band at 0.3, 0.5 and 0.7·VDD, bands 0 and 31 at mid-rail over the
 last 100 of 400 cycles, and the gain of the band nearest 1 GHz at mid-rail from six runs at one
-time step. Its figures are listed below, from the current sheet (converter at eight times the
-current with eight copies of each device, tail mirror ratio 1.41, band switches of bits 2 and 4 at
-half width).
+time step. It then reads the supply pushing of that band from two runs with vctl held at 0.5·VDD
+of the corner and every supply and logic level of the bench moved 25 mV either side. Its figures
+are listed below, from the current sheet (converter at eight times the current with eight copies of
+each device, tail mirror ratio 1.41, band switches of bits 2 and 4 at half width).
 
 ================================= ===== ====== =======
 Quantity (vco bench, schematic)   tt    ss_hot ff_cold
@@ -250,6 +251,7 @@ Band nearest 1 GHz at 0.5·VDD     22    29     9
 Ring gain at 0.3·VDD (MHz/V)      397   316    414
 Ring gain at 0.5·VDD (MHz/V)      339   283    336
 Ring gain at 0.7·VDD (MHz/V)      254   220    244
+Supply pushing at 0.5·VDD (MHz/V) 876   850    919
 Largest gain departure (%)        25.1  22.2   27.5
 Largest band step (%)             4.24  5.24   3.32
 Band 0 at 0.5·VDD, settled (GHz)  0.578 0.408  0.859
@@ -263,6 +265,19 @@ close to their unstarved speed. The converter's current follows vctl and the ful
 of which rise at 1.89 V and −40 °C, so the ring takes 4.36 mW at ff_cold. Band steps reach 5.24%
 at ss_hot against a design target of 4%, because the fixed MIM load and the band switches' drain
 capacitance were cut to reach 1.1 GHz there.
+
+Only the NMOS side of each stage is starved, and the PMOS pull-ups sit on vdd, so the supply moves
+the ring 2.6 to 3.0 times as hard as vctl does. 1 mV of supply ripple at 25 MHz gives about 6 ps
+peak at the output. Each pushing run is read over rises 10 to 25 and 25 to 40. The script fails the
+bench if a run moves more than 0.1% between the two windows, or if the pushing of the first windows
+differs from that of the last by more than 1%. The frequencies still creep by about 0.03% over 400
+cycles, but their difference does not. A pair of 400-cycle runs at tt gave 874.9 MHz/V against
+875.3 MHz/V over rises 25 to 40 at the same step, and half the step gave 0.25% more (scratch runs
+outside CI, schematic). By count of steps the two runs are about 4% of the bench. Run beside the
+previous deck on the same machine, the bench took 175.4 against 173.8 CPU seconds at ss_hot and
+232.5 against 223.5 at ff_cold. Starving the PMOS side from the same current, or regulating the
+ring's supply from the control voltage, changes the ring and its bands, and follows once the
+specification is built (``signoff/pending``).
 
 In runs outside CI on the previous converter (schematic), the ring was within 0.5% of its settled
 frequency 8 to 17 ns after ``en`` at the three corners, with a vctl step under 0.001 mV. At tt, a
@@ -496,7 +511,7 @@ transistors, neither of which is modelled.
 ===============
 
 Random jitter is an estimate (``model/noise_budget.py``), because ngspice has no periodic noise
-analysis and its devices are silent in transient. Three kinds of block simulation at the corner
+analysis and its devices are silent in transient. Four kinds of block simulation at the corner
 feed it. The first is the ring's impulse sensitivity, measured from 2 fC charge kicks, 16 on each
 stage output at points spread over the cycle, in one transient compared against an unkicked one. A
 second run at twice the charge must double the phase steps within 10%. The second is the noise
@@ -505,12 +520,17 @@ with the stage outputs held at their voltages there. White noise enters through 
 the noise-weighted sensitivity and flicker noise through its mean, after Hajimiri and Lee. A device
 that feeds several stages, such as the tail master, adds coherently. The third is the pump's output
 noise, from ``.noise`` with its switches held on at the lock voltage, scaled by the detector's reset
-pulse, with t_on·f_ref for white noise and its square for flicker noise. The filter resistor adds
+pulse, with t_on·f_ref for white noise and its square for flicker noise. The fourth is the ring's
+supply pushing at the lock point, from two 40-cycle runs with every supply and logic level moved
+25 mV either side (``benches/noise_supply.sp``, 7.3 CPU seconds at tt). The filter resistor adds
 4kTR. The reference is taken as a 50 MHz crystal oscillator with −130 dBc/Hz at 1 kHz, falling
-20 dB a decade to a floor of −155 dBc/Hz. Each source is shaped by the loop gain
-G = Icp·Kvco·Z/(s·N). The ring is high-passed by 1/(1 + G) and the others are low-passed by
-N·G/(1 + G). The total is integrated from 10 kHz to 25 MHz, and rj = sqrt(2∫L)/(2π·f_out). The
-divider, the detector's edge noise and the output buffer are not included.
+20 dB a decade to a floor of −155 dBc/Hz. The supply is taken as a regulated 1.8 V rail from the
+chip's own regulator, with white noise of 20 nV/√Hz from 10 kHz to 25 MHz at the ring's pins, and
+reaches the output through the ring's pushing. Each source is shaped by the loop gain
+G = Icp·Kvco·Z/(s·N). The ring and the supply are high-passed by 1/(1 + G) and the others are
+low-passed by N·G/(1 + G). The total is integrated from 10 kHz to 25 MHz, and
+rj = sqrt(2∫L)/(2π·f_out). The divider, the detector's edge noise and the output buffer are not
+included.
 
 A DC current injected into the tail-bias node moved the ring's frequency as the estimate's own path
 predicts, within 1% (tt). With half the bias points or half the kicks, L(1 MHz) moved by 1 dB or
@@ -531,10 +551,16 @@ flicker noise come next. The ring misses −92 dBc/Hz at tt, and the jitter miss
 row at tt and ss_hot. The pump, the filter resistor and the reference add about 1.1, 0.7 and 0.2 ps
 at tt.
 
+The supply term was run at ss_hot only (model bench, ``signoff sim``, schematic blocks, estimate).
+There the ring is pushed by 840 MHz/V at the lock point (band 29, vctl 0.808 V), and the supply adds
+2.12 ps. The other sources give 10.73 ps as in the sign-off run, and the estimate becomes 10.94 ps.
+The 12 ps row holds up to about 50 nV/√Hz of supply noise at ss_hot. The model bench was not rerun
+at tt and ff_cold.
+
 .. figure:: phase_noise.png
 
-   Output phase noise by source at tt, N = 20 (model bench, schematic, estimate), with the ring's
-   converter scaled by eight. The ring's share is 8.88 ps of 8.96 ps.
+   Output phase noise by source at ss_hot, N = 20 (model bench, schematic, estimate), with the
+   supply taken as 20 nV/√Hz. The ring's share is 10.63 ps of 10.94 ps and the supply's 2.12 ps.
 
 8. Changes from the SiGe BiCMOS original
 ========================================

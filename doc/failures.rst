@@ -140,6 +140,12 @@ Each note gives what failed, its cause and the fix.
   sweep runs now end one estimated period after the ninth rise, and the Kvco runs take their
   length from the sweep's frequency at each control voltage. The figures are the same to the last
   printed digit, and the bench takes 8% fewer Newton iterations.
+* The ring is pushed hard by its supply, 876 MHz/V at tt, 850 at ss_hot and 919 at ff_cold
+  against a control gain of 283 to 339 MHz/V (vco bench, band nearest 1 GHz, vctl at 0.5·VDD).
+  Only the NMOS side of each stage is starved, and the PMOS pull-ups sit on vdd. The bench now
+  prints the pushing, and the noise budget counts supply noise through it (2.12 ps at ss_hot for an
+  assumed 20 nV/√Hz). Starving the PMOS side as well, or a regulated ring supply, is not done and is
+  listed in ``signoff/pending``.
 
 6. Closed loop and lock run
 ===========================
