@@ -40,10 +40,11 @@ GRID = 360
 CRYSTAL_1K = -130.0
 CRYSTAL_FLOOR = -155.0
 
-# Supply noise at the ring's pins, an assumption of the budget: a regulated
-# 1.8 V rail from the chip's own regulator, white from 10 kHz to 25 MHz
+# Supply noise at the ring's pins (V/sqrt(Hz)), an assumption of the budget:
+# a regulated 1.8 V rail from the chip's own regulator, white from 10 kHz to
+# 25 MHz. The pushing runs move every supply this far either side (V).
 SUPPLY_DENSITY = 20e-9
-SUPPLY_STEP = 0.025
+SUPPLY_STEP    = 0.025
 
 SOURCES = ["ring", "pump", "resistor", "reference", "supply"]
 
@@ -719,9 +720,8 @@ def estimate(setup, band, vctl, kvco, icp, r, c1, c2, n, f_ref=50e6, impedance=N
     the device noise at points of its cycle, the pump's from .noise with its
     switches held on, scaled by the reset pulse's duty, and the supply's from
     the ring's measured pushing. Every source is shaped by the loop and
-    integrated over the band. Writes phase_noise.csv,
-    and each ring device's share of L at 1 MHz as ring_devices.csv, into
-    setup.folder.
+    integrated over the band. Writes phase_noise.csv, and each ring device's
+    share of L at 1 MHz as ring_devices.csv, into setup.folder.
     """
     check_loop(setup, vctl, kvco, icp, r, c1, c2, n, f_ref, icp_code)
     header_temperature(setup.header)
