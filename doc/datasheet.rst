@@ -307,10 +307,21 @@ count window by default, while the slowest preset change seen (1.28 µs at ss, 1
 
 The boost array is three times the normal array and shares its unit gates, with its own cascodes
 and switches. Both arrays, the bias and the replica buffer run in standby, ``en`` admits the boost
-array, and the detector's reset holds the normal switches on the dummy branch. The replica buffer
-is a two-stage amplifier that sinks 200 µA, or 800 µA while boost is high. The pump bench measures
-up and down currents alone into a held output over 0.3 to 0.7·VDD at codes 0 and 31. Its figures
-are listed below, nominal and from the schematic.
+array, and the detector's reset holds the normal switches on the dummy branch.
+
+The replica buffer is a two-stage amplifier. Its output stage sinks 800 µA while ``en`` is high,
+which covers the boosted up current that enters the dummy node during a down pulse at code 31,
+and 200 µA in standby. The extra 600 µA sink is switched by ``en`` and never by ``boost``, so the
+end of boost moves no current on the dummy node. It costs 597 µA from the supply at tt (1.07 mW)
+whenever the pump is enabled (operating point of the pump and its bias at code 16, schematic). The
+power figure of section 3, 4.85 mW at tt, was measured while this sink still followed ``boost``
+and does not include it. The output device (x32 of 8/1) and the first stage's mirror (5/3.2) run
+at the same current density at 800 µA, so the idle buffer's systematic offset stays within −1.3
+to +0.3 mV over the window at tt and ss_hot. With the boosted pump at code 31 sinking or sourcing
+alone, dummy stays within 2.1 mV of the output at every corner (DC sweeps of the pump, schematic).
+
+The pump bench measures up and down currents alone into a held output over 0.3 to 0.7·VDD at
+codes 0 and 31. Its figures are listed below, nominal and from the schematic.
 
 ================================ ===== ====== =======
 Quantity (pump bench, schematic) tt    ss_hot ff_cold
@@ -320,9 +331,21 @@ Boosted mismatch (%)             0.47  0.51   0.55
 Boost ratio                      4.000 4.000  4.000
 ================================ ===== ====== =======
 
-On a 2 ns down-first pulse the dummy node swings up to 0.86 V from vctl and is back within 57 mV at
-the next reference edge (pfdcp bench). The boosted pump delivers within 10% of its current 0.43 ns
-after ``en`` at tt (wake bench).
+On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl and is back within 53 mV at
+the next reference edge (pfdcp bench, nominal, tt, ss_hot and ff_cold). The boosted pump delivers
+within 10% of its current 0.43 ns after ``en`` at ss_hot (wake bench).
+
+The charge that the pump adds to vctl when boost falls is measured by ``benches/table_boost_off.sp``
+as the model bench runs it, at the pump code that the calibration rule picks for N = 20 and with
+vctl held at the mid-rail tap. Its figures are listed below, from the schematic.
+
+============================================ ====== ======
+Quantity (boost-off table, schematic)        tt     ss_hot
+============================================ ====== ======
+Pump code                                    9      15
+Excess charge in the cycle of the edge (fC)  −0.002 0.19
+Excess charge over the next nine cycles (fC) 0.012  0.15
+============================================ ====== ======
 
 4.6 Divider
 -----------

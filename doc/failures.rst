@@ -307,6 +307,20 @@ Each note gives what failed, its cause and the fix.
 * The old pump's boost tapped Rref and ran its mirrors at four times their density, which gave a
   ratio of 3.1 to 3.9 and up to −38% mismatch at ss_hot, code 31, 0.7·VDD. The boost array has
   its own sources, cascodes and switches on the normal array's gates, and gives 4.000 within 0.55%.
+* The buffer's extra 600 µA sink was switched by ``boost``. When boost fell, the output stage
+  still sourced 800 µA, so 600 µA ran into the dummy node until the buffer caught up, and the next
+  pulses carried the error onto vctl. The pump added 15.1 fC in the cycle of the edge and 15.8 fC
+  over the nine cycles after it at tt, and 16.9 and 33.3 fC at ss_hot. The sink is switched by
+  ``en`` now, which rises with boost at wake, and the same runs give −0.002 and 0.012 fC at tt and
+  0.19 and 0.15 fC at ss_hot (``table_boost_off.sp`` at the N = 20 code with the corner's header,
+  scratch runs, schematic).
+* With 800 µA always in the output stage, its x16 device ran at four times the mirror load's
+  current density, and the idle buffer's offset moved from −0.2 to −2.8 mV at mid-rail (tt). The
+  nominal static phase at ss_hot rose by 4.6 ps at its worst point (code 0, 0.3·VDD, 32.1 to
+  36.7 ps) and by 12 ps at code 0 and 0.7·VDD. The output device is x32 now and the mirror 5/3.2
+  at the same 16 µm², which matches their densities at 800 µA. The offset is −1.3 to +0.3 mV over
+  the window, and the nominal static phase at ss_hot is 31.7, 26.9 and 24.1 ps at 0.3, 0.5 and
+  0.7·VDD against 32.1, 27.9 and 24.7 ps before (pfdcp bench, no samples, schematic).
 
 10. Loop model
 ==============
