@@ -332,8 +332,10 @@ Boost ratio                      4.000 4.000  4.000
 ================================ ===== ====== =======
 
 On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl and is back within 53 mV at
-the next reference edge (pfdcp bench, nominal, tt, ss_hot and ff_cold). The boosted pump delivers
-within 10% of its current 0.43 ns after ``en`` at ss_hot (wake bench).
+the next reference edge (pfdcp bench, nominal, tt, ss_hot and ff_cold). With the buffer's sink on
+``en``, the static phase error at ss_hot is 48.5 ps at worst over the 12 mismatch samples (code 0,
+0.3·VDD, sample 8, pfdcp bench, schematic). The boosted pump delivers within 10% of its current
+0.40 ns after ``en`` at tt, 0.43 ns at ss_hot and 0.25 ns at ff_cold (wake bench).
 
 The charge that the pump adds to vctl when boost falls is measured by ``benches/table_boost_off.sp``
 as the model bench runs it, at the pump code that the calibration rule picks for N = 20 and with
