@@ -19,28 +19,54 @@ T_REF        = 20e-9
 
 
 def static_figures(table):
-    """Leakage into the released filter, and R/2 with and without the switch.
+    """Leakage into the released filter, R/2 with and without the switch, and
+    the whole R with boost low and high.
 
     The leakage is held against the lowest pump current as the static phase
-    error it would cause, one reference period times their ratio.
+    error it would cause, one reference period times their ratio. A switch
+    that does not lower R/2 has no resistance to print, and the boosted R
+    over R shows it.
     """
-    fraction, leak, half, shorted = (column(table, name) for name in ("fraction", "leak", "half", "shorted"))
+    names = ("fraction", "leak", "half", "shorted", "whole", "boosted")
+    fraction, leak, half, shorted, whole, boosted = (column(table, name) for name in names)
     if fraction.size < 1:
         raise MeasureError("no static points")
     if np.any(half <= 0) or np.any(shorted <= 0):
         raise MeasureError("a test drop across R/2 is not positive")
+    if np.any(whole <= 0) or np.any(boosted <= 0):
+        raise MeasureError("a test drop across R is not positive")
     resistance = half / TEST_CURRENT
     parallel = shorted / TEST_CURRENT
-    if np.any(parallel >= resistance):
-        raise MeasureError("the boost switch does not lower R/2")
-    switch = parallel * resistance / (resistance - parallel)
     worst_leak = np.max(np.abs(leak))
-    return {
+    result = {
         "leak_na":         worst_leak * 1e9,
         "leak_ps":         worst_leak / ICP_MIN * T_REF * 1e12,
         "r_half_kohm":     np.mean(resistance) / 1e3,
-        "switch_ohm":      np.max(switch),
+        "r_kohm":          np.mean(whole) / TEST_CURRENT / 1e3,
+        "r_boost_kohm":    np.max(boosted) / TEST_CURRENT / 1e3,
+        "r_boost_ratio":   np.max(boosted / whole),
         "boost_error_pct": 100 * np.max(parallel / resistance),
+    }
+    if np.all(parallel < resistance):
+        result["switch_ohm"] = np.max(parallel * resistance / (resistance - parallel))
+    return result
+
+
+def boost_figures(table):
+    """Net charge into C1 and C2 as boost falls, and vctl's largest swing.
+
+    Each row is one starting vctl, with the charge into C1 and into C2 and
+    the route (C) over the edge and the rise and fall of vctl from its level
+    before the edge (V).
+    """
+    fraction, c1, c2, rise, fall = (column(table, name) for name in ("fraction", "c1", "c2", "rise", "fall"))
+    if fraction.size < 1:
+        raise MeasureError("no boost edge points")
+    if np.any(rise < 0) or np.any(fall < 0):
+        raise MeasureError("a swing of vctl is negative")
+    return {
+        "boost_charge_fc": np.max(np.abs(c1 + c2)) * 1e15,
+        "boost_swing_mv":  max(np.max(rise), np.max(fall)) * 1e3,
     }
 
 
@@ -102,11 +128,12 @@ def settle_figures(table):
     return result
 
 
-def figures(static, settle):
+def figures(static, settle, boost):
     result = static_figures(static)
     result.update(settle_figures(settle))
+    result.update(boost_figures(boost))
     return result
 
 
 if __name__ == "__main__":
-    sys.exit(post_figures(figures, "lf_static.txt", "lf_settle.txt"))
+    sys.exit(post_figures(figures, "lf_static.txt", "lf_settle.txt", "lf_boost.txt"))

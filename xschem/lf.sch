@@ -57,13 +57,40 @@ T {route to pump and ring,
 about 200 um} 680 -490 0 0 0.2 0.2 {}
 T {boost switch} 200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -100 0 0 {name=M1 L=0.15 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 200 -100 0 0 {name=l8 lab=boost}
+C {lab_pin.sym} 200 -100 0 0 {name=l8 lab=boost_t}
 C {lab_pin.sym} 240 -100 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -100 0 0 {name=M2 L=0.35 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 -100 0 0 {name=l10 lab=boost_b}
 C {lab_pin.sym} 440 -100 0 1 {name=l11 lab=vdd}
 T {M1 lvt, M2 lvt at its least L; the pair is
 3% of R/2 at ss, 1.71 V, -40 C} 160 80 0 0 0.2 0.2 {}
+T {switch dummies} 200 160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 240 0 0 {name=M26 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 200 240 0 0 {name=l94 lab=boost_b}
+C {lab_pin.sym} 240 240 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 240 210 0 1 {name=l96 lab=top}
+C {lab_pin.sym} 240 270 0 1 {name=l97 lab=top}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 240 0 0 {name=M27 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 240 0 0 {name=l98 lab=boost_b}
+C {lab_pin.sym} 380 240 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 380 210 0 1 {name=l100 lab=top}
+C {lab_pin.sym} 380 270 0 1 {name=l101 lab=top}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 240 0 0 {name=M28 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 240 0 0 {name=l102 lab=boost_t}
+C {lab_pin.sym} 520 240 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 520 210 0 1 {name=l104 lab=top}
+C {lab_pin.sym} 520 270 0 1 {name=l105 lab=top}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=M29 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 240 0 0 {name=l106 lab=boost_t}
+C {lab_pin.sym} 660 240 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 660 210 0 1 {name=l108 lab=top}
+C {lab_pin.sym} 660 270 0 1 {name=l109 lab=top}
+T {M26 to M29 are half of M1 and M2, drain and source shorted,
+gated on the opposite phase, so together they take up the channel
+and overlap charge that M1 and M2 release when boost falls.
+All four sit on C1's side. M1 and M2 tie mid to top until the
+last of them opens, and then put most of their charge on C1; a
+dummy on mid moved vctl by up to 40 mV at that edge.} 160 320 0 0 0.2 0.2 {}
 T {preset pass gates} 760 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -300 2 1 {name=M22 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -300 0 0 {name=l12 lab=on}
@@ -219,11 +246,11 @@ C {lab_pin.sym} 2000 1460 3 0 {name=l63 lab=vss}
 T {M13 opens the ladder in release;
 25 ohm against 20 kohm} 2100 1410 0 0 0.2 0.2 {}
 T {decode} 2500 -700 0 0 0.3 0.3 {}
-T {minimum inverters} 2760 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -500 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverters} 2760 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -500 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -530 1 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 2620 -500 0 1 {name=l65 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -380 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -380 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -350 3 0 {name=l66 lab=vss}
 C {lab_pin.sym} 2620 -380 0 1 {name=l67 lab=vss}
 N 2580 -500 2580 -440 {lab=boost}
@@ -234,6 +261,23 @@ N 2620 -470 2620 -440 {lab=boost_b}
 N 2620 -440 2620 -410 {lab=boost_b}
 N 2620 -440 2700 -440 {lab=boost_b}
 C {lab_pin.sym} 2700 -440 0 1 {name=l69 lab=boost_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -500 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -530 1 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 3020 -500 0 1 {name=l111 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -380 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -350 3 0 {name=l112 lab=vss}
+C {lab_pin.sym} 3020 -380 0 1 {name=l113 lab=vss}
+N 2980 -500 2980 -440 {lab=boost_b}
+N 2980 -440 2980 -380 {lab=boost_b}
+N 2920 -440 2980 -440 {lab=boost_b}
+C {lab_pin.sym} 2920 -440 0 0 {name=l114 lab=boost_b}
+N 3020 -470 3020 -440 {lab=boost_t}
+N 3020 -440 3020 -410 {lab=boost_t}
+N 3020 -440 3100 -440 {lab=boost_t}
+C {lab_pin.sym} 3100 -440 0 1 {name=l115 lab=boost_t}
+T {boost_b and boost_t each drive about 0.2 pF
+of switch and dummy gates; the boost pin
+sees one 4/2 inverter} 2760 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -230 1 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 2620 -200 0 1 {name=l71 lab=vdd}
