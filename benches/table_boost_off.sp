@@ -1,6 +1,6 @@
-pump charge per detector cycle around boost falling
+pump charge per detector cycle into the filter around boost falling
 * ---------------------------------------------------------------------------
-* table_boost_off.sp: pump charge per cycle before and after boost falls
+* table_boost_off.sp: filter charge per cycle before and after boost falls
 * ---------------------------------------------------------------------------
 
 .include header.spice
@@ -16,24 +16,37 @@ vi3     icp3    0  {vdd*i3}
 vi2     icp2    0  {vdd*i2}
 vi1     icp1    0  {vdd*i1}
 vi0     icp0    0  {vdd*i0}
-vout    out     0  {vctl}
+
+* ---- bench drivers: source resistance and two inverters ----------------------
+.subckt driver in out vdd vss rsource=1k
+rsource in a {rsource}
+xp1 b   a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xn1 b   a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
+xn2 out b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+.ends
 
 * ---- detector inputs: fdiv 1 ns behind ref ----------------------------------
-* Boost falls at 235 ns, halfway between ref edges as the logic changes it,
-* so the cycle from 225 to 245 ns holds the edge and no pulse after it. The
-* boosted charge per cycle is within 0.01 fC of its final value from 170 ns.
+* The filter's ladder holds vctl at its 10 tap until the preset is released
+* with the pump's enable and boost at 5 ns. Boost falls at
+* 235 ns, halfway between ref edges as the logic changes it, so the cycle from
+* 225 to 245 ns holds the edge and no pulse after it.
 vref    ref     0  pulse(0 {vdd} 10n 80p 80p 9.92n 20n)
 vfdiv   fdiv    0  pulse(0 {vdd} 11n 80p 80p 9.92n 20n)
 ven     en_cp   0  pwl(0 0 5n 0 5.08n {vdd})
 vpfd    en_pfd  0  pwl(0 0 15n 0 15.08n {vdd})
-vboost  boost   0  pwl(0 0 5n 0 5.08n {vdd} 235n {vdd} 235.08n 0)
+vboost  boost_source  0  pwl(0 0 5n 0 5.08n {vdd} 235n {vdd} 235.08n 0)
+vpreset preset_source 0  pwl(0 {vdd} 5n {vdd} 5.08n 0)
+xdboost  boost_source  boost   vdd vss driver
+xdpreset preset_source preset1 vdd vss driver
 
-* ---- detector and pump, bias running ------------------------------------------
-xbias   high ibias_cp ibias_vco vdd vss                                         bias
-xpfd    ref fdiv en_pfd up upb dn dnb vdd vss                                   pfd
-xcp     up upb dn dnb icp4 icp3 icp2 icp1 icp0 boost ibias_cp en_cp out vdd vss   cp
-xvcob   ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- detector, pump, filter and the ring's input, bias running ----------------
+* The ring's enable is low, so its converter loads vctl and no oscillator runs.
+xbias   high ibias_cp ibias_vco vdd vss                                          bias
+xpfd    ref fdiv en_pfd up upb dn dnb vdd vss                                    pfd
+xcp     up upb dn dnb icp4 icp3 icp2 icp1 icp0 boost ibias_cp en_cp vctl vdd vss  cp
+xlf     vctl preset1 vss boost vdd vss                                           lf
+xvco    vctl vss vss vss vss vss vss ibias_vco ck vdd vss                        vco
 
 * The charges are set by the Newton tolerance more than by the step, so a
 * tight tolerance pays for a long step.
@@ -41,23 +54,28 @@ xvcob   ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
 
 .control
 set num_threads=1
+save all @c.xlf.xc1.c1[i] @c.xlf.xc2.c1[i] @c.xlf.c3[i]
 
 tran 5p 440n 0 50p
 
-* ---- charge into vctl per cycle, each window 5 ns before a ref edge -----------
-* The windows are the last settled boosted cycle (q_boosted), the cycle
-* holding the edge (q_edge), the last cycle of the run (q_after) and the
-* nine cycles after the edge (q_later).
-let q_boosted = 0
-let q_edge    = 0
-let q_after   = 0
-let q_later   = 0
-meas tran q_boosted integ i(vout) from=205n to=225n
-meas tran q_edge    integ i(vout) from=225n to=245n
-meas tran q_after   integ i(vout) from=405n to=425n
-meas tran q_later   integ i(vout) from=245n to=425n
+* ---- charge into C1, C2 and the route per cycle, 5 ns before each ref edge ---
+* The windows are the last boosted cycle (q_boosted), the cycle holding the
+* edge (q_edge), the last cycle of the run (q_after) and the nine cycles after
+* the edge (q_later). The charge is read off the running trapezoidal integral.
+let filter = integ(@c.xlf.xc1.c1[i]) + integ(@c.xlf.xc2.c1[i]) + integ(@c.xlf.c3[i])
+meas tran start find v(vctl) at=4n
+meas tran a205 find filter at=205n
+meas tran a225 find filter at=225n
+meas tran a245 find filter at=245n
+meas tran a405 find filter at=405n
+meas tran a425 find filter at=425n
+let q_boosted = a225 - a205
+let q_edge    = a245 - a225
+let q_after   = a425 - a405
+let q_later   = a425 - a245
 let q_fall = q_edge - q_boosted
 let q_rest = q_later - 9*q_after
+echo boost_off_start $&start
 echo boost_off $&q_boosted $&q_edge $&q_after $&q_fall $&q_rest
 rusage all
 quit

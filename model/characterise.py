@@ -788,18 +788,22 @@ def wake_table(setup, band):
 
 
 def boost_off_charges(output):
-    """Excess charge into vctl at boost's falling edge and over the pulses
-    after it, from the deck's `boost_off` line (C)."""
+    """Excess charge into the filter at boost's falling edge and over the
+    pulses after it, from the deck's `boost_off` line (C)."""
     q_boosted, q_edge, q_after, q_fall, q_rest = rows(output, "boost_off", 1, 5)[0]
     if not (q_boosted > 0 and q_after > 0):
         raise RunError(f"boost off: settled charges {q_boosted:g} and {q_after:g} C, expected positive")
     return float(q_fall), float(q_rest)
 
 
-def boost_off_table(setup, code, vctl):
-    values = code_values("i", code, 5)
-    values["vctl"] = vctl
-    return boost_off_charges(run(setup, "table_boost_off", values))
+def boost_off_table(setup, code, vctl, tolerance=5e-3):
+    """Boost-off charges at code, with the filter's ladder holding vctl at
+    its 10 tap (vctl, V) until the release."""
+    output = run(setup, "table_boost_off", code_values("i", code, 5))
+    (start,), = rows(output, "boost_off_start", 1, 1)
+    if not abs(start - vctl) <= tolerance:
+        raise RunError(f"boost off: vctl starts at {start:.4f} V, the 10 tap is {vctl:.4f} V")
+    return boost_off_charges(output)
 
 
 def reset_pulse(up_on, up_off, dn_on, dn_off):

@@ -652,6 +652,30 @@ def test_boost_off_garbled(output):
         characterise.boost_off_charges(output)
 
 
+BOOST_OFF_LINE = "boost_off 1.31384E-13 1.44086E-13 5.2351E-14 1.2702E-14 1.8353E-14\n"
+
+
+def test_boost_off_table_known(monkeypatch):
+    seen = {}
+
+    def run(setup, name, values=None, tag=None):
+        seen.update(values, name=name)
+        return "boost_off_start 0.901638\n" + BOOST_OFF_LINE
+
+    monkeypatch.setattr(characterise, "run", run)
+    q_fall, q_rest = characterise.boost_off_table(None, 8, 0.9016)
+    assert (q_fall, q_rest) == (1.2702e-14, 1.8353e-14)
+    assert seen == {"name": "table_boost_off", "i4": 0, "i3": 1, "i2": 0, "i1": 0, "i0": 0}
+
+
+@pytest.mark.parametrize("start", ["boost_off_start 0.86\n", "boost_off_start 0.95\n", "",
+                                   "boost_off_start 0.9 0.9\n", "boost_off_start nan\n"])
+def test_boost_off_table_refuses_start(monkeypatch, start):
+    monkeypatch.setattr(characterise, "run", lambda setup, name, values=None, tag=None: start + BOOST_OFF_LINE)
+    with pytest.raises(RunError):
+        characterise.boost_off_table(None, 8, 0.9016)
+
+
 # ---- pump rows at every code ------------------------------------------------------
 
 def pump_rows(measured, value):
