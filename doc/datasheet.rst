@@ -108,7 +108,8 @@ divide_18, _20, _22 exactly N          18, 20, 22   18, 20, 22   18, 20, 22   di
 divide_18_top, ...  exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_top_clock    ≥ 1.2              1.25         1.25         1.25         divider schematic met
 divide_latency      ≤ 0 cycles         0            0            0            divider schematic met
-preset_leak         ≤ 5 ps             0.002        0.25         0.002        lf      schematic met
+preset_leak         ≤ 5 ps             0.003        0.41         0.004        lf      schematic met
+boost_r_ratio       0.49 to 0.53       0.511        0.512        0.510        lf      schematic met
 pump_match          ≤ 3 %              0.46         0.51         0.54         pump    schematic met
 boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
@@ -128,7 +129,9 @@ loop_work           ≤ 295000 (goal)    274027       252729       295573       
 
 The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets and
 benches. Before it, the benches were run one at a time with ``signoff sim`` as listed below, and
-those runs gave the same figures, to the digits shown, where they overlap.
+those runs gave the same figures, to the digits shown, where they overlap. The rows ``preset_leak`` and
+``boost_r_ratio`` come from the filter bench run with ``signoff sim`` at each corner on the current
+filter sheet, with its switch dummies, which no sign-off run has seen yet.
 
 ======= =================================================================================
 Bench   Run
@@ -281,26 +284,72 @@ The filter's C2 is 0.2 pF of MIM. With the pump's output and the ring's native-g
 the capacitance there is 0.28 to 0.33 pF from 1 to 300 MHz, so C1/C2 is about 80 and the pole sits
 near 14·fc. That was measured with the ring's previous converter, whose gate was about 2 fF. The
 current converter's eight gates add about 20 fF by estimate, which costs about 0.2° of the boosted
-margin at ff_cold. The filter bench runs the released filter with vctl forced, and a standby preset
-sequence with the bias on, the pump idle and the ring stopped. Its figures are listed below, from
-the schematic.
+margin at ff_cold.
+
+The boost switch (M1 and M2, lvt, 20/0.15 and 40/0.35 µm) shorts one half of R while ``boost`` is
+high. Four half-size dummies (M26 to M29), drain and source shorted and gated on the opposite
+phase, take up the channel and overlap charge that the pair releases when boost falls. They sit
+on C1's side, because the pair holds mid and C1's plate together until the last of its devices
+opens, and its charge goes to C1 until then. Two inverters in the filter make the phases, so the
+``boost`` pin sees one 4/2 inverter.
+
+The filter bench runs the released filter with vctl forced, a standby preset sequence with the
+bias on, the pump idle and the ring stopped, and a boost edge on three released copies of the
+filter started at 0.3, 0.5 and 0.7·VDD, with boost falling through a bench driver and no pump.
+Its figures are listed below, from the schematic (``make bench BENCH=lf`` at each corner on the
+current sheet).
 
 ================================= =================== =================== ===================
 Quantity (lf bench, schematic)    tt                  ss_hot              ff_cold
 ================================= =================== =================== ===================
-Settle to 0.45·VDD from 0.5 (ns)  669                 945                 475
-Settle to 0.50·VDD (ns)           827                 1147                596
-Settle to 0.55·VDD from 0.45 (ns) 859                 1214                595
+Settle to 0.45·VDD from 0.5 (ns)  671                 945                 478
+Settle to 0.50·VDD (ns)           829                 1157                594
+Settle to 0.55·VDD from 0.45 (ns) 862                 1225                600
 Taps 01, 10, 11 (% of VDD)        45.10, 50.09, 55.08 45.12, 50.11, 55.10 45.07, 50.07, 55.06
-Released leakage (nA)             0.004               0.496               0.004
-Leakage as static phase (ps)      0.002               0.25                0.002
+Released leakage (nA)             0.007               0.820               0.007
+Leakage as static phase (ps)      0.003               0.41                0.004
 R/2 (kΩ)                          7.53                9.01                6.30
+R, boost low (kΩ)                 15.07               18.02               12.59
+R, boost high, worst (kΩ)         7.70                9.23                6.42
+Boosted R over R, worst           0.511               0.512               0.510
 Boost switch, worst (Ω)           171                 231                 127
+Net charge at boost fall (fC)     0.08                0.23                0.08
+vctl swing at boost fall (mV)     19.2                16.1                22.5
 ================================= =================== =================== ===================
 
 Settling is to within 2 mV of the tap. The gain calibration settles 32 reference cycles before each
 count window by default, while the slowest preset change seen (1.28 µs at ss, 1.71 V, −40 °C) takes
 64. The default of ``SETTLE`` is not yet checked against that crossing.
+
+The net charge is the worst over the three levels of the charge into C1 and into C2 with the
+route, from 10 ns before the edge to 190 ns after it. At ss_hot about 0.16 fC of it is the
+released filter's leakage over that time. The swing lasts a few nanoseconds and carries no net
+charge. The table below gives the charges at each level, with the previous sheet's pair alone
+(same deck on that sheet's netlist) and with the dummies.
+
+============ ============= ================ ================ ================ ================
+Corner       vctl start    C1, pair (fC)    C2, pair (fC)    C1, dummies (fC) C2, dummies (fC)
+============ ============= ================ ================ ================ ================
+tt           0.3·VDD       −28.44           −0.26            −0.083           −0.001
+tt           0.5·VDD       4.66             0.04             −0.041           −0.000
+tt           0.7·VDD       55.10            0.50             −0.022           −0.000
+ss_hot       0.3·VDD       −24.66           −0.22            −0.230           −0.003
+ss_hot       0.5·VDD       9.04             0.08             −0.172           −0.002
+ss_hot       0.7·VDD       56.59            0.51             −0.148           −0.002
+============ ============= ================ ================ ================ ================
+
+The pair alone swung vctl by 14.8, 12.9 and 17.5 mV at tt, ss_hot and ff_cold and left up to
+60.1 fC (ff_cold, 0.7·VDD). The charge into C2 is its share once vctl and C1's plate have met
+again.
+
+The boost-off table of the model bench (``benches/table_boost_off.sp``) runs the detector, pump,
+filter and the ring's input, with the filter's ladder holding vctl at the 10 tap until the release,
+and reads the charge per cycle into C1, C2 and the route. Run through ``boost_off_table`` on the
+schematic netlists at the pump code of N = 20, the charge at the edge less a boosted cycle is
+12.64 fC at tt (code 9), 12.52 fC at ss_hot (code 15) and 12.49 fC at ff_cold (code 8), and the
+extra charge over the next nine cycles is 18.62, 49.87 and 9.85 fC. The same deck on the previous
+sheet gave 25.6 fC at the edge at tt (code 8) and 29.3 fC at ss_hot (code 15), so the switch
+added 13 to 17 fC there, and what remains comes from the pump.
 
 4.5 Pump
 --------

@@ -34,6 +34,18 @@ Each note gives what failed, its cause and the fix.
   ``vg`` capacitor sat behind a pass gate on vctl and added about 0.25 pF at the crossover, which
   the 100 MHz fit of C2 did not see. The ring now takes vctl on a native gate, and C2 is 0.2 pF,
   which gives 64.9° or more and 55.8° or more in boost (scratch admittance runs, schematic).
+* The boost switch put net charge on C1 and C2 when boost fell, −28.7 fC at 0.3·VDD, +4.7 fC at
+  0.5·VDD and +55.6 fC at 0.7·VDD at tt, and up to 60.1 fC at ff_cold (the filter bench's
+  boost-edge run on the previous sheet, schematic). The NMOS (3 µm²) and PMOS (14 µm²) release unequal channel charge, and each
+  follows vctl the opposite way, so no sizing of the pair alone balances it over the window. The
+  boost-off table held vctl with an ideal source, so the model never saw this charge. Half-size
+  dummies gated on the opposite phase now take the charge back, and the table runs on the real
+  filter.
+* With half-size dummies on both sides of the switch, vctl swung by up to 40 mV at the edge
+  (tt, scratch run of the boost-edge deck). The pair ties mid to top until its last device opens,
+  so most of its charge lands on C1, while the dummy on mid drew its share from C2 through R/2.
+  All four dummies sit on C1's side, which leaves 0.23 fC or less net and a swing of 16 to 22 mV
+  that lasts a few nanoseconds.
 
 3. Divider
 ==========

@@ -75,16 +75,16 @@ C {lab_pin.sym} 340 240 0 0 {name=l98 lab=boost_b}
 C {lab_pin.sym} 380 240 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 380 210 0 1 {name=l100 lab=top}
 C {lab_pin.sym} 380 270 0 1 {name=l101 lab=top}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 240 0 0 {name=M28 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 240 0 0 {name=l102 lab=boost_t}
-C {lab_pin.sym} 520 240 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 520 210 0 1 {name=l104 lab=top}
-C {lab_pin.sym} 520 270 0 1 {name=l105 lab=top}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=M29 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 240 0 0 {name=l106 lab=boost_t}
-C {lab_pin.sym} 660 240 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 660 210 0 1 {name=l108 lab=top}
-C {lab_pin.sym} 660 270 0 1 {name=l109 lab=top}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 240 0 0 {name=M28 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 240 0 0 {name=l102 lab=boost_t}
+C {lab_pin.sym} 500 240 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 500 210 0 1 {name=l104 lab=top}
+C {lab_pin.sym} 500 270 0 1 {name=l105 lab=top}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 240 0 0 {name=M29 L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 240 0 0 {name=l106 lab=boost_t}
+C {lab_pin.sym} 620 240 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 620 210 0 1 {name=l108 lab=top}
+C {lab_pin.sym} 620 270 0 1 {name=l109 lab=top}
 T {M26 to M29 are half of M1 and M2, drain and source shorted,
 gated on the opposite phase, so together they take up the channel
 and overlap charge that M1 and M2 release when boost falls.
