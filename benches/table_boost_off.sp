@@ -62,6 +62,8 @@ tran 5p 440n 0 50p
 * The windows are the last boosted cycle (q_boosted), the cycle holding the
 * edge (q_edge), the last cycle of the run (q_after) and the nine cycles after
 * the edge (q_later). The charge is read off the running trapezoidal integral.
+* vctl climbs about 5 mV a boosted cycle, and the boosted charge falls about
+* 0.6 fC a cycle with it (tt, code 8), which q_fall carries as its error.
 let filter = integ(@c.xlf.xc1.c1[i]) + integ(@c.xlf.xc2.c1[i]) + integ(@c.xlf.c3[i])
 meas tran start find v(vctl) at=4n
 meas tran a205 find filter at=205n
