@@ -349,7 +349,11 @@ schematic netlists at the pump code of N = 20, the charge at the edge less a boo
 12.64 fC at tt (code 9), 12.52 fC at ss_hot (code 15) and 12.49 fC at ff_cold (code 8), and the
 extra charge over the next nine cycles is 18.62, 49.87 and 9.85 fC. The same deck on the previous
 sheet gave 25.6 fC at the edge at tt (code 8) and 29.3 fC at ss_hot (code 15), so the switch
-added 13 to 17 fC there, and what remains comes from the pump.
+added 13 to 17 fC there, and what remains comes from the pump. The model bench run on the current
+sheets with ``signoff sim`` puts 12.61 and 49.05 fC on C2 at ss_hot (code 14) and 12.46 and
+10.09 fC at ff_cold (code 8), and its relock is 920 ns at tt, 940 to 1000 ns at ss_hot and 60 to
+300 ns at ff_cold, as before the change, because boost still falls 40 cycles after the wake edge
+and the pump's share of the kick remains.
 
 4.5 Pump
 --------
