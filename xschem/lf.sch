@@ -23,9 +23,9 @@ N 0 -400 0 -310 {lab=vctl}
 N 600 -400 600 -330 {lab=vctl}
 N 720 -400 720 -330 {lab=vctl}
 N 900 -400 900 -330 {lab=vctl}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -280 0 0 {name=R1 L=31.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -280 0 0 {name=R1 L=21.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -280 0 0 {name=l1 lab=vss}
-T {R/2 = 7.5 kohm, the unit of the pump's Rref} -380 -300 0 0 0.2 0.2 {}
+T {R/2.75 kept in boost. R1 and R2 together have the length and ends of two of the pump's Rref units} -380 -300 0 0 0.2 0.2 {}
 N 0 -250 0 -180 {lab=mid}
 N 0 -180 0 -130 {lab=mid}
 N 0 -180 240 -180 {lab=mid}
@@ -33,9 +33,9 @@ N 240 -180 440 -180 {lab=mid}
 N 240 -180 240 -130 {lab=mid}
 N 440 -180 440 -130 {lab=mid}
 C {lab_wire.sym} 120 -180 0 0 {name=l2 lab=mid}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -100 0 0 {name=R2 L=31.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -100 0 0 {name=R2 L=41.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
-T {R/2, shorted by M1 and M2 in boost} -380 -120 0 0 0.2 0.2 {}
+T {0.64 R, shorted by M1 and M2 in boost, so R/2.75 with 4 Icp settles relock fastest (boost sweep)} -380 -120 0 0 0.2 0.2 {}
 N 0 -70 0 -20 {lab=top}
 N 0 -20 0 30 {lab=top}
 N 0 -20 240 -20 {lab=top}
