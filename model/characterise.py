@@ -37,7 +37,7 @@ LOCK_PLAN = {"tt": (20, +1), "ss_hot": (22, -1), "ff_cold": (18, +1)}
 WAKE_EDGE = 10e-9            # ref edge k = 0 at the source
 LOGIC_DELAY = 0.3e-9         # controls follow their ref edge by this
 WAKE_CYCLES = 2              # W
-BOOST_CYCLES = 40
+STBY_CYCLES = 3              # stby pin to the k = 0 edge, worst case
 RELOCK_LIMIT = 1e-6
 JUDGE_CYCLES = 10
 START_ERROR = 1.2e-9         # least start error aimed at; the row asks for 1 ns
@@ -1158,13 +1158,32 @@ def sequence_plusargs(band, code, n, times):
     return plusargs
 
 
-def nominal_sequence(stop):
-    """Wake sequence at the logic's own edges, in seconds."""
-    release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
-    pfd_on = WAKE_EDGE + WAKE_CYCLES * T_REF + T_REF / 2 + LOGIC_DELAY
-    return {"t_ref0": WAKE_EDGE, "t_wake": WAKE_EDGE, "t_en_vco": WAKE_EDGE + LOGIC_DELAY,
+def logic_default(name):
+    """Reset value of a localparam of rtl/pll_ctrl.sv, as an integer."""
+    path = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
+    try:
+        with open(path) as handle:
+            found = re.findall(rf"\b{name}\s*=\s*\d*'d(\d+)\s*;", handle.read())
+    except OSError:
+        raise RunError(f"logic: cannot read {path}") from None
+    if len(found) != 1:
+        raise RunError(f"logic: {len(found)} {name} values in {path}")
+    return int(found[0])
+
+
+def nominal_sequence(stop, boost_cycles):
+    """Wake sequence at the logic's own edges, in seconds.
+
+    stby falls just after the reference edge STBY_CYCLES before k = 0 and is
+    missed by the first of the logic's two synchroniser flip-flops, the
+    longest path from the pin to en_vco. Relock is timed from that instant.
+    """
+    edge = WAKE_EDGE + STBY_CYCLES * T_REF
+    release = edge + WAKE_CYCLES * T_REF + LOGIC_DELAY
+    pfd_on = edge + WAKE_CYCLES * T_REF + T_REF / 2 + LOGIC_DELAY
+    return {"t_ref0": WAKE_EDGE, "t_stby": WAKE_EDGE, "t_wake": edge, "t_en_vco": edge + LOGIC_DELAY,
             "t_release": release, "t_en_cp": release, "t_en_pfd": pfd_on,
-            "t_boost_on": release, "t_boost_off": pfd_on + BOOST_CYCLES * T_REF, "t_stop": stop}
+            "t_boost_on": release, "t_boost_off": pfd_on + boost_cycles * T_REF, "t_stop": stop}
 
 
 # ---- lock run -------------------------------------------------------------------
@@ -1175,7 +1194,7 @@ def lock_values(band, code, n, release, stop, probe, step="20p"):
     pfd_on = falling + LOGIC_DELAY
     values = {"wake": WAKE_EDGE, "delay": LOGIC_DELAY, "release": release,
               "pfd_on": pfd_on if not probe else stop + 1e-9,
-              "boost_on": 1, "boost_off": pfd_on + BOOST_CYCLES * T_REF,
+              "boost_on": 1, "boost_off": pfd_on + logic_default("BOOST_DEFAULT") * T_REF,
               "stop": stop, "step": step, "probe": 1 if probe else 0}
     values.update(code_values("b", band, 5))
     values.update(code_values("i", code, 5))
@@ -1514,6 +1533,7 @@ def model_entry(setup, runner):
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("model", setup.corner)))
 
     # relock from standby in the bands either side of each target
+    boost_cycles = logic_default("BOOST_DEFAULT")
     relocks = []
     stop = WAKE_EDGE + 3e-6
     for n in DIVIDES:
@@ -1537,7 +1557,7 @@ def model_entry(setup, runner):
     for n, side, band, code in relocks:
         # a band sitting exactly on the target is on both sides and runs once
         if band is not None and not runner.has(("relock", n, band)):
-            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop))
+            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop, boost_cycles))
             runner.submit(("relock", n, band), 2, run_model, setup.folder, params, plusargs, f"relock_{n}_{band}")
     if not harness:
         print("calibration picks come from the documented rule of pll_ctrl in Python, "

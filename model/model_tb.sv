@@ -21,6 +21,7 @@ module model_tb;
   reg        en_pfd  = 1'b0;
   reg        en_cp   = 1'b0;
   reg        rst_div = 1'b1;
+  reg        stby    = 1'b1;                // the logic's pin, for the record
   wire       fdiv;
 
   pll_model dut (
@@ -35,7 +36,7 @@ module model_tb;
 
   integer hold_cycles;
   real    t_en_vco, t_release, t_en_cp, t_en_pfd, t_boost_on, t_boost_off;
-  real    t_ref0, t_stop, t_wake, t_lock_seen;
+  real    t_ref0, t_stop, t_wake, t_stby, t_lock_seen;
   real    value;                            // last plusarg read
 
   // Plusargs are read as text and checked, because %d and %f read a garbled
@@ -80,6 +81,7 @@ module model_tb;
     t_ref0    = need("t_ref0");
     t_stop    = need("t_stop");
     t_wake      = given("t_wake") ? value : t_en_vco;
+    t_stby      = given("t_stby") ? value : t_wake;
     t_lock_seen = given("t_lock_seen") ? value : -1.0;
     hold_cycles = given("hold_cycles") ? code("hold_cycles", 100000) : 10;
 
@@ -99,9 +101,12 @@ module model_tb;
       $fatal(1, "model_tb: wake times must not be negative");
     if (t_stop <= 0.0) $fatal(1, "model_tb: +t_stop= must be positive");
 
+    if (t_stby < 0.0) $fatal(1, "model_tb: +t_stby= must not be negative");
+
     // ---- wake sequence, reference and end of run ---------------------------
 
     fork
+      begin #(t_stby    * 1000.0); stby    = 1'b0; end
       begin #(t_en_vco  * 1000.0); en_vco  = 1'b1; end
       begin #(t_release * 1000.0); rst_div = 1'b0; preset = 2'b00; end
       begin #(t_en_cp   * 1000.0); en_cp   = 1'b1; end
@@ -166,9 +171,10 @@ module model_tb;
                  SETTLED_PS, hold_cycles);
         $display("relock_ns = %0g", NEVER_NS);
       end else begin
-        $display("relock_ns = %0.3f", settle_time - t_wake);
+        $display("relock_ns = %0.3f", settle_time - t_stby);
       end
       $display("cycles = %0d", dut.cycles);
+      $display("stby_ns = %0.4f", t_stby);
       $display("first_fdiv_ns = %0.4f", first_fdiv);
       $display("vctl_v = %0.5f", dut.vctl);
       $display("f_vco_hz = %0.6e", dut.f_vco);

@@ -1221,3 +1221,34 @@ def test_coarse_band_and_the_fine_step():
     assert characterise.coarse_search(LADDER, 20) == characterise.band_search(LADDER, 20)[0] == 16
     with pytest.raises(RunError):
         characterise.coarse_search(LADDER[:31], 20)
+
+
+# ---- wake sequence from stby ----------------------------------------------------
+
+def test_nominal_sequence_from_stby():
+    times = characterise.nominal_sequence(3e-6, 16)
+    edge = characterise.WAKE_EDGE + 3 * characterise.T_REF
+    assert times["t_stby"] == characterise.WAKE_EDGE
+    assert times["t_en_vco"] == pytest.approx(edge + characterise.LOGIC_DELAY)
+    assert times["t_release"] == pytest.approx(edge + 2 * characterise.T_REF + characterise.LOGIC_DELAY)
+    assert times["t_boost_off"] - times["t_en_pfd"] == pytest.approx(16 * characterise.T_REF)
+    assert characterise.nominal_sequence(3e-6, 40)["t_boost_off"] - times["t_boost_off"] == pytest.approx(480e-9)
+
+
+def test_logic_default(tmp_path, monkeypatch):
+    assert characterise.logic_default("GAIN_DEFAULT") * 8 == characterise.gain_target()
+    (tmp_path / "rtl").mkdir()
+    source = tmp_path / "rtl" / "pll_ctrl.sv"
+    monkeypatch.setattr(characterise, "ROOT", str(tmp_path))
+    source.write_text("localparam logic [7:0] BOOST_DEFAULT  = 8'd24;\nlocalparam logic [3:0] WAKE_DEFAULT = 4'd2;\n")
+    assert characterise.logic_default("BOOST_DEFAULT") == 24
+    assert characterise.logic_default("WAKE_DEFAULT") == 2
+    source.write_text("localparam logic [7:0] BOOST_DEFAULT = 8'd24;\nlocalparam logic [7:0] BOOST_DEFAULT = 8'd40;\n")
+    with pytest.raises(characterise.RunError):
+        characterise.logic_default("BOOST_DEFAULT")
+    source.write_text("localparam logic [7:0] BOOST_DEFAULT = 8'hx;\n")
+    with pytest.raises(characterise.RunError):
+        characterise.logic_default("BOOST_DEFAULT")
+    source.unlink()
+    with pytest.raises(characterise.RunError):
+        characterise.logic_default("BOOST_DEFAULT")

@@ -264,6 +264,19 @@ def test_wake_from_mid_rail_relocks(compiled, band):
     assert relock == pytest.approx((settled - 10e-9) * 1e9, abs=1e-3)
 
 
+def test_relock_timed_from_stby(compiled):
+    # the same wake timed from stby 60 ns before the ring's enable reads 60 ns longer
+    timing = dict(band=16, icp=8, p=5, s=0, t_ref0=10, t_en_vco=70, t_release=110, t_en_cp=110,
+                  t_en_pfd=120, t_boost_on=110, t_boost_off=920, t_stop=3000)
+    ring = simulate(compiled, **timing)
+    stby = simulate(compiled, t_stby=10, **timing)
+    assert ring.returncode == 0 and stby.returncode == 0, ring.output + stby.output
+    assert ring.figures["stby_ns"] == 70 and stby.figures["stby_ns"] == 10
+    assert stby.figures["relock_ns"] - ring.figures["relock_ns"] == pytest.approx(60, abs=1e-3)
+    assert simulate(compiled, t_stby="x1", **timing).returncode != 0
+    assert simulate(compiled, t_stby=-5, **timing).returncode != 0
+
+
 @pytest.mark.parametrize("residual", [0.028, -0.048])
 def test_forced_residual_moves_lock_point(compiled, residual):
     # band 17 scaled to run the given fraction off 1 GHz at mid-rail
