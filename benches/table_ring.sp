@@ -78,8 +78,9 @@ let bad     = 0
 * ---- all bands at the mid-rail tap, then the window for bands in reach -----
 * A band is in reach when it is the nearest below or above a target at the
 * mid-rail tap. Frequency rises with band and vctl, so the previous run's
-* period bounds the next one. A run that finds too few edges is repeated once
-* at twice the length.
+* period bounds the next one. A run that finds too few edges is repeated at
+* twice and then four times the length, which the first point of a row run
+* past the window needs.
 * With row_band -2 only the mid-rail tap runs. With row_band 0 to 31 only
 * that band's window runs, from the mid-rail column that an earlier run left
 * in ring_mid.raw. The column is read from the binary rawfile, because a
@@ -125,8 +126,8 @@ while pass lt 2
         alter vctl dc = level
         let tries = 0
         let f = -1
-        while tries lt 2
-          let tstop = (last + 2)*period*(1 + tries)
+        while tries lt 3
+          let tstop = (last + 2)*period*2^tries
           let tmax  = period/50
           tran $&tmax $&tstop 0 $&tmax
           set run = $curplot
@@ -142,7 +143,7 @@ while pass lt 2
           let f = {$run}.fr
           destroy $run
           if f gt 0
-            let tries = 2
+            let tries = 3
           else
             let tries = tries + 1
           end

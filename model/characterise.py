@@ -52,6 +52,10 @@ ICP_OFFSET = 12
 # ring grid in fractions of VDD; None marks the three preset taps
 GRID = [0.30, 0.35, 0.40, None, None, None, 0.60, 0.65, 0.70]
 MID = 4
+
+# the same deck's grid past the window, mid-rail tap at MID, for the model's
+# bands only; wide boosted pulses take vctl out there
+OUTER = [0.05, 0.10, 0.175, 0.25, None, 0.75, 0.825, 0.90, 0.95]
 FILTER_FRACTIONS = [0.3, 0.4, 0.5, 0.6, 0.7]
 FILTER_SWEEP = np.logspace(3, 9, 61)
 TIMING_POINTS = re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)")
@@ -311,9 +315,9 @@ def preset_table(setup):
 
 # ---- ring table -------------------------------------------------------------
 
-def ring_grid(vdd, taps):
-    grid, tap = [], iter(taps)
-    for fraction in GRID:
+def ring_grid(vdd, taps, fractions=GRID):
+    grid, tap = [], iter(taps if fractions is GRID else taps[1:2])
+    for fraction in fractions:
         grid.append(float(next(tap)) if fraction is None else fraction * vdd)
     if np.any(np.diff(grid) <= 0):
         raise RunError(f"ring: grid {grid} is not rising")
@@ -400,6 +404,33 @@ def ring_row_run(setup, grid, band, mid_tag="table_ring"):
     """Band's whole row, run from the mid-rail column of an earlier run."""
     return ring_run(setup, grid, [0.0], band, tag=f"table_ring_{band}",
                     inputs=[os.path.join(setup.folder, mid_tag, MID_RAW)])
+
+
+def ring_outer_run(setup, grid, band, mid_tag="table_ring"):
+    """Band's row on the OUTER grid, run from the mid-rail column."""
+    return ring_run(setup, grid, [0.0], band, tag=f"table_ring_outer_{band}",
+                    inputs=[os.path.join(setup.folder, mid_tag, MID_RAW)])
+
+
+def wide_table(grid, frequency, outer_grid, outer):
+    """Grid and table from 0.05 to 0.95 VDD: the window's points, and past
+    them the OUTER points of the bands in outer (band: OUTER row). Points
+    not run hold 0."""
+    grid, outer_grid = np.asarray(grid, dtype=float), np.asarray(outer_grid, dtype=float)
+    if outer_grid[MID] != grid[MID]:
+        raise RunError("ring: the outer grid's mid-rail point is not the window's")
+    below, above = outer_grid[:MID], outer_grid[MID + 1:]
+    wide = np.concatenate((below, grid, above))
+    if np.any(np.diff(wide) <= 0):
+        raise RunError(f"ring: wide grid {wide} is not rising")
+    table = np.zeros((32, wide.size))
+    table[:, below.size:below.size + grid.size] = frequency
+    for band, row in outer.items():
+        if np.any(row <= 0) or row[MID] != frequency[band, MID]:
+            raise RunError(f"ring: the outer run of band {band} lost a point or its mid-rail point")
+        table[band, :below.size] = row[:MID]
+        table[band, below.size + grid.size:] = row[MID + 1:]
+    return wide, table
 
 
 def merge_row(frequency, band, row):
@@ -802,6 +833,36 @@ def boost_off_table(setup, code, vctl):
     return boost_off_charges(run(setup, "table_boost_off", values))
 
 
+CAP_KINDS = [("up", 0), ("dn", 0), ("up", 1), ("dn", 1)]
+
+
+def pump_capacitance(output, grid):
+    """Capacitance that the pump adds at vctl while each switch conducts,
+    over the pump grid (F): the driving state's less the idle state's."""
+    found = None
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "pump_cap_vctl":
+            found = rows(line, "pump_cap_vctl", 1, len(fields) - 1)[0]
+    grid = np.asarray(grid, dtype=float)
+    if found is None or found.shape != grid.shape or not np.allclose(found, grid, rtol=1e-4, atol=1e-6):
+        raise RunError("pump capacitance: the deck ran on another grid than the pump table")
+    table = rows(output, "pump_cap", 6, grid.size + 2)
+    if [tuple(line) for line in table[:, :2].astype(int).tolist()] != [(b, s) for b in (0, 1) for s in (0, 1, 2)]:
+        raise RunError("pump capacitance: states out of order")
+    if np.any(table[:, 2:] <= 0):
+        raise RunError("pump capacitance: a state reads no capacitance")
+    caps = {}
+    for direction, boost in CAP_KINDS:
+        state = 1 if direction == "up" else 2
+        caps[(direction, boost)] = np.clip(table[3 * boost + state, 2:] - table[3 * boost, 2:], 0.0, None)
+    return caps
+
+
+def pump_cap_run(setup, code):
+    return run(setup, "table_pump_cap", code_values("i", code, 5))
+
+
 def reset_pulse(up_on, up_off, dn_on, dn_off):
     """Shorter of the up and dn pulses with aligned inputs."""
     widths = (up_off - up_on, dn_off - dn_on)
@@ -897,13 +958,15 @@ def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
 
     The mid-rail column runs first. The wake then runs in the band that the
     search picks for wake_n, beside the rows of the bands in reach of
-    targets, each row a run of its own. With row_only the one row is that of
-    the band the search picks for wake_n on the table scaled to the settled
-    ring. early(blocks, table) is called once the wake is in, with the table
-    as far as it is known (the mid-rail column).
+    targets, each row a run of its own, and each of those rows again on the
+    OUTER grid. With row_only the one row is that of the band the search
+    picks for wake_n on the table scaled to the settled ring. early(blocks,
+    table) is called once the wake is in, with the table as far as it is
+    known (the mid-rail column).
     """
     blocks = {"preset": runner.result("preset")}
     grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
+    outer_grid = ring_grid(setup.vdd, blocks["preset"]["taps"], OUTER)
     blocks["ring_vctl"] = grid
     runner.submit("ring", 0, ring_table, setup, grid, targets, False)
     frequency = runner.result("ring")
@@ -918,6 +981,8 @@ def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
                        key=lambda row: abs(frequency[row, MID] - wake_n * F_REF))
         for row in reach:
             runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)
+        for row in reach:
+            runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
     blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
     blocks["ring_settled"] = settled_ratio(frequency, band, settled)
     log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
@@ -929,11 +994,22 @@ def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
         row, _ = band_search(frequency[:, MID] * blocks["ring_settled"], wake_n)
         runner.submit(("ring", row), 0, ring_row_run, setup, grid, row)
         reach = [row]
+    for row in reach:
+        if not runner.has(("ring_outer", row)):
+            runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
     for row in sorted(reach):
         frequency = merge_row(frequency, row, runner.result(("ring", row)))
     blocks["ring"] = frequency
-    for band in full_bands(frequency):
-        log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in frequency[band]))
+    outer = {}
+    for row in sorted(reach):
+        found = runner.result(("ring_outer", row))
+        if np.any(np.delete(found, row, axis=0) != 0):
+            raise RunError(f"ring: the outer run of band {row} gave other bands")
+        outer[row] = found[row]
+    blocks["ring_wide_vctl"], blocks["ring_wide"] = wide_table(grid, frequency, outer_grid, outer)
+    for band in full_bands(blocks["ring_wide"]):
+        log(f"ring band {band} from 0.05 to 0.95 VDD (GHz): "
+            + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring_wide"][band]))
     return blocks
 
 
@@ -972,6 +1048,7 @@ def start_timing(setup, runner, blocks, code):
     tap = float(blocks["preset"]["taps"][1])
     runner.submit("boost_off", 0, boost_off_table, setup, code, tap)
     runner.submit("pump_on", 1, pump_on_run, setup, code, tap)
+    runner.submit("pump_cap", 1, pump_cap_run, setup, code)
 
 
 def timing_blocks(runner, blocks, code):
@@ -981,6 +1058,11 @@ def timing_blocks(runner, blocks, code):
     time_axis, current, enable = runner.result("pump_on")
     blocks["t_cp_on"] = delivery_delay(time_axis, current, enable, final)
     blocks["q_boost_fall"], blocks["q_boost_next"] = runner.result("boost_off")
+    blocks["pump_cap"] = pump_capacitance(runner.result("pump_cap"), blocks["pump_vctl"])
+    middle = int(np.argmin(np.abs(blocks["pump_vctl"] - tap)))
+    log(f"pump at code {code} adds " + ", ".join(
+        f"{direction}{' boosted' if boost else ''} {blocks['pump_cap'][(direction, boost)][middle] * 1e15:.0f} fF"
+        for direction, boost in CAP_KINDS) + f" at vctl while it drives, {blocks['pump_vctl'][middle]:.3f} V")
     log(f"pump at code {code}: on after {blocks['t_cp_on'] * 1e9:.1f} ns, boost off adds "
         f"{blocks['q_boost_fall'] * 1e15:.2f} fC at the edge and {blocks['q_boost_next'] * 1e15:.2f} fC after")
 
@@ -1013,12 +1095,15 @@ def parameter_text(blocks, corner, vdd, origin):
              f"ring_settled {number_text(blocks['ring_settled'])}",
              f"q_boost_fall {number_text(blocks['q_boost_fall'])}",
              f"q_boost_next {number_text(blocks['q_boost_next'])}",
-             "ring_vctl " + " ".join(number_text(level) for level in blocks["ring_vctl"])]
-    lines += [f"f {band} " + " ".join(number_text(value) for value in blocks["ring"][band]) for band in range(32)]
+             "ring_vctl " + " ".join(number_text(level) for level in blocks.get("ring_wide_vctl", blocks["ring_vctl"]))]
+    lines += [f"f {band} " + " ".join(number_text(value) for value in blocks.get("ring_wide", blocks["ring"])[band])
+              for band in range(32)]
     lines.append("pump_vctl " + " ".join(number_text(level) for level in blocks["pump_vctl"]))
     for key, kind in (("up", ("up", 0)), ("dn", ("dn", 0)), ("up_boost", ("up", 1)), ("dn_boost", ("dn", 1))):
         lines += [f"{key} {code} " + " ".join(number_text(value) for value in blocks["pump"][kind][code])
                   for code in range(32)]
+    for key, kind in zip(("cap_up", "cap_dn", "cap_up_boost", "cap_dn_boost"), CAP_KINDS):
+        lines.append(f"{key} " + " ".join(number_text(value) for value in blocks["pump_cap"][kind]))
     lines.append("wake_t " + " ".join(number_text(value) for value in blocks["wake_t"]))
     lines.append("wake_ratio " + " ".join(number_text(value) for value in blocks["wake_ratio"]))
     return "\n".join(lines) + "\n"

@@ -38,6 +38,8 @@ module pll_model #(
   real    wake_ratio[0:GRID-1];
   real    ring_f    [0:CODES*GRID-1];
   real    pump_i    [0:4*CODES*GRID-1];   // up, dn, up_boost, dn_boost
+  real    pump_cap  [0:4*GRID-1];         // same order, on pump_vctl
+  integer cap_points[0:3];
   integer ring_rows [0:CODES-1];
   integer pump_rows [0:4*CODES-1];
   integer wake_ratio_points;
@@ -180,7 +182,7 @@ module pll_model #(
     end
   endfunction
 
-  localparam integer KEYS     = 20;
+  localparam integer KEYS     = 24;
   localparam integer REQUIRED = 17;         // keys from 17 on have defaults
 
   function automatic string key_name(input integer index);
@@ -192,6 +194,8 @@ module pll_model #(
       12: return "t_cp_on";    13: return "ring_vctl";  14: return "pump_vctl";
       15: return "wake_t";     16: return "wake_ratio"; 17: return "ring_settled";
       18: return "q_boost_fall"; 19: return "q_boost_next";
+      20: return "cap_up";     21: return "cap_dn";
+      22: return "cap_up_boost"; 23: return "cap_dn_boost";
       default: return "";
     endcase
   endfunction
@@ -282,6 +286,15 @@ module pll_model #(
           17: ring_settled = scalar(where);
           18: q_boost_fall = scalar(where);
           19: q_boost_next = scalar(where);
+          20, 21, 22, 23: begin
+            if (token_count - 1 > GRID) $fatal(1, "%s: more than %0d values", where, GRID);
+            for (i = 1; i < token_count; i++) begin
+              pump_cap[(code - 20) * GRID + i - 1] = number(i, where);
+              if (pump_cap[(code - 20) * GRID + i - 1] < 0.0)
+                $fatal(1, "%s: negative pump capacitance", where);
+            end
+            cap_points[code - 20] = token_count - 1;
+          end
           default: begin                  // ring_vctl, pump_vctl, wake_t, wake_ratio
             if (token_count < 3) $fatal(1, "%s: %s needs two values or more", where, key);
             if (token_count - 1 > GRID) $fatal(1, "%s: more than %0d values", where, GRID);
@@ -318,6 +331,15 @@ module pll_model #(
       if (!seen[17]) begin ring_settled = 1.0; param_defaults++; end
       if (!seen[18]) begin q_boost_fall = 0.0; param_defaults++; end
       if (!seen[19]) begin q_boost_next = 0.0; param_defaults++; end
+      for (kind = 0; kind < 4; kind++)
+        if (!seen[20 + kind]) begin
+          for (i = 0; i < pump_points; i++) pump_cap[kind * GRID + i] = 0.0;
+          cap_points[kind] = pump_points;
+          param_defaults++;
+        end else if (cap_points[kind] != pump_points) begin
+          $fatal(1, "%s: %s has %0d values, pump_vctl has %0d", path, key_name(20 + kind),
+                 cap_points[kind], pump_points);
+        end
       for (i = 0; i < CODES; i++)
         if (ring_rows[i] != ring_points)
           $fatal(1, "%s: f row of band %0d has %0d values, ring_vctl has %0d",
@@ -385,6 +407,19 @@ module pll_model #(
     end
   endfunction
 
+  // capacitance behind the pump's conducting switches, flat past the grid
+  function real cap_table(input integer kind, input real v);
+    integer k;
+    begin
+      if (v <= pump_vctl[0]) return pump_cap[kind * GRID];
+      if (v >= pump_vctl[pump_points - 1]) return pump_cap[kind * GRID + pump_points - 1];
+      k = 1;
+      while (pump_vctl[k] < v) k++;
+      return pump_cap[kind * GRID + k - 1] + (pump_cap[kind * GRID + k] - pump_cap[kind * GRID + k - 1]) *
+             (v - pump_vctl[k - 1]) / (pump_vctl[k] - pump_vctl[k - 1]);
+    end
+  endfunction
+
   function real wake_table(input real t);
     integer k;
     begin
@@ -421,21 +456,37 @@ module pll_model #(
     end
   endfunction
 
+  // The nodes behind a conducting switch follow vctl and are handed back to
+  // the replica when it opens, so they only add to C2 while the pump drives.
+  function real drive_cap(input real v);
+    integer base;
+    real    cap;
+    begin
+      if (!(pump_ready && bias_q === 1'b1) || $isunknown(icp_q) || !(up || dn)) return 0.0;
+      base = boost_q === 1'b1 ? 2 : 0;
+      cap = 0.0;
+      if (up) cap = cap + cap_table(base, v);
+      if (dn) cap = cap + cap_table(base + 1, v);
+      return cap;
+    end
+  endfunction
+
   // ---- filter and ring integration -----------------------------------------
 
   // Exact response of the filter over h to a constant current into vctl, and
   // the integral of vctl over the step.
-  task filter_step(input real h, input real current, inout real x1, inout real x2,
+  task filter_step(input real h, input real current, input real extra, inout real x1, inout real x2,
                    output real area);
-    real rs, total, mean, diff, tau, settled, decay;
+    real rs, cv, total, mean, diff, tau, settled, decay;
     real gr, gp, tap, a11, a12, a21, a22, trace, det, disc, l1, l2, e1, e2;
     real d, s1, s2, y1, y2, p1, p2;
     begin
       rs = boost_q === 1'b1 ? r_boost : r;
+      cv = c2 + extra;
       if (preset_q === 2'b00 || $isunknown(preset_q)) begin
-        total   = c1 + c2;
-        mean    = (c1 * x1 + c2 * x2) / total;
-        tau     = rs * c1 * c2 / total;
+        total   = c1 + cv;
+        mean    = (c1 * x1 + cv * x2) / total;
+        tau     = rs * c1 * cv / total;
         settled = current * rs * c1 / total;
         decay   = $exp(-h / tau);
         area    = mean * h + current * h * h / (2.0 * total) +
@@ -443,7 +494,7 @@ module pll_model #(
         mean    = mean + current * h / total;
         diff    = settled + ((x2 - x1) - settled) * decay;
         x2      = mean + c1 / total * diff;
-        x1      = mean - c2 / total * diff;
+        x1      = mean - cv / total * diff;
       end else begin
         gr  = 1.0 / rs;
         gp  = 1.0 / preset_r;
@@ -451,7 +502,7 @@ module pll_model #(
         d   = gp * (2.0 * gr + gp);
         s2  = ((current + gp * tap) * (gr + gp) + gr * gp * tap) / d;
         s1  = (gr * (current + gp * tap) + (gr + gp) * gp * tap) / d;
-        a11 = -(gr + gp) / c2;  a12 = gr / c2;
+        a11 = -(gr + gp) / cv;  a12 = gr / cv;
         a21 = gr / c1;          a22 = -(gr + gp) / c1;
         trace = a11 + a22;
         det   = a11 * a22 - a12 * a21;
@@ -501,7 +552,7 @@ module pll_model #(
       k  = segment_of(x2);
       y1 = x1;
       y2 = x2;
-      filter_step(h, -g_leak * x2, y1, y2, area);
+      filter_step(h, -g_leak * x2, 0.0, y1, y2, area);
       ok = segment_of(y2) == k || !ring_running();
       if (ok) begin
         ratio = ring_running() ? wake_ratio[wake_points - 1] * ring_settled * ring_scale : 0.0;
@@ -527,17 +578,19 @@ module pll_model #(
   // step, because the tables fall steeply near the rails.
   task loop_step(input real h, inout real t, inout real x1, inout real x2,
                  inout real phase, inout real frequency);
-    real start, current, y1, y2, area;
+    real start, current, cap, y1, y2, area;
     begin
       start = frequency;
       current = pump_current(x2);
-      if (current != 0.0) begin
+      cap = drive_cap(x2);
+      if (current != 0.0 || cap != 0.0) begin
         y1 = x1;
         y2 = x2;
-        filter_step(h, current - g_leak * x2, y1, y2, area);
+        filter_step(h, current - g_leak * x2, cap, y1, y2, area);
         current = pump_current((x2 + y2) / 2.0);
+        cap = drive_cap((x2 + y2) / 2.0);
       end
-      filter_step(h, current - g_leak * x2, x1, x2, area);
+      filter_step(h, current - g_leak * x2, cap, x1, x2, area);
       t = t + h;
       frequency = ring_frequency(x2, t);
       phase = phase + h * (start + frequency) / 2.0;

@@ -25,6 +25,7 @@ RING_GRID = [round(0.54 + 0.09 * index, 2) for index in range(9)]
 PUMP_GRID = [round(0.18 * index, 2) for index in range(11)]
 GAIN = 0.3                                  # Kvco over f, 1/V
 WAKE_TAU = 30e-9
+CAP_KEYS = ("cap_up", "cap_dn", "cap_up_boost", "cap_dn_boost")
 
 
 def band_frequency(band, vctl):
@@ -79,6 +80,7 @@ def synthetic_text():
     lines.append("wake_t " + row(times))
     lines.append("wake_ratio " + row(ratios))
     lines += ["ring_settled 1", "q_boost_fall 0", "q_boost_next 0"]
+    lines += [f"{key} " + row([0.0] * len(PUMP_GRID)) for key in CAP_KEYS]
     return "\n".join(lines) + "\n"
 
 
@@ -345,17 +347,38 @@ def test_boost_next_charge_follows_linear_loop(compiled, tmp_path, charge):
     assert np.max(np.abs(difference[10:] - expected)) < 0.03 * np.max(np.abs(expected))
 
 
+def test_pump_capacitance_acts_on_its_own_switch(compiled, tmp_path):
+    # fdiv's first edge comes 3.4 ns before ref's second, so the detector sees
+    # ref first and drives long up pulses: a capacitance behind the up switch
+    # holds back the first correction, one behind the down switch does not
+    settings = dict(band=17, icp=8, p=5, s=0, vctl0=f"{lock_voltage(17, 20):.7f}", t_en_vco=0,
+                    t_release=0, t_en_cp=0, t_en_pfd=0, t_ref0=0.9, t_boost_on=0, t_boost_off=1000,
+                    t_stop=200)
+    large = " ".join([f"{2 * C2:g}"] * len(PUMP_GRID))
+    plain = simulate(compiled, **settings)
+    up = simulate(compiled, edited(tmp_path, replace=("cap_up_boost ", "cap_up_boost " + large)), **settings)
+    down = simulate(compiled, edited(tmp_path, replace=("cap_dn_boost ", "cap_dn_boost " + large)), **settings)
+    normal = simulate(compiled, edited(tmp_path, replace=("cap_up ", "cap_up " + large)), **settings)
+    for run in (plain, up, down, normal):
+        assert run.returncode == 0 and run.figures["param_defaults"] == 0, run.output
+    first = plain.errors()[:3]
+    assert np.all(first < -500e-12)
+    assert np.array_equal(down.errors()[:2], plain.errors()[:2])
+    assert np.array_equal(normal.errors(), plain.errors())
+    assert up.errors()[1] > plain.errors()[1] + 20e-12
+
+
 def test_file_without_new_keys_loads_as_before(compiled, tmp_path):
     settings = dict(band=16, icp=8, p=5, s=0, t_ref0=10, t_en_vco=10, t_release=50, t_en_cp=50,
                     t_en_pfd=60, t_boost_on=50, t_boost_off=860, t_stop=1500)
     old = tmp_path / "old.txt"
     old.write_text("".join(line + "\n" for line in synthetic_text().splitlines()
-                           if not line.startswith(("ring_settled", "q_boost_fall", "q_boost_next"))))
+                           if not line.startswith(("ring_settled", "q_boost_fall", "q_boost_next", "cap_"))))
     before = simulate(compiled, str(old), **settings)
     now = simulate(compiled, **settings)
     assert before.returncode == 0 and now.returncode == 0, before.output + now.output
     assert np.array_equal(before.errors(), now.errors())
-    assert before.figures["param_defaults"] == 3
+    assert before.figures["param_defaults"] == 7
     assert now.figures["param_defaults"] == 0
 
 
@@ -462,6 +485,9 @@ def test_pump_falls_to_zero_past_the_grid(compiled, tmp_path):
     (dict(replace=("ring_settled ", "ring_settled 0")), "ring_settled must be positive"),
     (dict(replace=("q_boost_fall ", "q_boost_fall 1e-14 2e-14")), "q_boost_fall"),
     (dict(add="q_boost_next 0"), "key q_boost_next given twice"),
+    (dict(replace=("cap_dn ", "cap_dn 1e-13 1e-13")), "cap_dn has 2 values, pump_vctl has 11"),
+    (dict(replace=("cap_up_boost ", "cap_up_boost " + " ".join(["-1e-13"] * 11))), "negative pump capacitance"),
+    (dict(replace=("cap_up ", "cap_up " + " ".join(["1f"] * 11))), "'1f' is not a number"),
 ])
 def test_malformed_parameter_file_stops(compiled, tmp_path, change, message):
     run = simulate(compiled, edited(tmp_path, **change), band=17, icp=8, p=5, s=0, t_en_vco=0,
