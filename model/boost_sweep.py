@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# boost_sweep.py: relock against boost length on the loop model
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterise  # noqa: E402
+
+ROOT = characterise.ROOT
+F_REF = characterise.F_REF
+STOP = characterise.WAKE_EDGE + 3e-6
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+NEVER = characterise.NEVER_NS
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# ---- parameter file -----------------------------------------------------------
+
+def read_params(path):
+    """Scalars, grids and table rows of a model parameter file."""
+    values, rows = {}, {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise SweepError(f"cannot read {path}") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "corner":
+                values["corner"] = fields[1]
+            elif fields[0] in ("f", "up", "dn", "up_boost", "dn_boost"):
+                rows[(fields[0], int(fields[1]))] = np.array([float(field) for field in fields[2:]])
+            else:
+                numbers = [float(field) for field in fields[1:]]
+                values[fields[0]] = numbers[0] if len(numbers) == 1 else np.array(numbers)
+        except (ValueError, IndexError):
+            raise SweepError(f"{path}:{number}: garbled line {line!r}") from None
+    for key in ("corner", "vdd", "r", "r_boost", "c1", "c2", "preset_v", "ring_vctl", "pump_vctl"):
+        if key not in values:
+            raise SweepError(f"{path}: no {key}")
+    grid = values["ring_vctl"]
+    ring = np.zeros((32, grid.size))
+    for band in range(32):
+        row = rows.get(("f", band))
+        if row is None or row.size != grid.size:
+            raise SweepError(f"{path}: f row of band {band} missing or off the grid")
+        ring[band] = row
+    values["ring"] = ring * values.get("ring_settled", 1.0)
+    taps = []
+    for tap in values["preset_v"]:
+        found = np.flatnonzero(np.isclose(grid, tap, rtol=0, atol=1e-9))
+        if found.size != 1:
+            raise SweepError(f"{path}: preset tap {tap:g} V is not a ring grid point")
+        taps.append(int(found[0]))
+    values["taps"] = taps
+    values["pump"] = rows
+    return values
+
+
+def boosted_margin(values, band, code, n):
+    """Boosted crossover (MHz) and phase margin (deg) at the lock point, from
+    the file's R_boost, C1, C2 and boosted pump rows."""
+    grid, row = values["ring_vctl"], values["ring"][band]
+    inside = row > 0
+    vctl = characterise.lock_voltage(grid[inside], row[inside], n * F_REF)
+    kvco = characterise.local_slope(grid[inside], row[inside], vctl)
+    pump_grid = values["pump_vctl"]
+    icp = (np.interp(vctl, pump_grid, values["pump"][("up_boost", code)])
+           + np.interp(vctl, pump_grid, values["pump"][("dn_boost", code)])) / 2
+    s = 2j * math.pi * characterise.FILTER_SWEEP
+    c1, c2, r = values["c1"], values["c2"], values["r_boost"]
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    fc, margin = characterise.crossover(icp, kvco, {"impedance": impedance}, n)
+    return fc / 1e6, margin
+
+
+# ---- cases --------------------------------------------------------------------
+
+def cases(values):
+    """(n, band, code, residual) of the bands either side of each target at
+    mid-rail, with the code that the calibration rule gives there."""
+    ring, (low, mid, high) = values["ring"], values["taps"]
+    found = []
+    for n in characterise.DIVIDES:
+        for band in characterise.either_side(ring[:, mid], n * F_REF):
+            if band is None or not np.all(ring[band, low:high + 1] > 0):
+                continue
+            code, _ = characterise.gain_code(ring[band, low], ring[band, high], n)
+            found.append((n, band, code, ring[band, mid] / (n * F_REF) - 1))
+    if not found:
+        raise SweepError(f"corner {values['corner']}: no band in reach of any ratio")
+    return found
+
+
+def variant(path, folder, no_kick):
+    """The file as given, or a copy with the boost-off charges at zero."""
+    if not no_kick:
+        return path
+    os.makedirs(folder, exist_ok=True)
+    copy = os.path.join(folder, "no_kick_" + os.path.basename(path))
+    with open(path) as handle, open(copy, "w") as out:
+        for line in handle:
+            key = line.split()[0] if line.split() else ""
+            out.write(f"{key} 0\n" if key in ("q_boost_fall", "q_boost_next") else line)
+    return copy
+
+
+def relock(folder, params, n, band, code, cycles):
+    plusargs = characterise.sequence_plusargs(band, code, n, characterise.nominal_sequence(STOP, cycles))
+    figures, errors = characterise.run_model(folder, params, plusargs, f"{os.path.basename(params)[:-4]}_{n}_{band}_{cycles}")
+    characterise.check_relock(figures["relock_ns"], errors, characterise.WAKE_EDGE)
+    return figures
+
+
+# ---- table ------------------------------------------------------------------
+
+def sweep(files, lengths, folder, no_kick=False, jobs=2):
+    """Relock (ns) and assertion failures by (corner, n, band, cycles)."""
+    os.makedirs(folder, exist_ok=True)
+    binary = os.path.join(folder, "model.vvp")
+    if os.path.exists(binary):
+        os.remove(binary)
+    characterise.model_binary(folder)
+    table, margins, work = {}, {}, []
+    for path in files:
+        params = variant(path, folder, no_kick)
+        values = read_params(params)
+        for n, band, code, residual in cases(values):
+            margins[(values["corner"], n, band)] = (residual, code) + boosted_margin(values, band, code, n)
+            for cycles in lengths:
+                work.append(((values["corner"], n, band, cycles), params, n, band, code, cycles))
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {key: pool.submit(relock, folder, params, n, band, code, cycles)
+                   for key, params, n, band, code, cycles in work}
+        for key, future in futures.items():
+            figures = future.result()
+            table[key] = (figures["relock_ns"], int(figures["assert_failures"]), int(figures["slips"]))
+    return table, margins
+
+
+def report(table, margins, lengths, title):
+    lines = [f"# {title}", "# corner  N  band  residual  icp  boost_fc_mhz  boost_pm_deg  "
+             + "  ".join(f"b{cycles}" for cycles in lengths)]
+    for (corner, n, band), (residual, code, fc, margin) in sorted(margins.items(), key=lambda item: (
+            CORNERS.index(item[0][0]) if item[0][0] in CORNERS else 99, item[0][1], item[0][2])):
+        cells = []
+        for cycles in lengths:
+            relock_ns, failures, _ = table[(corner, n, band, cycles)]
+            cells.append("never" if relock_ns >= NEVER else f"{relock_ns:.0f}" + ("!" if failures else ""))
+        lines.append(f"{corner:8s} {n:2d} {band:5d} {residual * 100:+8.2f}% {code:4d} {fc:12.2f} {margin:13.1f}  "
+                     + "  ".join(f"{cell:>5s}" for cell in cells))
+    worst = []
+    for cycles in lengths:
+        found = [value[0] for key, value in table.items() if key[3] == cycles]
+        failures = sum(value[1] for key, value in table.items() if key[3] == cycles)
+        worst.append(f"b{cycles} {max(found):.0f}" + (f" ({failures} assertion failures)" if failures else ""))
+    lines.append("# worst relock (ns) by boost length: " + ", ".join(worst))
+    return "\n".join(lines) + "\n"
+
+
+def best_length(table, lengths):
+    """Shortest boost length whose worst relock over every case is least,
+    among runs without assertion failures."""
+    scores = []
+    for cycles in lengths:
+        runs = [value for key, value in table.items() if key[3] == cycles]
+        if any(value[1] for value in runs):
+            continue
+        scores.append((max(value[0] for value in runs), cycles))
+    if not scores:
+        raise SweepError("every boost length fails an assertion")
+    return min(scores)[1]
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="boost_sweep.py")
+    parser.add_argument("files", nargs="*",
+                        default=[os.path.join(ROOT, "tests", "cases", f"params_{corner}.txt") for corner in CORNERS])
+    parser.add_argument("--lengths", default="0,8,12,16,20,24,28,32,40,48")
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "boost_sweep"))
+    parser.add_argument("--output", default=os.path.join(ROOT, "doc", "boost_sweep.txt"))
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    try:
+        lengths = sorted({int(text) for text in arguments.lengths.split(",")})
+    except ValueError:
+        print(f"boost_sweep: lengths {arguments.lengths!r} are not integers", file=sys.stderr)
+        return 1
+    if not lengths or lengths[0] < 0 or lengths[-1] > 255:
+        print("boost_sweep: lengths must lie in 0 to 255, the register's range", file=sys.stderr)
+        return 1
+
+    text = ""
+    try:
+        for no_kick, label in ((False, "boost-off charges as measured"), (True, "boost-off charges set to zero")):
+            table, margins = sweep(arguments.files, lengths, arguments.folder, no_kick, arguments.jobs)
+            chosen = best_length(table, lengths)
+            files = ", ".join(os.path.relpath(path, ROOT) for path in arguments.files)
+            text += report(table, margins, lengths, f"relock (ns) from stby, model, {label}; files {files}")
+            text += f"# least worst relock at boost length {chosen}\n\n"
+    except (SweepError, characterise.RunError, characterise.measure.MeasureError) as error:
+        print(f"boost_sweep: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.output, "w") as handle:
+        handle.write("# generated by 'make boost-sweep' (model/boost_sweep.py), loop model\n" + text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -93,6 +93,7 @@ Other targets are listed below.
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make lock CORNER=ff_cold` | Runs the lock run at another corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
+| `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
