@@ -186,6 +186,19 @@ def best_length(table, lengths):
     return min(scores)[1]
 
 
+def settling_length(table, lengths):
+    """Boost length that outlasts the boosted loop's own settling: the
+    cycles from en_pfd to the worst relock under the longest boost, and the
+    JUDGE_CYCLES that confirm it."""
+    longest = max(lengths)
+    runs = [value for key, value in table.items() if key[3] == longest]
+    if not runs or any(value[1] for value in runs) or any(value[0] >= NEVER for value in runs):
+        raise SweepError(f"the loop does not settle cleanly under a boost of {longest} cycles")
+    times = characterise.nominal_sequence(STOP, longest)
+    settled = max(value[0] for value in runs) * 1e-9 + times["t_stby"] - times["t_en_pfd"]
+    return math.ceil(settled / characterise.T_REF - 1e-9) + characterise.JUDGE_CYCLES
+
+
 def main():
     parser = argparse.ArgumentParser(prog="boost_sweep.py")
     parser.add_argument("files", nargs="*",
@@ -211,7 +224,11 @@ def main():
             chosen = best_length(table, lengths)
             files = ", ".join(os.path.relpath(path, ROOT) for path in arguments.files)
             text += report(table, margins, lengths, f"relock (ns) from stby, model, {label}; files {files}")
-            text += f"# least worst relock at boost length {chosen}\n\n"
+            text += f"# least worst relock at boost length {chosen}\n"
+            if no_kick:
+                text += (f"# boosted settling with the ten judging cycles: {settling_length(table, lengths)} "
+                         "reference cycles of boost\n")
+            text += "\n"
     except (SweepError, characterise.RunError, characterise.measure.MeasureError) as error:
         print(f"boost_sweep: {error}", file=sys.stderr)
         return 1

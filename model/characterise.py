@@ -1437,6 +1437,24 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+DECK_KIND = re.compile(r"(_(\d+|reference|single|double))+$")
+
+
+def deck_minutes(folder, seconds=None):
+    """CPU minutes of the decks run in folder, by kind of deck: the folder's
+    name less its band, code or point numbers."""
+    seconds = decks.CPU_SECONDS if seconds is None else seconds
+    folder = os.path.abspath(folder)
+    kinds = {}
+    for work, spent in seconds.items():
+        if os.path.dirname(work) != folder:
+            continue
+        kind = DECK_KIND.sub("", os.path.basename(work))
+        count, total = kinds.get(kind, (0, 0.0))
+        kinds[kind] = (count + 1, total + spent / 60)
+    return dict(sorted(kinds.items(), key=lambda item: -item[1][1]))
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -1709,6 +1727,8 @@ def model_entry(setup, runner):
             f"{result['relock_ns']:.0f} ns, {int(result['assert_failures'])} assertion failures")
     figures["assert_failures"] = [failures]
     figures["table_points"] = [setup.points]
+    log("CPU minutes by deck: " + ", ".join(f"{kind} {minutes:.2f} in {count}"
+                                             for kind, (count, minutes) in deck_minutes(setup.folder).items()))
     return figures, failures
 
 

@@ -93,3 +93,18 @@ def test_sweep_runs_the_model(tmp_path):
         assert 100 < relock_ns < boost_sweep.NEVER
     text = boost_sweep.report(table, margins, [0, 40], "test")
     assert text.splitlines()[-1].startswith("# worst relock (ns) by boost length: b0 ")
+
+
+def test_settling_length_counts_from_en_pfd():
+    # en_pfd is 100.3 ns after stby; a relock 700 ns after stby is 599.7 ns, 30 cycles, after it
+    table = {("tt", 20, 19, 64): (700.0, 0, 0), ("tt", 20, 20, 64): (500.0, 0, 0),
+             ("tt", 20, 19, 32): (900.0, 0, 0), ("tt", 20, 20, 32): (500.0, 0, 0)}
+    assert boost_sweep.settling_length(table, [32, 64]) == 30 + 10
+    table[("tt", 20, 19, 64)] = (720.0, 0, 0)
+    assert boost_sweep.settling_length(table, [32, 64]) == 31 + 10
+    table[("tt", 20, 20, 64)] = (boost_sweep.NEVER, 0, 0)
+    with pytest.raises(boost_sweep.SweepError):
+        boost_sweep.settling_length(table, [32, 64])
+    table[("tt", 20, 20, 64)] = (500.0, 1, 0)
+    with pytest.raises(boost_sweep.SweepError):
+        boost_sweep.settling_length(table, [32, 64])

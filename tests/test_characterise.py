@@ -1344,3 +1344,16 @@ def test_wide_table_places_outer_rows():
             characterise.wide_table(grid, frequency, outer_grid, {20: broken})
     with pytest.raises(characterise.RunError):
         characterise.wide_table(grid, frequency, np.where(np.arange(9) == 4, 0.91, outer_grid), {20: outer_row})
+
+
+def test_deck_minutes_groups_by_kind(tmp_path):
+    folder = str(tmp_path)
+    seconds = {os.path.join(folder, "table_ring"): 21.0, os.path.join(folder, "table_ring_27"): 6.0,
+               os.path.join(folder, "table_ring_28"): 9.0, os.path.join(folder, "table_ring_outer_27"): 12.0,
+               os.path.join(folder, "table_pump_14_14"): 30.0, os.path.join(folder, "noise_kicks_29_single"): 60.0,
+               os.path.join(folder, "noise_kicks_29_reference"): 60.0, "/elsewhere/table_ring": 600.0}
+    kinds = characterise.deck_minutes(folder, seconds)
+    assert kinds == {"noise_kicks": (2, 2.0), "table_pump": (1, 0.5), "table_ring": (3, 0.6),
+                     "table_ring_outer": (1, 0.2)}
+    assert list(kinds)[0] == "noise_kicks"
+    assert characterise.deck_minutes(str(tmp_path / "none"), seconds) == {}
