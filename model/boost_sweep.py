@@ -106,16 +106,59 @@ def cases(values):
     return found
 
 
-def variant(path, folder, no_kick):
-    """The file as given, or a copy with the boost-off charges at zero."""
-    if not no_kick:
+class Gear:
+    """A boost gear other than the measured one: R/resistance_ratio in boost
+    and the boosted pump rows, with the capacitance behind their switches,
+    scaled by current_scale."""
+
+    def __init__(self, resistance_ratio=None, current_scale=1.0):
+        if resistance_ratio is not None and not resistance_ratio > 1:
+            raise SweepError(f"boost resistance ratio {resistance_ratio} must exceed 1")
+        if not current_scale > 0:
+            raise SweepError(f"boost current scale {current_scale} must be positive")
+        self.resistance_ratio = resistance_ratio
+        self.current_scale = current_scale
+
+    def measured(self):
+        return self.resistance_ratio is None and self.current_scale == 1.0
+
+    def name(self):
+        return "measured gear" if self.measured() else (
+            f"R/{self.resistance_ratio:g} in boost" if self.resistance_ratio else "measured R in boost") + (
+            f", boosted current x{self.current_scale:g}" if self.current_scale != 1.0 else "")
+
+
+def variant(path, folder, no_kick, gear=None):
+    """The file as given, or a copy with the boost-off charges at zero and
+    the boost gear changed."""
+    gear = gear or Gear()
+    if not no_kick and gear.measured():
         return path
     os.makedirs(folder, exist_ok=True)
-    copy = os.path.join(folder, "no_kick_" + os.path.basename(path))
-    with open(path) as handle, open(copy, "w") as out:
-        for line in handle:
-            key = line.split()[0] if line.split() else ""
-            out.write(f"{key} 0\n" if key in ("q_boost_fall", "q_boost_next") else line)
+    copy = os.path.join(folder, ("no_kick_" if no_kick else "kick_") + os.path.basename(path))
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    resistance = None
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "r":
+            resistance = float(fields[1])
+    out = []
+    for line in lines:
+        fields = line.split()
+        key = fields[0] if fields else ""
+        if no_kick and key in ("q_boost_fall", "q_boost_next"):
+            line = f"{key} 0"
+        elif key == "r_boost" and gear.resistance_ratio:
+            if resistance is None:
+                raise SweepError(f"{path}: no r to divide")
+            line = f"r_boost {resistance / gear.resistance_ratio:.9g}"
+        elif key in ("up_boost", "dn_boost", "cap_up_boost", "cap_dn_boost") and gear.current_scale != 1.0:
+            start = 2 if key in ("up_boost", "dn_boost") else 1
+            line = " ".join(fields[:start] + [f"{float(value) * gear.current_scale:.9g}" for value in fields[start:]])
+        out.append(line)
+    with open(copy, "w") as handle:
+        handle.write("\n".join(out) + "\n")
     return copy
 
 
@@ -128,7 +171,7 @@ def relock(folder, params, n, band, code, cycles):
 
 # ---- table ------------------------------------------------------------------
 
-def sweep(files, lengths, folder, no_kick=False, jobs=2):
+def sweep(files, lengths, folder, no_kick=False, jobs=2, gear=None):
     """Relock (ns) and assertion failures by (corner, n, band, cycles)."""
     os.makedirs(folder, exist_ok=True)
     binary = os.path.join(folder, "model.vvp")
@@ -137,7 +180,7 @@ def sweep(files, lengths, folder, no_kick=False, jobs=2):
     characterise.model_binary(folder)
     table, margins, work = {}, {}, []
     for path in files:
-        params = variant(path, folder, no_kick)
+        params = variant(path, folder, no_kick, gear)
         values = read_params(params)
         for n, band, code, residual in cases(values):
             margins[(values["corner"], n, band)] = (residual, code) + boosted_margin(values, band, code, n)
@@ -207,6 +250,10 @@ def main():
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "boost_sweep"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "boost_sweep.txt"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--boost-resistance-ratio", type=float, default=None,
+                        help="R over the boosted resistance, in place of the measured one")
+    parser.add_argument("--boost-current-scale", type=float, default=1.0,
+                        help="factor on the boosted pump rows and their switch capacitance")
     arguments = parser.parse_args()
     try:
         lengths = sorted({int(text) for text in arguments.lengths.split(",")})
@@ -219,8 +266,10 @@ def main():
 
     text = ""
     try:
+        gear = Gear(arguments.boost_resistance_ratio, arguments.boost_current_scale)
         for no_kick, label in ((False, "boost-off charges as measured"), (True, "boost-off charges set to zero")):
-            table, margins = sweep(arguments.files, lengths, arguments.folder, no_kick, arguments.jobs)
+            table, margins = sweep(arguments.files, lengths, arguments.folder, no_kick, arguments.jobs, gear)
+            label += f", {gear.name()}"
             chosen = best_length(table, lengths)
             files = ", ".join(os.path.relpath(path, ROOT) for path in arguments.files)
             text += report(table, margins, lengths, f"relock (ns) from stby, model, {label}; files {files}")

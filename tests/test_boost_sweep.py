@@ -108,3 +108,19 @@ def test_settling_length_counts_from_en_pfd():
     table[("tt", 20, 20, 64)] = (500.0, 1, 0)
     with pytest.raises(boost_sweep.SweepError):
         boost_sweep.settling_length(table, [32, 64])
+
+
+def test_gear_changes_only_the_boost(tmp_path):
+    base = boost_sweep.read_params(SYNTHETIC)
+    copy = boost_sweep.variant(SYNTHETIC, str(tmp_path), False, boost_sweep.Gear(2.75, 1.5))
+    values = boost_sweep.read_params(copy)
+    assert values["r_boost"] == pytest.approx(base["r"] / 2.75, rel=1e-8)
+    assert values["r"] == base["r"] and values["c2"] == base["c2"]
+    assert np.allclose(values["pump"][("dn_boost", 8)], 1.5 * base["pump"][("dn_boost", 8)], rtol=1e-8)
+    assert np.array_equal(values["pump"][("dn", 8)], base["pump"][("dn", 8)])
+    assert values["q_boost_fall"] == base["q_boost_fall"]
+    assert boost_sweep.Gear().name() == "measured gear"
+    assert boost_sweep.Gear(2.75).name() == "R/2.75 in boost"
+    for bad in (dict(resistance_ratio=0.5), dict(current_scale=0)):
+        with pytest.raises(boost_sweep.SweepError):
+            boost_sweep.Gear(**bad)
