@@ -206,6 +206,11 @@ def report(table, margins, lengths, title):
             cells.append("never" if relock_ns >= NEVER else f"{relock_ns:.0f}" + ("!" if failures else ""))
         lines.append(f"{corner:8s} {n:2d} {band:5d} {residual * 100:+8.2f}% {code:4d} {fc:12.2f} {margin:13.1f}  "
                      + "  ".join(f"{cell:>5s}" for cell in cells))
+    corners = sorted({key[0] for key in table}, key=lambda corner: CORNERS.index(corner) if corner in CORNERS else 99)
+    for corner in corners:
+        lines.append(f"# worst relock (ns) at {corner} by boost length: " + ", ".join(
+            f"b{cycles} {max(value[0] for key, value in table.items() if key[0] == corner and key[3] == cycles):.0f}"
+            for cycles in lengths))
     worst = []
     for cycles in lengths:
         found = [value[0] for key, value in table.items() if key[3] == cycles]
@@ -246,7 +251,7 @@ def main():
     parser = argparse.ArgumentParser(prog="boost_sweep.py")
     parser.add_argument("files", nargs="*",
                         default=[os.path.join(ROOT, "tests", "cases", f"params_{corner}.txt") for corner in CORNERS])
-    parser.add_argument("--lengths", default="0,8,12,16,20,24,28,32,40,48")
+    parser.add_argument("--lengths", default="0,8,16,24,28,32,36,40,44,48,64")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "boost_sweep"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "boost_sweep.txt"))
     parser.add_argument("--jobs", type=int, default=2)
