@@ -163,11 +163,17 @@ computes the loop at the calibrated code, at the lock point and at both ends of 
 band residual allows. Kvco is the local slope of the ring table there, Icp the mean of the up and
 down currents at that vctl, and Z the impedance measured at vctl with the pump and ring attached,
 with the sampling lag included. Relock is run in the model from standby, in the bands on either
-side of each target. Its figures are listed below.
+side of each target, and is timed from ``stby`` falling at the logic's pin. The worst case is
+taken, ``stby`` falling just after a reference edge, so the two synchroniser flip-flops of
+``pll_ctrl`` hold it for three reference cycles (60 ns) before ``en_vco`` rises. The boost lasts
+the logic's reset value of its register (``BOOST_DEFAULT``, read from ``rtl/pll_ctrl.sv``). Its
+figures are listed below.
 
 The bench runs up to four decks at a time, but starts more than one only while the machine has a
 processor free, so under the sign-off's full load it runs them one after another. The ring table
-runs as its mid-rail column and one run a band row, each pump code is a run of its own, and the kick reference run of the noise budget
+runs as its mid-rail column and one run a band row, and each band row in reach of a target again
+from 0.05 to 0.95·VDD (0.05, 0.10, 0.175 and 0.25 below the window, 0.75, 0.825, 0.90 and 0.95
+above it). Each pump code is a run of its own, and the kick reference run of the noise budget
 starts at the band that the calibration rule picks for N = 20, before the cold start confirms it.
 The printed figures do not depend on the order in which the runs finish. Past the ends of the pump
 table's grid (0.05 and 0.95·VDD) the model takes the up current linearly to zero at VDD and the
@@ -182,15 +188,37 @@ Crossover (MHz)                 2.41 to 2.62 2.26 to 2.74 2.36 to 2.63
 Phase margin (°)                67.0 to 67.3 67.5 to 68.9 64.6 to 64.8
 Boosted crossover (MHz)         5.00 to 5.23 4.91 to 5.36 4.77 to 5.28
 Boosted phase margin (°)        57.8 to 58.4 58.2 to 59.9 55.5 to 56.4
-Relock from standby (ns)        900 to 920   920 to 1000  60 to 300
+Relock from standby (ns)        980          980 to 1060  260 to 420
 Random jitter at N = 20 (ps)    9.00         10.73        7.32
-CPU time of the bench (minutes) 12.2         11.8         15.8
+CPU time of the bench (minutes) 6.7          5.6          9.1
 =============================== ============ ============ ============
 
-The figures come from the model bench in the sign-off run of ``.ci/run`` on the current sheets.
-``make params`` gave the same figures to the digits shown before the pump table's solver change. The worst relock, 1000 ns at ss_hot, is the N = 18 case in band 27 with a
-+3.56% residual, and meets the row with no margin. Every relock is held back by the boost-off kick
-of the pump (section 4.2). The boosted margin is printed and has no row.
+The figures come from ``make bench BENCH=model`` at each corner, one corner at a time, on the
+current sheets, with other benches sharing the machine (load 8 to 10 on its eight processors).
+The figures other than relock and CPU time are those of the sign-off run of ``.ci/run`` to the
+digits shown. Relock is now timed from ``stby``, 60 ns earlier than from the ring's enable, and
+misses the row at ss_hot. The worst, 1060 ns, is the N = 18 case in band 27 with a +3.56%
+residual. Every relock is held back by the boost-off kick of the pump and filter (section 4.2),
+and section 6.1 gives relock against the boost length with and without it. The boosted margin is
+printed and has no row.
+
+The bench's CPU time at ss_hot went to the decks below (second run of the same bench, 6.45 CPU
+minutes in all, as its log prints them). The rest is Python and the Icarus runs.
+
+=============================== ===== ===============
+Decks (model bench, ss_hot)     Runs  CPU (minutes)
+=============================== ===== ===============
+Ring table, window              8     1.29
+Noise budget, ring kicks        3     1.26
+Pump table                      9     0.99
+Ring table past the window      7     0.62
+Ring wake                       1     0.40
+Noise budget, ring and pump     13    0.63
+Boost off                       1     0.35
+Divider                         1     0.30
+Pump capacitance                1     0.13
+Filter, pump on, PFD, presets   4     0.26
+=============================== ===== ===============
 
 4.2 Wake and lock on transistors
 --------------------------------
@@ -473,6 +501,25 @@ at the edge and ``q_boost_next`` with the next pump pulse (15.1 and 15.5 fC at t
 at ss_hot, ``benches/table_boost_off.sp``). A file without these keys loads with 1, 0 and 0 and the
 model prints how many it defaulted.
 
+While a switch of the pump conducts, the nodes behind it follow vctl, and they are handed back to
+the replica buffer when it opens. The model adds their capacitance to C2 for as long as the pump
+drives, from four rows over the pump grid (``cap_up``, ``cap_dn``, ``cap_up_boost`` and
+``cap_dn_boost``). They are measured by ``benches/table_pump_cap.sp`` at the wake code as the
+capacitance at vctl at 100 MHz with the switch held on, less that with the pump idle, which the
+filter's fit already holds. At the 0.5·VDD tap the boosted up branch adds 255 fF at tt, 263 fF at
+ss_hot and 249 fF at ff_cold, the boosted down branch 41, 40 and 53 fF, and each branch rises to
+about 1.1 pF near its own far rail (model bench tables, schematic). A file without the rows loads
+with zero capacitance, which counts as four defaults.
+
+The ring rows of the bands in reach of a target run from 0.05 to 0.95·VDD, so that a boosted pulse
+that takes vctl out of the window meets the ring's own gain there. Band 27 at ss_hot, for example,
+runs at 0.722 GHz at 0.05·VDD and 1.074 GHz at 0.95·VDD against 0.834 and 1.018 GHz at the window's
+ends. The other bands hold only their mid-rail point, and every row holds 0 where it was not run.
+
+The model testbench times relock from its ``+t_stby=`` instant, ``stby`` falling at the logic's
+pin, and prints it as ``stby_ns``. Without it relock is timed from ``+t_wake=``, as the loop
+bench's agreement run needs.
+
 The model checks the assertions below and counts every failure.
 
 ============= =================================================================================
@@ -491,6 +538,35 @@ in detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% 
 the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. The rest at tt is the charge
 deficit of long boosted pulses, and at ss_hot a static offset of about 60 ps between model and
 transistors, neither of which is modelled.
+
+6.1 Boost length
+----------------
+
+``make boost-sweep`` runs the relock cases of the model bench in the model on the parameter files
+of ``make params`` for boost lengths from 0 to 64 reference cycles, once with the boost-off
+charges as measured and once with them set to zero, and writes ``doc/boost_sweep.txt``. The
+worst relock at each corner is listed below (model, ``make boost-sweep`` on the files of this
+revision, relock timed from ``stby``).
+
+================ ===== ===== ===== ===== ===== ===== ===== =====
+Boost (cycles)   16    24    28    32    36    40    44    48
+================ ===== ===== ===== ===== ===== ===== ===== =====
+tt               920   780   780   840   920   980   1060  1140
+ss_hot           1340  1160  1080  1020  1020  1060  1120  1200
+ff_cold          520   420   420   420   420   420   420   420
+tt, no kick      920   720   620   620   620   620   620   620
+ss_hot, no kick  1340  1180  1100  1000  780   780   780   780
+ff_cold, no kick 420   420   420   420   420   420   420   420
+================ ===== ===== ===== ===== ===== ===== ===== =====
+
+With the measured charges every relock is the boost's end plus the recovery from the kick, so the
+least worst comes at 32 cycles and still misses the row at ss_hot (1020 ns). With the charges at
+zero the relock stops depending on the length once the boost outlasts the boosted loop's own
+settling. The default is taken as that settling, counted from ``en_pfd`` to the worst relock
+under the longest boost, and the ten cycles that judge it: 44 cycles with the present filter,
+for 780 ns worst. The same rule gives 35 cycles with R/2.75 in boost in place of R/2, and 600 ns
+worst (480 ns at tt, 380 ns at ff_cold, ``--boost-resistance-ratio 2.75`` on the same files).
+The tries behind that choice are in ``signoff/attempts/relock.md``.
 
 7. Noise budget
 ===============

@@ -342,6 +342,17 @@ Each note gives what failed, its cause and the fix.
   afterwards moved band 9 under the target, so band 10 became the band above it. The gain rule gave
   code 0, vctl reached the rail and two model assertions fired. The deck now runs one more band
   either side of each target, and the ff_cold model bench passes (relock 80 to 300 ns).
+* Timed from ``stby`` at the logic's pin instead of the ring's enable, relock grew by 60 ns and
+  missed its row at ss_hot (1060 ns, N = 18, band 27, model bench). Every relock waits for boost to
+  end and then recovers from the boost-off kick, so no boost length meets the row there while the
+  kick stays (1020 ns at 32 cycles, ``make boost-sweep``). Open until the kick is removed from the
+  pump and filter; with it at zero the worst is 780 ns.
+* With the kick at zero the worst relock was still 780 ns at ss_hot, 250 ns above the aim. The
+  boosted pulses of the +3.56% case drive 4·Icp·R/2 = 2.1 V, so vctl sits near ground for most of
+  each pulse, the down current and the ring's gain fall there, and C1 discharges only through
+  R/2. A larger C2 bought 20 to 40 ns for 3 to 10° of boosted margin. R/2.75 in boost with the
+  present current gives 600 ns and a boosted margin of 51 to 60°, in the model only; the filter
+  change and a transistor wake of the case are open (``signoff/attempts/relock.md``).
 
 11. Control logic
 =================

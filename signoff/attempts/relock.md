@@ -1,0 +1,52 @@
+# relock: standby exit to a settled detector
+
+The row holds the time from `stby` falling at the logic's pin to the detector error staying within
+100 ps, at most 1000 ns, with the band held and vctl released from mid-rail, over N = 18, 20 and 22
+in the bands either side of each target. `stby` falls just after a reference edge, so the logic's
+two synchroniser flip-flops take three reference cycles (60 ns) before `en_vco` rises. Every
+figure below is the loop model (`model/model_tb.sv`) on the parameter files in `tests/cases/`,
+measured from the schematic blocks by the model bench of this branch, except attempt 1. Attempts
+3 to 12 are `model/boost_sweep.py` runs, the worst over N and residual sign at a boost of 40
+cycles, which every attempt from 4 on has outlasted. The boost-off charges are either as measured (`table_boost_off.sp`) or set to
+zero, which stands for the pump and filter once their kick is removed.
+
+| Attempt | Change | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| 1 | None, relock timed from the ring's enable, 40-cycle boost | 900 to 920 | 920 to 1000 | 60 to 300 | model bench in the sign-off run of `.ci/run` |
+| 2 | Relock timed from `stby` (60 ns earlier), pump capacitance while it drives, ring rows of the model's bands from 0.05 to 0.95·VDD | 980 | 980 to 1060 | 260 to 420 | `make bench BENCH=model` at each corner |
+| 3 | Attempt 2 with the best boost length, 32 cycles (tt alone: 24 cycles, 780 ns) | 840 | 1020 | 420 | `make boost-sweep` |
+| 4 | Attempt 2 with the boost-off charges at zero, 40-cycle boost | 620 | 780 | 420 | `make boost-sweep` |
+| 5 | Attempt 4 with C2 1.5, 2 and 3 times larger | not run | 760, 760, 740 | not run | copies of the ss_hot file with `c2` scaled, swept by hand |
+| 6 | Attempt 4 with 9 times the normal current and R/3 in boost | not run | 540 | not run | `boost_sweep.py --boost-current-scale 2.25 --boost-resistance-ratio 3`, ss_hot file |
+| 7 | Attempt 4 with 6.25 times the current and R/2.5 in boost | not run | 620 | not run | `--boost-current-scale 1.5625 --boost-resistance-ratio 2.5`, ss_hot file |
+| 8 | Attempt 4 with R/2.5 in boost, current unchanged | 520 | 660 | 380 | `--boost-resistance-ratio 2.5` |
+| 9 | Attempt 4 with R/2.6 in boost | 500 | 640 | 380 | `--boost-resistance-ratio 2.6` |
+| 10 | Attempt 4 with R/2.75 in boost | 480 | 600 | 380 | `--boost-resistance-ratio 2.75` |
+| 11 | Attempt 4 with R/2.9 in boost | 480 | 580 | 380 | `--boost-resistance-ratio 2.9` |
+| 12 | Attempt 4 with R/3 in boost | 540 | 700 | 380 | `--boost-resistance-ratio 3` |
+
+Analysis: every relock of attempts 2 and 3 is the boost's end plus the recovery from its kick,
+so the best boost length with the measured charges is the one that ends just after the error has
+settled, and no length meets the row at ss_hot. With the charges at zero the figure no longer
+depends on the length once boost outlasts the settling (36 cycles or more at ss_hot, attempt 4).
+
+The worst case, N = 18 in band 27 at ss_hot (+3.56%), needs vctl to fall 0.12 V. Its boosted down
+pulses reach 1 to 1.5 ns, and 4·Icp·R/2 is 2.1 V, so vctl is held near ground through most of
+each pulse, where the pump's down current and the ring's gain both fall. C1 then loses charge only
+through R/2, at about vctl's drop over R/2, not at the pump's current. A larger C2 (attempt 5)
+absorbs more of each pulse but still lets C1 discharge through the same resistance, and lowers
+the boosted margin from 58 to 55, 53 and 48°. A larger boosted current with the same gear ratio
+(attempts 6 and 7) helps, but needs a larger boost array and new pump ratio rows (3.8 to 4.2
+now, `signoff/pll.toml`). A lower resistance in boost
+with the present current (attempts 8 to 12) keeps vctl away from the rail for longer and charges
+C1 through a lower resistance. The boosted phase margin (file values of R, C1 and C2, with the
+sampling lag) is 53.3 to 61.0° at R/2.5, 51.1 to 60.3° at R/2.75 and 48.9 to 59.2° at R/3, the
+least at ff_cold. At R/3 the loop overshoots, and N = 20 in band 28 at ss_hot comes back to
+−106 ps 660 ns after stby, which costs it 140 ns. R/2.9 gives 20 ns less than R/2.75 but is
+closer to that overshoot.
+
+Chosen: R/2.75 in boost with the present 4·Icp, which gives 600 ns worst over corners, N and
+residual sign with the kick removed, and a boost of 35 reference cycles, the boosted loop's own
+settling (25 cycles from `en_pfd` at ss_hot) and the ten cycles that judge it. With the present
+R/2 the same rule gives 44 cycles and 780 ns. Both need the circuit changes of the kick; with the
+measured kick the row is missed at ss_hot whatever the length.
