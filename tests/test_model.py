@@ -347,25 +347,25 @@ def test_boost_next_charge_follows_linear_loop(compiled, tmp_path, charge):
     assert np.max(np.abs(difference[10:] - expected)) < 0.03 * np.max(np.abs(expected))
 
 
-def test_pump_capacitance_acts_on_its_own_switch(compiled, tmp_path):
-    # fdiv's first edge comes 3.4 ns before ref's second, so the detector sees
-    # ref first and drives long up pulses: a capacitance behind the up switch
-    # holds back the first correction, one behind the down switch does not
-    settings = dict(band=17, icp=8, p=5, s=0, vctl0=f"{lock_voltage(17, 20):.7f}", t_en_vco=0,
-                    t_release=0, t_en_cp=0, t_en_pfd=0, t_ref0=0.9, t_boost_on=0, t_boost_off=1000,
-                    t_stop=200)
-    large = " ".join([f"{2 * C2:g}"] * len(PUMP_GRID))
+@pytest.mark.parametrize("error, key, share", [(200, "cap_up", 0.5), (200, "cap_dn", 1.0),
+                                                (-200, "cap_dn", 0.5), (-200, "cap_up", 1.0)])
+def test_pump_capacitance_takes_its_share(compiled, tmp_path, error, key, share):
+    # locked, then one 200 ps pulse, up when fdiv lags and down when it leads;
+    # a capacitance of C2 behind the conducting switch takes half of the
+    # pulse's step of vctl, one behind the other switch none of it
+    first_fdiv = 1 / F_REF + 1e-9
+    locked = lock_voltage(17, 20)
+    settings = dict(band=17, icp=8, p=5, s=0, vctl0=f"{locked:.7f}", t_en_vco=0, t_release=0,
+                    t_en_cp=0, t_en_pfd=first_fdiv * 1e9 - 5, t_ref0=f"{first_fdiv * 1e9 - error / 1000:.4f}",
+                    t_stop=100)
+    row = " ".join([f"{C2:g}"] * len(PUMP_GRID))
     plain = simulate(compiled, **settings)
-    up = simulate(compiled, edited(tmp_path, replace=("cap_up_boost ", "cap_up_boost " + large)), **settings)
-    down = simulate(compiled, edited(tmp_path, replace=("cap_dn_boost ", "cap_dn_boost " + large)), **settings)
-    normal = simulate(compiled, edited(tmp_path, replace=("cap_up ", "cap_up " + large)), **settings)
-    for run in (plain, up, down, normal):
-        assert run.returncode == 0 and run.figures["param_defaults"] == 0, run.output
-    first = plain.errors()[:3]
-    assert np.all(first < -500e-12)
-    assert np.array_equal(down.errors()[:2], plain.errors()[:2])
-    assert np.array_equal(normal.errors(), plain.errors())
-    assert up.errors()[1] > plain.errors()[1] + 20e-12
+    loaded = simulate(compiled, edited(tmp_path, replace=(f"{key} ", f"{key} {row}")), **settings)
+    assert plain.returncode == 0 and loaded.returncode == 0, plain.output + loaded.output
+    assert plain.errors()[0] == pytest.approx(error * 1e-12, abs=1e-12)
+    step = plain.cycles[0][3] - locked
+    assert abs(step) > 5e-3 and np.sign(step) == np.sign(error)
+    assert (loaded.cycles[0][3] - locked) / step == pytest.approx(share, abs=0.02)
 
 
 def test_file_without_new_keys_loads_as_before(compiled, tmp_path):
