@@ -21,7 +21,6 @@ module model_tb;
   reg        en_pfd  = 1'b0;
   reg        en_cp   = 1'b0;
   reg        rst_div = 1'b1;
-  reg        stby    = 1'b1;                // the logic's pin, for the record
   wire       fdiv;
 
   pll_model dut (
@@ -106,7 +105,6 @@ module model_tb;
     // ---- wake sequence, reference and end of run ---------------------------
 
     fork
-      begin #(t_stby    * 1000.0); stby    = 1'b0; end
       begin #(t_en_vco  * 1000.0); en_vco  = 1'b1; end
       begin #(t_release * 1000.0); rst_div = 1'b0; preset = 2'b00; end
       begin #(t_en_cp   * 1000.0); en_cp   = 1'b1; end
