@@ -30,8 +30,10 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 DIVIDES = {18: (4, 2), 20: (5, 0), 22: (5, 2)}
 
-# ratio of the lock run and sign of its start error (+1: ref leads)
-LOCK_PLAN = {"tt": (20, +1), "ss_hot": (22, -1), "ff_cold": (18, +1)}
+# Wake run of each corner: ratio, side of the target that its band sits on at
+# mid-rail, and sign of its start error (+1: ref leads). Each is the model
+# bench's worst relock case at that corner.
+LOCK_PLAN = {"tt": (22, "above", +1), "ss_hot": (18, "above", -1), "ff_cold": (22, "above", +1)}
 
 # ---- wake sequence ----------------------------------------------------------
 WAKE_EDGE = 10e-9            # ref edge k = 0 at the source
@@ -1169,6 +1171,59 @@ def nominal_sequence(stop):
 
 # ---- lock run -------------------------------------------------------------------
 
+# A stby fall just after a ref edge reaches the state machine through two
+# flip-flops, so en_vco follows at the third edge (k = 0).
+STANDBY_SYNC = 3
+STANDBY_EXIT = WAKE_EDGE - STANDBY_SYNC * T_REF
+
+# The wake run lasts the relock it is designed for, from standby exit, and
+# the judged cycles with a margin.
+RELOCK_DESIGN = RELOCK_LIMIT
+RUN_MARGIN = 3.5
+SETTLED_DRIFT = 1e-12        # largest error change a cycle where the spur is read
+
+
+def lock_stop(relock=RELOCK_DESIGN):
+    return STANDBY_EXIT + relock + (JUDGE_CYCLES + RUN_MARGIN) * T_REF
+
+
+def plan_band(mid, n, side):
+    """Band nearest n times the reference at mid-rail on the planned side."""
+    sides = dict(zip(("below", "above"), either_side(mid, n * F_REF)))
+    if side not in sides:
+        raise RunError(f"lock plan: side {side!r} is neither below nor above")
+    if sides[side] is None:
+        raise RunError(f"lock plan: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail")
+    return sides[side]
+
+
+def loop_ring(setup, runner, n, side):
+    """Preset taps, the ring's mid-rail column, and the wake and whole row of
+    the planned band. The band is picked again on the column scaled to the
+    settled ring, and its row is the one run."""
+    blocks = {"preset": runner.result("preset")}
+    grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
+    blocks["ring_vctl"] = grid
+    runner.submit("ring", 0, ring_table, setup, grid, [n * F_REF], False)
+    frequency = runner.result("ring")
+    log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in frequency[:, MID]))
+
+    first = plan_band(frequency[:, MID], n, side)
+    runner.submit("wake", 0, wake_table, setup, first)
+    blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
+    blocks["ring_settled"] = settled_ratio(frequency, first, settled)
+    log(f"ring wake in band {first}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
+        f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+
+    band = plan_band(frequency[:, MID] * blocks["ring_settled"], n, side)
+    if band != first:
+        log(f"band {band} is {side} the target once settled, band {first} was on the table")
+    runner.submit(("ring", band), 0, ring_row_run, setup, grid, band)
+    blocks["ring"] = merge_row(frequency, band, runner.result(("ring", band)))
+    log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
+    return blocks, band
+
+
 def lock_values(band, code, n, release, stop, probe, step="20p"):
     p, s = DIVIDES[n]
     falling = WAKE_EDGE + T_REF / 2 + math.floor((release - WAKE_EDGE - T_REF / 2) / T_REF + 1) * T_REF
@@ -1236,7 +1291,22 @@ def locked_ratio(out_edges, ref_edges, start, stop):
     return measure.frequency(out_edges, start, stop) / measure.frequency(ref_edges, start, stop)
 
 
-def analyse(setup, path, n):
+def settled_drift(errors):
+    """Slope of a line fitted to the errors, in seconds a cycle."""
+    errors = measure._series(errors, "errors", 2)
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+
+
+def relock_or_never(times, errors, standby_exit):
+    """Relock from standby exit by the model's rule, or NEVER_NS."""
+    try:
+        return measure.relock_time(times, errors, standby_exit, 100e-12, JUDGE_CYCLES) * 1e9
+    except measure.MeasureError as error:
+        log(f"relock: {error}")
+        return NEVER_NS
+
+
+def analyse(setup, path, n, standby_exit=STANDBY_EXIT):
     table = measure.read_wrdata(path)
     time_axis = measure.column(table, "time")
     half = setup.vdd / 2
@@ -1253,13 +1323,19 @@ def analyse(setup, path, n):
         for instant, value, level in zip(paired, error, vctl):
             handle.write(f"{instant * 1e9:.4f},{value * 1e12:.3f},{level:.5f}\n")
 
+    # The spur is read over the judged cycles, and flagged where the error
+    # still drifts there, because a settling tail reads as a spur.
     start, stop = paired[-JUDGE_CYCLES], paired[-1]
     locked = out[(out >= start) & (out <= stop)]
     ratio = locked_ratio(out, ref, start, stop)
+    drift = settled_drift(error[-JUDGE_CYCLES:])
     return {
         "lock_ps": measure.worst_abs(error[-JUDGE_CYCLES:]) * 1e12,
         "start_ps": abs(error[0]) * 1e12,
         "spur_dbc": measure.spur_dbc(locked, F_REF),
+        "spur_settled": 1 if abs(drift) < SETTLED_DRIFT else 0,
+        "drift_ps": drift * 1e12,
+        "relock_ns": relock_or_never(paired, error, standby_exit),
         "power_mw": measure.mean_power(time_axis, measure.column(table, "i(vdd)"), setup.vdd, start, stop) * 1e3,
         "ratio": ratio,
         "ratio_error": ratio - n,
@@ -1269,7 +1345,7 @@ def analyse(setup, path, n):
 def lock(setup, band, code, n, sign):
     """Probe the release, then run the wake to lock on transistors. The line
     that states the release is returned for the log."""
-    stop = WAKE_EDGE + RELOCK_LIMIT + (JUDGE_CYCLES + 0.5) * T_REF
+    stop = lock_stop()
     release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
     probe_stop = release + 2.1 * T_REF + 5e-9
     output = run(setup, "lock", lock_values(band, code, n, release, probe_stop, True), tag="probe")
@@ -1346,14 +1422,15 @@ def origin_line(entry, corner):
 
 
 def loop_entry(setup, runner):
-    n, sign = LOCK_PLAN[setup.corner]
+    n, side, sign = LOCK_PLAN[setup.corner]
 
     # The agreement run holds one band and one pump code and reads the filter
     # fit at mid-rail, so only those are simulated. The probe and the lock
     # run start as soon as the band and the code are known.
     start_tables(setup, runner, [0.5])
-    blocks = ring_blocks(setup, runner, [n * F_REF], n, row_only=True)
-    band, code, saturated = calibrate(blocks["ring"] * blocks["ring_settled"], n)
+    blocks, band = loop_ring(setup, runner, n, side)
+    frequency = blocks["ring"] * blocks["ring_settled"]
+    code, saturated = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
     if saturated:
         raise RunError(f"calibration: icp saturates at code {code} in band {band}")
     runner.submit("lock", 0, lock, setup, band, code, n, sign)
@@ -1362,7 +1439,8 @@ def loop_entry(setup, runner):
 
     pump_blocks(runner, blocks, [code], fill=False)
     table_blocks(runner, blocks)
-    log(f"N{n}: band {band}, icp {code} by the calibration rule")
+    log(f"N{n}: band {band} ({frequency[band, MID] / (n * F_REF) - 1:+.2%} at mid-rail), icp {code} "
+        "by the calibration rule")
     timing_blocks(runner, blocks, code)
     params = os.path.join(setup.folder, "params.txt")
     with open(params, "w") as handle:
@@ -1374,10 +1452,31 @@ def loop_entry(setup, runner):
                                                  if key not in ("t_preset", "t_first_fdiv")})
     plusargs["vctl0"] = f"{vctl0:.6f}"
     figures, model_errors = align_model(setup.folder, params, plusargs, times["t_first_fdiv"])
-    results["agree_pct"] = agreement(paired, error, model_errors[:, 0] * 1e-9, model_errors[:, 1] * 1e-12)
+    model_times, model_values = model_errors[:, 0] * 1e-9, model_errors[:, 1] * 1e-12
+    results["agree_pct"] = agreement(paired, error, model_times, model_values)
+    results["model_relock_ns"] = relock_or_never(model_times, model_values, STANDBY_EXIT)
     results["model_assert_failures"] = figures["assert_failures"]
+    log(f"relock from standby exit at {STANDBY_EXIT * 1e9:.0f} ns: {results['relock_ns']:.0f} ns on transistors, "
+        f"{results['model_relock_ns']:.0f} ns in the model from the same start; spur read where the error "
+        f"drifts {results['drift_ps']:+.2f} ps a cycle")
     results.update(counts)
+    results.update(deck_minutes(setup))
     return results
+
+
+def deck_minutes(setup):
+    """CPU minutes of the probe, the wake run and the block tables."""
+    parts = {"probe_cpu_minutes": 0.0, "lock_cpu_minutes": 0.0, "table_cpu_minutes": 0.0}
+    folder = os.path.abspath(setup.folder)
+    with decks.CPU_LOCK:
+        seconds = {work: value for work, value in decks.CPU_SECONDS.items()
+                   if os.path.dirname(work) == folder}
+    for work, value in seconds.items():
+        tag = os.path.basename(work)
+        part = {"probe": "probe_cpu_minutes", "lock": "lock_cpu_minutes"}.get(tag, "table_cpu_minutes")
+        parts[part] += value / 60
+        log(f"deck {tag}: {value / 60:.2f} CPU minutes")
+    return parts
 
 
 def pump_picks(frequency):

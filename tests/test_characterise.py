@@ -595,6 +595,115 @@ def test_run_counts():
         characterise.run_counts("")
 
 
+def wake_file(path, errors, n=20, vdd=1.8, current=-2e-3, step=5e-12):
+    """wrdata of a wake run: ref from 10 ns, fdiv lagging ref by errors[k]
+    at edge k, and out at n times fdiv's rate with its edges evenly between
+    fdiv's. Square waves with 20 ps edges."""
+    cycles = len(errors)
+    ref = 10e-9 + np.arange(cycles) * characterise.T_REF
+    fdiv = ref + np.asarray(errors)
+    out = np.concatenate([edge + np.arange(n) * (following - edge) / n
+                          for edge, following in zip(fdiv[:-1], fdiv[1:])])
+    time = np.arange(0, ref[-1] + 5e-9, step)
+
+    def wave(edges, high):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level += np.clip((time - edge) / 20e-12, 0, 1)
+            level -= np.clip((time - edge - high) / 20e-12, 0, 1)
+        return vdd * level
+
+    with open(path, "w") as handle:
+        handle.write("time v(ref) v(fdiv) v(out) v(xcore.vctl) i(vdd)\n")
+        for row in zip(time, wave(ref, 10e-9), wave(fdiv, 4e-9), wave(out, 0.4e-9)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + f" 0.9 {current:.6e}\n")
+
+
+def wake_errors(tail):
+    """1.5 ns at edge 0, 70% of it left at each edge, down to the tail."""
+    decay = 1.5e-9 * 0.7 ** np.arange(40)
+    return np.concatenate([decay[decay > 150e-12], tail])
+
+
+def test_analyse_settled_run(tmp_path):
+    errors = wake_errors(np.full(16, 30e-12))
+    wake_file(tmp_path / "lock.txt", errors)
+    setup = characterise.Setup("h", "c", str(tmp_path), 1.8, "tt")
+    results, paired, error, vctl0 = characterise.analyse(setup, str(tmp_path / "lock.txt"), 20)
+    assert error == pytest.approx(errors, abs=0.5e-12)
+    assert results["start_ps"] == pytest.approx(1500, abs=0.5)
+    assert results["lock_ps"] == pytest.approx(30, abs=0.5)
+    assert results["spur_settled"] == 1 and abs(results["drift_ps"]) < 0.1
+    assert results["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert results["ratio_error"] == pytest.approx(0, abs=1e-4)
+    # first cycle inside 100 ps is the first of the tail; standby exit three cycles before edge 0
+    first = np.count_nonzero(errors > 100e-12)
+    assert results["relock_ns"] == pytest.approx((first + 3) * 20, abs=0.02)
+    assert vctl0 == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_analyse_drifting_tail(tmp_path, sign):
+    # 3 ps a cycle over the judged cycles, within 100 ps throughout
+    errors = wake_errors(sign * (90e-12 - 3e-12 * np.arange(16)))
+    wake_file(tmp_path / "lock.txt", errors)
+    setup = characterise.Setup("h", "c", str(tmp_path), 1.8, "tt")
+    results = characterise.analyse(setup, str(tmp_path / "lock.txt"), 20)[0]
+    assert results["spur_settled"] == 0
+    assert results["drift_ps"] == pytest.approx(-3 * sign, abs=0.05)
+    assert results["lock_ps"] == pytest.approx(90 - 3 * 6, abs=0.5)
+
+
+def test_analyse_never_relocks(tmp_path):
+    # the last error leaves 100 ps, so no cycle holds to the end
+    errors = wake_errors(np.concatenate([np.full(15, 30e-12), [150e-12]]))
+    wake_file(tmp_path / "lock.txt", errors)
+    setup = characterise.Setup("h", "c", str(tmp_path), 1.8, "tt")
+    results = characterise.analyse(setup, str(tmp_path / "lock.txt"), 20)[0]
+    assert results["relock_ns"] == characterise.NEVER_NS
+
+
+def test_analyse_garbled(tmp_path):
+    setup = characterise.Setup("h", "c", str(tmp_path), 1.8, "tt")
+    with pytest.raises(measure.MeasureError):
+        characterise.analyse(setup, str(tmp_path / "missing.txt"), 20)
+    wake_file(tmp_path / "lock.txt", wake_errors(np.full(16, 30e-12)))
+    lines = (tmp_path / "lock.txt").read_text().splitlines()
+    (tmp_path / "cut.txt").write_text("\n".join([lines[0].replace("v(out) ", "")] + lines[1:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        characterise.analyse(setup, str(tmp_path / "cut.txt"), 20)
+    wake_file(tmp_path / "short.txt", wake_errors(np.full(2, 30e-12))[-8:])
+    with pytest.raises(RunError):
+        characterise.analyse(setup, str(tmp_path / "short.txt"), 20)
+
+
+def test_settled_drift_known():
+    assert characterise.settled_drift(np.arange(10) * 2e-12) == pytest.approx(2e-12)
+    assert characterise.settled_drift(-np.arange(10) * 2e-12) == pytest.approx(-2e-12)
+    with pytest.raises(measure.MeasureError):
+        characterise.settled_drift([1e-12])
+    with pytest.raises(measure.MeasureError):
+        characterise.settled_drift([1e-12, np.nan, 0.0])
+
+
+def test_lock_stop_from_standby_exit():
+    # ref edge 0 at 10 ns, standby left 60 ns before it
+    assert characterise.STANDBY_EXIT == pytest.approx(-50e-9)
+    assert characterise.lock_stop(1e-6) == pytest.approx(1220e-9)
+    assert characterise.lock_stop(650e-9) == pytest.approx(870e-9)
+
+
+def test_deck_minutes_by_part(tmp_path, monkeypatch):
+    folder = str(tmp_path)
+    seconds = {os.path.join(folder, "probe"): 60.0, os.path.join(folder, "lock"): 600.0,
+               os.path.join(folder, "table_ring"): 30.0, os.path.join(folder, "table_pump_8_8"): 90.0,
+               os.path.join(folder + "_other", "lock"): 1000.0}
+    monkeypatch.setattr(characterise.decks, "CPU_SECONDS", seconds)
+    parts = characterise.deck_minutes(characterise.Setup("h", "c", folder, 1.8, "tt"))
+    assert parts == {"probe_cpu_minutes": pytest.approx(1.0), "lock_cpu_minutes": pytest.approx(10.0),
+                     "table_cpu_minutes": pytest.approx(2.0)}
+
+
 def test_agreement_known():
     times = np.arange(10) * 20e-9
     transistor = np.linspace(2e-9, 0, 10)
@@ -897,30 +1006,48 @@ def test_align_model_gives_up(monkeypatch):
 
 
 def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
-    # band 16 sits on 1.0 GHz at N = 20; the lock run starts before the tables end
+    # the plan at tt wakes the band above 1.0 GHz; band 16 sits on it in the
+    # table, but the settled ring is 1% slow, which leaves band 17 above
     ring = np.outer(LADDER, np.linspace(0.8, 1.2, 9))
-    seen = {"pump": []}
+    monkeypatch.setitem(characterise.LOCK_PLAN, "tt", (20, "above", 1))
+    seen = {"pump": [], "rows": []}
     tables_done = threading.Event()
 
-    def blocks(setup, jobs, targets, wake_n, row_only):
-        seen["wake_n"], seen["row_only"] = wake_n, row_only
-        return {"ring": ring, "ring_settled": 1.0, "preset": {"taps": [0.81, 0.9, 0.99]}}
+    def wake(setup, band):
+        seen["wake"] = band
+        return np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.99 * ring[band, characterise.MID]
+
+    def row(setup, grid, band):
+        seen["rows"].append(band)
+        table = np.zeros_like(ring)
+        table[band] = ring[band]
+        return table
 
     def lock(setup, band, code, n, sign):
+        seen["lock"] = (band, code, n, sign)
         seen["lock_started_early"] = not tables_done.is_set()
-        return ({"lock_ps": 10.0}, np.array([100e-9, 120e-9]), np.array([1000e-12, 50e-12]), 0.9,
-                {"t_first_fdiv": 101e-9, "t_release": 60e-9}, {"lock_points": 1, "lock_iterations": 2}, "release")
+        return ({"lock_ps": 10.0, "relock_ns": 700.0, "drift_ps": 0.2}, np.array([100e-9, 120e-9]),
+                np.array([1000e-12, 50e-12]), 0.9, {"t_first_fdiv": 101e-9, "t_release": 60e-9},
+                {"lock_points": 1, "lock_iterations": 2}, "release")
 
     def model(folder, params, plusargs, first_fdiv):
         seen["plusargs"] = plusargs
-        return {"assert_failures": 0}, np.array([[100.0, 1000.0, 0.9], [120.0, 100.0, 0.9]])
+        times = 100.0 + 20 * np.arange(60)
+        errors = np.where(np.arange(60) < 30, 150.0, 50.0)
+        errors[0] = 1000.0
+        return {"assert_failures": 0}, np.column_stack([times, errors, np.full(60, 0.9)])
 
     def table(jobs, found):
         jobs.result("lock")
         tables_done.set()
 
-    monkeypatch.setattr(characterise, "start_tables", lambda setup, jobs, fractions: seen.update(fractions=fractions))
-    monkeypatch.setattr(characterise, "ring_blocks", blocks)
+    tables(monkeypatch, wake)
+    mids = np.zeros_like(ring)
+    mids[:, characterise.MID] = ring[:, characterise.MID]
+    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: mids)
+    monkeypatch.setattr(characterise, "ring_row_run", row)
+    monkeypatch.setattr(characterise, "start_tables", lambda setup, jobs, fractions: (
+        seen.update(fractions=fractions), jobs.submit("preset", 0, lambda: {"taps": [0.81, 0.9, 0.99]})))
     monkeypatch.setattr(characterise, "pump_table", lambda setup, first, last: seen["pump"].append((first, last)))
     monkeypatch.setattr(characterise, "pump_blocks", lambda jobs, found, codes, fill: seen.update(fill=fill))
     monkeypatch.setattr(characterise, "table_blocks", table)
@@ -931,12 +1058,37 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
     monkeypatch.setattr(characterise, "align_model", model)
     results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"), runner)
     code = seen["timing"]
-    assert seen["wake_n"] == 20 and seen["row_only"] is True
+    assert seen["wake"] == 16 and seen["rows"] == [17]
+    assert seen["lock"] == (17, code, 20, 1)
+    assert code == characterise.gain_code(0.99 * ring[17, 3], 0.99 * ring[17, 5], 20)[0]
     assert seen["pump"] == [(code, code)]
     assert seen["fractions"] == [0.5] and seen["fill"] is False
     assert seen["lock_started_early"]
-    assert seen["plusargs"]["band"] == 16 and seen["plusargs"]["icp"] == code
-    assert results["agree_pct"] == pytest.approx(5.0)
+    assert seen["plusargs"]["band"] == 17 and seen["plusargs"]["icp"] == code
+    assert results["agree_pct"] == pytest.approx(10.0)
+    # the model settles at 700 ns, three reference cycles after standby exit at -50 ns
+    assert results["model_relock_ns"] == pytest.approx(750.0)
+    assert results["relock_ns"] == 700.0
+
+
+def test_plan_band_both_sides():
+    mids = 1e9 * np.array([0.90, 0.95, 0.99, 1.02, 1.06])
+    assert characterise.plan_band(mids, 20, "below") == 2
+    assert characterise.plan_band(mids, 20, "above") == 3
+    assert characterise.plan_band(mids[::-1], 20, "below") == 2
+    assert characterise.plan_band(mids[::-1], 20, "above") == 1
+    with pytest.raises(RunError):
+        characterise.plan_band(mids, 22, "above")
+    with pytest.raises(RunError):
+        characterise.plan_band(mids, 20, "nearest")
+
+
+def test_lock_plan_covers_the_corners():
+    assert set(characterise.LOCK_PLAN) == {"tt", "ss_hot", "ff_cold"}
+    signs = [sign for _, _, sign in characterise.LOCK_PLAN.values()]
+    assert sorted(signs) == [-1, 1, 1]
+    for n, side, _ in characterise.LOCK_PLAN.values():
+        assert n in characterise.DIVIDES and side in ("below", "above")
 
 
 # ---- runner -----------------------------------------------------------------
