@@ -1275,10 +1275,9 @@ def nominal_sequence(stop, boost_cycles):
 
 # ---- lock run -------------------------------------------------------------------
 
-# A stby fall just after a ref edge reaches the state machine through two
-# flip-flops, so en_vco follows at the third edge (k = 0).
-STANDBY_SYNC = 3
-STANDBY_EXIT = WAKE_EDGE - STANDBY_SYNC * T_REF
+# stby falls at the logic's pin just after the ref edge STBY_CYCLES before
+# the wake run's edge k = 0
+STANDBY_EXIT = WAKE_EDGE - STBY_CYCLES * T_REF
 
 # The wake run lasts the relock it is designed for, from standby exit, and
 # the judged cycles with a margin.
@@ -1322,9 +1321,16 @@ def loop_ring(setup, runner, n, side):
     band = plan_band(frequency[:, MID] * blocks["ring_settled"], n, side)
     if band != first:
         log(f"band {band} is {side} the target once settled, band {first} was on the table")
+    outer_grid = ring_grid(setup.vdd, blocks["preset"]["taps"], OUTER)
     runner.submit(("ring", band), 0, ring_row_run, setup, grid, band)
+    runner.submit(("ring_outer", band), 0, ring_outer_run, setup, outer_grid, band)
     blocks["ring"] = merge_row(frequency, band, runner.result(("ring", band)))
-    log(f"ring band {band} over the grid (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring"][band]))
+    found = runner.result(("ring_outer", band))
+    if np.any(np.delete(found, band, axis=0) != 0):
+        raise RunError(f"ring: the outer run of band {band} gave other bands")
+    blocks["ring_wide_vctl"], blocks["ring_wide"] = wide_table(grid, blocks["ring"], outer_grid, {band: found[band]})
+    log(f"ring band {band} from 0.05 to 0.95 VDD (GHz): "
+        + " ".join(f"{value / 1e9:.4f}" for value in blocks["ring_wide"][band]))
     return blocks, band
 
 
@@ -1582,22 +1588,18 @@ def loop_entry(setup, runner):
         f"{results['model_relock_ns']:.0f} ns in the model from the same start; spur read where the error "
         f"drifts {results['drift_ps']:+.2f} ps a cycle")
     results.update(counts)
-    results.update(deck_minutes(setup))
+    results.update(loop_minutes(setup.folder))
     return results
 
 
-def deck_minutes(setup):
+def loop_minutes(folder, seconds=None):
     """CPU minutes of the probe, the wake run and the block tables."""
-    parts = {"probe_cpu_minutes": 0.0, "lock_cpu_minutes": 0.0, "table_cpu_minutes": 0.0}
-    folder = os.path.abspath(setup.folder)
     with decks.CPU_LOCK:
-        seconds = {work: value for work, value in decks.CPU_SECONDS.items()
-                   if os.path.dirname(work) == folder}
-    for work, value in seconds.items():
-        tag = os.path.basename(work)
-        part = {"probe": "probe_cpu_minutes", "lock": "lock_cpu_minutes"}.get(tag, "table_cpu_minutes")
-        parts[part] += value / 60
-        log(f"deck {tag}: {value / 60:.2f} CPU minutes")
+        kinds = deck_minutes(folder, dict(decks.CPU_SECONDS if seconds is None else seconds))
+    parts = {"probe_cpu_minutes": 0.0, "lock_cpu_minutes": 0.0, "table_cpu_minutes": 0.0}
+    for kind, (count, minutes) in kinds.items():
+        parts[{"probe": "probe_cpu_minutes", "lock": "lock_cpu_minutes"}.get(kind, "table_cpu_minutes")] += minutes
+        log(f"deck {kind}: {minutes:.2f} CPU minutes in {count}")
     return parts
 
 

@@ -718,13 +718,12 @@ def test_lock_stop_from_standby_exit():
     assert characterise.lock_stop(650e-9) == pytest.approx(870e-9)
 
 
-def test_deck_minutes_by_part(tmp_path, monkeypatch):
+def test_loop_minutes_by_part(tmp_path):
     folder = str(tmp_path)
     seconds = {os.path.join(folder, "probe"): 60.0, os.path.join(folder, "lock"): 600.0,
                os.path.join(folder, "table_ring"): 30.0, os.path.join(folder, "table_pump_8_8"): 90.0,
                os.path.join(folder + "_other", "lock"): 1000.0}
-    monkeypatch.setattr(characterise.decks, "CPU_SECONDS", seconds)
-    parts = characterise.deck_minutes(characterise.Setup("h", "c", folder, 1.8, "tt"))
+    parts = characterise.loop_minutes(folder, seconds)
     assert parts == {"probe_cpu_minutes": pytest.approx(1.0), "lock_cpu_minutes": pytest.approx(10.0),
                      "table_cpu_minutes": pytest.approx(2.0)}
 
@@ -1073,6 +1072,7 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
     mids[:, characterise.MID] = ring[:, characterise.MID]
     monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: mids)
     monkeypatch.setattr(characterise, "ring_row_run", row)
+    outer_rows(monkeypatch, ring, seen)
     monkeypatch.setattr(characterise, "start_tables", lambda setup, jobs, fractions: (
         seen.update(fractions=fractions), jobs.submit("preset", 0, lambda: {"taps": [0.81, 0.9, 0.99]})))
     monkeypatch.setattr(characterise, "pump_table", lambda setup, first, last: seen["pump"].append((first, last)))
@@ -1080,13 +1080,14 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
     monkeypatch.setattr(characterise, "table_blocks", table)
     monkeypatch.setattr(characterise, "start_timing", lambda setup, jobs, found, code: None)
     monkeypatch.setattr(characterise, "timing_blocks", lambda jobs, found, code: seen.update(timing=code))
-    monkeypatch.setattr(characterise, "parameter_text", lambda *args: "corner tt\n")
+    monkeypatch.setattr(characterise, "parameter_text", lambda *args: seen.update(blocks=args[0]) or "corner tt\n")
     monkeypatch.setattr(characterise, "lock", lock)
     monkeypatch.setattr(characterise, "align_model", model)
     results = characterise.loop_entry(characterise.Setup("h", "c", str(tmp_path), 1.8, "tt"), runner)
     code = seen["timing"]
-    assert seen["wake"] == 16 and seen["rows"] == [17]
+    assert seen["wake"] == 16 and seen["rows"] == [17] and seen["outer"] == [17]
     assert seen["lock"] == (17, code, 20, 1)
+    assert characterise.full_bands(seen["blocks"]["ring_wide"]) == [17]
     assert code == characterise.gain_code(0.99 * ring[17, 3], 0.99 * ring[17, 5], 20)[0]
     assert seen["pump"] == [(code, code)]
     assert seen["fractions"] == [0.5] and seen["fill"] is False
