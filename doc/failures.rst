@@ -212,6 +212,24 @@ Each note gives what failed, its cause and the fix.
   of the spec rows, and in the next run the ring bench took 395 to 417 s and the loop job at
   ff_cold started at 395 s (two runs of ``.ci/run`` on clean clones).
 
+* The wake runs had run the band nearest each target (bands 22, 31 and 3), so no transistor run
+  covered the model's worst relock. The bench now wakes that case at every corner. At ss_hot
+  (N = 18, band 27, +3.63% once the ring settles, code 12, ``fdiv`` leading by 1637 ps) the
+  transistors relock 1060 ns after standby exit, as the model does from the same start, which
+  misses the 1 µs relock. The error came within 100 ps 860 ns after standby exit, and the
+  boost-off kick took it to −251 ps 100 ns later. The kick and the boost length are open in the
+  pump, filter and logic, and the +3.6% pull-in alone misses the 650 ns aim (loop bench, ss_hot,
+  schematic).
+* The ss_hot spur had been read on a settling tail, where the error drifted from −62 to −32 ps
+  over the judged cycles. The bench now fits a line to the judged errors and prints
+  ``spur_settled = 0`` where it moves by 1 ps a cycle or more. On the new ss_hot case it moves
+  by 4.2 ps a cycle and the spur reads −43.4 dBc, so the settled spur at ss_hot is not known.
+* The model agreed within 51.3% with the ss_hot case above, against 27.1% in band 31. The model
+  corrected the early boosted cycles up to 840 ps ahead of the transistors (at the ninth), with its
+  vctl at 0.10 V against 0.31 V during the first pulse. With the pump's capacitance at vctl and the
+  band's ring row from 0.05 to 0.95·VDD in the model, the same run gives 24.1% (loop bench,
+  ss_hot, schematic, attempt 4 in ``signoff/attempts/agreement.md``).
+
 7. Wake bench
 =============
 
