@@ -196,43 +196,91 @@ of the pump (section 4.2). The boosted margin is printed and has no row.
 --------------------------------
 
 The loop bench (``python3 model/characterise.py loop``) runs the whole loop on transistors as a
-wake from standby. The band and pump code come from the calibration rule, vctl is preset to
-mid-rail by the filter's own ladder and released, and the release group is placed so that the first
-detector error is at least 1.2 ns. The reference leads at tt and ff_cold and ``fdiv`` leads at
-ss_hot. The run lasts 1 µs plus ten reference cycles after the wake edge. Its figures are listed
-below, all from the schematic.
+wake from standby. At each corner it wakes the model bench's worst relock case, so that the
+transistors check the model where relock is slowest. The plan gives the divide ratio, the side of
+the target on which the band sits at mid-rail, and the sign of the start error. The band is the
+nearest one on that side of the ring's mid-rail column, scaled to the settled ring, and the pump
+code is the one that the calibration rule gives for that band. vctl is preset to mid-rail by the
+filter's own ladder and released, and the release group is placed so that the first detector error
+is at least 1.2 ns. The plan is listed below.
 
-================================= ======= ======= =======
-Quantity (loop bench)             tt      ss_hot  ff_cold
-================================= ======= ======= =======
-Divide ratio N                    20      22      18
-Band and pump code                22, 8   31, 15  3, 8
-Error at start (ps)               1255    −1938   1811
-Worst error, last 10 cycles (ps)  27.1    62.3    14.3
-Output over reference             19.9970 21.9961 17.9980
-Reference spur (dBc)              −54.5   −43.3   −63.5
-Power, buffer loaded (mW)         4.85    3.86    6.42
-Model against transistors (%)     31.5    27.1    20.7
-Newton iterations of the wake run 274027  252729  295573
-CPU time of the bench (minutes)   26.5    24.0    28.8
-================================= ======= ======= =======
+======= ===== ========== ======================================= ===========
+Corner  N     Band side  Model's worst relock from standby exit  Start
+======= ===== ========== ======================================= ===========
+tt      22    above      980 ns (band 26, +3.45%)                ref leads
+ss_hot  18    above      1060 ns (band 27, +3.56%)               fdiv leads
+ff_cold 22    above      420 ns (band 14, +1.92%)                ref leads
+======= ===== ========== ======================================= ===========
 
-The bench simulates only the tables its model comparison reads: the ring's mid-rail column and the
-picked band's row, the picked pump code and the filter at 0.5·VDD. The CPU times above come from
-the sign-off run of ``.ci/run`` with every processor busy. The same wake runs, with the same
-iteration counts, took 18.6, 16.9 and 20.0 CPU minutes in the previous sign-off run, so CPU time
-varies by up to 1.6 times with the machine and its load, and the work is bounded by the wake run's Newton iterations (goal 295,000, missed by
-0.2% at ff_cold and listed in ``signoff/pending``).
+The relock figures come from the model bench (``make bench BENCH=model``) with the model's pump
+capacitance and wide ring rows, as in section 4.1. At tt all six cases relock at 980 ns, and the
+case with the largest residual is run.
+
+``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
+(k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
+timed from there. The bench reads it from the detector errors by the model's rule, as the first
+cycle within 100 ps that holds to the end of the run for at least 10 cycles, and reads the model's
+relock from the same start in the same way. The run lasts 1 µs from standby exit, the relock
+limit, plus 13.5 reference cycles for the ten judged cycles and a margin, and so ends 1.21 µs
+after the wake edge. It is shortened once the model's worst relock comes to the 650 ns aim.
+
+The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
+bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
+error moves by less than 1 ps a cycle. The figures are listed below, all from the schematic.
+
+==================================== ============= ============= =============
+Quantity (loop bench)                tt            ss_hot        ff_cold
+==================================== ============= ============= =============
+Divide ratio N                       22            18            22
+Band, residual once settled          26, +3.36%    27, +3.63%    14, +1.90%
+Pump code                            8             12            8
+Error at start (ps)                  1525          −1637         1471
+Relock from standby exit (ns)        980           1060          980
+Model's relock, same start (ns)      980           1060          520
+Worst error, last 10 cycles (ps)     14.1          72.1          13.8
+Error drift, last 10 cycles (ps)     +0.89         +4.22         +1.24
+Reference spur (dBc)                 −57.8         −43.4         −59.5
+Spur settled                         yes           no            no
+Output over reference                21.9986       17.9958       21.9984
+Power, buffer loaded (mW)            4.75          3.61          6.50
+Model against transistors (%)        19.8          24.1          12.9
+Newton iterations of the wake run    281200        248632        307834
+CPU minutes of the wake run          11.21         8.28          11.94
+CPU minutes of the probe             0.89          0.59          1.06
+CPU minutes of the block tables      2.39          2.15          3.30
+CPU minutes of the bench             14.5          11.1          16.3
+==================================== ============= ============= =============
+
+The figures come from one ``signoff sim`` run of the loop bench at each corner, on a machine
+shared with other jobs. CPU time varies with the machine's load (the wake runs of the previous
+plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0 to 28.8 in the next), so
+the work is bounded by the wake run's Newton iterations. Their goal of 295,000 is missed by 4.3%
+at ff_cold, where the 1.1 GHz wake takes more steps than the former N = 18 case, and the miss is
+listed in ``signoff/pending``. The wake run takes about three quarters of the bench, the probe 5
+to 7% and the block tables 16 to 20%. None of them can be cut without cost. The probe spans one
+reference cycle of release candidates and N ring cycles, the least that always holds a start of
+the planned sign, every table feeds the model's comparison, and the wake run keeps its 20 ps step
+(section 6 of the failure notes).
+
+At ss_hot the error still moves by 4.2 ps a cycle over the judged cycles (−72 to −32 ps), so
+−43.4 dBc is the settling tail and the settled spur is not known from this run. At ff_cold the
+error rises from 1 to 14 ps over the same cycles after the boost-off kick and is flat over the
+last five, so the slope reads 1.24 ps a cycle.
 
 When boost falls, 40 cycles after the wake edge, the pump puts extra charge on vctl, 15.1 fC at the
-edge and 15.5 fC with the next pulses at tt (16.9 and 33.3 fC at ss_hot, model bench tables). The
-detector error jumps by a few hundred picoseconds and needs about 100 ns to come back within
-100 ps, which sets the relock figures of section 4.1. The kick is visible in
+edge and 15.5 fC with the next pulses at tt (16.8 and 33.4 fC at ss_hot, loop bench tables). The
+detector error jumps from −53 to −182 ps at tt, from −83 to −251 ps at ss_hot and from −43 to
+−130 ps at ff_cold, and needs about 100 ns to come back within 100 ps, which sets every relock
+figure on transistors. Before the kick the error had come within 100 ps 700 ns after standby exit
+at tt and 860 ns at ss_hot, so at ss_hot the slow pull-in of the +3.6% residual misses the 650 ns
+aim even without the kick. At ff_cold the transistors hold a static error of −43 ps while boosted,
+where the model settles to 0, so the same kick leaves the model within 100 ps and its relock reads
+520 ns against 980 ns on transistors. The kick is visible in
 ``doc/lock_transient.png``.
 
 .. figure:: lock_transient.png
 
-   Wake from standby to lock at tt, N = 20 (loop bench, schematic netlists).
+   Wake from standby to lock at tt, N = 22 (loop bench, schematic netlists).
 
 4.3 Ring
 --------

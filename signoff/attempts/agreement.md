@@ -9,6 +9,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 1 | Model with measured ring, pump, filter, detector and divider tables | 20.8 | 34.8 | 17.7 | loop bench, ring before its converter was scaled |
 | 2 | Ring table scaled to the ring's settled frequency in the wake run, and the pump's boost-off charge added, both measured by hand from block runs | 6.9 | 10.1 | not run | scratch rerun of the model against the saved transistor runs of attempt 1 |
 | 3 | The loop bench measures the settled frequency and the boost-off charge itself (`table_wake.sp`, `table_boost_off.sp`) | 30.3 | 23.0 | 29.2 | loop bench on the committed sheets |
+| 4 | The model's pump loads vctl with its measured capacitance while it drives (`table_pump_cap.sp`), and the wake band's ring row runs from 0.05 to 0.95·VDD; each corner wakes the model's worst relock case | 19.8 | 24.1 | 12.9 | loop bench, one `signoff sim` run a corner, schematic |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled
@@ -37,3 +38,18 @@ filter does not have. The up branch was tried once as an extra C2 (attempt 1's s
 branch is not measured. The model now takes the pump current to zero at the rails past the table's
 grid, which clears the rail assertion at ff_cold and gives 31.5% at tt, 27.1% at ss_hot and 20.7%
 at ff_cold (loop bench in the sign-off run of `.ci/run`, schematic).
+
+Attempt 4 changes the case as well as the model. Each corner now wakes the model bench's worst
+relock case: N = 22 in band 26 (+3.36% residual once the ring settles) at tt, N = 18 in band 27
+(+3.63%, `fdiv` leading) at ss_hot and N = 22 in band 14 (+1.92%) at ff_cold.
+On the ss_hot case the model of attempt 3 gives 51.3%, because it corrected the early
+boosted cycles up to 840 ps ahead of the transistors (at the ninth), with its vctl at 0.10 V against
+0.31 V in the first pulse. The pump's capacitance and the wide ring row bring that to 24.1%. The
+worst cycle is still an early boosted one (the eighth, model −1047 ps against −1442 ps on
+transistors). The transistors hold the start error between −1620 and −1662 ps for five cycles,
+while the model starts to correct at the third. From the boost-off kick on, the two runs agree
+within 60 ps, and both relock 1060 ns after standby exit. At tt and ff_cold the method meets the
+row, with 19.8% and 12.9%. At ff_cold the transistors hold −43 ps of static error while boosted
+where the model settles to 0, so the boost-off kick takes the transistors to −130 ps and the
+model only to −91 ps, and the transistors relock at 980 ns against the model's 520 ns from the
+same start. The boosted static error is not modelled.
