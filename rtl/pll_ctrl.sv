@@ -66,7 +66,7 @@ module pll_ctrl (
   localparam logic [7:0] SETTLE_DEFAULT = 8'd32;
   localparam logic [3:0] TOL_DEFAULT    = 4'd3;
   localparam logic [3:0] LOL_DEFAULT    = 4'd2;
-  localparam logic [7:0] BOOST_DEFAULT  = 8'd40;
+  localparam logic [7:0] BOOST_DEFAULT  = 8'd36;
   localparam logic [3:0] WAKE_DEFAULT   = 4'd2;
 
   // Windows allowed from the loop close to lock. Every close of the logic

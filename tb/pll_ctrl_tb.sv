@@ -685,11 +685,9 @@ module ctrl_harness #(
                      (boost_on - exit + 1) / PERIOD, (boost_off - exit + 1) / PERIOD, boost_length));
     if (loop.model.cycles - pairs_before < 100)
       fail($sformatf("%s: only %0d detector pairs after wake", what, loop.model.cycles - pairs_before));
-    // The relock limit is judged by the model bench. Here the error must
-    // settle and stay under 100 ps for the last microsecond observed.
     $display("%s: relock %0.0f ns after stby fell (boost %0d cycles)", label, (last_bad - exit) / 1000.0,
              boost_length);
-    if (last_bad - exit > 2e6)
+    if (last_bad - exit > 1e6)
       fail($sformatf("%s: detector error above 100 ps until %0.0f ns after stby fell", what,
                      (last_bad - exit) / 1000.0));
 
