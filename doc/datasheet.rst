@@ -535,9 +535,11 @@ A 500 ps phase step from lock agrees with a linear sampled third-order loop to 0
 and the integration agrees with a 5 ps step to 0.1 ps (model, synthetic parameter set,
 ``tests/test_model.py``). Against the transistor wake runs of the loop bench the worst difference
 in detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% at ff_cold without
-the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. The rest at tt is the charge
-deficit of long boosted pulses, and at ss_hot a static offset of about 60 ps between model and
-transistors, neither of which is modelled.
+the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. The loop bench then moved to
+the current sheets and read 31.5, 27.1 and 20.7%, most of it the charge that long boosted pulses
+leave on the pump's own nodes. With the pump capacitance and the wide ring rows above, the same
+bench gives 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold (``make bench BENCH=loop`` at each
+corner on this revision, model against the schematic).
 
 6.1 Boost length
 ----------------

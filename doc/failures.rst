@@ -347,6 +347,13 @@ Each note gives what failed, its cause and the fix.
   end and then recovers from the boost-off kick, so no boost length meets the row there while the
   kick stays (1020 ns at 32 cycles, ``make boost-sweep``). Open until the kick is removed from the
   pump and filter; with it at zero the worst is 780 ns.
+* The model still corrected the first boosted cycles faster than the transistors (agreement 31.5%
+  at tt, 27.1% at ss_hot, 20.7% at ff_cold). The nodes behind the pump's conducting switch follow
+  vctl and are handed to the replica when it opens, so they keep part of each pulse's charge, and
+  the wide pulses take vctl past the ring table, where the model held the ring flat. The model
+  now adds the measured capacitance behind each switch to C2 while it conducts (255 fF for the
+  boosted up branch at mid-rail at tt) and runs its bands from 0.05 to 0.95·VDD. The loop bench
+  gives 7.0, 12.2 and 7.6%.
 * With the kick at zero the worst relock was still 780 ns at ss_hot, 250 ns above the aim. The
   boosted pulses of the +3.56% case drive 4·Icp·R/2 = 2.1 V, so vctl sits near ground for most of
   each pulse, the down current and the ring's gain fall there, and C1 discharges only through
