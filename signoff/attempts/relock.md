@@ -50,3 +50,10 @@ residual sign with the kick removed, and a boost of 35 reference cycles, the boo
 settling (25 cycles from `en_pfd` at ss_hot) and the ten cycles that judge it. With the present
 R/2 the same rule gives 44 cycles and 780 ns. Both need the circuit changes of the kick; with the
 measured kick the row is missed at ss_hot whatever the length.
+
+The loop bench's transistor wakes on this revision (schematic, 40-cycle boost, measured kick,
+start errors chosen at 1.2 ns or more) settle within 100 ps 1020 ns after `stby` at tt (N = 20,
+band 22), 1040 ns at ss_hot (N = 22, band 31) and 980 ns at ff_cold (N = 18, band 3), each read
+from its `lock_transient.csv` with the 60 ns of the synchroniser added. Each is the boost's end
+plus the kick's recovery, as in the model, which gives 980 and 1040 ns for the first two bands
+from its own smaller start errors.
