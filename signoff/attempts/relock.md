@@ -6,9 +6,10 @@ in the bands either side of each target. `stby` falls just after a reference edg
 two synchroniser flip-flops take three reference cycles (60 ns) before `en_vco` rises. Every
 figure below is the loop model (`model/model_tb.sv`) on the parameter files in `tests/cases/`,
 measured from the schematic blocks by the model bench of this branch, except attempt 1. Attempts
-3 to 12 are `model/boost_sweep.py` runs, the worst over N and residual sign at a boost of 40
-cycles, which every attempt from 4 on has outlasted. The boost-off charges are either as measured (`table_boost_off.sp`) or set to
-zero, which stands for the pump and filter once their kick is removed.
+3 to 12 are `model/boost_sweep.py` runs on those files, and from attempt 4 on each figure is the
+worst over N and residual sign at a boost of 40 cycles, which every one of them outlasts. The
+boost-off charges are either as measured (`table_boost_off.sp`) or set to zero, which stands for
+the pump and filter once their kick is removed.
 
 | Attempt | Change | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -16,7 +17,7 @@ zero, which stands for the pump and filter once their kick is removed.
 | 2 | Relock timed from `stby` (60 ns earlier), pump capacitance while it drives, ring rows of the model's bands from 0.05 to 0.95·VDD | 980 | 980 to 1060 | 260 to 420 | `make bench BENCH=model` at each corner |
 | 3 | Attempt 2 with the best boost length, 32 cycles (tt alone: 24 cycles, 780 ns) | 840 | 1020 | 420 | `make boost-sweep` |
 | 4 | Attempt 2 with the boost-off charges at zero, 40-cycle boost | 620 | 780 | 420 | `make boost-sweep` |
-| 5 | Attempt 4 with C2 1.5, 2 and 3 times larger | not run | 760, 760, 740 | not run | copies of the ss_hot file with `c2` scaled, swept by hand |
+| 5 | Attempt 4 with C2 1.5, 2 and 3 times larger, 48-cycle boost | not run | 760, 760, 740 | not run | scratch copies of the ss_hot file with `c2` scaled, through `boost_sweep.py` |
 | 6 | Attempt 4 with 9 times the normal current and R/3 in boost | not run | 540 | not run | `boost_sweep.py --boost-current-scale 2.25 --boost-resistance-ratio 3`, ss_hot file |
 | 7 | Attempt 4 with 6.25 times the current and R/2.5 in boost | not run | 620 | not run | `--boost-current-scale 1.5625 --boost-resistance-ratio 2.5`, ss_hot file |
 | 8 | Attempt 4 with R/2.5 in boost, current unchanged | 520 | 660 | 380 | `--boost-resistance-ratio 2.5` |
