@@ -6,9 +6,10 @@ in the bands either side of each target. `stby` falls just after a reference edg
 two synchroniser flip-flops take three reference cycles (60 ns) before `en_vco` rises. Every
 figure below is the loop model (`model/model_tb.sv`) on the parameter files in `tests/cases/`,
 measured from the schematic blocks by the model bench of this branch, except attempt 1. Attempts
-3 to 12 are `model/boost_sweep.py` runs, the worst over N and residual sign at a boost of 40
-cycles, which every attempt from 4 on has outlasted. The boost-off charges are either as measured (`table_boost_off.sp`) or set to
-zero, which stands for the pump and filter once their kick is removed.
+3 to 12 are `model/boost_sweep.py` runs on those files, and from attempt 4 on each figure is the
+worst over N and residual sign at a boost of 40 cycles, which every one of them outlasts. The
+boost-off charges are either as measured (`table_boost_off.sp`) or set to zero, which stands for
+the pump and filter once their kick is removed.
 
 | Attempt | Change | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -16,7 +17,7 @@ zero, which stands for the pump and filter once their kick is removed.
 | 2 | Relock timed from `stby` (60 ns earlier), pump capacitance while it drives, ring rows of the model's bands from 0.05 to 0.95·VDD | 980 | 980 to 1060 | 260 to 420 | `make bench BENCH=model` at each corner |
 | 3 | Attempt 2 with the best boost length, 32 cycles (tt alone: 24 cycles, 780 ns) | 840 | 1020 | 420 | `make boost-sweep` |
 | 4 | Attempt 2 with the boost-off charges at zero, 40-cycle boost | 620 | 780 | 420 | `make boost-sweep` |
-| 5 | Attempt 4 with C2 1.5, 2 and 3 times larger | not run | 760, 760, 740 | not run | copies of the ss_hot file with `c2` scaled, swept by hand |
+| 5 | Attempt 4 with C2 1.5, 2 and 3 times larger, 48-cycle boost | not run | 760, 760, 740 | not run | scratch copies of the ss_hot file with `c2` scaled, through `boost_sweep.py` |
 | 6 | Attempt 4 with 9 times the normal current and R/3 in boost | not run | 540 | not run | `boost_sweep.py --boost-current-scale 2.25 --boost-resistance-ratio 3`, ss_hot file |
 | 7 | Attempt 4 with 6.25 times the current and R/2.5 in boost | not run | 620 | not run | `--boost-current-scale 1.5625 --boost-resistance-ratio 2.5`, ss_hot file |
 | 8 | Attempt 4 with R/2.5 in boost, current unchanged | 520 | 660 | 380 | `--boost-resistance-ratio 2.5` |
@@ -50,3 +51,10 @@ residual sign with the kick removed, and a boost of 35 reference cycles, the boo
 settling (25 cycles from `en_pfd` at ss_hot) and the ten cycles that judge it. With the present
 R/2 the same rule gives 44 cycles and 780 ns. Both need the circuit changes of the kick; with the
 measured kick the row is missed at ss_hot whatever the length.
+
+The loop bench's transistor wakes on this revision (schematic, 40-cycle boost, measured kick,
+start errors chosen at 1.2 ns or more) settle within 100 ps 1020 ns after `stby` at tt (N = 20,
+band 22), 1040 ns at ss_hot (N = 22, band 31) and 980 ns at ff_cold (N = 18, band 3), each read
+from its `lock_transient.csv` with the 60 ns of the synchroniser added. Each is the boost's end
+plus the kick's recovery, as in the model, which gives 980 and 1040 ns for the first two bands
+from its own smaller start errors.
