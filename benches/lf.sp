@@ -22,7 +22,7 @@ xvco  vctl vss vss vss vss vss vss ibias_vco ck vdd vss vco
 
 * ---- filter alone with vctl forced, for leakage and switch resistance --------
 * A test current into the filter's inner node top (through C1's plate) gives
-* R/2 from mid to top and the whole R from top to vctl, with boost low and
+* R2 from mid to top and the whole R from top to vctl, with boost low and
 * high.
 vforce  fvctl 0 {0.5*vdd}
 vboost  fboost 0 0
@@ -59,7 +59,7 @@ save all @c.xedge3.xc1.c1[i] @c.xedge3.xc2.c1[i] @c.xedge3.c3[i]
 + @c.xedge5.xc1.c1[i] @c.xedge5.xc2.c1[i] @c.xedge5.c3[i]
 + @c.xedge7.xc1.c1[i] @c.xedge7.xc2.c1[i] @c.xedge7.c3[i]
 
-* ---- static points: leakage, then R/2 and R with boost low and high ---------
+* ---- static points: leakage, then R2 and R with boost low and high ---------
 echo "fraction leak half shorted whole boosted" > lf_static.txt
 foreach fraction 0.3 0.5 0.7
   let level = $fraction*vd

@@ -377,8 +377,9 @@ near 14·fc. That was measured with the ring's previous converter, whose gate wa
 current converter's eight gates add about 20 fF by estimate, which costs about 0.2° of the boosted
 margin at ff_cold.
 
-The boost switch (M1 and M2, lvt, 20/0.15 and 40/0.35 µm) shorts one half of R while ``boost`` is
-high. Four half-size dummies (M26 to M29), drain and source shorted and gated on the opposite
+The boost switch (M1 and M2, lvt, 20/0.15 and 40/0.35 µm) shorts R2, 0.65 of R, while ``boost``
+is high, so that R/2.75 stays in the loop. The boost sweep of section 6 chose that gear, because
+the boosted loop then settles a half-band residual fastest with the pump's four-fold current. Four half-size dummies (M26 to M29), drain and source shorted and gated on the opposite
 phase, take up the channel and overlap charge that the pair releases when boost falls. They sit
 on C1's side, because the pair holds mid and C1's plate together until the last of its devices
 opens, and its charge goes to C1 until then. Two inverters in the filter make the phases, so the
@@ -399,13 +400,13 @@ Settle to 0.55·VDD from 0.45 (ns) 862                 1225                600
 Taps 01, 10, 11 (% of VDD)        45.10, 50.09, 55.08 45.12, 50.11, 55.10 45.07, 50.07, 55.06
 Released leakage (nA)             0.007               0.820               0.007
 Leakage as static phase (ps)      0.003               0.41                0.004
-R/2 (kΩ)                          7.53                9.01                6.30
+R2, shorted in boost (kΩ)         9.74                11.66               8.14
 R, boost low (kΩ)                 15.07               18.02               12.59
-R, boost high, worst (kΩ)         7.70                9.23                6.42
-Boosted R over R, worst           0.511               0.512               0.510
+R, boost high, worst (kΩ)         5.49                6.59                4.58
+Boosted R over R, worst           0.364               0.366               0.363
 Boost switch, worst (Ω)           171                 231                 127
 Net charge at boost fall (fC)     0.08                0.23                0.08
-vctl swing at boost fall (mV)     19.2                16.1                22.5
+vctl swing at boost fall (mV)     24.5                20.5                28.7
 ================================= =================== =================== ===================
 
 Settling is to within 2 mV of the tap. The gain calibration settles 32 reference cycles before each

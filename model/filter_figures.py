@@ -19,12 +19,12 @@ T_REF        = 20e-9
 
 
 def static_figures(table):
-    """Leakage into the released filter, R/2 with and without the switch, and
+    """Leakage into the released filter, R2 with and without the switch, and
     the whole R with boost low and high.
 
     The leakage is held against the lowest pump current as the static phase
     error it would cause, one reference period times their ratio. A switch
-    that does not lower R/2 has no resistance to print, and the boosted R
+    that does not lower R2 has no resistance to print, and the boosted R
     over R shows it.
     """
     names = ("fraction", "leak", "half", "shorted", "whole", "boosted")
@@ -32,7 +32,7 @@ def static_figures(table):
     if fraction.size < 1:
         raise MeasureError("no static points")
     if np.any(half <= 0) or np.any(shorted <= 0):
-        raise MeasureError("a test drop across R/2 is not positive")
+        raise MeasureError("a test drop across R2 is not positive")
     if np.any(whole <= 0) or np.any(boosted <= 0):
         raise MeasureError("a test drop across R is not positive")
     resistance = half / TEST_CURRENT

@@ -80,7 +80,7 @@ def test_boost_charge_sums_both_capacitors():
 
 
 def test_swapped_boost_gates():
-    # the switch conducts with boost low, so R/2 is shorted in normal running
+    # the switch conducts with boost low, so R2 is shorted in normal running
     result = filter_figures.static_figures(static(half=(0.17e-3,) * 3, shorted=(7.5e-3,) * 3,
                                                   whole=(7.67e-3,) * 3, boosted=(15e-3,) * 3))
     assert result["r_boost_ratio"] == pytest.approx(15 / 7.67)

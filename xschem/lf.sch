@@ -63,7 +63,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -100 0 0 {name=M2 L=0.35 W=40 nf=1 mult=1
 C {lab_pin.sym} 400 -100 0 0 {name=l10 lab=boost_b}
 C {lab_pin.sym} 440 -100 0 1 {name=l11 lab=vdd}
 T {M1 lvt, M2 lvt at its least L; the pair is
-3% of R/2 at ss, 1.71 V, -40 C} 160 80 0 0 0.2 0.2 {}
+2% of R2 at ss, 1.71 V, -40 C} 160 80 0 0 0.2 0.2 {}
 T {switch dummies} 200 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 240 0 0 {name=M26 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 200 240 0 0 {name=l94 lab=boost_b}
