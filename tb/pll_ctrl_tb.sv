@@ -1024,26 +1024,46 @@ module ctrl_harness #(
 
   // ---- ring moved after standby ---------------------------------------------------
 
-  // The ring comes back 1.2 times faster on the held band, beyond the band's
-  // reach, so the loop cannot lock. lol must come within two windows of the
-  // close, and the recalibration it starts must find a band that locks.
+  // The ring comes back 1.2 times slower on the held band, beyond the band's
+  // reach anywhere on the ring grid, so the loop cannot lock. lol must come
+  // within two windows of the close, and the recalibration it starts must lock
+  // in a higher band with vctl inside the control window.
+  // The case runs at N = 20 on a slower ring because the moves beyond band 25's
+  // reach at N = 22 send the search to bands 14 or 30, whose model rows hold
+  // only the mid-rail point, so the model's ring stops at the gain presets.
   // Boost is off, because a loop this far from lock has pump pulses across
   // the falling edge where boost ends, which the model cannot represent.
   task automatic ring_moved(input int n);
+    real        scale = 1.0 / 1.2;
     logic [4:0] band_held;
     realtime    close;
+    real        reach, v;
     int         count;
     bit         reached, locked;
-    string      what = "ring scaled by 1.2 after standby";
-    begin_case(what);
+    string      what = "ring 1.2 times slower after standby";
+    begin_case($sformatf("%s, divide by %0d", what, n));
     loop.model.lock_seen = 1'b0;
+    write(ADDR_DIV, div_word(n));
+    wait_state(ST_SEARCH, 4, what, reached);
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (!locked) return;
     write(ADDR_CTRL, 8'h02);
     band_held = band;
+
+    // the held band must miss the target over the whole grid
+    reach = 0.0;
+    for (int k = 0; k < ring_n; k++)
+      if (interpolate(0, band_held, ring_v[k]) * scale > reach)
+        reach = interpolate(0, band_held, ring_v[k]) * scale;
+    $display("%s: band %0d held, %0.1f MHz at most on the slower ring against %0.1f MHz", label,
+             band_held, reach / 1e6, n * file_f_ref / 1e6);
+    if (reach >= n * file_f_ref)
+      fail($sformatf("%s: band %0d reaches the target on the slower ring", what, band_held));
 
     @(negedge ref_clk);
     stby = 1'b1;
     wait_state(ST_STANDBY, 4, what, reached);
-    loop.model.ring_scale = 1.2;
+    loop.model.ring_scale = scale;
     cycles(50);
     @(negedge ref_clk);
     stby = 1'b0;
@@ -1067,10 +1087,14 @@ module ctrl_harness #(
     if (!locked) return;
     loop.model.lock_seen = 1'b1;
     report_lock_windows(what);
-    $display("%s: band %0d held, band %0d found on the faster ring", label, band_held, band);
-    if (band >= band_held)
-      fail($sformatf("%s: band %0d found, the held band was %0d", what, band, band_held));
     check_error(what);
+    v = loop.model.vctl / file_vdd;
+    $display("%s: band %0d, icp %0d found on the slower ring, vctl at %0.3f VDD in lock", label,
+             band, icp, v);
+    if (band <= band_held)
+      fail($sformatf("%s: band %0d found, the held band was %0d", what, band, band_held));
+    if (v < 0.3 || v > 0.7)
+      fail($sformatf("%s: vctl at %0.3f VDD in lock", what, v));
     write(ADDR_STATUS, 8'h02);
     expect_status(1'b1, 1'b0, 1'b0, 1'b1, what);
 
@@ -1203,7 +1227,7 @@ module ctrl_harness #(
         cold_start(18, "cold start");
         cold_start(22, "cold start");
         lock_never_comes;
-        ring_moved(22);
+        ring_moved(20);
       end
       1, 2: begin
         cold_start(20, "cold start");
