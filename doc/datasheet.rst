@@ -552,7 +552,7 @@ at the end of a window.
 
 * The carried sum reaches the lol limit (``TOL[7:4]``, two counts), locked or not. A steady error
   of 0.7% is caught after two or three windows, and a loop that cannot reach the reference at all,
-  such as a ring 1.2 times too fast for its held band, at the end of the first window.
+  such as a ring 1.2 times too slow for its held band, at the end of the first window.
 * Lock has not come within ``ACQUIRE`` windows of the close (16 by default). This catches a loop
   that hunts by a count each way, so that no window is exact and the sum stays below the limit.
 
@@ -666,12 +666,17 @@ write in standby, standby during a search, reset during calibration, a calibrati
 succeed, pump codes past either end, and, on the two-band set, the band search at eight settling
 times for each N. Two cases at tt cover a lock that does not come. In the first the logic's
 ``fdiv`` is taken over and gains an edge in one window and loses it in the next, and ``lol`` must
-come at the end of window 6 with ``ACQUIRE`` set to 6. In the second the model's ring is scaled by
-1.2 in standby (``ring_scale``), so that the held band 25 cannot come down to 1.1 GHz. ``lol`` comes at
-the end of the first window after the close, and the recalibration keeps band 19 and locks. That
-case runs with boost off, because a loop this far from lock has pump pulses across the falling
-edge where boost ends, which the model flags. A cold start expects ``cal_fail`` when the kept band misses by more than 3.25
-counts and not below 2.75 counts. Monitors check the legal output sequence on every edge. On the
+come at the end of window 6 with ``ACQUIRE`` set to 6. In the second the loop is locked at N = 20
+and the model's ring is made 1.2 times slower in standby (``ring_scale`` of 1/1.2). The held band 22
+then reaches at most 983.5 MHz anywhere from 0.05 to 0.95·VDD, against 1 GHz. ``lol`` comes at the
+end of the first window after the close, and the recalibration keeps band 27 with icp 9 and locks
+at the end of window 5 with vctl at 0.530·VDD (logic bench, model on the tt file). That case runs
+with boost off, because a loop this far from lock has pump pulses across the falling edge where
+boost ends, which the model flags. It runs at N = 20 because at N = 22 every scale that puts band
+25 beyond reach sends the search to a band whose model row holds only the mid-rail point (band 14
+for a ring 1.4 times faster, band 30 for one 1.2 times slower). The model's ring stops at the gain
+presets there, so the calibration reads no gain and the loop cannot lock. A cold start expects
+``cal_fail`` when the kept band misses by more than 3.25 counts and not below 2.75 counts. Monitors check the legal output sequence on every edge. On the
 measured files of ``make params`` the bench reports no failure, and the reset test
 (``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are listed below (logic bench,
 model on the measured files).
@@ -694,7 +699,10 @@ which can fall anywhere in one ring period, lands centred on the next ``ref`` ed
 (``benches/wake.sp``, phase sweep). The held band must also stay inside the control window over
 temperature and supply after calibration. The ring's converter compensates temperature, but a
 supply change after calibration is left to the loss-of-lock detection and a recalibration, which
-the scaled-ring case shows acting on a wake.
+the scaled-ring case shows acting on a wake. That detection only sees a ring moved beyond the held
+band's reach. With the ring 1.2 times faster at N = 22, band 25 reaches 1.1 GHz at 0.259·VDD and
+the loop locks there at the end of window 5 with no ``lol`` (logic bench, model on the tt file,
+scratch run), because the logic has no sense of vctl.
 
 6. Loop model
 =============

@@ -466,6 +466,14 @@ Each note gives what failed, its cause and the fix.
   pump drove. With the ring 1.2 times too fast the detector's pulses cross the falling edge where
   boost ends, and the logic cannot see them. The case runs with boost off. On a real wake onto a
   moved ring boost ends the same way, which costs nothing on a loop that is about to recalibrate.
+* Once the ring rows ran from 0.05 to 0.95·VDD, the scaled-ring case failed. With the ring 1.2
+  times faster, band 25 reaches 1.1 GHz at 0.259·VDD, so the loop locked there with no ``lol``.
+  Scaled beyond the band's reach, 1.4 times faster or 1.2 times slower, the recalibration kept band
+  14 or band 30, whose model rows hold only the mid-rail point. The model's ring stopped at both
+  gain presets, ΔC read 0, ``icp`` was clipped to 0 with ``cal_fail``, and every ``lol`` restarted
+  a calibration that ended the same way. The logic acted as specified. The case now runs at N = 20
+  with the ring 1.2 times slower, which leaves band 22 at most 983.5 MHz, and locks in band 27
+  (logic bench, model on the tt file).
 * Timed from ``stby`` falling just after a rising edge, the bench's ss_hot wake relocks in 1020 ns
   with the 40-cycle boost (960 ns from ``en_vco``), 820 ns with 24 cycles and 1080 ns with 8 (logic
   bench, model on the measured files). The synchroniser and W take 100 ns before the loop closes,
