@@ -676,10 +676,10 @@ boost ends, which the model flags. It runs at N = 20 because at N = 22 every sca
 25 beyond reach sends the search to a band whose model row holds only the mid-rail point (band 14
 for a ring 1.4 times faster, band 30 for one 1.2 times slower). The model's ring stops at the gain
 presets there, so the calibration reads no gain and the loop cannot lock. A cold start expects
-``cal_fail`` when the kept band misses by more than 3.25 counts and not below 2.75 counts. Monitors check the legal output sequence on every edge. On the
-measured files of ``make params`` the bench reports no failure, and the reset test
-(``tb/reset_tb.sv``) finds no unknown output. The cold-start picks are listed below (logic bench,
-model on the measured files).
+``cal_fail`` when the kept band misses by more than 3.25 counts and not below 2.75 counts.
+Monitors check the legal output sequence on every edge. On the measured files of ``make params``
+the bench reports no failure, and the reset test (``tb/reset_tb.sv``) finds no unknown output.
+The cold-start picks are listed below (logic bench, model on the measured files).
 
 ======= ======================== ======================== ========================
 Corner  N = 18 band, icp (ideal) N = 20 band, icp (ideal) N = 22 band, icp (ideal)
