@@ -61,10 +61,10 @@ N 700 0 980 0 {lab=x_up}
 N 700 220 700 300 {lab=x_up}
 N 700 300 980 300 {lab=x_up}
 C {lab_pin.sym} 700 220 0 0 {name=l13 sig_type=std_logic lab=x_up}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP_inv_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP_inv_up L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {internal q, drives the reset NAND and both output paths} 1540 6 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MN_inv_up L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {internal q, 4/3 drives the NAND, the predriver and the pass gate into an 8/4 stage} 1540 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MN_inv_up L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 160 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {internal q pull-down, fast q fall shortens t_on} 1540 166 0 0 0.2 0.2 {}
 N 1520 -30 1520 -60 {lab=vdd}
@@ -139,10 +139,10 @@ N 700 800 980 800 {lab=x_dn}
 N 700 1020 700 1100 {lab=x_dn}
 N 700 1100 980 1100 {lab=x_dn}
 C {lab_pin.sym} 700 1020 0 0 {name=l33 sig_type=std_logic lab=x_dn}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MP_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MP_inv_dn L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 800 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {internal q, drives the reset NAND and both output paths} 1540 806 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MN_inv_dn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {internal q, 4/3 drives the NAND, the predriver and the pass gate into an 8/4 stage} 1540 806 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=MN_inv_dn L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 960 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {internal q pull-down, fast q fall shortens t_on} 1540 966 0 0 0.2 0.2 {}
 N 1520 770 1520 740 {lab=vdd}
@@ -173,15 +173,15 @@ N 2020 800 2080 800 {lab=q_dn}
 N 2020 960 2080 960 {lab=q_dn}
 C {lab_pin.sym} 2020 880 0 0 {name=l40 sig_type=std_logic lab=q_dn}
 T {up outputs} 2800 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP_buf_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP_buf_up L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 0 0 1 {name=l41 sig_type=std_logic lab=vdd}
-T {first inverter of the true path} 2840 6 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MN_buf_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {true-path predriver, 3/1.5 keeps it level with the pass gate} 2840 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MN_buf_up L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 160 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP_out_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP_out_up L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 0 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {half the down driver, the slower up edges cancel the pump switching offset} 3240 6 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 160 0 0 {name=MN_out_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8/4 into 10 fF of pump gates and the wire, sized as its three neighbours} 3240 6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 160 0 0 {name=MN_out_up L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 160 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 2820 -30 2820 -60 {lab=vdd}
 N 3220 -30 3220 -60 {lab=vdd}
@@ -216,10 +216,10 @@ C {lab_pin.sym} 2820 350 0 1 {name=l53 sig_type=std_logic lab=q_up}
 N 2820 590 2820 610 {lab=q_up}
 C {lab_pin.sym} 2820 610 0 1 {name=l54 sig_type=std_logic lab=q_up}
 N 2820 430 2820 530 {lab=qt_up}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MP_outb_up L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MP_outb_up L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 400 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {half the down driver, the slower up edges cancel the pump switching offset} 3240 406 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 560 0 0 {name=MN_outb_up L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8/4 into 11 to 14 fF of pump gates and the wire} 3240 406 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 560 0 0 {name=MN_outb_up L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 560 0 1 {name=l56 sig_type=std_logic lab=vss}
 N 3220 370 3220 340 {lab=vdd}
 C {lab_pin.sym} 3220 340 3 0 {name=l57 sig_type=std_logic lab=vdd}
@@ -244,14 +244,14 @@ N 3520 570 3520 590 {lab=vss}
 C {lab_pin.sym} 3520 590 1 0 {name=l61 sig_type=std_logic lab=vss}
 T {3 fF, short route to the pump} 3560 140 0 0 0.2 0.2 {}
 T {dn outputs} 2800 700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_buf_dn L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_buf_dn L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 900 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {first inverter of the true path} 2840 906 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1060 0 0 {name=MN_buf_dn L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {true-path predriver, 3/1.5 keeps it level with the pass gate} 2840 906 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1060 0 0 {name=MN_buf_dn L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1060 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 900 0 0 {name=MP_out_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 900 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {drives the nfet switches, whose gates swing to vctl plus Vt} 3240 906 0 0 0.2 0.2 {}
+T {8/4 into 8 fF of pump gates and the wire, same stage as up} 3240 906 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 1060 0 0 {name=MN_out_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1060 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 2820 870 2820 840 {lab=vdd}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 2820 1510 0 1 {name=l75 sig_type=std_logic lab=q_dn}
 N 2820 1330 2820 1430 {lab=qt_dn}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1300 0 0 {name=MP_outb_dn L=0.15 W=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1300 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {drives the nfet switches, whose gates swing to vctl plus Vt} 3240 1306 0 0 0.2 0.2 {}
+T {8/4 into 12 fF of pump gates and the wire, same stage as upb} 3240 1306 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 1460 0 0 {name=MN_outb_dn L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1460 0 1 {name=l77 sig_type=std_logic lab=vss}
 N 3220 1270 3220 1240 {lab=vdd}
