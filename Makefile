@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params noise crossings logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params noise crossings pfdcp-wires logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -87,6 +87,28 @@ noise:
 crossings: netlists venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) bias --corner tt > /dev/null
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) benches/crossings.py --jobs 2 --samples 1
+
+# ---- detector and pump with drawn wires, outside CI -------------------------
+
+# The pfdcp bench at ss_hot with its mismatch samples, once with 10 fF on each
+# detector output and once with each pair 2 fF above the other. Each case is
+# judged by the summary, not by the exit status of signoff sim, which fails
+# whenever a row misses.
+WIRE_CASES := even:10f:10f up_heavy:11f:9f dn_heavy:9f:11f
+WIRE_DIR   := build/pfdcp_wires
+
+pfdcp-wires: netlists venv
+	@mkdir -p $(WIRE_DIR)
+	for case in $(WIRE_CASES); do \
+	  name=$${case%%:*}; rest=$${case#*:}; up=$${rest%%:*}; dn=$${rest#*:}; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pfdcp --corner ss_hot -j 2 \
+	    --at wire_up=$$up --at wire_upb=$$up --at wire_dn=$$dn --at wire_dnb=$$dn \
+	    --out $(WIRE_DIR)/$$name > $(WIRE_DIR)/$$name.log 2>&1 || echo "$$name: signoff sim exit $$?"; \
+	done
+	$(VPY) model/chain_figures.py --wires \
+	  $(foreach case,$(WIRE_CASES),$(word 1,$(subst :, ,$(case)))=$(WIRE_DIR)/$(word 1,$(subst :, ,$(case)))/spec/values.csv) \
+	  > $(WIRE_DIR)/summary.txt
+	@cat $(WIRE_DIR)/summary.txt
 
 # ---- logic ----------------------------------------------------------------
 

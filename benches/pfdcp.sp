@@ -81,6 +81,17 @@ xbias en ibias_cp ibias_vco vdd 0 bias
 
 xpfd ref fdiv start up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 low ibias_cp en pump vdd 0 cp
+
+* ---- wire on the detector's outputs -----------------------------------------
+* The sheet holds 3 fF on each output, its estimate until the block is drawn.
+* A wire above that is added here (make pfdcp-wires), and the defaults add none.
+.param sheet_wire = 3f
+.param wire_up = 3f  wire_upb = 3f  wire_dn = 3f  wire_dnb = 3f
+cwire_up  up  0 {wire_up - sheet_wire}
+cwire_upb upb 0 {wire_upb - sheet_wire}
+cwire_dn  dn  0 {wire_dn - sheet_wire}
+cwire_dnb dnb 0 {wire_dnb - sheet_wire}
+
 * zero-volt ammeter between pump and filter
 vprobe pump vctl 0
 xlf vctl low low low vdd 0 lf
@@ -95,9 +106,11 @@ xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 * ---- simulator tolerance ----------------------------------------------------
 * The charge of each pump pulse is set by the truncation-error tolerance across
 * the pulse. At the default trtol, or at reltol 1e-3, charges at ff_cold move by
-* 0.1 to 0.3 fC from a reltol 1e-5 run. These are given as a dot option, because
-* the reset before each code drops options set in .control.
-.option reltol=1e-4 trtol=1
+* 0.1 to 0.3 fC from a reltol 1e-5 run. At reltol 2e-4 no charge moves by more
+* than 0.043 fC from that run, and the run needs a fifth fewer Newton iterations
+* than at 1e-4. These are given as a dot option, because the reset before each
+* code drops options set in .control.
+.option reltol=2e-4 trtol=1
 
 .control
 set num_threads=1

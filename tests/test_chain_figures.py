@@ -168,3 +168,86 @@ def test_running_integral(tmp_path):
     assert float(charges[1]) == pytest.approx(-3.1, abs=0.002)
     assert float(charges[2]) == pytest.approx(-0.9, abs=0.002)
     assert charges[3] == "failed"
+
+
+# ---- wire cases ------------------------------------------------------------
+
+def write_values(path, up="10f", dn="10f", static=None, dead=None, corner="ss_hot"):
+    """A sign-off values table with 12 samples a vfrac, two codes a sample."""
+    static = static or {}
+    dead = dead or {}
+    lines = ["row,where,value,unit,netlist"]
+    wires = f"wire_dn={dn} wire_dnb={dn} wire_up={up} wire_upb={up}"
+    for vfrac in chain_figures.VFRACS:
+        for value in dead.get(vfrac, [110.0, 112.0]):
+            lines.append(f"dead_zone,{corner} vfrac={vfrac} {wires},{value},%,configured")
+        values = static.get(vfrac, [20.0 + k for k in range(24)])
+        for k, value in enumerate(values):
+            lines.append(f"static_phase,{corner} vfrac={vfrac} {wires} sample {k // 2 + 1},{value},ps,configured")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_wire_case_known(tmp_path):
+    static = {"0.5": [5.0] * 23 + [47.5]}
+    dead = {"0.7": [104.0, 131.0]}
+    case = chain_figures.wire_case(write_values(tmp_path / "values.csv", "11f", "9f", static, dead))
+    assert case["wires"] == ("11f", "11f", "9f", "9f")
+    assert case["static"] == {"0.3": 43.0, "0.5": 47.5, "0.7": 43.0}
+    assert case["dead"]["0.7"] == (104.0, 131.0)
+
+
+@pytest.mark.parametrize("values", [[12.0, 57.0] + [3.0] * 22, [3.0] * 22 + [57.0, 12.0]])
+def test_wire_case_worst_in_both_orders(tmp_path, values):
+    case = chain_figures.wire_case(write_values(tmp_path / "values.csv", static={"0.3": values}))
+    assert case["static"]["0.3"] == 57.0
+
+
+def test_wire_table_names_cases(tmp_path):
+    even = write_values(tmp_path / "even.csv", static={"0.3": [30.0] * 24})
+    heavy = write_values(tmp_path / "heavy.csv", "11f", "9f", static={"0.7": [51.0] * 24})
+    text = chain_figures.wire_table([("even", even), ("up_heavy", heavy)])
+    assert "make pfdcp-wires" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith(("even", "up_heavy"))]
+    assert len(rows) == 6
+    assert rows[0][:5] == ["even", "10f", "10f", "0.3", "30.0"]
+    assert rows[5][:5] == ["up_heavy", "11f", "9f", "0.7", "51.0"]
+    assert text.splitlines()[-1].endswith("51.0 ps")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("static_phase,ss_hot vfrac=0.5", "other,ss_hot vfrac=0.5"),
+    lambda text: text.replace("dead_zone,ss_hot vfrac=0.3", "other,ss_hot vfrac=0.3"),
+    lambda text: text.replace(",21.0,", ",nan,", 1),
+    lambda text: text.replace(",21.0,", ",garbled,", 1),
+    lambda text: text.replace(" wire_upb=10f", "", 1),
+    lambda text: text.replace("wire_up=10f", "wire_up=11f", 1),
+    lambda text: text.replace("ss_hot", "tt"),
+    lambda text: "row,where\n",
+    lambda text: "",
+])
+def test_wire_case_garbled(tmp_path, change):
+    path = tmp_path / "values.csv"
+    write_values(path)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(MeasureError):
+        chain_figures.wire_case(str(path))
+
+
+def test_wire_case_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        chain_figures.wire_case(str(tmp_path / "values.csv"))
+
+
+def test_wire_main_fails_without_cases(capsys):
+    assert chain_figures.main(["--wires"]) == 1
+    assert chain_figures.main(["--wires", "even"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_wire_table_refuses_split_pairs(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path)
+    path.write_text(path.read_text().replace("wire_upb=10f", "wire_upb=12f"))
+    with pytest.raises(MeasureError):
+        chain_figures.wire_table([("even", str(path))])
