@@ -96,8 +96,8 @@ relock              ≤ 1000 ns          900 to 920   920 to 1000  60 to 300    
 jitter              ≤ 12 ps            9.00         10.73        7.32         model   model     met
 jitter_stretch      ≤ 9 ps (stretch)   9.00         10.73        7.32         model   model     missed at tt, ss_hot
 agreement           ≤ 20 %             31.5         27.1         20.7         loop    model     not met
-static_phase        ≤ 60 ps            32.3         49.2         22.3         pfdcp   schematic met
-dead_zone           50 to 150 %        107 to 117   110 to 117   105 to 113   pfdcp   schematic met
+static_phase        ≤ 60 ps            36.7         50.2         28.6         pfdcp   schematic met
+dead_zone           50 to 150 %        106 to 110   106 to 113   106 to 109   pfdcp   schematic met
 lock_typical        ≤ 100 ps           27.1         (tt only)    (tt only)    loop    schematic met
 lock_corners        ≤ 100 ps           27.1         62.3         14.3         loop    schematic met
 lock_start          ≥ 1000 ps          1255         1938         1811         loop    schematic met
@@ -113,7 +113,7 @@ pump_match          ≤ 3 %              0.46         0.51         0.54         
 boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
 boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
 boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV           54.5         37.2         60.1         pfdcp   schematic met
+dummy_recovery      ≤ 100 mV           54.5         37.0         59.6         pfdcp   schematic met
 pump_on             ≤ 5 ns             0.43         0.56         0.32         wake    schematic met
 logic_failures      ≤ 0                0            (one run)    (one run)    logic   model     met
 logic_cases         ≥ 6                27           (one run)    (one run)    logic   model     met
@@ -128,7 +128,9 @@ loop_work           ≤ 295000 (goal)    274027       252729       295573       
 
 The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets and
 benches. Before it, the benches were run one at a time with ``signoff sim`` as listed below, and
-those runs gave the same figures, to the digits shown, where they overlap.
+those runs gave the same figures, to the digits shown, where they overlap. The rows
+``static_phase``, ``dead_zone`` and ``dummy_recovery`` come from the ``signoff sim`` runs of the
+pfdcp bench on the current detector sheet (section 4.7), which no sign-off run has covered yet.
 
 ======= =================================================================================
 Bench   Run
@@ -136,8 +138,9 @@ Bench   Run
 vco     Ring bench, every corner
 model   Model bench, every corner (``make params``)
 loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   Nominal at tt, nominal and 12 samples at ss_hot and 0.3·VDD (reltol 1e-4, trtol
-        1, 1 ns step limit, charge from the running trapezoidal integral)
+pfdcp   Nominal and 12 samples at every corner and vfrac on the current detector sheet
+        (reltol 2e-4, trtol 1, 1 ns step limit, charge from the running trapezoidal
+        integral), and ``make pfdcp-wires`` at ss_hot
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
@@ -147,7 +150,8 @@ logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of ``make pa
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
 detector and pump are not drawn yet, so these figures are schematic. The worst of the 12 samples
-is 49.2 ps at ss_hot (code 0, 0.3·VDD, sample 8), against a design target of 40 ps. The jitter
+is 50.2 ps at ss_hot (code 0, 0.3·VDD, sample 8), and 52.8 ps with 10 fF of wire on each output and
+2 fF between the pairs (section 4.7), against a design target of 40 ps. The jitter
 stretch row misses by 0.001 ps at tt and by 1.7 ps at ss_hot, where the ring's noise is 10.6 of
 the 10.7 ps.
 
@@ -338,6 +342,125 @@ Quantity (divider bench, schematic) tt    ss_hot ff_cold
 Band 31 at 0.7·VDD (GHz)            1.460 1.163  1.895
 Top clock of the count rows (GHz)   1.825 1.454  2.369
 =================================== ===== ====== =======
+
+4.7 Detector
+------------
+
+The detector is a tristate PFD of two dynamic flip-flops clocked by ``ref`` and ``fdiv``. A NAND of
+both internal outputs resets them through two minimum inverters, sized so that the reset pulse
+clears the pump's turn-on at ss_hot, and ``en`` low holds both in reset. Each internal output
+drives a true path of two inverters (``up``, ``dn``) and a complement path of an always-on pass
+gate and one inverter (``upb``, ``dnb``), so that the two paths have the same delay. The four lines
+go straight to the pump's switch gates, and each also drives gates of the pump's boost gating.
+The loads that the pump presents are listed below. They come from a scratch run at ss_hot and
+0.5·VDD in which both lines of a pair swung together in 50 ps, and the sheet adds 3 fF of
+estimated wire to each.
+
+==== ================= ==================== ============
+Line Pump load (fF)    With the wire (fF)   Output stage
+==== ================= ==================== ============
+up   10                13                   8/4
+upb  11 to 14          14 to 17             8/4
+dn   8                 11                   8/4
+dnb  12                15                   8/4
+==== ================= ==================== ============
+
+The loads lie within 15% of their mean, so every line has the same 8/4 stage, fed by a 3/1.5
+predriver or by the pass gate from a 4/3 q inverter. An equal wire on all four lines then moves
+all four edges alike. The edges at the switch gates at zero offset (cycle 6 of the pfdcp deck,
+code 0, 0.3·VDD) are listed below, before and after the change, as the time of the 50% crossing
+after the ``ref`` edge and the 20 to 80% time, both in ps. They come from a copy of the pfdcp deck
+that writes the four lines out, run outside the sign-off on the schematic netlists.
+
+==== ==== ============== ============== ============== ==============
+Line Edge ss_hot, before ss_hot, after   ff_cold, before ff_cold, after
+==== ==== ============== ============== ============== ==============
+up   on   251 / 64       229 / 31       159 / 49       138 / 19
+upb  on   263 / 78       239 / 42       161 / 46       137 / 29
+dn   on   311 / 42       228 / 33       198 / 25       138 / 20
+dnb  on   292 / 56       241 / 46       176 / 41       138 / 31
+up   off  630 / 53       604 / 27       379 / 28       354 / 17
+upb  off  627 / 72       599 / 39       383 / 54       348 / 23
+dn   off  657 / 33       604 / 27       399 / 21       354 / 17
+dnb  off  630 / 46       602 / 44       376 / 28       350 / 27
+==== ==== ============== ============== ============== ==============
+
+The four turn-on edges now fall within 13 ps of one another at ss_hot and 1 ps at ff_cold, against
+60 and 39 ps before, and the turn-off edges within 5 and 6 ps, against 30 and 23 ps. The complement
+lines stay slower than the true ones (39 to 46 ps against 27 to 33 ps at ss_hot), because the pass
+gate drives their stage more slowly than a predriver does.
+
+The pump's up current flows while ``upb`` is low, so the up pulse that the pump sees at zero
+offset is 360 ps at ss_hot, against 364 ps before. The static phase error of the chain is listed
+below in ps, nominal, as the larger of codes 0 and 31, with ``fdiv`` late at every point. The figures come from the pfdcp bench (``signoff sim``, schematic), the earlier detector's
+at reltol 1e-4 and the current one's at 2e-4.
+
+======== ========== ========== ========== ========== ========== ==========
+vfrac    tt         tt         ss_hot     ss_hot     ff_cold    ff_cold
+         before     after      before     after      before     after
+======== ========== ========== ========== ========== ========== ==========
+0.3·VDD  14.7       24.3       32.1       32.2       8.0        20.1
+0.5·VDD  21.1       20.5       27.9       20.6       16.3       18.3
+0.7·VDD  12.1       13.3       24.7       14.1       10.7       13.5
+Samples  32.3       36.7       49.2       50.2       22.3       28.6
+======== ========== ========== ========== ========== ========== ==========
+
+The last line is the worst of the 12 samples over the three vfrac points, which is the row
+``static_phase``. The earlier detector's figure there comes from the previous sign-off run. The
+dead-zone gain of the current detector is 105.6 to 110.1% at tt, 106.4 to 113.0% at ss_hot and
+105.5 to 109.2% at ff_cold.
+
+With the edges aligned the error at ss_hot and 0.3·VDD is still 32 ps, because the pump delivers
+about 1 fC less up than down charge a cycle at zero offset (section 4 of ``doc/failures.rst``). It
+depends on the timing of the complement lines against the true ones, which is the pump's switching
+offset and is not trimmed in the detector.
+
+The detector and pump are drawn next, and their wires will load the four lines. ``make
+pfdcp-wires`` runs the pfdcp bench at ss_hot with its 12 samples, once with 10 fF on every line and
+once with 2 fF more on one pair than on the other, each way. The wire is set by the bench's
+parameters ``wire_up``, ``wire_upb``, ``wire_dn`` and ``wire_dnb``, whose default of 3 fF equals
+the sheet's own and adds nothing. The run writes ``build/pfdcp_wires/summary.txt``, and its
+results are listed below (schematic netlists with the added wire).
+
+========= ============= ============= ============================== ==================
+Case      up, upb (fF)  dn, dnb (fF)  Static phase at 0.3, 0.5 and   Dead-zone gain (%)
+                                      0.7·VDD, worst of 12 (ps)
+========= ============= ============= ============================== ==================
+sheet     3             3             50.2, 37.3, 30.2               106.4 to 113.0
+even      10            10            52.4, 36.1, 29.9               105.7 to 113.1
+up_heavy  11            9             52.8, 36.3, 29.8               106.3 to 113.1
+dn_heavy  9             11            51.9, 35.9, 30.4               107.0 to 113.2
+========= ============= ============= ============================== ==================
+
+The first line is the bench with its default wire, run the same way with ``signoff sim``.
+
+The worst, 52.8 ps, leaves 7.2 ps to the specification's limit of 60 ps. Putting 1 fF more on one
+pair and 1 fF less on the other moves the worst error by 0.5 ps or less. On the earlier detector, at ss_hot, code 0 and
+0.3·VDD, nominal, the same 10 fF raised the error from 32.1 to 48.3 ps and the imbalance moved it
+between 45.6 and 51.1 ps. The current detector gives 32.4, 34.2, 33.8 and 34.6 ps there (scratch
+runs at reltol 1e-4).
+
+The pfdcp bench runs 117 times in a sign-off, so its cost is held down by its tolerance. At reltol
+2e-4 a run needs about a fifth fewer Newton iterations than at 1e-4, and no per-cycle charge moves
+by more than 0.043 fC from a run at reltol 1e-5. The iterations of one run (both codes, ngspice
+``rusage``, current detector) and the largest charge change against reltol 1e-5 are listed below.
+
+================ =========== =========== ================ ================
+Corner and vfrac Iterations, Iterations, Charge change at Charge change at
+                 reltol 1e-4 reltol 2e-4 1e-4 (fC)        2e-4 (fC)
+================ =========== =========== ================ ================
+ss_hot, 0.3·VDD  33559       26495       0.013            0.029
+ss_hot, 0.7·VDD  33535       26552       0.029            0.042
+tt, 0.7·VDD      36174       28970       0.025            0.042
+ff_cold, 0.3·VDD 38760       30475       0.017            0.019
+ff_cold, 0.5·VDD 39202       31040       0.026            0.035
+================ =========== =========== ================ ================
+
+At those points the printed static phase is within 0.7 ps and the dead-zone gain within 1.3% of
+the reltol 1e-5 run, against 0.4 ps and 1.0% at reltol 1e-4. About a quarter of the iterations
+fall on rejected time points at either tolerance. An abstol of 1e-10 and a 2 ns step ceiling were
+tried as well and are not used, because they moved a charge by more than 0.05 fC or the
+dead-zone gain by 3.7% for a few percent fewer iterations.
 
 5. Control logic
 ================
@@ -642,6 +765,8 @@ reason, and CI prints that list. The main items are listed here.
 * At the crossings the ring's gain rows miss and the model's jitter estimate reaches 14.9 ps at
   ss_cold (section 9).
 * The detector-and-pump bench has no boosted case.
+* The static phase error misses the 40 ps design aim at ss_hot (50.2 ps, worst of 12 samples, and
+  52.8 ps with 10 fF of wire a line), because of the pump's switching offset (section 4.7).
 * The planted fault that removes the detector's reset delay is not caught. Without its delay chain
   the detector's own reset loop still gives a reset pulse well over the pump's turn-on, so the
   dead-zone gain stays at 107 to 125%, and the pump is not slowed to catch it. The faults

@@ -86,6 +86,30 @@ Each note gives what failed, its cause and the fix.
   ``both_delayed`` label on the sheet, so xschem reported two undriven nets and exited 10. The
   netlist was still written, so runs by hand went on, but the sign-off counted the build as failed.
   The patch now removes those wires too, and the patched sheet netlists with exit 0.
+* The detector drove its pump unevenly. ``up`` and ``upb`` came from 2/1 inverters and ``dn``
+  and ``dnb`` from 8/4 ones, so at ss_hot the up edges took 53 to 78 ps from 20 to 80% against 33
+  to 56 ps, and ``dn`` switched on 48 ps after ``upb``. That skew cancelled part of the pump's own
+  offset, but it rested on slow edges. With 10 fF of wire on each output the static phase error at
+  ss_hot (code 0, 0.3·VDD, nominal) rose from 32 to 48 ps, and moving 2 fF from one pair to the
+  other shifted it by 5.5 ps. Every output is now an 8/4 stage, behind a 3/1.5 predriver or the
+  pass gate, and the q inverters are 4/3. The four turn-on edges fall within 13 ps of one another
+  at ss_hot and 1 ps at ff_cold. The 10 fF now move the error by 1.8 ps, and the 2 fF shift by
+  0.8 ps.
+* The review's loads (18 fF on the up lines, 4 fF on the down lines) count only the switch gates.
+  The pump's boost gating gates hang on all four lines too, and a swing of both lines of a pair
+  drew 10, 11 to 14, 8 and 12 fF from ``up``, ``upb``, ``dn`` and ``dnb`` at ss_hot and 0.5·VDD,
+  so one stage size serves all four.
+* With the edges aligned the static phase error is still 32 ps at ss_hot, code 0 and 0.3·VDD, and
+  3 to 24 ps elsewhere (nominal), always with ``fdiv`` late, because the pump delivers about 1 fC
+  less up than down charge a cycle at zero offset. The error follows the timing of the complement
+  lines against the true ones. In scratch runs complement edges about 20 ps late gave 25 ps and
+  about 12 ps early gave 55 ps. This is the pump's switching offset and is left to the pump, so the
+  worst of 12 samples stays at 50.2 ps at ss_hot against the 40 ps aim.
+* The detector-and-pump bench took 33,500 to 39,200 Newton iterations a run, a quarter of them on
+  rejected time points. It now runs at reltol 2e-4 and takes 26,500 to 31,000, and no per-cycle charge
+  moves by more than 0.043 fC from a reltol 1e-5 run at five corner and vfrac points. An abstol of
+  1e-10 saved 2 to 3% more but moved one charge by 0.059 fC. A 2 ns step ceiling saved 1.5%, and
+  together with that abstol it moved the dead-zone gain at ff_cold by 3.7%. Neither is used.
 
 5. Ring oscillator
 ==================
