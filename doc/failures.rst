@@ -107,9 +107,10 @@ Each note gives what failed, its cause and the fix.
   worst of 12 samples stays at 50.2 ps at ss_hot against the 40 ps aim.
 * The detector-and-pump bench took 33,500 to 39,200 Newton iterations a run, a quarter of them
   on rejected time points. It now runs at reltol 2e-4 and takes 26,500 to 31,000, and no per-cycle
-  charge moves by more than 0.043 fC from a reltol 1e-5 run at five corner and vfrac points. An abstol of
-  1e-10 saved 2 to 3% more but moved one charge by 0.059 fC. A 2 ns step ceiling saved 1.5%, and
-  together with that abstol it moved the dead-zone gain at ff_cold by 3.7%. Neither is used.
+  charge moves by more than 0.043 fC from a reltol 1e-5 run at five corner and vfrac points. An
+  abstol of 1e-10 saved 2 to 3% more but moved one charge by 0.059 fC. A 2 ns step ceiling saved
+  1.5%, and together with that abstol it moved the dead-zone gain at ff_cold by 3.7%. Neither is
+  used.
 
 5. Ring oscillator
 ==================
