@@ -6,7 +6,7 @@ design_review.rst: review findings and the runs behind them
 =====================
 
 The plan was reviewed twice before circuit work, against the specification alone, and the first
-closed loop on transistors was reviewed once more. Each finding below is a concrete failing case,
+closed loop on transistors and the self-calibrating loop were each reviewed once more. Each finding below is a concrete failing case,
 its severity, the change made, and the test or run that shows it. The status column gives the
 state of the runs named, as fixed, partly or open, with the figure and its source. Every open case
 is also listed in ``signoff/pending``.
@@ -235,7 +235,7 @@ short runs of single blocks. It found seven faults.
        10 µA, so fdiv leading let the dummy node run away.
      - Costs margin
      - Start from the mid-rail preset with an error of 1.2 ns or more of either sign and a fixed
-       length. The buffer sinks 200 µA, 800 µA in boost.
+       length. The buffer sinks 800 µA while ``en`` is high, 200 µA in standby.
      - The lock run itself, and ``pfdcp.dummy_residual_mv`` on a down-first pulse.
      - Fixed. Starts of 1255 to 1938 ps, fdiv leading at ss_hot (loop bench). Dummy within
        60.1 mV a period after the pulse at every corner and vfrac (pfdcp bench, nominal)
@@ -246,7 +246,97 @@ short runs of single blocks. It found seven faults.
      - Reading the sheets.
      - Fixed
 
-5. Runs behind the findings
+5. Review of the self-calibrating loop
+=====================================
+
+The loop with its model, logic and corners was reviewed by reading its netlists, benches, logic,
+model and sign-off logs. It found five faults. Relock figures are timed from ``stby`` falling at
+the logic's pin, just after a reference edge, three reference cycles before the ring is enabled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 19
+     - Relock waited for boost to end. Boost fell 40 cycles after the wake edge and its fall
+       kicked the detector error by a few hundred picoseconds, because the replica buffer's extra
+       600 µA sink was switched by ``boost`` and the filter's R/2 switch had no dummies. Relock
+       was 1000 ns at ss_hot and timed from the ring's enable. In boost, R/2·C1 (250 ns) set the
+       tail of a half-band residual.
+     - Misses a limit
+     - The replica's extra sink is switched by ``en`` (597 µA, 1.07 mW at tt). The filter's
+       switch has half-size dummies on C1's side. The boost-off table drives the real filter.
+       Boost keeps R/2.75 in place of R/2 (R1 and R2 at 0.35 and 0.65 of R), chosen by a model
+       sweep of the gear. The boost length is the boosted loop's own settling with the ten
+       judged cycles, 36 reference cycles (``BOOST`` reset value). Relock is timed from ``stby``.
+     - ``table_boost_off.sp`` in the model bench, ``lf.boost_charge_fc``, ``make boost-sweep``,
+       ``model.relock_ns`` at every corner and N, and ``loop.relock_ns`` of the transistor wake of
+       each corner's worst model case.
+     - Fixed. Boost-off charge −0.8 to −1.6 fC at the edge, against 12.6 to 29 fC (model bench,
+       schematic). Model relock 260 to 480, 460 to 620 and 300 to 380 ns at tt, ss_hot and
+       ff_cold (``make params``). Transistor wakes 540, 600 and 500 ns against the model's 540,
+       580 and 460 ns from the same start (loop bench, ``signoff sim`` on the merged sheets).
+       Boosted margin 51 to 60° (model)
+   * - 20
+     - The model was least trusted where relock is worst. Boosted pulses took vctl out of the
+       window, where the ring table was held flat and the pump's output node took about 45% of the
+       charge, and no transistor run covered that case.
+     - Costs margin
+     - The pump's output capacitance while each switch conducts is measured over the pump grid
+       (``table_pump_cap.sp``, 249 to 263 fF for the boosted up branch at the mid tap) and added
+       to C2 while it drives. The ring rows of the bands in reach run from 0.05 to 0.95·VDD. The
+       loop bench wakes each corner's worst model case (N = 22 band 26 at tt, N = 18 band 27 at
+       ss_hot, N = 22 band 14 at ff_cold).
+     - ``loop.agree_pct`` at every corner, on that wake.
+     - Partly. Agreement 22.3, 27.2 and 15.6% at tt, ss_hot and ff_cold against 20 (loop bench,
+       ``signoff sim`` on the merged sheets). The transistors hold the start error for several
+       cycles before correcting, where the model corrects from the third
+   * - 21
+     - The detector drove its pump unevenly. ``up`` and ``upb`` came from 2/1 inverters and
+       ``dn`` and ``dnb`` from 8/4 ones, into 8 to 14 fF of pump gates each, so the turn-on edges
+       spread over 60 ps at ss_hot and 10 fF of wire a line raised the static phase error from
+       32.1 to 48.3 ps (nominal, code 0, 0.3·VDD).
+     - Misses a limit once drawn
+     - Every output is one 8/4 stage behind a 3/1.5 predriver or the pass gate, from a 4/3 q
+       inverter. The turn-on edges fall within 13 ps of one another at ss_hot and 1 ps at ff_cold.
+     - ``make pfdcp-wires``, the pfdcp bench at ss_hot with its 12 samples, with 10 fF a line and
+       with 11 and 9 fF each way. Then the extracted netlist with its samples.
+     - Partly. Worst of 12 samples 50.2 ps with the sheet's wires, 52.4 ps with 10 fF a line and
+       52.8 ps with 2 fF of imbalance, against 60 (pfdcp bench, ss_hot, schematic, before the
+       replica buffer's change). The 40 ps aim is missed by the pump's own switching offset. Not
+       yet run on an extracted netlist
+   * - 22
+     - ``lol`` fired only while ``lock`` was set and tracking had no time limit, so a loop that
+       never locked sat in tracking with ``lock``, ``lol`` and ``cal_fail`` all low.
+     - Loses lock in the field
+     - The window difference is carried from the close on, locked or not, and ``lol`` (with
+       recalibration when enabled) fires at the limit or when lock has not come within
+       ``ACQUIRE`` windows (0xE, reset value 16; every close in the logic bench locks at window 5).
+     - Logic-bench cases: a ring 1.2 times slower after standby at N = 20, and a count that gains
+       and loses an edge in alternate windows.
+     - Fixed. ``lol`` at the end of window 1, then band 27 found and lock at window 5 with vctl at
+       0.53·VDD. The hunting count gives ``lol`` at window 6 (logic bench, model). A ring 1.2
+       times faster locks in the held band at 0.26·VDD, outside the window, which the logic
+       cannot see (listed in ``signoff/pending``)
+   * - 23
+     - Only the ring's NMOS side is starved, so it is pushed by its supply at 2.6 to 3 times its
+       control gain, and the noise budget had no supply term.
+     - Costs margin in the field
+     - The ring bench prints its pushing. The noise budget measures it at the lock point and counts
+       an assumed 20 nV/√Hz regulated rail through it. A starved PMOS side or a regulated ring supply
+       follows once the specification is built.
+     - ``vco.pushing_mhz_v`` at every corner and the supply term of ``model.rj_ps``.
+     - Open. 876, 850 and 919 MHz/V at tt, ss_hot and ff_cold (vco bench, schematic). The supply
+       adds 2.1 ps to the jitter estimate at ss_hot (model bench, estimate). Listed in
+       ``signoff/pending``
+
+6. Runs behind the findings
 ===========================
 
 The wake bench was also run with the detector left enabled through standby, in a scratch copy of

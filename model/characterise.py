@@ -1284,8 +1284,9 @@ def nominal_sequence(stop, boost_cycles):
 STANDBY_EXIT = WAKE_EDGE - STBY_CYCLES * T_REF
 
 # The wake run lasts the relock it is designed for, from standby exit, and
-# the judged cycles with a margin.
-RELOCK_DESIGN = RELOCK_LIMIT
+# the judged cycles with a margin. The design aims at 650 ns, and the model's
+# worst case over corners, N and residual sign is 620 ns (make boost-sweep).
+RELOCK_DESIGN = 650e-9
 RUN_MARGIN = 3.5
 SETTLED_DRIFT = 1e-12        # largest error change a cycle where the spur is read
 
