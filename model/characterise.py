@@ -534,15 +534,7 @@ def band_search(mid, n):
 
 def gain_target():
     """Eight times the gain register's reset value in rtl/pll_ctrl.sv."""
-    path = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
-    try:
-        with open(path) as handle:
-            found = re.findall(r"GAIN_DEFAULT\s*=\s*8'd(\d+)\s*;", handle.read())
-    except OSError:
-        raise RunError(f"calibration: cannot read {path}") from None
-    if len(found) != 1:
-        raise RunError(f"calibration: {len(found)} GAIN_DEFAULT values in {path}")
-    return 8 * int(found[0])
+    return 8 * logic_default("GAIN_DEFAULT")
 
 
 def gain_code(f_low, f_high, n):

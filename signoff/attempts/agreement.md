@@ -10,6 +10,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 2 | Ring table scaled to the ring's settled frequency in the wake run, and the pump's boost-off charge added, both measured by hand from block runs | 6.9 | 10.1 | not run | scratch rerun of the model against the saved transistor runs of attempt 1 |
 | 3 | The loop bench measures the settled frequency and the boost-off charge itself (`table_wake.sp`, `table_boost_off.sp`) | 30.3 | 23.0 | 29.2 | loop bench on the committed sheets |
 | 4 | The model's pump loads vctl with its measured capacitance while it drives (`table_pump_cap.sp`), and the wake band's ring row runs from 0.05 to 0.95·VDD; each corner wakes the model's worst relock case | 19.8 | 24.1 | 12.9 | loop bench, one `signoff sim` run a corner, schematic |
+| 5 | Attempt 4 on the sheets with a clean boost exit (replica sink on `en`, balanced filter switch) and R/2.75 in boost, boost length 36 cycles | 22.3 | 27.2 | 15.6 | loop bench, one `signoff sim` run a corner on the merged sheets, schematic |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled
@@ -53,3 +54,12 @@ row, with 19.8% and 12.9%. At ff_cold the transistors hold −43 ps of static er
 where the model settles to 0, so the boost-off kick takes the transistors to −130 ps and the
 model only to −91 ps, and the transistors relock at 980 ns against the model's 520 ns from the
 same start. The boosted static error is not modelled.
+
+Attempt 5 keeps the method of attempt 4 on the mended sheets. The boost-off kick is gone and every
+wake relocks by 600 ns from standby exit on transistors (540, 600 and 500 ns at tt, ss_hot and
+ff_cold), with the model within 40 ns of each. The worst cycle is still early in boost. At ss_hot
+the transistors' error grows from −1644 to −1974 ps over four cycles before it turns, where the
+model's turns at −1814 ps after two, and the two are 446 ps apart at the ninth cycle (250 ns). In
+those cycles the boosted down pulses take vctl to about 0.33 V at the reference edge on
+transistors, well below the window, where the ring's response to the spikes is not modelled
+beyond its static row.
