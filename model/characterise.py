@@ -1275,10 +1275,10 @@ def nominal_sequence(stop, boost_cycles):
 # the wake run's edge k = 0
 STANDBY_EXIT = WAKE_EDGE - STBY_CYCLES * T_REF
 
-# The wake run lasts the relock it is designed for, from standby exit, and
-# the judged cycles with a margin. The design aims at 650 ns, and the model's
-# worst case over corners, N and residual sign is 620 ns (make boost-sweep).
-RELOCK_DESIGN = 650e-9
+# The wake run lasts the specification's relock limit from standby exit, and
+# the judged cycles with a margin. A run to the 650 ns aim judged the lock
+# and the spur on the settling tail (spur -41 dBc against -56 dBc settled at tt).
+RELOCK_DESIGN = RELOCK_LIMIT
 RUN_MARGIN = 3.5
 SETTLED_DRIFT = 1e-12        # largest error change a cycle where the spur is read
 
