@@ -272,6 +272,11 @@ Each note gives what failed, its cause and the fix.
   vctl at 0.10 V against 0.31 V during the first pulse. With the pump's capacitance at vctl and the
   band's ring row from 0.05 to 0.95·VDD in the model, the same run gives 24.1% (loop bench,
   ss_hot, schematic, attempt 4 in ``signoff/attempts/agreement.md``).
+* A wake run cut to the 650 ns relock aim (stop 870 ns after standby exit) judged the lock and the
+  spur on the settling tail. The spur read −41.2 dBc at tt and −45.9 dBc at ff_cold against −56.5
+  and −61.4 dBc in the full run, and the ss_hot error still moved 1.8 ps a cycle, although every
+  transistor wake had relocked by 600 ns (loop bench, ``signoff sim``). The run keeps the 1 µs
+  relock limit from standby exit and the judged cycles.
 
 7. Wake bench
 =============
