@@ -13,9 +13,10 @@ The detection chain has no dead zone. The tristate PFD keeps both pump switches 
 pulse sized at the slow corner, and the current-steering pump keeps its sources running and steers
 them between the filter and a dummy node that a replica buffer holds at the control voltage. Small
 phase errors are therefore corrected linearly. The pump's unit current is a fraction of VDD over a
-resistor matched to the filter's resistor, so Icp·R holds over process and temperature. A boost
-array three times the normal one, with its own cascodes and switches, raises the current to
-4·Icp while the filter's resistor is halved for 40 reference cycles after a wake.
+resistor matched to the filter's resistor, so Icp·R holds over process and temperature. For 36
+reference cycles after a wake a boost array three times the normal one, with its own cascodes and
+switches, raises the current to 4·Icp, and a switch across part of the filter's resistor leaves
+R/2.75 in the loop.
 
 The ring oscillator has three lightly starved stages at twice the minimum channel length. Its
 range is set by a 5-bit bank of switched MIM capacitors and its fine tuning by the control voltage.
@@ -73,90 +74,88 @@ N  P S Output
 ==========
 
 The table below gives every row of ``signoff/pll.toml`` and of the specification at the three
-sign-off corners, with the best figure that the runs so far give. Each figure names its bench and
-its source. The schematic figures are taken with junction areas and estimated wire loads, and the
-model figures come from the loop model on parameters measured from the schematic blocks at the same
-corner. A range gives the spread over divide ratios, control voltages or samples. The status says
-whether the row is met on the runs named, not met, or not run in full.
+sign-off corners. Every figure comes from the sign-off run of ``.ci/run`` on a clean clone of this
+revision, and each names its bench and its source. The schematic figures are taken with junction
+areas and estimated wire loads, and the model figures come from the loop model on parameters
+measured from the schematic blocks at the same corner in the same run. A range gives the spread
+over divide ratios, control voltages or samples. The status says whether the row is met in that
+run or not met, and a row that stands in ``signoff/pending`` is marked pending.
 
-=================== ================== ============ ============ ============ ======= ========= ===============
-Row                 Limit              tt           ss_hot       ff_cold      Bench   Source    Status
-=================== ================== ============ ============ ============ ======= ========= ===============
-range_low           ≤ 0.9 GHz          0.494        0.358        0.734        vco     schematic met
-range_high          ≥ 1.1 GHz          1.520        1.217        1.965        vco     schematic met
-band_overlap        ≥ 5 %              18.8         13.0         20.3         vco     schematic met
-search_low          ≤ 0.927 GHz        0.578        0.408        0.859        vco     schematic met
-search_high         ≥ 1.067 GHz        1.384        1.127        1.790        vco     schematic met
-search_step         ≤ 6 %              4.24         5.24         3.32         vco     schematic met
-ring_gain           250 to 400 MHz/V   339          283          336          vco     schematic met
-ring_gain_spread    ≤ 25 %             25.1         22.2         27.5         vco     schematic not met
-bandwidth           1.75 to 3.25 MHz   2.41 to 2.62 2.26 to 2.74 2.36 to 2.63 model   model     met
-phase_margin        ≥ 55°              67.0 to 67.3 67.5 to 68.9 64.6 to 64.8 model   model     met
-relock              ≤ 1000 ns          900 to 920   920 to 1000  60 to 300    model   model     met
-jitter              ≤ 12 ps            9.00         10.73        7.32         model   model     met
-jitter_stretch      ≤ 9 ps (stretch)   9.00         10.73        7.32         model   model     missed at tt, ss_hot
-agreement           ≤ 20 %             31.5         27.1         20.7         loop    model     not met
-static_phase        ≤ 60 ps            36.7         50.2         28.6         pfdcp   schematic met
-dead_zone           50 to 150 %        106 to 110   106 to 113   106 to 109   pfdcp   schematic met
-lock_typical        ≤ 100 ps           27.1         (tt only)    (tt only)    loop    schematic met
-lock_corners        ≤ 100 ps           27.1         62.3         14.3         loop    schematic met
-lock_start          ≥ 1000 ps          1255         1938         1811         loop    schematic met
-lock_ratio          −0.05 to 0.05      −0.0030      −0.0039      −0.0020      loop    schematic met
-spur                ≤ −35 dBc          −54.5        −43.3        −63.5        loop    schematic met
-power               ≤ 14 mW            4.85         (tt only)    (tt only)    loop    schematic met
-divide_18, _20, _22 exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
-divide_18_top, ...  exactly N          18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
-divide_top_clock    ≥ 1.2              1.25         1.25         1.25         divider schematic met
-divide_latency      ≤ 0 cycles         0            0            0            divider schematic met
-preset_leak         ≤ 5 ps             0.003        0.41         0.004        lf      schematic met
-boost_r_ratio       0.49 to 0.53       0.511        0.512        0.510        lf      schematic met
-pump_match          ≤ 3 %              0.46         0.51         0.54         pump    schematic met
-boost_match         ≤ 3 %              0.47         0.51         0.55         pump    schematic met
-boost_ratio_low     ≥ 3.8              4.000        4.000        4.000        pump    schematic met
-boost_ratio_high    ≤ 4.2              4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV           54.5         37.0         59.6         pfdcp   schematic met
-pump_on             ≤ 5 ns             0.43         0.56         0.32         wake    schematic met
-logic_failures      ≤ 0                0            (one run)    (one run)    logic   model     met
-logic_cases         ≥ 6                27           (one run)    (one run)    logic   model     met
-logic_reset         ≤ 0                0            (one run)    (one run)    logic   RTL       met
-flow_route          0 violations       not built                              flow    layout    not built
-flow_setup_slow     ≥ 0 ns             not built                              flow    layout    not built
-flow_hold_slow      ≥ 0 ns             not built                              flow    layout    not built
-flow_setup_fast     ≥ 0 ns             not built                              flow    layout    not built
-flow_hold_fast      ≥ 0 ns             not built                              flow    layout    not built
-loop_work           ≤ 295000 (goal)    274027       252729       295573       loop    schematic missed at ff_cold
-=================== ================== ============ ============ ============ ======= ========= ===============
+=================== ================ ============ ============ ============ ======= ========= =================
+Row                 Limit            tt           ss_hot       ff_cold      Bench   Source    Status
+=================== ================ ============ ============ ============ ======= ========= =================
+range_low           ≤ 0.9 GHz        0.494        0.358        0.734        vco     schematic met
+range_high          ≥ 1.1 GHz        1.520        1.217        1.965        vco     schematic met
+band_overlap        ≥ 5 %            18.8         13.0         20.3         vco     schematic met
+search_low          ≤ 0.927 GHz      0.578        0.408        0.859        vco     schematic met
+search_high         ≥ 1.067 GHz      1.384        1.127        1.790        vco     schematic met
+search_step         ≤ 6 %            4.24         5.24         3.32         vco     schematic met
+ring_gain           250 to 400 MHz/V 339          283          336          vco     schematic met
+ring_gain_spread    ≤ 25 %           25.1         22.2         27.5         vco     schematic not met, pending
+bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.36 to 2.63 model   model     met
+phase_margin        ≥ 55°            67.0 to 67.3 67.5 to 68.9 64.7 to 64.8 model   model     met
+relock              ≤ 1000 ns        260 to 480   460 to 620   300 to 380   model   model     met
+jitter              ≤ 12 ps          9.30         10.95        7.72         model   model     met
+jitter_stretch      ≤ 9 ps (stretch) 9.30         10.95        7.72         model   model     not met (stretch)
+agreement           ≤ 20 %           26.9         30.7         19.6         loop    model     not met, pending
+static_phase        ≤ 60 ps          36.3         49.3         28.4         pfdcp   schematic met
+dead_zone           50 to 150 %      106 to 110   106 to 113   106 to 109   pfdcp   schematic met
+lock_typical        ≤ 100 ps         10.0         (tt only)    (tt only)    loop    schematic met
+lock_corners        ≤ 100 ps         10.0         21.6         9.3          loop    schematic met
+lock_start          ≥ 1000 ps        1517         1644         1463         loop    schematic met
+lock_ratio          −0.05 to 0.05    −0.0002      0.0002       −0.0001      loop    schematic met
+spur                ≤ −35 dBc        −54.4        −54.7        −57.1        loop    schematic met
+power               ≤ 14 mW          5.83         (tt only)    (tt only)    loop    schematic met
+divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
+divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
+divide_top_clock    ≥ 1.2            1.25         1.25         1.25         divider schematic met
+divide_latency      ≤ 0 cycles       0            0            0            divider schematic met
+preset_leak         ≤ 5 ps           0.003        0.41         0.004        lf      schematic met
+boost_r_ratio       0.345 to 0.385   0.364        0.366        0.363        lf      schematic met
+pump_match          ≤ 3 %            0.46         0.51         0.54         pump    schematic met
+boost_match         ≤ 3 %            0.47         0.51         0.55         pump    schematic met
+boost_ratio_low     ≥ 3.8            4.000        4.000        4.000        pump    schematic met
+boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pump    schematic met
+dummy_recovery      ≤ 100 mV         48.0         31.8         53.4         pfdcp   schematic met
+pump_on             ≤ 5 ns           0.40         0.43         0.26         wake    schematic met
+logic_failures      ≤ 0              0            (one run)    (one run)    logic   model     met
+logic_cases         ≥ 6              29           (one run)    (one run)    logic   model     met
+logic_reset         ≤ 0              0            (one run)    (one run)    logic   RTL       met
+flow_route          0 violations     not built                              flow    layout    pending
+flow_setup_slow     ≥ 0 ns           not built                              flow    layout    pending
+flow_hold_slow      ≥ 0 ns           not built                              flow    layout    pending
+flow_setup_fast     ≥ 0 ns           not built                              flow    layout    pending
+flow_hold_fast      ≥ 0 ns           not built                              flow    layout    pending
+loop_work           ≤ 295000 (goal)  281123       248541       307647       loop    schematic not met, pending
+=================== ================ ============ ============ ============ ======= ========= =================
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of the committed sheets and
-benches. Before it, the benches were run one at a time with ``signoff sim`` as listed below, and
-those runs gave the same figures, to the digits shown, where they overlap. The rows ``preset_leak`` and
-``boost_r_ratio`` come from the filter bench run with ``signoff sim`` at each corner on the current
-filter sheet, with its switch dummies, which no sign-off run has seen yet. The rows
-``static_phase``, ``dead_zone`` and ``dummy_recovery`` come from the ``signoff sim`` runs of the
-pfdcp bench on the current detector sheet (section 4.7), which no sign-off run has covered yet.
+The benches that the sign-off run ran are listed below. The run ended ``SIGNOFF OPEN``, because
+every check that failed stands in ``signoff/pending``.
 
 ======= =================================================================================
 Bench   Run
 ======= =================================================================================
 vco     Ring bench, every corner
-model   Model bench, every corner (``make params``)
-loop    Wake runs at N = 20 (tt), 22 (ss_hot) and 18 (ff_cold)
-pfdcp   Nominal and 12 samples at every corner and vfrac on the current detector sheet
-        (reltol 2e-4, trtol 1, 1 ns step limit, charge from the running trapezoidal
-        integral), and ``make pfdcp-wires`` at ss_hot
+model   Model bench, every corner, the same bench as ``make params``
+loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 22 (ff_cold)
+pfdcp   Nominal and 12 samples at every corner and vfrac (reltol 2e-4, trtol 1, 1 ns step
+        limit, charge from the running trapezoidal integral)
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
 wake    Wake bench, every corner
-logic   ``tb/run.sh`` on the tt, ss_hot and ff_cold parameter files of ``make params``
+logic   ``tb/run.sh`` once, on the committed tt, ss_hot and ff_cold files of ``make params``
 ======= =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
 detector and pump are not drawn yet, so these figures are schematic. The worst of the 12 samples
-is 50.2 ps at ss_hot (code 0, 0.3·VDD, sample 8), and 52.8 ps with 10 fF of wire on each output and
-2 fF between the pairs (section 4.7), against a design target of 40 ps. The jitter
-stretch row misses by 0.001 ps at tt and by 1.7 ps at ss_hot, where the ring's noise is 10.6 of
-the 10.7 ps.
+is 49.3 ps at ss_hot (code 0, 0.3·VDD, sample 8) against a design target of 40 ps, and
+``make pfdcp-wires`` gave 52.8 ps with 10 fF of wire on each output and 2 fF between the pairs
+(section 4.7). The agreement row misses at tt and ss_hot (section 6), and the ring's gain spread at
+tt and ff_cold (section 4.3). The loop bench's work goal is missed by 4.3% at ff_cold
+(section 4.2). The jitter stretch row misses by 0.30 ps at tt and by 1.95 ps at ss_hot, where the
+ring's share is 10.63 of the 10.95 ps. The logic's OpenROAD flow is not built, so its route and
+slack rows have no figure.
 
 4. Loop parameters
 ==================
@@ -191,40 +190,39 @@ Quantity (model bench)          tt           ss_hot       ff_cold
 =============================== ============ ============ ============
 Band at N = 18, 20, 22          19, 22, 25   26, 29, 31   3, 8, 13
 Pump code at N = 18, 20, 22     8, 9, 9      13, 15, 15   8, 8, 8
-Crossover (MHz)                 2.41 to 2.62 2.26 to 2.74 2.36 to 2.63
-Phase margin (°)                67.0 to 67.3 67.5 to 68.9 64.6 to 64.8
-Boosted crossover (MHz)         5.00 to 5.23 4.91 to 5.36 4.77 to 5.28
-Boosted phase margin (°)        57.8 to 58.4 58.2 to 59.9 55.5 to 56.4
-Relock from standby (ns)        980          980 to 1060  260 to 420
-Random jitter at N = 20 (ps)    9.00         10.73        7.32
-CPU time of the bench (minutes) 6.7          5.6          9.1
+Crossover (MHz)                 2.40 to 2.62 2.26 to 2.74 2.36 to 2.63
+Phase margin (°)                67.0 to 67.3 67.5 to 68.9 64.7 to 64.8
+Boosted crossover (MHz)         3.69 to 3.84 3.58 to 3.89 3.62 to 3.96
+Boosted phase margin (°)        56.5 to 56.6 60.1 to 60.4 51.1 to 51.7
+Relock from standby (ns)        260 to 480   460 to 620   300 to 380
+Random jitter at N = 20 (ps)    9.30         10.95        7.72
+CPU time of the bench (minutes) 7.8          7.2          10.9
 =============================== ============ ============ ============
 
-The figures come from ``make bench BENCH=model`` at each corner, one corner at a time, on the
-current sheets, with other benches sharing the machine (load 8 to 10 on its eight processors).
-The figures other than relock and CPU time are those of the sign-off run of ``.ci/run`` to the
-digits shown. Relock is now timed from ``stby``, 60 ns earlier than from the ring's enable, and
-misses the row at ss_hot. The worst, 1060 ns, is the N = 18 case in band 27 with a +3.56%
-residual. Every relock is held back by the boost-off kick of the pump and filter (section 4.2),
-and section 6.1 gives relock against the boost length with and without it. The boosted margin is
-printed and has no row.
+The figures come from the model bench in the sign-off run of ``.ci/run`` on a clean clone. Relock
+is timed from ``stby`` and is slowest at ss_hot, 620 ns for the N = 18 case in band 27 with a
++3.56% residual, which leaves 380 ns to the specification's limit. The pump and filter leave
+−0.7 to −1.4 fC on vctl when boost falls (section 4.5), so no relock waits for a boost-off kick to
+settle, and section 6.1 gives relock against the boost length. The boosted crossover and margin are printed and
+have no row.
 
-The bench's CPU time at ss_hot went to the decks below (second run of the same bench, 6.45 CPU
-minutes in all, as its log prints them). The rest is Python and the Icarus runs.
+The bench's CPU time at ss_hot went to the decks below (7.20 CPU minutes in all, as the log of the
+sign-off run prints them). The rest is Python and the Icarus runs.
 
 =============================== ===== ===============
 Decks (model bench, ss_hot)     Runs  CPU (minutes)
 =============================== ===== ===============
-Ring table, window              8     1.29
-Noise budget, ring kicks        3     1.26
-Pump table                      9     0.99
-Ring table past the window      7     0.62
-Ring wake                       1     0.40
+Ring table, window              8     1.44
+Noise budget, ring kicks        3     1.19
+Pump table                      9     0.91
+Ring table past the window      7     0.87
+Boost off                       1     0.81
 Noise budget, ring and pump     13    0.63
-Boost off                       1     0.35
-Divider                         1     0.30
-Pump capacitance                1     0.13
-Filter, pump on, PFD, presets   4     0.26
+Ring wake                       1     0.44
+Filter, pump on, PFD, presets   4     0.25
+Divider                         1     0.22
+Pump capacitance                1     0.15
+Noise budget, supply            1     0.12
 =============================== ===== ===============
 
 4.2 Wake and lock on transistors
@@ -240,16 +238,17 @@ filter's own ladder and released, and the release group is placed so that the fi
 is at least 1.2 ns. The plan is listed below.
 
 ======= ===== ========== ======================================= ===========
-Corner  N     Band side  Model's worst relock from standby exit  Start
+Corner  N     Band side  Model's relock from standby exit        Start
 ======= ===== ========== ======================================= ===========
-tt      22    above      980 ns (band 26, +3.45%)                ref leads
-ss_hot  18    above      1060 ns (band 27, +3.56%)               fdiv leads
-ff_cold 22    above      420 ns (band 14, +1.92%)                ref leads
+tt      22    above      480 ns (band 26, +3.45%)                ref leads
+ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads
+ff_cold 22    above      360 ns (band 14, +1.92%)                ref leads
 ======= ===== ========== ======================================= ===========
 
-The relock figures come from the model bench (``make bench BENCH=model``) with the model's pump
-capacitance and wide ring rows, as in section 4.1. At tt all six cases relock at 980 ns, and the
-case with the largest residual is run.
+The plan follows the committed files of ``make params``, where the N = 22 case in band 14 ties
+with N = 18 in band 3 (+0.33%) at 380 ns at ff_cold, and the one with the larger residual is run.
+The relock figures above come from the model bench in the sign-off run, as in section 4.1. There
+band 14 relocks at 360 ns at ff_cold, and band 3 at 380 ns is the worst.
 
 ``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
 (k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
@@ -257,7 +256,9 @@ timed from there. The bench reads it from the detector errors by the model's rul
 cycle within 100 ps that holds to the end of the run for at least 10 cycles, and reads the model's
 relock from the same start in the same way. The run lasts 1 µs from standby exit, the relock
 limit, plus 13.5 reference cycles for the ten judged cycles and a margin, and so ends 1.21 µs
-after the wake edge. It is shortened once the model's worst relock comes to the 650 ns aim.
+after the wake edge. A run to the 650 ns relock aim needs about 29% fewer Newton iterations, but
+its judged cycles fall on the settling tail (spur −41.2 dBc at tt against −56.5 dBc settled, three
+attempts in ``signoff/attempts/loop_work.md``), so the run keeps the specification's limit.
 
 The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
 bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
@@ -269,53 +270,46 @@ Quantity (loop bench)                tt            ss_hot        ff_cold
 Divide ratio N                       22            18            22
 Band, residual once settled          26, +3.36%    27, +3.63%    14, +1.90%
 Pump code                            8             12            8
-Error at start (ps)                  1525          −1637         1471
-Relock from standby exit (ns)        980           1060          980
-Model's relock, same start (ns)      980           1060          520
-Worst error, last 10 cycles (ps)     14.1          72.1          13.8
-Error drift, last 10 cycles (ps)     +0.89         +4.22         +1.24
-Reference spur (dBc)                 −57.8         −43.4         −59.5
-Spur settled                         yes           no            no
-Output over reference                21.9986       17.9958       21.9984
-Power, buffer loaded (mW)            4.75          3.61          6.50
-Model against transistors (%)        19.8          24.1          12.9
-Newton iterations of the wake run    281200        248632        307834
-CPU minutes of the wake run          11.21         8.28          11.94
-CPU minutes of the probe             0.89          0.59          1.06
-CPU minutes of the block tables      2.39          2.15          3.30
-CPU minutes of the bench             14.5          11.1          16.3
+Error at start (ps)                  1517          −1644         1463
+Relock from standby exit (ns)        540           600           500
+Model's relock, same start (ns)      540           580           460
+Worst error, last 10 cycles (ps)     10.0          21.6          9.3
+Error drift, last 10 cycles (ps)     −0.02         −0.27         +0.14
+Reference spur (dBc)                 −54.4         −54.7         −57.1
+Spur settled                         yes           yes           yes
+Output over reference                21.9998       18.0002       21.9999
+Power, buffer loaded (mW)            5.83          4.67          7.67
+Model against transistors (%)        26.9          30.7          19.6
+Newton iterations of the wake run    281123        248541        307647
+CPU minutes of the wake run          12.36         9.20          14.81
+CPU minutes of the probe             0.97          1.01          0.97
+CPU minutes of the block tables      3.25          2.67          2.93
+CPU minutes of the bench             16.6          12.9          18.7
 ==================================== ============= ============= =============
 
-The figures come from one ``signoff sim`` run of the loop bench at each corner, on a machine
-shared with other jobs. CPU time varies with the machine's load (the wake runs of the previous
-plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0 to 28.8 in the next), so
-the work is bounded by the wake run's Newton iterations. Their goal of 295,000 is missed by 4.3%
-at ff_cold, where the 1.1 GHz wake takes more steps than the former N = 18 case, and the miss is
-listed in ``signoff/pending``. The wake run takes about three quarters of the bench, the probe 5
-to 7% and the block tables 16 to 20%. None of them can be cut without cost. The probe spans one
-reference cycle of release candidates and N ring cycles, the least that always holds a start of
-the planned sign, every table feeds the model's comparison, and the wake run keeps its 20 ps step
-(section 6 of the failure notes).
+The figures come from the loop bench in the sign-off run of ``.ci/run`` on a clean clone, which
+shares the machine with the sign-off's other benches. CPU time varies with the machine's load (the
+wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0
+to 28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of
+295,000 is missed by 4.3% at ff_cold, where the 1.1 GHz wake takes more steps than the former
+N = 18 case, and the miss is listed in ``signoff/pending``. The wake run takes 71 to 79% of the
+bench, the probe 5 to 8% and the block tables 16 to 21%. None of them can be cut without cost.
+The probe spans one reference cycle of release candidates and N ring cycles, the least that always
+holds a start of the planned sign, every table feeds the model's comparison, and the wake run keeps
+its 20 ps step (section 6 of the failure notes).
 
-At ss_hot the error still moves by 4.2 ps a cycle over the judged cycles (−72 to −32 ps), so
-−43.4 dBc is the settling tail and the settled spur is not known from this run. At ff_cold the
-error rises from 1 to 14 ps over the same cycles after the boost-off kick and is flat over the
-last five, so the slope reads 1.24 ps a cycle.
-
-When boost falls, 40 cycles after the wake edge, the pump puts extra charge on vctl, 15.1 fC at the
-edge and 15.5 fC with the next pulses at tt (16.8 and 33.4 fC at ss_hot, loop bench tables). The
-detector error jumps from −53 to −182 ps at tt, from −83 to −251 ps at ss_hot and from −43 to
-−130 ps at ff_cold, and needs about 100 ns to come back within 100 ps, which sets every relock
-figure on transistors. Before the kick the error had come within 100 ps 700 ns after standby exit
-at tt and 860 ns at ss_hot, so at ss_hot the slow pull-in of the +3.6% residual misses the 650 ns
-aim even without the kick. At ff_cold the transistors hold a static error of −43 ps while boosted,
-where the model settles to 0, so the same kick leaves the model within 100 ps and its relock reads
-520 ns against 980 ns on transistors. The kick is visible in
-``doc/lock_transient.png``.
+Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
+error stays within 100 ps through it. At the wake codes the loop bench's own boost-off table gives
+−0.69 to −1.18 fC in the cycle of the edge and −0.34 to −1.38 fC over the next nine cycles. On the
+earlier sheets the same edge put 15 to 17 fC on vctl and 15 to 33 fC after it, and every relock on
+transistors waited for it, at 980 to 1060 ns. The error drifts by 0.27 ps a cycle at most over the
+judged cycles, so every spur is read on a settled loop. The model relocks at the same time as the
+transistors at tt and 20 to 40 ns earlier at ss_hot and ff_cold, from the same start.
 
 .. figure:: lock_transient.png
 
-   Wake from standby to lock at tt, N = 22 (loop bench, schematic netlists).
+   Wake from standby to lock at tt, N = 22, band 26 (loop bench, ``signoff sim`` at tt, schematic
+   netlists).
 
 4.3 Ring
 --------
@@ -325,7 +319,8 @@ last 100 of 400 cycles, and the gain of the band nearest 1 GHz at mid-rail from 
 time step. It then reads the supply pushing of that band from two runs with vctl held at 0.5·VDD
 of the corner and every supply and logic level of the bench moved 25 mV either side. Its figures
 are listed below, from the current sheet (converter at eight times the current with eight copies of
-each device, tail mirror ratio 1.41, band switches of bits 2 and 4 at half width).
+each device, tail mirror ratio 1.41, band switches of bits 2 and 4 at half width). The ring bench
+in the sign-off run gives the same gains, pushing, steps and band frequencies to the digits shown.
 
 ================================= ===== ====== =======
 Quantity (vco bench, schematic)   tt    ss_hot ff_cold
@@ -381,19 +376,20 @@ near 14·fc. That was measured with the ring's previous converter, whose gate wa
 current converter's eight gates add about 20 fF by estimate, which costs about 0.2° of the boosted
 margin at ff_cold.
 
-The boost switch (M1 and M2, lvt, 20/0.15 and 40/0.35 µm) shorts R2, 0.65 of R, while ``boost``
-is high, so that R/2.75 stays in the loop. The boost sweep of section 6 chose that gear, because
-the boosted loop then settles a half-band residual fastest with the pump's four-fold current. Four half-size dummies (M26 to M29), drain and source shorted and gated on the opposite
-phase, take up the channel and overlap charge that the pair releases when boost falls. They sit
-on C1's side, because the pair holds mid and C1's plate together until the last of its devices
-opens, and its charge goes to C1 until then. Two inverters in the filter make the phases, so the
-``boost`` pin sees one 4/2 inverter.
+R is two res_high_po resistors in series, R1 (21.9 µm long) and R2 (41.1 µm), 0.35 and 0.65 of R.
+The boost switch (M1 and M2, lvt, 20/0.15 and 40/0.35 µm) shorts R2 while ``boost`` is high, so
+that R/2.75 stays in the loop with the pump's 4·Icp. The boost sweep of section 6.1 chose that gear.
+Four half-size dummies (M26 to M29), drain and source shorted and gated on the opposite phase, take
+up the channel and overlap charge that the pair releases when boost falls. They sit on C1's side,
+because the pair holds mid and C1's plate together until the last of its devices opens, and its
+charge goes to C1 until then. Two inverters in the filter make the phases, so the ``boost`` pin
+sees one 4/2 inverter.
 
 The filter bench runs the released filter with vctl forced, a standby preset sequence with the
 bias on, the pump idle and the ring stopped, and a boost edge on three released copies of the
 filter started at 0.3, 0.5 and 0.7·VDD, with boost falling through a bench driver and no pump.
 Its figures are listed below, from the schematic (``make bench BENCH=lf`` at each corner on the
-current sheet).
+current sheet). The sign-off run gives the same figures to the digits shown.
 
 ================================= =================== =================== ===================
 Quantity (lf bench, schematic)    tt                  ss_hot              ff_cold
@@ -439,17 +435,14 @@ The pair alone swung vctl by 14.8, 12.9 and 17.5 mV at tt, ss_hot and ff_cold an
 again.
 
 The boost-off table of the model bench (``benches/table_boost_off.sp``) runs the detector, pump,
-filter and the ring's input, with the filter's ladder holding vctl at the 10 tap until the release,
-and reads the charge per cycle into C1, C2 and the route. Run through ``boost_off_table`` on the
-schematic netlists at the pump code of N = 20, the charge at the edge less a boosted cycle is
-12.64 fC at tt (code 9), 12.52 fC at ss_hot (code 15) and 12.49 fC at ff_cold (code 8), and the
-extra charge over the next nine cycles is 18.62, 49.87 and 9.85 fC. The same deck on the previous
-sheet gave 25.6 fC at the edge at tt (code 8) and 29.3 fC at ss_hot (code 15), so the switch
-added 13 to 17 fC there, and what remains comes from the pump. The model bench run on the current
-sheets with ``signoff sim`` puts 12.61 and 49.05 fC on C2 at ss_hot (code 14) and 12.46 and
-10.09 fC at ff_cold (code 8), and its relock is 920 ns at tt, 940 to 1000 ns at ss_hot and 60 to
-300 ns at ff_cold, as before the change, because boost still falls 40 cycles after the wake edge
-and the pump's share of the kick remains.
+filter and the ring's input, with the filter's ladder holding vctl at the 10 tap until it is
+released with the pump's enable and boost. Boost falls through a bench driver halfway between
+reference edges, as the logic drives it, and the deck reads the charge per cycle into C1, C2 and
+the route. The charge in the cycle of the edge, less that of a boosted cycle, and the excess over
+the next nine cycles are listed in section 4.5. The boosted charge falls about 0.6 fC a cycle as
+vctl climbs, and the figure at the edge carries that as its error. On the earlier sheets, with the
+replica's extra sink switched by ``boost`` and no dummies on the filter switch, the same deck gave
+25.6 fC at the edge at tt and 29.3 fC at ss_hot.
 
 4.5 Pump
 --------
@@ -459,18 +452,18 @@ and switches. Both arrays, the bias and the replica buffer run in standby, ``en`
 array, and the detector's reset holds the normal switches on the dummy branch.
 
 The replica buffer is a two-stage amplifier. Its output stage sinks 800 µA while ``en`` is high,
-which covers the boosted up current that enters the dummy node during a down pulse at code 31,
-and 200 µA in standby. The extra 600 µA sink is switched by ``en`` and never by ``boost``, so the
-end of boost moves no current on the dummy node. It costs 597 µA from the supply at tt (1.07 mW)
-whenever the pump is enabled (operating point of the pump and its bias at code 16, schematic). The
-power figure of section 3, 4.85 mW at tt, was measured while this sink still followed ``boost``
-and does not include it. The output device (x32 of 8/1) and the first stage's mirror (5/3.2) run
-at the same current density at 800 µA, so the idle buffer's systematic offset stays within −1.3
+which covers the boosted up current that enters the dummy node during a down pulse at code 31, and
+200 µA in standby. The extra 600 µA sink is switched by ``en`` and never by ``boost``, so the end of
+boost moves no current on the dummy node. It costs 597 µA from the supply at tt (1.07 mW) whenever
+the pump is enabled (operating point of the pump and its bias at code 16, schematic), and the power
+figure of section 3 includes it. The output device (x32 of 8/1) and the first stage's mirror (5/3.2)
+run at the same current density at 800 µA, so the idle buffer's systematic offset stays within −1.3
 to +0.3 mV over the window at tt and ss_hot. With the boosted pump at code 31 sinking or sourcing
 alone, dummy stays within 2.1 mV of the output at every corner (DC sweeps of the pump, schematic).
 
 The pump bench measures up and down currents alone into a held output over 0.3 to 0.7·VDD at
-codes 0 and 31. Its figures are listed below, nominal and from the schematic.
+codes 0 and 31. Its figures are listed below, nominal and from the schematic (pump bench in the
+sign-off run).
 
 ================================ ===== ====== =======
 Quantity (pump bench, schematic) tt    ss_hot ff_cold
@@ -480,23 +473,24 @@ Boosted mismatch (%)             0.47  0.51   0.55
 Boost ratio                      4.000 4.000  4.000
 ================================ ===== ====== =======
 
-On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl and is back within 53 mV at
-the next reference edge (pfdcp bench, nominal, tt, ss_hot and ff_cold). With the buffer's sink on
-``en``, the static phase error at ss_hot is 48.5 ps at worst over the 12 mismatch samples (code 0,
-0.3·VDD, sample 8, pfdcp bench, schematic). The boosted pump delivers within 10% of its current
-0.40 ns after ``en`` at tt, 0.43 ns at ss_hot and 0.25 ns at ff_cold (wake bench).
+On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl (pfdcp bench, nominal,
+tt, ss_hot and ff_cold, an earlier run) and is back within 53.4 mV at the next reference edge
+(``dummy_recovery``, sign-off run). The static phase error at ss_hot is 49.3 ps at worst over the
+12 mismatch samples (code 0, 0.3·VDD, sample 8, pfdcp bench in the sign-off run, schematic). The
+boosted pump delivers within 10% of its current 0.40 ns after ``en`` at tt, 0.43 ns at ss_hot and
+0.26 ns at ff_cold (wake bench in the sign-off run).
 
-The charge that the pump adds to vctl when boost falls is measured by ``benches/table_boost_off.sp``
-as the model bench runs it, at the pump code that the calibration rule picks for N = 20 and with
-vctl held at the mid-rail tap. Its figures are listed below, from the schematic.
+The charge that the pump and filter add to vctl when boost falls is measured by the model bench's
+boost-off table (section 4.4), at the pump code that the calibration rule gives for N = 20. Its
+figures are listed below (model bench in the sign-off run, schematic).
 
-============================================ ====== ======
-Quantity (boost-off table, schematic)        tt     ss_hot
-============================================ ====== ======
-Pump code                                    9      15
-Excess charge in the cycle of the edge (fC)  −0.002 0.19
-Excess charge over the next nine cycles (fC) 0.012  0.15
-============================================ ====== ======
+============================================ ====== ====== =======
+Quantity (boost-off table, schematic)        tt     ss_hot ff_cold
+============================================ ====== ====== =======
+Pump code                                    8      14     8
+Excess charge in the cycle of the edge (fC)  −0.69  −1.40  −0.93
+Excess charge over the next nine cycles (fC) −1.16  −1.24  −0.34
+============================================ ====== ====== =======
 
 4.6 Divider
 -----------
@@ -504,13 +498,13 @@ Excess charge over the next nine cycles (fC) 0.012  0.15
 The divider bench measures the ring in band 31 at 0.7·VDD, the highest frequency in the control
 window, and counts N = 18, 20 and 22 at the lock frequency and at 1.25 times that ring frequency.
 Its count is exact at both clocks at every corner, and the first ``fdiv`` edge comes exactly N
-``ck`` cycles after ``rst`` falls. The clocks are listed below.
+``ck`` cycles after ``rst`` falls. The clocks are listed below (divider bench in the sign-off run).
 
 =================================== ===== ====== =======
 Quantity (divider bench, schematic) tt    ss_hot ff_cold
 =================================== ===== ====== =======
-Band 31 at 0.7·VDD (GHz)            1.460 1.163  1.895
-Top clock of the count rows (GHz)   1.825 1.454  2.369
+Band 31 at 0.7·VDD (GHz)            1.519 1.215  1.964
+Top clock of the count rows (GHz)   1.899 1.519  2.455
 =================================== ===== ====== =======
 
 4.7 Detector
@@ -542,18 +536,18 @@ code 0, 0.3·VDD) are listed below, before and after the change, as the time of 
 after the ``ref`` edge and the 20 to 80% time, both in ps. They come from a copy of the pfdcp deck
 that writes the four lines out, run outside the sign-off on the schematic netlists.
 
-==== ==== ============== ============== ============== ==============
-Line Edge ss_hot, before ss_hot, after   ff_cold, before ff_cold, after
-==== ==== ============== ============== ============== ==============
-up   on   251 / 64       229 / 31       159 / 49       138 / 19
-upb  on   263 / 78       239 / 42       161 / 46       137 / 29
-dn   on   311 / 42       228 / 33       198 / 25       138 / 20
-dnb  on   292 / 56       241 / 46       176 / 41       138 / 31
-up   off  630 / 53       604 / 27       379 / 28       354 / 17
-upb  off  627 / 72       599 / 39       383 / 54       348 / 23
-dn   off  657 / 33       604 / 27       399 / 21       354 / 17
-dnb  off  630 / 46       602 / 44       376 / 28       350 / 27
-==== ==== ============== ============== ============== ==============
+==== ==== =============== =============== =============== ===============
+Line Edge ss_hot, before  ss_hot, after   ff_cold, before ff_cold, after
+==== ==== =============== =============== =============== ===============
+up   on   251 / 64        229 / 31        159 / 49        138 / 19
+upb  on   263 / 78        239 / 42        161 / 46        137 / 29
+dn   on   311 / 42        228 / 33        198 / 25        138 / 20
+dnb  on   292 / 56        241 / 46        176 / 41        138 / 31
+up   off  630 / 53        604 / 27        379 / 28        354 / 17
+upb  off  627 / 72        599 / 39        383 / 54        348 / 23
+dn   off  657 / 33        604 / 27        399 / 21        354 / 17
+dnb  off  630 / 46        602 / 44        376 / 28        350 / 27
+==== ==== =============== =============== =============== ===============
 
 The four turn-on edges now fall within 13 ps of one another at ss_hot and 1 ps at ff_cold, against
 60 and 39 ps before, and the turn-off edges within 5 and 6 ps, against 30 and 23 ps. The complement
@@ -562,8 +556,10 @@ gate drives their stage more slowly than a predriver does.
 
 The pump's up current flows while ``upb`` is low, so the up pulse that the pump sees at zero
 offset is 360 ps at ss_hot, against 364 ps before. The static phase error of the chain is listed
-below in ps, nominal, as the larger of codes 0 and 31, with ``fdiv`` late at every point. The figures come from the pfdcp bench (``signoff sim``, schematic), the earlier detector's
-at reltol 1e-4 and the current one's at 2e-4.
+below in ps, nominal, as the larger of codes 0 and 31, with ``fdiv`` late at every point. The
+figures come from the pfdcp bench (``signoff sim``, schematic), the earlier detector's at reltol
+1e-4 and the current one's at 2e-4, both with the replica buffer's extra sink still switched by
+``boost``.
 
 ======== ========== ========== ========== ========== ========== ==========
 vfrac    tt         tt         ss_hot     ss_hot     ff_cold    ff_cold
@@ -578,7 +574,8 @@ Samples  32.3       36.7       49.2       50.2       22.3       28.6
 The last line is the worst of the 12 samples over the three vfrac points, which is the row
 ``static_phase``. The earlier detector's figure there comes from the previous sign-off run. The
 dead-zone gain of the current detector is 105.6 to 110.1% at tt, 106.4 to 113.0% at ss_hot and
-105.5 to 109.2% at ff_cold.
+105.5 to 109.2% at ff_cold. With the replica's sink on ``en`` as well, the sign-off run gives
+36.3, 49.3 and 28.4 ps for the samples and the dead-zone gains of section 3.
 
 With the edges aligned the error at ss_hot and 0.3·VDD is still 32 ps, because the pump delivers
 about 1 fC less up than down charge a cycle at zero offset (section 4 of ``doc/failures.rst``). It
@@ -658,7 +655,7 @@ vctl stays within 0.35 to 0.65·VDD.
 The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
 released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at
 the falling edge after it, and boost runs until the falling edge after k = W + B, where B is the
-boost length (``BOOST``, 40 cycles). The ``fdiv`` counter (``fdiv_counter``) runs in its own clock
+boost length (``BOOST``, 36 cycles). The ``fdiv`` counter (``fdiv_counter``) runs in its own clock
 domain and is read in gray code through a two-flop synchroniser on the falling ``ref`` edge, half a
 period from the ``fdiv`` edges in lock, so that each window's count is exact there. The register
 port is ignored for two cycles after reset is released.
@@ -701,15 +698,18 @@ Control                                             Rising ``ref`` edge after st
 ``rst_div`` released, ``preset`` to 00, ``en_cp``   3 + W (5)                        100
 ``boost`` rises                                     3 + W (5)                        100
 ``en_pfd`` rises                                    falling edge after 3 + W (5.5)   110
-``boost`` falls                                     falling edge after 3 + W + B     110 + 20·B (910)
+``boost`` falls                                     falling edge after 3 + W + B     110 + 20·B (830)
 =================================================== ================================ ================
 
 The standby and wake case of the logic bench drops ``stby`` 1 ps after a rising edge, checks every
 control at the edge above with W and B read from their registers, and prints the relock time, the
-last detector error above 100 ps, from the fall of ``stby``. Its figures are listed below (logic
-bench, model on the measured files, N = 20). The relock row is judged by the model bench, and this
-case only requires the error to settle within 2 µs of the fall. The bench passes at every boost
-length listed.
+last detector error above 100 ps, from the fall of ``stby``. The relock row is judged by the model
+bench, and this case only requires the error to settle within 2 µs of the fall. At the 36-cycle
+default the case relocks 320 ns after the fall at tt, 520 ns at ss_hot and 400 ns at ff_cold
+(logic bench in the sign-off run, model on the measured files, N = 20). The lengths below were run
+on the parameter files of the earlier sheets, with R/2 in boost and the boost-off kick, and the
+bench passed at each (logic bench, model, N = 20). Section 6.1 gives relock against the boost
+length on the present files.
 
 ============== ======== ============ =============
 Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
@@ -721,9 +721,6 @@ Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
 32             800      880          320
 40             960      1020         320
 ============== ======== ============ =============
-
-With the 40-cycle default the ss_hot wake takes 1020 ns from the fall of ``stby``, against 960 ns
-from the rising edge of ``en_vco``, which is over the specification's 1 µs.
 
 5.3 Registers and states
 ------------------------
@@ -747,7 +744,7 @@ Address Name     Bits                                                        Res
 0x5     ICP_OVR  [4:0] icp, [7] enable                                       0x10  enabled, the gain calibration is skipped
 0x6     SETTLE   [7:0] ref cycles before each window                         32    not 0
 0x7     TOL      [3:0] search tolerance, [7:4] lol limit                     0x23  counts, the lol limit is not 0
-0x8     BOOST    [7:0] boost length in ref cycles                            40    0 gives no boost
+0x8     BOOST    [7:0] boost length in ref cycles                            36    0 gives no boost
 0x9     WAKE     [3:0] W                                                     2     1 to 15
 0xA     GAIN     [7:0] gain target in units of 8 counts                      161   not 0
 0xB     DELTA    [7:0] ΔC of the last gain calibration                       0     read-only, clipped to 0 to 255
@@ -842,10 +839,11 @@ by ``characterise.py model``, and ``make params`` copies them to ``tests/cases/`
 
 The ring table is scaled by ``ring_settled``, the ratio of the ring's settled frequency in the wake
 run to the table's at the same band and tap (0.9983 at tt, 0.9958 at ss_hot, 0.9992 at ff_cold).
-When boost falls, the pump's measured excess charge is placed on C2 in two parts, ``q_boost_fall``
-at the edge and ``q_boost_next`` with the next pump pulse (15.1 and 15.5 fC at tt, 16.8 and 33.3 fC
-at ss_hot, ``benches/table_boost_off.sp``). A file without these keys loads with 1, 0 and 0 and the
-model prints how many it defaulted.
+When boost falls, the excess charge that the boost-off table measures (section 4.4) is placed on
+C2 in two parts, ``q_boost_fall`` at the edge and ``q_boost_next`` with the next pump pulse. In the
+committed files of ``make params`` they are −0.77 and −1.09 fC at tt, −1.61 and −0.87 fC at ss_hot
+and −1.01 and −0.20 fC at ff_cold. A file without these keys loads with 1, 0 and 0 and the model
+prints how many it defaulted.
 
 While a switch of the pump conducts, the nodes behind it follow vctl, and they are handed back to
 the replica buffer when it opens. The model adds their capacitance to C2 for as long as the pump
@@ -881,11 +879,20 @@ A 500 ps phase step from lock agrees with a linear sampled third-order loop to 0
 and the integration agrees with a 5 ps step to 0.1 ps (model, synthetic parameter set,
 ``tests/test_model.py``). Against the transistor wake runs of the loop bench the worst difference
 in detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% at ff_cold without
-the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. The loop bench then moved to
-the current sheets and read 31.5, 27.1 and 20.7%, most of it the charge that long boosted pulses
-leave on the pump's own nodes. With the pump capacitance and the wide ring rows above, the same
-bench gives 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold (``make bench BENCH=loop`` at each
-corner on this revision, model against the schematic).
+the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. With the ring's band switches
+of bits 2 and 4 at half width the previous sign-off run read 31.5, 27.1 and 20.7%, most of it the
+charge that long boosted pulses leave on the pump's own nodes. With the pump capacitance and the wide ring rows above, the same
+bench gave 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold on the earlier wake cases (N = 20 at tt,
+22 at ss_hot and 18 at ff_cold, ``make bench BENCH=loop`` at each corner, model against the
+schematic). On the model's worst relock cases of section 4.2 it gives 26.9% at tt, 30.7% at
+ss_hot and 19.6% at ff_cold in the sign-off run, so the specification's 20% is missed at tt and
+ss_hot and the row stands in ``signoff/pending``. The same cases gave 22.3, 27.2 and 15.6% in
+``signoff sim`` runs on netlists made before the detector's output stages were merged (five attempts
+in ``signoff/attempts/agreement.md``). The worst cycle comes early in boost. In those runs the
+transistors' error at ss_hot grew for four cycles before it turned and the model's for two, while
+the boosted down pulses took vctl to about 0.33 V, below the window, where the ring's response to
+the spikes is not modelled beyond its static row. The relock of the two runs from the same start
+differs by 40 ns at most (section 4.2).
 
 6.1 Boost length
 ----------------
@@ -893,28 +900,32 @@ corner on this revision, model against the schematic).
 ``make boost-sweep`` runs the relock cases of the model bench in the model on the parameter files
 of ``make params`` for boost lengths from 0 to 64 reference cycles, once with the boost-off
 charges as measured and once with them set to zero, and writes ``doc/boost_sweep.txt``. The
-worst relock at each corner is listed below (model, ``make boost-sweep`` on the files of this
-revision, relock timed from ``stby``).
+worst relock at each corner is listed below (model, ``make boost-sweep`` on the committed files,
+relock timed from ``stby``).
 
 ================ ===== ===== ===== ===== ===== ===== ===== =====
 Boost (cycles)   16    24    28    32    36    40    44    48
 ================ ===== ===== ===== ===== ===== ===== ===== =====
-tt               920   780   780   840   920   980   1060  1140
-ss_hot           1340  1160  1080  1020  1020  1060  1120  1200
-ff_cold          520   420   420   420   420   420   420   420
-tt, no kick      920   720   620   620   620   620   620   620
-ss_hot, no kick  1340  1180  1100  1000  780   780   780   780
-ff_cold, no kick 420   420   420   420   420   420   420   420
+tt               500   480   480   480   480   480   480   480
+ss_hot           1000  600   620   620   620   620   620   620
+ff_cold          380   380   380   380   380   380   380   380
+tt, no kick      500   480   480   480   480   480   480   480
+ss_hot, no kick  1000  620   620   620   620   620   620   620
+ff_cold, no kick 380   380   380   380   380   380   380   380
 ================ ===== ===== ===== ===== ===== ===== ===== =====
 
-With the measured charges every relock is the boost's end plus the recovery from the kick, so the
-least worst comes at 32 cycles and still misses the row at ss_hot (1020 ns). With the charges at
-zero the relock stops depending on the length once the boost outlasts the boosted loop's own
-settling. The default is taken as that settling, counted from ``en_pfd`` to the worst relock
-under the longest boost, and the ten cycles that judge it: 44 cycles with the present filter,
-for 780 ns worst. The same rule gives 35 cycles with R/2.75 in boost in place of R/2, and 600 ns
-worst (480 ns at tt, 380 ns at ff_cold, ``--boost-resistance-ratio 2.75`` on the same files).
-The tries behind that choice are in ``signoff/attempts/relock.md``.
+With the clean boost exit the measured charges move no worst relock by more than 20 ns, and from
+24 cycles on the length moves it by 20 ns at most, because boost outlasts the boosted loop's own
+settling. The least worst with the measured charges, 600 ns, comes at 24 cycles. The default
+is taken as that settling, counted from ``en_pfd`` to the worst relock under the longest boost
+(26 cycles, N = 18 in band 27 at ss_hot), and the ten cycles that judge it, so ``BOOST_DEFAULT``
+is 36 cycles, for 620 ns worst.
+
+The gear was chosen with the same sweep on the earlier files, with the boosted resistance set by
+``--boost-resistance-ratio`` and the charges at zero. R/2 gave 780 ns worst, R/2.75 600 ns and
+R/2.9 580 ns, while R/3 overshot at ss_hot and gave 700 ns. R/2.75 was kept, because R/2.9 lies
+closer to that overshoot and the boosted margin falls as the ratio rises (51.1 to 60.3° at R/2.75,
+48.9 to 59.2° at R/3). The attempts are in ``signoff/attempts/relock.md``.
 
 7. Noise budget
 ===============
@@ -943,33 +954,32 @@ included.
 
 A DC current injected into the tail-bias node moved the ring's frequency as the estimate's own path
 predicts, within 1% (tt). With half the bias points or half the kicks, L(1 MHz) moved by 1 dB or
-less. The estimate costs about 3 CPU minutes a corner. Its figures at N = 20 are listed below
-(schematic, estimate), for the current ring with the stand-in loop values of section 3.
+less. The estimate costs about 2 to 3 CPU minutes a corner. Its figures at N = 20 are listed below
+(model bench in the sign-off run, schematic, estimate).
 
 ==================================== ===== ====== =======
 Quantity (noise budget, estimate)    tt    ss_hot ff_cold
 ==================================== ===== ====== =======
-Ring L(1 MHz), free running (dBc/Hz) −84.7 −83.8  −86.4
-Ring white part at 1 MHz (dBc/Hz)    −90.4 −87.7  −93.9
-Ring share (ps)                      9.10  11.52  6.50
-Random jitter, 10 kHz to 25 MHz (ps) 9.20  11.60  6.57
+Ring L(1 MHz), free running (dBc/Hz) −84.7 −83.3  −86.4
+Ring white part at 1 MHz (dBc/Hz)    −90.4 −87.2  −93.9
+Ring share (ps)                      8.93  10.63  7.28
+Supply pushing at lock (MHz/V)       882   840    914
+Supply share (ps)                    2.28  2.12   2.41
+Random jitter, 10 kHz to 25 MHz (ps) 9.30  10.95  7.72
 ==================================== ===== ====== =======
 
 The tail master diode is half of the ring's L(1 MHz) at tt, and the bias cell and the tails' own
 flicker noise come next. The ring misses −92 dBc/Hz at tt, and the jitter misses the 9 ps stretch
 row at tt and ss_hot. The pump, the filter resistor and the reference add about 1.1, 0.7 and 0.2 ps
-at tt.
-
-The supply term was run at ss_hot only (model bench, ``signoff sim``, schematic blocks, estimate).
-There the ring is pushed by 840 MHz/V at the lock point (band 29, vctl 0.808 V), and the supply adds
-2.12 ps. The other sources give 10.73 ps as in the sign-off run, and the estimate becomes 10.94 ps.
-The 12 ps row holds up to about 50 nV/√Hz of supply noise at ss_hot. The model bench was not rerun
-at tt and ff_cold.
+at tt. The supply is pushed at the lock point of N = 20 (bands 22, 29 and 8), and its share follows
+the assumed 20 nV/√Hz. At ss_hot the 12 ps row holds up to about 50 nV/√Hz of supply noise (an
+earlier model bench run with ``signoff sim``, estimate).
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at ss_hot, N = 20 (model bench, schematic, estimate), with the
-   supply taken as 20 nV/√Hz. The ring's share is 10.63 ps of 10.94 ps and the supply's 2.12 ps.
+   Output phase noise by source at tt, N = 20 (model bench of ``make params``, schematic,
+   estimate), with the supply taken as 20 nV/√Hz. The ring's share is 8.93 ps of 9.29 ps and the
+   supply's 2.28 ps.
 
 8. Changes from the SiGe BiCMOS original
 ========================================
@@ -1013,9 +1023,11 @@ ss_rc_low  ss      1.71 V 125 °C      low
 ff_rc_high ff      1.89 V −40 °C      high
 ========== ======= ====== =========== ========================
 
-The runs used the committed sheets. The ring runs were repeated once after a ring deck fix (the
-first ss_cold run was voided by a failed measure in a short first try). The results are listed
-below, all on the schematics, and the model figures on parameters measured at the crossing.
+The runs used the sheets committed before the detector's output stages, the clean boost exit and
+R/2.75 in boost, and were not repeated on the present sheets. The ring runs were repeated once
+after a ring deck fix (the first ss_cold run was voided by a failed measure in a short first try).
+The results are listed below, all on the schematics, and the model figures on parameters measured
+at the crossing.
 
 ======= ========== ============================================================================
 Block   Crossing   Result
@@ -1068,19 +1080,18 @@ reason, and CI prints that list. The main items are listed here.
   layout fault, and the logic's stock OpenROAD flow with its route and slack rows.
 * The logic acts only around the model. The transistor loop runs with its controls from the
   testbench in the logic's order.
-* Not met: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at every corner, the loop bench's
-  work goal at ff_cold (0.2% over), and the stretch row ``jitter_stretch`` at tt and ss_hot. The
-  ring misses the −92 dBc/Hz target of the review (−84.7 dBc/Hz at tt).
-* The relock row is met with no margin at ss_hot (1000 ns). The boost-off kick of the pump, 15 to
-  17 fC at the edge and 9 to 33 fC after it, holds every relock back by about 500 ns, and its
-  device is not found.
+* Not met in the sign-off run: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at tt and
+  ss_hot, the loop bench's work goal at ff_cold (4.3% over), and the stretch row
+  ``jitter_stretch`` at tt and ss_hot. The ring misses the −92 dBc/Hz target of the review
+  (−84.7 dBc/Hz at tt).
 * At the crossings the ring's gain rows miss and the model's jitter estimate reaches 14.9 ps at
   ss_cold (section 9).
 * The detector-and-pump bench has no boosted case.
-* The static phase error misses the 40 ps design aim at ss_hot (50.2 ps, worst of 12 samples, and
-  52.8 ps with 10 fF of wire a line), because of the pump's switching offset (section 4.7).
+* The static phase error misses the 40 ps design aim at ss_hot (49.3 ps, worst of 12 samples in
+  the sign-off run, and 52.8 ps with 10 fF of wire a line in ``make pfdcp-wires``), because of the
+  pump's switching offset (section 4.7).
 * The planted fault that removes the detector's reset delay is not caught. Without its delay chain
   the detector's own reset loop still gives a reset pulse well over the pump's turn-on, so the
   dead-zone gain stays at 107 to 125%, and the pump is not slowed to catch it. The faults
-  ``logic_carry_dropped`` (4 failures on the logic bench) and ``lf_boost_gate_swapped`` (crossover
-  1.42 to 1.51 MHz at tt on the model bench) are caught.
+  ``logic_carry_dropped`` (4 failures on the logic bench) and ``lf_boost_gate_swapped`` (boosted
+  R over R of 2.79 to 2.80 on the filter bench) are caught in the sign-off run.

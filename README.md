@@ -8,7 +8,8 @@ of 18, 20 or 22 give 0.9, 1.0 or 1.1 GHz. The oscillator is a three-stage curren
 32 switched MIM bands, tuned through a native-NMOS converter that keeps its gain nearly constant over
 the control window, and the divider is a TSPC 4/5 prescaler with program and swallow counters. The
 control logic (`pll_ctrl`, SystemVerilog) finds the band, sets the pump code from a measured gain,
-detects lock and loss of lock, and holds the calibration through standby.
+detects lock and loss of lock, and holds the calibration through standby. For 36 reference cycles
+after a wake the pump runs at four times its current and the filter keeps R/2.75 in the loop.
 
 ```
  ref 50 MHz ─►┌─────┐ up,dn ┌──────┐ vctl ┌────┐      ┌─────────┐ ck ┌────────┐ out
@@ -27,10 +28,11 @@ detects lock and loss of lock, and holds the calibration through standby.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of the committed
-sheets (the datasheet, section 3, names each bench). Schematic figures are taken with junction
-areas and estimated wire loads, and model figures come from the loop model on parameters measured
-from the schematic blocks at the same corner.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of this revision (the
+datasheet, section 3, names each bench and gives every row). Schematic figures are taken with
+junction areas and estimated wire loads, and model figures come from the loop model on parameters
+measured from the schematic blocks at the same corner in the same run. The run ended
+`SIGNOFF OPEN`, because every check that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -39,32 +41,35 @@ from the schematic blocks at the same corner.
 | Band overlap | ≥ 5 % | 18.8 | 13.0 | 20.3 | `vco`, schematic | met |
 | Band 31 at 0.5·VDD, settled | ≥ 1.067 GHz | 1.384 | 1.127 | 1.790 | `vco`, schematic | met |
 | Ring gain at mid-rail | 250 to 400 MHz/V | 339 | 283 | 336 | `vco`, schematic | met |
-| Ring gain departure over the window | ≤ 25 % | 25.1 | 22.2 | 27.5 | `vco`, schematic | not met |
-| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.41 to 2.62 | 2.26 to 2.74 | 2.36 to 2.63 | `model`, model | met |
-| Phase margin, N = 18 to 22 | ≥ 55° | 67.0 to 67.3 | 67.5 to 68.9 | 64.6 to 64.8 | `model`, model | met |
-| Relock from standby, worst | ≤ 1000 ns | 920 | 1000 | 300 | `model`, model | met, no margin at ss_hot |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.00 | 10.73 | 7.32 | `model`, model (estimate) | met |
-| Model against transistors | ≤ 20 % | 31.5 | 27.1 | 20.7 | `loop`, model | not met |
-| Static phase error, worst of 12 samples | ≤ 60 ps | 32.3 | 49.2 | 22.3 | `pfdcp`, schematic | met |
-| Dead-zone gain | 50 to 150 % | 107 to 117 | 110 to 117 | 105 to 113 | `pfdcp`, schematic | met |
-| Lock, last 10 reference cycles | ≤ 100 ps | 27.1 | 62.3 | 14.3 | `loop`, whole loop on transistors | met |
-| Phase error at start | ≥ 1000 ps | 1255 | 1938 | 1811 | `loop`, whole loop on transistors | met |
-| Output over reference, less N | ±0.05 | −0.0030 | −0.0039 | −0.0020 | `loop`, whole loop on transistors | met |
-| Reference spur | ≤ −35 dBc | −54.5 | −43.3 | −63.5 | `loop`, whole loop on transistors | met |
-| Power, buffer loaded | ≤ 14 mW | 4.85 | | | `loop`, whole loop on transistors | met |
+| Ring gain departure over the window | ≤ 25 % | 25.1 | 22.2 | 27.5 | `vco`, schematic | not met at tt and ff_cold, pending |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.36 to 2.63 | `model`, model | met |
+| Phase margin, N = 18 to 22 | ≥ 55° | 67.0 to 67.3 | 67.5 to 68.9 | 64.7 to 64.8 | `model`, model | met |
+| Relock from standby | ≤ 1000 ns | 260 to 480 | 460 to 620 | 300 to 380 | `model`, model | met |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | met |
+| Random jitter, stretch | ≤ 9 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
+| Model against transistors | ≤ 20 % | 26.9 | 30.7 | 19.6 | `loop`, model | not met at tt and ss_hot, pending |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 36.3 | 49.3 | 28.4 | `pfdcp`, schematic | met |
+| Dead-zone gain | 50 to 150 % | 106 to 110 | 106 to 113 | 106 to 109 | `pfdcp`, schematic | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 10.0 | 21.6 | 9.3 | `loop`, whole loop on transistors, schematic | met |
+| Phase error at start | ≥ 1000 ps | 1517 | 1644 | 1463 | `loop`, whole loop on transistors, schematic | met |
+| Output over reference, less N | ±0.05 | −0.0002 | 0.0002 | −0.0001 | `loop`, whole loop on transistors, schematic | met |
+| Reference spur | ≤ −35 dBc | −54.4 | −54.7 | −57.1 | `loop`, whole loop on transistors, schematic | met |
+| Power, buffer loaded | ≤ 14 mW | 5.83 | | | `loop`, whole loop on transistors, schematic | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
+| Boosted filter R over R | 0.345 to 0.385 | 0.364 | 0.366 | 0.363 | `lf`, schematic | met |
 | Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
-| Pump on after enable | ≤ 5 ns | 0.43 | 0.56 | 0.32 | `wake`, schematic | met |
-| Logic bench failures | 0 | 0 of 27 cases | | | `logic`, model | met |
+| Pump on after enable | ≤ 5 ns | 0.40 | 0.43 | 0.26 | `wake`, schematic | met |
+| Logic bench failures | 0 | 0 of 29 cases | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
-| Logic flow, routing and slack | see the limits | not built | | | flow | not built |
+| Logic flow, routing and slack | see the limits | not built | | | flow | pending |
+| Wake run's Newton iterations (goal) | ≤ 295000 | 281123 | 248541 | 307647 | `loop`, schematic | not met at ff_cold, pending |
 
 Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
 the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
-controls driven from the testbench in the logic's order. Every row not met or not run stands in
-`signoff/pending`, and CI prints that list.
+controls driven from the testbench in the logic's order. Every binding row not met or not run
+stands in `signoff/pending`, and CI prints that list. The stretch row gates nothing.
 
-![Lock transient at tt](doc/lock_transient.png)
+![Wake to lock at tt, N = 22, loop bench on the schematic netlists](doc/lock_transient.png)
 
 ## Tools
 
@@ -94,6 +99,7 @@ Other targets are listed below.
 | `make lock CORNER=ff_cold` | Runs the lock run at another corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
 | `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
+| `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, with 10 fF of wire on each detector output and with 2 fF more on one pair than the other, into `build/pfdcp_wires/` |
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
