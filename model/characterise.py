@@ -33,7 +33,7 @@ DIVIDES = {18: (4, 2), 20: (5, 0), 22: (5, 2)}
 # Wake run of each corner: ratio, side of the target that its band sits on at
 # mid-rail, and sign of its start error (+1: ref leads). Each is the model
 # bench's worst relock case at that corner.
-LOCK_PLAN = {"tt": (22, "above", +1), "ss_hot": (18, "above", -1), "ff_cold": (22, "above", +1)}
+LOCK_PLAN = {"tt": (22, "above", +1), "ss_hot": (18, "above", -1), "ff_cold": (18, "above", +1)}
 
 # ---- wake sequence ----------------------------------------------------------
 WAKE_EDGE = 10e-9            # ref edge k = 0 at the source
