@@ -273,10 +273,11 @@ Each note gives what failed, its cause and the fix.
   band's ring row from 0.05 to 0.95·VDD in the model, the same run gives 24.1% (loop bench,
   ss_hot, schematic, attempt 4 in ``signoff/attempts/agreement.md``).
 * A wake run cut to the 650 ns relock aim (stop 870 ns after standby exit) judged the lock and the
-  spur on the settling tail. The spur read −41.2 dBc at tt and −45.9 dBc at ff_cold against −56.5
-  and −61.4 dBc in the full run, and the ss_hot error still moved 1.8 ps a cycle, although every
-  transistor wake had relocked by 600 ns (loop bench, ``signoff sim``). The run keeps the 1 µs
-  relock limit from standby exit and the judged cycles.
+  spur on the settling tail. The spur read −41.2 dBc at tt and −45.9 dBc at ff_cold (N = 22), and
+  the ss_hot error still moved 1.8 ps a cycle, although every transistor wake had relocked by
+  600 ns (loop bench, ``signoff sim``). The full run on the same sheets read −54.4 and −57.1 dBc
+  with every error settled (sign-off run of ``.ci/run``). The run keeps the 1 µs relock limit from
+  standby exit and the judged cycles.
 
 7. Wake bench
 =============
@@ -426,20 +427,24 @@ Each note gives what failed, its cause and the fix.
   missed its row at ss_hot (1060 ns, N = 18, band 27, model bench). Every relock waits for boost to
   end and then recovers from the boost-off kick, so no boost length meets the row there while the
   kick stays (1020 ns at 32 cycles, ``make boost-sweep``). Open until the kick is removed from the
-  pump and filter; with it at zero the worst is 780 ns.
+  pump and filter; with it at zero the worst is 780 ns. The kick was then removed in the pump and
+  the filter (sections 2 and 9), and the model gives 620 ns at worst.
 * The model still corrected the first boosted cycles faster than the transistors (agreement 31.5%
   at tt, 27.1% at ss_hot, 20.7% at ff_cold). The nodes behind the pump's conducting switch follow
   vctl and are handed to the replica when it opens, so they keep part of each pulse's charge, and
   the wide pulses take vctl past the ring table, where the model held the ring flat. The model
   now adds the measured capacitance behind each switch to C2 while it conducts (255 fF for the
   boosted up branch at mid-rail at tt) and runs its bands from 0.05 to 0.95·VDD. The loop bench
-  gives 7.0, 12.2 and 7.6%.
+  gave 7.0, 12.2 and 7.6% on the wake cases of that time (N = 20, 22 and 18), and 26.9, 30.7 and
+  19.6% once each corner woke its worst relock case on the mended sheets (sign-off run of
+  ``.ci/run``, ``signoff/attempts/agreement.md``).
 * With the kick at zero the worst relock was still 780 ns at ss_hot, 250 ns above the aim. The
   boosted pulses of the +3.56% case drive 4·Icp·R/2 = 2.1 V, so vctl sits near ground for most of
   each pulse, the down current and the ring's gain fall there, and C1 discharges only through
   R/2. A larger C2 bought 20 to 40 ns for 3 to 10° of boosted margin. R/2.75 in boost with the
-  present current gives 600 ns and a boosted margin of 51 to 60°, in the model only; the filter
-  change and a transistor wake of the case are open (``signoff/attempts/relock.md``).
+  present current gives 600 ns and a boosted margin of 51 to 60° in the model. The filter now
+  keeps R/2.75 in boost, and the ss_hot case relocks in 600 ns on transistors against 580 ns in the
+  model from the same start (loop bench, ``signoff/attempts/relock.md``).
 
 11. Control logic
 =================

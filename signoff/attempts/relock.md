@@ -25,6 +25,7 @@ the pump and filter once their kick is removed.
 | 10 | Attempt 4 with R/2.75 in boost | 480 | 600 | 380 | `--boost-resistance-ratio 2.75` |
 | 11 | Attempt 4 with R/2.9 in boost | 480 | 580 | 380 | `--boost-resistance-ratio 2.9` |
 | 12 | Attempt 4 with R/3 in boost | 540 | 700 | 380 | `--boost-resistance-ratio 3` |
+| 13 | The mended sheets: the pump's replica sink on `en`, the filter's switch with dummies and R1, R2 at 0.35 and 0.65 of R (R/2.75 in boost), the boost-off table on the real filter (−0.8 to −1.6 fC), 36-cycle boost | 260 to 480 | 460 to 620 | 300 to 380 | model bench in the sign-off run of `.ci/run`, and `make params` |
 
 Analysis: every relock of attempts 2 and 3 is the boost's end plus the recovery from its kick,
 so the best boost length with the measured charges is the one that ends just after the error has
@@ -48,7 +49,8 @@ closer to that overshoot.
 
 Chosen: R/2.75 in boost with the present 4·Icp, which gives 600 ns worst over corners, N and
 residual sign with the kick removed, and a boost of 35 reference cycles, the boosted loop's own
-settling (25 cycles from `en_pfd` at ss_hot) and the ten cycles that judge it. With the present
+settling (25 cycles from `en_pfd` at ss_hot) and the ten cycles that judge it. On the mended
+sheets of attempt 13 the same rule gives 36 cycles (`doc/boost_sweep.txt`), the `BOOST` reset value. With the present
 R/2 the same rule gives 44 cycles and 780 ns. Both need the circuit changes of the kick; with the
 measured kick the row is missed at ss_hot whatever the length.
 
@@ -58,3 +60,9 @@ band 22), 1040 ns at ss_hot (N = 22, band 31) and 980 ns at ff_cold (N = 18, ban
 from its `lock_transient.csv` with the 60 ns of the synchroniser added. Each is the boost's end
 plus the kick's recovery, as in the model, which gives 980 and 1040 ns for the first two bands
 from its own smaller start errors.
+
+Attempt 13 builds the chosen gear. The worst model relock is 620 ns (ss_hot, N = 18, band 27,
++3.56% at mid-rail), within the 650 ns aim, and the boosted margin is 51.1 to 60.4° (model bench).
+The loop bench wakes each corner's worst model case on transistors and reads its relock from
+standby exit by the same rule: 540 ns at tt (N = 22, band 26) and 600 ns at ss_hot (N = 18, band
+27), against the model's 540 and 580 ns from the same start (sign-off run of `.ci/run`, schematic).
