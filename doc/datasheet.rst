@@ -97,14 +97,14 @@ phase_margin        ≥ 55°            67.0 to 67.3 67.5 to 68.9 64.7 to 64.8 m
 relock              ≤ 1000 ns        260 to 480   460 to 620   300 to 380   model   model     met
 jitter              ≤ 12 ps          9.30         10.95        7.72         model   model     met
 jitter_stretch      ≤ 9 ps (stretch) 9.30         10.95        7.72         model   model     not met (stretch)
-agreement           ≤ 20 %           26.9         30.7         19.6         loop    model     not met, pending
+agreement           ≤ 20 %           26.9         30.7         11.8         loop    model     not met, pending
 static_phase        ≤ 60 ps          36.3         49.3         28.4         pfdcp   schematic met
 dead_zone           50 to 150 %      106 to 110   106 to 113   106 to 109   pfdcp   schematic met
 lock_typical        ≤ 100 ps         10.0         (tt only)    (tt only)    loop    schematic met
-lock_corners        ≤ 100 ps         10.0         21.6         9.3          loop    schematic met
-lock_start          ≥ 1000 ps        1517         1644         1463         loop    schematic met
+lock_corners        ≤ 100 ps         10.0         21.6         7.6          loop    schematic met
+lock_start          ≥ 1000 ps        1517         1644         1804         loop    schematic met
 lock_ratio          −0.05 to 0.05    −0.0002      0.0002       −0.0001      loop    schematic met
-spur                ≤ −35 dBc        −54.4        −54.7        −57.1        loop    schematic met
+spur                ≤ −35 dBc        −54.4        −54.7        −63.1        loop    schematic met
 power               ≤ 14 mW          5.83         (tt only)    (tt only)    loop    schematic met
 divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
@@ -126,7 +126,7 @@ flow_setup_slow     ≥ 0 ns           not built                              fl
 flow_hold_slow      ≥ 0 ns           not built                              flow    layout    pending
 flow_setup_fast     ≥ 0 ns           not built                              flow    layout    pending
 flow_hold_fast      ≥ 0 ns           not built                              flow    layout    pending
-loop_work           ≤ 295000 (goal)  281123       248541       307647       loop    schematic not met, pending
+loop_work           ≤ 295000 (goal)  281123       248541       295513       loop    schematic not met, pending
 =================== ================ ============ ============ ============ ======= ========= =================
 
 The benches that the sign-off run ran are listed below. The run ended ``SIGNOFF OPEN``, because
@@ -137,7 +137,7 @@ Bench   Run
 ======= =================================================================================
 vco     Ring bench, every corner
 model   Model bench, every corner, the same bench as ``make params``
-loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 22 (ff_cold)
+loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 18 (ff_cold)
 pfdcp   Nominal and 12 samples at every corner and vfrac (reltol 2e-4, trtol 1, 1 ns step
         limit, charge from the running trapezoidal integral)
 pump    Pump bench, nominal, every corner
@@ -242,13 +242,12 @@ Corner  N     Band side  Model's relock from standby exit        Start
 ======= ===== ========== ======================================= ===========
 tt      22    above      480 ns (band 26, +3.45%)                ref leads
 ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads
-ff_cold 22    above      360 ns (band 14, +1.92%)                ref leads
+ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads
 ======= ===== ========== ======================================= ===========
 
-The plan follows the committed files of ``make params``, where the N = 22 case in band 14 ties
-with N = 18 in band 3 (+0.33%) at 380 ns at ff_cold, and the one with the larger residual is run.
-The relock figures above come from the model bench in the sign-off run, as in section 4.1. There
-band 14 relocks at 360 ns at ff_cold, and band 3 at 380 ns is the worst.
+The relock figures above come from the model bench in the sign-off run, as in section 4.1, and
+from the committed files of ``make params``, which agree. At ff_cold N = 18 in band 3 is the
+worst by 20 ns over N = 22 in band 14.
 
 ``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
 (k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
@@ -257,8 +256,8 @@ cycle within 100 ps that holds to the end of the run for at least 10 cycles, and
 relock from the same start in the same way. The run lasts 1 µs from standby exit, the relock
 limit, plus 13.5 reference cycles for the ten judged cycles and a margin, and so ends 1.21 µs
 after the wake edge. A run to the 650 ns relock aim needs about 29% fewer Newton iterations, but
-its judged cycles fall on the settling tail (spur −41.2 dBc at tt against −56.5 dBc settled, three
-attempts in ``signoff/attempts/loop_work.md``), so the run keeps the specification's limit.
+its judged cycles fall on the settling tail (spur −41.2 dBc at tt against −54.4 dBc settled on the
+same sheets, ``signoff/attempts/loop_work.md``), so the run keeps the specification's limit.
 
 The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
 bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
@@ -267,32 +266,32 @@ error moves by less than 1 ps a cycle. The figures are listed below, all from th
 ==================================== ============= ============= =============
 Quantity (loop bench)                tt            ss_hot        ff_cold
 ==================================== ============= ============= =============
-Divide ratio N                       22            18            22
-Band, residual once settled          26, +3.36%    27, +3.63%    14, +1.90%
+Divide ratio N                       22            18            18
+Band, residual once settled          26, +3.36%    27, +3.63%    3, +0.41%
 Pump code                            8             12            8
-Error at start (ps)                  1517          −1644         1463
-Relock from standby exit (ns)        540           600           500
-Model's relock, same start (ns)      540           580           460
-Worst error, last 10 cycles (ps)     10.0          21.6          9.3
-Error drift, last 10 cycles (ps)     −0.02         −0.27         +0.14
-Reference spur (dBc)                 −54.4         −54.7         −57.1
+Error at start (ps)                  1517          −1644         1804
+Relock from standby exit (ns)        540           600           520
+Model's relock, same start (ns)      540           580           480
+Worst error, last 10 cycles (ps)     10.0          21.6          7.6
+Error drift, last 10 cycles (ps)     −0.02         −0.27         +0.12
+Reference spur (dBc)                 −54.4         −54.7         −63.1
 Spur settled                         yes           yes           yes
-Output over reference                21.9998       18.0002       21.9999
-Power, buffer loaded (mW)            5.83          4.67          7.67
-Model against transistors (%)        26.9          30.7          19.6
-Newton iterations of the wake run    281123        248541        307647
-CPU minutes of the wake run          12.36         9.20          14.81
-CPU minutes of the probe             0.97          1.01          0.97
-CPU minutes of the block tables      3.25          2.67          2.93
-CPU minutes of the bench             16.6          12.9          18.7
+Output over reference                21.9998       18.0002       17.9999
+Power, buffer loaded (mW)            5.83          4.67          7.59
+Model against transistors (%)        26.9          30.7          11.8
+Newton iterations of the wake run    281123        248541        295513
+CPU minutes of the wake run          12.50         10.24         13.82
+CPU minutes of the probe             1.35          1.11          1.15
+CPU minutes of the block tables      3.34          3.11          3.16
+CPU minutes of the bench             17.2          14.5          18.2
 ==================================== ============= ============= =============
 
 The figures come from the loop bench in the sign-off run of ``.ci/run`` on a clean clone, which
 shares the machine with the sign-off's other benches. CPU time varies with the machine's load (the
 wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0
 to 28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of
-295,000 is missed by 4.3% at ff_cold, where the 1.1 GHz wake takes more steps than the former
-N = 18 case, and the miss is listed in ``signoff/pending``. The wake run takes 71 to 79% of the
+295,000 is missed by 0.17% at ff_cold, and the miss is listed in ``signoff/pending`` with four
+attempts in ``signoff/attempts/loop_work.md``. The wake run takes 71 to 79% of the
 bench, the probe 5 to 8% and the block tables 16 to 21%. None of them can be cut without cost.
 The probe spans one reference cycle of release candidates and N ring cycles, the least that always
 holds a start of the planned sign, every table feeds the model's comparison, and the wake run keeps
@@ -885,12 +884,12 @@ charge that long boosted pulses leave on the pump's own nodes. With the pump cap
 bench gave 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold on the earlier wake cases (N = 20 at tt,
 22 at ss_hot and 18 at ff_cold, ``make bench BENCH=loop`` at each corner, model against the
 schematic). On the model's worst relock cases of section 4.2 it gives 26.9% at tt, 30.7% at
-ss_hot and 19.6% at ff_cold in the sign-off run, so the specification's 20% is missed at tt and
-ss_hot and the row stands in ``signoff/pending``. The same cases gave 22.3, 27.2 and 15.6% in
+ss_hot and 11.8% at ff_cold in the sign-off run, so the specification's 20% is missed at tt and
+ss_hot and the row stands in ``signoff/pending``. The tt and ss_hot cases gave 22.3 and 27.2% in
 ``signoff sim`` runs on netlists made before the detector's output stages were merged (five attempts
-in ``signoff/attempts/agreement.md``). The worst cycle comes early in boost. In those runs the
-transistors' error at ss_hot grew for four cycles before it turned and the model's for two, while
-the boosted down pulses took vctl to about 0.33 V, below the window, where the ring's response to
+in ``signoff/attempts/agreement.md``). The worst cycle comes early in boost. In the sign-off run the
+transistors' error at ss_hot grew for five cycles before it turned and the model's for three, while
+the boosted down pulses took vctl to 0.30 to 0.33 V, below the window, where the ring's response to
 the spikes is not modelled beyond its static row. The relock of the two runs from the same start
 differs by 40 ns at most (section 4.2).
 

@@ -247,7 +247,7 @@ short runs of single blocks. It found seven faults.
      - Fixed
 
 5. Review of the self-calibrating loop
-=====================================
+======================================
 
 The loop with its model, logic and corners was reviewed by reading its netlists, benches, logic,
 model and sign-off logs. It found five faults. Relock figures are timed from ``stby`` falling at
@@ -278,11 +278,11 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - ``table_boost_off.sp`` in the model bench, ``lf.boost_charge_fc``, ``make boost-sweep``,
        ``model.relock_ns`` at every corner and N, and ``loop.relock_ns`` of the transistor wake of
        each corner's worst model case.
-     - Fixed. Boost-off charge −0.8 to −1.6 fC at the edge, against 12.6 to 29 fC (model bench,
-       schematic). Model relock 260 to 480, 460 to 620 and 300 to 380 ns at tt, ss_hot and
-       ff_cold (``make params``). Transistor wakes 540, 600 and 500 ns against the model's 540,
-       580 and 460 ns from the same start (loop bench, ``signoff sim`` on the merged sheets).
-       Boosted margin 51 to 60° (model)
+     - Fixed. Boost-off charge −0.8 to −1.6 fC at the edge, against 12.6 to 29 fC (``make
+       params``, schematic). Model relock 260 to 480, 460 to 620 and 300 to 380 ns at tt, ss_hot and
+       ff_cold (model bench). Transistor wakes of each corner's worst model case 540, 600 and
+       520 ns against the model's 540, 580 and 480 ns from the same start (loop bench). Boosted
+       margin 51 to 60° (model). All from the sign-off run of ``.ci/run``, schematic
    * - 20
      - The model was least trusted where relock is worst. Boosted pulses took vctl out of the
        window, where the ring table was held flat and the pump's output node took about 45% of the
@@ -292,11 +292,11 @@ the logic's pin, just after a reference edge, three reference cycles before the 
        (``table_pump_cap.sp``, 249 to 263 fF for the boosted up branch at the mid tap) and added
        to C2 while it drives. The ring rows of the bands in reach run from 0.05 to 0.95·VDD. The
        loop bench wakes each corner's worst model case (N = 22 band 26 at tt, N = 18 band 27 at
-       ss_hot, N = 22 band 14 at ff_cold).
+       ss_hot, N = 18 band 3 at ff_cold).
      - ``loop.agree_pct`` at every corner, on that wake.
-     - Partly. Agreement 22.3, 27.2 and 15.6% at tt, ss_hot and ff_cold against 20 (loop bench,
-       ``signoff sim`` on the merged sheets). The transistors hold the start error for several
-       cycles before correcting, where the model corrects from the third
+     - Partly. Agreement 26.9, 30.7 and 11.8% at tt, ss_hot and ff_cold against 20 (loop bench in
+       the sign-off run of ``.ci/run``, five attempts in ``signoff/attempts/agreement.md``). At
+       ss_hot the transistors' error grows for five cycles before it turns, the model's for three
    * - 21
      - The detector drove its pump unevenly. ``up`` and ``upb`` came from 2/1 inverters and
        ``dn`` and ``dnb`` from 8/4 ones, into 8 to 14 fF of pump gates each, so the turn-on edges
@@ -307,10 +307,10 @@ the logic's pin, just after a reference edge, three reference cycles before the 
        inverter. The turn-on edges fall within 13 ps of one another at ss_hot and 1 ps at ff_cold.
      - ``make pfdcp-wires``, the pfdcp bench at ss_hot with its 12 samples, with 10 fF a line and
        with 11 and 9 fF each way. Then the extracted netlist with its samples.
-     - Partly. Worst of 12 samples 50.2 ps with the sheet's wires, 52.4 ps with 10 fF a line and
-       52.8 ps with 2 fF of imbalance, against 60 (pfdcp bench, ss_hot, schematic, before the
-       replica buffer's change). The 40 ps aim is missed by the pump's own switching offset. Not
-       yet run on an extracted netlist
+     - Partly. Worst of 12 samples 49.3 ps at ss_hot with the sheet's wires (pfdcp bench in the
+       sign-off run of ``.ci/run``), 52.4 ps with 10 fF a line and 52.8 ps with 2 fF of imbalance
+       (``make pfdcp-wires``, before the replica buffer's change), against 60. The 40 ps aim is
+       missed by the pump's own switching offset. Not yet run on an extracted netlist
    * - 22
      - ``lol`` fired only while ``lock`` was set and tracking had no time limit, so a loop that
        never locked sat in tracking with ``lock``, ``lol`` and ``cal_fail`` all low.

@@ -47,13 +47,13 @@ measured from the schematic blocks at the same corner in the same run. The run e
 | Relock from standby | ≤ 1000 ns | 260 to 480 | 460 to 620 | 300 to 380 | `model`, model | met |
 | Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | met |
 | Random jitter, stretch | ≤ 9 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
-| Model against transistors | ≤ 20 % | 26.9 | 30.7 | 19.6 | `loop`, model | not met at tt and ss_hot, pending |
+| Model against transistors | ≤ 20 % | 26.9 | 30.7 | 11.8 | `loop`, model | not met at tt and ss_hot, pending |
 | Static phase error, worst of 12 samples | ≤ 60 ps | 36.3 | 49.3 | 28.4 | `pfdcp`, schematic | met |
 | Dead-zone gain | 50 to 150 % | 106 to 110 | 106 to 113 | 106 to 109 | `pfdcp`, schematic | met |
-| Lock, last 10 reference cycles | ≤ 100 ps | 10.0 | 21.6 | 9.3 | `loop`, whole loop on transistors, schematic | met |
-| Phase error at start | ≥ 1000 ps | 1517 | 1644 | 1463 | `loop`, whole loop on transistors, schematic | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 10.0 | 21.6 | 7.6 | `loop`, whole loop on transistors, schematic | met |
+| Phase error at start | ≥ 1000 ps | 1517 | 1644 | 1804 | `loop`, whole loop on transistors, schematic | met |
 | Output over reference, less N | ±0.05 | −0.0002 | 0.0002 | −0.0001 | `loop`, whole loop on transistors, schematic | met |
-| Reference spur | ≤ −35 dBc | −54.4 | −54.7 | −57.1 | `loop`, whole loop on transistors, schematic | met |
+| Reference spur | ≤ −35 dBc | −54.4 | −54.7 | −63.1 | `loop`, whole loop on transistors, schematic | met |
 | Power, buffer loaded | ≤ 14 mW | 5.83 | | | `loop`, whole loop on transistors, schematic | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Boosted filter R over R | 0.345 to 0.385 | 0.364 | 0.366 | 0.363 | `lf`, schematic | met |
@@ -62,7 +62,7 @@ measured from the schematic blocks at the same corner in the same run. The run e
 | Logic bench failures | 0 | 0 of 29 cases | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
 | Logic flow, routing and slack | see the limits | not built | | | flow | pending |
-| Wake run's Newton iterations (goal) | ≤ 295000 | 281123 | 248541 | 307647 | `loop`, schematic | not met at ff_cold, pending |
+| Wake run's Newton iterations (goal) | ≤ 295000 | 281123 | 248541 | 295513 | `loop`, schematic | not met at ff_cold, pending |
 
 Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
 the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its

@@ -10,7 +10,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 2 | Ring table scaled to the ring's settled frequency in the wake run, and the pump's boost-off charge added, both measured by hand from block runs | 6.9 | 10.1 | not run | scratch rerun of the model against the saved transistor runs of attempt 1 |
 | 3 | The loop bench measures the settled frequency and the boost-off charge itself (`table_wake.sp`, `table_boost_off.sp`) | 30.3 | 23.0 | 29.2 | loop bench on the committed sheets |
 | 4 | The model's pump loads vctl with its measured capacitance while it drives (`table_pump_cap.sp`), and the wake band's ring row runs from 0.05 to 0.95·VDD; each corner wakes the model's worst relock case | 19.8 | 24.1 | 12.9 | loop bench, one `signoff sim` run a corner, schematic |
-| 5 | Attempt 4 on the sheets with a clean boost exit (replica sink on `en`, balanced filter switch) and R/2.75 in boost, boost length 36 cycles | 22.3 | 27.2 | 15.6 | loop bench, one `signoff sim` run a corner on the merged sheets, schematic |
+| 5 | Attempt 4 on the mended sheets: clean boost exit (replica sink on `en`, balanced filter switch), R/2.75 in boost, 36-cycle boost, matched detector drivers; ff_cold wakes N = 18 in band 3, its worst model case now | 26.9 | 30.7 | 11.8 | sign-off run of `.ci/run` on a clean clone, schematic |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled
@@ -56,10 +56,11 @@ model only to −91 ps, and the transistors relock at 980 ns against the model's
 same start. The boosted static error is not modelled.
 
 Attempt 5 keeps the method of attempt 4 on the mended sheets. The boost-off kick is gone and every
-wake relocks by 600 ns from standby exit on transistors (540, 600 and 500 ns at tt, ss_hot and
+wake relocks by 600 ns from standby exit on transistors (540, 600 and 520 ns at tt, ss_hot and
 ff_cold), with the model within 40 ns of each. The worst cycle is still early in boost. At ss_hot
-the transistors' error grows from −1644 to −1974 ps over four cycles before it turns, where the
-model's turns at −1814 ps after two, and the two are 446 ps apart at the ninth cycle (250 ns). In
-those cycles the boosted down pulses take vctl to about 0.33 V at the reference edge on
-transistors, well below the window, where the ring's response to the spikes is not modelled
-beyond its static row.
+the transistors' error grows from −1644 to −2000 ps over five cycles before it turns, where the
+model's turns at −1810 ps after three, and the two are 504 ps apart at the tenth cycle (270 ns).
+In those cycles the boosted down pulses take vctl to 0.30 to 0.33 V at the reference edge on
+transistors, far below the window, where the ring's response to the spikes is not modelled beyond
+its static row. Before the detector's drivers were matched, the same method gave 22.3, 27.2 and
+15.6% (loop bench, `signoff sim`, ff_cold at N = 22).

@@ -7,13 +7,15 @@ not depend on the machine. Every figure below is the loop bench on the schematic
 | Attempt | Change | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | 1 | Wake of N = 20 at tt, 22 at ss_hot and 18 at ff_cold, run to 1 µs after the wake edge and ten judged cycles | 274027 | 252729 | 295573 | sign-off run of `.ci/run` on a clean clone |
-| 2 | Each corner wakes the model's worst relock case (N = 22 at tt and ff_cold, 18 at ss_hot), run timed from standby exit to the 1 µs relock limit and ten judged cycles | 280898 | 248567 | 306856 | loop bench, one `signoff sim` run a corner on the mended sheets |
+| 2 | Each corner wakes the model's worst relock case (N = 22 at tt and ff_cold, 18 at ss_hot), run timed from standby exit to the 1 µs relock limit and ten judged cycles | 281123 | 248541 | 307647 | sign-off run of `.ci/run` on a clean clone (the mended sheets) |
 | 3 | Attempt 2 run to the 650 ns relock aim in place of the 1 µs limit | 200097 | 176927 | 219082 | loop bench, one `signoff sim` run a corner on the mended sheets |
+| 4 | Attempt 2 with ff_cold at N = 18 in band 3, its worst model case on the regenerated parameter files | 281123 | 248541 | 295513 | sign-off run of `.ci/run` on a clean clone |
 
 Analysis: the wake run holds the ring near 1 GHz for about 1.2 µs at a 20 ps step, so its work
 grows with the ring's frequency. Attempt 2 wakes N = 22 at ff_cold, where the ring runs at 1.1 GHz
-on the fast corner, in place of N = 18, and takes 4% over the goal. Attempt 3 meets the goal with
-room, but its last ten cycles fall on the settling tail. The spur then reads −41.2 dBc at tt and
-−45.9 dBc at ff_cold against −56.5 and −61.4 dBc in attempt 2, and the ss_hot error still moves
-1.8 ps a cycle where the spur is read. The run therefore keeps the 1 µs limit, and the goal stays
-at 295000, missed at ff_cold.
+on the fast corner, and takes 4.3% over the goal. Attempt 3 meets the goal with room, but its last
+ten cycles fall on the settling tail. The spur then reads −41.2 dBc at tt and −45.9 dBc at ff_cold,
+against −54.4 and −57.1 dBc in the full run on the same sheets, and the ss_hot error still moves
+1.8 ps a cycle where the spur is read. Attempt 4 wakes N = 18 at ff_cold, which the regenerated
+model files name its worst case (380 ns), and misses by 0.17%. The run therefore keeps the 1 µs
+limit, and the goal stays at 295000, missed at ff_cold.
