@@ -58,10 +58,11 @@ The first review found eleven faults. The table lists them in the order they wer
    * - 4
      - Relock from mid-rail took 1.0 µs at tt and up to 1.64 µs at ss_hot.
      - Misses a limit
-     - Wake boost: Icp × 4 and R / 2 for 40 reference cycles, band steps of 4% or less.
+     - Wake boost: Icp × 4 and R / 2.75 for 36 reference cycles (finding 19), band steps of 4%
+       or less.
      - ``model.relock_ns`` on each side of each target band, every corner.
-     - Partly. 60 to 1000 ns in the model at the three corners, 1000 ns at ss_hot with no margin.
-       The boost-off kick of the pump holds every relock back by about 500 ns
+     - Fixed. 260 to 620 ns from standby exit in the model at the three corners, 620 ns at worst
+       (model bench in the sign-off run of ``.ci/run``)
    * - 5
      - A PFD left running through standby drove the pump for 20 ns at wake and slipped a cycle.
      - Misses a limit
