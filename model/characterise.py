@@ -951,15 +951,13 @@ def start_tables(setup, runner, fractions=FILTER_FRACTIONS):
     runner.submit("divider", 2, divider_table, setup)
 
 
-def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
+def ring_blocks(setup, runner, targets, wake_n, early=None):
     """Preset taps, ring table and the ring's wake.
 
     The mid-rail column runs first. The wake then runs in the band that the
     search picks for wake_n, beside the rows of the bands in reach of
     targets, each row a run of its own, and each of those rows again on the
-    OUTER grid. With row_only the one row is that of the band the search
-    picks for wake_n on the table scaled to the settled ring. early(blocks,
-    table) is called once the wake is in, with the table as far as it is
+    OUTER grid. early(blocks, table) is called once the wake is in, with the table as far as it is
     known (the mid-rail column).
     """
     blocks = {"preset": runner.result("preset")}
@@ -972,15 +970,13 @@ def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
 
     band, _ = band_search(frequency[:, MID], wake_n)
     runner.submit("wake", 0, wake_table, setup, band)
-    reach = []
-    if not row_only:
-        # the row nearest the wake's ratio first, as the noise runs wait for it
-        reach = sorted(reach_bands(exact_mids(setup), targets),
-                       key=lambda row: abs(frequency[row, MID] - wake_n * F_REF))
-        for row in reach:
-            runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)
-        for row in reach:
-            runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
+    # the row nearest the wake's ratio first, as the noise runs wait for it
+    reach = sorted(reach_bands(exact_mids(setup), targets),
+                   key=lambda row: abs(frequency[row, MID] - wake_n * F_REF))
+    for row in reach:
+        runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)
+    for row in reach:
+        runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
     blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
     blocks["ring_settled"] = settled_ratio(frequency, band, settled)
     log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
@@ -988,13 +984,6 @@ def ring_blocks(setup, runner, targets, wake_n, row_only=False, early=None):
     if early:
         early(blocks, frequency)
 
-    if row_only:
-        row, _ = band_search(frequency[:, MID] * blocks["ring_settled"], wake_n)
-        runner.submit(("ring", row), 0, ring_row_run, setup, grid, row)
-        reach = [row]
-    for row in reach:
-        if not runner.has(("ring_outer", row)):
-            runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
     for row in sorted(reach):
         frequency = merge_row(frequency, row, runner.result(("ring", row)))
     blocks["ring"] = frequency

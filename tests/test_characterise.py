@@ -402,35 +402,6 @@ def test_ring_blocks_scales_ring(monkeypatch, runner):
     assert blocks["ring_wide_vctl"][0] == OUTER_GRID[0] and blocks["ring_wide_vctl"][-1] == OUTER_GRID[-1]
 
 
-def test_ring_blocks_row_only(monkeypatch, runner):
-    # settled 3% slow: the search on the scaled table moves the row one band up
-    ring = np.outer(LADDER, np.linspace(0.9, 1.1, 9))
-    mids = np.zeros_like(ring)
-    mids[:, characterise.MID] = ring[:, characterise.MID]
-    seen = {"rows": []}
-
-    def row(setup, grid, band):
-        seen["rows"].append(band)
-        table = np.zeros_like(ring)
-        table[band] = ring[band]
-        return table
-
-    wake = characterise.band_search(ring[:, characterise.MID], 20)[0]
-    picked = characterise.band_search(0.97 * ring[:, characterise.MID], 20)[0]
-    assert picked == wake + 1
-    tables(monkeypatch, lambda setup, band: (
-        np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.97 * ring[band, characterise.MID]))
-    monkeypatch.setattr(characterise, "ring_table", lambda setup, grid, targets, rows_in_reach: mids)
-    monkeypatch.setattr(characterise, "ring_row_run", row)
-    outer_rows(monkeypatch, ring, seen)
-    setup = characterise.Setup("h", "c", ".", 1.8, "tt")
-    characterise.start_tables(setup, runner, [0.5])
-    blocks = characterise.ring_blocks(setup, runner, [1e9], 20, row_only=True)
-    assert seen["rows"] == [picked] and seen["outer"] == [picked]
-    assert characterise.full_bands(blocks["ring"]) == [picked]
-    assert characterise.full_bands(blocks["ring_wide"]) == [picked]
-
-
 def ring_output(table, failures=0):
     lines = [f"ring {band} " + " ".join(f"{value:.9g}" for value in table[band]) for band in range(32)]
     return "\n".join(lines + [f"ring_failures {failures}"]) + "\n"
