@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout layout-check logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -117,6 +117,47 @@ pfdcp-wires: netlists venv
 	  $(foreach case,$(WIRE_CASES),$(word 1,$(subst :, ,$(case)))=$(WIRE_DIR)/$(word 1,$(subst :, ,$(case)))/spec/values.csv) \
 	  > $(WIRE_DIR)/summary.txt
 	@cat $(WIRE_DIR)/summary.txt
+
+# ---- drawn blocks ----------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+LAYOUTS   := pfd
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# Magic exits 0 when a script fails, so both outputs are checked
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1
+	@test -s $@ && test -s build/layout/$*.gds || { cat build/layout/$*.log; rm -f $@; exit 1; }
+
+# Magic's full DRC, extraction for LVS and for capacitance, netgen and the
+# KLayout deck. The sheet's estimated wire loads are left out of the
+# reference, since the drawn wires replace them.
+layout-check: layout netlists
+	cd build/layout && for cell in $(LAYOUTS); do \
+	  printf '%s\n' "load $$cell" 'drc style drc(full)' 'drc check' 'drc catchup' \
+	    'puts "drc errors [drc list count total]"' 'select top cell' \
+	    'puts "area um2 [expr {[box width] * [box height] / 40000.0}]"' \
+	    'extract all' 'ext2spice lvs' "ext2spice -o $$cell.spice" \
+	    'ext2spice cthresh 0' "ext2spice -o $$cell.pex.spice" 'quit -noprompt' \
+	    | $(MAGIC) > $$cell.check.log 2>&1; \
+	  grep -E '^(drc errors|area)' $$cell.check.log; \
+	  grep -q '^drc errors 0$$' $$cell.check.log || exit 1; \
+	  grep -v '^C_wire' ../xschem/$$cell.spice > $$cell.schematic.spice; \
+	  netgen -batch lvs "$$cell.spice $$cell" "$$cell.schematic.spice $$cell" $(NETGEN_SETUP) \
+	    $$cell.lvs.out > $$cell.lvs.log 2>&1; \
+	  grep 'Final result' $$cell.lvs.out | tail -1; \
+	  grep -q 'Circuits match uniquely' $$cell.lvs.out || exit 1; \
+	  klayout -b -rd input=$$cell.gds -rd top_cell=$$cell -rd report=$$cell.drc.xml \
+	    -rd feol=true -rd beol=true -rd offgrid=true -r $(KLAYOUT_DRC) > $$cell.klayout.log 2>&1; \
+	  echo "klayout items $$(grep -c '<item>' $$cell.drc.xml)"; \
+	  ! grep -q '<item>' $$cell.drc.xml || exit 1; \
+	done
 
 # ---- logic ----------------------------------------------------------------
 
