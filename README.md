@@ -100,6 +100,8 @@ Other targets are listed below.
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
 | `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
 | `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, with 10 fF of wire on each detector output and with 2 fF more on one pair than the other, into `build/pfdcp_wires/` |
+| `make layout` | Builds the drawn blocks from their Magic scripts in `layout/` into `build/layout/` (the detector so far) |
+| `make layout-check` | Runs Magic's full DRC, extraction, netgen LVS against the sheet and the kit's KLayout DRC deck on each drawn block |
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
