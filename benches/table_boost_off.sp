@@ -31,12 +31,16 @@ xn2 out b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 * with the pump's enable and boost at 5 ns. Boost falls at
 * 235 ns, halfway between ref edges as the logic changes it, so the cycle from
 * 225 to 245 ns holds the edge and no pulse after it.
-vref    ref     0  pulse(0 {vdd} 10n 80p 80p 9.92n 20n)
-vfdiv   fdiv    0  pulse(0 {vdd} 11n 80p 80p 9.92n 20n)
-ven     en_cp   0  pwl(0 0 5n 0 5.08n {vdd})
-vpfd    en_pfd  0  pwl(0 0 15n 0 15.08n {vdd})
+vref    ref_source    0  pulse(0 {vdd} 10n 80p 80p 9.92n 20n)
+vfdiv   fdiv_source   0  pulse(0 {vdd} 11n 80p 80p 9.92n 20n)
+ven     en_source     0  pwl(0 0 5n 0 5.08n {vdd})
+vpfd    pfd_source    0  pwl(0 0 15n 0 15.08n {vdd})
 vboost  boost_source  0  pwl(0 0 5n 0 5.08n {vdd} 235n {vdd} 235.08n 0)
 vpreset preset_source 0  pwl(0 {vdd} 5n {vdd} 5.08n 0)
+xdref    ref_source    ref     vdd vss driver
+xdfdiv   fdiv_source   fdiv    vdd vss driver
+xden     en_source     en_cp   vdd vss driver
+xdpfd    pfd_source    en_pfd  vdd vss driver
 xdboost  boost_source  boost   vdd vss driver
 xdpreset preset_source preset1 vdd vss driver
 

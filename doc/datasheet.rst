@@ -840,8 +840,8 @@ The ring table is scaled by ``ring_settled``, the ratio of the ring's settled fr
 run to the table's at the same band and tap (0.9983 at tt, 0.9958 at ss_hot, 0.9992 at ff_cold).
 When boost falls, the excess charge that the boost-off table measures (section 4.4) is placed on
 C2 in two parts, ``q_boost_fall`` at the edge and ``q_boost_next`` with the next pump pulse. In the
-committed files of ``make params`` they are −0.77 and −1.09 fC at tt, −1.61 and −0.87 fC at ss_hot
-and −1.01 and −0.20 fC at ff_cold. A file without these keys loads with 1, 0 and 0 and the model
+committed files of ``make params`` they are −0.67 and −1.07 fC at tt, −1.52 and −1.03 fC at ss_hot
+and −1.01 and −0.41 fC at ff_cold. A file without these keys loads with 1, 0 and 0 and the model
 prints how many it defaulted.
 
 While a switch of the pump conducts, the nodes behind it follow vctl, and they are handed back to

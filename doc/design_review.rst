@@ -279,7 +279,7 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - ``table_boost_off.sp`` in the model bench, ``lf.boost_charge_fc``, ``make boost-sweep``,
        ``model.relock_ns`` at every corner and N, and ``loop.relock_ns`` of the transistor wake of
        each corner's worst model case.
-     - Fixed. Boost-off charge −0.8 to −1.6 fC at the edge, against 12.6 to 29 fC (``make
+     - Fixed. Boost-off charge −0.7 to −1.5 fC at the edge, against 12.6 to 29 fC (``make
        params``, schematic). Model relock 260 to 480, 460 to 620 and 300 to 380 ns at tt, ss_hot and
        ff_cold (model bench). Transistor wakes of each corner's worst model case 540, 600 and
        520 ns against the model's 540, 580 and 480 ns from the same start (loop bench). Boosted

@@ -25,7 +25,7 @@ the pump and filter once their kick is removed.
 | 10 | Attempt 4 with R/2.75 in boost | 480 | 600 | 380 | `--boost-resistance-ratio 2.75` |
 | 11 | Attempt 4 with R/2.9 in boost | 480 | 580 | 380 | `--boost-resistance-ratio 2.9` |
 | 12 | Attempt 4 with R/3 in boost | 540 | 700 | 380 | `--boost-resistance-ratio 3` |
-| 13 | The mended sheets: the pump's replica sink on `en`, the filter's switch with dummies and R1, R2 at 0.35 and 0.65 of R (R/2.75 in boost), the boost-off table on the real filter (−0.8 to −1.6 fC), 36-cycle boost | 260 to 480 | 460 to 620 | 300 to 380 | model bench in the sign-off run of `.ci/run`, and `make params` |
+| 13 | The mended sheets: the pump's replica sink on `en`, the filter's switch with dummies and R1, R2 at 0.35 and 0.65 of R (R/2.75 in boost), the boost-off table on the real filter (−0.7 to −1.5 fC), 36-cycle boost | 260 to 480 | 460 to 620 | 300 to 380 | model bench in the sign-off run of `.ci/run`, and `make params` |
 
 Analysis: every relock of attempts 2 and 3 is the boost's end plus the recovery from its kick,
 so the best boost length with the measured charges is the one that ends just after the error has
