@@ -202,7 +202,7 @@ CPU time of the bench (minutes) 7.8          7.2          10.9
 The figures come from the model bench in the sign-off run of ``.ci/run`` on a clean clone. Relock
 is timed from ``stby`` and is slowest at ss_hot, 620 ns for the N = 18 case in band 27 with a
 +3.56% residual, which leaves 380 ns to the specification's limit. The pump and filter leave
-−0.7 to −1.4 fC on vctl when boost falls (section 4.5), so no relock waits for a boost-off kick to
+−0.7 to −1.5 fC on vctl when boost falls (section 4.5), so no relock waits for a boost-off kick to
 settle, and section 6.1 gives relock against the boost length. The boosted crossover and margin are printed and
 have no row.
 
@@ -299,7 +299,7 @@ its 20 ps step (section 6 of the failure notes).
 
 Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
 error stays within 100 ps through it. At the wake codes the loop bench's own boost-off table gives
-−0.69 to −1.18 fC in the cycle of the edge and −0.34 to −1.38 fC over the next nine cycles. On the
+−0.67 to −1.21 fC in the cycle of the edge and −0.41 to −1.15 fC over the next nine cycles. On the
 earlier sheets the same edge put 15 to 17 fC on vctl and 15 to 33 fC after it, and every relock on
 transistors waited for it, at 980 to 1060 ns. The error drifts by 0.27 ps a cycle at most over the
 judged cycles, so every spur is read on a settled loop. The model relocks at the same time as the
@@ -487,8 +487,8 @@ figures are listed below (model bench in the sign-off run, schematic).
 Quantity (boost-off table, schematic)        tt     ss_hot ff_cold
 ============================================ ====== ====== =======
 Pump code                                    8      14     8
-Excess charge in the cycle of the edge (fC)  −0.69  −1.40  −0.93
-Excess charge over the next nine cycles (fC) −1.16  −1.24  −0.34
+Excess charge in the cycle of the edge (fC)  −0.67  −1.52  −1.01
+Excess charge over the next nine cycles (fC) −1.07  −1.03  −0.41
 ============================================ ====== ====== =======
 
 4.6 Divider
