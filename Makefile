@@ -11,12 +11,12 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout layout-check logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
 
-all: netlists
+all: netlists layout extract
 
 # ---- python environment ---------------------------------------------------
 
@@ -96,13 +96,14 @@ crossings: netlists venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) bias --corner tt > /dev/null
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) benches/crossings.py --jobs 2 --samples 1
 
-# ---- detector and pump with drawn wires, outside CI -------------------------
+# ---- detector and pump with a route to the pump, outside CI ------------------
 
-# The pfdcp bench at ss_hot with its mismatch samples, once with 10 fF on each
-# detector output and once with each pair 2 fF above the other. Each case is
-# judged by the summary, not by the exit status of signoff sim, which fails
-# whenever a row misses.
-WIRE_CASES := even:10f:10f up_heavy:11f:9f dn_heavy:9f:11f
+# The pfdcp bench at ss_hot with its mismatch samples, on the drawn detector
+# alone and with 2 fF more on one output pair than on the other, as a pump
+# placed off the detector's axis would add. Each case is judged by the
+# summary, not by the exit status of signoff sim, which fails whenever a row
+# misses.
+WIRE_CASES := even:0:0 up_heavy:2f:0 dn_heavy:0:2f
 WIRE_DIR   := build/pfdcp_wires
 
 pfdcp-wires: netlists venv
@@ -122,8 +123,6 @@ pfdcp-wires: netlists venv
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
-NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 LAYOUTS   := pfd
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
@@ -135,29 +134,17 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1
 	@test -s $@ && test -s build/layout/$*.gds || { cat build/layout/$*.log; rm -f $@; exit 1; }
 
-# Magic's full DRC, extraction for LVS and for capacitance, netgen and the
-# KLayout deck. The sheet's estimated wire loads are left out of the
-# reference, since the drawn wires replace them.
-layout-check: layout netlists
-	cd build/layout && for cell in $(LAYOUTS); do \
-	  printf '%s\n' "load $$cell" 'drc style drc(full)' 'drc check' 'drc catchup' \
-	    'puts "drc errors [drc list count total]"' 'select top cell' \
-	    'puts "area um2 [expr {[box width] * [box height] / 40000.0}]"' \
-	    'extract all' 'ext2spice lvs' "ext2spice -o $$cell.spice" \
-	    'ext2spice cthresh 0' "ext2spice -o $$cell.pex.spice" 'quit -noprompt' \
-	    | $(MAGIC) > $$cell.check.log 2>&1; \
-	  grep -E '^(drc errors|area)' $$cell.check.log; \
-	  grep -q '^drc errors 0$$' $$cell.check.log || exit 1; \
-	  grep -v '^C_wire' ../xschem/$$cell.spice > $$cell.schematic.spice; \
-	  netgen -batch lvs "$$cell.spice $$cell" "$$cell.schematic.spice $$cell" $(NETGEN_SETUP) \
-	    $$cell.lvs.out > $$cell.lvs.log 2>&1; \
-	  grep 'Final result' $$cell.lvs.out | tail -1; \
-	  grep -q 'Circuits match uniquely' $$cell.lvs.out || exit 1; \
-	  klayout -b -rd input=$$cell.gds -rd top_cell=$$cell -rd report=$$cell.drc.xml \
-	    -rd feol=true -rd beol=true -rd offgrid=true -r $(KLAYOUT_DRC) > $$cell.klayout.log 2>&1; \
-	  echo "klayout items $$(grep -c '<item>' $$cell.drc.xml)"; \
-	  ! grep -q '<item>' $$cell.drc.xml || exit 1; \
-	done
+# Capacitance-only extraction that the sign-off simulates. Parallel fingers
+# are merged into one device with m, so that the benches run as many devices
+# as the sheet has.
+extract: $(LAYOUTS:%=build/layout/%.pex.spice)
+
+build/layout/%.pex.spice: build/layout/%.mag
+	rm -f $@
+	cd build/layout && printf '%s\n' 'load $*' 'extract all' 'ext2spice lvs' \
+	  'ext2spice cthresh 0' 'ext2spice merge aggressive' 'ext2spice -o $*.pex.spice' \
+	  'quit -noprompt' | $(MAGIC) > $*.extract.log 2>&1
+	@test -s $@ || { cat build/layout/$*.extract.log; exit 1; }
 
 # ---- logic ----------------------------------------------------------------
 

@@ -82,15 +82,14 @@ xbias en ibias_cp ibias_vco vdd 0 bias
 xpfd ref fdiv start up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 low ibias_cp en pump vdd 0 cp
 
-* ---- wire on the detector's outputs -----------------------------------------
-* The sheet holds 3 fF on each output, its estimate until the block is drawn.
-* A wire above that is added here (make pfdcp-wires), and the defaults add none.
-.param sheet_wire = 3f
-.param wire_up = 3f  wire_upb = 3f  wire_dn = 3f  wire_dnb = 3f
-cwire_up  up  0 {wire_up - sheet_wire}
-cwire_upb upb 0 {wire_upb - sheet_wire}
-cwire_dn  dn  0 {wire_dn - sheet_wire}
-cwire_dnb dnb 0 {wire_dnb - sheet_wire}
+* ---- wire beyond the detector's outputs ------------------------------------
+* The drawn detector carries its own output wires. make pfdcp-wires adds the
+* route to a pump placed apart, and the defaults add none.
+.param wire_up = 0  wire_upb = 0  wire_dn = 0  wire_dnb = 0
+cwire_up  up  0 {wire_up}
+cwire_upb upb 0 {wire_upb}
+cwire_dn  dn  0 {wire_dn}
+cwire_dnb dnb 0 {wire_dnb}
 
 * zero-volt ammeter between pump and filter
 vprobe pump vctl 0

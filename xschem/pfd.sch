@@ -232,17 +232,6 @@ N 3140 560 3180 560 {lab=qt_up}
 N 3220 430 3220 530 {lab=upb}
 N 3220 480 3320 480 {lab=upb}
 C {lab_pin.sym} 3320 480 0 1 {name=l59 sig_type=std_logic lab=upb}
-C {capa.sym} 3520 140 0 0 {name=C_wire_up m=1 value=3f}
-N 3320 80 3520 80 {lab=up}
-N 3520 80 3520 110 {lab=up}
-N 3520 170 3520 190 {lab=vss}
-C {lab_pin.sym} 3520 190 1 0 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} 3520 540 0 0 {name=C_wire_upb m=1 value=3f}
-N 3320 480 3520 480 {lab=upb}
-N 3520 480 3520 510 {lab=upb}
-N 3520 570 3520 590 {lab=vss}
-C {lab_pin.sym} 3520 590 1 0 {name=l61 sig_type=std_logic lab=vss}
-T {3 fF, short route to the pump} 3560 140 0 0 0.2 0.2 {}
 T {dn outputs} 2800 700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_buf_dn L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 900 0 1 {name=l62 sig_type=std_logic lab=vdd}
@@ -303,17 +292,6 @@ N 3140 1460 3180 1460 {lab=qt_dn}
 N 3220 1330 3220 1430 {lab=dnb}
 N 3220 1380 3320 1380 {lab=dnb}
 C {lab_pin.sym} 3320 1380 0 1 {name=l80 sig_type=std_logic lab=dnb}
-C {capa.sym} 3520 1040 0 0 {name=C_wire_dn m=1 value=3f}
-N 3320 980 3520 980 {lab=dn}
-N 3520 980 3520 1010 {lab=dn}
-N 3520 1070 3520 1090 {lab=vss}
-C {lab_pin.sym} 3520 1090 1 0 {name=l81 sig_type=std_logic lab=vss}
-C {capa.sym} 3520 1440 0 0 {name=C_wire_dnb m=1 value=3f}
-N 3320 1380 3520 1380 {lab=dnb}
-N 3520 1380 3520 1410 {lab=dnb}
-N 3520 1470 3520 1490 {lab=vss}
-C {lab_pin.sym} 3520 1490 1 0 {name=l82 sig_type=std_logic lab=vss}
-T {3 fF, short route to the pump} 3560 1040 0 0 0.2 0.2 {}
 T {reset gate and delay} 400 1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1700 0 0 {name=MP_and_a L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1700 0 1 {name=l83 sig_type=std_logic lab=vdd}
