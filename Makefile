@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract layout-plots logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -124,6 +124,8 @@ pfdcp-wires: netlists venv
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUTS   := pfd
+PYTHON_EXE ?= python3
+LAYER_PROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
@@ -133,6 +135,13 @@ build/layout/%.mag: layout/%.tcl
 	rm -f $@ build/layout/$*.gds
 	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1
 	@test -s $@ && test -s build/layout/$*.gds || { cat build/layout/$*.log; rm -f $@; exit 1; }
+
+# PNG of each drawn block into doc/, with the klayout module
+layout-plots: layout
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds --cell $$cell \
+	    --layers $(LAYER_PROPS) --output doc/layout_$$cell.png || exit 1; \
+	done
 
 # Capacitance-only extraction that the sign-off simulates. Parallel fingers
 # are merged into one device with m, so that the benches run as many devices
