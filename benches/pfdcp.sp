@@ -4,12 +4,15 @@ pfdcp: detector, pump and filter charge against phase offset
 * ----------------------------------------------------------------------------
 
 .param vfrac = 0.5
-.param code = 0
 
 * ---- phase offsets (fdiv after ref), one per reference cycle ----------------
 * Cycle 0 settles the chain, cycles 1 to 11 are measured in this order. A
 * second settle cycle moved no charge by more than 0.03 fC, but without any the
 * first measured cycle read 0.07 fC off.
+* A charge also depends on the offsets of the cycles before it, so the order
+* must stay. Leaving out the 20 ps rows moved the -10 ps charge by up to
+* 0.085 fC and the dead-zone gain by 5.7 points at ss_hot (reltol 1e-5 scratch
+* runs, extracted detector).
 * Cycle 12 leads with fdiv by 2 ns, so the pump sinks alone for 2 ns.
 .param o1  = -200p  o2  = -100p  o3  = -40p  o4  = -20p  o5  = -10p
 .param o6  = 0      o7  = 10p    o8  = 20p   o9  = 40p   o10 = 100p  o11 = 200p
@@ -25,12 +28,12 @@ vstart   start 0  pwl(0 0 2n 0 2.1n {vdd})
 vlow     low   0  0
 vhigh    high  0  {vdd}
 
-* icp code, one level per bit
-vicp4 icp4 0 {vdd*floor(code/16)}
-vicp3 icp3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vicp2 icp2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vicp1 icp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
+* icp code bits, set for each code in the control block
+vicp4 icp4 0 0
+vicp3 icp3 0 0
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
 
 * ---- clock drivers: 1 kohm source, two inverters ----------------------------
 .subckt driver in out vdd vss
@@ -104,11 +107,20 @@ xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 
 * ---- simulator tolerance ----------------------------------------------------
 * The charge of each pump pulse is set by the truncation-error tolerance across
-* the pulse. At the default trtol, or at reltol 1e-3, charges at ff_cold move by
-* 0.1 to 0.3 fC from a reltol 1e-5 run. At reltol 2e-4 no charge moves by more
-* than 0.043 fC from that run, and the run needs a fifth fewer Newton iterations
-* than at 1e-4. These are given as a dot option, because the reset before each
-* code drops options set in .control.
+* the pulse. Against reltol 1e-5, at tt, ss_hot and ff_cold for the nominal run
+* and samples 1 and 2 (vfrac 0.5, scratch runs, extracted detector), the values
+* below move a charge by up to 0.070 fC, the static phase by 0.44 ps, the
+* dead-zone gain by 2.6 points and the dummy residual by 0.24 mV. The reltol
+* 1e-5 run is itself within 0.003 fC and 0.13 points of one at 2e-6 (ss_hot,
+* nominal).
+* The errors follow the product of reltol and trtol, and the dead-zone gain
+* converges slowly. In three of those runs, products of 7e-5 and 5e-5 still
+* left it 0.66 and 1.0 points off, for 44% and 61% more time points. Gear
+* integration and a 2 ns step limit cost as much or read worse. Device bypass
+* is not used, because it read charges up to 70 fC off.
+* Each operating point takes 370 to 2200 Newton iterations of gmin stepping.
+* Source stepping (gminsteps=0) is cheaper, but at ff_cold it settled code 31
+* in a state whose pump sources charge in every cycle.
 .option reltol=2e-4 trtol=1
 
 .control
@@ -123,8 +135,14 @@ set ok = 1
 set dummy_mv = 0
 set dummy_end_mv = 0
 foreach pick 0 31
-  alterparam code = $pick
-  reset
+  * The bits are altered in place. alterparam would need a reset, which
+  * re-loads the whole netlist for each code.
+  let supply = @vsupply[dc]
+  alter vicp4 dc = supply*floor($pick/16)
+  alter vicp3 dc = supply*(floor($pick/8) - 2*floor($pick/16))
+  alter vicp2 dc = supply*(floor($pick/4) - 2*floor($pick/8))
+  alter vicp1 dc = supply*(floor($pick/2) - 2*floor($pick/4))
+  alter vicp0 dc = supply*($pick - 2*floor($pick/2))
   tran 1p 263n 0 1n
 
   let count = 11
