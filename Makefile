@@ -123,7 +123,7 @@ pfdcp-wires: netlists venv
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
-LAYOUTS   := pfd
+LAYOUTS   := pfd cp
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
