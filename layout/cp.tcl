@@ -39,6 +39,7 @@ proc reach {length} {
 
 proc entry_width {entry} {
     if {[lindex $entry 0] eq "gap"} { return [lindex $entry 1] }
+    if {$entry eq "tap"} { return 0.74 }
     return [expr {2 * [reach [lindex $entry 6]] + 0.56}]
 }
 
@@ -108,45 +109,49 @@ proc array_rows {counts rows units dummy} {
 
 # ---- devices ---------------------------------------------------------------
 
-# switches and boost steering, mirrored about the block centre
-set switch_left {
-    {MN_boost_sw_dummy n dummy boost_dn_off boost_dn_sw 9  0.15}
-    {MP_boost_sw_dummy l dummy boost_up_off_b boost_up_sw 18 0.35}
-    {MN_sw_dummy       n dummy dnb dn_sw  3 0.15}
-    {MP_sw_dummy       l dummy up  up_sw  6 0.35}
-}
-set switch_right {
-    {MP_sw_out         l up_sw  upb out   6 0.35}
-    {MN_sw_out         n dn_sw  dn  out   3 0.15}
-    {MP_boost_sw_out   l boost_up_sw boost_up_on_b out 18 0.35}
-    {MN_boost_sw_out   n boost_dn_sw boost_dn_on   out 9  0.15}
-}
-set steer_up {
+# Switches and boost steering: the pfet row above the nfet row, point
+# symmetric about an n-well tap at the block centre, so that up mirrors dn
+# and upb mirrors dnb. Left to right, with tap columns between the groups.
+set switch_top {
     {MP_boost_up_on_a  p vdd up boost_up_on_b 0.84 0.15}
-    {MN_boost_up_on_a  n boost_up_on_b up net46 4 0.15}
     {MP_boost_up_on_b  p boost_up_on_b boost_en vdd 0.84 0.15}
-    {MN_boost_up_on_b  n net46 boost_en vss 4 0.15}
     {MP_boost_up_off_a p vdd upb net47 2 0.15}
-    {MN_boost_up_off_a n vss upb boost_up_off_b 2 0.15}
     {MP_boost_up_off_b p net47 boost_en_b boost_up_off_b 2 0.15}
-    {MN_boost_up_off_b n boost_up_off_b boost_en_b vss 2 0.15}
-}
-set steer_dn {
-    {MN_boost_dn_off_b n vss boost_en net49 1 0.15}
-    {MP_boost_dn_off_b p boost_dn_off boost_en vdd 4 0.15}
-    {MN_boost_dn_off_a n net49 dn boost_dn_off 1 0.15}
-    {MP_boost_dn_off_a p vdd dn boost_dn_off 4 0.15}
-    {MN_boost_dn_on_b  n vss boost_en_b boost_dn_on 0.42 0.15}
+    {tap}
+    {MP_boost_sw_dummy l dummy boost_up_off_b boost_up_sw 18 0.35}
+    {MP_sw_dummy       l dummy up up_sw 6 0.35}
+    {tap}
+    {MP_sw_out         l up_sw upb out 6 0.35}
+    {MP_boost_sw_out   l boost_up_sw boost_up_on_b out 18 0.35}
+    {tap}
     {MP_boost_dn_on_b  p boost_dn_on boost_en_b net48 8 0.15}
-    {MN_boost_dn_on_a  n boost_dn_on dnb vss 0.42 0.15}
     {MP_boost_dn_on_a  p net48 dnb vdd 8 0.15}
-}
-set boost_enable {
+    {MP_boost_dn_off_b p vdd boost_en boost_dn_off 4 0.15}
+    {MP_boost_dn_off_a p boost_dn_off dn vdd 4 0.15}
+    {tap}
     {MP_boost_en_a     p vdd boost boost_en_b 0.84 0.15}
-    {MN_boost_en_a     n boost_en_b boost net45 0.84 0.15}
     {MP_boost_en_b     p boost_en_b en vdd 0.84 0.15}
-    {MN_boost_en_b     n net45 en vss 0.84 0.15}
     {MP_boost_inv      p vdd boost_en_b boost_en 1 0.15}
+}
+set switch_bottom {
+    {MN_boost_up_on_a  n boost_up_on_b up net46 4 0.15}
+    {MN_boost_up_on_b  n net46 boost_en vss 4 0.15}
+    {MN_boost_up_off_a n vss upb boost_up_off_b 2 0.15}
+    {MN_boost_up_off_b n boost_up_off_b boost_en_b vss 2 0.15}
+    {tap}
+    {MN_boost_sw_dummy n dummy boost_dn_off boost_dn_sw 9 0.15}
+    {MN_sw_dummy       n dummy dnb dn_sw 3 0.15}
+    {tap}
+    {MN_sw_out         n dn_sw dn out 3 0.15}
+    {MN_boost_sw_out   n boost_dn_sw boost_dn_on out 9 0.15}
+    {tap}
+    {MN_boost_dn_on_b  n vss boost_en_b boost_dn_on 0.42 0.15}
+    {MN_boost_dn_on_a  n boost_dn_on dnb vss 0.42 0.15}
+    {MN_boost_dn_off_b n vss boost_en net49 1 0.15}
+    {MN_boost_dn_off_a n net49 dn boost_dn_off 1 0.15}
+    {tap}
+    {MN_boost_en_a     n boost_en_b boost net45 0.84 0.15}
+    {MN_boost_en_b     n net45 en vss 0.84 0.15}
     {MN_boost_inv      n vss boost_en_b boost_en 0.5 0.15}
 }
 
@@ -252,34 +257,32 @@ foreach bit {0 1 2 3 4} {
 
 # ---- strips ----------------------------------------------------------------
 
-# Runs are {side centre entries}; side shared puts pfets above the channel
+# Runs are {side start entries}; side shared puts pfets above the channel
 # and nfets below it with one cursor.
+proc centred {entries} { return [expr {$::centre - ([run_width $entries] - 0.27) / 2.0}] }
 set strips {switch buffer cascode up_source dn_source_a dn_source_b bias}
 
-set left_width   [run_width $switch_left]
-set right_width  [run_width $switch_right]
-set switch_start [expr {$centre - 0.135 - ($left_width - 0.27)}]
-set switch_end   [expr {$centre + 0.135 + ($right_width - 0.27)}]
-set steer_width  [run_width $steer_up]
-set runs(switch) [list \
-    [list shared [expr {$switch_start - 1.27 - ($steer_width - 0.27) / 2.0}] $steer_up] \
-    [list shared [expr {$switch_start + ($left_width - 0.27) / 2.0}] $switch_left] \
-    [list shared [expr {$switch_end - ($right_width - 0.27) / 2.0}] $switch_right] \
-    [list shared [expr {$switch_end + 1.27 + ($steer_width - 0.27) / 2.0}] $steer_dn] \
-    [list shared [expr {$switch_end + 2.54 + $steer_width - 0.27 + ([run_width $boost_enable] - 0.27) / 2.0}] $boost_enable]]
-set runs(buffer)      [list [list top $centre $buffer_top] [list bottom $centre $buffer_bottom]]
-set runs(cascode)     [list [list top $centre $up_cas_row] [list bottom $centre $dn_cas_row]]
-set runs(up_source)   [list [list top $centre [lindex $up_rows 0]] [list bottom $centre [lindex $up_rows 1]]]
-set runs(dn_source_a) [list [list top $centre [lindex $dn_rows 0]] [list bottom $centre [lindex $dn_rows 1]]]
-set runs(dn_source_b) [list [list top $centre [lindex $dn_rows 2]] [list bottom $centre [lindex $dn_rows 3]]]
-set runs(bias)        [list [list shared $centre $bias]]
+# the second tap stands on the block centre
+set axis_tap [lindex [lsearch -all -exact $switch_top tap] 1]
+set switch_start [expr {$centre - 0.235 - [run_width [lrange $switch_top 0 [expr {$axis_tap - 1}]]]}]
+set runs(switch) [list [list top $switch_start $switch_top] [list bottom $switch_start $switch_bottom]]
+set runs(buffer)      [list [list top [centred $buffer_top] $buffer_top] [list bottom [centred $buffer_bottom] $buffer_bottom]]
+set runs(cascode)     [list [list top [centred $up_cas_row] $up_cas_row] [list bottom [centred $dn_cas_row] $dn_cas_row]]
+set runs(up_source)   [list [list top [centred [lindex $up_rows 0]] [lindex $up_rows 0]] \
+    [list bottom [centred [lindex $up_rows 1]] [lindex $up_rows 1]]]
+set runs(dn_source_a) [list [list top [centred [lindex $dn_rows 0]] [lindex $dn_rows 0]] \
+    [list bottom [centred [lindex $dn_rows 1]] [lindex $dn_rows 1]]]
+set runs(dn_source_b) [list [list top [centred [lindex $dn_rows 2]] [lindex $dn_rows 2]] \
+    [list bottom [centred [lindex $dn_rows 3]] [lindex $dn_rows 3]]]
+set runs(bias)        [list [list shared [centred $bias] $bias]]
 
 # hand-assigned tracks from the channel's top; a dash splits the halves of
 # an array strip, and nets in one item share a track
 set tracks(switch) {
-    up_sw boost_up_sw boost_up_on_b boost_up_off_b net47 net48 boost_dn_on
-    boost_dn_off vss {dummy out} vss up upb dn dnb boost_en boost_en_b boost en
-    net45 net46 net49 dn_sw boost_dn_sw
+    up_sw boost_up_sw net47 net48 boost en boost_en boost_en_b boost_up_on_b
+    boost_dn_off boost_up_off_b boost_dn_on upb dnb {up dn} vss {dummy out} vss -
+    vss {dummy out} vss {up dn} upb dnb boost_up_off_b boost_dn_on boost_up_on_b
+    boost_dn_off boost_en_b boost_en en boost net49 net46 net45 boost_dn_sw dn_sw
 }
 set tracks(buffer) {
     buf_m buf_o1 dummy - vss out vss dummy buf_tail buf_m buf_o1 ibias en sink_boost
@@ -317,7 +320,7 @@ foreach strip $strips {
     foreach run $runs($strip) {
         lassign $run side start entries
         foreach entry $entries {
-            if {[lindex $entry 0] eq "gap"} continue
+            if {[lindex $entry 0] eq "gap" || $entry eq "tap"} continue
             set row $side
             if {$side eq "shared"} { set row [expr {[lindex $entry 1] in {p l} ? "top" : "bottom"}] }
             set widest($row) [expr {max($widest($row), [lindex $entry 5])}]
@@ -426,25 +429,36 @@ proc device {strip side x kind left gate right width length} {
     return [expr {$xd + 0.415}]
 }
 
+# Tap from the channel edge to the rail. The switches are so wide that the
+# rail alone leaves the short devices beside them out of latch-up reach.
+proc tap_column {strip side x} {
+    set pfet [expr {$::well($strip,$side) eq "p"}]
+    set r $::offset($strip,$side)
+    rect [expr {$pfet ? "nsd" : "psd"}] [expr {$x - 0.205}] [row_y $strip $side 0] [expr {$x + 0.205}] [row_y $strip $side $r]
+    rect [expr {$pfet ? "nsc" : "psc"}] [expr {$x - 0.085}] [row_y $strip $side 0.12] [expr {$x + 0.085}] [row_y $strip $side [expr {$r - 0.5}]]
+    rect li [expr {$x - 0.085}] [row_y $strip $side 0.04] [expr {$x + 0.085}] [row_y $strip $side $r]
+}
+
 # ---- placement -------------------------------------------------------------
 
 foreach strip $strips {
     set extent_low($strip) 1e9
     set extent_high($strip) -1e9
     foreach run $runs($strip) {
-        lassign $run side middle entries
-        set x [expr {$middle - ([run_width $entries] - 0.27) / 2.0}]
+        lassign $run side x entries
         foreach entry $entries {
             if {[lindex $entry 0] eq "gap"} {
                 set x [expr {$x + [lindex $entry 1]}]
                 continue
             }
+            if {$entry eq "tap"} {
+                tap_column $strip $side [expr {$x + 0.235}]
+                set x [expr {$x + 0.74}]
+                continue
+            }
             lassign $entry name kind left gate right width length
             set row $side
             if {$side eq "shared"} { set row [expr {$kind in {p l} ? "top" : "bottom"}] }
-            # the rows under wide switches are far from their rail, so every
-            # nfet of a shared strip gets an n-well tap column above it
-            if {$side eq "shared" && $row eq "bottom"} { lappend tap_columns($strip) [expr {$x + 0.605}] }
             set x [device $strip $row $x $kind $left $gate $right $width $length]
         }
     }
@@ -469,11 +483,10 @@ foreach net {vss vdd} {
 }
 foreach net {gate_up gate_dn cas_up cas_dn up_src boost_up_src net3 net43 dn_src
              boost_dn_src net44 up_sw boost_up_sw dn_sw boost_dn_sw ref_node half
-             ibias en buf_m buf_o1 dummy} {
+             ibias buf_m} {
     set bus($net) [expr {$x - 0.165}]
     set x [expr {$x - $bus_pitch}]
 }
-set bus_left_edge [expr {$x - 0.5}]
 set right_bus(vss) [expr {$ring_x2 + 2.6}]
 set right_bus(vdd) [expr {$ring_x2 + 4.6}]
 
@@ -482,8 +495,10 @@ set risers {}
 proc riser {net x strips {climb 0} {half 0.165}} {
     lappend ::risers [list $net $x $strips $climb $half]
 }
+# The switch strip's vss tracks are out's shields and reach vss only through
+# the shield risers, so they stay as long as out and dummy on both sides.
 foreach net {vss vdd} {
-    riser $net $bus($net) $strips 0 0.6
+    riser $net $bus($net) [lrange $strips 1 end] 0 0.6
     riser $net $right_bus($net) {} 0 0.6
 }
 foreach {net joined} {
@@ -495,10 +510,22 @@ foreach {net joined} {
     net44 {cascode dn_source_a dn_source_b}
     up_sw {switch cascode}   boost_up_sw {switch cascode}
     dn_sw {switch cascode}   boost_dn_sw {switch cascode}
-    ref_node {cascode bias}   half {bias}   ibias {buffer bias}   en {switch buffer}
-    buf_m {buffer}   buf_o1 {buffer}   dummy {buffer}
+    ref_node {cascode bias}   half {bias}   ibias {buffer bias}   buf_m {buffer}
 } {
-    riser $net $bus($net) $joined
+    # the gate_up riser takes a plate's via3, so it is wider
+    riser $net $bus($net) $joined 0 [expr {$net eq "gate_up" ? 0.2 : 0.165}]
+}
+
+# the buffer's plate nets rise between the two caps right of the switches
+set plate_riser(dummy)  [expr {$centre + 63.0}]
+set plate_riser(buf_o1) [expr {$centre + 64.0}]
+foreach net {dummy buf_o1} { riser $net $plate_riser($net) {buffer} 0 0.2 }
+
+# Steering outputs rise point-symmetric about the centre, and the enables
+# beside their gates, so that no track crosses the inputs of one side only.
+foreach net {boost_up_on_b boost_up_off_b boost_dn_on boost_dn_off boost_en boost_en_b boost en} \
+        shift {-6.0 -5.0 5.0 6.0 16.5 17.5 18.5 19.5} {
+    riser $net [expr {$centre + $shift}] [expr {$net eq "en" ? {switch buffer} : {switch}}]
 }
 
 # Inputs come down from the top edge with the spacing of the detector's
@@ -561,14 +588,6 @@ foreach strip $strips {
             rect nwell [expr {$rail_x1 - 0.3}] [row_y $strip $side -0.18] [expr {$rail_x2 + 0.3}] [row_y $strip $side [expr {$r + 0.5}]]
         }
     }
-    if {[info exists tap_columns($strip)] && $well($strip,top) eq "p"} {
-        set r $offset($strip,top)
-        foreach x $tap_columns($strip) {
-            rect nsd [expr {$x - 0.205}] [row_y $strip top 0.3] [expr {$x + 0.205}] [row_y $strip top $r]
-            rect nsc [expr {$x - 0.085}] [row_y $strip top 0.42] [expr {$x + 0.085}] [row_y $strip top [expr {$r - 0.5}]]
-            rect li  [expr {$x - 0.085}] [row_y $strip top 0.34] [expr {$x + 0.085}] [row_y $strip top $r]
-        }
-    }
     # one well over both rows and the channel when both rows are pfets
     if {[info exists well($strip,top)] && $well($strip,top) eq "p" && $well($strip,bottom) eq "p"} {
         rect nwell [expr {$rail_x1 - 0.3}] [row_y $strip top 0] [expr {$rail_x2 + 0.3}] [row_y $strip bottom 0]
@@ -606,23 +625,23 @@ proc mim {x y size top top_x bottom bottom_x} {
     rect metal4 [expr {$x - $h + 0.195}] [expr {$y - $h + 0.195}] [expr {$x + $h - 0.195}] [expr {$y + $h - 0.195}]
     rect metal3 [expr {$x - $h - 0.2}] [expr {$y - $h - 1.4}] [expr {$x + $h + 0.2}] [expr {$y + $h + 0.2}]
 
-    rect metal4 $x [expr {$y - 0.2}] [expr {$top_x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 $x [expr {$y - 0.2}] $top_x [expr {$y + 0.2}]
+    square metal4 $top_x $y 0.2
     square via3 $top_x $y 0.16
     riser_point $top $top_x $y
 
     set tab [expr {$y - $h - 1.0}]
     square via3 $x $tab 0.16
-    rect metal4 [expr {$x - 0.2}] [expr {$tab - 0.2}] [expr {$bottom_x + 0.2}] [expr {$tab + 0.2}]
+    rect metal4 $x [expr {$tab - 0.2}] $bottom_x [expr {$tab + 0.2}]
+    square metal4 $x $tab 0.2
+    square metal4 $bottom_x $tab 0.2
     square via3 $bottom_x $tab 0.16
     riser_point $bottom $bottom_x $tab
 }
 
-# dummy's cap and the buffer's Miller cap beside the switches and buffer
-set cap_x [expr {$bus_left_edge - 3.5}]
-mim [expr {$cap_x - 15.0}] [expr {$rail(switch,top) - 16.0}] 30 dummy $bus(dummy) vss $bus(vss)
-mim [expr {$cap_x - 11.0}] [expr {$rail(buffer,top) - 14.0}] 22 buf_o1 $bus(buf_o1) dummy $bus(dummy)
-mim [expr {$cap_x - 10.0}] [expr {($rail(up_source,top) + $rail(up_source,bottom)) / 2.0}] 20 \
-    gate_up $bus(gate_up) vdd $bus(vdd)
+# dummy's cap and the Miller cap right of the switches, clear of the inputs
+mim [expr {$centre + 50.0}] -12.0 22 buf_o1 $plate_riser(buf_o1) dummy $plate_riser(dummy)
+mim [expr {$centre + 82.0}] -16.0 30 dummy $plate_riser(dummy) vss $right_bus(vss)
 
 # ---- resistors -------------------------------------------------------------
 
@@ -655,6 +674,7 @@ set segment_count 44
 set res_top [expr {$rail(bias,bottom) - 4.0 - 2.16}]
 set res_bottom [expr {$res_top - 31.34}]
 set res_x0 [expr {$centre - ($segment_count - 1) * $segment_pitch / 2.0}]
+mim [expr {$res_x0 - 15.0}] [expr {($res_top + $res_bottom) / 2.0}] 20 gate_up $bus(gate_up) vdd $bus(vdd)
 for {set segment 0} {$segment < $segment_count} {incr segment} {
     set x [expr {$res_x0 + $segment * $segment_pitch}]
     poly_ends [expr {$x - 0.705}] $res_bottom [expr {$x + 0.705}] $res_top 1
@@ -790,8 +810,7 @@ foreach bit {4 3 2 1 0} index {5 6 7 8 9} {
 set point [lindex [lsort -real -index 1 $landing(boost)] 0]
 lassign $point strip x y
 pin boost 10 metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-foreach net {ibias en} index {11 12} {
-    set x $bus($net)
+foreach net {ibias en} index {11 12} x [list $bus(ibias) [expr {$centre + 19.5}]] {
     set y [tcl::mathfunc::max {*}$riser_extra([list $net [format %.3f $x]])]
     pin $net $index metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
