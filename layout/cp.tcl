@@ -86,8 +86,9 @@ proc centroid_order {counts} {
     return [concat $first $left $middle $right [lreverse $first]]
 }
 
-# Rows of an array with a dummy at both ends of each row. Units in the second
-# half are mirrored, so that the drain side mirrors as well.
+# Rows of an array with a dummy at both ends of each row. Every other unit is
+# mirrored, so that drains face drains and a switched node never runs beside
+# a source node.
 proc array_rows {counts rows units dummy} {
     set order [centroid_order $counts]
     set total [llength $order]
@@ -98,7 +99,7 @@ proc array_rows {counts rows units dummy} {
         for {set column 0} {$column < $per_row} {incr column} {
             set index [expr {$row * $per_row + $column}]
             lassign [dict get $units [lindex $order $index]] name kind left gate right width length
-            if {2 * $index >= $total} { lassign [list $right $left] left right }
+            if {$column % 2} { lassign [list $right $left] left right }
             lappend entries [list $name $kind $left $gate $right $width $length]
         }
         lappend entries $dummy
@@ -288,8 +289,8 @@ set tracks(buffer) {
     buf_m buf_o1 dummy - vss out vss dummy buf_tail buf_m buf_o1 ibias en sink_boost
 }
 set tracks(cascode) {
-    vdd cas_up ref_node net3 net43 gate_dn up_src up_sw boost_up_src boost_up_sw -
-    boost_dn_sw boost_dn_src dn_sw dn_src gate_dn net44 cas_dn vss
+    vdd cas_up ref_node net3 net43 gate_dn up_src boost_up_src {} up_sw {} boost_up_sw -
+    boost_dn_sw {} dn_sw {} boost_dn_src dn_src gate_dn net44 cas_dn vss
 }
 set tracks(up_source) {
     vdd gate_up gate_up0 gate_up1 gate_up2 gate_up3 gate_up4 up_src boost_up_src net3 net43 cas_dn -
@@ -482,7 +483,7 @@ foreach net {vss vdd} {
     set x [expr {$x - 1.2 - $bus_pitch + 0.33}]
 }
 foreach net {gate_up gate_dn cas_up cas_dn up_src boost_up_src net3 net43 dn_src
-             boost_dn_src net44 up_sw boost_up_sw dn_sw boost_dn_sw ref_node half
+             boost_dn_src net44 ref_node half
              ibias buf_m} {
     set bus($net) [expr {$x - 0.165}]
     set x [expr {$x - $bus_pitch}]
@@ -508,8 +509,6 @@ foreach {net joined} {
     net3 {cascode up_source}   net43 {cascode up_source}
     dn_src {cascode dn_source_a dn_source_b}   boost_dn_src {cascode dn_source_a dn_source_b}
     net44 {cascode dn_source_a dn_source_b}
-    up_sw {switch cascode}   boost_up_sw {switch cascode}
-    dn_sw {switch cascode}   boost_dn_sw {switch cascode}
     ref_node {cascode bias}   half {bias}   ibias {buffer bias}   buf_m {buffer}
 } {
     # the gate_up riser takes a plate's via3, so it is wider
@@ -520,6 +519,12 @@ foreach {net joined} {
 set plate_riser(dummy)  [expr {$centre + 63.0}]
 set plate_riser(buf_o1) [expr {$centre + 64.0}]
 foreach net {dummy buf_o1} { riser $net $plate_riser($net) {buffer} 0 0.2 }
+
+# The switched nodes drop straight to the cascodes past the buffer, to keep
+# their charge-sharing capacitance low.
+foreach net {boost_up_sw up_sw dn_sw boost_dn_sw} shift {-8.0 -7.0 7.0 8.0} {
+    riser $net [expr {$centre + $shift}] {switch cascode}
+}
 
 # Steering outputs rise point-symmetric about the centre, and the enables
 # beside their gates, so that no track crosses the inputs of one side only.
