@@ -6,10 +6,10 @@
 # buffer, cascodes, up sources, two strips of down sources, bias and decode,
 # then the resistors. A strip is a row above and a row below a channel of
 # metal2 tracks, and every terminal drops in metal1 to its net's track. In the
-# logic strips both rows share the channel and every device owns its columns,
-# as in pfd.tcl. In the array strips each row keeps its own half of the
-# channel, so fingers of the two rows may stand at the same x. Metal3 risers
-# join a net's tracks across strips, most of them in a bus on the left.
+# bias strip both rows share the channel and every device owns its columns, as
+# in pfd.tcl; elsewhere each row keeps its own half of the channel, so devices
+# of the two rows stand at the same x. Metal3 risers join a net's tracks
+# across strips, most of them in a bus on the left.
 
 drc off
 cellname rename (UNNAMED) cp
@@ -86,11 +86,23 @@ proc centroid_order {counts} {
     return [concat $first $left $middle $right [lreverse $first]]
 }
 
+# Nested order, outermost device first. The cascodes do not set the current,
+# so each device stays in one group about the centre, which keeps the tracks
+# of the switched nodes short.
+proc nested_order {counts} {
+    set half {}
+    set middle {}
+    foreach {name count} $counts {
+        lappend half {*}[lrepeat [expr {$count / 2}] $name]
+        if {$count % 2} { lappend middle $name }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
 # Rows of an array with a dummy at both ends of each row. Every other unit is
 # mirrored, so that drains face drains and a switched node never runs beside
 # a source node.
-proc array_rows {counts rows units dummy} {
-    set order [centroid_order $counts]
+proc array_rows {order rows units dummy} {
     set total [llength $order]
     set per_row [expr {$total / $rows}]
     set result {}
@@ -224,12 +236,12 @@ set dn_cas_units {
     boost  {MN_boost_dn_cas  n boost_dn_src cas_dn boost_dn_sw 1 0.5}
 }
 
-set up_rows [array_rows $up_counts 2 $up_units {dummy p vdd vdd vdd 6 1}]
-set dn_rows [array_rows $dn_counts 4 $dn_units {dummy n vss vss vss 4 2}]
-set up_cas_row [lindex [array_rows {ref 1 copy 16 main 28 boost 84} 1 $up_cas_units \
-    {dummy p vdd vdd vdd 3 0.5}] 0]
-set dn_cas_row [lindex [array_rows {diode 16 main 28 boost 84} 1 $dn_cas_units \
-    {dummy n vss vss vss 1 0.5}] 0]
+set up_rows [array_rows [centroid_order $up_counts] 2 $up_units {dummy p vdd vdd vdd 6 1}]
+set dn_rows [array_rows [centroid_order $dn_counts] 4 $dn_units {dummy n vss vss vss 4 2}]
+set up_cas_row [lindex [array_rows [nested_order {boost 84 main 28 copy 16 ref 1}] 1 \
+    $up_cas_units {dummy p vdd vdd vdd 3 0.5}] 0]
+set dn_cas_row [lindex [array_rows [nested_order {boost 84 main 28 diode 16}] 1 \
+    $dn_cas_units {dummy n vss vss vss 1 0.5}] 0]
 # a second dummy at each end of the cascode rows
 set up_cas_row [concat [lrange $up_cas_row 0 0] $up_cas_row [lrange $up_cas_row end end]]
 set dn_cas_row [concat [lrange $dn_cas_row 0 0] $dn_cas_row [lrange $dn_cas_row end end]]
@@ -260,29 +272,33 @@ foreach bit {0 1 2 3 4} {
 
 # Runs are {side start entries}; side shared puts pfets above the channel
 # and nfets below it with one cursor.
-proc centred {entries} { return [expr {$::centre - ([run_width $entries] - 0.27) / 2.0}] }
 set strips {switch buffer cascode up_source dn_source_a dn_source_b bias}
 
-# the second tap stands on the block centre
+proc centred {entries} { return [expr {$::centre - ([run_width $entries] - 0.27) / 2.0}] }
+
+proc stacked {top bottom} {
+    return [list [list top [centred $top] $top] [list bottom [centred $bottom] $bottom]]
+}
+
+# the second tap of the switch rows stands on the block centre
 set axis_tap [lindex [lsearch -all -exact $switch_top tap] 1]
 set switch_start [expr {$centre - 0.235 - [run_width [lrange $switch_top 0 [expr {$axis_tap - 1}]]]}]
-set runs(switch) [list [list top $switch_start $switch_top] [list bottom $switch_start $switch_bottom]]
-set runs(buffer)      [list [list top [centred $buffer_top] $buffer_top] [list bottom [centred $buffer_bottom] $buffer_bottom]]
-set runs(cascode)     [list [list top [centred $up_cas_row] $up_cas_row] [list bottom [centred $dn_cas_row] $dn_cas_row]]
-set runs(up_source)   [list [list top [centred [lindex $up_rows 0]] [lindex $up_rows 0]] \
-    [list bottom [centred [lindex $up_rows 1]] [lindex $up_rows 1]]]
-set runs(dn_source_a) [list [list top [centred [lindex $dn_rows 0]] [lindex $dn_rows 0]] \
-    [list bottom [centred [lindex $dn_rows 1]] [lindex $dn_rows 1]]]
-set runs(dn_source_b) [list [list top [centred [lindex $dn_rows 2]] [lindex $dn_rows 2]] \
-    [list bottom [centred [lindex $dn_rows 3]] [lindex $dn_rows 3]]]
+set runs(switch)      [list [list top $switch_start $switch_top] [list bottom $switch_start $switch_bottom]]
+set runs(buffer)      [stacked $buffer_top $buffer_bottom]
+set runs(cascode)     [stacked $up_cas_row $dn_cas_row]
+set runs(up_source)   [stacked {*}$up_rows]
+set runs(dn_source_a) [stacked {*}[lrange $dn_rows 0 1]]
+set runs(dn_source_b) [stacked {*}[lrange $dn_rows 2 3]]
 set runs(bias)        [list [list shared [centred $bias] $bias]]
 
 # hand-assigned tracks from the channel's top; a dash splits the halves of
 # an array strip, and nets in one item share a track
+# Empty tracks keep the true inputs off their complements, which switch the
+# other way, and off the shields.
 set tracks(switch) {
     up_sw boost_up_sw net47 net48 boost en boost_en boost_en_b boost_up_on_b
-    boost_dn_off boost_up_off_b boost_dn_on upb dnb {up dn} vss {dummy out} vss -
-    vss {dummy out} vss {up dn} upb dnb boost_up_off_b boost_dn_on boost_up_on_b
+    boost_dn_off boost_up_off_b boost_dn_on upb dnb {} {up dn} {} vss {dummy out} vss -
+    vss {dummy out} vss {} {up dn} {} upb dnb boost_up_off_b boost_dn_on boost_up_on_b
     boost_dn_off boost_en_b boost_en en boost net49 net46 net45 boost_dn_sw dn_sw
 }
 set tracks(buffer) {
