@@ -499,8 +499,7 @@ foreach net {vss vdd} {
     set x [expr {$x - 1.2 - $bus_pitch + 0.33}]
 }
 foreach net {gate_up gate_dn cas_up cas_dn up_src boost_up_src net3 net43 dn_src
-             boost_dn_src net44 ref_node half
-             ibias buf_m} {
+             boost_dn_src net44 ref_node half ibias} {
     set bus($net) [expr {$x - 0.165}]
     set x [expr {$x - $bus_pitch}]
 }
@@ -525,11 +524,14 @@ foreach {net joined} {
     net3 {cascode up_source}   net43 {cascode up_source}
     dn_src {cascode dn_source_a dn_source_b}   boost_dn_src {cascode dn_source_a dn_source_b}
     net44 {cascode dn_source_a dn_source_b}
-    ref_node {cascode bias}   half {bias}   ibias {buffer bias}   buf_m {buffer}
+    ref_node {cascode bias}   half {bias}   ibias {buffer bias}
 } {
     # the gate_up riser takes a plate's via3, so it is wider
     riser $net $bus($net) $joined 0 [expr {$net eq "gate_up" ? 0.2 : 0.165}]
 }
+
+# the buffer's first stage joins its halves over the input pair
+riser buf_m [expr {$centre + 4.2}] {buffer}
 
 # the buffer's plate nets rise between the two caps right of the switches
 set plate_riser(dummy)  [expr {$centre + 63.0}]
