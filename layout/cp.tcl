@@ -2,8 +2,8 @@
 # cp.tcl: cascoded current-steering charge pump layout
 # ----------------------------------------------------------------------------
 
-# Seven strips are stacked from the detector side down: switches, replica
-# buffer, cascodes, up sources, two strips of down sources, bias and decode,
+# Seven strips are stacked from the detector side down: replica buffer,
+# switches, cascodes, up sources, two strips of down sources, bias and decode,
 # then the resistors. A strip is a row above and a row below a channel of
 # metal2 tracks, and every terminal drops in metal1 to its net's track. In the
 # bias strip both rows share the channel and every device owns its columns, as
@@ -238,9 +238,9 @@ set dn_cas_units {
 
 set up_rows [array_rows [centroid_order $up_counts] 2 $up_units {dummy p vdd vdd vdd 6 1}]
 set dn_rows [array_rows [centroid_order $dn_counts] 4 $dn_units {dummy n vss vss vss 4 2}]
-set up_cas_row [lindex [array_rows [nested_order {boost 84 main 28 copy 16 ref 1}] 1 \
+set up_cas_row [lindex [array_rows [nested_order {boost 84 copy 16 main 28 ref 1}] 1 \
     $up_cas_units {dummy p vdd vdd vdd 3 0.5}] 0]
-set dn_cas_row [lindex [array_rows [nested_order {boost 84 main 28 diode 16}] 1 \
+set dn_cas_row [lindex [array_rows [nested_order {boost 84 diode 16 main 28}] 1 \
     $dn_cas_units {dummy n vss vss vss 1 0.5}] 0]
 # a second dummy at each end of the cascode rows
 set up_cas_row [concat [lrange $up_cas_row 0 0] $up_cas_row [lrange $up_cas_row end end]]
@@ -272,7 +272,9 @@ foreach bit {0 1 2 3 4} {
 
 # Runs are {side start entries}; side shared puts pfets above the channel
 # and nfets below it with one cursor.
-set strips {switch buffer cascode up_source dn_source_a dn_source_b bias}
+# The switches sit right over the cascodes, so that the switched nodes stay
+# short, and the buffer above them takes the inputs' longer climb.
+set strips {buffer switch cascode up_source dn_source_a dn_source_b bias}
 
 proc centred {entries} { return [expr {$::centre - ([run_width $entries] - 0.27) / 2.0}] }
 
@@ -304,9 +306,10 @@ set tracks(switch) {
 set tracks(buffer) {
     buf_m buf_o1 dummy - vss out vss dummy buf_tail buf_m buf_o1 ibias en sink_boost
 }
+# the switched nodes take the tracks nearest their drains
 set tracks(cascode) {
-    vdd cas_up ref_node net3 net43 gate_dn up_src boost_up_src {} up_sw {} boost_up_sw -
-    boost_dn_sw {} dn_sw {} boost_dn_src dn_src gate_dn net44 cas_dn vss
+    up_sw {} boost_up_sw {} vdd cas_up ref_node net3 net43 gate_dn up_src boost_up_src -
+    boost_dn_src dn_src gate_dn net44 cas_dn vss {} boost_dn_sw {} dn_sw
 }
 set tracks(up_source) {
     vdd gate_up gate_up0 gate_up1 gate_up2 gate_up3 gate_up4 up_src boost_up_src net3 net43 cas_dn -
@@ -325,7 +328,7 @@ set tracks(bias) {
 }
 
 # space below each strip; the guard ring runs in the wider ones
-array set below {switch 3.0 buffer 5.0 cascode 3.0 up_source 3.0 dn_source_a 3.0
+array set below {buffer 3.0 switch 5.0 cascode 3.0 up_source 3.0 dn_source_a 3.0
                  dn_source_b 5.0 bias 4.0}
 
 # ---- strip geometry --------------------------------------------------------
@@ -514,7 +517,7 @@ proc riser {net x strips {climb 0} {half 0.165}} {
 # The switch strip's vss tracks are out's shields and reach vss only through
 # the shield risers, so they stay as long as out and dummy on both sides.
 foreach net {vss vdd} {
-    riser $net $bus($net) [lrange $strips 1 end] 0 0.6
+    riser $net $bus($net) [lsearch -all -inline -not -exact $strips switch] 0 0.6
     riser $net $right_bus($net) {} 0 0.6
 }
 foreach {net joined} {
@@ -538,16 +541,16 @@ set plate_riser(dummy)  [expr {$centre + 63.0}]
 set plate_riser(buf_o1) [expr {$centre + 64.0}]
 foreach net {dummy buf_o1} { riser $net $plate_riser($net) {buffer} 0 0.2 }
 
-# The switched nodes drop straight to the cascodes past the buffer, to keep
-# their charge-sharing capacitance low.
-foreach net {boost_up_sw up_sw dn_sw boost_dn_sw} shift {-8.0 -7.0 7.0 8.0} {
+# The switched nodes drop straight to the cascodes, to keep their
+# charge-sharing capacitance low.
+foreach net {boost_up_sw up_sw dn_sw boost_dn_sw} shift {-4.6 -3.8 3.8 4.6} {
     riser $net [expr {$centre + $shift}] {switch cascode}
 }
 
 # Steering outputs rise point-symmetric about the centre, and the enables
 # beside their gates, so that no track crosses the inputs of one side only.
 foreach net {boost_up_on_b boost_up_off_b boost_dn_on boost_dn_off boost_en boost_en_b boost en} \
-        shift {-6.0 -5.0 5.0 6.0 16.5 17.5 18.5 19.5} {
+        shift {-6.2 -5.4 5.4 6.2 16.5 17.5 18.5 19.5} {
     riser $net [expr {$centre + $shift}] [expr {$net eq "en" ? {switch buffer} : {switch}}]
 }
 
@@ -663,8 +666,8 @@ proc mim {x y size top top_x bottom bottom_x} {
 }
 
 # dummy's cap and the Miller cap right of the switches, clear of the inputs
-mim [expr {$centre + 50.0}] -12.0 22 buf_o1 $plate_riser(buf_o1) dummy $plate_riser(dummy)
-mim [expr {$centre + 82.0}] -16.0 30 dummy $plate_riser(dummy) vss $right_bus(vss)
+mim [expr {$centre + 50.0}] [expr {$rail(switch,top) - 12.0}] 22 buf_o1 $plate_riser(buf_o1) dummy $plate_riser(dummy)
+mim [expr {$centre + 82.0}] [expr {$rail(switch,top) - 16.0}] 30 dummy $plate_riser(dummy) vss $right_bus(vss)
 
 # ---- resistors -------------------------------------------------------------
 
