@@ -700,7 +700,10 @@ set segment_count 44
 set res_top [expr {$rail(bias,bottom) - 4.0 - 2.16}]
 set res_bottom [expr {$res_top - 31.34}]
 set res_x0 [expr {$centre - ($segment_count - 1) * $segment_pitch / 2.0}]
+
+# the gate_up cap beside the reference resistor
 mim [expr {$res_x0 - 15.0}] [expr {($res_top + $res_bottom) / 2.0}] 20 gate_up $bus(gate_up) vdd $bus(vdd)
+
 for {set segment 0} {$segment < $segment_count} {incr segment} {
     set x [expr {$res_x0 + $segment * $segment_pitch}]
     poly_ends [expr {$x - 0.705}] $res_bottom [expr {$x + 0.705}] $res_top 1
@@ -761,7 +764,6 @@ foreach name {dummy top bottom dummy} left {vss half half vss} right {vss vdd vs
         riser_point $net $target $y
     }
 }
-set bottom_edge [expr {$div_y - 3 * 1.2 - 1.0}]
 
 # ---- channels --------------------------------------------------------------
 
