@@ -120,6 +120,23 @@ proc array_rows {order rows units dummy} {
     return $result
 }
 
+# A finger whose left terminal is its neighbour's right one shares that
+# diffusion: a gap of -0.56 um puts its contact on the neighbour's.
+proc abut {entries} {
+    set result {}
+    set previous {}
+    foreach entry $entries {
+        lassign $entry name kind left gate right width
+        if {[llength $previous] == 7 && [lindex $previous 4] eq $left && $left ni {vdd vss}
+                && [lindex $previous 1] eq $kind && [lindex $previous 5] == $width} {
+            lappend result {gap -0.56}
+        }
+        lappend result $entry
+        set previous $entry
+    }
+    return $result
+}
+
 # ---- devices ---------------------------------------------------------------
 
 # Switches and boost steering: the pfet row above the nfet row, point
@@ -287,7 +304,9 @@ set axis_tap [lindex [lsearch -all -exact $switch_top tap] 1]
 set switch_start [expr {$centre - 0.235 - [run_width [lrange $switch_top 0 [expr {$axis_tap - 1}]]]}]
 set runs(switch)      [list [list top $switch_start $switch_top] [list bottom $switch_start $switch_bottom]]
 set runs(buffer)      [stacked $buffer_top $buffer_bottom]
-set runs(cascode)     [stacked $up_cas_row $dn_cas_row]
+# the cascode groups share their diffusions, which halves the drain area on
+# the switched nodes
+set runs(cascode)     [stacked [abut $up_cas_row] [abut $dn_cas_row]]
 set runs(up_source)   [stacked {*}$up_rows]
 set runs(dn_source_a) [stacked {*}[lrange $dn_rows 0 1]]
 set runs(dn_source_b) [stacked {*}[lrange $dn_rows 2 3]]
@@ -506,8 +525,9 @@ foreach net {gate_up gate_dn cas_up cas_dn up_src boost_up_src net3 net43 dn_src
     set bus($net) [expr {$x - 0.165}]
     set x [expr {$x - $bus_pitch}]
 }
-set right_bus(vss) [expr {$ring_x2 + 2.6}]
-set right_bus(vdd) [expr {$ring_x2 + 4.6}]
+# the right bus stays clear of the dummy cap, whose plate reaches centre + 97.2
+set right_bus(vss) [expr {max($ring_x2 + 2.6, $centre + 100.0)}]
+set right_bus(vdd) [expr {$right_bus(vss) + 2.0}]
 
 # risers: net, x, strips joined, climbs to the top edge, half width
 set risers {}
