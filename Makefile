@@ -123,7 +123,7 @@ pfdcp-wires: netlists venv
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
-LAYOUTS   := pfd
+LAYOUTS   := pfd cp
 PYTHON_EXE ?= python3
 LAYER_PROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
@@ -145,15 +145,18 @@ layout-plots: layout
 
 # Capacitance-only extraction that the sign-off simulates. Parallel fingers
 # are merged into one device with m, so that the benches run as many devices
-# as the sheet has.
+# as the sheet has. The kit scales a device's mismatch by its mult parameter,
+# so a merged device gets mult equal to m, as the sheet writes it; with m
+# alone it would carry one finger's mismatch.
 extract: $(LAYOUTS:%=build/layout/%.pex.spice)
 
 build/layout/%.pex.spice: build/layout/%.mag
-	rm -f $@
+	rm -f $@ build/layout/$*.merged.spice
 	cd build/layout && printf '%s\n' 'load $*' 'extract all' 'ext2spice lvs' \
-	  'ext2spice cthresh 0' 'ext2spice merge aggressive' 'ext2spice -o $*.pex.spice' \
+	  'ext2spice cthresh 0' 'ext2spice merge aggressive' 'ext2spice -o $*.merged.spice' \
 	  'quit -noprompt' | $(MAGIC) > $*.extract.log 2>&1
-	@test -s $@ || { cat build/layout/$*.extract.log; exit 1; }
+	@test -s build/layout/$*.merged.spice || { cat build/layout/$*.extract.log; exit 1; }
+	sed -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' build/layout/$*.merged.spice > $@
 
 # ---- logic ----------------------------------------------------------------
 
