@@ -149,9 +149,9 @@ set switch_top {
     {MP_boost_up_off_b p net47 boost_en_b boost_up_off_b 2 0.15}
     {tap}
     {MP_boost_sw_dummy l dummy boost_up_off_b boost_up_sw 18 0.35}
-    {MP_sw_dummy       l dummy up up_sw 6 0.35}
+    {MP_sw_dummy       l dummy up up_sw 9 0.35}
     {tap}
-    {MP_sw_out         l up_sw upb out 6 0.35}
+    {MP_sw_out         l up_sw upb out 9 0.35}
     {MP_boost_sw_out   l boost_up_sw boost_up_on_b out 18 0.35}
     {tap}
     {MP_boost_dn_on_b  p boost_dn_on boost_en_b net48 8 0.15}
@@ -170,9 +170,9 @@ set switch_bottom {
     {MN_boost_up_off_b n boost_up_off_b boost_en_b vss 2 0.15}
     {tap}
     {MN_boost_sw_dummy n dummy boost_dn_off boost_dn_sw 9 0.15}
-    {MN_sw_dummy       n dummy dnb dn_sw 3 0.15}
+    {MN_sw_dummy       n dummy dnb dn_sw 4.5 0.15}
     {tap}
-    {MN_sw_out         n dn_sw dn out 3 0.15}
+    {MN_sw_out         n dn_sw dn out 4.5 0.15}
     {MN_boost_sw_out   n boost_dn_sw boost_dn_on out 9 0.15}
     {tap}
     {MN_boost_dn_on_b  n vss boost_en_b boost_dn_on 0.42 0.15}
