@@ -528,3 +528,21 @@ Each note gives what failed, its cause and the fix.
   ``ngbehavior=hsa``. The noise decks run in folders of their own without it, and a native
   W 3.6 µm, nf = 8 device gave 266 µA there against 251 µA in the sign-off run. The ring uses
   ``mult`` instead of ``nf`` for this reason.
+
+13. Layout and extraction
+=========================
+
+* The first run on the drawn pump gave 108.7 ps of static phase at ss_hot. Magic's extraction,
+  merged to one device a finger group, wrote ``m`` alone, and the kit scales a device's mismatch by
+  its ``mult`` parameter, so each merged group drew the mismatch of a single finger. ``make
+  extract`` now writes ``mult`` equal to ``m``, as the sheets do, and the same layout gave 60.6 ps.
+* Magic's and KLayout's DRC both passed while the pump's right vdd bus crossed the metal3 plate of
+  the dummy capacitor. LVS found the vdd to vss short. The bus is kept clear of the plate.
+* Extraction cost the static phase row its margin: 60.6 ps worst of 12 samples at ss_hot against
+  49.3 ps on the sheets, with fdiv late in every sample. The up steering switch turns on from vctl,
+  which leaves it 0.5 V of gate drive at 0.3·VDD, and the down switch is as weak at 0.7·VDD. The
+  drawn switched nodes (24 fF and 16 fF) made both slower to take their current. The switches are
+  now 9 µm (up) and 4.5 µm (down) wide, and the row is 55.9 ps (``signoff/attempts/static_phase.md``).
+* A merged extraction, timed in wall seconds on the busy machine, looked 1.7 times slower a Newton
+  iteration than the sheets. Rerun alone, the sheets took the same time, and the iteration counts
+  were equal. Costs are compared by iterations and time points.
