@@ -73,13 +73,15 @@ N  P S Output
 3. Results
 ==========
 
-The table below gives every row of ``signoff/pll.toml`` and of the specification at the three
-sign-off corners. Every figure comes from the sign-off run of ``.ci/run`` on a clean clone of this
-revision, and each names its bench and its source. The schematic figures are taken with junction
-areas and estimated wire loads, and the model figures come from the loop model on parameters
-measured from the schematic blocks at the same corner in the same run. A range gives the spread
-over divide ratios, control voltages or samples. The status says whether the row is met in that
-run or not met, and a row that stands in ``signoff/pending`` is marked pending.
+The table below gives every row of ``signoff/pll.toml`` and ``signoff/pfdcp.toml`` and of the
+specification at the three sign-off corners. Every figure comes from the sign-off run of
+``.ci/run`` on a clean clone of revision ``40923ca``, and each names its bench and its source. In
+that run the detector and pump are their extracted layouts (capacitance only, section 4.8) in every
+bench that holds them, which the source ``extracted`` marks, and the other blocks are schematics
+with junction areas and estimated wire loads. The model figures come from the loop model on
+parameters measured from those netlists at the same corner in the same run. A range gives the
+spread over divide ratios, control voltages or samples. The status says whether the row is met in
+that run or not met, and a row that stands in ``signoff/pending`` is marked pending.
 
 =================== ================ ============ ============ ============ ======= ========= =================
 Row                 Limit            tt           ss_hot       ff_cold      Bench   Source    Status
@@ -92,32 +94,32 @@ search_high         ≥ 1.067 GHz      1.384        1.127        1.790        vc
 search_step         ≤ 6 %            4.24         5.24         3.32         vco     schematic met
 ring_gain           250 to 400 MHz/V 339          283          336          vco     schematic met
 ring_gain_spread    ≤ 25 %           25.1         22.2         27.5         vco     schematic not met, pending
-bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.36 to 2.63 model   model     met
-phase_margin        ≥ 55°            67.0 to 67.3 67.5 to 68.9 64.7 to 64.8 model   model     met
-relock              ≤ 1000 ns        260 to 480   460 to 620   300 to 380   model   model     met
-jitter              ≤ 12 ps          9.30         10.95        7.72         model   model     met
-jitter_stretch      ≤ 9 ps (stretch) 9.30         10.95        7.72         model   model     not met (stretch)
-agreement           ≤ 20 %           26.9         30.7         11.8         loop    model     not met, pending
-static_phase        ≤ 60 ps          36.3         49.3         28.4         pfdcp   schematic met
-dead_zone           50 to 150 %      106 to 110   106 to 113   106 to 109   pfdcp   schematic met
-lock_typical        ≤ 100 ps         10.0         (tt only)    (tt only)    loop    schematic met
-lock_corners        ≤ 100 ps         10.0         21.6         7.6          loop    schematic met
-lock_start          ≥ 1000 ps        1517         1644         1804         loop    schematic met
-lock_ratio          −0.05 to 0.05    −0.0002      0.0002       −0.0001      loop    schematic met
-spur                ≤ −35 dBc        −54.4        −54.7        −63.1        loop    schematic met
-power               ≤ 14 mW          5.83         (tt only)    (tt only)    loop    schematic met
+bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 model   model     met
+phase_margin        ≥ 55°            66.6 to 67.0 67.0 to 68.5 64.4 to 64.5 model   model     met
+relock              ≤ 1000 ns        260 to 500   460 to 620   300 to 380   model   model     met
+jitter              ≤ 12 ps          9.50         11.05        7.78         model   model     met
+jitter_stretch      ≤ 9 ps (stretch) 9.50         11.05        7.78         model   model     not met (stretch)
+agreement           ≤ 20 %           28.8         31.2         14.3         loop    model     not met, pending
+static_phase        ≤ 60 ps          42.1         55.9         38.4         pfdcp   extracted met (both files)
+dead_zone           50 to 150 %      107 to 114   110 to 120   103 to 109   pfdcp   extracted met
+lock_typical        ≤ 100 ps         13.0         (tt only)    (tt only)    loop    extracted met
+lock_corners        ≤ 100 ps         13.0         24.2         3.8          loop    extracted met
+lock_start          ≥ 1000 ps        1523         1641         1818         loop    extracted met
+lock_ratio          −0.05 to 0.05    −0.0002      0.0005       −0.0003      loop    extracted met
+spur                ≤ −35 dBc        −54.1        −56.1        −63.2        loop    extracted met
+power               ≤ 14 mW          5.87         (tt only)    (tt only)    loop    extracted met
 divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_top_clock    ≥ 1.2            1.25         1.25         1.25         divider schematic met
 divide_latency      ≤ 0 cycles       0            0            0            divider schematic met
 preset_leak         ≤ 5 ps           0.003        0.41         0.004        lf      schematic met
 boost_r_ratio       0.345 to 0.385   0.364        0.366        0.363        lf      schematic met
-pump_match          ≤ 3 %            0.46         0.51         0.54         pump    schematic met
-boost_match         ≤ 3 %            0.47         0.51         0.55         pump    schematic met
-boost_ratio_low     ≥ 3.8            4.000        4.000        4.000        pump    schematic met
-boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pump    schematic met
-dummy_recovery      ≤ 100 mV         48.0         31.8         53.4         pfdcp   schematic met
-pump_on             ≤ 5 ns           0.40         0.43         0.26         wake    schematic met
+pump_match          ≤ 3 %            0.47         0.50         0.56         pump    extracted met
+boost_match         ≤ 3 %            0.47         0.50         0.55         pump    extracted met
+boost_ratio_low     ≥ 3.8            3.999        3.998        3.999        pump    extracted met
+boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pump    extracted met
+dummy_recovery      ≤ 100 mV         40.4         22.3         50.3         pfdcp   extracted met
+pump_on             ≤ 5 ns           0.90         1.19         0.69         wake    extracted met
 logic_failures      ≤ 0              0            (one run)    (one run)    logic   model     met
 logic_cases         ≥ 6              29           (one run)    (one run)    logic   model     met
 logic_reset         ≤ 0              0            (one run)    (one run)    logic   RTL       met
@@ -126,11 +128,16 @@ flow_setup_slow     ≥ 0 ns           not built                              fl
 flow_hold_slow      ≥ 0 ns           not built                              flow    layout    pending
 flow_setup_fast     ≥ 0 ns           not built                              flow    layout    pending
 flow_hold_fast      ≥ 0 ns           not built                              flow    layout    pending
-loop_work           ≤ 295000 (goal)  281123       248541       295513       loop    schematic not met, pending
+loop_work           ≤ 295000 (goal)  280127       248063       294295       loop    extracted met
 =================== ================ ============ ============ ============ ======= ========= =================
 
-The benches that the sign-off run ran are listed below. The run ended ``SIGNOFF OPEN``, because
-every check that failed stands in ``signoff/pending``.
+``signoff/pfdcp.toml`` holds the drawn detector and pump to zero DRC errors in Magic's full rules
+and the kit's KLayout deck, to an LVS match of each against its sheet, and to the static phase row
+on its own run of the pfdcp bench. That run ended ``SIGNOFF PASS``, with the same static phase
+figures as the run of ``signoff/pll.toml`` and the layout fault caught by LVS.
+
+The benches that the sign-off run ran are listed below. The run of ``signoff/pll.toml`` ended
+``SIGNOFF OPEN``, because every check that failed stands in ``signoff/pending``.
 
 ======= =================================================================================
 Bench   Run
@@ -139,7 +146,8 @@ vco     Ring bench, every corner
 model   Model bench, every corner, the same bench as ``make params``
 loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 18 (ff_cold)
 pfdcp   Nominal and 12 samples at every corner and vfrac (reltol 2e-4, trtol 1, 1 ns step
-        limit, charge from the running trapezoidal integral)
+        limit, charge from the running trapezoidal integral), and the 12 samples again in
+        ``signoff/pfdcp.toml``
 pump    Pump bench, nominal, every corner
 divider Divider bench, every corner
 lf      Filter bench, every corner
@@ -148,14 +156,11 @@ logic   ``tb/run.sh`` once, on the committed tt, ss_hot and ff_cold files of ``m
 ======= =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
-detector and pump are not drawn yet, so these figures are schematic. The worst of the 12 samples
-is 49.3 ps at ss_hot (code 0, 0.3·VDD, sample 8) against a design target of 40 ps, and
-``make pfdcp-wires`` gave 52.8 ps with 10 fF of wire on each output and 2 fF between the pairs
-(section 4.7). The agreement row misses at tt and ss_hot (section 6), and the ring's gain spread at
-tt and ff_cold (section 4.3). The loop bench's work goal is missed by 4.3% at ff_cold
-(section 4.2). The jitter stretch row misses by 0.30 ps at tt and by 1.95 ps at ss_hot, where the
-ring's share is 10.63 of the 10.95 ps. The logic's OpenROAD flow is not built, so its route and
-slack rows have no figure.
+worst of the 12 samples is 55.9 ps at ss_hot (code 0, 0.3·VDD, sample 9) against 49.3 ps on the
+sheets before layout and a design target of 40 ps (section 4.8). The agreement row misses at tt
+and ss_hot (section 6), and the ring's gain spread at tt and ff_cold (section 4.3). The jitter
+stretch row misses by 0.50 ps at tt and by 2.05 ps at ss_hot, where the ring's share is 10.68 of
+the 11.05 ps. The logic's OpenROAD flow is not built, so its route and slack rows have no figure.
 
 4. Loop parameters
 ==================
@@ -240,7 +245,7 @@ is at least 1.2 ns. The plan is listed below.
 ======= ===== ========== ======================================= ===========
 Corner  N     Band side  Model's relock from standby exit        Start
 ======= ===== ========== ======================================= ===========
-tt      22    above      480 ns (band 26, +3.45%)                ref leads
+tt      22    above      500 ns (band 26, +3.45%)                ref leads
 ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads
 ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads
 ======= ===== ========== ======================================= ===========
@@ -261,7 +266,8 @@ same sheets, ``signoff/attempts/loop_work.md``), so the run keeps the specificat
 
 The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
 bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
-error moves by less than 1 ps a cycle. The figures are listed below, all from the schematic.
+error moves by less than 1 ps a cycle. The figures are listed below, with the detector and pump
+extracted and the other blocks schematic.
 
 ==================================== ============= ============= =============
 Quantity (loop bench)                tt            ss_hot        ff_cold
@@ -269,46 +275,45 @@ Quantity (loop bench)                tt            ss_hot        ff_cold
 Divide ratio N                       22            18            18
 Band, residual once settled          26, +3.36%    27, +3.63%    3, +0.41%
 Pump code                            8             12            8
-Error at start (ps)                  1517          −1644         1804
-Relock from standby exit (ns)        540           600           520
+Error at start (ps)                  1523          −1641         1818
+Relock from standby exit (ns)        560           600           540
 Model's relock, same start (ns)      540           580           480
-Worst error, last 10 cycles (ps)     10.0          21.6          7.6
-Error drift, last 10 cycles (ps)     −0.02         −0.27         +0.12
-Reference spur (dBc)                 −54.4         −54.7         −63.1
+Worst error, last 10 cycles (ps)     13.0          24.2          3.8
+Error drift, last 10 cycles (ps)     +0.00         −0.57         +0.30
+Reference spur (dBc)                 −54.1         −56.1         −63.2
 Spur settled                         yes           yes           yes
-Output over reference                21.9998       18.0002       17.9999
-Power, buffer loaded (mW)            5.83          4.67          7.59
-Model against transistors (%)        26.9          30.7          11.8
-Newton iterations of the wake run    281123        248541        295513
-CPU minutes of the wake run          12.50         10.24         13.82
-CPU minutes of the probe             1.35          1.11          1.15
-CPU minutes of the block tables      3.34          3.11          3.16
-CPU minutes of the bench             17.2          14.5          18.2
+Output over reference                21.9998       18.0005       17.9997
+Power, buffer loaded (mW)            5.87          4.71          7.63
+Model against transistors (%)        28.8          31.2          14.3
+Newton iterations of the wake run    280127        248063        294295
+CPU minutes of the wake run          9.36          7.94          10.68
+CPU minutes of the probe             0.61          0.58          0.94
+CPU minutes of the block tables      3.31          3.17          3.08
+CPU minutes of the bench             13.3          11.7          14.7
 ==================================== ============= ============= =============
 
 The figures come from the loop bench in the sign-off run of ``.ci/run`` on a clean clone, which
 shares the machine with the sign-off's other benches. CPU time varies with the machine's load (the
 wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0
 to 28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of
-295,000 is missed by 0.17% at ff_cold, and the miss is listed in ``signoff/pending`` with four
-attempts in ``signoff/attempts/loop_work.md``. The wake run takes 71 to 79% of the
-bench, the probe 5 to 8% and the block tables 16 to 21%. None of them can be cut without cost.
+295,000 is met at every corner, by 0.24% at ff_cold (``signoff/attempts/loop_work.md``). The wake
+run takes 68 to 72% of the bench, the probe 4 to 6% and the block tables 21 to 27%. None of them can be cut without cost.
 The probe spans one reference cycle of release candidates and N ring cycles, the least that always
 holds a start of the planned sign, every table feeds the model's comparison, and the wake run keeps
 its 20 ps step (section 6 of the failure notes).
 
 Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
 error stays within 100 ps through it. At the wake codes the loop bench's own boost-off table gives
-−0.67 to −1.21 fC in the cycle of the edge and −0.41 to −1.15 fC over the next nine cycles. On the
+−0.62 to −1.44 fC in the cycle of the edge and −1.27 to −1.82 fC over the next nine cycles. On the
 earlier sheets the same edge put 15 to 17 fC on vctl and 15 to 33 fC after it, and every relock on
-transistors waited for it, at 980 to 1060 ns. The error drifts by 0.27 ps a cycle at most over the
-judged cycles, so every spur is read on a settled loop. The model relocks at the same time as the
-transistors at tt and 20 to 40 ns earlier at ss_hot and ff_cold, from the same start.
+transistors waited for it, at 980 to 1060 ns. The error drifts by 0.57 ps a cycle at most over the
+judged cycles, so every spur is read on a settled loop. The model relocks 20 ns earlier than the
+transistors at tt and ss_hot and 60 ns earlier at ff_cold, from the same start.
 
 .. figure:: lock_transient.png
 
-   Wake from standby to lock at tt, N = 22, band 26 (loop bench, ``signoff sim`` at tt, schematic
-   netlists).
+   Wake from standby to lock at tt, N = 22, band 26 (loop bench in the sign-off run of ``.ci/run``,
+   extracted detector and pump, other blocks schematic).
 
 4.3 Ring
 --------
@@ -516,8 +521,8 @@ drives a true path of two inverters (``up``, ``dn``) and a complement path of an
 gate and one inverter (``upb``, ``dnb``), so that the two paths have the same delay. The four lines
 go straight to the pump's switch gates, and each also drives gates of the pump's boost gating.
 The loads that the pump presents are listed below. They come from a scratch run at ss_hot and
-0.5·VDD in which both lines of a pair swung together in 50 ps, and the sheet adds 3 fF of
-estimated wire to each.
+0.5·VDD in which both lines of a pair swung together in 50 ps, and the sheet carried 3 fF of
+estimated wire on each until the detector was drawn.
 
 ==== ================= ==================== ============
 Line Pump load (fF)    With the wire (fF)   Output stage
@@ -581,12 +586,9 @@ about 1 fC less up than down charge a cycle at zero offset (section 4 of ``doc/f
 depends on the timing of the complement lines against the true ones, which is the pump's switching
 offset and is not trimmed in the detector.
 
-The detector and pump are drawn next, and their wires will load the four lines. ``make
-pfdcp-wires`` runs the pfdcp bench at ss_hot with its 12 samples, once with 10 fF on every line and
-once with 2 fF more on one pair than on the other, each way. The wire is set by the bench's
-parameters ``wire_up``, ``wire_upb``, ``wire_dn`` and ``wire_dnb``, whose default of 3 fF equals
-the sheet's own and adds nothing. The run writes ``build/pfdcp_wires/summary.txt``, and its
-results are listed below (schematic netlists with the added wire).
+Before the blocks were drawn, ``make pfdcp-wires`` ran the pfdcp bench at ss_hot with its 12
+samples, once with 10 fF on every line and once with 2 fF more on one pair than on the other,
+each way, on the sheets. Its results are listed below (schematic netlists with the added wire).
 
 ========= ============= ============= ============================== ==================
 Case      up, upb (fF)  dn, dnb (fF)  Static phase at 0.3, 0.5 and   Dead-zone gain (%)
@@ -598,35 +600,114 @@ up_heavy  11            9             52.8, 36.3, 29.8               106.3 to 11
 dn_heavy  9             11            51.9, 35.9, 30.4               107.0 to 113.2
 ========= ============= ============= ============================== ==================
 
-The first line is the bench with its default wire, run the same way with ``signoff sim``.
+The first line is the bench with the sheet's own 3 fF, run the same way with ``signoff sim``. The
+drawn detector now carries its own wires (section 4.8), and ``make pfdcp-wires`` runs it alone and
+with 2 fF more on one pair than on the other. That target was not run on this revision.
 
-The worst, 52.8 ps, leaves 7.2 ps to the specification's limit of 60 ps. Putting 1 fF more on one
+Before layout the worst, 52.8 ps, left 7.2 ps to the specification's limit of 60 ps. Putting 1 fF more on one
 pair and 1 fF less on the other moves the worst error by 0.5 ps or less. On the earlier detector, at ss_hot, code 0 and
 0.3·VDD, nominal, the same 10 fF raised the error from 32.1 to 48.3 ps and the imbalance moved it
 between 45.6 and 51.1 ps. The current detector gives 32.4, 34.2, 33.8 and 34.6 ps there (scratch
 runs at reltol 1e-4).
 
-The pfdcp bench runs 117 times in a sign-off, so its cost is held down by its tolerance. At reltol
-2e-4 a run needs about a fifth fewer Newton iterations than at 1e-4, and no per-cycle charge moves
-by more than 0.043 fC from a run at reltol 1e-5. The iterations of one run (both codes, ngspice
-``rusage``, current detector) and the largest charge change against reltol 1e-5 are listed below.
+The pfdcp bench runs 117 times in each of the two sign-off configurations, so its cost is held
+down by its tolerance (reltol 2e-4, trtol 1). Against reltol 1e-5, at tt, ss_hot and ff_cold for
+the nominal run and samples 1 and 2 (vfrac 0.5, extracted detector), it moves a cycle's charge by
+up to 0.070 fC, the static phase by 0.44 ps, the dead-zone gain by 2.6 points and the dummy
+residual by 0.24 mV. The reltol 1e-5 run is itself within 0.003 fC and 0.13 points of one at 2e-6.
+A run takes about 28,000 Newton iterations and 7,800 time points for both codes. Tighter
+tolerances (products of reltol and trtol of 7e-5 and 5e-5) cost 44 and 61% more time points and
+still left the dead-zone gain 0.66 and 1.0 points off, and Gear integration, a 2 ns step ceiling,
+KLU and device bypass cost as much or read worse. The code is changed between the two codes'
+transients by altering its sources, so the netlist is loaded once a run.
 
-================ =========== =========== ================ ================
-Corner and vfrac Iterations, Iterations, Charge change at Charge change at
-                 reltol 1e-4 reltol 2e-4 1e-4 (fC)        2e-4 (fC)
-================ =========== =========== ================ ================
-ss_hot, 0.3·VDD  33559       26495       0.013            0.029
-ss_hot, 0.7·VDD  33535       26552       0.029            0.042
-tt, 0.7·VDD      36174       28970       0.025            0.042
-ff_cold, 0.3·VDD 38760       30475       0.017            0.019
-ff_cold, 0.5·VDD 39202       31040       0.026            0.035
-================ =========== =========== ================ ================
+4.8 Drawn detector and pump
+---------------------------
 
-At those points the printed static phase is within 0.7 ps and the dead-zone gain within 1.3% of
-the reltol 1e-5 run, against 0.4 ps and 1.0% at reltol 1e-4. About a quarter of the iterations
-fall on rejected time points at either tolerance. An abstol of 1e-10 and a 2 ns step ceiling were
-tried as well and are not used, because they moved a charge by more than 0.05 fC or the
-dead-zone gain by 3.7% for a few percent fewer iterations.
+The detector and the pump are drawn in Magic by one Tcl script each (``layout/pfd.tcl``,
+``layout/cp.tcl``). Each script paints the kit's device layers and hand-assigned metal tracks,
+with no router or generator. ``make layout`` builds ``build/layout/pfd.mag`` and ``cp.mag`` with
+their GDS, and ``make extract`` writes the capacitance-only extractions that every sign-off bench
+runs in place of the two sheets. Parallel fingers are merged into one device, and each merged
+device carries ``mult`` equal to its ``m``, as the sheets do, because the kit scales a device's
+mismatch by ``mult``. The other blocks stay schematic with their estimated wire loads.
+
+The detector is one row of devices, 71.9 by 19.5 µm. The down flop and its drivers mirror the up
+side about the reset logic in the middle, and each output leaves on metal3 at the bottom edge one
+column outside its driver, so the four lines have the same length.
+
+The pump is 210.8 by 257.1 µm. From the detector's side down it holds the replica buffer, the
+steering switches, the cascodes, the up sources, two strips of down sources, the bias and code
+decode, and the resistors. The source arrays (190 up fingers of 6/1 µm, 189 down fingers of 4/2 µm,
+fixed, code, boost and copy devices together) are common-centroid, each device spread over the
+first half of its array and mirrored into the second, with dummies at the ends. The cascodes are
+grouped about the centre. The switches stand point-symmetric about a well tap on the block's
+axis, so that ``out`` mirrors ``dummy`` and the up pair mirrors the down pair. ``out`` and
+``dummy`` run between vss shields to the top edge. The 40 segments of Rref lie side by side with
+two dummy segments at each end, beside the gate_up capacitor, and the MIM capacitors have their
+bottom plates on vdd (gate_up), vss (dummy) and the buffer's output (Miller). A p+ guard ring
+encloses the cascode and source strips. The layouts are shown below.
+
+.. image:: layout_pfd.png
+
+.. image:: layout_cp.png
+
+The areas and the extracted wiring on the nets between the two blocks are listed below (``make
+extract``, total capacitance of each net and its part to vss).
+
+===================== ============== ============== ============ ============
+Quantity              Detector       Pump           Unit         Source
+===================== ============== ============== ============ ============
+Area                  1405           54190          µm²          sign-off
+up, upb               3.6, 3.8       15.0, 16.3     fF           extraction
+dn, dnb               3.6, 3.8       15.0, 16.3     fF           extraction
+up, upb to vss        1.2, 1.5       7.0, 8.0       fF           extraction
+dn, dnb to vss        1.2, 1.5       6.1, 7.0       fF           extraction
+out (to vss)                         26.8 (15.4)    fF           extraction
+All wiring            166            4157           fF           extraction
+===================== ============== ============== ============ ============
+
+The pump's part on each line includes its switch gates. In the sheets the detector carried 3 fF
+of estimated wire on each line and the pump 5 fF on ``out``; both estimates were removed when the
+blocks were drawn.
+
+The figures that the drawn blocks move are listed below, from the sheets with their estimated wire
+loads (sign-off run of ``.ci/run`` before layout, revision ``74e0d31``) and from the extracted
+detector and pump (sign-off run of ``.ci/run`` on revision ``40923ca``). The extracted column
+includes the wider steering switches (9 µm up, 4.5 µm down), which the extraction needed. The
+reset pulse is the width of ``up`` with aligned inputs, from the model bench's detector table.
+
+================================= =============== =============== =============== ========
+Figure                            tt              ss_hot          ff_cold         Bench
+                                  sheet / drawn   sheet / drawn   sheet / drawn
+================================= =============== =============== =============== ========
+Static phase, worst sample (ps)   36.3 / 42.1     49.3 / 55.9     28.4 / 38.4     pfdcp
+Dead-zone gain (%)                106–110 /       106–113 /       106–109 /       pfdcp
+                                  107–114         110–120         103–109
+Reset pulse (ps)                  278 / 467       372 / 627       214 / 358       model
+Pump match, worst (%)             0.46 / 0.47     0.51 / 0.50     0.54 / 0.56     pump
+Dummy residual (mV)               48.0 / 40.4     31.8 / 22.3     53.4 / 50.3     pfdcp
+Pump on after enable (ns)         0.40 / 0.90     0.43 / 1.19     0.26 / 0.69     wake
+Lock, last 10 cycles (ps)         10.0 / 13.0     21.6 / 24.2     7.6 / 3.8       loop
+Relock on transistors (ns)        540 / 560       600 / 600       520 / 540       loop
+Reference spur (dBc)              −54.4 / −54.1   −54.7 / −56.1   −63.1 / −63.2   loop
+Model against transistors (%)     26.9 / 28.8     30.7 / 31.2     11.8 / 14.3     loop
+Model relock, worst (ns)          480 / 500       620 / 620       380 / 380       model
+Random jitter estimate (ps)       9.30 / 9.50     10.95 / 11.05   7.72 / 7.78     model
+Power, tt (mW)                    5.83 / 5.87                                     loop
+================================= =============== =============== =============== ========
+
+Extraction cost the static phase row most of its margin. The first drawn pump gave 60.6 ps at
+ss_hot, with fdiv late in every sample. The up steering switch turns on from vctl, so at 0.3·VDD it
+has about 0.5 V of gate drive on a low-threshold device, the down switch is as weak at 0.7·VDD,
+and the drawn switched nodes (24 and 16 fF) made both slower to take their current. The switches
+are now 9 and 4.5 µm wide, and the row is 55.9 ps. A longer or shorter reset pulse moved the worst
+sample by less than 2 ps (``signoff/attempts/static_phase.md``). The reset pulse itself grew by
+about 250 ps at ss_hot, because ``q_up``, ``q_dn`` and ``rst`` run 11 to 14 fF of wire between the
+flops at the ends of the detector's row and the reset logic in its middle (381 ps with the
+detector's wiring taken out of a scratch copy). It is over the 400 ps budget of the design review
+and stands in ``signoff/pending``. The wake's pump turn-on moved from 0.4 to 1.2 ns, within its
+5 ns limit.
 
 5. Control logic
 ================
@@ -1075,22 +1156,24 @@ the 12 mismatch samples were not run at the crossings.
 Every row, cell and fault not met or not built yet is listed in ``signoff/pending`` with its
 reason, and CI prints that list. The main items are listed here.
 
-* Not built: the detector and pump drawn in Magic, extracted and put back in the loop, with the
-  layout fault, and the logic's stock OpenROAD flow with its route and slack rows.
+* Not built: the logic's stock OpenROAD flow with its route and slack rows.
 * The logic acts only around the model. The transistor loop runs with its controls from the
   testbench in the logic's order.
 * Not met in the sign-off run: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at tt and
-  ss_hot, the loop bench's work goal at ff_cold (4.3% over), and the stretch row
-  ``jitter_stretch`` at tt and ss_hot. The ring misses the −92 dBc/Hz target of the review
+  ss_hot, and the stretch row ``jitter_stretch`` at tt and ss_hot. The ring misses the −92 dBc/Hz target of the review
   (−84.7 dBc/Hz at tt).
 * At the crossings the ring's gain rows miss and the model's jitter estimate reaches 14.9 ps at
   ss_cold (section 9).
 * The detector-and-pump bench has no boosted case.
-* The static phase error misses the 40 ps design aim at ss_hot (49.3 ps, worst of 12 samples in
-  the sign-off run, and 52.8 ps with 10 fF of wire a line in ``make pfdcp-wires``), because of the
-  pump's switching offset (section 4.7).
-* The planted fault that removes the detector's reset delay is not caught. Without its delay chain
-  the detector's own reset loop still gives a reset pulse well over the pump's turn-on, so the
-  dead-zone gain stays at 107 to 125%, and the pump is not slowed to catch it. The faults
-  ``logic_carry_dropped`` (4 failures on the logic bench) and ``lf_boost_gate_swapped`` (boosted
-  R over R of 2.79 to 2.80 on the filter bench) are caught in the sign-off run.
+* The static phase error misses the 40 ps design aim at ss_hot (55.9 ps, worst of 12 samples on
+  the extracted detector and pump in the sign-off run), because of the pump's switching offset
+  (sections 4.7 and 4.8).
+* The drawn detector's reset pulse is 627 ps at ss_hot against the 400 ps budget of the design
+  review (section 4.8).
+* The planted fault that removes the detector's reset delay, from the sheet and the layout script
+  alike, is not caught. Without its delay chain the drawn detector's own reset loop still gives a
+  reset pulse well over the pump's turn-on, so the dead-zone gain stays at 107.8 to 119.7%, and
+  the pump is not slowed to catch it. The faults ``logic_carry_dropped`` (4 failures on the logic
+  bench) and ``lf_boost_gate_swapped`` (boosted R over R of 2.79 to 2.80 on the filter bench) are
+  caught in the sign-off run, and ``layout_enable_track`` in ``signoff/pfdcp.toml``, which puts
+  the detector's enable on a track that the reset uses, is caught by LVS (en and rst merged).

@@ -310,8 +310,11 @@ the logic's pin, just after a reference edge, three reference cycles before the 
        with 11 and 9 fF each way. Then the extracted netlist with its samples.
      - Partly. Worst of 12 samples 49.3 ps at ss_hot with the sheet's wires (pfdcp bench in the
        sign-off run of ``.ci/run``), 52.4 ps with 10 fF a line and 52.8 ps with 2 fF of imbalance
-       (``make pfdcp-wires``, before the replica buffer's change), against 60. The 40 ps aim is
-       missed by the pump's own switching offset. Not yet run on an extracted netlist
+       (``make pfdcp-wires``, before the replica buffer's change), against 60. On the extracted
+       detector and pump it rose to 60.6 ps, and with the steering switches widened to 9 and
+       4.5 µm it is 55.9 ps at ss_hot, 42.1 at tt and 38.4 at ff_cold (pfdcp bench,
+       ``signoff/pfdcp.toml``, ``signoff/attempts/static_phase.md``). The 40 ps aim is missed by
+       the pump's own switching offset
    * - 22
      - ``lol`` fired only while ``lock`` was set and tracking had no time limit, so a loop that
        never locked sat in tracking with ``lock``, ``lol`` and ``cal_fail`` all low.
@@ -336,6 +339,19 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - Open. 876, 850 and 919 MHz/V at tt, ss_hot and ff_cold (vco bench, schematic). The supply
        adds 2.1 ps to the jitter estimate at ss_hot (model bench, estimate). Listed in
        ``signoff/pending``
+   * - 24
+     - The drawn detector's reset pulse is 627 ps at ss_hot, 467 ps at tt and 358 ps at ff_cold,
+       against 372, 278 and 214 ps on the sheet and the 400 ps budget of finding 10. The wiring of
+       ``q_up``, ``q_dn`` and ``rst`` (11.2, 13.5 and 9.6 fF, which run from the flops at the row's
+       ends to the reset logic in its middle) slows the reset path. Without the detector's wiring
+       the pulse is 381 ps at ss_hot.
+     - Costs margin
+     - Place the reset gates beside the flops or size the reset path for the drawn wires, then
+       check the static phase again, because a shorter pulse alone raised the worst sample.
+     - The model bench's detector table (``t_reset``) and ``pfdcp.static_phase_ps`` with its samples.
+     - Open. The static phase row holds at 55.9 ps with the longer pulse, and the delay inverters at
+       twice their width read 62.3 ps on the worst samples (``signoff/attempts/static_phase.md``).
+       Listed in ``signoff/pending``
 
 6. Runs behind the findings
 ===========================

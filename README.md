@@ -28,11 +28,14 @@ after a wake the pump runs at four times its current and the filter keeps R/2.75
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of this revision (the
-datasheet, section 3, names each bench and gives every row). Schematic figures are taken with
-junction areas and estimated wire loads, and model figures come from the loop model on parameters
-measured from the schematic blocks at the same corner in the same run. The run ended
-`SIGNOFF OPEN`, because every check that failed stands in `signoff/pending`.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision `40923ca`
+(the datasheet, section 3, names each bench and gives every row). The detector and pump are drawn in
+Magic, and every bench that holds them runs their extracted layouts (capacitance only), marked
+"extracted". The other blocks are schematics with junction areas and estimated wire loads, and
+model figures come from the loop model on parameters measured from those netlists at the same
+corner in the same run. The loop's run (`signoff/pll.toml`) ended `SIGNOFF OPEN`, because every
+check that failed stands in `signoff/pending`, and the drawn blocks' run (`signoff/pfdcp.toml`:
+DRC, LVS and the static phase row) ended `SIGNOFF PASS`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -42,42 +45,48 @@ measured from the schematic blocks at the same corner in the same run. The run e
 | Band 31 at 0.5·VDD, settled | ≥ 1.067 GHz | 1.384 | 1.127 | 1.790 | `vco`, schematic | met |
 | Ring gain at mid-rail | 250 to 400 MHz/V | 339 | 283 | 336 | `vco`, schematic | met |
 | Ring gain departure over the window | ≤ 25 % | 25.1 | 22.2 | 27.5 | `vco`, schematic | not met at tt and ff_cold, pending |
-| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.36 to 2.63 | `model`, model | met |
-| Phase margin, N = 18 to 22 | ≥ 55° | 67.0 to 67.3 | 67.5 to 68.9 | 64.7 to 64.8 | `model`, model | met |
-| Relock from standby | ≤ 1000 ns | 260 to 480 | 460 to 620 | 300 to 380 | `model`, model | met |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | met |
-| Random jitter, stretch | ≤ 9 ps | 9.30 | 10.95 | 7.72 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
-| Model against transistors | ≤ 20 % | 26.9 | 30.7 | 11.8 | `loop`, model | not met at tt and ss_hot, pending |
-| Static phase error, worst of 12 samples | ≤ 60 ps | 36.3 | 49.3 | 28.4 | `pfdcp`, schematic | met |
-| Dead-zone gain | 50 to 150 % | 106 to 110 | 106 to 113 | 106 to 109 | `pfdcp`, schematic | met |
-| Lock, last 10 reference cycles | ≤ 100 ps | 10.0 | 21.6 | 7.6 | `loop`, whole loop on transistors, schematic | met |
-| Phase error at start | ≥ 1000 ps | 1517 | 1644 | 1804 | `loop`, whole loop on transistors, schematic | met |
-| Output over reference, less N | ±0.05 | −0.0002 | 0.0002 | −0.0001 | `loop`, whole loop on transistors, schematic | met |
-| Reference spur | ≤ −35 dBc | −54.4 | −54.7 | −63.1 | `loop`, whole loop on transistors, schematic | met |
-| Power, buffer loaded | ≤ 14 mW | 5.83 | | | `loop`, whole loop on transistors, schematic | met |
+| Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.35 to 2.63 | `model`, model | met |
+| Phase margin, N = 18 to 22 | ≥ 55° | 66.6 to 67.0 | 67.0 to 68.5 | 64.4 to 64.5 | `model`, model | met |
+| Relock from standby | ≤ 1000 ns | 260 to 500 | 460 to 620 | 300 to 380 | `model`, model | met |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | met |
+| Random jitter, stretch | ≤ 9 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
+| Model against transistors | ≤ 20 % | 28.8 | 31.2 | 14.3 | `loop`, model | not met at tt and ss_hot, pending |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 42.1 | 55.9 | 38.4 | `pfdcp`, extracted | met |
+| Dead-zone gain | 50 to 150 % | 107 to 114 | 110 to 120 | 103 to 109 | `pfdcp`, extracted | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 13.0 | 24.2 | 3.8 | `loop`, whole loop on transistors, extracted | met |
+| Phase error at start | ≥ 1000 ps | 1523 | 1641 | 1818 | `loop`, whole loop on transistors, extracted | met |
+| Output over reference, less N | ±0.05 | −0.0002 | 0.0005 | −0.0003 | `loop`, whole loop on transistors, extracted | met |
+| Reference spur | ≤ −35 dBc | −54.1 | −56.1 | −63.2 | `loop`, whole loop on transistors, extracted | met |
+| Power, buffer loaded | ≤ 14 mW | 5.87 | | | `loop`, whole loop on transistors, extracted | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Boosted filter R over R | 0.345 to 0.385 | 0.364 | 0.366 | 0.363 | `lf`, schematic | met |
-| Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.51 | 0.55 | `pump`, schematic | met |
-| Pump on after enable | ≤ 5 ns | 0.40 | 0.43 | 0.26 | `wake`, schematic | met |
+| Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.50 | 0.56 | `pump`, extracted | met |
+| Pump on after enable | ≤ 5 ns | 0.90 | 1.19 | 0.69 | `wake`, extracted | met |
 | Logic bench failures | 0 | 0 of 29 cases | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
 | Logic flow, routing and slack | see the limits | not built | | | flow | pending |
-| Wake run's Newton iterations (goal) | ≤ 295000 | 281123 | 248541 | 295513 | `loop`, schematic | not met at ff_cold, pending |
+| Wake run's Newton iterations (goal) | ≤ 295000 | 280127 | 248063 | 294295 | `loop`, extracted | met |
+| Detector and pump DRC and LVS | 0 errors, match | pass | | | `signoff/pfdcp.toml`, layout | met |
 
-Not built yet: the detector and pump layout (drawn in Magic, extracted and put back in the loop),
-the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which runs with its
-controls driven from the testbench in the logic's order. Every binding row not met or not run
+The drawn detector is 1405 µm² and the pump 54190 µm² (datasheet, section 4.8).
+
+![Charge pump layout](doc/layout_cp.png)
+
+Not built yet: the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which
+runs with its controls driven from the testbench in the logic's order. Every binding row not met or not run
 stands in `signoff/pending`, and CI prints that list. The stretch row gates nothing.
 
-![Wake to lock at tt, N = 22, loop bench on the schematic netlists](doc/lock_transient.png)
+![Wake to lock at tt, N = 22, loop bench with the extracted detector and pump](doc/lock_transient.png)
 
 ## Tools
 
-The project needs ngspice 45, xschem 3.4, the SKY130A PDK under `$PDK_ROOT` (`/opt/pdk` by default),
-Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with its `read_slang` front end, Python 3 with the
-packages of `requirements.txt`, GNU make, and the machine's `signoff` command. `signoff` is the
+The project needs ngspice 45, xschem 3.4, Magic, netgen and KLayout, the SKY130A PDK under
+`$PDK_ROOT` (`/opt/pdk` by default), Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with its
+`read_slang` front end, Python 3 with the packages of `requirements.txt`, GNU make, and the
+machine's `signoff` command. `signoff` is the
 project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure
-to the specification's limits in `signoff/pll.limits.toml`. Only a run whose last line is
+to the specification's limits in `signoff/pll.limits.toml` (the loop, `signoff/pll.toml`) and
+`signoff/pfdcp.limits.toml` (the drawn detector and pump, `signoff/pfdcp.toml`, with DRC and LVS). Only a run whose last line is
 `SIGNOFF PASS` is signed off. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
 ## Use
@@ -94,14 +103,16 @@ Other targets are listed below.
 
 | Target | Action |
 |---|---|
+| `make all` | Netlists every leaf schematic into `build/xschem/`, and builds and extracts the drawn blocks |
 | `make netlists` | Netlists every leaf schematic into `build/xschem/` |
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make lock CORNER=ff_cold` | Runs the lock run at another corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
 | `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
-| `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, with 10 fF of wire on each detector output and with 2 fF more on one pair than the other, into `build/pfdcp_wires/` |
-| `make layout` | Builds the drawn blocks from their Magic scripts in `layout/` into `build/layout/` (the detector so far) |
-| `make layout-check` | Runs Magic's full DRC, extraction, netgen LVS against the sheet and the kit's KLayout DRC deck on each drawn block |
+| `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, on the drawn detector alone and with 2 fF more on one output pair than the other, into `build/pfdcp_wires/` |
+| `make layout` | Builds the drawn detector and pump from their Magic scripts in `layout/` into `build/layout/` |
+| `make extract` | Writes the capacitance-only extraction of each drawn block, which the sign-off simulates, into `build/layout/` |
+| `make layout-plots` | Draws each drawn block to `doc/layout_<cell>.png` with the klayout module of `$PYTHON_EXE` |
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
@@ -118,6 +129,7 @@ Other targets are listed below.
 | `rtl/` | Control logic `pll_ctrl` and its `fdiv` counter (SystemVerilog) |
 | `tb/` | Logic bench, reset test and cold-start harness, with `run.sh` |
 | `model/` | Loop model (`pll_model.sv`), characterisation, model and lock runs (`characterise.py`), noise budget, measurements, plots |
-| `signoff/` | Sign-off configuration, the copy of the limits, `pending`, `attempts/` |
+| `layout/` | Magic Tcl scripts of the detector and pump, and the script that draws them to PNG |
+| `signoff/` | Sign-off configurations, the copies of the limits, `pending`, `attempts/` |
 | `tests/` | Tests of the measurements, with `cases/`, `fixtures/` and planted faults in `faults/` |
 | `doc/` | Datasheet, design review, design-failure notes, plots |

@@ -11,6 +11,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 3 | The loop bench measures the settled frequency and the boost-off charge itself (`table_wake.sp`, `table_boost_off.sp`) | 30.3 | 23.0 | 29.2 | loop bench on the committed sheets |
 | 4 | The model's pump loads vctl with its measured capacitance while it drives (`table_pump_cap.sp`), and the wake band's ring row runs from 0.05 to 0.95·VDD; each corner wakes the model's worst relock case | 19.8 | 24.1 | 12.9 | loop bench, one `signoff sim` run a corner, schematic |
 | 5 | Attempt 4 on the mended sheets: clean boost exit (replica sink on `en`, balanced filter switch), R/2.75 in boost, 36-cycle boost, matched detector drivers; ff_cold wakes N = 18 in band 3, its worst model case now | 26.9 | 30.7 | 11.8 | sign-off run of `.ci/run` on a clean clone, schematic |
+| 6 | Attempt 5 with the detector and pump drawn and extracted, the steering switches widened, and the model's parameters measured on those netlists | 28.8 | 31.2 | 14.3 | sign-off run of `.ci/run` on a clean clone, extracted detector and pump |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled

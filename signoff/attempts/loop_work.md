@@ -10,6 +10,7 @@ not depend on the machine. Every figure below is the loop bench on the schematic
 | 2 | Each corner wakes the model's worst relock case (N = 22 at tt and ff_cold, 18 at ss_hot), run timed from standby exit to the 1 µs relock limit and ten judged cycles | 281123 | 248541 | 307647 | sign-off run of `.ci/run` on a clean clone (the mended sheets) |
 | 3 | Attempt 2 run to the 650 ns relock aim in place of the 1 µs limit | 200097 | 176927 | 219082 | loop bench, one `signoff sim` run a corner on the mended sheets |
 | 4 | Attempt 2 with ff_cold at N = 18 in band 3, its worst model case on the regenerated parameter files | 281123 | 248541 | 295513 | sign-off run of `.ci/run` on a clean clone |
+| 5 | Attempt 4 with the detector and pump drawn and extracted | 280127 | 248063 | 294295 | sign-off run of `.ci/run` on a clean clone, extracted detector and pump |
 
 Analysis: the wake run holds the ring near 1 GHz for about 1.2 µs at a 20 ps step, so its work
 grows with the ring's frequency. Attempt 2 wakes N = 22 at ff_cold, where the ring runs at 1.1 GHz
@@ -18,4 +19,5 @@ ten cycles fall on the settling tail. The spur then reads −41.2 dBc at tt and 
 against −54.4 and −57.1 dBc in the full run on the same sheets, and the ss_hot error still moves
 1.8 ps a cycle where the spur is read. Attempt 4 wakes N = 18 at ff_cold, which the regenerated
 model files name its worst case (380 ns), and misses by 0.17%. The run therefore keeps the 1 µs
-limit, and the goal stays at 295000, missed at ff_cold.
+limit, and the goal stays at 295000. On the extracted detector and pump (attempt 5) the same
+runs take 0.2 to 0.4% fewer iterations, and the goal is met at every corner, by 0.24% at ff_cold.
