@@ -30,35 +30,60 @@ with program and swallow counters (N = 4P + S).
 The control logic (``pll_ctrl``) starts the loop, finds the band, sets the pump code from a
 measured gain, detects lock and loss of lock, and holds the band and code through standby.
 
+The analog core (``pll_core``) is shown below. ``pll_ctrl`` drives every control of the core from
+``ref`` and counts the core's ``fdiv``.
+
+::
+
+    ref 50 MHz ─►┌─────┐ up,dn ┌──────┐ vctl ┌────┐      ┌─────────┐ ck ┌────────┐ out
+           ┌────►│ pfd │──────►│  cp  │─────►│ lf │─────►│   vco   │───►│ outbuf │──► 100 fF
+           │fdiv └─────┘       └──▲───┘      └────┘      └────┬────┘    └────────┘
+           │                      │ ibias  ┌──────┐           │ ck
+           │                      └────────│ bias │──ibias──► │
+           │                               └──────┘    ┌──────▼──────┐
+           │                                           │ presc45     │◄── mc ──┐
+           │                                           └──────┬──────┘         │
+           │                                              pck ▼                │
+           │                                     ┌────────┐       ┌────────┐   │
+           └─────────────────────────────────────│ pcount │─load─►│ scount │───┘
+                                                 └────────┘       └────────┘
+
 2. Blocks and ports
 ===================
 
 Each leaf block is an xschem schematic in ``xschem/``. The divider and the analog core above them
-are SPICE in ``spice/``, and the logic is SystemVerilog in ``rtl/``. Every analog port below is in
-addition to ``vdd`` and ``vss``, and every control is a rail-to-rail level. The blocks are listed
-below.
+are SPICE in ``spice/``, and the logic is SystemVerilog in ``rtl/``. Every control is a
+rail-to-rail CMOS level, high when asserted, and every clock is a rail-to-rail CMOS clock.
 
-======== ======================================================= =================================================
-Block    Ports                                                   Function
-======== ======================================================= =================================================
-bias     en, ibias_cp, ibias_vco                                 Beta multiplier with start-up, 10 µA outputs
-pfd      ref, fdiv, en, up, upb, dn, dnb                         Tristate PFD, reset through a sized delay
-cp       up, upb, dn, dnb, icp[4:0], boost, ibias, en, out       Icp = Iu·(12 + icp), boost array adds 3·Icp
-lf       vctl, preset[1:0], boost                                R + C1 in parallel with 0.2 pF C2, preset ladder
-vco      vctl, band[4:0], en, ibias, ck                          Native-NMOS converter, three stages, 32 MIM bands
-outbuf   ck, out                                                 Tapered inverter chain into 100 fF
-presc45  ck, mc, rst, pck                                        TSPC ÷4/÷5
-pcount   pck, p[3:0], rst, fdiv, load                            TSPC program counter
-scount   pck, s[1:0], load, rst, mc                              TSPC swallow counter
-divider  ck, p[3:0], s[1:0], rst, fdiv                           N = 4P + S
-pll_core ref, fdiv, out, band, icp, boost, preset, p, s, enables The whole analog loop
-pll_ctrl ref_clk, rst_n, stby, fdiv, register port, controls     Sequencer, calibration, lock, standby
-======== ======================================================= =================================================
+2.1 Analog core
+---------------
 
-The controls of ``pll_core`` are ``band[4:0]``, ``icp[4:0]``, ``boost``, ``preset[1:0]``, ``p[3:0]``,
-``s[1:0]``, ``en_bias``, ``en_vco``, ``en_pfd``, ``en_cp`` and ``rst_div``, and ``pll_ctrl`` drives
-each of them from ``ref_clk``. Its register port is ``reg_we``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``
-and ``reg_rdata[7:0]``, and it reports ``lock``, ``lol`` and ``cal_fail``.
+The ports of ``pll_core`` (``spice/pll_core.spice``) are listed below.
+
+=========== ========= ===== ==============================================================
+Port        Direction Width Function
+=========== ========= ===== ==============================================================
+ref         in        1     50 MHz reference clock
+fdiv        out       1     Divided clock, ``ck``/N, to the detector and to ``pll_ctrl``
+out         out       1     0.9 to 1.1 GHz output, drives 100 fF
+band        in        5     Ring band, ``band[4:0]``, 32 switched MIM bands
+icp         in        5     Pump code, ``icp[4:0]``, Icp·R = (12 + icp)·VDD/40
+boost       in        1     Pump at 4·Icp and R/2.75 in the filter
+preset      in        2     Filter ladder, ``preset[1:0]``. 00 releases vctl, and 01, 10 and
+                            11 hold it at 0.45, 0.50 and 0.55·VDD
+p           in        4     Program count P, ``p[3:0]``, N = 4P + S
+s           in        2     Swallow count S, ``s[1:0]``, S < P
+en_bias     in        1     Bias on
+en_vco      in        1     Ring on. Low parks only the tail gates, and the converter keeps
+                            running
+en_pfd      in        1     Detector on. Low holds both flip-flops in reset
+en_cp       in        1     Pump on. Admits the boost array and the replica's 800 µA
+                            sink, while both arrays and the bias run in standby too
+rst_div     in        1     Holds the divider. The first ``fdiv`` edge comes exactly N ``ck``
+                            edges after it falls
+vdd         supply    1     1.8 V (1.71 to 1.89 V)
+vss         supply    1     Ground
+=========== ========= ===== ==============================================================
 
 The divide settings are listed below.
 
@@ -69,6 +94,66 @@ N  P S Output
 20 5 0 1.0 GHz
 22 5 2 1.1 GHz
 == = = =======
+
+2.2 Control logic
+-----------------
+
+The ports of ``pll_ctrl`` (``rtl/pll_ctrl.sv``) are listed below. The controls of the core leave
+it under the same names. Every flip-flop is clocked by ``ref_clk``, rising edge, except
+``en_pfd`` and the fall of ``boost``, which change on the falling edge, and the ``fdiv`` counter,
+which runs on ``fdiv`` and is read through a gray-code synchroniser.
+
+============== ========= ===== ==============================================================
+Port           Direction Width Function
+============== ========= ===== ==============================================================
+ref_clk        in        1     Reference clock, the core's ``ref``
+rst_n          in        1     Reset, active low, asynchronous, released through two
+                               flip-flops
+stby           in        1     Standby request, through a two-flop synchroniser
+fdiv           in        1     Divided clock from the core
+reg_we         in        1     Register write strobe, sampled on the rising ``ref_clk`` edge
+reg_addr       in        4     Register address
+reg_wdata      in        8     Register write data
+reg_rdata      out       8     Register read data, combinational from ``reg_addr``
+band           out       5     Ring band to the core
+icp            out       5     Pump code to the core
+boost          out       1     Boost to the core
+preset         out       2     Filter preset to the core
+p              out       4     Program count to the core, from ``DIV``
+s              out       2     Swallow count to the core, from ``DIV``
+en_bias        out       1     Bias enable to the core
+en_vco         out       1     Ring enable to the core
+en_pfd         out       1     Detector enable to the core
+en_cp          out       1     Pump enable to the core
+rst_div        out       1     Divider hold to the core
+lock           out       1     Lock declared (section 5.1)
+lol            out       1     Loss of lock, held until a 1 is written to ``STATUS[1]``
+cal_fail       out       1     Band search or gain calibration out of tolerance or range
+============== ========= ===== ==============================================================
+
+2.3 Leaf blocks
+---------------
+
+The ports of the blocks inside the core are listed below. Every block also has ``vdd`` and
+``vss``.
+
+======== ====================================== ============================ ==========================================
+Block    Inputs                                 Outputs                      Function
+======== ====================================== ============================ ==========================================
+bias     en                                     ibias_cp, ibias_vco          Beta multiplier with start-up, 10 µA outputs
+pfd      ref, fdiv, en                          up, upb, dn, dnb             Tristate PFD, reset through a sized delay
+cp       up, upb, dn, dnb, icp[4:0], boost,     out                          Icp = Iu·(12 + icp), boost array adds 3·Icp
+         ibias, en
+lf       preset[1:0], boost                     vctl (the filter node)       R + C1 in parallel with 0.2 pF C2, preset
+                                                                             ladder
+vco      vctl, band[4:0], en, ibias             ck                           Native-NMOS converter, three stages, 32 MIM
+                                                                             bands
+outbuf   ck                                     out                          Tapered inverter chain into 100 fF
+presc45  ck, mc, rst                            pck                          TSPC ÷4/÷5
+pcount   pck, p[3:0], rst                       fdiv, load                   TSPC program counter
+scount   pck, s[1:0], load, rst                 mc                           TSPC swallow counter
+divider  ck, p[3:0], s[1:0], rst                fdiv                         N = 4P + S (``spice/divider.spice``)
+======== ====================================== ============================ ==========================================
 
 3. Results
 ==========
@@ -161,24 +246,47 @@ sheets before layout and a design target of 40 ps (section 4.8). The agreement r
 and ss_hot (section 6), and the ring's gain spread at tt and ff_cold (section 4.3). The jitter
 stretch row misses by 0.50 ps at tt and by 2.05 ps at ss_hot, where the ring's share is 10.68 of
 the 11.05 ps. The logic's OpenROAD flow is not built, so its route and slack rows have no figure.
+The planted faults and their results are listed in section 10, and every key of
+``signoff/pending`` in section 11.
 
 4. Loop parameters
 ==================
 
+The loop is a third-order charge-pump loop with a 50 MHz reference and N = 18, 20 or 22. The pump
+gives Icp·R = (12 + icp)·VDD/40, and the logic picks ``icp`` from a measured ring gain for a
+2.5 MHz crossover (section 5). For 36 reference cycles after a wake the pump runs at 4·Icp and
+R/2.75 stays in the filter. The loop parameters that the model uses are listed below, from the
+committed parameter files of ``make params`` (``tests/cases/params_*.txt``, model bench on the
+extracted detector and pump and the schematic blocks, revision ``2ad15f2``), with the ring gain,
+crossover and margin of the sign-off run on revision ``40923ca`` (section 3).
+
+=================================== ============ ============ ============ ===========================
+Parameter                           tt           ss_hot       ff_cold      Source
+=================================== ============ ============ ============ ===========================
+Filter R (kΩ)                       15.10        18.07        12.63        ``make params``, schematic
+Filter R in boost (kΩ)              5.45         6.57         4.53         ``make params``, schematic
+C1 (pF)                             24.4         27.4         21.6         ``make params``, schematic
+C2 with the pump and ring (pF)      0.350        0.382        0.320        ``make params``, schematic
+Detector reset pulse (ps)           467          627          358          ``make params``, extracted
+Ring gain at mid-rail (MHz/V)       339          283          336          ``vco``, schematic
+Crossover, N = 18 to 22 (MHz)       2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 ``model``, model
+Phase margin, N = 18 to 22 (°)      66.6 to 67.0 67.0 to 68.5 64.4 to 64.5 ``model``, model
+=================================== ============ ============ ============ ===========================
+
 4.1 Loop dynamics
 -----------------
 
-The model bench (``python3 model/characterise.py model``) measures every block at the corner on
-the schematic netlists, runs the cold-start harness to pick the band and pump code at each N, and
-computes the loop at the calibrated code, at the lock point and at both ends of the window that the
-band residual allows. Kvco is the local slope of the ring table there, Icp the mean of the up and
-down currents at that vctl, and Z the impedance measured at vctl with the pump and ring attached,
-with the sampling lag included. Relock is run in the model from standby, in the bands on either
-side of each target, and is timed from ``stby`` falling at the logic's pin. The worst case is
-taken, ``stby`` falling just after a reference edge, so the two synchroniser flip-flops of
-``pll_ctrl`` hold it for three reference cycles (60 ns) before ``en_vco`` rises. The boost lasts
-the logic's reset value of its register (``BOOST_DEFAULT``, read from ``rtl/pll_ctrl.sv``). Its
-figures are listed below.
+The model bench (``python3 model/characterise.py model``) measures every block at the corner on the
+netlists of the sign-off (the extracted detector and pump once drawn), runs the cold-start harness
+to pick the band and pump code at each N, and computes the loop at the calibrated code, at the lock
+point and at both ends of the window that the band residual allows. Kvco is the local slope of the
+ring table there, Icp the mean of the up and down currents at that vctl, and Z the impedance
+measured at vctl with the pump and ring attached, with the sampling lag included. Relock is run in
+the model from standby, in the bands on either side of each target, and is timed from ``stby``
+falling at the logic's pin. The worst case is taken, ``stby`` falling just after a reference edge,
+so the two synchroniser flip-flops of ``pll_ctrl`` hold it for three reference cycles (60 ns) before
+``en_vco`` rises. The boost lasts the logic's reset value of its register (``BOOST_DEFAULT``, read
+from ``rtl/pll_ctrl.sv``). Its figures are listed below.
 
 The bench runs up to four decks at a time, but starts more than one only while the machine has a
 processor free, so under the sign-off's full load it runs them one after another. The ring table
@@ -204,15 +312,17 @@ Random jitter at N = 20 (ps)    9.30         10.95        7.72
 CPU time of the bench (minutes) 7.8          7.2          10.9
 =============================== ============ ============ ============
 
-The figures come from the model bench in the sign-off run of ``.ci/run`` on a clean clone. Relock
-is timed from ``stby`` and is slowest at ss_hot, 620 ns for the N = 18 case in band 27 with a
-+3.56% residual, which leaves 380 ns to the specification's limit. The pump and filter leave
-−0.7 to −1.5 fC on vctl when boost falls (section 4.5), so no relock waits for a boost-off kick to
-settle, and section 6.1 gives relock against the boost length. The boosted crossover and margin are printed and
-have no row.
+The figures come from the model bench in the last sign-off run of ``.ci/run`` before layout
+(revision ``74e0d31``, sheets with estimated wire loads). In the sign-off run on revision
+``40923ca``, with the detector and pump extracted, the crossover, margin, relock and jitter are
+those of section 3. Relock is timed from ``stby`` and is slowest at ss_hot in both runs, 620 ns for
+the N = 18 case in band 27 with a +3.56% residual, which leaves 380 ns to the specification's limit.
+The pump and filter leave less than 2 fC on vctl in the cycle that boost falls (section 4.5), so no
+relock waits for a boost-off kick to settle, and section 6.1 gives relock against the boost length.
+The boosted crossover and margin are printed and have no row.
 
 The bench's CPU time at ss_hot went to the decks below (7.20 CPU minutes in all, as the log of the
-sign-off run prints them). The rest is Python and the Icarus runs.
+same run before layout prints them). The rest is Python and the Icarus runs.
 
 =============================== ===== ===============
 Decks (model bench, ss_hot)     Runs  CPU (minutes)
@@ -250,9 +360,9 @@ ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads
 ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads
 ======= ===== ========== ======================================= ===========
 
-The relock figures above come from the model bench in the sign-off run, as in section 4.1, and
-from the committed files of ``make params``, which agree. At ff_cold N = 18 in band 3 is the
-worst by 20 ns over N = 22 in band 14.
+The relock figures above come from the model bench in the sign-off run on revision ``40923ca`` and
+from the committed files of ``make params`` (``doc/boost_sweep.txt``), which agree. At ff_cold N =
+18 in band 3 is the worst by 20 ns over N = 22 in band 14.
 
 ``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
 (k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
@@ -294,13 +404,13 @@ CPU minutes of the bench             13.3          11.7          14.7
 
 The figures come from the loop bench in the sign-off run of ``.ci/run`` on a clean clone, which
 shares the machine with the sign-off's other benches. CPU time varies with the machine's load (the
-wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0
-to 28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of
-295,000 is met at every corner, by 0.24% at ff_cold (``signoff/attempts/loop_work.md``). The wake
-run takes 68 to 72% of the bench, the probe 4 to 6% and the block tables 21 to 27%. None of them can be cut without cost.
-The probe spans one reference cycle of release candidates and N ring cycles, the least that always
-holds a start of the planned sign, every table feeds the model's comparison, and the wake run keeps
-its 20 ps step (section 6 of the failure notes).
+wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0 to
+28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of 295,000
+is met at every corner, by 0.24% at ff_cold (``signoff/attempts/loop_work.md``). The wake run takes
+68 to 72% of the bench, the probe 4 to 6% and the block tables 21 to 27%. None of them can be cut
+without cost. The probe spans one reference cycle of release candidates and N ring cycles, the least
+that always holds a start of the planned sign, every table feeds the model's comparison, and the
+wake run keeps its 20 ps step (section 6 of the failure notes).
 
 Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
 error stays within 100 ps through it. At the wake codes the loop bench's own boost-off table gives
@@ -465,9 +575,10 @@ run at the same current density at 800 µA, so the idle buffer's systematic offs
 to +0.3 mV over the window at tt and ss_hot. With the boosted pump at code 31 sinking or sourcing
 alone, dummy stays within 2.1 mV of the output at every corner (DC sweeps of the pump, schematic).
 
-The pump bench measures up and down currents alone into a held output over 0.3 to 0.7·VDD at
-codes 0 and 31. Its figures are listed below, nominal and from the schematic (pump bench in the
-sign-off run).
+The pump bench measures up and down currents alone into a held output over 0.3 to 0.7·VDD at codes 0
+and 31. Its figures are listed below, nominal and from the schematic (pump bench in the last
+sign-off run before layout, revision ``74e0d31``). The extracted pump's figures are those of section
+3.
 
 ================================ ===== ====== =======
 Quantity (pump bench, schematic) tt    ss_hot ff_cold
@@ -477,16 +588,18 @@ Boosted mismatch (%)             0.47  0.51   0.55
 Boost ratio                      4.000 4.000  4.000
 ================================ ===== ====== =======
 
-On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl (pfdcp bench, nominal,
-tt, ss_hot and ff_cold, an earlier run) and is back within 53.4 mV at the next reference edge
-(``dummy_recovery``, sign-off run). The static phase error at ss_hot is 49.3 ps at worst over the
-12 mismatch samples (code 0, 0.3·VDD, sample 8, pfdcp bench in the sign-off run, schematic). The
-boosted pump delivers within 10% of its current 0.40 ns after ``en`` at tt, 0.43 ns at ss_hot and
-0.26 ns at ff_cold (wake bench in the sign-off run).
+On a 2 ns down-first pulse the dummy node swings up to 0.91 V from vctl (pfdcp bench, nominal, tt,
+ss_hot and ff_cold, an earlier run) and is back within 50.3 mV at the next reference edge
+(``dummy_recovery``, extracted, sign-off run on revision ``40923ca``). The boosted pump delivers
+within 10% of its current 0.90 ns after ``en`` at tt, 1.19 ns at ss_hot and 0.69 ns at ff_cold in
+the same run, against 0.40, 0.43 and 0.26 ns on the sheets (wake bench, section 4.8).
 
 The charge that the pump and filter add to vctl when boost falls is measured by the model bench's
 boost-off table (section 4.4), at the pump code that the calibration rule gives for N = 20. Its
-figures are listed below (model bench in the sign-off run, schematic).
+figures are listed below (model bench in the last sign-off run before layout, revision ``74e0d31``,
+schematic). On the extracted detector and pump the committed files of ``make params`` (revision
+``2ad15f2``) hold −0.94, −1.61 and −0.62 fC in the cycle of the edge and −1.81, −1.68 and −1.81 fC
+over the next nine cycles at tt, ss_hot and ff_cold.
 
 ============================================ ====== ====== =======
 Quantity (boost-off table, schematic)        tt     ss_hot ff_cold
@@ -577,9 +690,10 @@ Samples  32.3       36.7       49.2       50.2       22.3       28.6
 
 The last line is the worst of the 12 samples over the three vfrac points, which is the row
 ``static_phase``. The earlier detector's figure there comes from the previous sign-off run. The
-dead-zone gain of the current detector is 105.6 to 110.1% at tt, 106.4 to 113.0% at ss_hot and
-105.5 to 109.2% at ff_cold. With the replica's sink on ``en`` as well, the sign-off run gives
-36.3, 49.3 and 28.4 ps for the samples and the dead-zone gains of section 3.
+dead-zone gain of the current detector is 105.6 to 110.1% at tt, 106.4 to 113.0% at ss_hot and 105.5
+to 109.2% at ff_cold. With the replica's sink on ``en`` as well, the last sign-off run before layout
+(revision ``74e0d31``) gave 36.3, 49.3 and 28.4 ps for the samples. The drawn blocks' figures are in
+section 4.8.
 
 With the edges aligned the error at ss_hot and 0.3·VDD is still 32 ps, because the pump delivers
 about 1 fC less up than down charge a cycle at zero offset (section 4 of ``doc/failures.rst``). It
@@ -604,11 +718,11 @@ The first line is the bench with the sheet's own 3 fF, run the same way with ``s
 drawn detector now carries its own wires (section 4.8), and ``make pfdcp-wires`` runs it alone and
 with 2 fF more on one pair than on the other. That target was not run on this revision.
 
-Before layout the worst, 52.8 ps, left 7.2 ps to the specification's limit of 60 ps. Putting 1 fF more on one
-pair and 1 fF less on the other moves the worst error by 0.5 ps or less. On the earlier detector, at ss_hot, code 0 and
-0.3·VDD, nominal, the same 10 fF raised the error from 32.1 to 48.3 ps and the imbalance moved it
-between 45.6 and 51.1 ps. The current detector gives 32.4, 34.2, 33.8 and 34.6 ps there (scratch
-runs at reltol 1e-4).
+Before layout the worst, 52.8 ps, left 7.2 ps to the specification's limit of 60 ps. Putting 1 fF
+more on one pair and 1 fF less on the other moves the worst error by 0.5 ps or less. On the earlier
+detector, at ss_hot, code 0 and 0.3·VDD, nominal, the same 10 fF raised the error from 32.1 to 48.3
+ps and the imbalance moved it between 45.6 and 51.1 ps. The current detector gives 32.4, 34.2, 33.8
+and 34.6 ps there (scratch runs at reltol 1e-4).
 
 The pfdcp bench runs 117 times in each of the two sign-off configurations, so its cost is held
 down by its tolerance (reltol 2e-4, trtol 1). Against reltol 1e-5, at tt, ss_hot and ff_cold for
@@ -648,9 +762,13 @@ two dummy segments at each end, beside the gate_up capacitor, and the MIM capaci
 bottom plates on vdd (gate_up), vss (dummy) and the buffer's output (Miller). A p+ guard ring
 encloses the cascode and source strips. The layouts are shown below.
 
-.. image:: layout_pfd.png
+.. figure:: layout_pfd.png
 
-.. image:: layout_cp.png
+   Drawn detector, 71.9 by 19.5 µm (``layout/pfd.tcl``, drawn by ``make layout-plots``).
+
+.. figure:: layout_cp.png
+
+   Drawn pump, 210.8 by 257.1 µm (``layout/cp.tcl``, drawn by ``make layout-plots``).
 
 The areas and the extracted wiring on the nets between the two blocks are listed below (``make
 extract``, total capacitance of each net and its part to vss).
@@ -737,8 +855,7 @@ released, the preset opened and the pump enabled at edge k = W (W = 2), the dete
 the falling edge after it, and boost runs until the falling edge after k = W + B, where B is the
 boost length (``BOOST``, 36 cycles). The ``fdiv`` counter (``fdiv_counter``) runs in its own clock
 domain and is read in gray code through a two-flop synchroniser on the falling ``ref`` edge, half a
-period from the ``fdiv`` edges in lock, so that each window's count is exact there. The register
-port is ignored for two cycles after reset is released.
+period from the ``fdiv`` edges in lock, so that each window's count is exact there.
 
 5.1 Lock and loss of lock
 -------------------------
@@ -785,11 +902,11 @@ The standby and wake case of the logic bench drops ``stby`` 1 ps after a rising 
 control at the edge above with W and B read from their registers, and prints the relock time, the
 last detector error above 100 ps, from the fall of ``stby``. The relock row is judged by the model
 bench, and this case only requires the error to settle within 2 µs of the fall. At the 36-cycle
-default the case relocks 320 ns after the fall at tt, 520 ns at ss_hot and 400 ns at ff_cold
-(logic bench in the sign-off run, model on the measured files, N = 20). The lengths below were run
-on the parameter files of the earlier sheets, with R/2 in boost and the boost-off kick, and the
-bench passed at each (logic bench, model, N = 20). Section 6.1 gives relock against the boost
-length on the present files.
+default the case relocks 320 ns after the fall at tt, 520 ns at ss_hot and 400 ns at ff_cold (logic
+bench in a sign-off run before layout, model on the measured files of that revision, N = 20). The
+lengths below were run on the parameter files of the earlier sheets, with R/2 in boost and the
+boost-off kick, and the bench passed at each (logic bench, model, N = 20). Section 6.1 gives relock
+against the boost length on the present files.
 
 ============== ======== ============ =============
 Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
@@ -805,33 +922,51 @@ Boost cycles   tt (ns)  ss_hot (ns)  ff_cold (ns)
 5.3 Registers and states
 ------------------------
 
-The registers are listed below. A write of an illegal value, or to a read-only or unused address,
-is refused whole and sets ``reg_err``. An accepted write of ``DIV`` or of the ``recal`` bit is a mode
-change. Lock and ``cal_valid`` are cleared and the search and gain calibration run again, and in
-standby only the flag is cleared and the wake runs them. ``cal_valid`` is cleared by reset, by a
-recalibration and by a write of P or S, and set when the gain calibration ends, so a wake without
-it, including a standby entered during a search, runs band search and calibration before the loop
-is closed.
+The registers are written through ``reg_we``, ``reg_addr`` and ``reg_wdata`` on a rising ``ref_clk``
+edge and read combinationally on ``reg_rdata``. A write that fails its register's check, or any
+write to a read-only or unused address, is refused whole and sets ``reg_err``. An accepted write of
+``DIV`` or of the ``recal`` bit is a mode change. Lock and ``cal_valid`` are cleared and the search
+and gain calibration run again, and in standby only the flag is cleared and the wake runs them.
+``cal_valid`` is cleared by reset, by a recalibration and by a write of P or S, and set when the
+gain calibration ends, so a wake without it, including a standby entered during a search, runs band
+search and calibration before the loop is closed.
 
-======= ======== =========================================================== ===== =========================================
-Address Name     Bits                                                        Reset Notes
-======= ======== =========================================================== ===== =========================================
-0x0     CTRL     [0] boost_en, [1] lol_recal, [2] recal                      0x01  recal is write-only, reads 0
-0x1     DIV      [3:0] P, [5:4] S                                            0x05  refused unless S < P and 18 ≤ 4P + S ≤ 22
-0x2     BAND     [4:0] band found                                            16    read-only
-0x3     BAND_OVR [4:0] band, [7] enable                                      0x10  enabled, the search is skipped
-0x4     ICP      [4:0] icp found                                             16    read-only
-0x5     ICP_OVR  [4:0] icp, [7] enable                                       0x10  enabled, the gain calibration is skipped
-0x6     SETTLE   [7:0] ref cycles before each window                         32    not 0
-0x7     TOL      [3:0] search tolerance, [7:4] lol limit                     0x23  counts, the lol limit is not 0
-0x8     BOOST    [7:0] boost length in ref cycles                            36    0 gives no boost
-0x9     WAKE     [3:0] W                                                     2     1 to 15
-0xA     GAIN     [7:0] gain target in units of 8 counts                      161   not 0
-0xB     DELTA    [7:0] ΔC of the last gain calibration                       0     read-only, clipped to 0 to 255
-0xC     STATUS   [0] lock, [1] lol, [2] cal_fail, [3] cal_valid, [4] reg_err 0x00  lol and reg_err clear on a written 1
-0xD     STATE    [2:0] state                                                 0     read-only, coded as below
-0xE     ACQUIRE  [7:0] windows allowed from the close to lock                16    4 or more
-======= ======== =========================================================== ===== =========================================
+The registers are listed below. Access is R/W (read and write), R (read-only) or W1C (cleared by
+writing a 1). Unused bits read 0.
+
+======= ======== ===================================== ===== ====== =====================================
+Address Name     Fields                                Reset Access Write check, notes
+======= ======== ===================================== ===== ====== =====================================
+0x0     CTRL     [0] boost_en                          1     R/W    [7:3] must be 0
+0x0     CTRL     [1] lol_recal                         0     R/W
+0x0     CTRL     [2] recal                             0     W      Starts a recalibration, reads 0
+0x1     DIV      [3:0] P                               5     R/W    S < P, 18 ≤ 4P + S ≤ 22, [7:6] = 0
+0x1     DIV      [5:4] S                               0     R/W
+0x2     BAND     [4:0] band found                      16    R
+0x3     BAND_OVR [4:0] band                            16    R/W    [6:5] must be 0
+0x3     BAND_OVR [7] enable, skips the search          0     R/W
+0x4     ICP      [4:0] icp found                       16    R
+0x5     ICP_OVR  [4:0] icp                             16    R/W    [6:5] must be 0
+0x5     ICP_OVR  [7] enable, skips calibrating icp     0     R/W
+0x6     SETTLE   [7:0] ref cycles before each window   32    R/W    Not 0
+0x7     TOL      [3:0] search tolerance (counts)       3     R/W
+0x7     TOL      [7:4] lol limit (counts)              2     R/W    Not 0
+0x8     BOOST    [7:0] boost length (ref cycles)       36    R/W    Any, 0 gives no boost
+0x9     WAKE     [3:0] W (ref cycles)                  2     R/W    1 to 15, [7:4] = 0
+0xA     GAIN     [7:0] gain target (units of 8 counts) 161   R/W    Not 0
+0xB     DELTA    [7:0] ΔC of the last gain calibration 0     R      Clipped to 0 to 255
+0xC     STATUS   [0] lock                              0     R      Writes are always accepted
+0xC     STATUS   [1] lol                               0     W1C
+0xC     STATUS   [2] cal_fail                          0     R
+0xC     STATUS   [3] cal_valid                         0     R
+0xC     STATUS   [4] reg_err                           0     W1C
+0xD     STATE    [2:0] state                           0     R      Coded as below
+0xE     ACQUIRE  [7:0] windows from the close to lock  16    R/W    4 or more
+0xF     (none)                                                      Reads 0, writes refused
+======= ======== ===================================== ===== ====== =====================================
+
+After reset ``CTRL`` reads 0x01, ``DIV`` 0x05 (N = 20), ``BAND_OVR`` and ``ICP_OVR`` 0x10 and
+``TOL`` 0x23. The register port is ignored for two cycles after reset is released.
 
 The states are coded as follows.
 
@@ -911,19 +1046,19 @@ scratch run), because the logic has no sense of vctl.
 The loop model (``model/pll_model.sv``) is real-number SystemVerilog run by Icarus Verilog. Its PFD
 is tristate with the measured reset pulse and is held in reset while ``en_pfd`` is low. The pump
 takes its up and down currents from the measured tables at the present vctl and code, the boosted
-tables while ``boost`` is high, and starts t_cp_on after ``en_cp``. The filter and the preset
-ladder are integrated in closed form between events, and the ring is a phase accumulator on the
-measured f(band, vctl) times its measured wake ratio. The divider counts N = 4P + S ring cycles,
-resets synchronously and adds its latency. Every parameter comes from one file per corner written
-by ``characterise.py model``, and ``make params`` copies them to ``tests/cases/``.
+tables while ``boost`` is high, and starts t_cp_on after ``en_cp``. The filter and the preset ladder
+are integrated in closed form between events, and the ring is a phase accumulator on the measured
+f(band, vctl) times its measured wake ratio. The divider counts N = 4P + S ring cycles, resets
+synchronously and adds its latency. Every parameter comes from one file per corner written by
+``characterise.py model``, and ``make params`` copies them to ``tests/cases/``.
 
 The ring table is scaled by ``ring_settled``, the ratio of the ring's settled frequency in the wake
 run to the table's at the same band and tap (0.9983 at tt, 0.9958 at ss_hot, 0.9992 at ff_cold).
-When boost falls, the excess charge that the boost-off table measures (section 4.4) is placed on
-C2 in two parts, ``q_boost_fall`` at the edge and ``q_boost_next`` with the next pump pulse. In the
-committed files of ``make params`` they are −0.67 and −1.07 fC at tt, −1.52 and −1.03 fC at ss_hot
-and −1.01 and −0.41 fC at ff_cold. A file without these keys loads with 1, 0 and 0 and the model
-prints how many it defaulted.
+When boost falls, the excess charge that the boost-off table measures (section 4.4) is placed on C2
+in two parts, ``q_boost_fall`` at the edge and ``q_boost_next`` with the next pump pulse. In the
+committed files of ``make params`` (revision ``2ad15f2``, extracted detector and pump) they are
+−0.94 and −1.81 fC at tt, −1.61 and −1.68 fC at ss_hot and −0.62 and −1.81 fC at ff_cold. A file
+without these keys loads with 1, 0 and 0 and the model prints how many it defaulted.
 
 While a switch of the pump conducts, the nodes behind it follow vctl, and they are handed back to
 the replica buffer when it opens. The model adds their capacitance to C2 for as long as the pump
@@ -955,41 +1090,43 @@ Cycle slip    no skipped or repeated reference edge after lock is seen
 Boost         boost does not change while the pump drives
 ============= =================================================================================
 
-A 500 ps phase step from lock agrees with a linear sampled third-order loop to 0.7% of the step,
-and the integration agrees with a 5 ps step to 0.1 ps (model, synthetic parameter set,
-``tests/test_model.py``). Against the transistor wake runs of the loop bench the worst difference
-in detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% at ff_cold without
-the three keys above, and 6.9% at tt and 10.1% at ss_hot with them. With the ring's band switches
-of bits 2 and 4 at half width the previous sign-off run read 31.5, 27.1 and 20.7%, most of it the
-charge that long boosted pulses leave on the pump's own nodes. With the pump capacitance and the wide ring rows above, the same
-bench gave 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold on the earlier wake cases (N = 20 at tt,
-22 at ss_hot and 18 at ff_cold, ``make bench BENCH=loop`` at each corner, model against the
-schematic). On the model's worst relock cases of section 4.2 it gives 26.9% at tt, 30.7% at
-ss_hot and 11.8% at ff_cold in the sign-off run, so the specification's 20% is missed at tt and
-ss_hot and the row stands in ``signoff/pending``. The tt and ss_hot cases gave 22.3 and 27.2% in
-``signoff sim`` runs on netlists made before the detector's output stages were merged (five attempts
-in ``signoff/attempts/agreement.md``). The worst cycle comes early in boost. In the sign-off run the
-transistors' error at ss_hot grew for five cycles before it turned and the model's for three, while
-the boosted down pulses took vctl to 0.30 to 0.33 V, below the window, where the ring's response to
-the spikes is not modelled beyond its static row. The relock of the two runs from the same start
-differs by 40 ns at most (section 4.2).
+A 500 ps phase step from lock agrees with a linear sampled third-order loop to 0.7% of the step, and
+the integration agrees with a 5 ps step to 0.1 ps (model, synthetic parameter set,
+``tests/test_model.py``). Against the transistor wake runs of the loop bench the worst difference in
+detector error was 20.8% of the start error at tt, 34.8% at ss_hot and 17.7% at ff_cold without the
+three keys above, and 6.9% at tt and 10.1% at ss_hot with them. With the ring's band switches of
+bits 2 and 4 at half width the previous sign-off run read 31.5, 27.1 and 20.7%, most of it the
+charge that long boosted pulses leave on the pump's own nodes. With the pump capacitance and the
+wide ring rows above, the same bench gave 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold on the
+earlier wake cases (N = 20 at tt, 22 at ss_hot and 18 at ff_cold, ``make bench BENCH=loop`` at each
+corner, model against the schematic). On the model's worst relock cases of section 4.2 it gives
+28.8% at tt, 31.2% at ss_hot and 14.3% at ff_cold in the sign-off run on revision ``40923ca``
+(extracted detector and pump), against 26.9, 30.7 and 11.8% on the sheets before layout, so the
+specification's 20% is missed at tt and ss_hot and the row stands in ``signoff/pending``. The tt and
+ss_hot cases gave 22.3 and 27.2% in ``signoff sim`` runs on netlists made before the detector's
+output stages were merged (five attempts in ``signoff/attempts/agreement.md``). The worst cycle
+comes early in boost. In the last sign-off run before layout the transistors' error at ss_hot grew
+for five cycles before it turned and the model's for three, while the boosted down pulses took vctl
+to 0.30 to 0.33 V, below the window, where the ring's response to the spikes is not modelled beyond
+its static row. The relock of the two runs from the same start differs by 60 ns at most (section
+4.2).
 
 6.1 Boost length
 ----------------
 
-``make boost-sweep`` runs the relock cases of the model bench in the model on the parameter files
-of ``make params`` for boost lengths from 0 to 64 reference cycles, once with the boost-off
-charges as measured and once with them set to zero, and writes ``doc/boost_sweep.txt``. The
-worst relock at each corner is listed below (model, ``make boost-sweep`` on the committed files,
-relock timed from ``stby``).
+``make boost-sweep`` runs the relock cases of the model bench in the model on the parameter files of
+``make params`` for boost lengths from 0 to 64 reference cycles, once with the boost-off charges as
+measured and once with them set to zero, and writes ``doc/boost_sweep.txt``. The worst relock at
+each corner is listed below (model, ``make boost-sweep`` on the committed files of revision
+``2ad15f2``, extracted detector and pump, relock timed from ``stby``).
 
 ================ ===== ===== ===== ===== ===== ===== ===== =====
 Boost (cycles)   16    24    28    32    36    40    44    48
 ================ ===== ===== ===== ===== ===== ===== ===== =====
-tt               500   480   480   480   480   480   480   480
+tt               500   500   500   500   500   500   500   500
 ss_hot           1000  600   620   620   620   620   620   620
 ff_cold          380   380   380   380   380   380   380   380
-tt, no kick      500   480   480   480   480   480   480   480
+tt, no kick      500   500   500   500   500   500   500   500
 ss_hot, no kick  1000  620   620   620   620   620   620   620
 ff_cold, no kick 380   380   380   380   380   380   380   380
 ================ ===== ===== ===== ===== ===== ===== ===== =====
@@ -1034,57 +1171,92 @@ included.
 
 A DC current injected into the tail-bias node moved the ring's frequency as the estimate's own path
 predicts, within 1% (tt). With half the bias points or half the kicks, L(1 MHz) moved by 1 dB or
-less. The estimate costs about 2 to 3 CPU minutes a corner. Its figures at N = 20 are listed below
-(model bench in the sign-off run, schematic, estimate).
+less. The estimate costs about 2 to 3 CPU minutes a corner.
+
+The contributions at N = 20 are listed below by source, as the jitter that each gives alone from
+10 kHz to 25 MHz, with the ring's own figures under them. They come from the model bench in the
+last sign-off run of ``.ci/run`` before layout (revision ``74e0d31``, schematic, estimate). The
+pump, the filter resistor and the reference add about 1.1, 0.7 and 0.2 ps at tt (model bench,
+schematic, an earlier run, estimate).
 
 ==================================== ===== ====== =======
-Quantity (noise budget, estimate)    tt    ss_hot ff_cold
+Source (noise budget, estimate)      tt    ss_hot ff_cold
 ==================================== ===== ====== =======
+Ring (ps)                            8.93  10.63  7.28
+Supply, 20 nV/√Hz assumed (ps)       2.28  2.12   2.41
+Random jitter, all sources (ps)      9.30  10.95  7.72
 Ring L(1 MHz), free running (dBc/Hz) −84.7 −83.3  −86.4
 Ring white part at 1 MHz (dBc/Hz)    −90.4 −87.2  −93.9
-Ring share (ps)                      8.93  10.63  7.28
 Supply pushing at lock (MHz/V)       882   840    914
-Supply share (ps)                    2.28  2.12   2.41
-Random jitter, 10 kHz to 25 MHz (ps) 9.30  10.95  7.72
 ==================================== ===== ====== =======
 
-The tail master diode is half of the ring's L(1 MHz) at tt, and the bias cell and the tails' own
-flicker noise come next. The ring misses −92 dBc/Hz at tt, and the jitter misses the 9 ps stretch
-row at tt and ss_hot. The pump, the filter resistor and the reference add about 1.1, 0.7 and 0.2 ps
-at tt. The supply is pushed at the lock point of N = 20 (bands 22, 29 and 8), and its share follows
-the assumed 20 nV/√Hz. At ss_hot the 12 ps row holds up to about 50 nV/√Hz of supply noise (an
-earlier model bench run with ``signoff sim``, estimate).
+In the sign-off run on revision ``40923ca``, with the detector and pump extracted, the jitter is
+9.50, 11.05 and 7.78 ps, and the ring's share at ss_hot is 10.68 ps (section 3). The tail master
+diode is half of the ring's L(1 MHz) at tt, and the bias cell and the tails' own flicker noise come
+next. The ring misses −92 dBc/Hz at tt, and the jitter misses the 9 ps stretch row at tt and
+ss_hot. The supply is pushed at the lock point of N = 20 (bands 22, 29 and 8), and its share
+follows the assumed 20 nV/√Hz. At ss_hot the 12 ps row holds up to about 50 nV/√Hz of supply noise
+(an earlier model bench run with ``signoff sim``, estimate).
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at tt, N = 20 (model bench of ``make params``, schematic,
-   estimate), with the supply taken as 20 nV/√Hz. The ring's share is 8.93 ps of 9.29 ps and the
-   supply's 2.28 ps.
+   Output phase noise at tt, N = 20, by source: the ring, the pump, the filter resistor, the
+   reference and the supply, each through its loop transfer, with their total and the free-running
+   ring. The shaded band is the 10 kHz to 25 MHz integration range. The estimate comes from the
+   model bench of ``make params`` on the sheets before layout (plot drawn at revision
+   ``a3f36e8``, schematic), with the supply taken as 20 nV/√Hz. The ring's share is 8.93 ps of
+   9.29 ps and the supply's 2.28 ps.
 
 8. Changes from the SiGe BiCMOS original
 ========================================
 
 The loop follows the 10 and 20 GHz synthesizers of M. Sié, "Monolithic microwave frequency
-synthesizers at 10 and 20 GHz in 0.25 and 0.35 µm SiGe BiCMOS technologies" (doctoral thesis,
-chapters 2 to 4), with the changes below.
+synthesizers at 10 and 20 GHz in 0.25 and 0.35 µm SiGe BiCMOS technologies", doctoral thesis,
+Université Paul Sabatier, Toulouse, 2004 (in French), chapters 2 to 4. Both are integer-N
+charge-pump loops on a 50 MHz reference with a sequential PFD. The changes are listed below with
+their reasons.
 
-* The ECL 4/5 prescaler and programmable divider (chapter 2) are replaced by TSPC cells. CMOS at
-  1.8 V has no fast bipolar pair, and TSPC flip-flops reach the 1.2 to 2.4 GHz needed here with no
-  static current.
-* The LC oscillators of chapter 4 are replaced by a three-stage ring with switched MIM bands. The
-  ring needs no inductor and is far smaller than a tank at 1 GHz. Its wider spread over corners is
-  taken up by the bands and a calibration, and its higher phase noise by the wide loop bandwidth.
-  A native-NMOS converter in square law keeps its gain within about 25% over the window, where a
-  starved ring is otherwise S-shaped.
-* The PFD keeps its delayed reset against the dead zone (chapter 3, section 3.1.4). The XOR filter
-  of the reset spikes is not used, because a current-steering pump whose sources stay on gives
-  equal up and down charge at balance.
-* The pump's simple mirrors (chapter 3, section 3.2) become cascoded steering with a replica-held
-  dummy branch, so that up and down currents match over the control window. Its current scales
-  with VDD over a resistor matched to the filter, so the crossover holds over corners, and a
-  matched boost array speeds the relock.
-* The loop bandwidth is 2.5 MHz, a twentieth of the 50 MHz reference, against about 0.4 MHz in the
-  original, because relock from standby must finish within 1 µs.
+=================== ======================================= ==========================================
+Part                Original (chapter, section)             salientpll, and why
+=================== ======================================= ==========================================
+Prescaler and       ECL 4/5 prescaler and programmable      TSPC 4/5 prescaler with program and
+divider             divider, N = CP + A (2.2.4, 2.7, 2.8)   swallow counters. CMOS at 1.8 V has no
+                                                            fast bipolar pair, and TSPC flip-flops
+                                                            reach the divider bench's top clock
+                                                            (2.455 GHz at ff_cold) with no static
+                                                            current.
+Oscillator          Varactor-tuned microwave oscillators,   Three-stage current-starved ring with 32
+                    a series VCO near 11 GHz (4.1.1) and    switched MIM bands. It needs no inductor
+                    a differential push-push VCO at 17 to   and is far smaller than an LC tank at
+                    19 GHz (4.2.1)                          1 GHz. Its spread over corners is taken
+                                                            up by the bands and a calibration, and
+                                                            its higher phase noise by the wide loop.
+                                                            A native-NMOS converter keeps its gain
+                                                            within about 25% over the window.
+Detector reset      Delayed reset against the dead zone     Delayed reset kept, sized so that both
+                    (3.1.4), then XOR gates that remove     pump switches are on for a minimum pulse
+                    the reset pulse from Up and Down        at ss_hot. The XOR filter is not used,
+                    (3.1.4.1)                               because that common pulse is what keeps
+                                                            the chain linear near balance, and the
+                                                            steering pump gives equal up and down
+                                                            charge for it.
+Pump                Switched N and P mirrors of small MOS   Cascoded current steering with a dummy
+                    devices, with cascode or Wilson         branch held at vctl by a replica buffer,
+                    mirrors named as the improvement        so that up and down currents match over
+                    (3.2.1)                                 the window. Icp scales with VDD over a
+                                                            resistor matched to the filter, so
+                                                            Icp·R holds over corners, and a matched
+                                                            boost array gives 4·Icp after a wake.
+Bandwidth           About 408 kHz at 57° and 422 kHz at     2.5 MHz, a twentieth of the reference,
+                    52° of margin, N = 200 and 400, pump    with R/2.75 and 4·Icp in boost. Relock
+                    at 68 and 78 µA (4.1.2, 4.2.2)          from standby must finish within 1 µs,
+                                                            and the ring's noise needs a wide loop.
+Calibration and     No band or gain calibration. The        ``pll_ctrl`` finds the band, sets the
+standby             shift of the VCOs' centre frequency     pump code from a measured gain, detects
+                    cut the lock range, with nothing left   loss of lock and holds both through
+                    to readjust (4.3)                       standby, because the ring spreads far
+                                                            more over corners than a tank.
+=================== ======================================= ==========================================
 
 9. Runs at the crossings
 ========================
@@ -1140,40 +1312,82 @@ model   ff_rc_high Crossover 2.20 to 2.81 MHz, margin 67.4 to 68.8°, relock 900
 Every range, overlap, step, divider, filter, dead-zone, static phase and dummy row holds at the
 crossings, and the model's crossover and margin hold as well, because the gain calibration follows
 the ring's gain. The ring's gain itself misses ``ring_gain`` at three crossings (202 to 483 MHz/V)
-and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. The model's jitter estimate
-is 14.9 ps at ss_cold against 12 ps, almost all of it from the ring (L(1 MHz) −80.6 dBc/Hz). At
+and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. The model's jitter estimate is
+14.9 ps at ss_cold against 12 ps, almost all of it from the ring (L(1 MHz) −80.6 dBc/Hz). At
 ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulled the model's vctl 6.7 mV
-below ground during the boosted pulses, because the model then held the pump current flat below
-the table's grid. With the current taken to zero at the rails, a rerun of that relock on the
-crossing's saved parameter file gives the same 940 ns and no assertion. The ring gain and jitter
-misses stand in ``signoff/pending`` as cases. The bias falls to 6.19 µA at the slow and cold crossing, a spread
+below ground during the boosted pulses, because the model then held the pump current flat below the
+table's grid. With the current taken to zero at the rails, a rerun of that relock on the crossing's
+saved parameter file gives the same 940 ns and no assertion. The ring gain and jitter misses stand
+in ``signoff/pending`` as cases. The bias falls to 6.19 µA at the slow and cold crossing, a spread
 that belongs to the beta multiplier itself. The lock run, the wake bench, the pump bench and 11 of
 the 12 mismatch samples were not run at the crossings.
 
-10. Open items
+10. Planted faults
+==================
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the
+project, rebuilds, and runs against the check that must fail. The faults are listed below with
+their results in the sign-off runs of ``.ci/run`` on revision ``40923ca``.
+
+===================== ========= ============================================ ========================= ==========================================
+Fault                 Block     Slip                                         Check that must fail      Result
+===================== ========= ============================================ ========================= ==========================================
+pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``dead_zone``             Not caught, pending. The drawn detector's
+                                its delay chain, in the sheet and the        (``signoff/pll.toml``)    own reset loop keeps the dead-zone gain at
+                                layout script                                                          107.8 to 119.7% at every corner and vfrac
+lf_boost_gate_swapped lf        The boost switch's NMOS and PMOS gates are   ``boost_r_ratio``         Caught, boosted R over R 2.79 to 2.80
+                                swapped, so R/2.75 is in the loop outside    (``signoff/pll.toml``)    (filter bench)
+                                boost and the whole R in boost
+logic_carry_dropped   pll_ctrl  Each lock window is judged alone, without    ``logic_failures``        Caught, 4 failures (logic bench)
+                                the difference carried from earlier windows  (``signoff/pll.toml``)
+layout_enable_track   pfd       The enable is drawn on the reset's metal2    LVS of ``pfd``            Caught, en and rst merged
+                      (layout)  track                                        (``signoff/pfdcp.toml``)
+===================== ========= ============================================ ========================= ==========================================
+
+The reset-delay fault stands in ``signoff/pending``. The pump is not slowed to catch it, because a
+design is never made weaker so that a fault gets caught.
+
+11. Open items
 ==============
 
-Every row, cell and fault not met or not built yet is listed in ``signoff/pending`` with its
-reason, and CI prints that list. The main items are listed here.
+Every row, cell, fault and case not met or not built yet is listed in ``signoff/pending`` with its
+reason, and CI prints that list. Its keys are listed below.
 
-* Not built: the logic's stock OpenROAD flow with its route and slack rows.
-* The logic acts only around the model. The transistor loop runs with its controls from the
-  testbench in the logic's order.
-* Not met in the sign-off run: ``ring_gain_spread`` at tt and ff_cold, ``agreement`` at tt and
-  ss_hot, and the stretch row ``jitter_stretch`` at tt and ss_hot. The ring misses the −92 dBc/Hz target of the review
-  (−84.7 dBc/Hz at tt).
-* At the crossings the ring's gain rows miss and the model's jitter estimate reaches 14.9 ps at
-  ss_cold (section 9).
-* The detector-and-pump bench has no boosted case.
-* The static phase error misses the 40 ps design aim at ss_hot (55.9 ps, worst of 12 samples on
-  the extracted detector and pump in the sign-off run), because of the pump's switching offset
-  (sections 4.7 and 4.8).
-* The drawn detector's reset pulse is 627 ps at ss_hot against the 400 ps budget of the design
-  review (section 4.8).
-* The planted fault that removes the detector's reset delay, from the sheet and the layout script
-  alike, is not caught. Without its delay chain the drawn detector's own reset loop still gives a
-  reset pulse well over the pump's turn-on, so the dead-zone gain stays at 107.8 to 119.7%, and
-  the pump is not slowed to catch it. The faults ``logic_carry_dropped`` (4 failures on the logic
-  bench) and ``lf_boost_gate_swapped`` (boosted R over R of 2.79 to 2.80 on the filter bench) are
-  caught in the sign-off run, and ``layout_enable_track`` in ``signoff/pfdcp.toml``, which puts
-  the detector's enable on a track that the reset uses, is caught by LVS (en and rst merged).
+============================= ================= =============================================== =======
+Key                           Kind              Open item                                       Section
+============================= ================= =============================================== =======
+pll:spec:ring_gain_spread     Row not met       Ring gain departs 25.1% at tt and 27.5% at      4.3
+                                                ff_cold against 25%
+pll:spec:agreement            Row not met       Model against transistors 28.8% at tt and       6
+                                                31.2% at ss_hot against 20%
+pll:spec:flow_route           Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
+pll:spec:flow_setup_slow      Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
+pll:spec:flow_hold_slow       Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
+pll:spec:flow_setup_fast      Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
+pll:spec:flow_hold_fast       Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
+pll:faults:pfd_no_reset_delay Fault not caught  Dead-zone gain unmoved without the reset delay  10
+review_5_wake_phase           Case              Divider release not centred on the ``ref`` edge 5.4
+review_11                     Case              Ring L(1 MHz) −84.7 dBc/Hz at tt against the    7
+                                                −92 dBc/Hz aim
+review_r2_2                   Case              Held band drifts over temperature, the          4.3
+                                                opposite-extreme case not run in the loop
+supply_drift                  Case              Supply change after calibration left to loss    4.3
+                                                of lock, not run
+loop_cost                     Case              Sign-off about 236 CPU minutes against the      3
+                                                120 CPU-minute aim
+crossing_ring_gain            Case              Ring gain and spread miss at the crossings      9
+crossing_jitter               Case              Jitter estimate 14.9 ps at ss_cold              9
+review_14_boost_case          Case              No boosted case in the detector-and-pump bench  4.5
+supply_pushing                Case              Supply pushing 2.6 to 3.0 times the control     4.3
+                                                gain
+vctl_window_lock              Case              A ring moved in standby can lock outside the    5.4
+                                                window with no ``lol``
+static_phase_aim              Case              Static phase 55.9 ps at ss_hot against the      4.8
+                                                40 ps design aim
+review_24_reset_pulse         Case              Drawn detector's reset pulse 627 ps at ss_hot   4.8
+                                                against the 400 ps budget
+============================= ================= =============================================== =======
+
+The stretch row ``jitter_stretch`` is not met at tt and ss_hot (9.50 and 11.05 ps against 9 ps)
+and gates nothing. The logic acts only around the model, and the transistor loop runs with its
+controls driven from the testbench in the logic's order.

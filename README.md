@@ -80,33 +80,53 @@ stands in `signoff/pending`, and CI prints that list. The stretch row gates noth
 
 ## Tools
 
-The project needs ngspice 45, xschem 3.4, Magic, netgen and KLayout, the SKY130A PDK under
-`$PDK_ROOT` (`/opt/pdk` by default), Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with its
-`read_slang` front end, Python 3 with the packages of `requirements.txt`, GNU make, and the
-machine's `signoff` command. `signoff` is the
-project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure
-to the specification's limits in `signoff/pll.limits.toml` (the loop, `signoff/pll.toml`) and
-`signoff/pfdcp.limits.toml` (the drawn detector and pump, `signoff/pfdcp.toml`, with DRC and LVS). Only a run whose last line is
-`SIGNOFF PASS` is signed off. Rows not met yet are listed, with their reasons, in `signoff/pending`.
+The project needs the tools below on the `PATH`. CI (`.ci/run`) stops if any of the first seven is
+missing.
+
+| Tool | Version used | Used for |
+|---|---|---|
+| ngspice | 45 | Every bench |
+| xschem | 3.4 | Netlists of the leaf schematics |
+| Magic | 8.3 | Layout, DRC and extraction of the detector and pump |
+| netgen | 1.5 | LVS of the detector and pump |
+| KLayout | 0.30 | The kit's DRC deck and the layout plots |
+| Icarus Verilog (`iverilog`, `vvp`) | 13 | Logic bench, reset test and loop model |
+| `signoff` | the machine's | The project's sign-off |
+| Yosys with `read_slang` | 0.69 | `make logic-synth` |
+| Python 3 with `requirements.txt` | 3.11 | Measurements, model runs, plots and tests |
+| GNU make, `patch` | | Build, and the planted faults |
+
+The SKY130A PDK must be under `$PDK_ROOT` (`/opt/pdk` by default).
+
+`signoff` is the project's sign-off. It runs every bench at the typical, slow and fast corners and
+holds each figure to the specification's limits in `signoff/pll.limits.toml` (the loop,
+`signoff/pll.toml`) and `signoff/pfdcp.limits.toml` (the drawn detector and pump,
+`signoff/pfdcp.toml`, with DRC and LVS). Only a run whose last line is `SIGNOFF PASS` is signed off.
+A last line of `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`, which
+lists each row not met or not built with its reason.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs the typical lock run of the whole
-transistor loop and writes its plot to `doc/lock_transient.png`. The second passes the tests.
+On a fresh clone the first command below builds the Python environment (`build/venv`), the second
+netlists every leaf schematic and builds and extracts the drawn blocks, and the third runs the
+tests, as CI does.
 
 ```
-make lock
+make venv
+make all
 make test
 ```
 
-Other targets are listed below.
+The three take a few minutes together. The other targets are listed below.
 
 | Target | Action |
 |---|---|
+| `make venv` | Builds the Python environment in `build/venv` from `requirements.txt` |
 | `make all` | Netlists every leaf schematic into `build/xschem/`, and builds and extracts the drawn blocks |
+| `make test` | Runs the tests in `tests/` with pytest |
+| `make lock` | Runs the transistor lock run at tt (or `CORNER=ss_hot`, `CORNER=ff_cold`) and draws it to `doc/lock_transient.png` |
 | `make netlists` | Netlists every leaf schematic into `build/xschem/` |
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
-| `make lock CORNER=ff_cold` | Runs the lock run at another corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
 | `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
 | `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, on the drawn detector alone and with 2 fF more on one output pair than the other, into `build/pfdcp_wires/` |
@@ -117,7 +137,7 @@ Other targets are listed below.
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
 | `make crossings` | Runs each block's shortest bench and the model bench at the crossings of the ranges, into `build/crossings/` |
-| `make check` | Runs the whole sign-off, as CI does |
+| `make check` | Runs the sign-off of `signoff/pll.toml` (`CONFIG=signoff/pfdcp.toml` for the drawn blocks). CI runs both |
 
 ## Repository
 
