@@ -371,3 +371,12 @@ The fault ``lf_boost_gate_swapped`` swaps the gates of the filter's boost pair. 
 admittance runs of the loop bench's deck with the pump code of the good filter, it drops the
 crossover to 1.39 to 1.54 MHz at every corner and the margin to 53.1° at tt and 46.6° at ff_cold,
 so the bandwidth row catches it.
+
+The fault ``lf_c1_single_unit`` leaves C1 at one MiM unit, about 4 pF in place of 24 pF, and tests
+the margin check of finding 13. In the model bench at tt on a patched scratch copy of the sheets,
+the margin fell from 66.6 to 67.0° to 34.3 to 34.9° and the boosted margin from 56.3 to 56.4° to
+15.6°, while the crossover rose from 2.40 to 2.62 MHz to 2.92 to 3.12 MHz and relock fell from
+260 to 500 ns to 120 to 440 ns (``make bench BENCH=model CORNER=tt``, clean and patched, model
+on the extracted detector and pump and the other blocks' schematics). Of the model's rows only
+the two margin rows changed their verdict. The fault is aimed at ``phase_margin_typical`` in
+``signoff/pll.toml``, the same 55° bound at tt alone, so that it costs one model bench run.
