@@ -70,8 +70,10 @@ The first review found eleven faults. The table lists them in the order they wer
        divider's release.
      - Transistor wake bench (``benches/wake.sp``), the loop bench's wake from standby, and the
        logic bench's standby and wake cases.
-     - Open. First pulse 301 ps at tt (wake bench). The release is not yet centred on the
-       reference edge, and other ring phases reach 1.07 ns
+     - Open. First pulse 499 ps at tt at the bench's ring phase and 1.25 ns at the worst one on
+       the extracted detector and pump (wake bench and scratch copies). With the detector's
+       reference delayed 300 ps the worst is 0.95 ns, and a 2% band residual takes it to 1.35 ns
+       (``signoff/attempts/review_5_wake_phase.md``)
    * - 6
      - A divide change while locked moved vctl past 0.7·VDD with lock still asserted.
      - Costs margin
@@ -149,9 +151,15 @@ itself. The table gives each case and what was run here.
      - Loses lock in the field
      - Compensate the held band's drift in the ring's converter (one ibias unit against a
        full-drive device), and run a case calibrated at one extreme that holds lock at the other.
-     - Ring runs at tt, −40 and 125 °C, 1.71 and 1.89 V (outside CI, schematic).
-     - Partly. Lock at 0.44 to 0.63·VDD with a half-step residual at tt. Not run at ss or ff, not
-       rerun on the current converter. A supply change after calibration moves the ring 15 to 22%
+     - Ring runs at tt, −40 and 125 °C, 1.71 and 1.89 V (outside CI, schematic). Logic-bench
+       wakes of the held band on a ring moved by that drift after standby.
+     - Partly. Lock at 0.44 to 0.63·VDD with a half-step residual at tt (ring runs). In the logic
+       bench the held band relocks at the end of window 5 with no ``lol``, at 0.605·VDD with the
+       ring 3.8% slower at N = 18 and at 0.379·VDD with it 4.0% faster at N = 22, on the ss_hot
+       file whose bands there sit −0.97% and +2.12% from the target (model). The drift itself is
+       not run at ss or ff, nor rerun on the current converter. A supply change after
+       calibration moves the ring 15 to 22%, and within the held band's reach the loop locks
+       outside the control window with no ``lol`` (``supply_drift`` in ``signoff/pending``)
    * - R2.3
      - Standby can wake on a band never calibrated for the current divide ratio (a P or S write
        in standby, or standby during the first search).
@@ -327,7 +335,8 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - Fixed. ``lol`` at the end of window 1, then band 27 found and lock at window 5 with vctl at
        0.53·VDD. The hunting count gives ``lol`` at window 6 (logic bench, model). A ring 1.2
        times faster locks in the held band at 0.26·VDD, outside the window, which the logic
-       cannot see (listed in ``signoff/pending``)
+       cannot see. That case runs in the logic bench as a miss listed in ``signoff/pending``
+       (``vctl_window_lock``, three attempts in ``signoff/attempts/vctl_window_lock.md``)
    * - 23
      - Only the ring's NMOS side is starved, so it is pushed by its supply at 2.6 to 3 times its
        control gain, and the noise budget had no supply term.
@@ -364,8 +373,11 @@ and a vctl step of 12 mV or less with the detector held.
 A sweep of the ring's phase at wake (tt, standby cut to three cycles) moved the first ``fdiv`` edge
 from 0.2 ns before to 0.8 ns after the reference edge, so the first pulse ranged from 294 ps to
 1.07 ns. The divider counts from the first ``ck`` edge after its release, and the release comes
-300 ps after the reference edge. The release must be centred on the reference edge, which is not
-done yet.
+300 ps after the reference edge. On the extracted detector and pump the ends of that range give
+641 ps and 1.25 ns, because the drawn reset pulse is longer. Centring the range by 300 ps, by a
+delay in the detector's reference path, gives 0.95 ns with the bench's ideal ring, and a 2% band
+residual moves the first edge a further 0.4 ns (wake bench, scratch copies at tt,
+``signoff/attempts/review_5_wake_phase.md``).
 
 The fault ``lf_boost_gate_swapped`` swaps the gates of the filter's boost pair. In scratch
 admittance runs of the loop bench's deck with the pump code of the good filter, it drops the

@@ -288,6 +288,13 @@ Each note gives what failed, its cause and the fix.
   itself was not explained, and it has not come back at any corner.
 * A 50 or 200 ps step limit at the default tolerance moved the pulse widths by up to 37 ps
   against a 5 ps reference. With ``trtol=1`` and 100 ps they agree within 3 ps.
+* On the extracted detector and pump the first pump pulse at tt is 499 ps at the bench's own ring
+  phase, but 1.25 ns when the first counted ring edge falls just after the divider's release,
+  which puts the first ``fdiv`` edge 0.76 ns late (wake bench, scratch copies at the ends of the
+  phase range). The release comes 300 ps after the reference edge, so the first edge lands from
+  0.21 ns early to 0.76 ns late, and the detector's reset adds 0.43 to 0.49 ns to the pulse. The
+  wake sequence is fixed, so the release is not moved. A 300 ps delay of the detector's reference
+  gives 0.95 ns in the bench and is not built (``signoff/attempts/review_5_wake_phase.md``).
 
 8. Ring converter and tails
 ===========================
@@ -515,6 +522,14 @@ Each note gives what failed, its cause and the fix.
   and the rest is the loop's own settling after boost. The logic bench no longer holds the wake to
   1 µs, which is the model bench's row, and requires the error to settle within 2 µs. The boost
   length and the boost-off kick are chosen with the model and the pump.
+* A ring moved by a supply change after standby but still within the held band's reach relocks
+  outside the control window at the end of window 5 with no ``lol``: 0.806·VDD on the ff_cold
+  file with the ring 0.87 times as fast at N = 18, 0.195·VDD on the ss_hot file 1.15 times as
+  fast at N = 22, and 0.259·VDD on the tt file 1.2 times as fast at N = 22 (logic bench, model,
+  boost on). Once settled the count is exact wherever vctl sits, and the boosted acquisition never
+  moves ``fdiv`` half a reference period, so no count rule sees it. The cases stay in the bench
+  as misses listed in ``signoff/pending``, and a sense of vctl is not built
+  (``signoff/attempts/vctl_window_lock.md``).
 
 12. Noise budget
 ================

@@ -122,11 +122,23 @@ module ctrl_harness #(
   // ==========================================================================
 
   int failures = 0;
+  int misses   = 0;
   int cases    = 0;
   bit done     = 1'b0;
   int printed  = 0;
 
+  // A case whose miss is a row of signoff/pending counts its failed checks as
+  // misses of that row. Once the row is removed they count as failures again,
+  // and a listed case that passes is a failure until its row is removed.
+  string listed_row = "";
+  int    misses_before = 0;
+
   task automatic fail(input string what);
+    if (listed_row != "") begin
+      misses++;
+      $display("MISS %s %0.1f ns: %s (listed as %s)", label, $realtime / 1000.0, what, listed_row);
+      return;
+    end
     failures++;
     if (printed < 60) $display("FAIL %s %0.1f ns: %s", label, $realtime / 1000.0, what);
     else if (printed == 60) $display("FAIL %s: further failures not printed", label);
@@ -294,6 +306,43 @@ module ctrl_harness #(
     if (problem == "" && (found != 255 || rows != 96 || ring_n < 2 || pump_n < 2))
       problem = $sformatf("%s: keys found %b, table rows %0d of 96", path, found[7:0], rows);
     ok = problem == "";
+  endtask
+
+  // ---- rows of signoff/pending ---------------------------------------------------
+
+  task automatic find_row(input string path, input string row, output bit found, output bit ok);
+    int    handle;
+    string line, key;
+    found  = 1'b0;
+    handle = $fopen(path, "r");
+    ok     = handle != 0;
+    if (!ok) return;
+    while ($fgets(line, handle)) begin
+      split(line);
+      if (token_count == 0) continue;
+      key = tokens[0];
+      if (key == row) found = 1'b1;
+    end
+    $fclose(handle);
+  endtask
+
+  task automatic begin_listed_case(input string what, input string row);
+    bit found, ok;
+    begin_case(what);
+    find_row("signoff/pending", row, found, ok);
+    if (!ok) fail($sformatf("%s: cannot open signoff/pending to look up row %s", what, row));
+    else if (found) begin
+      listed_row    = row;
+      misses_before = misses;
+    end
+  endtask
+
+  task automatic end_listed_case;
+    string row;
+    row = listed_row;
+    listed_row = "";
+    if (row != "" && misses == misses_before)
+      fail($sformatf("every check of a case listed as %s passed; remove its row", row));
   endtask
 
   // ---- tables, linear in vctl and flat past the ends ---------------------------
@@ -578,6 +627,7 @@ module ctrl_harness #(
     loop.model.lock_seen = 1'b0;
     rst_n = 1'b0;
     cycles(3);
+    loop.model.ring_scale = 1.0;
     @(negedge ref_clk);
     rst_n = 1'b1;
 
@@ -1113,6 +1163,209 @@ module ctrl_harness #(
     check_calibration(n, what);
   endtask
 
+  // ---- ring moved across standby --------------------------------------------------
+
+  // vctl at which a band of the moved ring gives n f_ref, on the ring grid,
+  // or -1 where it has no crossing
+  function automatic real reach_vctl(input int code, input real scale, input int n);
+    real low, high;
+    for (int k = 1; k < ring_n; k++) begin
+      low  = interpolate(0, code, ring_v[k-1]) * scale - n * file_f_ref;
+      high = interpolate(0, code, ring_v[k]) * scale - n * file_f_ref;
+      if (low * high <= 0.0 && low != high)
+        return ring_v[k-1] + (ring_v[k] - ring_v[k-1]) * low / (low - high);
+    end
+    return -1.0;
+  endfunction
+
+  task automatic wake_moved(input real scale, input string what, output bit reached);
+    @(negedge ref_clk);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, what, reached);
+    loop.model.ring_scale = scale;
+    cycles(50);
+    @(negedge ref_clk);
+    stby = 1'b0;
+    wait_state(ST_TRACK, 8, what, reached);
+  endtask
+
+  // Wait for lol or lock, whichever comes first, over at most the allowed
+  // windows and one more; the window count is from the close.
+  task automatic wait_lock_or_lol(output int windows);
+    int count = 0;
+    while (count < 17 * 128 && !lol && !lock) begin
+      @(posedge ref_clk);
+      #2;
+      count++;
+    end
+    windows = $rtoi(($realtime - close_time) / (128.0 * PERIOD) + 0.5);
+  endtask
+
+  // Back to the measured ring on the next wake, recalibrated if the
+  // calibration held was made on the moved ring.
+  task automatic restore_ring(input bit recalibrate, input int n, input string what);
+    bit reached, locked;
+    @(negedge ref_clk);
+    stby = 1'b1;
+    wait_state(ST_STANDBY, 4, what, reached);
+    loop.model.lock_seen = 1'b0;
+    loop.model.ring_scale = 1.0;
+    write(ADDR_CTRL, recalibrate ? 8'h05 : 8'h01);
+    write(ADDR_STATUS, 8'h02);
+    @(negedge ref_clk);
+    stby = 1'b0;
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (!locked) return;
+    loop.model.lock_seen = 1'b1;
+    if (recalibrate) check_calibration(n, what);
+  endtask
+
+  // ---- held band after a temperature swing ------------------------------------------
+
+  // Calibrated at one temperature extreme and woken at the other, the held band
+  // runs -3.8 to +4.0% off (ring runs at 1.89 V, tt). The loop must relock in
+  // that band inside the control window, with no lol. Boost and lol
+  // recalibration are on, so a false lol would show as a new search. The loop
+  // is left locked on the moved ring.
+  task automatic temperature_swing(input real scale, input int n);
+    logic [4:0] band_held;
+    real        expected, v;
+    int         windows;
+    bit         reached;
+    string      what;
+    what = $sformatf("held band with the ring %+0.1f%% after standby, divide by %0d",
+                     100.0 * (scale - 1.0), n);
+    begin_case(what);
+    if (!lock) fail($sformatf("%s: not locked at the start", what));
+    band_held = band;
+    expected  = reach_vctl(band_held, scale, n);
+    $display("%s: band %0d held, lock expected at %0.3f VDD", label, band_held, expected / file_vdd);
+    loop.model.lock_seen = 1'b0;
+    write(ADDR_CTRL, 8'h03);
+    wake_moved(scale, what, reached);
+    if (!reached) return;
+    wait_lock_or_lol(windows);
+    if (lol || !lock || ctrl.state != ST_TRACK || band != band_held) begin
+      fail($sformatf("%s: lol %b lock %b state %0d band %0d at window %0d", what, lol, lock,
+                     ctrl.state, band, windows));
+      return;
+    end
+    loop.model.lock_seen = 1'b1;
+    report_lock_windows(what);
+    check_error(what);
+    v = loop.model.vctl / file_vdd;
+    $display("%s: vctl at %0.3f VDD in lock", label, v);
+    if (v < 0.3 || v > 0.7) fail($sformatf("%s: vctl at %0.3f VDD in lock", what, v));
+    cycles(2 * 128);
+    if (lol || !lock) fail($sformatf("%s: lol %b lock %b two windows on", what, lol, lock));
+    write(ADDR_CTRL, 8'h01);
+  endtask
+
+  // ---- ring moved by the supply beyond the held band ------------------------------
+
+  // Calibrated at 1.89 V and woken at 1.71 V, the ring runs 15 to 22% slower
+  // (ring runs at tt). Past the held band's reach lol must come within two
+  // windows of the close and leave the loop closed while recalibration is off.
+  // Once it is on, the next lol recalibrates and the loop locks inside the
+  // control window. The ring is left moved, for the next cold start to reset.
+  task automatic supply_beyond_reach(input real scale, input int n);
+    logic [4:0] band_held;
+    real        v;
+    int         windows;
+    bit         reached, locked;
+    string      what;
+    what = $sformatf("ring %0.2f times as fast after standby, beyond the held band, divide by %0d",
+                     scale, n);
+    begin_case(what);
+    if (!lock) fail($sformatf("%s: not locked at the start", what));
+    band_held = band;
+    if (reach_vctl(band_held, scale, n) >= 0.0)
+      fail($sformatf("%s: band %0d reaches the target at %0.3f VDD on the moved ring", what,
+                     band_held, reach_vctl(band_held, scale, n) / file_vdd));
+    loop.model.lock_seen = 1'b0;
+    write(ADDR_CTRL, 8'h01);
+    wake_moved(scale, what, reached);
+    if (!reached) return;
+
+    // recalibration off: lol, and the loop stays closed
+    wait_lock_or_lol(windows);
+    if (!lol || lock || windows > 2)
+      fail($sformatf("%s: lol %b lock %b at window %0d", what, lol, lock, windows));
+    else $display("%s: lol at the end of window %0d after the close", label, windows);
+    cycles(2 * 128);
+    if (lock || ctrl.state != ST_TRACK)
+      fail($sformatf("%s: lock %b state %0d with recalibration off", what, lock, ctrl.state));
+
+    // recalibration on
+    write(ADDR_STATUS, 8'h02);
+    write(ADDR_CTRL, 8'h03);
+    wait_state(ST_SEARCH, 3 * 128, what, reached);
+    if (!reached) return;
+    expect_status(1'b0, 1'b1, 1'b0, 1'b0, what);
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (locked) begin
+      loop.model.lock_seen = 1'b1;
+      report_lock_windows(what);
+      check_error(what);
+      v = loop.model.vctl / file_vdd;
+      $display("%s: band %0d, icp %0d found on the moved ring, vctl at %0.3f VDD in lock", label,
+               band, icp, v);
+      if (band == band_held) fail($sformatf("%s: band %0d kept", what, band));
+      if (v < 0.3 || v > 0.7) fail($sformatf("%s: vctl at %0.3f VDD in lock", what, v));
+    end
+  endtask
+
+  // ---- ring moved within the held band's reach ------------------------------------
+
+  // The held band still reaches the target on the moved ring, but outside the
+  // control window. The logic must take it as a loss of lock and, with lol
+  // recalibration on, lock again in a band that holds vctl inside the window.
+  task automatic moved_within_reach(input real scale, input int n, input string row);
+    logic [4:0] band_held;
+    real        expected, v;
+    int         windows;
+    bit         reached, locked;
+    string      what;
+    what = $sformatf("ring %0.2f times as fast after standby, within the held band, divide by %0d",
+                     scale, n);
+    band_held = band;
+    expected  = reach_vctl(band_held, scale, n) / file_vdd;
+    begin_listed_case(what, row);
+    $display("%s: band %0d held, reaches the target at %0.3f VDD on the moved ring", label,
+             band_held, expected);
+
+    // the case's own premise is never a listed miss
+    if (!lock || expected < 0.0 || (expected >= 0.3 && expected <= 0.7)) begin
+      listed_row = "";
+      fail($sformatf("%s: lock %b, band %0d reaches the target at %0.3f VDD", what, lock,
+                     band_held, expected));
+      return;
+    end
+    loop.model.lock_seen = 1'b0;
+    write(ADDR_CTRL, 8'h03);
+    wake_moved(scale, what, reached);
+    if (!reached) return;
+    wait_lock_or_lol(windows);
+    v = loop.model.vctl / file_vdd;
+    if (!lol) begin
+      fail($sformatf("%s: lock %b at window %0d in band %0d with vctl at %0.3f VDD and no lol",
+                     what, lock, windows, band, v));
+      restore_ring(1'b0, n, what);
+      return;
+    end
+    $display("%s: lol at the end of window %0d after the close", label, windows);
+    wait_state(ST_SEARCH, 4, what, reached);
+    wait_lock(LOCK_CYCLES, what, locked);
+    if (locked) begin
+      loop.model.lock_seen = 1'b1;
+      check_error(what);
+      v = loop.model.vctl / file_vdd;
+      $display("%s: band %0d found on the moved ring, vctl at %0.3f VDD in lock", label, band, v);
+      if (v < 0.3 || v > 0.7) fail($sformatf("%s: vctl at %0.3f VDD in lock", what, v));
+    end
+    restore_ring(1'b1, n, what);
+  endtask
+
   // ---- lock that never comes -------------------------------------------------------
 
   // The logic's fdiv gains an edge in one window and loses it in the next, so
@@ -1190,7 +1443,7 @@ module ctrl_harness #(
   // The crossover of 100 uA, 300 MHz/V, N = 20 with 15 k, 24 p and 0.8 p is
   // 3.392 MHz, against 3.581 MHz for Icp R Kvco / (2 pi N) alone.
   task automatic self_test;
-    bit    ok;
+    bit    ok, found;
     string problem;
     file_r  = 15e3;
     file_c1 = 24e-12;
@@ -1202,6 +1455,16 @@ module ctrl_harness #(
     if (ok) fail("self-test: a garbled parameter file was read as good");
     read_params("tests/cases/no_such_file.txt", ok, problem);
     if (ok) fail("self-test: a missing parameter file was read as good");
+
+    // a row is found by its whole key only
+    find_row("tests/cases/pending_rows.txt", "supply_drift", found, ok);
+    if (!ok || !found) fail("self-test: row supply_drift not found in pending_rows.txt");
+    find_row("tests/cases/pending_rows.txt", "supply", found, ok);
+    if (!ok || found) fail("self-test: a key's prefix was taken as a row");
+    find_row("tests/cases/pending_rows.txt", "drift", found, ok);
+    if (!ok || found) fail("self-test: a word of a reason was taken as a row");
+    find_row("tests/cases/no_such_file.txt", "supply_drift", found, ok);
+    if (ok) fail("self-test: a missing pending list was read as good");
   endtask
 
   initial begin
@@ -1226,13 +1489,28 @@ module ctrl_harness #(
         reset_in_sequence;
         cold_start(18, "cold start");
         cold_start(22, "cold start");
+        moved_within_reach(1.2, 22, "vctl_window_lock");
+        end_listed_case;
         lock_never_comes;
         ring_moved(20);
       end
-      1, 2: begin
+      1: begin
         cold_start(20, "cold start");
         standby_wake(50);
         cold_start(18, "cold start");
+        temperature_swing(1.0 - 0.038, 18);
+        cold_start(22, "cold start");
+        temperature_swing(1.040, 22);
+        moved_within_reach(1.15, 22, "supply_drift");
+        end_listed_case;
+      end
+      2: begin
+        cold_start(20, "cold start");
+        standby_wake(50);
+        cold_start(18, "cold start");
+        moved_within_reach(1.0 / 1.15, 18, "supply_drift");
+        end_listed_case;
+        supply_beyond_reach(1.0 / 1.22, 18);
         cold_start(22, "cold start");
       end
       3: begin
@@ -1259,6 +1537,8 @@ module ctrl_harness #(
 
     if (SET <= 2)
       $display("%s: lock at most %0d windows after a close", label, lock_windows_most);
+    if (misses != 0)
+      $display("%s: %0d checks missed in cases listed in signoff/pending", label, misses);
     failures += loop.model.assert_failures;
     if (loop.model.assert_failures != 0)
       $display("FAIL %s: %0d model assertions", label, loop.model.assert_failures);
@@ -1302,6 +1582,8 @@ module pll_ctrl_tb;
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
+    $display("listed_misses = %0d", tt.misses + ss_hot.misses + ff_cold.misses + no_band.misses
+                                     + band_tie.misses);
     $finish;
   end
 
