@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract layout-plots logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires pfdcp-boost layout extract layout-plots logic logic-synth test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -118,6 +118,41 @@ pfdcp-wires: netlists venv
 	  $(foreach case,$(WIRE_CASES),$(word 1,$(subst :, ,$(case)))=$(WIRE_DIR)/$(word 1,$(subst :, ,$(case)))/spec/values.csv) \
 	  > $(WIRE_DIR)/summary.txt
 	@cat $(WIRE_DIR)/summary.txt
+
+# ---- boosted detector and pump, outside CI -----------------------------------
+
+# The pfdcp bench with boost held high on the pump and the filter, on the drawn
+# detector and pump, nominal at each corner unless BOOST_SAMPLES asks for more.
+# signoff sim runs only a configuration's own benches, so a copy of CONFIG
+# under build/ names the boosted deck in place of benches/pfdcp.sp. Each run is
+# read from its post log, not from the exit status of signoff sim, and a run
+# whose charge keeps one sign from -200 to +200 ps fails the target.
+BOOST_DIR     := build/pfdcp_boost
+BOOST_CORNERS ?= tt,ss_hot,ff_cold
+BOOST_SAMPLES ?= 0
+
+pfdcp-boost: netlists extract venv
+	@mkdir -p $(BOOST_DIR)
+	sed 's|"benches/pfdcp.sp"|"benches/pfdcp_boost.sp"|' $(CONFIG) > $(BOOST_DIR)/boost.toml
+	@grep -q '"benches/pfdcp_boost.sp"' $(BOOST_DIR)/boost.toml || { echo "no pfdcp bench in $(CONFIG)"; exit 1; }
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(BOOST_DIR)/boost.toml pfdcp --corner $(BOOST_CORNERS) \
+	  --samples $(BOOST_SAMPLES) -j 2 --out $(BOOST_DIR)/run > $(BOOST_DIR)/run.log 2>&1
+	@test -s $(BOOST_DIR)/run/spec/values.csv || { cat $(BOOST_DIR)/run.log; exit 1; }
+	@echo "run, code: static phase (ps), dead-zone gain (%)"
+	@missing=0; \
+	for run in $(BOOST_DIR)/run/spec/pfdcp/*/; do \
+	  name=$$(basename $$run); \
+	  if test "$$(grep -c '^code[0-9]*_\(static_phase_ps\|dz_gain_pct\) = ' $$run/post.log 2>/dev/null)" = 4; then \
+	    for code in 0 31; do \
+	      static=$$(sed -n "s/^code$${code}_static_phase_ps = //p" $$run/post.log); \
+	      gain=$$(sed -n "s/^code$${code}_dz_gain_pct = //p" $$run/post.log); \
+	      echo "$$name, code $$code: $$static, $$gain"; \
+	    done; \
+	  else \
+	    echo "$$name: $$(cat $$run/post.log 2>/dev/null || echo no post.log)"; missing=1; \
+	  fi; \
+	done; \
+	test $$missing = 0
 
 # ---- drawn blocks ----------------------------------------------------------
 

@@ -210,10 +210,12 @@ short runs of single blocks. It found seven faults.
        ss_hot, code 20).
      - Misses a limit
      - A boost array of three times the normal one, with its own cascodes and switches.
-     - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, and boosted
-       tables in every parameter file.
-     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). No boosted case in
-       the detector-and-pump bench
+     - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, boosted
+       tables in every parameter file, and ``make pfdcp-boost`` (outside CI).
+     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). Boosted, the
+       detector and pump have no dead zone (86.4 to 119.6%), but their static phase is 131.5 ps
+       at ss_hot and 0.3·VDD and 189.2 ps to over 200 ps at 0.7·VDD (``make pfdcp-boost``,
+       extracted, nominal, ``signoff/attempts/boost_case.md``). Listed in ``signoff/pending``
    * - 15
      - The divider's count was never judged, so a divider counting 19 or 21 passed every lock row.
      - Misses a limit
@@ -349,9 +351,11 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - Place the reset gates beside the flops or size the reset path for the drawn wires, then
        check the static phase again, because a shorter pulse alone raised the worst sample.
      - The model bench's detector table (``t_reset``) and ``pfdcp.static_phase_ps`` with its samples.
-     - Open. The static phase row holds at 55.9 ps with the longer pulse, and the delay inverters at
-       twice their width read 62.3 ps on the worst samples (``signoff/attempts/static_phase.md``).
-       Listed in ``signoff/pending``
+     - Open. The delay chain takes 223 ps of the pulse at ss_hot. Delay inverters four times and
+       qb pull-ups twice as wide give 387 ps, but raise the nominal static phase at ss_hot from
+       39.6 to 50.3 ps, so they are not adopted (eight attempts in
+       ``signoff/attempts/reset_pulse.md``, scratch copies, extracted). Listed in
+       ``signoff/pending``
 
 6. Runs behind the findings
 ===========================

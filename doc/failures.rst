@@ -546,3 +546,18 @@ Each note gives what failed, its cause and the fix.
 * A merged extraction, timed in wall seconds on the busy machine, looked 1.7 times slower a Newton
   iteration than the sheets. Rerun alone, the sheets took the same time, and the iteration counts
   were equal. Costs are compared by iterations and time points.
+* The drawn detector's reset pulse was 627 ps at ss_hot against 372 ps on the sheet. Most of it
+  is the delay chain, 223 ps drawn against 110 ps on the sheet, whose 0.84/0.42 µm inverters drive
+  their own drops to the channel and the reset NAND's 2 µm gates. Delay inverters four times as
+  wide and qb pull-ups twice as wide give 387 ps, but the shorter pulse raised the nominal static
+  phase at ss_hot and 0.3·VDD from 39.6 to 50.3 ps, so the detector is unchanged
+  (``signoff/attempts/reset_pulse.md``, detector table and pfdcp bench in scratch copies,
+  extracted).
+* Moving the reset NAND's dn input to the dn end of the reset logic, so that ``q_dn`` no longer
+  crosses it, needed two more channel tracks. The longer drops to the lowered nfet row made the
+  pulse 643 ps at ss_hot, 16 ps longer than before.
+* The boosted detector and pump hold fdiv 131.5 ps late at 0.3·VDD and 189.2 ps early at 0.7·VDD
+  at ss_hot, code 0, against 3.7 ps at mid-rail (``make pfdcp-boost``, extracted, nominal). The
+  boost array delivers less than its share of each pulse through its switch at the weak end of
+  the window, as the normal array did before its switches were widened. It is open
+  (``signoff/attempts/boost_case.md``).

@@ -15,6 +15,8 @@ otherwise.
 | 4 | As 2, reset delay inverters at twice their width (a shorter reset pulse) | not run | 62.3 | not run | as attempt 3 |
 | 5 | As 2, up steering switches 9 um wide | not run | 56.1 | not run | as attempt 3 |
 | 6 | As 2, up steering switches 9 um and down steering switches 4.5 um wide, sheet and layout | 42.1 | 55.9 | 38.4 | every corner, extracted |
+| 7 | As 6, up steering switches 13.5 um wide, sheet and layout | not run | 58.4 nominal, against 39.6 nominal for attempt 6 | not run | ss_hot nominal, `signoff sim signoff/pll.toml pfdcp --samples 0` in a scratch copy, extracted |
+| 8 | As 6, reset pulse 387 ps at ss_hot (attempt 8 of `reset_pulse.md`) | not run | 50.3 nominal | not run | as attempt 7 |
 
 Analysis: attempt 1 read too much mismatch, not a design change. The kit scales each device's
 mismatch by its `mult` parameter, and Magic's merged extraction writes only `m`, so a merged
@@ -32,3 +34,18 @@ switch settle. Wider switches (attempts 5 and 6) turn fully on at both ends of t
 wider down switch keeps the charge at 0.7·VDD from overshooting the other way. Extra wire on one
 detector output moves the worst nominal figure by 0.3 to 0.5 ps per fF (4 fF on each line in
 turn, ss_hot, extracted), too little to be a remedy.
+
+The design aims at 40 ps, 20 ps inside the row. Attempts 3 to 8 each try to lower the worst
+sample, and attempts 7 and 8 were run against that aim.
+At ss_hot the worst sample sits about 16 ps above the worst nominal point (code 0 at 0.3·VDD,
+39.6 ps in attempt 6), so the aim needs the nominal error there near 25 ps, about 0.4 fC less
+down charge a cycle. Widening the up switch again (attempt 7) moves that point by only 0.06 fC
+(-1.07 to -1.01 fC, 39.6 to 37.2 ps) but adds 1.1 fC of up charge at 0.7·VDD, where code 0 goes
+from 15.4 ps with fdiv early to 58.4 ps, so the up switch no longer sets the error at 0.3·VDD.
+A shorter reset pulse makes it worse (attempt 8, 39.6 to 50.3 ps at 0.3·VDD), and a longer one
+does not help (attempt 3). What is left at 0.3·VDD was not isolated by a run. The charge that
+the switched nodes share with `out` at each edge and the down switch's injection are the parts
+still to be measured one by one.
+
+Best figure: 55.9 ps worst of 12 samples at ss_hot (attempt 6, in `signoff/pfdcp.toml`), 42.1
+at tt and 38.4 at ff_cold, against the 40 ps aim.
