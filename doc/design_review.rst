@@ -375,3 +375,10 @@ The fault ``lf_boost_gate_swapped`` swaps the gates of the filter's boost pair. 
 admittance runs of the loop bench's deck with the pump code of the good filter, it drops the
 crossover to 1.39 to 1.54 MHz at every corner and the margin to 53.1° at tt and 46.6° at ff_cold,
 so the bandwidth row catches it.
+
+The fault ``pfd_no_reset_delay`` removes the detector's reset delay chain. The drawn detector
+still resets in 236 to 404 ps without it (detector table, extracted), so the dead-zone gain stays
+107.8 to 119.7% at ±10 ps, and at ff_cold 106.4 to 115.7% at ±5 ps and 111.4 to 132.9% at ±2 ps
+(pfdcp bench, nominal, patched scratch copies). The shorter overlap does raise the static phase
+at ss_hot and 0.3·VDD, to 77.6 ps worst of 12 samples against 60 ps, so the static phase row
+catches it, though the fault targets the dead-zone row (``signoff/attempts/pfd_no_reset_delay.md``).

@@ -558,6 +558,8 @@ Each note gives what failed, its cause and the fix.
   pulse 643 ps at ss_hot, 16 ps longer than before.
 * The boosted detector and pump hold fdiv 131.5 ps late at 0.3·VDD and 189.2 ps early at 0.7·VDD
   at ss_hot, code 0, against 3.7 ps at mid-rail (``make pfdcp-boost``, extracted, nominal). The
-  boost array delivers less than its share of each pulse through its switch at the weak end of
-  the window, as the normal array did before its switches were widened. It is open
+  boost gating releases each boost switch through weak devices (0.84 µm NAND pull-ups on the up
+  side, 0.42 µm NOR pull-downs on the down side), so the switch whose gate has further to travel
+  at that end of the window stays on longer. At 2 and 1 µm the error at 0.3·VDD halves to 68.8 ps,
+  but 165.2 ps is left at 0.7·VDD (scratch copy, ss_hot). It is open
   (``signoff/attempts/boost_case.md``).
