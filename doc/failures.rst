@@ -561,5 +561,5 @@ Each note gives what failed, its cause and the fix.
   boost gating releases each boost switch through weak devices (0.84 µm NAND pull-ups on the up
   side, 0.42 µm NOR pull-downs on the down side), so the switch whose gate has further to travel
   at that end of the window stays on longer. At 2 and 1 µm the error at 0.3·VDD halves to 68.8 ps,
-  but 165.2 ps is left at 0.7·VDD (scratch copy, ss_hot). It is open
-  (``signoff/attempts/boost_case.md``).
+  but 165.2 ps is left at 0.7·VDD, and boost switches 1.5 times wider on top read worse (76.9 ps
+  at 0.3·VDD, scratch copies, ss_hot). It is open (``signoff/attempts/boost_case.md``).

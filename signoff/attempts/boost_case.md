@@ -38,17 +38,23 @@ post script reports no static phase and the target fails those two runs. The fig
 extend the line through the -200 and -100 ps rows, and the dead-zone gains and the code 31
 figures of those runs are read from the same tables with the post script's own functions.
 
-One change to the boost array was tried in a scratch copy, on sheet and layout alike, and run as
-the target runs it, at ss_hot alone. The boost gating turns each boost switch on through a strong stack and
-off through weak devices: the NAND that drives the up switch has 0.84 um pull-ups, and the NOR
-that drives the down switch has 0.42 um pull-downs. With these at 2 um and 1 um, as in the gates
-that steer the boost current to the dummy, the static phase at ss_hot is the following.
+Two changes to the boost array were tried in scratch copies, on sheet and layout alike, and run
+as the target runs them, at ss_hot alone. The boost gating turns each boost switch on through a
+strong stack and off through weak devices: the NAND that drives the up switch has 0.84 um
+pull-ups, and the NOR that drives the down switch has 0.42 um pull-downs. Change A sets these at
+2 um and 1 um, as in the gates that steer the boost current to the dummy. Change B is change A
+with the boost switches (and their dummy-side twins) at 27 um (up) and 13.5 um (down) in place of
+18 and 9 um, in proportion to the normal array's 9 and 4.5 um. The static phase at ss_hot is the
+following, with the figure of the pump as drawn in brackets.
 
-| vfrac | Code 0 (ps) | Code 31 (ps) | Dead-zone gain (%) |
-|---|---|---|---|
-| 0.3 | +68.8 (+131.5 before) | +58.2 (+95.1) | 117.0 to 118.3 |
-| 0.5 | -0.4 (-3.7) | +31.5 (+20.4) | 108.8 to 109.8 |
-| 0.7 | -165.2 (-189.2) | -31.7 (-97.7) | 107.0 to 113.9 |
+| vfrac | Change | Code 0 (ps) | Code 31 (ps) | Dead-zone gain (%) |
+|---|---|---|---|---|
+| 0.3 | A | +68.8 (+131.5) | +58.2 (+95.1) | 117.0 to 118.3 |
+| 0.5 | A | -0.4 (-3.7) | +31.5 (+20.4) | 108.8 to 109.8 |
+| 0.7 | A | -165.2 (-189.2) | -31.7 (-97.7) | 107.0 to 113.9 |
+| 0.3 | B | +76.9 | +61.8 | 116.0 to 118.9 |
+| 0.5 | B | -22.8 | +27.1 | 107.9 to 108.4 |
+| 0.7 | B | beyond -200 (about -401) | -92.6 | 103.7 to 107.3 |
 
 Analysis: the boosted chain has no dead zone. Its gain within 10 ps of balance is 86.4 to 119.6%
 of its gain at 200 ps at every corner and vfrac, inside the 50 to 150% of the row. Its static
@@ -57,14 +63,16 @@ late at 0.3·VDD and early at 0.7·VDD, and it grows with the code, so it comes 
 array's switching, not from its currents, which the pump bench matches within 0.55%. A switch
 whose gate is released slowly turns off only when its gate crosses about vctl plus (down) or
 minus (up) a threshold. At 0.3·VDD the down switch's gate has further to fall, so it stays on
-longer than the up switch, and at 0.7·VDD the up switch stays on longer. Stronger release devices in the boost gating take out about
-half of the error at 0.3·VDD and two thirds of it at code 31 and 0.7·VDD, but code 0 at 0.7·VDD
-stays at 165 ps and code 31 at mid-rail grows from 20.4 to 31.5 ps.
-The rest was not isolated by a run. The boost switches are 18 um (up) and 9 um (down) wide for
-three times the normal array's current, two thirds of the width per unit current that the
-normal switches were given when a like pattern was removed from them (attempts 2 to 6 of
-`static_phase.md`), so switches of 27 and 13.5 um are the next step. Every such change alters
-the pump's sheet and layout and needs the full sign-off run of the pump, which was not done.
+longer than the up switch, and at 0.7·VDD the up switch stays on longer.
+
+Stronger release devices (change A) take out about half of the error at 0.3·VDD and two thirds
+of it at code 31 and 0.7·VDD, but code 0 at 0.7·VDD stays at 165 ps and code 31 at mid-rail grows
+from 20.4 to 31.5 ps. Wider boost switches on top (change B) make it worse at both ends, with the
+charge at zero offset at 0.7·VDD growing from 8.2 to 13.0 fC, so unlike the normal array the
+boost array is not short of switch width. The charge that the switches and their gating move at
+each edge grows with their width, which points at that switching charge. The rest was not
+isolated by a run. Every such change alters the pump's sheet and layout and needs the full
+sign-off run of the pump, which was not done.
 
 In the loop the offset lasts only while boost is high. When boost falls the loop has to take up
 the boosted offset, up to about 270 ps. The loop bench runs the extracted detector and pump
@@ -72,4 +80,4 @@ through boost, so its relock figures contain this offset.
 
 Best figure: dead-zone gain 86.4 to 119.6% (met). Static phase 3.7 to 34.5 ps at 0.5·VDD, but
 189.2 ps at ss_hot and beyond 200 ps at tt and ff_cold at 0.7·VDD and code 0 (not met); 165.2 ps
-at ss_hot with the stronger release devices of the scratch copy.
+at ss_hot with the stronger release devices of change A.
