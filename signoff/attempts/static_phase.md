@@ -36,9 +36,9 @@ detector output moves the worst nominal figure by 0.3 to 0.5 ps per fF (4 fF on 
 turn, ss_hot, extracted), too little to be a remedy.
 
 The design aims at 40 ps, 20 ps inside the row. Attempts 3 to 8 each try to lower the worst
-sample, and attempts 7 and 8 were run against that aim.
-At ss_hot the worst sample sits about 16 ps above the worst nominal point (code 0 at 0.3·VDD,
-39.6 ps in attempt 6), so the aim needs the nominal error there near 25 ps, about 0.4 fC less
+sample, and attempts 7 and 8 were run against that aim. At ss_hot the worst sample (sample 9,
+code 0 at 0.3·VDD, 55.9 ps again in a scratch run of that vfrac) sits 16 ps above the nominal
+run at the same point (39.6 ps), so the aim needs the nominal error there near 25 ps, about 0.4 fC less
 down charge a cycle. Widening the up switch again (attempt 7) moves that point by only 0.06 fC
 (-1.07 to -1.01 fC, 39.6 to 37.2 ps) but adds 1.1 fC of up charge at 0.7·VDD, where code 0 goes
 from 15.4 ps with fdiv early to 58.4 ps, so the up switch no longer sets the error at 0.3·VDD.
