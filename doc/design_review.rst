@@ -218,10 +218,12 @@ short runs of single blocks. It found seven faults.
        ss_hot, code 20).
      - Misses a limit
      - A boost array of three times the normal one, with its own cascodes and switches.
-     - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, and boosted
-       tables in every parameter file.
-     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). No boosted case in
-       the detector-and-pump bench
+     - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, boosted
+       tables in every parameter file, and ``make pfdcp-boost`` (outside CI).
+     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). Boosted, the
+       detector and pump have no dead zone (86.4 to 119.6%), but their static phase is 131.5 ps
+       at ss_hot and 0.3·VDD and 189.2 ps to over 200 ps at 0.7·VDD (``make pfdcp-boost``,
+       extracted, nominal, ``signoff/attempts/boost_case.md``). Listed in ``signoff/pending``
    * - 15
      - The divider's count was never judged, so a divider counting 19 or 21 passed every lock row.
      - Misses a limit
@@ -358,9 +360,11 @@ the logic's pin, just after a reference edge, three reference cycles before the 
      - Place the reset gates beside the flops or size the reset path for the drawn wires, then
        check the static phase again, because a shorter pulse alone raised the worst sample.
      - The model bench's detector table (``t_reset``) and ``pfdcp.static_phase_ps`` with its samples.
-     - Open. The static phase row holds at 55.9 ps with the longer pulse, and the delay inverters at
-       twice their width read 62.3 ps on the worst samples (``signoff/attempts/static_phase.md``).
-       Listed in ``signoff/pending``
+     - Open. The delay chain takes 223 ps of the pulse at ss_hot. Delay inverters four times and
+       qb pull-ups twice as wide give 387 ps, but raise the nominal static phase at ss_hot from
+       39.6 to 50.3 ps, so they are not adopted (eight attempts in
+       ``signoff/attempts/reset_pulse.md``, scratch copies, extracted). Listed in
+       ``signoff/pending``
 
 6. Runs behind the findings
 ===========================
@@ -392,3 +396,10 @@ the margin fell from 66.6 to 67.0° to 34.3 to 34.9° and the boosted margin fro
 on the extracted detector and pump and the other blocks' schematics). Of the model's rows only
 the two margin rows changed their verdict. The fault is aimed at ``phase_margin_typical`` in
 ``signoff/pll.toml``, the same 55° bound at tt alone, so that it costs one model bench run.
+
+The fault ``pfd_no_reset_delay`` removes the detector's reset delay chain. The drawn detector
+still resets in 236 to 404 ps without it (detector table, extracted), so the dead-zone gain stays
+107.8 to 119.7% at ±10 ps, and at ff_cold 106.4 to 115.7% at ±5 ps and 111.4 to 132.9% at ±2 ps
+(pfdcp bench, nominal, patched scratch copies). The shorter overlap does raise the static phase
+at ss_hot and 0.3·VDD, to 77.6 ps worst of 12 samples against 60 ps, so the static phase row
+catches it, though the fault targets the dead-zone row (``signoff/attempts/pfd_no_reset_delay.md``).
