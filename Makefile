@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract layout-plots logic logic-synth test check clean
+.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires layout extract layout-plots logic logic-synth flow test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -166,6 +166,10 @@ logic:
 # synthesis check of the RTL, no latches allowed
 logic-synth:
 	TMPDIR=/tmp yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; select -assert-none t:$$_DLATCH*'
+
+# stock OpenROAD flow into build/flow, then its routing and slack figures
+flow:
+	sh flow/run.sh
 
 # ---- tests and sign-off ---------------------------------------------------
 

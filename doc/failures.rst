@@ -546,3 +546,16 @@ Each note gives what failed, its cause and the fix.
 * A merged extraction, timed in wall seconds on the busy machine, looked 1.7 times slower a Newton
   iteration than the sheets. Rerun alone, the sheets took the same time, and the iteration counts
   were equal. Costs are compared by iterations and time points.
+
+14. Stock flow
+==============
+
+* The first run of ``flow/run.sh`` stalled in the floorplan's timing repair at -10.4 ns of setup
+  slack at the slow corner. The platform maps every adder to a ripple chain of full-adder cells,
+  and the window arithmetic behind the count synchroniser ran through three such chains in half a
+  reference period (-12.85 ns on the synthesized netlist). The configuration leaves the adders to
+  abc, which gives -3.66 ns on the synthesized netlist.
+* The routed block still misses setup at the slow corner by 2.40 ns (flow bench). The count that
+  ``fdiv_counter`` samples on the falling reference edge is decoded from Gray and used by the window
+  arithmetic of ``pll_ctrl`` in rising-edge registers, so the path has half a period. The flow's
+  repair cannot recover it, and the fix belongs in the RTL (``signoff/attempts/flow_setup_slow.md``).
