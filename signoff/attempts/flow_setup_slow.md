@@ -9,6 +9,7 @@ says otherwise.
 |---|---|---|---|---|---|---|---|
 | 0 | Platform adders (ripple chains of full-adder cells) | -12.85 | -10.4 (stalled) | not run | not run | not run | `make flow`, stopped during the floorplan's repair |
 | 1 | Adders left to abc (`ADDER_MAP_FILE` empty) | -3.66 | -2.38 | -3.19 | -2.65 | -2.3953 | `signoff sim signoff/pll.toml flow` |
+| 2 | As 1, on a scratch copy of the RTL in which `pll_ctrl` registers the decoded count on the rising ref edge | not run | 1.71 | 1.36 | 1.35 | 1.3716 | `make flow` steps with `VERILOG_FILES` on the copy, outside the repository |
 
 The synthesized netlist was timed in OpenSTA with ideal clocks and no wires. The other figures are
 the flow's metrics files of each step (`finish__timing__setup__ws` for the routed block, which
@@ -25,5 +26,13 @@ repairs after the tree and after global route gained about 0.8 ns on the placed 
 
 The flow cannot make up 2.4 ns on this path. The path is real: during the band search fdiv runs
 freely, the count changes at almost every falling edge, and the sequencer captures it at the end of
-each window. The change belongs in the RTL, which this flow does not edit, for example a register
-of the decoded count on the rising edge, so that the arithmetic gets a whole period.
+each window. The change belongs in the RTL, which this flow does not edit.
+
+Attempt 2 tried one such change for timing alone. A rising-edge register between `fdiv_counter`
+and `fdiv_count` leaves the falling-to-rising half period only the Gray decode and gives the
+arithmetic a whole period. The routed block then met all five rows: no routing violation, and
+setup and hold slacks of 1.3716 and 0.2698 ns at the slow corner and 1.7965 and 0.0851 ns at the
+fast corner, with 186 resizer buffers in place of 598 and a flow time of 1040 s in place of 1730 s
+(two cores, busy machine). Every count is read one reference cycle later than now, which shifts the
+start and end of each window alike. The logic bench was not run on the copy, so whether the
+sequencer's timing of the close and the lock windows still holds is not shown.
