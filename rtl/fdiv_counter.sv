@@ -32,17 +32,20 @@ module fdiv_counter #(
 
   // Sampled on the falling ref edge. In lock every fdiv edge sits on a rising
   // ref edge, so sampling half a period away keeps each window's count exact.
+  // The second stage takes the rising edge, which leaves the first stage half
+  // a period to settle and gives the Gray decode and the window arithmetic a
+  // whole period, with the count reaching the rising-edge registers in the
+  // same cycle as from two falling-edge stages.
   logic [WIDTH-1:0] sync_first;
   logic [WIDTH-1:0] sync_second;
 
   always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      sync_first  <= '0;
-      sync_second <= '0;
-    end else begin
-      sync_first  <= gray;
-      sync_second <= sync_first;
-    end
+    if (!ref_rst_n) sync_first <= '0;
+    else            sync_first <= gray;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) sync_second <= '0;
+    else            sync_second <= sync_first;
 
   // ---- gray to binary -------------------------------------------------------
 
