@@ -278,6 +278,14 @@ Each note gives what failed, its cause and the fix.
   600 ns (loop bench, ``signoff sim``). The full run on the same sheets read −54.4 and −57.1 dBc
   with every error settled (sign-off run of ``.ci/run``). The run keeps the 1 µs relock limit from
   standby exit and the judged cycles.
+* With ``pll_ctrl`` in the wake run through ``d_cosim``, ngspice cut ``trtol`` from 7 to 1 for
+  the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which it does for any XSPICE
+  device. The deck sets ``xtrtol`` to 7, and the probe then took 21,133 Newton iterations against
+  21,230 with the PWL sources (tt, schematic with the extracted detector and pump).
+* ``d_cosim`` holds every output low through the operating point (scratch deck), where
+  ``rst_div``, ``preset[1]`` and ``en_bias`` must be high. A ``dac_bridge`` with ``out_low`` above
+  ``out_high`` inverts, but steps its output with no ramp (scratch deck). The bench wrapper sends these three active low,
+  and a ``d_inverter`` ahead of each bridge restores them, high from the operating point on.
 
 7. Wake bench
 =============

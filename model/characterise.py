@@ -1320,19 +1320,74 @@ def loop_ring(setup, runner, n, side):
     return blocks, band
 
 
-def lock_values(band, code, n, release, stop, probe, step="20p"):
+# ---- pll_ctrl in d_cosim ------------------------------------------------------
+
+CTRL_SOURCES = ["rtl/fdiv_counter.sv", "rtl/pll_ctrl.sv", "benches/lock_ctrl.sv"]
+CTRL_TOP = "lock_ctrl"
+
+# d_cosim delay from the sensed ref edge to the bridges. The ref node crosses
+# mid-rail about 0.1 ns after its source edge, so the bridges start their ramp
+# LOGIC_DELAY after the source edge, as the nominal sequence assumes.
+CTRL_DELAY = 0.19e-9
+
+# A control arrives within this of the ref edge that sets it.
+CONTROL_LATE = 1e-9
+
+STANDBY_LINE = re.compile(r"(?m)^lock_ctrl: standby with band (\d+) icp (\d+) p (\d+) s (\d+),")
+COSIM_FAULT = re.compile(r"(?im)^.*(d_cosim failed|cannot open|mismatched xspice/co-simulator|can not be reused"
+                         r"|icarus shim failed|impossible delay|event is in the past|time reversal"
+                         r"|error: lock_ctrl).*$")
+
+
+def ctrl_binary(folder):
+    """Icarus image of pll_ctrl in its bench wrapper, built in the run folder."""
+    binary = os.path.join(folder, f"{CTRL_TOP}.vvp")
+    sources = [os.path.join(ROOT, source) for source in CTRL_SOURCES]
+    missing = [source for source in sources if not os.path.isfile(source)]
+    if missing:
+        raise RunError(f"controller: no {', '.join(missing)}")
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-s", CTRL_TOP, "-o", binary, *sources],
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"controller: iverilog cannot run: {error}") from None
+    if done.returncode != 0 or not os.path.isfile(binary):
+        raise RunError(f"controller: iverilog failed\n{done.stdout}{done.stderr}")
+    return binary
+
+
+def ctrl_card(binary, band, code, n):
+    """The d_cosim .model card of the controller, the run's settings as plusargs."""
     p, s = DIVIDES[n]
-    falling = WAKE_EDGE + T_REF / 2 + math.floor((release - WAKE_EDGE - T_REF / 2) / T_REF + 1) * T_REF
-    pfd_on = falling + LOGIC_DELAY
-    values = {"wake": WAKE_EDGE, "delay": LOGIC_DELAY, "release": release,
-              "pfd_on": pfd_on if not probe else stop + 1e-9,
-              "boost_on": 1, "boost_off": pfd_on + logic_default("BOOST_DEFAULT") * T_REF,
-              "stop": stop, "step": step, "probe": 1 if probe else 0}
-    values.update(code_values("b", band, 5))
-    values.update(code_values("i", code, 5))
-    values.update(code_values("p", p, 4))
-    values.update(code_values("s", s, 2))
-    return values
+    arguments = [binary, f"+band={band}", f"+icp={code}", f"+p={p}", f"+s={s}"]
+    if any('"' in argument or " " in argument for argument in arguments):
+        raise RunError(f"controller: argument {arguments!r} cannot go in a model card")
+    listed = " ".join(f'"{argument}"' for argument in arguments)
+    return f'.model ctrl d_cosim simulation="ivlng" delay={CTRL_DELAY:.4g}\n+ sim_args=[{listed}]\n'
+
+
+def check_cosim(output, band, code, n):
+    """The controller started in d_cosim and held the run's calibration."""
+    fault = COSIM_FAULT.search(output)
+    if fault:
+        raise RunError(f"controller: {fault.group(0).strip()}")
+    found = STANDBY_LINE.findall(output)
+    if len(found) != 1:
+        raise RunError(f"controller: {len(found)} standby lines from lock_ctrl, so d_cosim did not run it once")
+    p, s = DIVIDES[n]
+    held = tuple(int(value) for value in found[0])
+    if held != (band, code, p, s):
+        raise RunError(f"controller: standby with band, icp, p, s {held}, the run asks for {(band, code, p, s)}")
+
+
+def lock_values(n, stop, probe, ref_step=None, step="20p"):
+    """Deck values of the wake run. ref_step moves the ref edges from k = W + 1
+    on; None leaves them out, as in the probe."""
+    moved_at = stop + 1e-9 if ref_step is None else WAKE_EDGE + (WAKE_CYCLES + 1) * T_REF + ref_step
+    pfd_due = WAKE_EDGE + (WAKE_CYCLES + 0.5) * T_REF + LOGIC_DELAY
+    return {"wake": WAKE_EDGE, "moved_edge": WAKE_CYCLES + 1, "moved_at": moved_at, "pfd_due": pfd_due,
+            "boost_due": pfd_due + logic_default("BOOST_DEFAULT") * T_REF,
+            "stop": stop, "step": step, "probe": 1 if probe else 0}
 
 
 def controls(output):
@@ -1341,38 +1396,60 @@ def controls(output):
             "t_en_pfd": en_pfd, "t_boost_on": boost_on, "t_boost_off": boost_off}
 
 
-def choose_release(ck_edges, ref_edges, first_fdiv, release_crossing, release, sign):
-    """Release time that gives the smallest start error of the given sign that
-    is still START_ERROR or more, and that error.
+def lock_state(output):
+    (level,), = rows(output, "lock_state", 1, 1)
+    return level
 
-    The divider counts from the first ck edge after rst_div falls, so a
-    release midway between two ck edges starts the count at the later one. The
-    probe's own release fixes the count offset and the latency, and the ring
-    runs the same way whatever the release, so each candidate moves the first
-    fdiv edge by whole ck periods. Candidates span a tenth more than a
-    reference cycle, so that a slow ring still sweeps the whole cycle.
-    """
-    ck_edges = measure._time_axis(ck_edges, "ck edges")
+
+def expected_controls(ref_edges, boost_cycles):
+    """The ref edge that each control follows: en_vco rises on k = 0, the
+    release group on k = W, en_pfd on the falling edge after it, and boost
+    falls on the falling edge boost_cycles later."""
     ref_edges = measure._time_axis(ref_edges, "ref edges")
-    start = int(np.searchsorted(ck_edges, release_crossing))
-    counted = int(np.searchsorted(ck_edges, first_fdiv)) - 1
-    if start >= ck_edges.size or counted < start:
-        raise measure.MeasureError("release: no ck edge between release and the first fdiv edge")
-    offset, latency = counted - start, first_fdiv - ck_edges[counted]
-    driver = release_crossing - release
-    best = None
-    for index in range(start + 1, ck_edges.size - offset):
-        crossing = (ck_edges[index - 1] + ck_edges[index]) / 2
-        candidate = crossing - driver
-        if candidate < release or candidate >= release + 1.1 * T_REF:
+    falling = WAKE_CYCLES + boost_cycles
+    if ref_edges.size <= WAKE_CYCLES:
+        raise measure.MeasureError(f"controls: {ref_edges.size} ref edges, the release needs {WAKE_CYCLES + 1}")
+    release = ref_edges[WAKE_CYCLES]
+    expected = {"t_en_vco": ref_edges[0], "t_release": release, "t_preset": release, "t_en_cp": release,
+                "t_boost_on": release, "t_en_pfd": release + T_REF / 2}
+    if falling < ref_edges.size:
+        expected["t_boost_off"] = ref_edges[falling] + T_REF / 2
+    return expected
+
+
+def check_controls(times, ref_edges, boost_cycles):
+    """Each control within CONTROL_LATE after its ref edge; a control whose
+    edge is not in the run must not have come."""
+    expected = expected_controls(ref_edges, boost_cycles)
+    for name, measured in times.items():
+        if name not in ("t_en_vco", "t_release", "t_preset", "t_en_cp", "t_en_pfd", "t_boost_on", "t_boost_off"):
             continue
-        edge = ck_edges[index + offset] + latency
-        error = edge - ref_edges[np.argmin(np.abs(ref_edges - edge))]
-        if sign * error >= START_ERROR and (best is None or abs(error) < abs(best[1])):
-            best = (candidate, error)
-    if best is None:
-        raise measure.MeasureError("release: no release in one reference cycle gives the start error")
-    return best
+        if name not in expected:
+            if measured >= 0:
+                raise measure.MeasureError(f"controls: {name} at {measured * 1e9:.3f} ns, before its ref edge")
+            continue
+        edge = expected[name]
+        if not edge < measured <= edge + CONTROL_LATE:
+            where = "never" if measured < 0 else f"at {measured * 1e9:.3f} ns"
+            raise measure.MeasureError(f"controls: {name} {where}, its ref edge is at {edge * 1e9:.3f} ns")
+
+
+def choose_ref_step(first_fdiv, compared_edge, sign):
+    """Step of the ref edges from k = W + 1 on that puts the first compared ref
+    edge START_ERROR from the first fdiv edge, fdiv late for sign +1.
+
+    The step must leave the edge after the release edge's falling edge and
+    within the cycle after it, so that the detector pairs the same edges.
+    """
+    for name, value in (("first fdiv edge", first_fdiv), ("compared edge", compared_edge)):
+        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise measure.MeasureError(f"ref step: {name} {value!r} is not a time")
+    if sign not in (1, -1):
+        raise measure.MeasureError(f"ref step: sign {sign!r} is neither +1 nor -1")
+    step = float(first_fdiv - sign * START_ERROR - compared_edge)
+    if not -T_REF / 2 + 1e-9 < step < T_REF / 2:
+        raise measure.MeasureError(f"ref step: {step * 1e9:.3f} ns would pair other edges")
+    return step
 
 
 def run_counts(output):
@@ -1439,41 +1516,51 @@ def analyse(setup, path, n, standby_exit=STANDBY_EXIT):
 
 
 def lock(setup, band, code, n, sign):
-    """Probe the release, then run the wake to lock on transistors. The line
-    that states the release is returned for the log."""
+    """Probe where the ring puts the first fdiv edge, then run the wake to lock
+    on transistors with the ref step that gives the planned start error. The
+    line that states the step is returned for the log."""
     stop = lock_stop()
-    release = WAKE_EDGE + WAKE_CYCLES * T_REF + LOGIC_DELAY
-    probe_stop = release + 2.1 * T_REF + 5e-9
-    output = run(setup, "lock", lock_values(band, code, n, release, probe_stop, True), tag="probe")
+    boost_cycles = logic_default("BOOST_DEFAULT")
+    card = os.path.join(setup.folder, "ctrl.spice")
+    with open(card, "w") as handle:
+        handle.write(ctrl_card(ctrl_binary(setup.folder), band, code, n))
+    half = setup.vdd / 2
+
+    probe_stop = WAKE_EDGE + (WAKE_CYCLES + 2.1) * T_REF + 5.3e-9
+    output = run(setup, "lock", lock_values(n, probe_stop, True), tag="probe", inputs=(card,))
+    check_cosim(output, band, code, n)
     times = controls(output)
     table = measure.read_wrdata(deck_file(setup, "probe", "probe.txt"))
     time_axis = measure.column(table, "time")
-    half = setup.vdd / 2
+    ref = measure.edge_times(time_axis, measure.column(table, "v(ref)"), half)
+    check_controls(times, ref, boost_cycles)
     fdiv = measure.edge_times(time_axis, measure.column(table, "v(fdiv)"), half)
     fdiv = fdiv[fdiv > times["t_release"]]
     if fdiv.size < 1:
         raise RunError("probe: no fdiv edge after the release")
-    chosen, predicted = choose_release(
-        measure.edge_times(time_axis, measure.column(table, "v(xcore.ck)"), half),
-        measure.edge_times(time_axis, measure.column(table, "v(ref)"), half),
-        fdiv[0], times["t_release"], release, sign)
-    message = (f"release {(chosen - release) * 1e9:.3f} ns after edge {WAKE_CYCLES}, predicted start error "
-               f"{predicted * 1e12:.0f} ps")
+    ref_step = choose_ref_step(float(fdiv[0]), float(ref[0] + (WAKE_CYCLES + 1) * T_REF), sign)
+    message = (f"ref edges from k = {WAKE_CYCLES + 1} moved by {ref_step * 1e9:+.3f} ns, planned start error "
+               f"{sign * START_ERROR * 1e12:+.0f} ps")
 
-    output = run(setup, "lock", lock_values(band, code, n, chosen, stop, False), tag="lock")
+    output = run(setup, "lock", lock_values(n, stop, False, ref_step), tag="lock", inputs=(card,))
+    check_cosim(output, band, code, n)
     times = controls(output)
     points, iterations = run_counts(output)
     results, paired, error, vctl0 = analyse(setup, deck_file(setup, "lock", "lock.txt"), n)
     table = measure.read_wrdata(deck_file(setup, "lock", "lock.txt"))
     ref = measure.edge_times(measure.column(table, "time"), measure.column(table, "v(ref)"), half)
+    check_controls(times, ref, boost_cycles)
     fdiv = measure.edge_times(measure.column(table, "time"), measure.column(table, "v(fdiv)"), half)
     fdiv = fdiv[fdiv > times["t_release"]]
     if fdiv.size < 1:
         raise RunError("lock: no fdiv edge after the release")
+    log("controls from pll_ctrl (ns): " + " ".join(f"{name[2:]} {value * 1e9:.3f}" for name, value in times.items()))
+    results["rtl_lock"] = 1 if lock_state(output) > half else 0
     times["t_first_fdiv"] = float(fdiv[0])
     times["t_ref0"] = float(ref[0])
     times["t_wake"] = float(ref[0])
     times["t_stop"] = stop
+    times["ref_step"] = ref_step
     return results, paired, error, vctl0, times, {"lock_points": points, "lock_iterations": iterations}, message
 
 
@@ -1565,11 +1652,13 @@ def loop_entry(setup, runner):
     plusargs = sequence_plusargs(band, code, n, {key: value for key, value in times.items()
                                                  if key not in ("t_preset", "t_first_fdiv")})
     plusargs["vctl0"] = f"{vctl0:.6f}"
+    plusargs["ref_step_edge"] = WAKE_CYCLES + 1
     figures, model_errors = align_model(setup.folder, params, plusargs, times["t_first_fdiv"])
     model_times, model_values = model_errors[:, 0] * 1e-9, model_errors[:, 1] * 1e-12
     results["agree_pct"] = agreement(paired, error, model_times, model_values)
     results["model_relock_ns"] = relock_or_never(model_times, model_values, STANDBY_EXIT)
     results["model_assert_failures"] = figures["assert_failures"]
+    log(f"lock from pll_ctrl at the end of the wake run: {results['rtl_lock']}")
     log(f"relock from standby exit at {STANDBY_EXIT * 1e9:.0f} ns: {results['relock_ns']:.0f} ns on transistors, "
         f"{results['model_relock_ns']:.0f} ns in the model from the same start; spur read where the error "
         f"drifts {results['drift_ps']:+.2f} ps a cycle")

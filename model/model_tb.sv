@@ -33,7 +33,8 @@ module model_tb;
 
   // ---- settings ------------------------------------------------------------
 
-  integer hold_cycles;
+  integer hold_cycles, step_edge;
+  real    ref_step;
   real    t_en_vco, t_release, t_en_cp, t_en_pfd, t_boost_on, t_boost_off;
   real    t_ref0, t_stop, t_wake, t_stby, t_lock_seen;
   real    value;                            // last plusarg read
@@ -102,6 +103,19 @@ module model_tb;
 
     if (t_stby < 0.0) $fatal(1, "model_tb: +t_stby= must not be negative");
 
+    // a ref step takes its size and its first edge, or neither
+    if (given("ref_step_edge")) begin
+      step_edge = code("ref_step_edge", 100000);
+      ref_step  = need("ref_step");
+      if (step_edge < 1 || ref_step * 1000.0 <= -REF_PERIOD / 2.0 || ref_step * 1000.0 >= REF_PERIOD / 2.0)
+        $fatal(1, "model_tb: +ref_step=%0g ns from edge %0d moves an edge past its neighbour", ref_step, step_edge);
+    end else if (given("ref_step")) begin
+      $fatal(1, "model_tb: +ref_step= needs +ref_step_edge=");
+    end else begin
+      step_edge = 0;
+      ref_step  = 0.0;
+    end
+
     // ---- wake sequence, reference and end of run ---------------------------
 
     fork
@@ -120,13 +134,18 @@ module model_tb;
           #(t_lock_seen * 1000.0); dut.lock_seen = 1'b1;
         end
       end
-      begin
-        #(t_ref0 * 1000.0);
+      begin : reference
+        integer cycle;
+        real    rise;
+        cycle = 0;
         forever begin
+          rise = t_ref0 * 1000.0 + cycle * REF_PERIOD;
+          if (step_edge > 0 && cycle >= step_edge) rise = rise + ref_step * 1000.0;
+          #(rise - $realtime);
           ref_clk = 1'b1;
           #(REF_PERIOD / 2.0);
           ref_clk = 1'b0;
-          #(REF_PERIOD / 2.0);
+          cycle = cycle + 1;
         end
       end
       begin

@@ -4,6 +4,8 @@
 
 import math
 import os
+import shutil
+import subprocess
 import sys
 import threading
 import time
@@ -551,27 +553,142 @@ def test_delivery_delay_unsettled():
 
 # ---- lock run -------------------------------------------------------------------
 
-def test_choose_release_places_error():
-    ck = 10.4e-9 + np.arange(120) * 1.07e-9
-    ref = 10e-9 + np.arange(8) * 20e-9
-    release = 50.3e-9
-    # probe: release crossing at 50.45 ns, count from the next ck edge, first
-    # fdiv 20 edges later plus 0.45 ns
-    crossing = release + 0.15e-9
-    first = ck[np.searchsorted(ck, crossing) + 19] + 0.45e-9
-    for sign in (1, -1):
-        chosen, error = characterise.choose_release(ck, ref, first, crossing, release, sign)
-        assert release <= chosen < release + 22e-9
-        assert characterise.START_ERROR <= sign * error < characterise.START_ERROR + 1.07e-9
-        edge = ck[np.searchsorted(ck, chosen + 0.15e-9) + 19] + 0.45e-9
-        assert error == pytest.approx(edge - ref[np.argmin(np.abs(ref - edge))], abs=1e-15)
+def test_choose_ref_step_places_error():
+    # first fdiv edge 2.26 ns after where edge 3 would be
+    for sign, step in ((1, 1.06e-9), (-1, 3.46e-9)):
+        chosen = characterise.choose_ref_step(72.3e-9, 70.04e-9, sign)
+        assert chosen == pytest.approx(step, abs=1e-15)
+        assert 72.3e-9 - (70.04e-9 + chosen) == pytest.approx(sign * characterise.START_ERROR, abs=1e-15)
+    # fdiv early: the step goes negative
+    assert characterise.choose_ref_step(66.0e-9, 70.04e-9, 1) == pytest.approx(-5.24e-9, abs=1e-15)
 
 
-def test_choose_release_short_probe():
-    ck = 10.4e-9 + np.arange(30) * 1e-9
-    ref = 10e-9 + np.arange(3) * 20e-9
+def test_choose_ref_step_refused():
+    # the moved edge would land before the release's falling edge or a cycle late
     with pytest.raises(measure.MeasureError):
-        characterise.choose_release(ck, ref, 80e-9, 50.45e-9, 50.3e-9, 1)
+        characterise.choose_ref_step(62.0e-9, 70.04e-9, 1)
+    with pytest.raises(measure.MeasureError):
+        characterise.choose_ref_step(80.5e-9, 70.04e-9, -1)
+    for first, edge, sign in ((np.nan, 70e-9, 1), (72e-9, None, 1), ("72n", 70e-9, 1), (72e-9, 70e-9, 0)):
+        with pytest.raises(measure.MeasureError):
+            characterise.choose_ref_step(first, edge, sign)
+
+
+def ref_edges_moved(step, count=60):
+    edges = 10.04e-9 + np.arange(count) * characterise.T_REF
+    edges[characterise.WAKE_CYCLES + 1:] += step
+    return edges
+
+
+def controls_after(edges, late=0.4e-9, boost_cycles=36):
+    return {"t_en_vco": edges[0] + late, "t_release": edges[2] + late, "t_preset": edges[2] + late,
+            "t_en_cp": edges[2] + late, "t_en_pfd": edges[2] + 10e-9 + late, "t_boost_on": edges[2] + late,
+            "t_boost_off": edges[2 + boost_cycles] + 10e-9 + late}
+
+
+def test_expected_controls_known():
+    edges = ref_edges_moved(1.5e-9)
+    expected = characterise.expected_controls(edges, 36)
+    assert expected["t_en_vco"] == pytest.approx(10.04e-9)
+    assert expected["t_release"] == pytest.approx(50.04e-9)
+    assert expected["t_en_pfd"] == pytest.approx(60.04e-9)
+    # boost falls half a cycle after edge 38, which the step has moved
+    assert expected["t_boost_off"] == pytest.approx(10.04e-9 + 38.5 * 20e-9 + 1.5e-9)
+    assert "t_boost_off" not in characterise.expected_controls(edges[:3], 36)
+
+
+def test_check_controls_passes_and_fails():
+    edges = ref_edges_moved(-2e-9)
+    times = controls_after(edges)
+    characterise.check_controls(times, edges, 36)
+
+    # a control on the wrong edge, too late, missing, or in a probe without its edge
+    wrong = [dict(times, t_en_vco=edges[1] + 0.4e-9), dict(times, t_release=edges[2] + 1.2e-9),
+             dict(times, t_en_pfd=edges[2] + 0.4e-9), dict(times, t_boost_off=-1.0),
+             dict(times, t_en_cp=edges[2] - 0.1e-9)]
+    for case in wrong:
+        with pytest.raises(measure.MeasureError):
+            characterise.check_controls(case, edges, 36)
+    with pytest.raises(measure.MeasureError):
+        characterise.check_controls(times, edges[:3], 36)
+    characterise.check_controls(dict(times, t_boost_off=-1.0), edges[:3], 36)
+    with pytest.raises(measure.MeasureError):
+        characterise.check_controls(times, edges[:2], 36)
+
+
+STANDBY = "lock_ctrl: standby with band 25 icp 13 p 5 s 2, pre-roll ends at 3.100 ns\n"
+
+
+def test_check_cosim():
+    characterise.check_cosim("Circuit: lock\n" + STANDBY, 25, 13, 22)
+    refused = [("", 25, 13, 22), (STANDBY * 2, 25, 13, 22), (STANDBY, 24, 13, 22), (STANDBY, 25, 12, 22),
+               (STANDBY, 25, 13, 20),
+               (STANDBY + "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n",
+                25, 13, 22),
+               ("Cannot open shared library ivlng.so\n" + STANDBY, 25, 13, 22),
+               (STANDBY + "error: lock_ctrl: no park within 64 bench cycles\n", 25, 13, 22)]
+    for output, band, code, n in refused:
+        with pytest.raises(RunError):
+            characterise.check_cosim(output, band, code, n)
+
+
+def test_ctrl_card():
+    card = characterise.ctrl_card("/run/lock_ctrl.vvp", 25, 13, 18)
+    assert card.startswith('.model ctrl d_cosim simulation="ivlng" delay=1.9e-10')
+    assert 'sim_args=["/run/lock_ctrl.vvp" "+band=25" "+icp=13" "+p=4" "+s=2"]' in card
+    with pytest.raises(RunError):
+        characterise.ctrl_card("/run dir/lock_ctrl.vvp", 25, 13, 18)
+
+
+def test_lock_values_ref_step():
+    probe = characterise.lock_values(22, 97.3e-9, True)
+    assert probe["moved_at"] > probe["stop"] and probe["probe"] == 1 and probe["moved_edge"] == 3
+    run = characterise.lock_values(22, 1.22e-6, False, -1.5e-9)
+    assert run["moved_at"] == pytest.approx(10e-9 + 3 * 20e-9 - 1.5e-9)
+    assert run["pfd_due"] == pytest.approx(60.3e-9)
+    assert run["boost_due"] == pytest.approx(60.3e-9 + 36 * 20e-9)
+
+
+def test_lock_state():
+    assert characterise.lock_state("lock_state 0\n") == 0
+    assert characterise.lock_state("lock_state 1.8\n") == pytest.approx(1.8)
+    for output in ("", "lock_state high\n", "lock_state 0\nlock_state 0\n"):
+        with pytest.raises(RunError):
+            characterise.lock_state(output)
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_ctrl_in_d_cosim(tmp_path):
+    # the wrapper in ngspice on an ideal reference: standby held, then the
+    # wake edges on k = 0, k = 2 and the falling edge after it
+    binary = characterise.ctrl_binary(str(tmp_path))
+    (tmp_path / "ctrl.spice").write_text(characterise.ctrl_card(binary, 25, 13, 22))
+    shutil.copyfile(os.path.join(CASES, "ctrl_cosim.sp"), tmp_path / "ctrl_cosim.sp")
+    done = subprocess.run(["ngspice", "-b", "ctrl_cosim.sp"], cwd=tmp_path, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0
+    characterise.check_cosim(output, 25, 13, 22)
+    (en_vco, rst_div, en_pfd), = characterise.rows(output, "controls", 1, 3)
+    edges = 10.04e-9 + np.arange(5) * characterise.T_REF
+    characterise.check_controls({"t_en_vco": en_vco, "t_release": rst_div, "t_en_pfd": en_pfd}, edges, 36)
+    # band 25, p = 5 and s = 2 from the plusargs; rst_div and en_bias high from the operating point
+    (levels,) = characterise.rows(output, "levels", 1, 7)
+    assert list(levels) == pytest.approx([0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+
+
+def test_ctrl_refuses_garbled_plusargs(tmp_path):
+    binary = characterise.ctrl_binary(str(tmp_path))
+    for arguments in (["+band=2x", "+icp=13", "+p=5", "+s=2"], ["+band=25", "+p=5", "+s=2"],
+                      ["+band=32", "+icp=13", "+p=5", "+s=2"]):
+        done = subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
+        assert "error: lock_ctrl" in done.stdout
+        assert "standby with" not in done.stdout
+    # a divide that pll_ctrl refuses leaves it without a calibration
+    done = subprocess.run(["vvp", "-n", binary, "+band=25", "+icp=13", "+p=3", "+s=2"],
+                          capture_output=True, text=True)
+    assert "error: lock_ctrl" in done.stdout
 
 
 def test_locked_ratio():
@@ -1047,8 +1164,8 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
     def lock(setup, band, code, n, sign):
         seen["lock"] = (band, code, n, sign)
         seen["lock_started_early"] = not tables_done.is_set()
-        return ({"lock_ps": 10.0, "relock_ns": 700.0, "drift_ps": 0.2}, np.array([100e-9, 120e-9]),
-                np.array([1000e-12, 50e-12]), 0.9, {"t_first_fdiv": 101e-9, "t_release": 60e-9},
+        return ({"lock_ps": 10.0, "relock_ns": 700.0, "drift_ps": 0.2, "rtl_lock": 0}, np.array([100e-9, 120e-9]),
+                np.array([1000e-12, 50e-12]), 0.9, {"t_first_fdiv": 101e-9, "t_release": 60e-9, "ref_step": 1.5e-9},
                 {"lock_points": 1, "lock_iterations": 2}, "release")
 
     def model(folder, params, plusargs, first_fdiv):
@@ -1088,6 +1205,7 @@ def test_loop_entry_wiring(monkeypatch, tmp_path, runner):
     assert seen["fractions"] == [0.5] and seen["fill"] is False
     assert seen["lock_started_early"]
     assert seen["plusargs"]["band"] == 17 and seen["plusargs"]["icp"] == code
+    assert seen["plusargs"]["ref_step"] == "1.500000" and seen["plusargs"]["ref_step_edge"] == 3
     assert results["agree_pct"] == pytest.approx(10.0)
     # the model settles at 700 ns, three reference cycles after standby exit at -50 ns
     assert results["model_relock_ns"] == pytest.approx(750.0)

@@ -235,6 +235,39 @@ def test_phase_step_follows_linear_loop(compiled, n, p, s, band, step):
     assert run.figures["slips"] == 0
 
 
+@pytest.mark.parametrize("step", [-0.5e-9, 0.4e-9])
+def test_ref_step_moves_later_edges(compiled, step):
+    # unmoved, edge 1 lands on the first fdiv edge; the step from edge 1 on
+    # gives the first detector cycle an error of minus the step
+    n, band = 20, 17
+    first_fdiv = 1 / F_REF + 1e-9
+    run = simulate(compiled, band=band, icp=8, p=5, s=0, vctl0=f"{lock_voltage(band, n):.7f}",
+                   t_en_vco=0, t_release=0, t_en_cp=0, t_en_pfd=first_fdiv * 1e9 - 5,
+                   t_ref0=f"{(first_fdiv - 1 / F_REF) * 1e9:.4f}", t_stop=400,
+                   ref_step_edge=1, ref_step=f"{step * 1e9:.4f}")
+    assert run.returncode == 0, run.output
+    errors, times = run.errors(), run.times()
+    assert errors[0] == pytest.approx(-step, abs=1e-12)
+    assert times[0] == pytest.approx(first_fdiv + step, abs=1e-12)
+    # later edges keep the step: one reference period apart
+    assert np.diff(times[:5]) == pytest.approx(np.full(4, 1 / F_REF), abs=1e-12)
+
+
+@pytest.mark.parametrize("setting, message", [
+    (dict(ref_step=1), "+ref_step= needs +ref_step_edge="),
+    (dict(ref_step_edge=3), "+ref_step= is required"),
+    (dict(ref_step_edge=3, ref_step=10), "moves an edge past its neighbour"),
+    (dict(ref_step_edge=3, ref_step=-10), "moves an edge past its neighbour"),
+    (dict(ref_step_edge=0, ref_step=1), "moves an edge past its neighbour"),
+    (dict(ref_step_edge=3, ref_step="1ns"), "+ref_step=1ns is not a number"),
+])
+def test_garbled_ref_step_stops(compiled, setting, message):
+    run = simulate(compiled, band=17, icp=8, p=5, s=0, t_en_vco=0, t_release=0, t_en_cp=0, t_en_pfd=0,
+                   t_ref0=0, t_stop=100, **setting)
+    assert run.returncode != 0
+    assert message in run.output
+
+
 @pytest.mark.parametrize("boost_on, boost_off, failures", [(0, 30, 0), (20.7, 30, 1), (0, 20.7, 1)])
 def test_boost_change_during_pulse_asserts(compiled, boost_on, boost_off, failures):
     # ref at 20.5 ns and fdiv at 21 ns give an up pulse to 21.25 ns
