@@ -12,6 +12,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 4 | The model's pump loads vctl with its measured capacitance while it drives (`table_pump_cap.sp`), and the wake band's ring row runs from 0.05 to 0.95·VDD; each corner wakes the model's worst relock case | 19.8 | 24.1 | 12.9 | loop bench, one `signoff sim` run a corner, schematic |
 | 5 | Attempt 4 on the mended sheets: clean boost exit (replica sink on `en`, balanced filter switch), R/2.75 in boost, 36-cycle boost, matched detector drivers; ff_cold wakes N = 18 in band 3, its worst model case now | 26.9 | 30.7 | 11.8 | sign-off run of `.ci/run` on a clean clone, schematic |
 | 6 | Attempt 5 with the detector and pump drawn and extracted, the steering switches widened, and the model's parameters measured on those netlists | 28.8 | 31.2 | 14.3 | sign-off run of `.ci/run` on a clean clone, extracted detector and pump |
+| 7 | Attempt 6 with `pll_ctrl` sequencing the transistor wake in `d_cosim`: the release falls on edge k = 2, and the start error comes from a step of the reference edges from k = 3 on, which the model run takes as well | 42.2 | 33.9 | 30.9 | loop bench, one `signoff sim` run a corner, extracted detector and pump |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled
@@ -65,3 +66,20 @@ In those cycles the boosted down pulses take vctl to 0.30 to 0.33 V at the refer
 transistors, far below the window, where the ring's response to the spikes is not modelled beyond
 its static row. Before the detector's drivers were matched, the same method gave 22.3, 27.2 and
 15.6% (loop bench, `signoff sim`, ff_cold at N = 22).
+
+Attempt 7 changes how the wake run starts, not the model. The controls now come from `pll_ctrl`
+itself, so the divider is released on the reference edge k = 2 instead of at a time chosen from
+the probe, and the reference edges from k = 3 on are moved instead (by −1.412 ns at tt,
++1.381 ns at ss_hot and −1.507 ns at ff_cold), which gives the planned start error of 1.2 ns with
+either sign. The model and the transistors start within 6.5 ps of each other at every corner. The
+worst cycle is again early in boost. In the first boosted cycle the transistors take 674 ps off
+the start error at tt and 135 ps at ff_cold, where the model takes 960 and 410 ps, and at ff_cold
+the two are 371 ps apart at the third cycle. At tt the transistors' error falls to −1809 ps at
+the ninth cycle (229 ns), counting the start as the first, where the model's turns at −1508 ps at
+the seventh, and the two are 506 ps apart at the tenth. At ss_hot the transistors turn at
+−1763 ps at the sixth cycle and the model at −1655 ps at the fourth, 407 ps apart at the
+eleventh. The model and its parameters are those of attempt 6 and only the start of the run
+differs (the release time and the moved reference), so the change at every corner comes from the
+case. Which part of the start moves the boosted cycles was not run, and the boosted dynamics that
+attempts 5 and 6 point to are still not modelled. The transistors and the model relock 559 and
+519 ns after standby exit at tt, 601 and 581 ns at ss_hot, and 519 and 439 ns at ff_cold.
