@@ -183,6 +183,13 @@ Each note gives what failed, its cause and the fix.
   prints the pushing, and the noise budget counts supply noise through it (2.12 ps at ss_hot for an
   assumed 20 nV/√Hz). Starving the PMOS side as well, or a regulated ring supply, is not done and is
   listed in ``signoff/pending``.
+* At the ss_cold crossing the ring bench stops in its supply pushing runs. At ss, 1.71 V and
+  −40 °C the ring still drifts over its first 40 cycles, and the run at 1.685 V moved 1.4 to 1.6%
+  between rises 10 to 25 and 25 to 40, so the script fails the bench (scratch copies of the ring
+  with a larger degeneration or a different floor). The noise budget's pushing runs stop at that
+  crossing in the same way on the committed sheet, and a scratch ring with twice the current
+  stopped the ring bench at ss_hot (0.171%). The runs are not lengthened yet, so neither gives
+  figures there.
 
 6. Closed loop and lock run
 ===========================
@@ -325,6 +332,15 @@ Each note gives what failed, its cause and the fix.
 * Widening the tail-gate switch to cut its noise stiffened ``vt`` and raised the gain spread
   (24.6% at 1×, 25.1% at 2×, 25.5% at 4×, tt). The switch is at 2×, which meets 12 ps at ss_hot
   and leaves the spread at 25.1% at tt, over the 25% row.
+* A PMOS tail above each pull-up, gated from the converter's diode, raised the supply pushing
+  from 876 to 1024 MHz/V at tt instead of lowering it (ring bench, scratch copy). The tail is too
+  strong to fix the pull-ups' current, so they still see the supply, now through a series
+  resistance (the tail's operating point over the cycle was not checked). The ring is unchanged
+  (``signoff/attempts/supply_pushing.md``).
+* A floor taken from the full-drive device alone kept the bias cell's noise out of the tails, but
+  it grows at −40 °C and 1.89 V. With it, band 0 settled at 0.977 GHz at mid-rail at ff_cold and
+  the gain fell to 197 MHz/V (ring bench, scratch copy). The floor keeps its split
+  (``signoff/attempts/review_11.md``).
 
 9. Boost array and replica buffer
 =================================
