@@ -183,13 +183,12 @@ Each note gives what failed, its cause and the fix.
   prints the pushing, and the noise budget counts supply noise through it (2.12 ps at ss_hot for an
   assumed 20 nV/√Hz). Starving the PMOS side as well, or a regulated ring supply, is not done and is
   listed in ``signoff/pending``.
-* At the ss_cold crossing the ring bench stops in its supply pushing runs. At ss, 1.71 V and
-  −40 °C the ring still drifts over its first 40 cycles, and the run at 1.685 V moved 1.4 to 1.6%
-  between rises 10 to 25 and 25 to 40, so the script fails the bench (scratch copies of the ring
-  with a larger degeneration or a different floor). The noise budget's pushing runs stop at that
-  crossing in the same way on the committed sheet, and a scratch ring with twice the current
-  stopped the ring bench at ss_hot (0.171%). The runs are not lengthened yet, so neither gives
-  figures there.
+* At the ss_cold crossing the ring bench stops in its supply pushing runs. At ss, 1.71 V and −40 °C
+  the ring still drifts over its first 40 cycles, and the run at 1.685 V moved 1.4 to 1.6% between
+  rises 10 to 25 and 25 to 40, so the script fails the bench (committed sheet, and scratch copies of
+  the ring with a larger degeneration or a different floor). The noise budget's pushing runs stop at
+  that crossing in the same way, and a scratch ring with twice the current stopped the ring bench at
+  ss_hot (0.171%). The runs are not lengthened yet, so neither gives figures there.
 
 6. Closed loop and lock run
 ===========================

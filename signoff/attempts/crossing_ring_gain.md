@@ -7,14 +7,14 @@ gain at ss_cold (483 MHz/V), ff_hot (202) and ss_rc_low (217), and the spread at
 ff_rc_high (26.9%). Every attempt was a scratch copy of the ring sheet, run as `make crossings` runs
 the ring bench (`benches/crossings.py --only <crossing> --benches vco`), on the schematic.
 
-The ring bench now stops at ss_cold, because its supply pushing runs move 1.4 to 1.6% between their
-two windows there (`doc/failures.rst`, section 5). The figures of those runs were read from the
-bench's own run table with the formulas of `model/ring_figures.py`, without the pushing. Gains are
-in MHz/V.
+The ring bench now stops at ss_cold on the committed sheet as well as on the attempts, because its
+supply pushing runs move 1.4 to 1.6% between their two windows there (`doc/failures.rst`, section
+5). The figures of those runs were read from the bench's own run table with the formulas of
+`model/ring_figures.py`, without the pushing. Gains are in MHz/V.
 
 | Attempt | Change | ss_cold gain | ss_cold spread (%) | ff_hot gain | ff_hot spread (%) | Run |
 |---|---|---|---|---|---|---|
-| 0 | Ring sheet as committed | 483 | 24.5 | 202.1 | 30.33 | `make crossings` (`doc/datasheet.rst`, section 9); ff_hot rerun this session, same figures |
+| 0 | Ring sheet as committed | 482.7 | 24.47 | 202.1 | 30.33 | `make crossings` (`doc/datasheet.rst`, section 9); rerun at both crossings this session with the same figures |
 | 1 | Converter degeneration four times larger (R1 and R2 at L 4 µm) | 466.3 | 23.30 | not run | not run | ring bench at ss_cold |
 | 2 | Floor from the full-drive device alone (M5 off, M21 at 16 copies) | 353.1 | 28.09 | 229.2 | 29.96 | ring bench at ss_cold and ff_hot |
 | 3 | Attempt 2 with the native input device at W 0.5 µm (from 0.45) for more gain | not run | not run | 223.9 | 33.17 | ring bench at ff_hot |
