@@ -5,12 +5,12 @@ the crossings of `make crossings`. It misses only at ss_cold (ss, 1.71 V, −40 
 where the ring sets almost all of it. The first row is the model bench of `make crossings`. The
 others are the noise budget (`model/noise_budget.py`) on a scratch copy of the ring sheet, an
 estimate from the schematic, with the crossing's header written by `benches/crossings.py`. These
-runs take the band nearest 1 GHz at mid-rail, the filter of the ss_hot parameter file (R 18.07 kΩ,
-C1 27.4 pF, C2 0.38 pF), a ring gain of 483 MHz/V and a pump current of 37.3 µA (code 0), which hold
-Icp·Kvco at the ss_hot calibration. The budget's supply pushing runs do not settle at this crossing
-(one moved 1.6% between its windows), so these runs called the budget's own steps from a short
-script without them, and the supply term takes the 840 MHz/V of the ss_hot lock point. Levels are in
-dBc/Hz and jitter in ps.
+runs take the band nearest 1 GHz at mid-rail with vctl at 0.84 to 0.90 V for about 1 GHz, the filter
+of the ss_hot parameter file (R 18.07 kΩ, C1 27.4 pF, C2 0.38 pF), a ring gain of 483 MHz/V and a
+pump current of 37.3 µA (code 0), which hold Icp·Kvco at the ss_hot calibration. The budget's supply
+pushing runs do not settle at this crossing (one moved 1.6% between its windows), so these runs
+called the budget's own steps from a short script without them, and the supply term takes the 840
+MHz/V of the ss_hot lock point. Levels are in dBc/Hz and jitter in ps.
 
 | Attempt | Change | Band | Ring L(1 MHz) | White part | Ring share | Jitter | Run |
 |---|---|---|---|---|---|---|---|

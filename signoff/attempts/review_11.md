@@ -4,12 +4,13 @@ The case holds the free-running ring's L(1 MHz) at tt at −92 dBc/Hz or better,
 the 7.7 ps jitter budget of the architecture. Every figure is the noise budget
 (`model/noise_budget.py`), an estimate from the schematic, run on the band whose mid-rail frequency
 is nearest 1 GHz. The runs of this session called the budget's command line on a scratch copy of the
-ring sheet, at tt, with the tt filter values and pump code 10, so their jitter column is a
-comparison between attempts and not the model bench's figure. Levels are in dBc/Hz.
+ring sheet, at tt, with vctl at 0.92 V (0.96 V for attempt 4), the tt filter values and pump code
+10, so their jitter column is a comparison between attempts and not the model bench's figure. Levels
+are in dBc/Hz.
 
 | Attempt | Change | L(1 MHz) | White part | Jitter (ps) | Run |
 |---|---|---|---|---|---|
-| 0 | Three tails fed from one master, W 4 / L 0.3 µm, at a ratio of 11.25 | −77.6 | not recorded | 19.7 | model bench, recorded in `doc/failures.rst`, section 8 |
+| 0 | Three tails fed from one master, W 4 / L 0.3 µm, at a ratio of 11.25 | −77.6 | not recorded | 19.7 | recorded in `doc/failures.rst`, section 8 |
 | 1 | Converter at eight times the current with eight copies of each device, mirror ratio 1.41 (sheet as committed) | −84.7 (−84.77) | −90.4 (−90.49) | 9.30 (8.83) | model bench in the sign-off run; brackets: noise budget, band 22, this session |
 | 2 | Attempt 1 with the tail master and the three tails at L = 0.6 µm and twice the width (W 8 and 90 µm) | −86.91 | −90.67 | 7.44 | noise budget, band 20 |
 | 3 | Attempt 2 with the converter at 16 copies (four degeneration resistors), the stages, band switches and MIM units doubled, and the floor taken from the full-drive device alone (M5 off, M21 at 32 copies) | −93.17 | −96.75 | 4.57 | noise budget, band 18 |
