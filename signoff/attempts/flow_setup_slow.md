@@ -10,6 +10,7 @@ says otherwise.
 | 0 | Platform adders (ripple chains of full-adder cells) | -12.85 | -10.4 (stalled) | not run | not run | not run | `make flow`, stopped during the floorplan's repair |
 | 1 | Adders left to abc (`ADDER_MAP_FILE` empty) | -3.66 | -2.38 | -3.19 | -2.65 | -2.3953 | `signoff sim signoff/pll.toml flow` |
 | 2 | As 1, on a scratch copy of the RTL in which `pll_ctrl` registers the decoded count on the rising ref edge | not run | 1.71 | 1.36 | 1.35 | 1.3716 | `make flow` steps with `VERILOG_FILES` on the copy, outside the repository |
+| 3 | As 1, with the synchroniser's second stage (`sync_second`) taken on the rising ref edge in `rtl/fdiv_counter.sv`, so the count reaches the sequencer in the same cycle as before | not run | not run | not run | not run | 1.3811 | `flow/run.sh` on four cores, `NUM_CORES=4` |
 
 The synthesized netlist was timed in OpenSTA with ideal clocks and no wires. The other figures are
 the flow's metrics files of each step (`finish__timing__setup__ws` for the routed block, which
@@ -36,3 +37,11 @@ fast corner, with 186 resizer buffers in place of 598 and a flow time of 1040 s 
 (two cores, busy machine). Every count is read one reference cycle later than now, which shifts the
 start and end of each window alike. The logic bench was not run on the copy, so whether the
 sequencer's timing of the close and the lock windows still holds is not shown.
+
+Attempt 3 is the change taken. The first stage still samples the Gray count on the falling edge,
+and the second stage takes it half a period later on the rising edge, so the decode and the window
+arithmetic have a whole period and every consumer sees the same count in the same cycle as with two
+falling-edge stages. The logic bench gave the same figures as before (failures 0, cases 35,
+`make logic`), and the routed block met all five rows: no routing violation, setup and hold slacks
+of 1.3811 and 0.2735 ns at the slow corner and 1.7998 and 0.0940 ns at the fast corner, in 771 s
+on four cores of a lightly loaded machine.
