@@ -30,9 +30,12 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- floorplan ------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
+# A sparse core keeps the detailed router's work down, which dominates the
+# flow's time: at 40% and density 0.60 it took 23.7 CPU minutes, at 25% and
+# 0.45 it took 16.0 (four cores, same RTL).
+export CORE_UTILIZATION = 25
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 
 # ---- timing repair --------------------------------------------------------
 
