@@ -55,7 +55,7 @@ lock: netlists venv
 	@cat build/lock.$(CORNER).log
 	grep -q '^row lock_corners, met' build/lock.$(CORNER).log
 	$(VPY) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.csv \
-	  --output doc/lock_transient.png --title "Wake to lock at $(CORNER), drawn detector and pump"
+	  --output doc/lock_transient.png --title "Wake to lock at $(CORNER), sequenced by pll_ctrl, drawn detector and pump"
 
 # ---- model parameter files ------------------------------------------------
 

@@ -160,7 +160,7 @@ divider  ck, p[3:0], s[1:0], rst                fdiv                         N =
 
 The table below gives every row of ``signoff/pll.toml`` and ``signoff/pfdcp.toml`` and of the
 specification at the three sign-off corners. Every figure comes from the sign-off run of
-``.ci/run`` on a clean clone of revision ``40923ca``, and each names its bench and its source. In
+``.ci/run`` on a clean clone of revision ``655fa31``, and each names its bench and its source. In
 that run the detector and pump are their extracted layouts (capacitance only, section 4.8) in every
 bench that holds them, which the source ``extracted`` marks, and the other blocks are schematics
 with junction areas and estimated wire loads. The model figures come from the loop model on
@@ -181,17 +181,19 @@ ring_gain           250 to 400 MHz/V 339          283          336          vco 
 ring_gain_spread    ≤ 25 %           25.1         22.2         27.5         vco     schematic not met, pending
 bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 model   model     met
 phase_margin        ≥ 55°            66.6 to 67.0 67.0 to 68.5 64.4 to 64.5 model   model     met
+phase_margin_typ.   ≥ 55°            66.6 to 67.0 (tt only)    (tt only)    model   model     met
 relock              ≤ 1000 ns        260 to 500   460 to 620   300 to 380   model   model     met
 jitter              ≤ 12 ps          9.50         11.05        7.78         model   model     met
 jitter_stretch      ≤ 9 ps (stretch) 9.50         11.05        7.78         model   model     not met (stretch)
-agreement           ≤ 20 %           28.8         31.2         14.3         loop    model     not met, pending
+agreement           ≤ 20 %           42.2         33.9         30.9         loop    model     not met, pending
 static_phase        ≤ 60 ps          42.1         55.9         38.4         pfdcp   extracted met (both files)
+static_phase_worst. ≤ 60 ps          (ss_hot)     55.9         (ss_hot)     pfdcp   extracted met
 dead_zone           50 to 150 %      107 to 114   110 to 120   103 to 109   pfdcp   extracted met
 lock_typical        ≤ 100 ps         13.0         (tt only)    (tt only)    loop    extracted met
-lock_corners        ≤ 100 ps         13.0         24.2         3.8          loop    extracted met
-lock_start          ≥ 1000 ps        1523         1641         1818         loop    extracted met
-lock_ratio          −0.05 to 0.05    −0.0002      0.0005       −0.0003      loop    extracted met
-spur                ≤ −35 dBc        −54.1        −56.1        −63.2        loop    extracted met
+lock_corners        ≤ 100 ps         13.0         24.5         5.2          loop    extracted met
+lock_start          ≥ 1000 ps        1199         1201         1201         loop    extracted met
+lock_ratio          −0.05 to 0.05    −0.0003      0.0004       −0.0003      loop    extracted met
+spur                ≤ −35 dBc        −54.1        −55.7        −66.7        loop    extracted met
 power               ≤ 14 mW          5.87         (tt only)    (tt only)    loop    extracted met
 divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
 divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
@@ -206,14 +208,14 @@ boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pu
 dummy_recovery      ≤ 100 mV         40.4         22.3         50.3         pfdcp   extracted met
 pump_on             ≤ 5 ns           0.90         1.19         0.69         wake    extracted met
 logic_failures      ≤ 0              0            (one run)    (one run)    logic   model     met
-logic_cases         ≥ 6              29           (one run)    (one run)    logic   model     met
+logic_cases         ≥ 6              35           (one run)    (one run)    logic   model     met
 logic_reset         ≤ 0              0            (one run)    (one run)    logic   RTL       met
-flow_route          0 violations     not built                              flow    layout    pending
-flow_setup_slow     ≥ 0 ns           not built                              flow    layout    pending
-flow_hold_slow      ≥ 0 ns           not built                              flow    layout    pending
-flow_setup_fast     ≥ 0 ns           not built                              flow    layout    pending
-flow_hold_fast      ≥ 0 ns           not built                              flow    layout    pending
-loop_work           ≤ 295000 (goal)  280127       248063       294295       loop    extracted met
+flow_route          0 violations     0            (one run)    (one run)    flow    layout    met
+flow_setup_slow     ≥ 0 ns           1.372        (one run)    (one run)    flow    layout    met
+flow_hold_slow      ≥ 0 ns           0.600        (one run)    (one run)    flow    layout    met
+flow_setup_fast     ≥ 0 ns           1.797        (one run)    (one run)    flow    layout    met
+flow_hold_fast      ≥ 0 ns           0.145        (one run)    (one run)    flow    layout    met
+loop_work           ≤ 295000 (goal)  281106       249287       294827       loop    extracted met
 =================== ================ ============ ============ ============ ======= ========= =================
 
 ``signoff/pfdcp.toml`` holds the drawn detector and pump to zero DRC errors in Magic's full rules
@@ -222,14 +224,16 @@ on its own run of the pfdcp bench. That run ended ``SIGNOFF PASS``, with the sam
 figures as the run of ``signoff/pll.toml`` and the layout fault caught by LVS.
 
 The benches that the sign-off run ran are listed below. The run of ``signoff/pll.toml`` ended
-``SIGNOFF OPEN``, because every check that failed stands in ``signoff/pending``.
+``SIGNOFF OPEN``, because every check that failed stands in ``signoff/pending``. The whole of
+``.ci/run`` took 5317 s on eight cores (``signoff/attempts/loop_cost.md``).
 
 ======= =================================================================================
 Bench   Run
 ======= =================================================================================
 vco     Ring bench, every corner
 model   Model bench, every corner, the same bench as ``make params``
-loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 18 (ff_cold)
+loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 18 (ff_cold),
+        sequenced by ``pll_ctrl`` in ``d_cosim``
 pfdcp   Nominal and 12 samples at every corner and vfrac (reltol 2e-4, trtol 1, 1 ns step
         limit, charge from the running trapezoidal integral), and the 12 samples again in
         ``signoff/pfdcp.toml``
@@ -238,15 +242,17 @@ divider Divider bench, every corner
 lf      Filter bench, every corner
 wake    Wake bench, every corner
 logic   ``tb/run.sh`` once, on the committed tt, ss_hot and ff_cold files of ``make params``
+flow    ``flow/run.sh`` once, the stock OpenROAD flow of ``pll_ctrl`` at its slow and fast corners
 ======= =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
 worst of the 12 samples is 55.9 ps at ss_hot (code 0, 0.3·VDD, sample 9) against 49.3 ps on the
-sheets before layout and a design target of 40 ps (section 4.8). The agreement row misses at tt
-and ss_hot (section 6), and the ring's gain spread at tt and ff_cold (section 4.3). The jitter
-stretch row misses by 0.50 ps at tt and by 2.05 ps at ss_hot, where the ring's share is 10.68 of
-the 11.05 ps. The logic's OpenROAD flow is not built, so its route and slack rows have no figure.
-The planted faults and their results are listed in section 10, and every key of
+sheets before layout and a design target of 40 ps (section 4.8). The agreement row misses at every
+corner (section 6), and the ring's gain spread at tt and ff_cold (section 4.3). The jitter stretch
+row misses by 0.50 ps at tt and by 2.05 ps at ss_hot, where the ring's share is 10.68 of the
+11.05 ps. The rows ``phase_margin_typical`` and ``static_phase_worst_point`` are the project's own,
+with the bounds of ``phase_margin`` and ``static_phase`` at one point, for the planted faults. The
+planted faults and their results are listed in section 10, and every key of
 ``signoff/pending`` in section 11.
 
 4. Loop parameters
@@ -344,25 +350,35 @@ Noise budget, supply            1     0.12
 --------------------------------
 
 The loop bench (``python3 model/characterise.py loop``) runs the whole loop on transistors as a
-wake from standby. At each corner it wakes the model bench's worst relock case, so that the
-transistors check the model where relock is slowest. The plan gives the divide ratio, the side of
-the target on which the band sits at mid-rail, and the sign of the start error. The band is the
-nearest one on that side of the ring's mid-rail column, scaled to the settled ring, and the pump
-code is the one that the calibration rule gives for that band. vctl is preset to mid-rail by the
-filter's own ladder and released, and the release group is placed so that the first detector error
-is at least 1.2 ns. The plan is listed below.
+wake from standby, with the control logic acting in it. ``pll_ctrl`` runs in Icarus Verilog inside
+ngspice through ``d_cosim``, sees ``ref`` and ``fdiv`` through threshold bridges, and drives the
+enables, preset, boost, divider release and held codes through level bridges and the bench's
+kit-inverter drivers with 80 ps edges (``benches/lock.sp``). Before the first reference edge at
+10 ns, a bench wrapper (``benches/lock_ctrl.sv``) takes the logic through its own register
+interface on a 100 ps bench clock: the divide setting, the band and pump-code overrides, the
+override calibration to ``cal_valid``, and standby. Its controls are held at their standby values
+until the reference takes over at 3.1 ns, and a refused write or a wrong standby output fails the
+run. The logic then sequences the wake itself. ``en_vco`` rises on edge k = 0, the divider release,
+preset release, pump enable and boost follow on k = 2, the detector is enabled on the next falling
+edge, and boost falls 36 cycles later.
 
-======= ===== ========== ======================================= ===========
-Corner  N     Band side  Model's relock from standby exit        Start
-======= ===== ========== ======================================= ===========
-tt      22    above      500 ns (band 26, +3.45%)                ref leads
-ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads
-ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads
-======= ===== ========== ======================================= ===========
+At each corner the bench wakes the model bench's worst relock case, so that the transistors check
+the model where relock is slowest. The plan gives the divide ratio, the side of the target on which
+the band sits at mid-rail, and the sign of the start error. The band is the nearest one on that
+side of the ring's mid-rail column, scaled to the settled ring, and the pump code is the one that
+the calibration rule gives for that band. vctl is preset to mid-rail by the filter's own ladder and
+released by the logic. The release falls on a reference edge, so the ring alone sets where the
+first ``fdiv`` edge lands. A short probe run finds that edge, and the reference edges from k = 3 on
+are then moved by a step, so that the first detector error is 1.2 ns with the planned sign. The
+model's comparison run gets the same step. The plan is listed below.
 
-The relock figures above come from the model bench in the sign-off run on revision ``40923ca`` and
-from the committed files of ``make params`` (``doc/boost_sweep.txt``), which agree. At ff_cold N =
-18 in band 3 is the worst by 20 ns over N = 22 in band 14.
+======= ===== ========== ======================================= =========== ===============
+Corner  N     Band side  Model's relock from standby exit        Start       Reference step
+======= ===== ========== ======================================= =========== ===============
+tt      22    above      500 ns (band 26, +3.45%)                ref leads   −1.412 ns
+ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads  +1.381 ns
+ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads   −1.507 ns
+======= ===== ========== ======================================= =========== ===============
 
 ``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
 (k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
@@ -371,13 +387,16 @@ cycle within 100 ps that holds to the end of the run for at least 10 cycles, and
 relock from the same start in the same way. The run lasts 1 µs from standby exit, the relock
 limit, plus 13.5 reference cycles for the ten judged cycles and a margin, and so ends 1.21 µs
 after the wake edge. A run to the 650 ns relock aim needs about 29% fewer Newton iterations, but
-its judged cycles fall on the settling tail (spur −41.2 dBc at tt against −54.4 dBc settled on the
-same sheets, ``signoff/attempts/loop_work.md``), so the run keeps the specification's limit.
+its judged cycles fall on the settling tail (``signoff/attempts/loop_work.md``), so the run keeps
+the specification's limit. The logic's ``lock`` output is read at the end of the run. It is low at
+every corner, as it must be, because lock is declared only after four exact 128-cycle windows and
+the run holds about 60 cycles after the release.
 
 The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
 bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
-error moves by less than 1 ps a cycle. The figures are listed below, with the detector and pump
-extracted and the other blocks schematic.
+error moves by less than 1 ps a cycle. The figures are listed below, from the sign-off run of
+``.ci/run`` on a clean clone of revision ``655fa31``, with the detector and pump extracted and the
+other blocks schematic.
 
 ==================================== ============= ============= =============
 Quantity (loop bench)                tt            ss_hot        ff_cold
@@ -385,45 +404,55 @@ Quantity (loop bench)                tt            ss_hot        ff_cold
 Divide ratio N                       22            18            18
 Band, residual once settled          26, +3.36%    27, +3.63%    3, +0.41%
 Pump code                            8             12            8
-Error at start (ps)                  1523          −1641         1818
-Relock from standby exit (ns)        560           600           540
-Model's relock, same start (ns)      540           580           480
-Worst error, last 10 cycles (ps)     13.0          24.2          3.8
-Error drift, last 10 cycles (ps)     +0.00         −0.57         +0.30
-Reference spur (dBc)                 −54.1         −56.1         −63.2
+Error at start (ps)                  1199          −1201         1201
+Relock from standby exit (ns)        559           601           519
+Model's relock, same start (ns)      519           581           439
+Worst error, last 10 cycles (ps)     13.0          24.5          5.2
+Error drift, last 10 cycles (ps)     +0.01         −0.51         +0.26
+Reference spur (dBc)                 −54.1         −55.7         −66.7
 Spur settled                         yes           yes           yes
-Output over reference                21.9998       18.0005       17.9997
+Output over reference                21.9997       18.0004       17.9997
 Power, buffer loaded (mW)            5.87          4.71          7.63
-Model against transistors (%)        28.8          31.2          14.3
-Newton iterations of the wake run    280127        248063        294295
-CPU minutes of the wake run          9.36          7.94          10.68
-CPU minutes of the probe             0.61          0.58          0.94
-CPU minutes of the block tables      3.31          3.17          3.08
-CPU minutes of the bench             13.3          11.7          14.7
+Model against transistors (%)        42.2          33.9          30.9
+``lock`` at the end of the run       0             0             0
+Newton iterations of the wake run    281106        249287        294827
+CPU minutes of the wake run          21.9          19.4          23.2
+CPU minutes of the probe             1.48          1.38          1.68
+CPU minutes of the block tables      6.40          5.69          6.62
+CPU minutes of the bench             29.8          26.5          31.5
 ==================================== ============= ============= =============
 
-The figures come from the loop bench in the sign-off run of ``.ci/run`` on a clean clone, which
-shares the machine with the sign-off's other benches. CPU time varies with the machine's load (the
-wake runs of an earlier plan took 16.9 to 20.0 CPU minutes a corner in one sign-off run and 24.0 to
-28.8 in the next), so the work is bounded by the wake run's Newton iterations. Their goal of 295,000
-is met at every corner, by 0.24% at ff_cold (``signoff/attempts/loop_work.md``). The wake run takes
-68 to 72% of the bench, the probe 4 to 6% and the block tables 21 to 27%. None of them can be cut
-without cost. The probe spans one reference cycle of release candidates and N ring cycles, the least
-that always holds a start of the planned sign, every table feeds the model's comparison, and the
-wake run keeps its 20 ps step (section 6 of the failure notes).
+The control edges that the logic produced in those runs are listed below, at the control nodes,
+against the times that the testbench's own sources gave them before the logic acted in the loop.
+
+============= ========== ========== ========== =======================================
+Edge (ns)     tt         ss_hot     ff_cold    Testbench sources, tt (earlier runs)
+============= ========== ========== ========== =======================================
+en_vco rises  10.406     10.442     10.380     10.405
+rst_div falls 50.419     50.452     50.392     chosen from the probe, 50.416 nominal
+preset falls  50.423     50.457     50.396     50.420 nominal
+en_cp rises   50.432     50.470     50.397     50.429 nominal
+boost rises   50.418     50.454     50.385     50.415 nominal
+en_pfd rises  60.407     60.442     60.394     ramp from 60.3
+boost falls   779.013    781.840    778.908    ramp from 780.3
+============= ========== ========== ========== =======================================
+
+The edges come from the ``signoff sim`` runs of the loop bench on the same netlists, which gave the
+same figures as the sign-off run. The sign-off run shares the machine with the sign-off's other
+benches, and CPU time varies with the machine's load: the same wake runs took 9.4 to 10.7 CPU
+minutes in the sign-off run on ``40923ca`` with their Newton iterations within 0.4% of these, so
+the work is bounded by the iterations. Their goal of 295,000 is met at every corner, by 0.06% at
+ff_cold (``signoff/attempts/loop_work.md``).
 
 Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
-error stays within 100 ps through it. At the wake codes the loop bench's own boost-off table gives
-−0.62 to −1.44 fC in the cycle of the edge and −1.27 to −1.82 fC over the next nine cycles. On the
-earlier sheets the same edge put 15 to 17 fC on vctl and 15 to 33 fC after it, and every relock on
-transistors waited for it, at 980 to 1060 ns. The error drifts by 0.57 ps a cycle at most over the
-judged cycles, so every spur is read on a settled loop. The model relocks 20 ns earlier than the
-transistors at tt and ss_hot and 60 ns earlier at ff_cold, from the same start.
+error stays within 100 ps through it. The error drifts by 0.51 ps a cycle at most over the judged
+cycles, so every spur is read on a settled loop. The model relocks 20 to 80 ns earlier than the
+transistors from the same start.
 
 .. figure:: lock_transient.png
 
-   Wake from standby to lock at tt, N = 22, band 26 (loop bench in the sign-off run of ``.ci/run``,
-   extracted detector and pump, other blocks schematic).
+   Wake from standby to lock at tt, N = 22, band 26, sequenced by ``pll_ctrl`` (loop bench in the
+   sign-off run of ``.ci/run`` on ``655fa31``, extracted detector and pump, other blocks schematic).
 
 4.3 Ring
 --------
@@ -824,8 +853,21 @@ sample by less than 2 ps (``signoff/attempts/static_phase.md``). The reset pulse
 about 250 ps at ss_hot, because ``q_up``, ``q_dn`` and ``rst`` run 11 to 14 fF of wire between the
 flops at the ends of the detector's row and the reset logic in its middle (381 ps with the
 detector's wiring taken out of a scratch copy). It is over the 400 ps budget of the design review
-and stands in ``signoff/pending``. The wake's pump turn-on moved from 0.4 to 1.2 ns, within its
-5 ns limit.
+and stands in ``signoff/pending``. Of eight attempts on the drawn detector, the best gives 387 ps at
+ss_hot with delay inverters four times and qb pull-ups twice as wide, but it raises the nominal
+static phase at ss_hot and 0.3·VDD from 39.6 to 50.3 ps, so the detector is unchanged
+(``signoff/attempts/reset_pulse.md``, scratch copies, extracted). The wake's pump turn-on moved
+from 0.4 to 1.2 ns, within its 5 ns limit.
+
+For 36 reference cycles after a wake the pump runs at four times its current and R2 of the filter
+is shorted. ``make pfdcp-boost`` runs the pfdcp bench in that state on the extracted detector and
+pump, nominal, outside the sign-off. The boosted chain has no dead zone, with a gain within 10 ps
+of balance of 86.4 to 119.6% of its gain at 200 ps at every corner and control voltage. Its static
+phase offset is small only near mid-rail, 3.7 to 34.5 ps at 0.5·VDD. At 0.3·VDD it holds fdiv up to
+131.5 ps late (ss_hot), and at 0.7·VDD 189.2 ps early at ss_hot and more than 200 ps early at tt and
+ff_cold (code 0), because the boost gating releases each boost switch through weak devices. The
+offset lasts only while boost is high, and the loop bench's wake runs, which run through boost on
+the extracted blocks, contain it. It stands in ``signoff/pending`` (``signoff/attempts/boost_case.md``).
 
 5. Control logic
 ================
@@ -996,7 +1038,7 @@ The self-checking bench (``tb/pll_ctrl_tb.sv``, run by ``tb/run.sh``) closes fiv
 logic around the model. They use the tt, ss_hot and ff_cold parameter files of the model bench, a
 hand-made set whose bands cannot reach the target, and a hand-written set whose target at each N
 falls between two bands 0.53 and 1.74 counts away, as at ff_cold for N = 18 on an earlier ring.
-The bench runs 29 cases: cold starts at every N, standby and wake, refused writes, overrides,
+The bench runs 35 cases: cold starts at every N, standby and wake, refused writes, overrides,
 steady errors of ±0.7% with and without ``lol_recal``, a divide change while locked, a P or S
 write in standby, standby during a search, reset during calibration, a calibration that cannot
 succeed, pump codes past either end, and, on the two-band set, the band search at eight settling
@@ -1028,17 +1070,94 @@ ff_cold 3, 8 (8)                 8, 8 (8)                 13, 8 (8)
 At ff_cold and N = 20 the search keeps band 8 where band 9 is nearest, which the bench accepts,
 because it allows a band whose error is within one count of the nearest band's.
 
-The logic synthesises in Yosys with no latch (``make logic-synth``). Two rules are still open. On
-wake the divider's ``rst`` must fall close to a ``ref`` edge, so that its first counted ``ck`` edge,
-which can fall anywhere in one ring period, lands centred on the next ``ref`` edge. With ``rst``
-300 ps after the edge, the first pump pulse reaches 1.07 ns for about 10% of ring phases at tt
-(``benches/wake.sp``, phase sweep). The held band must also stay inside the control window over
-temperature and supply after calibration. The ring's converter compensates temperature, but a
-supply change after calibration is left to the loss-of-lock detection and a recalibration, which
-the scaled-ring case shows acting on a wake. That detection only sees a ring moved beyond the held
-band's reach. With the ring 1.2 times faster at N = 22, band 25 reaches 1.1 GHz at 0.259·VDD and
-the loop locks there at the end of window 5 with no ``lol`` (logic bench, model on the tt file,
-scratch run), because the logic has no sense of vctl.
+Six cases move the model's ring after calibration, as temperature and supply do. A held band that
+has drifted by the temperature swing (3.8% slower at N = 18 and 4.0% faster at N = 22, ss_hot file)
+relocks at the end of window 5 with vctl at 0.605 and 0.379·VDD and no ``lol``. With the ring 0.82
+times as fast after standby (ff_cold file, N = 18), beyond the held band's reach, ``lol`` is raised
+at the end of the first window and the loop stays closed while recalibration is off. With it on,
+the logic recalibrates to band 13 and locks at 0.502·VDD. A ring moved within the held band's
+reach, as a supply change of 15 to 22% can leave it, locks outside the control window with no
+``lol``: at 0.806·VDD (ff_cold file, 0.87 times, N = 18), 0.195·VDD (ss_hot file, 1.15 times,
+N = 22) and 0.259·VDD (tt file, 1.2 times, N = 22), because the logic has no sense of vctl. Those
+three cases stay in the bench as listed misses. A case whose key stands in ``signoff/pending``
+prints its failed checks as ``MISS`` and counts them in ``listed_misses`` (3), not in
+``failures``. If its key is removed, the same checks count as failures again, and a listed case
+that passes every check is itself a failure. Three attempts to see the window from the counts are
+recorded in ``signoff/attempts/vctl_window_lock.md``. None is taken, because once the loop has
+settled the count is exact wherever vctl sits, so a fix needs a comparator on vctl.
+
+The logic synthesises in Yosys with no latch (``make logic-synth``). On wake the divider's ``rst``
+must fall close to a ``ref`` edge, so that its first counted ``ck`` edge, which can fall anywhere
+in one ring period, lands centred on the next ``ref`` edge. With ``rst`` 300 ps after the edge, the
+first pump pulse reaches 1.25 ns at the worst ring phase at tt on the extracted detector and pump
+(wake bench, scratch copies at the ends of the phase range). The best of three attempts, the
+detector's reference delayed by 300 ps with the logic's edges unchanged, gives 0.95 ns, and the
+delay is not built (``signoff/attempts/review_5_wake_phase.md``).
+
+5.5 Physical design
+-------------------
+
+``pll_ctrl`` with ``fdiv_counter`` is taken through the stock OpenROAD-flow-scripts flow on
+sky130hd by ``flow/run.sh`` (``make flow``, the sign-off's ``flow`` bench), with its configuration
+in ``flow/config.mk`` and its constraints in ``flow/pll_ctrl.sdc``. The flow times its slow (ss,
+1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners in one run, the kit's nearest views
+beyond the specification's supply and temperature ends, with a 5% derate on cells and nets
+(0.95 early, 1.05 late). ``flow/report.py`` reads the routed block's violations from the flow's
+routing metrics and the worst setup and hold slack at each corner from a per-corner report that
+``flow/final_corners.tcl`` writes after the final report, and checks them against the flow's own
+final worst slack. A missing report, a missing corner or an unparsed line fails the bench.
+
+The constraints are listed below.
+
+============================ ===================================================================
+Item                         Constraint
+============================ ===================================================================
+``ref_clk``                  20 ns (50 MHz), uncertainty 0.20 ns setup and 0.05 ns hold, set by
+                             the reference driver's duty cycle, because the falling-edge
+                             registers see half periods
+``fdiv``                     Its own clock at 9.0 ns (the ring's top over 18, about 110 MHz),
+                             asynchronous to ``ref``
+Gray count into ``ref``      ``set_max_delay -ignore_clock_latency`` 8 ns, one ``fdiv`` period
+                             less 1 ns of tree skew, so a sample is one of two neighbouring counts
+Reset into ``fdiv``          The same 8 ns bound; ``fdiv`` is stopped then, because ``rst_div``
+                             holds the divider
+Inputs                       Driven by an inv_2 with 80 ps edges (the bench's reference driver
+                             lies between inv_2 and inv_4)
+Register port, status bits   4 ns after the mean clock arrival, inputs held 0.1 ns
+Analog controls              2 ns, a kit inverter and the pump's 1.19 ns turn-on at ss_hot
+``rst_n``, ``stby``          2 ns into their synchronisers, no hold check
+Output loads                 20 fF, one inv_4 and up to 70 µm of metal2
+============================ ===================================================================
+
+The count that ``fdiv_counter`` samples on the falling reference edge is taken by the
+synchroniser's second stage on the rising edge, so the Gray decode and the window arithmetic have a
+whole period and every count reaches the sequencer in the same cycle as with two falling-edge
+stages. With both stages on the falling edge the routed block missed setup at the slow corner by
+2.40 ns (``signoff/attempts/flow_setup_slow.md``). The adders are left to abc, because the
+platform's ripple chains of full-adder cells left that path 12.85 ns short, and the core is placed
+at 25% utilisation and a density of 0.45, which cut the detailed router's work by a third against
+40% and 0.60. The results are listed below.
+
+============================ =============== ========
+Quantity (flow bench)        Limit           Value
+============================ =============== ========
+Routing violations           0               0
+Setup slack, slow corner     ≥ 0 ns          1.372
+Hold slack, slow corner      ≥ 0 ns          0.600
+Setup slack, fast corner     ≥ 0 ns          1.797
+Hold slack, fast corner      ≥ 0 ns          0.145
+Standard cells                               4161
+Flip-flops                                   320
+Timing repair buffers                        192
+Cell area (µm²)                              27399
+Core area (µm²)                              95011
+============================ =============== ========
+
+The figures come from the sign-off run of ``.ci/run`` on revision ``655fa31`` (routed layout of the
+logic, the flow's own reports). The cell count includes 1,265 tap cells. In that run the sign-off
+gave the command one core, and the flow took 1,395 s, of which detailed routing took 991 s and
+global routing with its repair 224 s. The flow takes its thread count from ``nproc``, which the
+sign-off holds at one for a command bench.
 
 6. Loop model
 =============
@@ -1099,17 +1218,19 @@ bits 2 and 4 at half width the previous sign-off run read 31.5, 27.1 and 20.7%, 
 charge that long boosted pulses leave on the pump's own nodes. With the pump capacitance and the
 wide ring rows above, the same bench gave 7.0% at tt, 12.2% at ss_hot and 7.6% at ff_cold on the
 earlier wake cases (N = 20 at tt, 22 at ss_hot and 18 at ff_cold, ``make bench BENCH=loop`` at each
-corner, model against the schematic). On the model's worst relock cases of section 4.2 it gives
-28.8% at tt, 31.2% at ss_hot and 14.3% at ff_cold in the sign-off run on revision ``40923ca``
-(extracted detector and pump), against 26.9, 30.7 and 11.8% on the sheets before layout, so the
-specification's 20% is missed at tt and ss_hot and the row stands in ``signoff/pending``. The tt and
-ss_hot cases gave 22.3 and 27.2% in ``signoff sim`` runs on netlists made before the detector's
-output stages were merged (five attempts in ``signoff/attempts/agreement.md``). The worst cycle
-comes early in boost. In the last sign-off run before layout the transistors' error at ss_hot grew
-for five cycles before it turned and the model's for three, while the boosted down pulses took vctl
-to 0.30 to 0.33 V, below the window, where the ring's response to the spikes is not modelled beyond
-its static row. The relock of the two runs from the same start differs by 60 ns at most (section
-4.2).
+corner, model against the schematic). On the model's worst relock cases of section 4.2, with the
+testbench's own sources releasing the divider at a time chosen from the probe, it gave 28.8% at tt,
+31.2% at ss_hot and 14.3% at ff_cold in the sign-off run on revision ``40923ca`` (extracted
+detector and pump). With ``pll_ctrl`` sequencing the wake, the divider is released on the
+reference edge and the start error comes from a moved reference instead, and the same comparison
+gives 42.2% at tt, 33.9% at ss_hot and 30.9% at ff_cold (sign-off run on ``655fa31``), so the
+specification's 20% is missed at every corner and the row stands in ``signoff/pending`` (seven
+attempts in ``signoff/attempts/agreement.md``). The two runs start within 6.5 ps of each other, and
+the worst cycle comes early in boost. In the first boosted cycle the transistors take 674 ps off
+the start error at tt and 135 ps at ff_cold, where the model takes 960 and 410 ps. The boosted
+down pulses take vctl far below the window, where the ring's response to the spikes is not modelled
+beyond its static row, and which part of the new start moves the boosted cycles was not run. The
+relock of the two runs from the same start differs by 80 ns at most (section 4.2).
 
 6.1 Boost length
 ----------------
@@ -1318,7 +1439,14 @@ ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulled the m
 below ground during the boosted pulses, because the model then held the pump current flat below the
 table's grid. With the current taken to zero at the rails, a rerun of that relock on the crossing's
 saved parameter file gives the same 940 ns and no assertion. The ring gain and jitter misses stand
-in ``signoff/pending`` as cases. The bias falls to 6.19 µA at the slow and cold crossing, a spread
+in ``signoff/pending`` as cases, each with its attempts (``signoff/attempts/crossing_ring_gain.md``
+and ``crossing_jitter.md``). Every one of the three ring changes tried for the jitter gives under
+12 ps at ss_cold (best 5.79 ps, noise budget on a scratch copy, estimate), but none keeps every ring
+row at the three sign-off corners. The ring bench was rerun at ss_cold and ff_hot on the committed
+sheet with the same gain and spread (482.7 MHz/V and 24.47%, 202.1 MHz/V and 30.33%). At ss_cold its
+supply pushing runs do not settle within the check of ``model/ring_figures.py``, so the bench
+prints no figures there today, and those two were read from its run table. The bias falls to
+6.19 µA at the slow and cold crossing, a spread
 that belongs to the beta multiplier itself. The lock run, the wake bench, the pump bench and 11 of
 the 12 mismatch samples were not run at the crossings.
 
@@ -1326,68 +1454,73 @@ the 12 mismatch samples were not run at the crossings.
 ==================
 
 Each planted fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the
-project, rebuilds, and runs against the check that must fail. The faults are listed below with
-their results in the sign-off runs of ``.ci/run`` on revision ``40923ca``.
+project, rebuilds, and runs against the check that must fail. Two faults aim at rows of one point
+that the project adds with the same bound as a row of the specification (``phase_margin_typical``
+at tt, ``static_phase_worst_point`` at ss_hot and 0.3·VDD with its 12 samples), because a fault
+reruns its row at every corner and control voltage of that row. The faults are listed below with
+their results in the sign-off run of ``.ci/run`` on revision ``655fa31``.
 
-===================== ========= ============================================ ========================= ==========================================
-Fault                 Block     Slip                                         Check that must fail      Result
-===================== ========= ============================================ ========================= ==========================================
-pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``dead_zone``             Not caught, pending. The drawn detector's
-                                its delay chain, in the sheet and the        (``signoff/pll.toml``)    own reset loop keeps the dead-zone gain at
-                                layout script                                                          107.8 to 119.7% at every corner and vfrac
-lf_boost_gate_swapped lf        The boost switch's NMOS and PMOS gates are   ``boost_r_ratio``         Caught, boosted R over R 2.79 to 2.80
-                                swapped, so R/2.75 is in the loop outside    (``signoff/pll.toml``)    (filter bench)
-                                boost and the whole R in boost
-logic_carry_dropped   pll_ctrl  Each lock window is judged alone, without    ``logic_failures``        Caught, 4 failures (logic bench)
+===================== ========= ============================================ ============================ ==========================================
+Fault                 Block     Slip                                         Check that must fail         Result
+===================== ========= ============================================ ============================ ==========================================
+pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``static_phase_worst_point`` Caught, 77.6 ps worst of 12 samples at
+                                its delay chain, in the sheet and the        (``signoff/pll.toml``)       ss_hot and 0.3·VDD (sample 9)
+                                layout script
+lf_boost_gate_swapped lf        The boost switch's NMOS and PMOS gates are   ``boost_r_ratio``            Caught, boosted R over R 2.79 to 2.80
+                                swapped, so R1 alone (0.35 R) is in the loop (``signoff/pll.toml``)
+                                outside boost and the whole R in boost
+lf_c1_single_unit     lf        C1 keeps the MiM symbol's default multiplier ``phase_margin_typical``     Caught, margin 34.3 to 34.9° at tt
+                                of 1, one 4 pF unit in place of six, which   (``signoff/pll.toml``)
+                                moves the zero close to the crossover
+logic_carry_dropped   pll_ctrl  Each lock window is judged alone, without    ``logic_failures``           Caught, 4 failures (logic bench)
                                 the difference carried from earlier windows  (``signoff/pll.toml``)
-layout_enable_track   pfd       The enable is drawn on the reset's metal2    LVS of ``pfd``            Caught, en and rst merged
+layout_enable_track   pfd       The enable is drawn on the reset's metal2    LVS of ``pfd``               Caught, en and rst merged
                       (layout)  track                                        (``signoff/pfdcp.toml``)
-===================== ========= ============================================ ========================= ==========================================
+===================== ========= ============================================ ============================ ==========================================
 
-The reset-delay fault stands in ``signoff/pending``. The pump is not slowed to catch it, because a
-design is never made weaker so that a fault gets caught.
+Without its delay chain the drawn detector still resets in 236 to 404 ps, so its dead-zone gain
+stays 107.8 to 119.7% at every corner and vfrac, and no offset step of the dead-zone row sees the
+fault (``signoff/attempts/pfd_no_reset_delay.md``). The shorter overlap does move the pump's
+charge balance, which the static phase row sees at its worst point. The filter faults show the
+model taking its parameters from the block simulations: with C1 at one unit the calibration still
+sets the loop gain, but nothing tracks C1, so only the margin rows move (in the model bench at tt
+on a patched copy, 34.3 to 34.9° against 66.6 to 67.0°, with the crossover at 2.92 to 3.12 MHz and
+relock at 120 to 440 ns still within their rows).
 
 11. Open items
 ==============
 
-Every row, cell, fault and case not met or not built yet is listed in ``signoff/pending`` with its
-reason, and CI prints that list. Its keys are listed below.
+Every row, cell, fault and case not met yet is listed in ``signoff/pending`` with its reason and
+its best figure, and CI prints that list. Each has its attempts and an analysis in
+``signoff/attempts/``. The keys are listed below.
 
-============================= ================= =============================================== =======
-Key                           Kind              Open item                                       Section
-============================= ================= =============================================== =======
-pll:spec:ring_gain_spread     Row not met       Ring gain departs 25.1% at tt and 27.5% at      4.3
-                                                ff_cold against 25%
-pll:spec:agreement            Row not met       Model against transistors 28.8% at tt and       6
-                                                31.2% at ss_hot against 20%
-pll:spec:flow_route           Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
-pll:spec:flow_setup_slow      Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
-pll:spec:flow_hold_slow       Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
-pll:spec:flow_setup_fast      Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
-pll:spec:flow_hold_fast       Row not built     Stock OpenROAD flow of ``pll_ctrl``             3
-pll:faults:pfd_no_reset_delay Fault not caught  Dead-zone gain unmoved without the reset delay  10
-review_5_wake_phase           Case              Divider release not centred on the ``ref`` edge 5.4
-review_11                     Case              Ring L(1 MHz) −84.7 dBc/Hz at tt against the    7
-                                                −92 dBc/Hz aim
-review_r2_2                   Case              Held band drifts over temperature, the          4.3
-                                                opposite-extreme case not run in the loop
-supply_drift                  Case              Supply change after calibration left to loss    4.3
-                                                of lock, not run
-loop_cost                     Case              Sign-off about 236 CPU minutes against the      3
-                                                120 CPU-minute aim
-crossing_ring_gain            Case              Ring gain and spread miss at the crossings      9
-crossing_jitter               Case              Jitter estimate 14.9 ps at ss_cold              9
-review_14_boost_case          Case              No boosted case in the detector-and-pump bench  4.5
-supply_pushing                Case              Supply pushing 2.6 to 3.0 times the control     4.3
-                                                gain
-vctl_window_lock              Case              A ring moved in standby can lock outside the    5.4
-                                                window with no ``lol``
-static_phase_aim              Case              Static phase 55.9 ps at ss_hot against the      4.8
-                                                40 ps design aim
-review_24_reset_pulse         Case              Drawn detector's reset pulse 627 ps at ss_hot   4.8
-                                                against the 400 ps budget
-============================= ================= =============================================== =======
+============================= =========== ================================================= ============================ =======
+Key                           Kind        Open item                                         Attempts                     Section
+============================= =========== ================================================= ============================ =======
+pll:spec:agreement            Row not met Model against transistors 42.2, 33.9 and 30.9%     ``agreement.md`` (7)         6
+                                          against 20%
+pll:spec:ring_gain_spread     Row not met Ring gain departs 25.1% at tt and 27.5% at        ``ring_gain_spread.md`` (11) 4.3
+                                          ff_cold against 25%
+review_5_wake_phase           Case        First pump pulse after wake up to 1.25 ns at the  ``review_5_wake_phase.md``   5.4
+                                          worst ring phase                                  (3)
+review_11                     Case        Ring L(1 MHz) −84.7 dBc/Hz at tt against the      ``review_11.md`` (5)         7
+                                          −92 dBc/Hz aim
+supply_drift                  Case        A ring moved by the supply within the held        ``vctl_window_lock.md`` (3)  5.4
+                                          band's reach locks outside the window, no ``lol``
+vctl_window_lock              Case        A ring 1.2 times faster after standby locks       ``vctl_window_lock.md`` (3)  5.4
+                                          outside the window with no ``lol``
+loop_cost                     Case        Sign-off far over the 120 CPU-minute aim          ``loop_cost.md`` (7)         3
+crossing_ring_gain            Case        Ring gain and spread miss at the crossings        ``crossing_ring_gain.md``    9
+                                                                                            (3)
+crossing_jitter               Case        Jitter estimate 14.9 ps at ss_cold                ``crossing_jitter.md`` (3)   9
+review_14_boost_case          Case        Boosted static phase up to 189 ps at ss_hot and   ``boost_case.md``            4.8
+                                          0.7·VDD, over 200 ps at tt and ff_cold
+supply_pushing                Case        Supply pushing 2.6 to 3.0 times the control gain  ``supply_pushing.md`` (4)    4.3
+static_phase_aim              Case        Static phase 55.9 ps at ss_hot against the 40 ps  ``static_phase.md`` (8)      4.8
+                                          design aim
+review_24_reset_pulse         Case        Drawn detector's reset pulse 627 ps at ss_hot     ``reset_pulse.md`` (8)       4.8
+                                          against the 400 ps budget
+============================= =========== ================================================= ============================ =======
 
 The stretch row ``jitter_stretch`` is not met at tt and ss_hot (9.50 and 11.05 ps against 9 ps)
-and gates nothing. The logic acts only around the model, and the transistor loop runs with its
-controls driven from the testbench in the logic's order.
+and gates nothing.

@@ -602,7 +602,6 @@ Each note gives what failed, its cause and the fix.
   but 165.2 ps is left at 0.7·VDD, and boost switches 1.5 times wider on top read worse (76.9 ps
   at 0.3·VDD, scratch copies, ss_hot). It is open (``signoff/attempts/boost_case.md``).
 
-
 14. Stock flow
 ==============
 
@@ -611,7 +610,12 @@ Each note gives what failed, its cause and the fix.
   and the window arithmetic behind the count synchroniser ran through three such chains in half a
   reference period (-12.85 ns on the synthesized netlist). The configuration leaves the adders to
   abc, which gives -3.66 ns on the synthesized netlist.
-* The routed block still misses setup at the slow corner by 2.40 ns (flow bench). The count that
+* The routed block then missed setup at the slow corner by 2.40 ns (flow bench). The count that
   ``fdiv_counter`` samples on the falling reference edge is decoded from Gray and used by the window
   arithmetic of ``pll_ctrl`` in rising-edge registers, so the path has half a period. The flow's
-  repair cannot recover it, and the fix belongs in the RTL (``signoff/attempts/flow_setup_slow.md``).
+  repair cannot recover it. The synchroniser's second stage now takes the rising edge, so the
+  decode and the arithmetic have a whole period at the same latency, and the routed slack is
+  +1.38 ns (``signoff/attempts/flow_setup_slow.md``).
+* At 40% utilisation and a placement density of 0.60 the detailed router began with 1,752
+  violations and took 23.7 CPU minutes. A core at 25% and 0.45 began with fewer and took 16.0
+  (four cores, same RTL), so the configuration uses the sparser core.

@@ -24,11 +24,14 @@ after a wake the pump runs at four times its current and the filter keeps R/2.75
         │                                     ┌────────┐       ┌────────┐   │
         └─────────────────────────────────────│ pcount │─load─►│ scount │───┘
                                               └────────┘       └────────┘
+ ref, fdiv ─►┌──────────┐ band, icp, preset, boost, en_vco, en_cp, en_pfd, rst_div, p, s
+ registers ◄►│ pll_ctrl │──────────────────────────────────────────────────► analog core
+             └──────────┘ lock, lol, cal_fail ─►
 ```
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of revision `40923ca`
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision `655fa31`
 (the datasheet, section 3, names each bench and gives every row). The detector and pump are drawn in
 Magic, and every bench that holds them runs their extracted layouts (capacitance only), marked
 "extracted". The other blocks are schematics with junction areas and estimated wire loads, and
@@ -50,37 +53,38 @@ DRC, LVS and the static phase row) ended `SIGNOFF PASS`.
 | Relock from standby | ≤ 1000 ns | 260 to 500 | 460 to 620 | 300 to 380 | `model`, model | met |
 | Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | met |
 | Random jitter, stretch | ≤ 9 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
-| Model against transistors | ≤ 20 % | 28.8 | 31.2 | 14.3 | `loop`, model | not met at tt and ss_hot, pending |
+| Model against transistors | ≤ 20 % | 42.2 | 33.9 | 30.9 | `loop`, model | not met, pending |
 | Static phase error, worst of 12 samples | ≤ 60 ps | 42.1 | 55.9 | 38.4 | `pfdcp`, extracted | met |
 | Dead-zone gain | 50 to 150 % | 107 to 114 | 110 to 120 | 103 to 109 | `pfdcp`, extracted | met |
-| Lock, last 10 reference cycles | ≤ 100 ps | 13.0 | 24.2 | 3.8 | `loop`, whole loop on transistors, extracted | met |
-| Phase error at start | ≥ 1000 ps | 1523 | 1641 | 1818 | `loop`, whole loop on transistors, extracted | met |
-| Output over reference, less N | ±0.05 | −0.0002 | 0.0005 | −0.0003 | `loop`, whole loop on transistors, extracted | met |
-| Reference spur | ≤ −35 dBc | −54.1 | −56.1 | −63.2 | `loop`, whole loop on transistors, extracted | met |
-| Power, buffer loaded | ≤ 14 mW | 5.87 | | | `loop`, whole loop on transistors, extracted | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 13.0 | 24.5 | 5.2 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Phase error at start | ≥ 1000 ps | 1199 | 1201 | 1201 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Output over reference, less N | ±0.05 | −0.0003 | 0.0004 | −0.0003 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Reference spur | ≤ −35 dBc | −54.1 | −55.7 | −66.7 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Power, buffer loaded | ≤ 14 mW | 5.87 | | | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Boosted filter R over R | 0.345 to 0.385 | 0.364 | 0.366 | 0.363 | `lf`, schematic | met |
 | Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.50 | 0.56 | `pump`, extracted | met |
 | Pump on after enable | ≤ 5 ns | 0.90 | 1.19 | 0.69 | `wake`, extracted | met |
-| Logic bench failures | 0 | 0 of 29 cases | | | `logic`, model | met |
+| Logic bench failures | 0 | 0 of 35 cases, 3 listed misses | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
-| Logic flow, routing and slack | see the limits | not built | | | flow | pending |
-| Wake run's Newton iterations (goal) | ≤ 295000 | 280127 | 248063 | 294295 | `loop`, extracted | met |
+| Logic flow: routing violations; setup and hold slack at the slow and fast corners, 5% derate | 0; ≥ 0 ns | 0; 1.372 and 0.600 (slow), 1.797 and 0.145 (fast) | | | `flow`, routed logic | met |
+| Wake run's Newton iterations (goal) | ≤ 295000 | 281106 | 249287 | 294827 | `loop`, extracted | met |
 | Detector and pump DRC and LVS | 0 errors, match | pass | | | `signoff/pfdcp.toml`, layout | met |
 
 The drawn detector is 1405 µm² and the pump 54190 µm² (datasheet, section 4.8).
 
 ![Charge pump layout](doc/layout_cp.png)
 
-Not built yet: the logic's stock OpenROAD flow, and the logic acting in the transistor loop, which
-runs with its controls driven from the testbench in the logic's order. Every binding row not met or not run
-stands in `signoff/pending`, and CI prints that list. The stretch row gates nothing.
+The wake run of the loop bench is sequenced by `pll_ctrl` itself, running in Icarus inside ngspice
+(`d_cosim`). Every row not met stands in `signoff/pending` with its best figure, and CI prints that
+list. Each has at least three recorded attempts and an analysis in `signoff/attempts/`. The stretch
+row gates nothing.
 
-![Wake to lock at tt, N = 22, loop bench with the extracted detector and pump](doc/lock_transient.png)
+![Wake to lock at tt, N = 22, sequenced by pll_ctrl, loop bench with the extracted detector and pump](doc/lock_transient.png)
 
 ## Tools
 
-The project needs the tools below on the `PATH`. CI (`.ci/run`) stops if any of the first seven is
+The project needs the tools below on the `PATH`. CI (`.ci/run`) stops if any of the first nine is
 missing.
 
 | Tool | Version used | Used for |
@@ -91,8 +95,9 @@ missing.
 | netgen | 1.5 | LVS of the detector and pump |
 | KLayout | 0.30 | The kit's DRC deck and the layout plots |
 | Icarus Verilog (`iverilog`, `vvp`) | 13 | Logic bench, reset test and loop model |
+| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | 26Q2 | The logic's stock flow (`make flow`) |
+| Yosys with `read_slang` | 0.69 | The logic's synthesis in the flow, `make logic-synth` |
 | `signoff` | the machine's | The project's sign-off |
-| Yosys with `read_slang` | 0.69 | `make logic-synth` |
 | Python 3 with `requirements.txt` | 3.11 | Measurements, model runs, plots and tests |
 | GNU make, `patch` | | Build, and the planted faults |
 
@@ -136,6 +141,8 @@ The three take a few minutes together. The other targets are listed below.
 | `make noise` | Draws phase noise by source from the model bench's estimate to `doc/phase_noise.png` |
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
+| `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow on sky130hd (`flow/run.sh`) into `build/flow/`, and prints its routing violations and slacks |
+| `make pfdcp-boost` | Runs the detector-and-pump bench with boost on, nominal, at every corner, outside the sign-off |
 | `make crossings` | Runs each block's shortest bench and the model bench at the crossings of the ranges, into `build/crossings/` |
 | `make check` | Runs the sign-off of `signoff/pll.toml` (`CONFIG=signoff/pfdcp.toml` for the drawn blocks). CI runs both |
 
@@ -147,6 +154,7 @@ The three take a few minutes together. The other targets are listed below.
 | `spice/` | `divider.spice` and `pll_core.spice` |
 | `benches/` | ngspice testbenches, and bench-only behavioural blocks in `benches/behavioural/` |
 | `rtl/` | Control logic `pll_ctrl` and its `fdiv` counter (SystemVerilog) |
+| `flow/` | Stock OpenROAD flow of `pll_ctrl`: its configuration, constraints, script and report reader |
 | `tb/` | Logic bench, reset test and cold-start harness, with `run.sh` |
 | `model/` | Loop model (`pll_model.sv`), characterisation, model and lock runs (`characterise.py`), noise budget, measurements, plots |
 | `layout/` | Magic Tcl scripts of the detector and pump, and the script that draws them to PNG |

@@ -55,6 +55,13 @@ following, with the figure of the pump as drawn in brackets.
 | 0.3 | B | +76.9 | +61.8 | 116.0 to 118.9 |
 | 0.5 | B | -22.8 | +27.1 | 107.9 to 108.4 |
 | 0.7 | B | beyond -200 (about -401) | -92.6 | 103.7 to 107.3 |
+| 0.3 | C | 65.2 | 49.1 | 118.2 to 118.7 |
+| 0.5 | C | 7.6 | 37.5 | 108.8 to 109.2 |
+| 0.7 | C | 172.7 | 14.0 | 108.5 to 113.5 |
+
+Change C is change A with the release devices doubled again, to 4 um (NAND pull-ups) and 2 um
+(NOR pull-downs), on sheet and layout alike (`make pfdcp-boost BOOST_CORNERS=ss_hot` on a scratch
+copy, nominal, extracted). Its figures are the target's printed magnitudes, without sign.
 
 Analysis: the boosted chain has no dead zone. Its gain within 10 ps of balance is 86.4 to 119.6%
 of its gain at 200 ps at every corner and vfrac, inside the 50 to 150% of the row. Its static
@@ -67,7 +74,9 @@ longer than the up switch, and at 0.7·VDD the up switch stays on longer.
 
 Stronger release devices (change A) take out about half of the error at 0.3·VDD and two thirds
 of it at code 31 and 0.7·VDD, but code 0 at 0.7·VDD stays at 165 ps and code 31 at mid-rail grows
-from 20.4 to 31.5 ps. Wider boost switches on top (change B) make it worse at both ends, with the
+from 20.4 to 31.5 ps. Release devices twice as strong again (change C) gain 3.6 ps more at 0.3·VDD and lose 7.5 ps
+at 0.7·VDD on code 0, and move code 31 further at mid-rail (37.5 ps), so the release speed is not
+what is left. Wider boost switches on top (change B) make it worse at both ends, with the
 charge at zero offset at 0.7·VDD growing from 8.2 to 13.0 fC, so unlike the normal array the
 boost array is not short of switch width. The charge that the switches and their gating move at
 each edge grows with their width, which points at that switching charge. The rest was not
