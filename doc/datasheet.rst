@@ -1226,7 +1226,9 @@ reference edge and the start error comes from a moved reference instead, and the
 gives 42.2% at tt, 33.9% at ss_hot and 30.9% at ff_cold (sign-off run on ``655fa31``), so the
 specification's 20% is missed at every corner and the row stands in ``signoff/pending`` (seven
 attempts in ``signoff/attempts/agreement.md``). The two runs start within 6.5 ps of each other, and
-the worst cycle comes early in boost. In the first boosted cycle the transistors take 674 ps off
+the worst cycle comes early in boost. The worst differences are 506, 407 and 371 ps, against 439,
+512 and 260 ps before, and part of the rise in the percentage comes from the start error, now
+1.2 ns against 1.5 to 1.8 ns. In the first boosted cycle the transistors take 674 ps off
 the start error at tt and 135 ps at ff_cold, where the model takes 960 and 410 ps. The boosted
 down pulses take vctl far below the window, where the ring's response to the spikes is not modelled
 beyond its static row, and which part of the new start moves the boosted cycles was not run. The

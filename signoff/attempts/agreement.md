@@ -83,3 +83,10 @@ differs (the release time and the moved reference), so the change at every corne
 case. Which part of the start moves the boosted cycles was not run, and the boosted dynamics that
 attempts 5 and 6 point to are still not modelled. The transistors and the model relock 559 and
 519 ns after standby exit at tt, 601 and 581 ns at ss_hot, and 519 and 439 ns at ff_cold.
+
+In absolute terms the worst difference of attempt 7 is 506, 407 and 371 ps at tt, ss_hot and
+ff_cold, against 439, 512 and 260 ps in attempt 6 (28.8% of 1523 ps, 31.2% of 1641 ps and 14.3%
+of 1818 ps). The start error is now exactly the 1.2 ns aimed at, where the release candidates of
+attempt 6 gave the smallest error of 1.2 ns or more, 1.5 to 1.8 ns, so a third to a half of the
+rise in the row's percentage comes from the smaller start error it is divided by. The start error
+is not raised to lower the percentage.
