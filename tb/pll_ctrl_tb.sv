@@ -1110,14 +1110,7 @@ module ctrl_harness #(
     if (reach >= n * file_f_ref)
       fail($sformatf("%s: band %0d reaches the target on the slower ring", what, band_held));
 
-    @(negedge ref_clk);
-    stby = 1'b1;
-    wait_state(ST_STANDBY, 4, what, reached);
-    loop.model.ring_scale = scale;
-    cycles(50);
-    @(negedge ref_clk);
-    stby = 1'b0;
-    wait_state(ST_TRACK, 8, what, reached);
+    wake_moved(scale, what, reached);
     if (!reached) return;
     close = close_time;
 
