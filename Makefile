@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires pfdcp-boost layout extract layout-plots logic logic-synth flow test check clean
+.PHONY: all venv netlists bench lock lock-doc params boost-sweep noise crossings pfdcp-wires pfdcp-boost layout extract layout-plots logic logic-synth flow test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -48,14 +48,34 @@ bench: netlists venv
 # ---- lock run and its plot ------------------------------------------------
 
 # signoff sim exits 1 when any row of the bench misses, so the lock run is
-# judged by its own row here
-lock: netlists venv
+# judged by its own row here. The transient prints its simulated time into
+# the run folder, which is read every 30 s to show progress.
+LOCK_DIR  = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+LOCK_PLOT ?= build/lock_transient.$(CORNER).png
+
+lock: all venv
 	@mkdir -p build
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) > build/lock.$(CORNER).log 2>&1
+	@rm -rf build/signoff/pll.sim.loop
+	@echo "lock run at $(CORNER): block tables, then the wake on transistors (about 20 CPU minutes)"
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) > build/lock.$(CORNER).log 2>&1 & job=$$!; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 30; stage="block tables"; \
+	  for run in probe lock; do \
+	    test -f $(LOCK_DIR)/$$run/lock.stdout || continue; \
+	    now=$$(tr '\r' '\n' < $(LOCK_DIR)/$$run/lock.stdout | sed -n 's/^ *Reference value *: *//p' | tail -n 1); \
+	    stage="$$run run at $$(echo "$${now:-0}" | awk '{printf "%.0f", $$1 * 1e9}') ns simulated"; \
+	  done; \
+	  echo "$(CORNER): $$stage"; \
+	done; \
+	wait $$job || true
 	@cat build/lock.$(CORNER).log
 	grep -q '^row lock_corners, met' build/lock.$(CORNER).log
-	$(VPY) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock_transient.csv \
-	  --output doc/lock_transient.png --title "Wake to lock at $(CORNER), sequenced by pll_ctrl, drawn detector and pump"
+	$(VPY) model/plot_lock.py $(LOCK_DIR)/lock_transient.csv \
+	  --output $(LOCK_PLOT) --title "Wake to lock at $(CORNER), sequenced by pll_ctrl, drawn detector and pump"
+
+# the datasheet's plot of the tt wake
+lock-doc:
+	$(MAKE) lock CORNER=tt LOCK_PLOT=doc/lock_transient.png
 
 # ---- model parameter files ------------------------------------------------
 

@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import threading
 
 import numpy as np
@@ -28,10 +27,14 @@ class DeckError(RuntimeError):
     pass
 
 
-def child(command, folder):
+def child(command, folder, stem="run"):
     """Run command in folder and return its exit code, its output (stdout,
-    then stderr) and its own CPU seconds."""
-    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+    then stderr) and its own CPU seconds.
+
+    Both streams go to STEM.stdout and STEM.stderr in folder as the run goes,
+    so that a long transient can be followed while it runs."""
+    with open(os.path.join(folder, f"{stem}.stdout"), "w+") as out, \
+            open(os.path.join(folder, f"{stem}.stderr"), "w+") as err:
         process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -97,7 +100,7 @@ def run_deck(name, folder, header, cells=None, values=None, tag=None, inputs=())
     with open(os.path.join(work, "values.spice"), "w") as handle:
         handle.write(value_lines(values or {}))
 
-    returncode, output, seconds = child(["ngspice", "-b", f"{name}.sp"], work)
+    returncode, output, seconds = child(["ngspice", "-b", f"{name}.sp"], work, name)
     with CPU_LOCK:
         CPU_SECONDS[work] = seconds
     with open(os.path.join(work, f"{name}.log"), "w") as handle:

@@ -71,6 +71,15 @@ def test_inputs_copied_and_cpu_kept(bench):
     assert decks.CPU_SECONDS[str(folder / "with_input")] > 0
 
 
+def test_output_kept_in_run_folder(bench):
+    folder, header = bench
+    output = decks.run_deck("divider", folder, header, values={"supply": 1.8, "upper": 3000.0, "lower": 1000.0},
+                            tag="kept")
+    kept = (folder / "kept" / "divider.stdout").read_text()
+    assert kept and kept in output
+    assert (folder / "kept" / "divider.stderr").exists()
+
+
 def test_missing_input_fails(bench):
     folder, header = bench
     with pytest.raises(decks.DeckError, match="no input"):

@@ -112,24 +112,27 @@ lists each row not met or not built with its reason.
 
 ## Use
 
-On a fresh clone the first command below builds the Python environment (`build/venv`), the second
-netlists every leaf schematic and builds and extracts the drawn blocks, and the third runs the
-tests, as CI does.
+On a fresh clone the first command below builds all that the lock run needs (the Python
+environment in `build/venv`, the leaf netlists, and the drawn detector and pump with their
+extraction) and wakes the whole transistor loop from standby at tt, with `pll_ctrl` sequencing it.
+It prints its progress every 30 s, prints the loop bench's rows when it ends, and draws the wake to
+`build/lock_transient.tt.png`. The second runs the tests, as CI does.
 
 ```
-make venv
-make all
+make lock
 make test
 ```
 
-The three take a few minutes together. The other targets are listed below.
+The lock run takes about 20 to 30 minutes of one core, and the tests a few minutes. The other
+targets are listed below.
 
 | Target | Action |
 |---|---|
 | `make venv` | Builds the Python environment in `build/venv` from `requirements.txt` |
 | `make all` | Netlists every leaf schematic into `build/xschem/`, and builds and extracts the drawn blocks |
 | `make test` | Runs the tests in `tests/` with pytest |
-| `make lock` | Runs the transistor lock run at tt (or `CORNER=ss_hot`, `CORNER=ff_cold`) and draws it to `doc/lock_transient.png` |
+| `make lock` | Builds what it needs, runs the transistor lock run at tt (or `CORNER=ss_hot`, `CORNER=ff_cold`) and draws it to `build/lock_transient.<corner>.png` |
+| `make lock-doc` | Runs the lock run at tt and draws it to `doc/lock_transient.png` for the datasheet |
 | `make netlists` | Netlists every leaf schematic into `build/xschem/` |
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
