@@ -48,22 +48,22 @@ bench: netlists venv
 # ---- lock run and its plot ------------------------------------------------
 
 # signoff sim exits 1 when any row of the bench misses, so the lock run is
-# judged by its own row here. The transient prints its simulated time into
-# the run folder, which is read every 30 s to show progress.
+# judged by its own row here. The controller in the wake prints a line every
+# ten reference cycles into the run folder, which is read every 30 s.
 LOCK_DIR  = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 LOCK_PLOT ?= build/lock_transient.$(CORNER).png
 
 lock: all venv
 	@mkdir -p build
 	@rm -rf build/signoff/pll.sim.loop
-	@echo "lock run at $(CORNER): block tables, then the wake on transistors (about 20 CPU minutes)"
+	@echo "lock run at $(CORNER): block tables, a probe wake, then the judged wake on transistors"
 	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER) > build/lock.$(CORNER).log 2>&1 & job=$$!; \
 	while kill -0 $$job 2>/dev/null; do \
 	  sleep 30; stage="block tables"; \
 	  for run in probe lock; do \
 	    test -f $(LOCK_DIR)/$$run/lock.stdout || continue; \
-	    now=$$(tr '\r' '\n' < $(LOCK_DIR)/$$run/lock.stdout | sed -n 's/^ *Reference value *: *//p' | tail -n 1); \
-	    stage="$$run run at $$(echo "$${now:-0}" | awk '{printf "%.0f", $$1 * 1e9}') ns simulated"; \
+	    now=$$(sed -n 's/^lock_ctrl: //p' $(LOCK_DIR)/$$run/lock.stdout | grep '^reference cycle' | tail -n 1); \
+	    stage="$$run run, $${now:-starting}"; \
 	  done; \
 	  echo "$(CORNER): $$stage"; \
 	done; \

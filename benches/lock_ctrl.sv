@@ -217,4 +217,19 @@ module lock_ctrl (
               $time, controls);
     end
 
+  // ---- progress, every ten reference cycles ----------------------------------
+  // The line is flushed at once because ngspice's output goes to a file,
+  // which make lock reads while the wake runs.
+
+  int ref_cycles = 0;
+
+  always @(posedge ref_clk)
+    if (!preroll) begin
+      ref_cycles++;
+      if (ref_cycles % 10 == 0) begin
+        $display("lock_ctrl: reference cycle %0d at %0.1f ns", ref_cycles, $time / 1000.0);
+        $fflush;
+      end
+    end
+
 endmodule
