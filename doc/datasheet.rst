@@ -753,8 +753,8 @@ detector, at ss_hot, code 0 and 0.3·VDD, nominal, the same 10 fF raised the err
 ps and the imbalance moved it between 45.6 and 51.1 ps. The current detector gives 32.4, 34.2, 33.8
 and 34.6 ps there (scratch runs at reltol 1e-4).
 
-The pfdcp bench runs 117 times in each of the two sign-off configurations, so its cost is held
-down by its tolerance (reltol 2e-4, trtol 1). Against reltol 1e-5, at tt, ss_hot and ff_cold for
+The pfdcp bench runs 108 times for the static phase row of ``signoff/pfdcp.toml`` and 12 more for
+its planted fault, so its cost is held down by its tolerance (reltol 2e-4, trtol 1). Against reltol 1e-5, at tt, ss_hot and ff_cold for
 the nominal run and samples 1 and 2 (vfrac 0.5, extracted detector), it moves a cycle's charge by
 up to 0.070 fC, the static phase by 0.44 ps, the dead-zone gain by 2.6 points and the dummy
 residual by 0.24 mV. The reltol 1e-5 run is itself within 0.003 fC and 0.13 points of one at 2e-6.
@@ -1466,7 +1466,7 @@ their results in the sign-off run of ``.ci/run`` on revision ``655fa31``.
 Fault                 Block     Slip                                         Check that must fail         Result
 ===================== ========= ============================================ ============================ ==========================================
 pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``static_phase_worst_point`` Caught, 77.6 ps worst of 12 samples at
-                                its delay chain, in the sheet and the        (``signoff/pll.toml``)       ss_hot and 0.3·VDD (sample 9)
+                                its delay chain, in the sheet and the        (``signoff/pfdcp.toml``)     ss_hot and 0.3·VDD (sample 9)
                                 layout script
 lf_boost_gate_swapped lf        The boost switch's NMOS and PMOS gates are   ``boost_r_ratio``            Caught, boosted R over R 2.79 to 2.80
                                 swapped, so R1 alone (0.35 R) is in the loop (``signoff/pll.toml``)

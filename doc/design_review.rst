@@ -402,5 +402,5 @@ still resets in 236 to 404 ps without it (detector table, extracted), so the dea
 107.8 to 119.7% at ±10 ps, and at ff_cold 106.4 to 115.7% at ±5 ps and 111.4 to 132.9% at ±2 ps
 (pfdcp bench, nominal, patched scratch copies). The shorter overlap does raise the static phase
 at ss_hot and 0.3·VDD, to 77.6 ps worst of 12 samples against 60 ps, so the fault is aimed at
-``static_phase_worst_point`` in ``signoff/pll.toml``, the static phase bound at that point alone,
+``static_phase_worst_point`` in ``signoff/pfdcp.toml``, the static phase bound at that point alone,
 which costs 12 runs (``signoff/attempts/pfd_no_reset_delay.md``).

@@ -15,6 +15,7 @@ attempt that changes a deck is judged on iterations or on runs side by side.
 | 5 | The two configurations run side by side in `.ci/run` | not taken before a run: the loop bench's wake deck took 25.3 CPU minutes and the bench 43 minutes of wall time at tt at a load of 7 to 13, near its 45-minute time-out | loop bench, `signoff sim` at tt, loaded machine |
 | 6 | Planted faults aimed at rows of one point (`phase_margin_typical` at tt, `static_phase_worst_point` at ss_hot and 0.3·VDD), in place of the full rows | one model bench corner in place of three, and 12 pfdcp runs in place of 108 | `signoff/pll.toml` |
 | 7 | The stock flow on a core at 25% and density 0.45, in place of 40% and 0.60 | 16.0 in place of 23.7 CPU minutes of detailed routing | `flow/run.sh` on four cores, scratch configuration |
+| 8 | The static phase row held once, in `signoff/pfdcp.toml` (a change of the locked limits), with its one-point fault row beside it, and the loop's rows ordered so that the stock flow and the transistor loop start first | 117 pfdcp runs less in `signoff/pll.toml` (9 nominal runs stay for the dead-zone and dummy rows), and the flow's single-thread routing overlaps the other benches | `signoff/pll.toml`, `signoff/pfdcp.toml` |
 
 Analysis: the detector-and-pump bench dominates. The specification asks for its 12 mismatch
 samples at three corners and three control voltages in both configurations, 225 runs of about

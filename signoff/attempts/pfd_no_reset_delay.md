@@ -45,6 +45,9 @@ Best figure: dead-zone gain 107.8 to 119.7% at ±10 ps (the row), 106.4 to 115.7
 111.4 to 132.9% at ±2 ps at ff_cold; not caught by the dead-zone row. Caught
 by the static phase row at ss_hot and 0.3·VDD: 77.6 ps worst of 12 samples against 60 ps.
 
-The fault is now aimed at `static_phase_worst_point`, a row of `signoff/pll.toml` that holds the
-static phase row's 60 ps bound with its 12 samples at ss_hot and 0.3·VDD alone, so that a fault
-run costs 12 pfdcp runs in place of 108. The sign-off run of `.ci/run` judges it there.
+The fault is now aimed at `static_phase_worst_point`, a project row that holds the static phase
+row's 60 ps bound with its 12 samples at ss_hot and 0.3·VDD alone, so that a fault run costs 12
+pfdcp runs in place of 108. The row and the fault sit in `signoff/pfdcp.toml`, the drawn blocks'
+configuration, which holds the locked static phase row and shares its samples. There the fault was
+caught (`signoff run signoff/pfdcp.toml --only faults`, 2 of 2 faults caught), and the sign-off
+run of `.ci/run` judges it again.
