@@ -21,12 +21,15 @@ export ADDER_MAP_FILE :=
 
 # ---- corners --------------------------------------------------------------
 
-# The slow view is 1.60 V at 100 C and the fast one 1.95 V at -40 C, each a
-# step beyond the 1.71 V, 125 C and 1.89 V, -40 C ends of the specification,
-# because the kit has no Liberty at those exact points.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The kit's sky130hd Liberty has no view at the specification's ends (1.71 V
+# at 125 C and at -40 C, 1.89 V at -40 C). The slow views are ss at 1.60 V,
+# below the lowest supply, at 100 C, the kit's hottest, and at -40 C, where
+# cells at low supply can be slower than hot. The fast view is ff at 1.95 V
+# and -40 C, above the highest supply at the coldest end.
+export CORNERS             = slow slow_cold fast
+export SLOW_LIB_FILES      = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES      = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- floorplan ------------------------------------------------------------
 

@@ -2,7 +2,7 @@
 # final_corners.tcl: worst setup and hold paths at each corner
 # ---------------------------------------------------------------------------
 
-# The stock final report gives the worst slack over both corners at once.
+# The stock final report gives the worst slack over every corner at once.
 # This report names each corner, on the same routed design and parasitics.
 set report $::env(REPORTS_DIR)/6_corners.rpt
 file delete -force $report

@@ -8,7 +8,7 @@ import json
 import re
 import sys
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_cold", "fast")
 SIDES   = {"max": "setup", "min": "hold"}
 
 ROUTE_KEYS  = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
@@ -51,7 +51,7 @@ def route_violations(path):
 
 
 def check_finish(path, slacks):
-    """The worst of both corners must be the stock final report's worst slack."""
+    """The worst of every corner must be the stock final report's worst slack."""
     metrics = read_metrics(path, "final metrics")
     for side, key in FINISH_KEYS.items():
         value = metrics.get(key)

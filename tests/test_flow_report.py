@@ -23,12 +23,14 @@ def case(name):
 def test_known_slacks():
     slacks = report.corner_slacks(case("flow_corners_known.rpt"))
     assert slacks == {"setup_slow_ns": 1.8304, "hold_slow_ns": 0.3112,
+                      "setup_slow_cold_ns": 2.4416, "hold_slow_cold_ns": 0.2876,
                       "setup_fast_ns": 6.1207, "hold_fast_ns": 0.1196}
 
 
 def test_corners_follow_labels():
     slacks = report.corner_slacks(case("flow_corners_fast_first.rpt"))
     assert slacks == {"setup_slow_ns": 2.5604, "hold_slow_ns": 0.4420,
+                      "setup_slow_cold_ns": 1.9733, "hold_slow_cold_ns": 0.5108,
                       "setup_fast_ns": 7.0531, "hold_fast_ns": 0.0817}
 
 
@@ -36,11 +38,17 @@ def test_negative_slack():
     slacks = report.corner_slacks(case("flow_corners_negative.rpt"))
     assert slacks["setup_slow_ns"] == -2.1897
     assert slacks["hold_slow_ns"] == 0.2144
+    assert slacks["setup_slow_cold_ns"] == -1.0517
 
 
 def test_missing_corner_fails():
     with pytest.raises(ReportError, match="setup_fast_ns, hold_fast_ns"):
         report.corner_slacks(case("flow_corners_no_fast.rpt"))
+
+
+def test_two_corner_report_fails():
+    with pytest.raises(ReportError, match="setup_slow_cold_ns, hold_slow_cold_ns"):
+        report.corner_slacks(case("flow_corners_no_slow_cold.rpt"))
 
 
 def test_garbled_slack_fails():
@@ -85,6 +93,13 @@ def test_finish_agrees():
     report.check_finish(case("flow_finish_known.json"), slacks)
 
 
+def test_finish_worst_from_the_cold_view():
+    slacks = report.corner_slacks(case("flow_corners_fast_first.rpt"))
+    report.check_finish(case("flow_finish_fast_first.json"), slacks)
+    with pytest.raises(ReportError, match="setup__ws is 1.8304"):
+        report.check_finish(case("flow_finish_known.json"), slacks)
+
+
 def test_finish_of_another_run_fails():
     slacks = report.corner_slacks(case("flow_corners_known.rpt"))
     with pytest.raises(ReportError, match="setup__ws is 1.4102"):
@@ -107,6 +122,8 @@ def test_printed_lines(capsys):
         "route_violations = 5",
         "setup_slow_ns = -2.1897",
         "hold_slow_ns = 0.2144",
+        "setup_slow_cold_ns = -1.0517",
+        "hold_slow_cold_ns = 0.1844",
         "setup_fast_ns = 8.7702",
         "hold_fast_ns = 0.1103",
     ]
