@@ -1099,13 +1099,15 @@ delay is not built (``signoff/attempts/review_5_wake_phase.md``).
 
 ``pll_ctrl`` with ``fdiv_counter`` is taken through the stock OpenROAD-flow-scripts flow on
 sky130hd by ``flow/run.sh`` (``make flow``, the sign-off's ``flow`` bench), with its configuration
-in ``flow/config.mk`` and its constraints in ``flow/pll_ctrl.sdc``. The flow times its slow (ss,
-1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty corners in one run, the kit's nearest views
-beyond the specification's supply and temperature ends, with a 5% derate on cells and nets
-(0.95 early, 1.05 late). ``flow/report.py`` reads the routed block's violations from the flow's
-routing metrics and the worst setup and hold slack at each corner from a per-corner report that
-``flow/final_corners.tcl`` writes after the final report, and checks them against the flow's own
-final worst slack. A missing report, a missing corner or an unparsed line fails the bench.
+in ``flow/config.mk`` and its constraints in ``flow/pll_ctrl.sdc``. The kit's sky130hd Liberty
+has no view at the specification's ends (1.71 V at 125 °C and at −40 °C, 1.89 V at −40 °C), so
+the flow times three views in one run, with a 5% derate on cells and nets (0.95 early, 1.05 late):
+slow (ss, 1.60 V, 100 °C, the kit's hottest view, below the lowest supply but short of the hottest
+temperature), slow and cold (ss, 1.60 V, −40 °C, because cells at low supply can be slower cold),
+and fast (ff, 1.95 V, −40 °C, beyond the highest supply at the coldest end). ``flow/report.py``
+reads the routed block's violations from the flow's routing metrics and the worst setup and hold
+slack at each view from a per-view report that ``flow/final_corners.tcl`` writes after the final
+report, and checks them against the flow's own final worst slack. A missing report, a missing corner or an unparsed line fails the bench.
 
 The constraints are listed below.
 
