@@ -11,7 +11,7 @@ PYTHON    ?= python3
 CELLS     := bias pfd cp lf vco outbuf presc45 pcount scount
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all venv netlists bench lock params boost-sweep noise crossings pfdcp-wires pfdcp-boost layout extract layout-plots logic logic-synth flow test check clean
+.PHONY: all venv netlists bench lock params boost-sweep relock-window noise crossings pfdcp-wires pfdcp-boost layout extract layout-plots logic logic-synth flow test check clean
 
 VENV      := build/venv
 VPY       := $(VENV)/bin/python
@@ -79,6 +79,13 @@ FILES ?= $(foreach corner,tt ss_hot ff_cold,tests/cases/params_$(corner).txt)
 
 boost-sweep: venv
 	$(VPY) model/boost_sweep.py $(FILES) --output doc/boost_sweep.txt
+
+# ---- relock against the lock point -------------------------------------------
+
+# the held band's ring moved to lock from 0.30 to 0.70 VDD, model runs in
+# Icarus on the same files
+relock-window: venv
+	$(VPY) model/relock_window.py $(FILES) --output doc/relock_window.txt
 
 # ---- phase noise by source -------------------------------------------------
 

@@ -30,10 +30,12 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 DIVIDES = {18: (4, 2), 20: (5, 0), 22: (5, 2)}
 
-# Wake run of each corner: ratio, side of the target that its band sits on at
-# mid-rail, and sign of its start error (+1: ref leads). Each is the model
-# bench's worst relock case at that corner.
-LOCK_PLAN = {"tt": (22, "above", +1), "ss_hot": (18, "above", -1), "ff_cold": (18, "above", +1)}
+# Wake run of each corner: ratio, lock point as a fraction of VDD, and sign of
+# its start error (+1: ref leads). Each is the model bench's worst relock case
+# at that corner (make params on the extracted detector and pump, the held
+# band moved to lock at 0.7 VDD), and the band run is the one whose lock point
+# on the loop bench's own ring lies nearest it.
+LOCK_PLAN = {"tt": (18, 0.70, -1), "ss_hot": (18, 0.70, -1), "ff_cold": (22, 0.70, +1)}
 
 # ---- wake sequence ----------------------------------------------------------
 WAKE_EDGE = 10e-9            # ref edge k = 0 at the source
@@ -831,6 +833,41 @@ def boost_off_table(setup, code, vctl, tolerance=5e-3):
     return boost_off_charges(output)
 
 
+# ---- chain charge at zero offset ------------------------------------------------
+
+ZERO_CODES = (0, 31)
+ZERO_KINDS = [(boost, code) for boost in (0, 1) for code in ZERO_CODES]
+ZERO_LARGEST = 1e-13          # a charge this large is no offset of a matched chain
+
+
+def zero_offset_charges(output):
+    """Charge per detector cycle at zero phase offset (C, into vctl) by
+    (boost, code), over the deck's vctl grid (V)."""
+    grid = None
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "zero_offset_vctl":
+            grid = rows(line, "zero_offset_vctl", 1, len(fields) - 1)[0]
+    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise RunError("zero offset: no rising vctl grid")
+    table = rows(output, "zero_offset", len(ZERO_KINDS), grid.size + 2)
+    if [tuple(line) for line in table[:, :2].astype(int).tolist()] != ZERO_KINDS:
+        raise RunError("zero offset: rows out of order")
+    if np.any(np.abs(table[:, 2:]) > ZERO_LARGEST):
+        raise RunError(f"zero offset: a charge of {np.max(np.abs(table[:, 2:])) * 1e15:.1f} fC a cycle")
+    return grid, {kind: table[index, 2:].copy() for index, kind in enumerate(ZERO_KINDS)}
+
+
+def zero_offset_table(setup):
+    grid, charges = zero_offset_charges(run(setup, "table_zero_offset"))
+    for boost in (0, 1):
+        log(f"chain charge at zero offset{' in boost' if boost else ''} (fC) at vctl "
+            + " ".join(f"{level:.3f}" for level in grid) + " V: "
+            + "; ".join(f"code {code} " + " ".join(f"{value * 1e15:+.2f}" for value in charges[(boost, code)])
+                        for code in ZERO_CODES))
+    return grid, charges
+
+
 CAP_KINDS = [("up", 0), ("dn", 0), ("up", 1), ("dn", 1)]
 
 
@@ -1031,8 +1068,10 @@ def table_blocks(runner, blocks):
 
 
 def start_timing(setup, runner, blocks, code):
-    """Pump-on and boost-off decks at code with vctl at the 10 tap."""
+    """Pump-on and boost-off decks at code with vctl at the 10 tap, and the
+    chain's charge at zero offset, which does not depend on the code run."""
     tap = float(blocks["preset"]["taps"][1])
+    runner.submit("zero_offset", 1, zero_offset_table, setup)
     runner.submit("boost_off", 0, boost_off_table, setup, code, tap)
     runner.submit("pump_on", 1, pump_on_run, setup, code, tap)
     runner.submit("pump_cap", 1, pump_cap_run, setup, code)
@@ -1046,6 +1085,7 @@ def timing_blocks(runner, blocks, code):
     blocks["t_cp_on"] = delivery_delay(time_axis, current, enable, final)
     blocks["q_boost_fall"], blocks["q_boost_next"] = runner.result("boost_off")
     blocks["pump_cap"] = pump_capacitance(runner.result("pump_cap"), blocks["pump_vctl"])
+    blocks["zero_vctl"], blocks["zero_charge"] = runner.result("zero_offset")
     middle = int(np.argmin(np.abs(blocks["pump_vctl"] - tap)))
     log(f"pump at code {code} adds " + ", ".join(
         f"{direction}{' boosted' if boost else ''} {blocks['pump_cap'][(direction, boost)][middle] * 1e15:.0f} fF"
@@ -1091,6 +1131,11 @@ def parameter_text(blocks, corner, vdd, origin):
                   for code in range(32)]
     for key, kind in zip(("cap_up", "cap_dn", "cap_up_boost", "cap_dn_boost"), CAP_KINDS):
         lines.append(f"{key} " + " ".join(number_text(value) for value in blocks["pump_cap"][kind]))
+    lines.append("q_zero_vctl " + " ".join(number_text(level) for level in blocks["zero_vctl"]))
+    for boost in (0, 1):
+        for code in ZERO_CODES:
+            lines.append(f"q_zero{'_boost' if boost else ''}_code{code} "
+                         + " ".join(number_text(value) for value in blocks["zero_charge"][(boost, code)]))
     lines.append("wake_t " + " ".join(number_text(value) for value in blocks["wake_t"]))
     lines.append("wake_ratio " + " ".join(number_text(value) for value in blocks["wake_ratio"]))
     return "\n".join(lines) + "\n"
@@ -1258,6 +1303,115 @@ def nominal_sequence(stop, boost_cycles):
             "t_boost_on": release, "t_boost_off": pfd_on + boost_cycles * T_REF, "t_stop": stop}
 
 
+# ---- relock cases ---------------------------------------------------------------
+
+RELOCK_STOP = WAKE_EDGE + 3e-6
+# ref edge of the nominal wake, counted from t_ref0, that the detector compares first
+STEP_EDGE = STBY_CYCLES + WAKE_CYCLES + 1
+START_SIGNS = (1, -1)
+WINDOW_ENDS = (0.3, 0.7)
+START_TOLERANCE = 5e-12
+START_ATTEMPTS = 4
+
+
+def relock_plusargs(n, band, code, scale=1.0, ref_step=None, stop=RELOCK_STOP, extra=None):
+    """Model settings of a nominal wake, the ring scaled by scale and the ref
+    edges from STEP_EDGE on moved by ref_step (s) when given. extra holds
+    other settings, boost_cycles among them in place of the logic's default."""
+    extra = dict(extra or {})
+    boost_cycles = extra.pop("boost_cycles", None)
+    boost_cycles = logic_default("BOOST_DEFAULT") if boost_cycles is None else boost_cycles
+    plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop, boost_cycles))
+    plusargs.update(extra)
+    if scale != 1.0:
+        plusargs["ring_scale"] = f"{scale:.9g}"
+    if ref_step is not None:
+        plusargs["ref_step_edge"] = STEP_EDGE
+        plusargs["ref_step"] = f"{ref_step * 1e9:.6f}"
+    return plusargs
+
+
+def drift_scale(grid, row, vctl, target):
+    """Factor on a band's row that moves its lock to vctl (V)."""
+    grid, row = np.asarray(grid, dtype=float), np.asarray(row, dtype=float)
+    if grid.shape != row.shape or np.any(row <= 0) or np.any(np.diff(row) <= 0):
+        raise RunError("drift: the band's row is not measured and rising over the grid")
+    if not grid[0] <= vctl <= grid[-1]:
+        raise RunError(f"drift: lock point {vctl:.3f} V outside the grid")
+    return float(target / np.interp(vctl, grid, row))
+
+
+def frequency_step(mid, scale, target):
+    """The wake's frequency step: the ring at mid-rail over its target, less one."""
+    if not (mid > 0 and scale > 0 and target > 0):
+        raise RunError(f"frequency step: {mid:g} Hz at mid-rail, scale {scale:g}, target {target:g} Hz")
+    return float(mid * scale / target - 1)
+
+
+def start_label(sign):
+    return {1: "ref leads", -1: "fdiv leads", 0: "as woken"}[sign]
+
+
+def relock_family(folder, params, n, band, code, scale, natural, tag, extra=None):
+    """Relocks of one held band and ring in the model: as woken (natural
+    only) and with the ref edges from STEP_EDGE on moved, so that the first
+    detector error is START_ERROR with each sign. The first fdiv edge comes
+    from the natural run, or from a probe that ends after it. Returns
+    {sign: (figures, errors)}, sign 0 for the natural run."""
+    found = {}
+    stop = RELOCK_STOP if natural else WAKE_EDGE + (STEP_EDGE + 1) * T_REF
+    figures, errors = run_model(folder, params, relock_plusargs(n, band, code, scale, stop=stop, extra=extra),
+                                tag if natural else f"{tag}_probe")
+    if natural:
+        check_relock(figures["relock_ns"], errors, WAKE_EDGE)
+        found[0] = (figures, errors)
+    probed = figures.get("first_fdiv_ns", -1.0) * 1e-9
+    if not probed > 0:
+        raise RunError(f"relock {tag}: no fdiv edge in the run")
+
+    # The pump drives through the ring's last cycles before the first fdiv
+    # edge, so the first pulse, longer or shorter once the ref edges move,
+    # moves that edge too (by up to 0.2 ns with lock near 0.7 VDD). The step
+    # is aimed again at the edge of the last run until the error is planned.
+    for sign in START_SIGNS:
+        first = probed
+        for attempt in range(START_ATTEMPTS):
+            try:
+                step = choose_ref_step(first, WAKE_EDGE + STEP_EDGE * T_REF, sign)
+            except measure.MeasureError as error:
+                raise RunError(f"relock {tag}: {error}") from None
+            figures, errors = run_model(folder, params, relock_plusargs(n, band, code, scale, step, extra=extra),
+                                        f"{tag}_{start_label(sign).replace(' ', '_')}")
+            if errors.shape[0] == 0:
+                raise RunError(f"relock {tag}: no detector cycle")
+            if abs(errors[0, 1] * 1e-12 - sign * START_ERROR) <= START_TOLERANCE:
+                break
+            first = figures["first_fdiv_ns"] * 1e-9
+        else:
+            raise RunError(f"relock {tag}: first error {errors[0, 1]:+.1f} ps after {START_ATTEMPTS} runs, "
+                           f"planned {sign * START_ERROR * 1e12:+.0f} ps")
+        check_relock(figures["relock_ns"], errors, WAKE_EDGE)
+        found[sign] = (figures, errors)
+    return found
+
+
+def worst_case(cases):
+    """Case with the longest relock, the first listed of equals."""
+    if not cases:
+        raise RunError("relock: no case ran")
+    worst = cases[0]
+    for case in cases[1:]:
+        if case["relock_ns"] > worst["relock_ns"]:
+            worst = case
+    return worst
+
+
+def case_text(case):
+    return (f"N{case['n']}, band {case['band']}, icp {case['code']}, {case['kind']}, lock at "
+            f"{case['point']:.3f} VDD ({case['step']:+.2%} at mid-rail), {start_label(case['sign'])}: "
+            + ("never" if case["relock_ns"] >= NEVER_NS else f"{case['relock_ns']:.0f} ns"))
+
+
 # ---- lock run -------------------------------------------------------------------
 
 # stby falls at the logic's pin just after the ref edge STBY_CYCLES before
@@ -1276,20 +1430,38 @@ def lock_stop(relock=RELOCK_DESIGN):
     return STANDBY_EXIT + relock + (JUDGE_CYCLES + RUN_MARGIN) * T_REF
 
 
-def plan_band(mid, n, side):
-    """Band nearest n times the reference at mid-rail on the planned side."""
-    sides = dict(zip(("below", "above"), either_side(mid, n * F_REF)))
-    if side not in sides:
-        raise RunError(f"lock plan: side {side!r} is neither below nor above")
-    if sides[side] is None:
-        raise RunError(f"lock plan: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail")
-    return sides[side]
+def plan_candidates(mid, n):
+    """Bands whose lock point the plan weighs: the nearest either side of n
+    times the reference at mid-rail, and the next one beyond each."""
+    below, above = either_side(mid, n * F_REF)
+    bands = ([below - 1, below] if below is not None else []) + ([above, above + 1] if above is not None else [])
+    bands = sorted({band for band in bands if 0 <= band < len(mid)})
+    if not bands:
+        raise RunError(f"lock plan: no band near {n * F_REF / 1e9:.2f} GHz at mid-rail")
+    return bands
 
 
-def loop_ring(setup, runner, n, side):
-    """Preset taps, the ring's mid-rail column, and the wake and whole row of
-    the planned band. The band is picked again on the column scaled to the
-    settled ring, and its row is the one run."""
+def plan_band(grid, frequency, bands, n, point, vdd):
+    """Of bands, the one whose lock point at n lies nearest point (a fraction
+    of VDD) inside the grid, the first listed of equals, and its lock point."""
+    best = None
+    for band in bands:
+        row = np.asarray(frequency[band], dtype=float)
+        if not within_row(row, n * F_REF):
+            continue
+        lock = lock_voltage(grid, row, n * F_REF) / vdd
+        if best is None or abs(lock - point) < abs(best[1] - point):
+            best = (band, lock)
+    if best is None:
+        raise RunError(f"lock plan: none of bands {bands} locks inside the grid at N{n}")
+    return best
+
+
+def loop_ring(setup, runner, n, point):
+    """Preset taps, the ring's mid-rail column, the wake in the band nearest
+    the target, and the whole rows of the bands the plan weighs. The band
+    whose lock point on the settled ring lies nearest point is the one run,
+    and gets its row past the window as well."""
     blocks = {"preset": runner.result("preset")}
     grid = ring_grid(setup.vdd, blocks["preset"]["taps"])
     blocks["ring_vctl"] = grid
@@ -1297,20 +1469,25 @@ def loop_ring(setup, runner, n, side):
     frequency = runner.result("ring")
     log("ring at the mid-rail tap (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in frequency[:, MID]))
 
-    first = plan_band(frequency[:, MID], n, side)
+    candidates = plan_candidates(frequency[:, MID], n)
+    first = min(candidates, key=lambda band: abs(frequency[band, MID] - n * F_REF))
     runner.submit("wake", 0, wake_table, setup, first)
+    for band in candidates:
+        runner.submit(("ring", band), 0, ring_row_run, setup, grid, band)
     blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
     blocks["ring_settled"] = settled_ratio(frequency, first, settled)
     log(f"ring wake in band {first}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
         f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
 
-    band = plan_band(frequency[:, MID] * blocks["ring_settled"], n, side)
-    if band != first:
-        log(f"band {band} is {side} the target once settled, band {first} was on the table")
+    for band in candidates:
+        frequency = merge_row(frequency, band, runner.result(("ring", band)))
+    band, lock = plan_band(grid, frequency * blocks["ring_settled"], candidates, n, point, setup.vdd)
+    blocks["plan_point"] = lock
+    log(f"N{n}: band {band} locks at {lock:.3f} VDD on the settled ring, the nearest of bands "
+        f"{', '.join(str(candidate) for candidate in candidates)} to the plan's {point:.3f} VDD")
     outer_grid = ring_grid(setup.vdd, blocks["preset"]["taps"], OUTER)
-    runner.submit(("ring", band), 0, ring_row_run, setup, grid, band)
     runner.submit(("ring_outer", band), 0, ring_outer_run, setup, outer_grid, band)
-    blocks["ring"] = merge_row(frequency, band, runner.result(("ring", band)))
+    blocks["ring"] = frequency
     found = runner.result(("ring_outer", band))
     if np.any(np.delete(found, band, axis=0) != 0):
         raise RunError(f"ring: the outer run of band {band} gave other bands")
@@ -1509,6 +1686,7 @@ def analyse(setup, path, n, standby_exit=STANDBY_EXIT):
         "spur_settled": 1 if abs(drift) < SETTLED_DRIFT else 0,
         "drift_ps": drift * 1e12,
         "relock_ns": relock_or_never(paired, error, standby_exit),
+        "lock_point_vdd": float(np.mean(vctl[-JUDGE_CYCLES:])) / setup.vdd,
         "power_mw": measure.mean_power(time_axis, measure.column(table, "i(vdd)"), setup.vdd, start, stop) * 1e3,
         "ratio": ratio,
         "ratio_error": ratio - n,
@@ -1623,13 +1801,13 @@ def origin_line(entry, corner):
 
 
 def loop_entry(setup, runner):
-    n, side, sign = LOCK_PLAN[setup.corner]
+    n, point, sign = LOCK_PLAN[setup.corner]
 
     # The agreement run holds one band and one pump code and reads the filter
     # fit at mid-rail, so only those are simulated. The probe and the lock
     # run start as soon as the band and the code are known.
     start_tables(setup, runner, [0.5])
-    blocks, band = loop_ring(setup, runner, n, side)
+    blocks, band = loop_ring(setup, runner, n, point)
     frequency = blocks["ring"] * blocks["ring_settled"]
     code, saturated = gain_code(frequency[band, MID - 1], frequency[band, MID + 1], n)
     if saturated:
@@ -1659,6 +1837,8 @@ def loop_entry(setup, runner):
     results["model_relock_ns"] = relock_or_never(model_times, model_values, STANDBY_EXIT)
     results["model_assert_failures"] = figures["assert_failures"]
     log(f"lock from pll_ctrl at the end of the wake run: {results['rtl_lock']}")
+    log(f"lock point {results['lock_point_vdd']:.3f} VDD on transistors over the judged cycles, "
+        f"{blocks['plan_point']:.3f} VDD on the settled ring table")
     log(f"relock from standby exit at {STANDBY_EXIT * 1e9:.0f} ns: {results['relock_ns']:.0f} ns on transistors, "
         f"{results['model_relock_ns']:.0f} ns in the model from the same start; spur read where the error "
         f"drifts {results['drift_ps']:+.2f} ps a cycle")
@@ -1816,9 +1996,7 @@ def model_entry(setup, runner):
         handle.write(parameter_text(blocks, setup.corner, setup.vdd, origin_line("model", setup.corner)))
 
     # relock from standby in the bands either side of each target
-    boost_cycles = logic_default("BOOST_DEFAULT")
     relocks = []
-    stop = WAKE_EDGE + 3e-6
     for n in DIVIDES:
         sides = either_side(mid, n * F_REF)
         if sides == (None, None):
@@ -1837,11 +2015,13 @@ def model_entry(setup, runner):
         for n in DIVIDES:
             runner.submit(("cold_start", n), 0, cold_start, setup.folder, params, n)
     runner.result("model_binary")
+    families = {}
     for n, side, band, code in relocks:
         # a band sitting exactly on the target is on both sides and runs once
-        if band is not None and not runner.has(("relock", n, band)):
-            plusargs = sequence_plusargs(band, code, n, nominal_sequence(stop, boost_cycles))
-            runner.submit(("relock", n, band), 2, run_model, setup.folder, params, plusargs, f"relock_{n}_{band}")
+        if band is not None and ("relock", n, band, None) not in families:
+            key = ("relock", n, band, None)
+            families[key] = dict(kind="residual", n=n, band=band, code=code, scale=1.0)
+            runner.submit(key, 2, relock_family, setup.folder, params, n, band, code, 1.0, True, f"relock_{n}_{band}")
     if not harness:
         print("calibration picks come from the documented rule of pll_ctrl in Python, "
               "because tb/calibrate_tb.sv is missing", flush=True)
@@ -1850,6 +2030,16 @@ def model_entry(setup, runner):
         log(f"N{n}: band {picks[n][0]}, icp {picks[n][1]} "
             f"({'cold-start harness' if harness else 'rule in Python'}; the rule gives band {rule[n][0]}, "
             f"icp {rule[n][1]})")
+
+    # The held band of each N, with its ring moved after calibration so that
+    # it locks at either end of the control window.
+    for n, (band, code) in picks.items():
+        for point in WINDOW_ENDS:
+            key = ("relock", n, band, point)
+            scale = drift_scale(grid, frequency[band], point * setup.vdd, n * F_REF)
+            families[key] = dict(kind="drift", n=n, band=band, code=code, scale=scale, point=point)
+            runner.submit(key, 2, relock_family, setup.folder, params, n, band, code, scale, False,
+                          f"relock_{n}_{band}_at_{round(point * 100)}")
 
     # noise runs of the picked band and code; others waiting are not started
     band, code = picks[20]
@@ -1893,18 +2083,28 @@ def model_entry(setup, runner):
     figures["rj_ps"] = [noise["rj_ps"]]
     log("noise at N20: " + ", ".join(f"{name} {value:.4g}" for name, value in noise.items()))
 
-    figures["relock_ns"], failures = [], 0
     for n, side, band, code in relocks:
         if band is None:
             log(f"relock at N{n}: no band {side} {n * F_REF / 1e9:.2f} GHz at mid-rail, "
                 "so only the other side runs")
-            continue
-        result, errors = runner.result(("relock", n, band))
-        check_relock(result["relock_ns"], errors, WAKE_EDGE)
-        figures["relock_ns"].append(result["relock_ns"])
-        failures += int(result["assert_failures"])
-        log(f"relock N{n}, band {band} ({mid[band] / (n * F_REF) - 1:+.2%} at mid-rail), icp {code}: "
-            f"{result['relock_ns']:.0f} ns, {int(result['assert_failures'])} assertion failures")
+    wide_grid, wide = blocks["ring_wide_vctl"], blocks["ring_wide"] * blocks["ring_settled"]
+    cases, failures = [], 0
+    for key, family in families.items():
+        target = family["n"] * F_REF
+        if family["kind"] == "residual":
+            inside = wide[family["band"]] > 0
+            point = lock_voltage(wide_grid[inside], wide[family["band"]][inside], target) / setup.vdd
+        else:
+            point = family["point"]
+        step = frequency_step(mid[family["band"]], family["scale"], target)
+        for sign, (result, _) in runner.result(key).items():
+            case = dict(family, point=point, step=step, sign=sign, relock_ns=result["relock_ns"])
+            cases.append(case)
+            failures += int(result["assert_failures"])
+            log(f"relock {case_text(case)}, {int(result['assert_failures'])} assertion failures")
+    worst = worst_case(cases)
+    log(f"worst relock of {len(cases)} cases: {case_text(worst)}")
+    figures["relock_ns"] = [worst["relock_ns"]]
     figures["assert_failures"] = [failures]
     figures["table_points"] = [setup.points]
     log("CPU minutes by deck: " + ", ".join(f"{kind} {minutes:.2f} in {count}"

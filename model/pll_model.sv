@@ -40,6 +40,10 @@ module pll_model #(
   real    pump_i    [0:4*CODES*GRID-1];   // up, dn, up_boost, dn_boost
   real    pump_cap  [0:4*GRID-1];         // same order, on pump_vctl
   integer cap_points[0:3];
+  real    zero_vctl [0:GRID-1];
+  real    zero_q    [0:4*GRID-1];         // code 0, code 31, boosted code 0, boosted code 31
+  integer zero_points, zero_rows[0:3];
+  reg     zero_chain[0:1];                // normal and boosted rows given
   integer ring_rows [0:CODES-1];
   integer pump_rows [0:4*CODES-1];
   integer wake_ratio_points;
@@ -182,7 +186,7 @@ module pll_model #(
     end
   endfunction
 
-  localparam integer KEYS     = 24;
+  localparam integer KEYS     = 29;
   localparam integer REQUIRED = 17;         // keys from 17 on have defaults
 
   function automatic string key_name(input integer index);
@@ -196,6 +200,9 @@ module pll_model #(
       18: return "q_boost_fall"; 19: return "q_boost_next";
       20: return "cap_up";     21: return "cap_dn";
       22: return "cap_up_boost"; 23: return "cap_dn_boost";
+      24: return "q_zero_vctl";
+      25: return "q_zero_code0";       26: return "q_zero_code31";
+      27: return "q_zero_boost_code0"; 28: return "q_zero_boost_code31";
       default: return "";
     endcase
   endfunction
@@ -224,6 +231,8 @@ module pll_model #(
       pump_points = 0;
       wake_points = 0;
       wake_ratio_points = 0;
+      zero_points = 0;
+      for (i = 0; i < 4; i++) zero_rows[i] = 0;
       line_number = 0;
 
       while ($fgets(line, fd)) begin
@@ -295,7 +304,14 @@ module pll_model #(
             end
             cap_points[code - 20] = token_count - 1;
           end
-          default: begin                  // ring_vctl, pump_vctl, wake_t, wake_ratio
+          25, 26, 27, 28: begin
+            if (token_count < 3) $fatal(1, "%s: %s needs two values or more", where, key);
+            if (token_count - 1 > GRID) $fatal(1, "%s: more than %0d values", where, GRID);
+            for (i = 1; i < token_count; i++)
+              zero_q[(code - 25) * GRID + i - 1] = number(i, where);
+            zero_rows[code - 25] = token_count - 1;
+          end
+          default: begin                  // ring_vctl, pump_vctl, wake_t, wake_ratio, q_zero_vctl
             if (token_count < 3) $fatal(1, "%s: %s needs two values or more", where, key);
             if (token_count - 1 > GRID) $fatal(1, "%s: more than %0d values", where, GRID);
             for (i = 1; i < token_count; i++) begin
@@ -308,12 +324,14 @@ module pll_model #(
                 13: ring_vctl[i]  = row[i];
                 14: pump_vctl[i]  = row[i];
                 15: wake_t[i]     = row[i];
+                24: zero_vctl[i]  = row[i];
                 default: wake_ratio[i] = row[i];
               endcase
             case (code)
               13: ring_points       = token_count - 1;
               14: pump_points       = token_count - 1;
               15: wake_points       = token_count - 1;
+              24: zero_points       = token_count - 1;
               default: wake_ratio_points = token_count - 1;
             endcase
           end
@@ -340,6 +358,21 @@ module pll_model #(
           $fatal(1, "%s: %s has %0d values, pump_vctl has %0d", path, key_name(20 + kind),
                  cap_points[kind], pump_points);
         end
+      // A chain's zero-offset rows come as a pair on their own grid. A chain
+      // without them adds no charge at zero offset beyond the pump table's.
+      for (kind = 0; kind < 2; kind++) begin
+        zero_chain[kind] = seen[25 + 2 * kind] && seen[26 + 2 * kind];
+        if (seen[25 + 2 * kind] != seen[26 + 2 * kind])
+          $fatal(1, "%s: %s and %s come together", path, key_name(25 + 2 * kind), key_name(26 + 2 * kind));
+        if (!zero_chain[kind]) param_defaults += 2;
+      end
+      if (!seen[24]) param_defaults++;
+      if ((zero_chain[0] || zero_chain[1]) && !seen[24])
+        $fatal(1, "%s: zero-offset charges without q_zero_vctl", path);
+      for (kind = 0; kind < 4; kind++)
+        if (seen[25 + kind] && zero_rows[kind] != zero_points)
+          $fatal(1, "%s: %s has %0d values, q_zero_vctl has %0d", path, key_name(25 + kind),
+                 zero_rows[kind], zero_points);
       for (i = 0; i < CODES; i++)
         if (ring_rows[i] != ring_points)
           $fatal(1, "%s: f row of band %0d has %0d values, ring_vctl has %0d",
@@ -468,6 +501,31 @@ module pll_model #(
       if (up) cap = cap + cap_table(base, v);
       if (dn) cap = cap + cap_table(base + 1, v);
       return cap;
+    end
+  endfunction
+
+  // Charge that the chain delivers at zero phase offset beyond what the pump
+  // table gives over the reset pulse, at code icp_q, linear in the code
+  // between 0 and 31. Past the grid the excess at its end is held, because
+  // the table's up and down currents part near the rails, where the chain
+  // was not measured.
+  function real zero_offset_excess(input real v);
+    integer kind, line, k;
+    real    w, share, low, high, measured, own;
+    begin
+      kind = boost_q === 1'b1 ? 1 : 0;
+      if (!zero_chain[kind] || $isunknown(icp_q)) return 0.0;
+      w = v < zero_vctl[0] ? zero_vctl[0] : v > zero_vctl[zero_points - 1] ? zero_vctl[zero_points - 1] : v;
+      k = 1;
+      while (k < zero_points - 1 && zero_vctl[k] < w) k++;
+      share = (w - zero_vctl[k - 1]) / (zero_vctl[k] - zero_vctl[k - 1]);
+      line  = 2 * kind * GRID;
+      low   = zero_q[line + k - 1] + (zero_q[line + k] - zero_q[line + k - 1]) * share;
+      line  = line + GRID;
+      high  = zero_q[line + k - 1] + (zero_q[line + k] - zero_q[line + k - 1]) * share;
+      measured = low + (high - low) * icp_q / (CODES - 1.0);
+      own = (pump_table(2 * kind * CODES + icp_q, w) - pump_table(2 * kind * CODES + CODES + icp_q, w)) * t_reset;
+      return measured - own;
     end
   endfunction
 
@@ -818,13 +876,16 @@ module pll_model #(
 
   reg boost_fell = 1'b0;
 
-  // first pump pulse after boost fell
+  // first pump pulse after boost fell, and the chain's charge at zero offset
+  // in every pulse
   task automatic pulse_start;
     begin
       if (boost_fell && pump_ready && !up && !dn) begin
         v2 = v2 + q_boost_next / c2;
         boost_fell = 1'b0;
       end
+      if (pump_ready && bias_q === 1'b1 && !up && !dn)
+        v2 = v2 + zero_offset_excess(v2) / c2;
     end
   endtask
 

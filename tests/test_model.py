@@ -26,6 +26,9 @@ PUMP_GRID = [round(0.18 * index, 2) for index in range(11)]
 GAIN = 0.3                                  # Kvco over f, 1/V
 WAKE_TAU = 30e-9
 CAP_KEYS = ("cap_up", "cap_dn", "cap_up_boost", "cap_dn_boost")
+T_RESET = 2.5e-10
+ZERO_GRID = [round(0.54 + 0.18 * index, 2) for index in range(5)]
+ZERO_KEYS = ("q_zero_code0", "q_zero_code31", "q_zero_boost_code0", "q_zero_boost_code31")
 
 
 def band_frequency(band, vctl):
@@ -40,6 +43,13 @@ def pump_currents(code, vctl, boost=False):
     roll_up = float(np.interp(vctl, [1.26, 1.44, 1.62, 1.80], [1.0, 0.9, 0.5, 0.0]))
     roll_down = float(np.interp(vctl, [0.0, 0.18, 0.36, 0.54], [0.0, 0.5, 0.9, 1.0]))
     return current * (1 + tilt) * roll_up, current * (1 - tilt) * roll_down
+
+
+def own_zero_charge(code, vctl, boost=False):
+    """Charge of the synthetic pump over the reset pulse at zero offset,
+    inside the window where neither current rolls off."""
+    up, down = pump_currents(code, vctl, boost)
+    return (up - down) * T_RESET
 
 
 def wake_points():
@@ -81,6 +91,11 @@ def synthetic_text():
     lines.append("wake_ratio " + row(ratios))
     lines += ["ring_settled 1", "q_boost_fall 0", "q_boost_next 0"]
     lines += [f"{key} " + row([0.0] * len(PUMP_GRID)) for key in CAP_KEYS]
+
+    # zero-offset charges equal to the pump table's own, so they add nothing
+    lines.append("q_zero_vctl " + row(ZERO_GRID))
+    for key, (code, boost) in zip(ZERO_KEYS, ((0, False), (31, False), (0, True), (31, True))):
+        lines.append(f"{key} " + row(own_zero_charge(code, v, boost) for v in ZERO_GRID))
     return "\n".join(lines) + "\n"
 
 
@@ -406,13 +421,61 @@ def test_file_without_new_keys_loads_as_before(compiled, tmp_path):
                     t_en_pfd=60, t_boost_on=50, t_boost_off=860, t_stop=1500)
     old = tmp_path / "old.txt"
     old.write_text("".join(line + "\n" for line in synthetic_text().splitlines()
-                           if not line.startswith(("ring_settled", "q_boost_fall", "q_boost_next", "cap_"))))
+                           if not line.startswith(("ring_settled", "q_boost_fall", "q_boost_next", "cap_",
+                                                   "q_zero_"))))
     before = simulate(compiled, str(old), **settings)
     now = simulate(compiled, **settings)
     assert before.returncode == 0 and now.returncode == 0, before.output + now.output
-    assert np.array_equal(before.errors(), now.errors())
-    assert before.figures["param_defaults"] == 7
+    # the synthetic zero-offset rows equal the pump's own charge to 8 digits
+    assert np.max(np.abs(before.errors() - now.errors())) < 2e-15
+    assert before.figures["param_defaults"] == 12
     assert now.figures["param_defaults"] == 0
+
+
+def zero_rows(tmp_path, extra, boost, name="params.txt"):
+    """Synthetic file whose zero-offset rows of one chain exceed the pump's
+    own charge by extra[0] at code 0 and extra[1] at code 31."""
+    keys = ZERO_KEYS[2:] if boost else ZERO_KEYS[:2]
+    lines = []
+    for line in synthetic_text().splitlines():
+        key = line.split()[0] if line.strip() else ""
+        if key in keys:
+            code, charge = (0, extra[0]) if key.endswith("code0") else (31, extra[1])
+            line = f"{key} " + " ".join(f"{own_zero_charge(code, v, boost) + charge:.8g}" for v in ZERO_GRID)
+        lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("boost, extra, code", [
+    (True, (1.5e-14, 1.5e-14), 8),
+    (True, (-1.5e-14, -1.5e-14), 8),
+    (False, (4e-15, 4e-15), 8),
+    (True, (0.0, 3.1e-14), 20),
+])
+def test_zero_offset_charge_sets_static_error(compiled, tmp_path, boost, extra, code):
+    # locked at N = 20; the chain's extra charge each cycle must be taken back
+    # by the pump, so the loop settles with the error -Q/Icp of the chain
+    # that runs, boosted or not, and Q interpolated in the code
+    first_fdiv = 1 / F_REF + 1e-9
+    settings = dict(band=17, icp=code, p=5, s=0, vctl0=f"{lock_voltage(17, 20):.7f}", t_en_vco=0,
+                    t_release=0, t_en_cp=0, t_en_pfd=first_fdiv * 1e9 - 5, t_ref0=f"{first_fdiv * 1e9:.4f}",
+                    t_stop=6000)
+    if boost:
+        settings.update(t_boost_on=0, t_boost_off=7000)
+    plain = simulate(compiled, **settings)
+    run = simulate(compiled, zero_rows(tmp_path, extra, boost), **settings)
+    other = simulate(compiled, zero_rows(tmp_path, extra, not boost, "other.txt"), **settings)
+    assert plain.returncode == run.returncode == other.returncode == 0, run.output + other.output
+    charge = extra[0] + (extra[1] - extra[0]) * code / 31
+    up, down = pump_currents(code, lock_voltage(17, 20), boost)
+    settled = run.errors()[-20:] - plain.errors()[-20:]
+    assert np.ptp(settled) < 0.5e-12
+    assert np.mean(settled) == pytest.approx(-charge / ((up + down) / 2), rel=0.03)
+    # the rows of the chain that does not run add nothing
+    assert np.max(np.abs(other.errors() - plain.errors())) < 0.01e-12
+    assert run.figures["assert_failures"] == 0
 
 
 @pytest.mark.parametrize("p, s, n", [(4, 2, 18), (5, 0, 20), (5, 2, 22)])
@@ -521,6 +584,11 @@ def test_pump_falls_to_zero_past_the_grid(compiled, tmp_path):
     (dict(replace=("cap_dn ", "cap_dn 1e-13 1e-13")), "cap_dn has 2 values, pump_vctl has 11"),
     (dict(replace=("cap_up_boost ", "cap_up_boost " + " ".join(["-1e-13"] * 11))), "negative pump capacitance"),
     (dict(replace=("cap_up ", "cap_up " + " ".join(["1f"] * 11))), "'1f' is not a number"),
+    (dict(drop="q_zero_vctl "), "zero-offset charges without q_zero_vctl"),
+    (dict(drop="q_zero_boost_code31 "), "q_zero_boost_code0 and q_zero_boost_code31 come together"),
+    (dict(replace=("q_zero_code0 ", "q_zero_code0 1e-15 2e-15")), "q_zero_code0 has 2 values, q_zero_vctl has 5"),
+    (dict(replace=("q_zero_vctl ", "q_zero_vctl 0.54 0.72 0.72 1.08 1.26")), "q_zero_vctl is not rising"),
+    (dict(replace=("q_zero_code31 ", "q_zero_code31 1e-15 x 0 0 0")), "'x' is not a number"),
 ])
 def test_malformed_parameter_file_stops(compiled, tmp_path, change, message):
     run = simulate(compiled, edited(tmp_path, **change), band=17, icp=8, p=5, s=0, t_en_vco=0,

@@ -66,3 +66,51 @@ Attempt 13 builds the chosen gear. The worst model relock is 620 ns (ss_hot, N =
 The loop bench wakes each corner's worst model case on transistors and reads its relock from
 standby exit by the same rule: 540 ns at tt (N = 22, band 26) and 600 ns at ss_hot (N = 18, band
 27), against the model's 540 and 580 ns from the same start (sign-off run of `.ci/run`, schematic).
+
+## Relock over the control window
+
+A held band whose ring drifts after calibration locks anywhere in the 0.3 to 0.7·VDD window, and
+there the boosted detection chain is off balance (`signoff/attempts/boost_case.md`). From attempt
+14 on the model takes the chain's charge per cycle at zero phase offset, measured by the model
+bench at its corner with the extracted detector and pump (`benches/table_zero_offset.sp`, codes 0
+and 31, boost low and high, 0.3 to 0.7·VDD in steps of 0.1), and adds what exceeds its own pump
+table's charge over the reset pulse to the filter in every detector cycle. At ss_hot the boosted
+chain sinks 6.2 fC (code 0) and 14.4 fC (code 31) a cycle at 0.3·VDD and sources 7.5 and 14.7 fC
+at 0.7·VDD. The relock cases keep the bands either side of each target as woken, and add the held
+band of each N with its ring scaled so that it locks at 0.3 and at 0.7·VDD. Every case except
+those woken as they come runs with a start error of 1.2 ns of each sign, ref leading and fdiv
+leading. Attempts 15 to 18 are `model/relock_window.py` runs on the parameter files of attempt
+14, at lock points of 0.30, 0.60, 0.65 and 0.70·VDD, with the band that the calibration rule holds
+at each N and both start signs. Each figure is the worst relock in ns over N and start sign.
+
+| Attempt | Change | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| 14 | Chain charge at zero offset in the model, lock points at 0.3 and 0.7·VDD, start error of either sign | 1404 | 1884 | 1221 | model bench, `make params`, extracted detector and pump |
+| 15 | Attempt 14 with a 60-cycle boost | 1044 | 1224 | 904 | `relock_window.py --boost-cycles 60` |
+| 16 | Attempt 14 with the boosted current 1.5 times larger | 1344 | 1783 | 844 | `relock_window.py --boost-current-scale 1.5` |
+| 17 | Attempt 14 with vctl preset to the ladder tap nearest the lock point (0.45 or 0.55·VDD) | 1323 | 1763 | 883 | `relock_window.py --start-near` |
+| 18 | Attempts 15 and 17 together | 1023 | 1203 | 883 | `relock_window.py --boost-cycles 60 --start-near` |
+
+The worst case of attempt 14 is at 0.7·VDD at every corner: N = 18 in band 19 with fdiv leading
+at tt (−9.66% at mid-rail), N = 18 in band 26 with fdiv leading at ss_hot (−8.13%) and N = 22 in
+band 13 with ref leading at ff_cold (−9.47%). The residual cases alone give 518, 619 and 582 ns,
+against 480, 620 and 380 ns in attempt 13, and the lock points at 0.3·VDD give 716, 997 and
+616 ns. `make relock-window` (`doc/relock_window.txt`) finds every N and start sign within
+1000 ns from 0.30 to 0.60·VDD at every corner, frequency steps at mid-rail from +10.9 to +17.0%
+at 0.30·VDD and from −4.1 to −5.5% at 0.60·VDD, and 1003 to 1463 ns worst at 0.65·VDD.
+
+Analysis: at 0.3·VDD the boosted offset costs about 260 ns. The ss_hot file with the zero-offset
+charge set back to the pump table's own relocks N = 18 at 0.3·VDD in 637 and 619 ns, against 897
+and 879 ns (scratch copy of the same file through `relock_window.py`). At 0.7·VDD the offset moves
+no relock by more than 20 ns, and the frequency step sets it. At ss_hot the ring must rise from
+−8.1% at mid-rail, the boosted up pulses take vctl to 1.63 V (0.95·VDD), where the up current
+falls, and C1 charges only through R/2.75 at about the drop across it. The error grows to 5.8 ns
+before it turns, and the boosted loop settles about 1200 ns after `stby`. The 36-cycle boost ends
+at 830 ns, before that, and the normal loop takes the remaining 700 ps out along its slow zero,
+to 1884 ns. A boost of 60 cycles or more lets the boosted loop finish (1224 ns at ss_hot, the same
+at 80 and 120 cycles), but that is still past the limit. More boosted current or a start at the
+0.55·VDD tap shortens the acquisition by about 100 ns, which is far from enough. None of these
+meets the row at 0.7·VDD at ss_hot, so the row is left unmet there. What would meet it is a wake
+whose frequency step stays within about 5% at any lock point, which needs the held band kept
+centred (the logic's band step at standby entry, review finding 28) or a ring gain that leaves a
+0.7·VDD lock no more than 5% from mid-rail.
