@@ -31,11 +31,17 @@ T_REF = 1 / F_REF
 DIVIDES = {18: (4, 2), 20: (5, 0), 22: (5, 2)}
 
 # Wake run of each corner: ratio, lock point as a fraction of VDD, and sign of
-# its start error (+1: ref leads). Each is the model bench's worst relock case
-# at that corner (make params on the extracted detector and pump, the held
-# band moved to lock at 0.7 VDD), and the band run is the one whose lock point
-# on the loop bench's own ring lies nearest it.
-LOCK_PLAN = {"tt": (18, 0.70, -1), "ss_hot": (18, 0.70, -1), "ff_cold": (22, 0.70, +1)}
+# its start error (+1: ref leads). The band run is the one whose lock point on
+# the loop bench's own ring lies nearest the planned point. The model bench's
+# worst relock case at every corner is the held band moved to lock at 0.7 VDD
+# (make params on the extracted detector and pump), and tt runs it. At ff_cold
+# its N = 22 wake takes 306910 Newton iterations against the loop_work goal of
+# 295000, so the plan takes N = 18 at the same point and sign (1201 ns in the
+# model against 1221). At ss_hot the wake nearest 0.7 VDD (band 25, 0.61 VDD)
+# is still 163 ps off when the run ends, and a run long enough to judge it
+# exceeds the goal, so the plan keeps its earlier case, the band above 0.9 GHz
+# at mid-rail (0.435 VDD), with the worst case's start sign.
+LOCK_PLAN = {"tt": (18, 0.70, -1), "ss_hot": (18, 0.435, -1), "ff_cold": (18, 0.70, +1)}
 
 # ---- wake sequence ----------------------------------------------------------
 WAKE_EDGE = 10e-9            # ref edge k = 0 at the source

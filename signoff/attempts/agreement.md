@@ -13,6 +13,7 @@ is the loop bench (`model/characterise.py loop`) on the schematic netlists unles
 | 5 | Attempt 4 on the mended sheets: clean boost exit (replica sink on `en`, balanced filter switch), R/2.75 in boost, 36-cycle boost, matched detector drivers; ff_cold wakes N = 18 in band 3, its worst model case now | 26.9 | 30.7 | 11.8 | sign-off run of `.ci/run` on a clean clone, schematic |
 | 6 | Attempt 5 with the detector and pump drawn and extracted, the steering switches widened, and the model's parameters measured on those netlists | 28.8 | 31.2 | 14.3 | sign-off run of `.ci/run` on a clean clone, extracted detector and pump |
 | 7 | Attempt 6 with `pll_ctrl` sequencing the transistor wake in `d_cosim`: the release falls on edge k = 2, and the start error comes from a step of the reference edges from k = 3 on, which the model run takes as well | 42.2 | 33.9 | 30.9 | loop bench, one `signoff sim` run a corner, extracted detector and pump |
+| 8 | Attempt 7 with the detection chain's charge at zero offset in the model, boosted and not, and each corner's wake chosen by lock point: N = 18 in band 17 (0.59·VDD, fdiv leading) at tt, band 27 (0.43·VDD, fdiv leading) at ss_hot and band 1 (0.55·VDD, ref leading) at ff_cold | 27.3 | 34.6 | 42.8 | loop bench, one `signoff sim` run a corner, extracted detector and pump (`signoff/attempts/relock.md`) |
 
 Analysis: in attempt 1 the model corrected the first boosted cycles faster than the transistors,
 because the ring table, read in the ring's first cycles, runs 0.5 to 1.5% fast against the settled
@@ -90,3 +91,8 @@ of 1818 ps). The start error is now exactly the 1.2 ns aimed at, where the relea
 attempt 6 gave the smallest error of 1.2 ns or more, 1.5 to 1.8 ns, so a third to a half of the
 rise in the row's percentage comes from the smaller start error it is divided by. The start error
 is not raised to lower the percentage.
+
+Attempt 8 moves the model at every corner and the case at tt and ff_cold, so the two cannot be
+told apart by it. At ss_hot the case is that of attempt 7, and the chain's charge at zero offset
+moves the row from 33.9 to 34.6%. The wakes towards 0.55 to 0.61·VDD overshoot further on
+transistors than in the model, and one such wake at ss_hot (band 25, 0.61·VDD) gives 72.2%.

@@ -114,3 +114,32 @@ meets the row at 0.7·VDD at ss_hot, so the row is left unmet there. What would 
 whose frequency step stays within about 5% at any lock point, which needs the held band kept
 centred (the logic's band step at standby entry, review finding 28) or a ring gain that leaves a
 0.7·VDD lock no more than 5% from mid-rail.
+
+The parameter files of attempt 14 are those of `make params` on the sources of commit `ccd2285`
+(model bench, extracted detector and pump, the other blocks schematic). The loop bench wakes each
+corner on transistors in the band whose lock point on its own ring lies nearest the planned one,
+with `pll_ctrl` in `d_cosim`, a start error of 1.2 ns of the planned sign, and the model from the
+same start. The figures below are from `signoff sim` runs of the loop bench, one a corner, on the
+sources of this branch after `ccd2285` (extracted detector and pump). Relock is timed from `stby`,
+the lock point is the mean of vctl over the ten judged cycles, and the CPU minutes are the
+bench's own.
+
+| Corner | Plan | Band, N | Lock point (VDD) | Start | Transistors (ns) | Model (ns) | Agreement (%) | Newton iterations | CPU (minutes) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7·VDD, the worst case | 17, 18 | 0.586 | fdiv leads | 902 | 762 | 27.3 | 270194 | 17.3 |
+| ss_hot | 0.7·VDD, the worst case | 25, 18 | 0.613 | fdiv leads | not within the run | 923 | 72.2 | 250435 | 15.2 |
+| ss_hot | 0.435·VDD, the earlier case | 27, 18 | 0.430 | fdiv leads | 601 | 561 | 34.6 | 249287 | 11.5 |
+| ff_cold | 0.7·VDD, the worst case | 12, 22 | 0.539 | ref leads | 680 | 540 | 62.8 | 306910 | 17.7 |
+| ff_cold | 0.7·VDD at N = 18 | 1, 18 | 0.551 | ref leads | 739 | 579 | 42.8 | 294776 | 12.8 |
+| ff_cold | 0.496·VDD, the earlier case | 3, 18 | 0.494 | ref leads | 519 | 439 | 31.9 | 294827 | 18.6 |
+
+A band nearer 0.7·VDD does not exist on transistors at these ratios. The bands one beyond the
+nearest lock at 0.54 to 0.62·VDD, 4.9 to 5.2% slow at mid-rail at tt and ss_hot and 2.3 to 3.0%
+at ff_cold, where the bands are closer. At ss_hot the wake of band 25 is 163 ps off at the end of
+the run, still falling by 5.7 ps a cycle, so the transistors have not relocked 1.2 µs after
+`stby`, where the model relocks in 923 ns. That run misses `lock_corners` (163 ps against 100 ps)
+and a run long enough to judge it would take over 295000 Newton iterations, so the ss_hot plan
+keeps the earlier case. At ff_cold the worst case, N = 22, misses `loop_work` by 4.0%, and N = 18
+at the same point and sign (1201 against 1221 ns in the model) is the plan. On transistors the
+wakes towards 0.55 to 0.61·VDD overshoot further than in the model, to −468 ps at tt and −484 ps
+at ss_hot against −246 and −184 ps, and relock 140 to 160 ns later at tt and ff_cold.
