@@ -119,8 +119,8 @@ The parameter files of attempt 14 are those of `make params` on the sources of c
 (model bench, extracted detector and pump, the other blocks schematic). The loop bench wakes each
 corner on transistors in the band whose lock point on its own ring lies nearest the planned one,
 with `pll_ctrl` in `d_cosim`, a start error of 1.2 ns of the planned sign, and the model from the
-same start. The figures below are from `signoff sim` runs of the loop bench, one a corner, on the
-sources of this branch after `ccd2285` (extracted detector and pump). Relock is timed from `stby`,
+same start. The figures below are from `signoff sim` runs of the loop bench, one a corner and
+plan, on the sources of commit `4823ba1` with the plan of each row (extracted detector and pump). Relock is timed from `stby`,
 the lock point is the mean of vctl over the ten judged cycles, and the CPU minutes are the
 bench's own.
 
