@@ -137,6 +137,7 @@ targets are listed below.
 | `make bench BENCH=vco CORNER=ss_hot` | Runs one bench at one corner |
 | `make params` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files to `tests/cases/` |
 | `make boost-sweep` | Runs the loop model's relock from standby over boost lengths on the files of `make params`, into `doc/boost_sweep.txt` |
+| `make relock-window` | Runs the loop model's relock from standby with the held band's lock point moved across the control window, at every N and start sign, on the files of `make params`, into `doc/relock_window.txt` |
 | `make pfdcp-wires` | Runs the detector-and-pump bench at ss_hot with its 12 samples, on the drawn detector alone and with 2 fF more on one output pair than the other, into `build/pfdcp_wires/` |
 | `make layout` | Builds the drawn detector and pump from their Magic scripts in `layout/` into `build/layout/` |
 | `make extract` | Writes the capacitance-only extraction of each drawn block, which the sign-off simulates, into `build/layout/` |
