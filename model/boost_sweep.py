@@ -12,13 +12,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import characterise  # noqa: E402
+import block_tables  # noqa: E402
+import calibration  # noqa: E402
+import job_runner  # noqa: E402
+import measure  # noqa: E402
+import model_runs  # noqa: E402
 
-ROOT = characterise.ROOT
-F_REF = characterise.F_REF
-STOP = characterise.WAKE_EDGE + 3e-6
+ROOT = block_tables.ROOT
+F_REF = block_tables.F_REF
+STOP = model_runs.WAKE_EDGE + 3e-6
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-NEVER = characterise.NEVER_NS
+NEVER = model_runs.NEVER_NS
 
 
 class SweepError(RuntimeError):
@@ -76,15 +80,15 @@ def boosted_margin(values, band, code, n):
     the file's R_boost, C1, C2 and boosted pump rows."""
     grid, row = values["ring_vctl"], values["ring"][band]
     inside = row > 0
-    vctl = characterise.lock_voltage(grid[inside], row[inside], n * F_REF)
-    kvco = characterise.local_slope(grid[inside], row[inside], vctl)
+    vctl = block_tables.lock_voltage(grid[inside], row[inside], n * F_REF)
+    kvco = block_tables.local_slope(grid[inside], row[inside], vctl)
     pump_grid = values["pump_vctl"]
     icp = (np.interp(vctl, pump_grid, values["pump"][("up_boost", code)])
            + np.interp(vctl, pump_grid, values["pump"][("dn_boost", code)])) / 2
-    s = 2j * math.pi * characterise.FILTER_SWEEP
+    s = 2j * math.pi * block_tables.FILTER_SWEEP
     c1, c2, r = values["c1"], values["c2"], values["r_boost"]
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    fc, margin = characterise.crossover(icp, kvco, {"impedance": impedance}, n)
+    fc, margin = calibration.crossover(icp, kvco, {"impedance": impedance}, n)
     return fc / 1e6, margin
 
 
@@ -95,11 +99,11 @@ def cases(values):
     mid-rail, with the code that the calibration rule gives there."""
     ring, (low, mid, high) = values["ring"], values["taps"]
     found = []
-    for n in characterise.DIVIDES:
-        for band in characterise.either_side(ring[:, mid], n * F_REF):
+    for n in calibration.DIVIDES:
+        for band in block_tables.either_side(ring[:, mid], n * F_REF):
             if band is None or not np.all(ring[band, low:high + 1] > 0):
                 continue
-            code, _ = characterise.gain_code(ring[band, low], ring[band, high], n)
+            code, _ = calibration.gain_code(ring[band, low], ring[band, high], n)
             found.append((n, band, code, ring[band, mid] / (n * F_REF) - 1))
     if not found:
         raise SweepError(f"corner {values['corner']}: no band in reach of any ratio")
@@ -163,9 +167,9 @@ def variant(path, folder, no_kick, gear=None):
 
 
 def relock(folder, params, n, band, code, cycles):
-    plusargs = characterise.sequence_plusargs(band, code, n, characterise.nominal_sequence(STOP, cycles))
-    figures, errors = characterise.run_model(folder, params, plusargs, f"{os.path.basename(params)[:-4]}_{n}_{band}_{cycles}")
-    characterise.check_relock(figures["relock_ns"], errors, characterise.WAKE_EDGE)
+    plusargs = model_runs.sequence_plusargs(band, code, n, model_runs.nominal_sequence(STOP, cycles))
+    figures, errors = model_runs.run_model(folder, params, plusargs, f"{os.path.basename(params)[:-4]}_{n}_{band}_{cycles}")
+    model_runs.check_relock(figures["relock_ns"], errors, model_runs.WAKE_EDGE)
     return figures
 
 
@@ -177,7 +181,7 @@ def sweep(files, lengths, folder, no_kick=False, jobs=2, gear=None):
     binary = os.path.join(folder, "model.vvp")
     if os.path.exists(binary):
         os.remove(binary)
-    characterise.model_binary(folder)
+    model_runs.model_binary(folder)
     table, margins, work = {}, {}, []
     for path in files:
         params = variant(path, folder, no_kick, gear)
@@ -242,9 +246,9 @@ def settling_length(table, lengths):
     runs = [value for key, value in table.items() if key[3] == longest]
     if not runs or any(value[1] for value in runs) or any(value[0] >= NEVER for value in runs):
         raise SweepError(f"the loop does not settle cleanly under a boost of {longest} cycles")
-    times = characterise.nominal_sequence(STOP, longest)
+    times = model_runs.nominal_sequence(STOP, longest)
     settled = max(value[0] for value in runs) * 1e-9 + times["t_stby"] - times["t_en_pfd"]
-    return math.ceil(settled / characterise.T_REF - 1e-9) + characterise.JUDGE_CYCLES
+    return math.ceil(settled / block_tables.T_REF - 1e-9) + model_runs.JUDGE_CYCLES
 
 
 def main():
@@ -283,7 +287,7 @@ def main():
                 text += (f"# boosted settling with the ten judging cycles: {settling_length(table, lengths)} "
                          "reference cycles of boost\n")
             text += "\n"
-    except (SweepError, characterise.RunError, characterise.measure.MeasureError) as error:
+    except (SweepError, job_runner.RunError, measure.MeasureError) as error:
         print(f"boost_sweep: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:

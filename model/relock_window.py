@@ -11,13 +11,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import block_tables  # noqa: E402
 import boost_sweep  # noqa: E402
-import characterise  # noqa: E402
+import calibration  # noqa: E402
+import job_runner  # noqa: E402
+import measure  # noqa: E402
+import model_runs  # noqa: E402
 
-ROOT = characterise.ROOT
-F_REF = characterise.F_REF
-NEVER = characterise.NEVER_NS
-LIMIT_NS = characterise.RELOCK_LIMIT * 1e9
+ROOT = block_tables.ROOT
+F_REF = block_tables.F_REF
+NEVER = model_runs.NEVER_NS
+LIMIT_NS = model_runs.RELOCK_LIMIT * 1e9
 CORNERS = boost_sweep.CORNERS
 
 
@@ -40,13 +44,13 @@ def held_bands(values):
     """(n, band, code) that the calibration rule holds at each N."""
     ring, (low, mid, high) = values["ring"], values["taps"]
     held = []
-    for n in characterise.DIVIDES:
+    for n in calibration.DIVIDES:
         if not np.all(ring[:, mid] > 0):
             raise WindowError(f"corner {values['corner']}: a band has no mid-rail frequency")
-        band, _ = characterise.band_search(ring[:, mid], n)
+        band, _ = calibration.band_search(ring[:, mid], n)
         if not (ring[band, low] > 0 and ring[band, high] > 0):
             raise WindowError(f"corner {values['corner']}: band {band} has no preset points at N{n}")
-        code, _ = characterise.gain_code(ring[band, low], ring[band, high], n)
+        code, _ = calibration.gain_code(ring[band, low], ring[band, high], n)
         held.append((n, band, code))
     return held
 
@@ -59,8 +63,8 @@ def cases(values, points):
     for n, band, code in held_bands(values):
         inside = ring[band] > 0
         for point in points:
-            scale = characterise.drift_scale(grid[inside], ring[band][inside], point * values["vdd"], n * F_REF)
-            step = characterise.frequency_step(ring[band, mid], scale, n * F_REF)
+            scale = model_runs.drift_scale(grid[inside], ring[band][inside], point * values["vdd"], n * F_REF)
+            step = model_runs.frequency_step(ring[band, mid], scale, n * F_REF)
             found.append((n, band, code, point, scale, step))
     return found
 
@@ -78,7 +82,7 @@ def start_settings(values, point, boost_cycles=None, near=False):
 
 def family(folder, params, n, band, code, point, scale, extra):
     tag = f"{os.path.basename(params)[:-4]}_{n}_{band}_at_{round(point * 1000)}"
-    found = characterise.relock_family(folder, params, n, band, code, scale, False, tag, extra)
+    found = model_runs.relock_family(folder, params, n, band, code, scale, False, tag, extra)
     return {sign: (figures["relock_ns"], int(figures["assert_failures"])) for sign, (figures, _) in found.items()}
 
 
@@ -89,7 +93,7 @@ def sweep(files, points, folder, jobs=2, gear=None, boost_cycles=None, near=Fals
     binary = os.path.join(folder, "model.vvp")
     if os.path.exists(binary):
         os.remove(binary)
-    characterise.model_binary(folder)
+    model_runs.model_binary(folder)
     work, details = [], {}
     for path in files:
         path = boost_sweep.variant(path, folder, False, gear)
@@ -146,7 +150,7 @@ def report(table, details, title):
     for (corner, n, point) in sorted(details, key=lambda key: (corner_order(key[0]), key[1], key[2])):
         band, code, step = details[(corner, n, point)]
         cells = []
-        for sign in characterise.START_SIGNS:
+        for sign in model_runs.START_SIGNS:
             relock_ns, failures = table[(corner, n, point, sign)]
             cells.append("never" if relock_ns >= NEVER else f"{relock_ns:.0f}" + ("!" if failures else ""))
         lines.append(f"{corner:8s} {n:3d} {band:5d} {code:4d} {point:11.2f} {step * 100:+9.2f} "
@@ -191,7 +195,7 @@ def main():
                            ", vctl preset to the tap nearest the lock point" if arguments.start_near else ""])
         text = report(table, details, "relock (ns) from stby against the lock point of the held band, its ring "
                       f"moved after calibration, start error of 1.2 ns{variant}, model; files {files}")
-    except (WindowError, boost_sweep.SweepError, characterise.RunError, characterise.measure.MeasureError) as error:
+    except (WindowError, boost_sweep.SweepError, job_runner.RunError, measure.MeasureError) as error:
         print(f"relock_window: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:

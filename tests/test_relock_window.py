@@ -10,12 +10,14 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import block_tables  # noqa: E402
 import boost_sweep  # noqa: E402
-import characterise  # noqa: E402
+import calibration  # noqa: E402
+import model_runs  # noqa: E402
 import relock_window  # noqa: E402
 
 SYNTHETIC = os.path.join(ROOT, "tests", "cases", "params_synthetic.txt")
-F_REF = characterise.F_REF
+F_REF = block_tables.F_REF
 
 
 def synthetic_frequency(band, vctl):
@@ -35,7 +37,7 @@ def test_held_bands_synthetic():
     assert [(n, band) for n, band, _ in held] == [(18, 14), (20, 17), (22, 21)]
     values = boost_sweep.read_params(SYNTHETIC)
     for n, band, code in held:
-        assert code == characterise.gain_code(values["ring"][band, 3], values["ring"][band, 5], n)[0]
+        assert code == calibration.gain_code(values["ring"][band, 3], values["ring"][band, 5], n)[0]
 
 
 def test_cases_move_the_lock_point():
@@ -84,7 +86,7 @@ def test_holding_points_from_mid_rail_outwards():
     # one sign missing is a miss, in either order of the signs
     for sign in (1, -1):
         table, details = window_table({0.4: 800.0, 0.5: 500.0, 0.6: 700.0})
-        table[("tt", 20, 0.6, sign)] = (characterise.NEVER_NS, 0)
+        table[("tt", 20, 0.6, sign)] = (model_runs.NEVER_NS, 0)
         assert relock_window.holding_points(table, details, "tt") == [0.4, 0.5]
 
     # assertion failures are a miss, and a missed mid-rail holds nothing
@@ -99,7 +101,7 @@ def test_holding_points_from_mid_rail_outwards():
 
 def test_report_lines():
     table, details = window_table({0.3: 1200.0, 0.5: 500.0, 0.7: 900.0})
-    table[("tt", 20, 0.3, -1)] = (characterise.NEVER_NS, 0)
+    table[("tt", 20, 0.3, -1)] = (model_runs.NEVER_NS, 0)
     table[("tt", 20, 0.7, 1)] = (900.0, 1)
     text = relock_window.report(table, details, "title")
     lines = text.splitlines()
