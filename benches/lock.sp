@@ -35,7 +35,7 @@ xdref   ref_source ref vbench 0 driver rsource=50
 
 * ---- pll_ctrl in Icarus ------------------------------------------------------------
 * ctrl.spice holds the d_cosim card, whose plusargs give the controller the
-* run's band, pump code and divide (written by characterise.py).
+* run's band, pump code and divide (written by model/wake_run.py).
 asense  [ref fdiv] [ref_d fdiv_d] sense
 actrl   [ref_d fdiv_d]
 +       [en_bias_nd en_vco_d rst_div_nd preset1_nd preset0_d en_cp_d en_pfd_d boost_d

@@ -160,7 +160,7 @@ targets are listed below.
 | `rtl/` | Control logic `pll_ctrl` and its `fdiv` counter (SystemVerilog) |
 | `flow/` | Stock OpenROAD flow of `pll_ctrl`: its configuration, constraints, script and report reader |
 | `tb/` | Logic bench, reset test and cold-start harness, with `run.sh` |
-| `model/` | Loop model (`pll_model.sv`), characterisation, model and lock runs (`characterise.py`), noise budget, measurements, plots |
+| `model/` | Loop model (`pll_model.sv`), the model and loop benches' entry points (`characterise.py`) with their job runner, block tables, calibration rule, model runs and transistor wake run, noise budget, measurements, plots |
 | `layout/` | Magic Tcl scripts of the detector and pump, and the script that draws them to PNG |
 | `signoff/` | Sign-off configurations, the copies of the limits, `pending`, `attempts/` |
 | `tests/` | Tests of the measurements, with `cases/`, `fixtures/` and planted faults in `faults/` |
