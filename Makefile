@@ -119,28 +119,25 @@ pfdcp-wires: netlists venv
 	  > $(WIRE_DIR)/summary.txt
 	@cat $(WIRE_DIR)/summary.txt
 
-# ---- boosted detector and pump, outside CI -----------------------------------
+# ---- boosted detector and pump, one bench ----------------------------------
 
-# The pfdcp bench with boost held high on the pump and the filter, on the drawn
-# detector and pump, nominal at each corner unless BOOST_SAMPLES asks for more.
-# signoff sim runs only a configuration's own benches, so a copy of CONFIG
-# under build/ names the boosted deck in place of benches/pfdcp.sp. Each run is
-# read from its post log, not from the exit status of signoff sim, and a run
-# whose charge keeps one sign from -200 to +200 ps fails the target.
+# The pfdcp_boost bench (boost held high on the pump and the filter, drawn
+# detector and pump, nominal) at BOOST_CORNERS, with both codes of each run
+# listed. Its rows are judged by the sign-off as well. Each run is read from its
+# post log, not from the exit status of signoff sim, which fails whenever a row
+# misses, and a run whose charge keeps one sign from -200 to +200 ps fails the
+# target.
 BOOST_DIR     := build/pfdcp_boost
 BOOST_CORNERS ?= tt,ss_hot,ff_cold
-BOOST_SAMPLES ?= 0
 
 pfdcp-boost: netlists extract venv
 	@mkdir -p $(BOOST_DIR)
-	sed 's|"benches/pfdcp.sp"|"benches/pfdcp_boost.sp"|' $(CONFIG) > $(BOOST_DIR)/boost.toml
-	@grep -q '"benches/pfdcp_boost.sp"' $(BOOST_DIR)/boost.toml || { echo "no pfdcp bench in $(CONFIG)"; exit 1; }
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(BOOST_DIR)/boost.toml pfdcp --corner $(BOOST_CORNERS) \
-	  --samples $(BOOST_SAMPLES) -j 2 --out $(BOOST_DIR)/run > $(BOOST_DIR)/run.log 2>&1
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pfdcp_boost --corner $(BOOST_CORNERS) \
+	  -j 2 --out $(BOOST_DIR)/run > $(BOOST_DIR)/run.log 2>&1
 	@test -s $(BOOST_DIR)/run/spec/values.csv || { cat $(BOOST_DIR)/run.log; exit 1; }
 	@echo "run, code: static phase (ps), dead-zone gain (%)"
 	@missing=0; \
-	for run in $(BOOST_DIR)/run/spec/pfdcp/*/; do \
+	for run in $(BOOST_DIR)/run/spec/pfdcp_boost/*/; do \
 	  name=$$(basename $$run); \
 	  if test "$$(grep -c '^code[0-9]*_\(static_phase_ps\|dz_gain_pct\) = ' $$run/post.log 2>/dev/null)" = 4; then \
 	    for code in 0 31; do \

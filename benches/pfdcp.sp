@@ -104,6 +104,10 @@ xvco vctl high low low low low low ibias_vco ring_ck vdd 0 vco
 
 * control voltage starts at vfrac of the supply
 .ic v(vctl)={vfrac*vdd}
+* The replica's dummy is given the same start. Without it the operating point
+* of the boosted pump at ff_cold can fail every stepping method, and the run
+* then starts from vctl near ground.
+.nodeset v(xcp.dummy)={vfrac*vdd}
 
 * ---- simulator tolerance ----------------------------------------------------
 * The charge of each pump pulse is set by the truncation-error tolerance across

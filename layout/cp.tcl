@@ -143,46 +143,42 @@ proc abut {entries} {
 # symmetric about an n-well tap at the block centre, so that up mirrors dn
 # and upb mirrors dnb. Left to right, with tap columns between the groups.
 set switch_top {
-    {MP_boost_up_on_a  p vdd up boost_up_on_b 0.84 0.15}
-    {MP_boost_up_on_b  p boost_up_on_b boost_en vdd 0.84 0.15}
-    {MP_boost_up_off_a p vdd upb net47 2 0.15}
-    {MP_boost_up_off_b p net47 boost_en_b boost_up_off_b 2 0.15}
+    {MP_boost_up_on_park  p vdd boost_en boost_up_on_b 0.84 0.15}
+    {MP_boost_up_on_pass  p boost_up_on_b boost_en_b upb 4 0.15}
+    {MP_boost_up_off_pass p up boost_en_b boost_up_off_b 4 0.15}
     {tap}
-    {MP_boost_sw_dummy l dummy boost_up_off_b boost_up_sw 18 0.35}
-    {MP_sw_dummy       l dummy up up_sw 9 0.35}
+    {MP_boost_sw_dummy    p dummy boost_up_off_b boost_up_sw 11 0.15}
+    {MP_sw_dummy          l dummy up up_sw 9 0.35}
     {tap}
-    {MP_sw_out         l up_sw upb out 9 0.35}
-    {MP_boost_sw_out   l boost_up_sw boost_up_on_b out 18 0.35}
+    {MP_sw_out            l up_sw upb out 9 0.35}
+    {MP_boost_sw_out      p boost_up_sw boost_up_on_b out 11 0.15}
     {tap}
-    {MP_boost_dn_on_b  p boost_dn_on boost_en_b net48 8 0.15}
-    {MP_boost_dn_on_a  p net48 dnb vdd 8 0.15}
-    {MP_boost_dn_off_b p vdd boost_en boost_dn_off 4 0.15}
-    {MP_boost_dn_off_a p boost_dn_off dn vdd 4 0.15}
+    {MP_boost_dn_on_pass  p dn boost_en_b boost_dn_on 2 0.15}
+    {MP_boost_dn_off_pass p boost_dn_off boost_en_b dnb 2 0.15}
+    {MP_boost_dn_off_park p boost_dn_off boost_en vdd 0.84 0.15}
     {tap}
-    {MP_boost_en_a     p vdd boost boost_en_b 0.84 0.15}
-    {MP_boost_en_b     p boost_en_b en vdd 0.84 0.15}
-    {MP_boost_inv      p vdd boost_en_b boost_en 1 0.15}
+    {MP_boost_en_a        p vdd boost boost_en_b 0.84 0.15}
+    {MP_boost_en_b        p boost_en_b en vdd 0.84 0.15}
+    {MP_boost_inv         p vdd boost_en_b boost_en 1 0.15}
 }
 set switch_bottom {
-    {MN_boost_up_on_a  n boost_up_on_b up net46 4 0.15}
-    {MN_boost_up_on_b  n net46 boost_en vss 4 0.15}
-    {MN_boost_up_off_a n vss upb boost_up_off_b 2 0.15}
-    {MN_boost_up_off_b n boost_up_off_b boost_en_b vss 2 0.15}
+    {MN_boost_up_on_pass  n upb boost_en boost_up_on_b 2 0.15}
+    {MN_boost_up_off_pass n boost_up_off_b boost_en up 2 0.15}
+    {MN_boost_up_off_park n boost_up_off_b boost_en_b vss 0.84 0.15}
     {tap}
-    {MN_boost_sw_dummy n dummy boost_dn_off boost_dn_sw 9 0.15}
-    {MN_sw_dummy       n dummy dnb dn_sw 4.5 0.15}
+    {MN_boost_sw_dummy    n dummy boost_dn_off boost_dn_sw 3 0.15}
+    {MN_sw_dummy          n dummy dnb dn_sw 4 0.15}
     {tap}
-    {MN_sw_out         n dn_sw dn out 4.5 0.15}
-    {MN_boost_sw_out   n boost_dn_sw boost_dn_on out 9 0.15}
+    {MN_sw_out            n dn_sw dn out 4 0.15}
+    {MN_boost_sw_out      n boost_dn_sw boost_dn_on out 3 0.15}
     {tap}
-    {MN_boost_dn_on_b  n vss boost_en_b boost_dn_on 0.42 0.15}
-    {MN_boost_dn_on_a  n boost_dn_on dnb vss 0.42 0.15}
-    {MN_boost_dn_off_b n vss boost_en net49 1 0.15}
-    {MN_boost_dn_off_a n net49 dn boost_dn_off 1 0.15}
+    {MN_boost_dn_on_park  n vss boost_en_b boost_dn_on 0.84 0.15}
+    {MN_boost_dn_on_pass  n boost_dn_on boost_en dn 1 0.15}
+    {MN_boost_dn_off_pass n dnb boost_en boost_dn_off 1 0.15}
     {tap}
-    {MN_boost_en_a     n boost_en_b boost net45 0.84 0.15}
-    {MN_boost_en_b     n net45 en vss 0.84 0.15}
-    {MN_boost_inv      n vss boost_en_b boost_en 0.5 0.15}
+    {MN_boost_en_a        n boost_en_b boost net45 0.84 0.15}
+    {MN_boost_en_b        n net45 en vss 0.84 0.15}
+    {MN_boost_inv         n vss boost_en_b boost_en 0.5 0.15}
 }
 
 # replica buffer, its input pair under the block centre
@@ -317,10 +313,10 @@ set runs(bias)        [list [list shared [centred $bias] $bias]]
 # Empty tracks keep the true inputs off their complements, which switch the
 # other way, and off the shields.
 set tracks(switch) {
-    up_sw boost_up_sw net47 net48 boost en boost_en boost_en_b boost_up_on_b
+    up_sw boost_up_sw boost en boost_en boost_en_b boost_up_on_b
     boost_dn_off boost_up_off_b boost_dn_on upb dnb {} {up dn} {} vss {dummy out} vss -
     vss {dummy out} vss {} {up dn} {} upb dnb boost_up_off_b boost_dn_on boost_up_on_b
-    boost_dn_off boost_en_b boost_en en boost net49 net46 net45 boost_dn_sw dn_sw
+    boost_dn_off boost_en_b boost_en en boost net45 boost_dn_sw dn_sw
 }
 set tracks(buffer) {
     buf_m buf_o1 dummy - vss out vss dummy buf_tail buf_m buf_o1 ibias en sink_boost
