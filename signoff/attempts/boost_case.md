@@ -195,6 +195,13 @@ The adopted design (step 6h) on the boosted bench, extracted, nominal, `make pfd
 | ff_cold | 0.5 | 23.5 | 12.0 | 105.0 to 111.6 |
 | ff_cold | 0.7 | 11.7 | 11.8 | 102.8 to 109.3 |
 
+The boost edges of the adopted pump were checked on a scratch copy of the boosted bench at
+vfrac 0.5, codes 0 and 31, every corner, with the filter's boost held high so that only the pump's
+edge acts: boost falls and rises again 10 ns after a reference edge, while the pump is off, and the
+charge through the pump's output over 14 ns around each edge is compared with the same window of a
+run without that edge. The fall moves +0.095 to +0.107 fC and the rise -0.094 to -0.106 fC, so a
+boost period leaves no net charge from the pump.
+
 ## 4. The normal chain with the new pump
 
 The boost change also moves the normal chain, because the detector's outputs carry the pass
