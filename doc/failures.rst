@@ -419,6 +419,26 @@ Each note gives what failed, its cause and the fix.
   the window, and the nominal static phase at ss_hot is 31.7, 26.9 and 24.1 ps at 0.3, 0.5 and
   0.7·VDD against 32.1, 27.9 and 24.7 ps before (pfdcp bench, no samples, schematic).
 
+* The boosted chain held fdiv up to 189 ps early at 0.7·VDD and 131.5 ps late at 0.3·VDD while
+  its currents matched within 0.55%, because each boost switch was gated by a NAND or NOR from the
+  detector's outputs and turned off late at one end of the window. Carrying the boost current
+  through the normal switches instead, joined by static switches on ``boost`` and ``en``, left the
+  9 µm up switch 0.28 V short at ss_hot and 0.7·VDD (boost_match 20 to 25%), and switches wide
+  enough for five times the current raised the normal chain's static phase there to 88.6 ps
+  (schematic, scratch copies). The boost switches now take the detector's own outputs through pass
+  gates held by ``boost`` and ``en``, at 11 µm (up, standard pfet) and 3 µm (down), and the
+  boosted chain reads 44.4 ps at worst at every corner and vfrac (``make pfdcp-boost``, extracted,
+  nominal, ``signoff/attempts/boost_case.md``).
+* With the boost gating removed, the operating point of the detector-and-pump benches at ff_cold
+  failed every stepping method for one trial pump, and the transient started with vctl at 0.02 V.
+  A ``.nodeset`` of the replica's dummy node at the bench's control voltage removes every such
+  failure and leaves converged runs unchanged to 0.01 ps.
+* The new pump moved the normal chain's worst static phase sample at ss_hot and 0.3·VDD from 55.9
+  to 58.8 ps against 60, and at the ss, 1.71 V, −40 °C crossing from 58.1 to 61.0 ps, with its
+  nominal figures within 1.5 ps of the old pump's. The pump's fixed-seed samples differ by up to
+  2.59% between up and down currents, which sets the worst sample more than the boost design
+  does. The crossing is listed in ``signoff/pending`` (``crossing_static_phase``).
+
 10. Loop model
 ==============
 
@@ -475,6 +495,14 @@ Each note gives what failed, its cause and the fix.
   present current gives 600 ns and a boosted margin of 51 to 60° in the model. The filter now
   keeps R/2.75 in boost, and the ss_hot case relocks in 600 ns on transistors against 580 ns in the
   model from the same start (loop bench, ``signoff/attempts/relock.md``).
+
+* Judged at lock points across the control window, relock misses its row where a drifted held
+  band locks near 0.7·VDD: 1404, 1884 and 1221 ns at tt, ss_hot and ff_cold, against 480 to 620 ns
+  for the mid-rail residual cases (model bench, pump before the boost change). The 8 to 10% step
+  drives the boosted vctl to the top rail, where C1 charges only through R/2.75, and the boosted
+  loop acquires it about 1.2 µs after ``stby`` whatever the boost length, current or preset tap.
+  The limit holds from 0.30 to 0.60·VDD (``doc/relock_window.txt``). Open until the held band is
+  re-centred at standby entry, which keeps the wake's step within about 5%.
 
 11. Control logic
 =================
