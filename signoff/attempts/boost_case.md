@@ -11,8 +11,8 @@ alone and lists both codes of each run.
 The pump now carries the boost array through its own switches, whose gates take the detector's
 outputs through pass gates while boost and en are high (attempt 6, section 3). Sections 1 and 2
 hold the earlier record. Every attempt of this record after attempt 3 was run on this machine as
-stated beside it; the model and loop benches, which also run the boosted pump, were not run on the
-new pump.
+stated beside it. The model and loop benches, which also run the boosted pump, were run once on the
+adopted pump (section 5).
 
 ## 1. Boost array with gated switches (attempts 1 to 3)
 
@@ -262,4 +262,12 @@ ff_cold before).
 
 DRC and LVS are clean (`signoff run signoff/pfdcp.toml --only drc,lvs,pex`), and the pump's area
 is 51273 um² against 54190 um² before.
+
+The model and loop benches were run once on the adopted pump (`signoff sim signoff/pll.toml model
+--corner tt,ss_hot,ff_cold` and `loop` at each corner, extracted detector and pump). Every locked
+row of the model bench is met: relock 120 to 480, 440 to 600 and 260 to 360 ns at tt, ss_hot and
+ff_cold (260 to 500, 460 to 620 and 300 to 380 ns in the datasheet before), jitter 9.49, 11.04 and
+7.78 ps. On the loop bench every row but `agreement` is met; agreement reads 23.3, 8.3 and 25.1%
+at tt, ss_hot and ff_cold against 20% (42.2, 33.9 and 30.9% before), and the wake's Newton
+iterations are 280966, 249293 and 294610 against the goal of 295000.
 
