@@ -146,7 +146,7 @@ targets are listed below.
 | `make logic` | Runs the logic's self-checking bench and reset test in Icarus (`tb/run.sh`) |
 | `make logic-synth` | Synthesises `pll_ctrl` in Yosys and fails on any latch |
 | `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow on sky130hd (`flow/run.sh`) into `build/flow/`, and prints its routing violations and slacks |
-| `make pfdcp-boost` | Runs the detector-and-pump bench with boost on, nominal, at every corner, outside the sign-off |
+| `make pfdcp-boost` | Runs the sign-off's boosted detector-and-pump bench (`pfdcp_boost`) alone at every corner and lists both pump codes of each run |
 | `make crossings` | Runs each block's shortest bench and the model bench at the crossings of the ranges, into `build/crossings/` |
 | `make check` | Runs the sign-off of `signoff/pll.toml` (`CONFIG=signoff/pfdcp.toml` for the drawn blocks). CI runs both |
 
