@@ -1230,6 +1230,15 @@ that takes vctl out of the window meets the ring's own gain there. Band 27 at ss
 runs at 0.722 GHz at 0.05·VDD and 1.074 GHz at 0.95·VDD against 0.834 and 1.018 GHz at the window's
 ends. The other bands hold only their mid-rail point, and every row holds 0 where it was not run.
 
+The detection chain's own charge per cycle at zero phase offset, which sets the static phase
+error, is measured by ``benches/table_zero_offset.sp`` with boost low and high, at codes 0 and 31,
+at 0.3 to 0.7·VDD in steps of 0.1 (keys ``q_zero_vctl``, ``q_zero_code0``, ``q_zero_code31``,
+``q_zero_boost_code0`` and ``q_zero_boost_code31``). In each detector cycle the model adds to the
+filter what that charge exceeds its own pump table's charge over the reset pulse, interpolated in
+code and vctl, so that the table's own mismatch is not counted twice. At ss_hot the boosted chain
+moves −3.1 to +3.5 fC a cycle at code 0 over the window, and the normal chain −1.0 to +0.5 fC
+(committed files of ``make params``, extracted detector and pump).
+
 The model testbench times relock from its ``+t_stby=`` instant, ``stby`` falling at the logic's
 pin, and prints it as ``stby_ns``. Without it relock is timed from ``+t_wake=``, as the loop
 bench's agreement run needs.
@@ -1302,6 +1311,46 @@ The gear was chosen with the same sweep on the earlier files, with the boosted r
 R/2.9 580 ns, while R/3 overshot at ss_hot and gave 700 ns. R/2.75 was kept, because R/2.9 lies
 closer to that overshoot and the boosted margin falls as the ratio rises (51.1 to 60.3° at R/2.75,
 48.9 to 59.2° at R/3). The attempts are in ``signoff/attempts/relock.md``.
+
+6.2 Relock across the control window
+------------------------------------
+
+A held band whose ring drifts after calibration (temperature, supply) locks anywhere in the
+control window, so the model bench runs every N with the held band's ring scaled to lock at 0.3
+and at 0.7·VDD, each with a 1.2 ns start error of either sign, beside the residual cases of
+section 4.1, and ``model.relock_ns`` is the worst of them. ``make relock-window`` runs the same
+cases at lock points from 0.30 to 0.70·VDD in steps of 0.05 on the parameter files of ``make
+params`` and writes ``doc/relock_window.txt``. The step is the held band's frequency at mid-rail
+against its target, which the wake must acquire. The worst relock over N and start sign is listed
+below (model, committed files of ``make params``, extracted detector and pump).
+
+=========== ====================== ====================== ======================
+Lock point  tt: step (%), relock   ss_hot: step, relock   ff_cold: step, relock
+=========== ====================== ====================== ======================
+0.30·VDD    +15.8 to +16.2, 717    +10.9 to +12.5, 1077   +16.6 to +17.0, 616
+0.35·VDD    +11.1 to +11.4, 517    +7.9 to +8.9, 638      +11.7 to +11.8, 577
+0.40·VDD    +7.0 to +7.2, 518      +5.0 to +5.7, 658      +7.2, 438
+0.45·VDD    +3.3, 519              +2.4 to +2.8, 619      +3.4, 439
+0.50·VDD    +0.1, 441              +0.1, 479              0.0, 419
+0.55·VDD    −2.9, 502              −2.1 to −2.3, 583      −2.9, 602
+0.60·VDD    −5.5, 783              −4.1 to −4.5, 843      −5.5, 703
+0.65·VDD    −7.5 to −7.7, 1003     −5.8 to −6.4, 1463     −7.7, 783
+0.70·VDD    −9.4 to −9.7, 1424     −7.4 to −8.1, 1903     −9.6, 904
+=========== ====================== ====================== ======================
+
+The 1 µs limit holds from 0.35 to 0.60·VDD at every corner, for steps from about +9% to −5.5%. It
+stops holding between 0.60 and 0.65·VDD at tt and ss_hot, at a step of about −5 to −6%, and at
+0.3·VDD at ss_hot, where N = 22 in band 31 takes 1077 ns. Towards 0.7·VDD the wake's step drives
+the boosted vctl to the top rail, where C1 charges only through R/2.75, and the boosted loop
+acquires the step about 1.2 µs after ``stby`` whatever the boost length, the boosted current or the
+preset tap (five attempts in ``signoff/attempts/relock.md``). The relock row stands in
+``signoff/pending`` until the held band is re-centred at standby entry, which keeps the wake's step
+within about 5%.
+
+The loop bench's transistor wakes (section 4.2) are marked here. At tt the wake at 0.59·VDD
+(N = 18, band 17) relocks in 782 ns against 722 ns in the model from the same start. At ss_hot the
+wake at 0.43·VDD (band 27) relocks in 621 ns against 581 ns, and at ff_cold the wake at 0.55·VDD
+(band 1) in 559 ns against 539 ns (loop bench, extracted detector and pump).
 
 7. Noise budget
 ===============
@@ -1535,8 +1584,10 @@ its best figure, and CI prints that list. Each has its attempts and an analysis 
 ============================= =========== ================================================= ============================ =======
 Key                           Kind        Open item                                         Attempts                     Section
 ============================= =========== ================================================= ============================ =======
-pll:spec:agreement            Row not met Model against transistors 42.2, 33.9 and 30.9%     ``agreement.md`` (7)         6
+pll:spec:agreement            Row not met Model against transistors 34.5, 9.6 and 31.6%      ``agreement.md`` (8)         6
                                           against 20%
+pll:spec:relock               Row not met Relock 1424 and 1884 ns at tt and ss_hot with the ``relock.md`` (18)           6.2
+                                          held band locked at 0.7·VDD
 pll:spec:ring_gain_spread     Row not met Ring gain departs 25.1% at tt and 27.5% at        ``ring_gain_spread.md`` (11) 4.3
                                           ff_cold against 25%
 review_5_wake_phase           Case        First pump pulse after wake up to 1.25 ns at the  ``review_5_wake_phase.md``   5.4
@@ -1547,15 +1598,15 @@ supply_drift                  Case        A ring moved by the supply within the 
                                           band's reach locks outside the window, no ``lol``
 vctl_window_lock              Case        A ring 1.2 times faster after standby locks       ``vctl_window_lock.md`` (3)  5.4
                                           outside the window with no ``lol``
-loop_cost                     Case        Sign-off far over the 120 CPU-minute aim          ``loop_cost.md`` (7)         3
+loop_cost                     Case        Sign-off far over the 120 CPU-minute aim          ``loop_cost.md`` (8)         3
 crossing_ring_gain            Case        Ring gain and spread miss at the crossings        ``crossing_ring_gain.md``    9
                                                                                             (3)
 crossing_jitter               Case        Jitter estimate 14.9 ps at ss_cold                ``crossing_jitter.md`` (3)   9
-review_14_boost_case          Case        Boosted static phase up to 189 ps at ss_hot and   ``boost_case.md``            4.8
-                                          0.7·VDD, over 200 ps at tt and ff_cold
 supply_pushing                Case        Supply pushing 2.6 to 3.0 times the control gain  ``supply_pushing.md`` (4)    4.3
-static_phase_aim              Case        Static phase 55.9 ps at ss_hot against the 40 ps  ``static_phase.md`` (8)      4.8
+static_phase_aim              Case        Static phase 58.8 ps at ss_hot against the 40 ps  ``static_phase.md`` (8)      4.8
                                           design aim
+crossing_static_phase         Case        Static phase 61.0 ps at the ss, 1.71 V, −40 °C    ``boost_case.md`` (6         4.8
+                                          crossing against 60 ps                            layouts)
 review_24_reset_pulse         Case        Drawn detector's reset pulse 627 ps at ss_hot     ``reset_pulse.md`` (8)       4.8
                                           against the 400 ps budget
 ============================= =========== ================================================= ============================ =======
