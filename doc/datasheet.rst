@@ -160,7 +160,7 @@ divider  ck, p[3:0], s[1:0], rst                fdiv                         N =
 
 The table below gives every row of ``signoff/pll.toml`` and ``signoff/pfdcp.toml`` and of the
 specification at the three sign-off corners. Every figure comes from the sign-off run of
-``.ci/run`` on a clean clone of revision ``655fa31``, and each names its bench and its source. In
+``.ci/run`` on a clean clone of revision ``240deca``, and each names its bench and its source. In
 that run the detector and pump are their extracted layouts (capacitance only, section 4.8) in every
 bench that holds them, which the source ``extracted`` marks, and the other blocks are schematics
 with junction areas and estimated wire loads. The model figures come from the loop model on
@@ -168,92 +168,103 @@ parameters measured from those netlists at the same corner in the same run. A ra
 spread over divide ratios, control voltages or samples. The status says whether the row is met in
 that run or not met, and a row that stands in ``signoff/pending`` is marked pending.
 
-=================== ================ ============ ============ ============ ======= ========= =================
-Row                 Limit            tt           ss_hot       ff_cold      Bench   Source    Status
-=================== ================ ============ ============ ============ ======= ========= =================
-range_low           ≤ 0.9 GHz        0.494        0.358        0.734        vco     schematic met
-range_high          ≥ 1.1 GHz        1.520        1.217        1.965        vco     schematic met
-band_overlap        ≥ 5 %            18.8         13.0         20.3         vco     schematic met
-search_low          ≤ 0.927 GHz      0.578        0.408        0.859        vco     schematic met
-search_high         ≥ 1.067 GHz      1.384        1.127        1.790        vco     schematic met
-search_step         ≤ 6 %            4.24         5.24         3.32         vco     schematic met
-ring_gain           250 to 400 MHz/V 339          283          336          vco     schematic met
-ring_gain_spread    ≤ 25 %           25.1         22.2         27.5         vco     schematic not met, pending
-bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 model   model     met
-phase_margin        ≥ 55°            66.6 to 67.0 67.0 to 68.5 64.4 to 64.5 model   model     met
-phase_margin_typ.   ≥ 55°            66.6 to 67.0 (tt only)    (tt only)    model   model     met
-relock              ≤ 1000 ns        260 to 500   460 to 620   300 to 380   model   model     met
-jitter              ≤ 12 ps          9.50         11.05        7.78         model   model     met
-jitter_stretch      ≤ 9 ps (stretch) 9.50         11.05        7.78         model   model     not met (stretch)
-agreement           ≤ 20 %           42.2         33.9         30.9         loop    model     not met, pending
-static_phase        ≤ 60 ps          42.1         55.9         38.4         pfdcp   extracted met (both files)
-static_phase_worst. ≤ 60 ps          (ss_hot)     55.9         (ss_hot)     pfdcp   extracted met
-dead_zone           50 to 150 %      107 to 114   110 to 120   103 to 109   pfdcp   extracted met
-lock_typical        ≤ 100 ps         13.0         (tt only)    (tt only)    loop    extracted met
-lock_corners        ≤ 100 ps         13.0         24.5         5.2          loop    extracted met
-lock_start          ≥ 1000 ps        1199         1201         1201         loop    extracted met
-lock_ratio          −0.05 to 0.05    −0.0003      0.0004       −0.0003      loop    extracted met
-spur                ≤ −35 dBc        −54.1        −55.7        −66.7        loop    extracted met
-power               ≤ 14 mW          5.87         (tt only)    (tt only)    loop    extracted met
-divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
-divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider schematic met
-divide_top_clock    ≥ 1.2            1.25         1.25         1.25         divider schematic met
-divide_latency      ≤ 0 cycles       0            0            0            divider schematic met
-preset_leak         ≤ 5 ps           0.003        0.41         0.004        lf      schematic met
-boost_r_ratio       0.345 to 0.385   0.364        0.366        0.363        lf      schematic met
-pump_match          ≤ 3 %            0.47         0.50         0.56         pump    extracted met
-boost_match         ≤ 3 %            0.47         0.50         0.55         pump    extracted met
-boost_ratio_low     ≥ 3.8            3.999        3.998        3.999        pump    extracted met
-boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pump    extracted met
-dummy_recovery      ≤ 100 mV         40.4         22.3         50.3         pfdcp   extracted met
-pump_on             ≤ 5 ns           0.90         1.19         0.69         wake    extracted met
-logic_failures      ≤ 0              0            (one run)    (one run)    logic   model     met
-logic_cases         ≥ 6              35           (one run)    (one run)    logic   model     met
-logic_reset         ≤ 0              0            (one run)    (one run)    logic   RTL       met
-flow_route          0 violations     0            (one run)    (one run)    flow    layout    met
-flow_setup_slow     ≥ 0 ns           1.372        (one run)    (one run)    flow    layout    met
-flow_hold_slow      ≥ 0 ns           0.600        (one run)    (one run)    flow    layout    met
-flow_setup_fast     ≥ 0 ns           1.797        (one run)    (one run)    flow    layout    met
-flow_hold_fast      ≥ 0 ns           0.145        (one run)    (one run)    flow    layout    met
-loop_work           ≤ 295000 (goal)  281106       249287       294827       loop    extracted met
-=================== ================ ============ ============ ============ ======= ========= =================
+=================== ================ ============ ============ ============ =========== ========= =================
+Row                 Limit            tt           ss_hot       ff_cold      Bench       Source    Status
+=================== ================ ============ ============ ============ =========== ========= =================
+range_low           ≤ 0.9 GHz        0.494        0.358        0.734        vco         schematic met
+range_high          ≥ 1.1 GHz        1.520        1.217        1.965        vco         schematic met
+band_overlap        ≥ 5 %            18.8         13.0         20.3         vco         schematic met
+search_low          ≤ 0.927 GHz      0.578        0.408        0.859        vco         schematic met
+search_high         ≥ 1.067 GHz      1.384        1.127        1.790        vco         schematic met
+search_step         ≤ 6 %            4.24         5.24         3.32         vco         schematic met
+ring_gain           250 to 400 MHz/V 339          283          336          vco         schematic met
+ring_gain_spread    ≤ 25 %           25.1         22.2         27.5         vco         schematic not met, pending
+bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 model       model     met
+phase_margin        ≥ 55°            66.7 to 67.1 67.2 to 68.7 64.5 to 64.7 model       model     met
+phase_margin_typ.   ≥ 55°            66.7 to 67.1 (tt only)    (tt only)    model       model     met
+relock              ≤ 1000 ns        1424         1884         884          model       model     not met, pending
+jitter              ≤ 12 ps          9.49         11.04        7.78         model       model     met
+jitter_stretch      ≤ 9 ps (stretch) 9.49         11.04        7.78         model       model     not met (stretch)
+agreement           ≤ 20 %           34.5         9.6          31.6         loop        model     not met, pending
+static_phase        ≤ 60 ps          42.4         58.8         37.5         pfdcp       extracted met (pfdcp.toml)
+static_phase_worst. ≤ 60 ps          (ss_hot)     58.8         (ss_hot)     pfdcp       extracted met (pfdcp.toml)
+dead_zone           50 to 150 %      106 to 115   109 to 116   102 to 108   pfdcp       extracted met
+boost_static_phase  ≤ 60 ps          7.6 to 34.5  2.8 to 44.4  11.7 to 34.0 pfdcp_boost extracted met
+boost_dead_zone     50 to 150 %      104 to 112   105 to 118   103 to 112   pfdcp_boost extracted met
+lock_typical        ≤ 100 ps         11.2         (tt only)    (tt only)    loop        extracted met
+lock_corners        ≤ 100 ps         11.2         29.3         2.7          loop        extracted met
+lock_start          ≥ 1000 ps        1200         1201         1200         loop        extracted met
+lock_ratio          −0.05 to 0.05    −0.00004     0.00012      0.00004      loop        extracted met
+spur                ≤ −35 dBc        −62.0        −52.0        −66.0        loop        extracted met
+power               ≤ 14 mW          6.16         (tt only)    (tt only)    loop        extracted met
+divide_18, _20, _22 exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider     schematic met
+divide_18_top, ...  exactly N        18, 20, 22   18, 20, 22   18, 20, 22   divider     schematic met
+divide_top_clock    ≥ 1.2            1.25         1.25         1.25         divider     schematic met
+divide_latency      ≤ 0 cycles       0            0            0            divider     schematic met
+preset_leak         ≤ 5 ps           0.003        0.41         0.004        lf          schematic met
+boost_r_ratio       0.345 to 0.385   0.364        0.366        0.363        lf          schematic met
+pump_match          ≤ 3 %            0.47         0.50         0.55         pump        extracted met
+boost_match         ≤ 3 %            0.50         0.95         0.54         pump        extracted met
+boost_ratio_low     ≥ 3.8            3.995        3.989        3.997        pump        extracted met
+boost_ratio_high    ≤ 4.2            4.000        4.000        4.000        pump        extracted met
+dummy_recovery      ≤ 100 mV         40.2         22.8         49.7         pfdcp       extracted met
+pump_on             ≤ 5 ns           1.07         1.40         0.86         wake        extracted met
+logic_failures      ≤ 0              0            (one run)    (one run)    logic       model     met
+logic_cases         ≥ 6              35           (one run)    (one run)    logic       model     met
+logic_reset         ≤ 0              0            (one run)    (one run)    logic       RTL       met
+flow_route          0 violations     0            (one run)    (one run)    flow        layout    met
+flow_setup_slow     ≥ 0 ns           1.394        (one run)    (one run)    flow        layout    met
+flow_hold_slow      ≥ 0 ns           0.626        (one run)    (one run)    flow        layout    met
+flow_setup_slow_c.  ≥ 0 ns           1.280        (one run)    (one run)    flow        layout    met
+flow_hold_slow_c.   ≥ 0 ns           0.643        (one run)    (one run)    flow        layout    met
+flow_setup_fast     ≥ 0 ns           1.806        (one run)    (one run)    flow        layout    met
+flow_hold_fast      ≥ 0 ns           0.156        (one run)    (one run)    flow        layout    met
+loop_work           ≤ 295000 (goal)  269949       249293       294284       loop        extracted met
+=================== ================ ============ ============ ============ =========== ========= =================
 
 ``signoff/pfdcp.toml`` holds the drawn detector and pump to zero DRC errors in Magic's full rules
 and the kit's KLayout deck, to an LVS match of each against its sheet, and to the static phase row
-on its own run of the pfdcp bench. That run ended ``SIGNOFF PASS``, with the same static phase
-figures as the run of ``signoff/pll.toml`` and the layout fault caught by LVS.
+with its 12 samples at every corner and control voltage, with the project's one-point row
+``static_phase_worst_point`` beside it for the planted detector fault. That run ended
+``SIGNOFF PASS``, with both of its faults caught.
 
 The benches that the sign-off run ran are listed below. The run of ``signoff/pll.toml`` ended
 ``SIGNOFF OPEN``, because every check that failed stands in ``signoff/pending``. The whole of
-``.ci/run`` took 5317 s on eight cores (``signoff/attempts/loop_cost.md``).
+``.ci/run`` took 1609 s on eight cores, against 5317 s for the run on ``655fa31`` before the static
+phase row was held in one configuration alone (``signoff/attempts/loop_cost.md``).
 
-======= =================================================================================
-Bench   Run
-======= =================================================================================
-vco     Ring bench, every corner
-model   Model bench, every corner, the same bench as ``make params``
-loop    Wake runs of the model's worst relock case, N = 22 (tt), 18 (ss_hot) and 18 (ff_cold),
-        sequenced by ``pll_ctrl`` in ``d_cosim``
-pfdcp   Nominal and 12 samples at every corner and vfrac (reltol 2e-4, trtol 1, 1 ns step
-        limit, charge from the running trapezoidal integral), and the 12 samples again in
-        ``signoff/pfdcp.toml``
-pump    Pump bench, nominal, every corner
-divider Divider bench, every corner
-lf      Filter bench, every corner
-wake    Wake bench, every corner
-logic   ``tb/run.sh`` once, on the committed tt, ss_hot and ff_cold files of ``make params``
-flow    ``flow/run.sh`` once, the stock OpenROAD flow of ``pll_ctrl`` at its slow and fast corners
-======= =================================================================================
+=========== =================================================================================
+Bench       Run
+=========== =================================================================================
+vco         Ring bench, every corner
+model       Model bench, every corner, the same bench as ``make params``
+loop        Wake runs nearest the model's worst relock case that the run can judge, N = 18 at
+            every corner (section 4.2), sequenced by ``pll_ctrl`` in ``d_cosim``
+pfdcp       Nominal at every corner and vfrac in ``signoff/pll.toml``, and the 12 samples at every
+            corner and vfrac in ``signoff/pfdcp.toml`` (reltol 2e-4, trtol 1, 1 ns step limit,
+            charge from the running trapezoidal integral)
+pfdcp_boost The pfdcp bench with boost high on the pump and the filter, nominal, every corner and
+            vfrac
+pump        Pump bench, nominal, every corner
+divider     Divider bench, every corner
+lf          Filter bench, every corner
+wake        Wake bench, every corner
+logic       ``tb/run.sh`` once, on the committed tt, ss_hot and ff_cold files of ``make params``
+flow        ``flow/run.sh`` once, the stock OpenROAD flow of ``pll_ctrl`` at its slow, slow and cold,
+            and fast views
+=========== =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
-worst of the 12 samples is 55.9 ps at ss_hot (code 0, 0.3·VDD, sample 9) against 49.3 ps on the
-sheets before layout and a design target of 40 ps (section 4.8). The agreement row misses at every
-corner (section 6), and the ring's gain spread at tt and ff_cold (section 4.3). The jitter stretch
-row misses by 0.50 ps at tt and by 2.05 ps at ss_hot, where the ring's share is 10.68 of the
-11.05 ps. The rows ``phase_margin_typical`` and ``static_phase_worst_point`` are the project's own,
-with the bounds of ``phase_margin`` and ``static_phase`` at one point, for the planted faults. The
-planted faults and their results are listed in section 10, and every key of
-``signoff/pending`` in section 11.
+worst of the 12 samples is 58.8 ps at ss_hot (code 0, 0.3·VDD, sample 4) against a design target
+of 40 ps, and 61.0 ps at the ss, 1.71 V, −40 °C crossing, which stands in ``signoff/pending``
+(section 4.8). Relock misses its row at tt and ss_hot where a drifted held band locks near
+0.7·VDD (section 6.2). The agreement row misses at tt and ff_cold (section 6), and the ring's gain
+spread at tt and ff_cold (section 4.3). The jitter stretch row misses by 0.49 ps at tt and by
+2.04 ps at ss_hot. The rows ``phase_margin_typical`` and ``static_phase_worst_point`` are the
+project's own, with the bounds of ``phase_margin`` and ``static_phase`` at one point, for the
+planted faults, and ``boost_static_phase`` and ``boost_dead_zone`` hold the boosted chain to the
+normal chain's bounds. The planted faults and their results are listed in section 10, and every
+key of ``signoff/pending`` in section 11.
 
 4. Loop parameters
 ==================
@@ -288,8 +299,9 @@ to pick the band and pump code at each N, and computes the loop at the calibrate
 point and at both ends of the window that the band residual allows. Kvco is the local slope of the
 ring table there, Icp the mean of the up and down currents at that vctl, and Z the impedance
 measured at vctl with the pump and ring attached, with the sampling lag included. Relock is run in
-the model from standby, in the bands on either side of each target, and is timed from ``stby``
-falling at the logic's pin. The worst case is taken, ``stby`` falling just after a reference edge,
+the model from standby, in the bands on either side of each target, and with each N's held band
+moved to lock at 0.3 and at 0.7·VDD with a start error of either sign (section 6.2), and is timed
+from ``stby`` falling at the logic's pin. The worst case is taken, ``stby`` falling just after a reference edge,
 so the two synchroniser flip-flops of ``pll_ctrl`` hold it for three reference cycles (60 ns) before
 ``en_vco`` rises. The boost lasts the logic's reset value of its register (``BOOST_DEFAULT``, read
 from ``rtl/pll_ctrl.sv``). Its figures are listed below.
@@ -309,26 +321,26 @@ Quantity (model bench)          tt           ss_hot       ff_cold
 =============================== ============ ============ ============
 Band at N = 18, 20, 22          19, 22, 25   26, 29, 31   3, 8, 13
 Pump code at N = 18, 20, 22     8, 9, 9      13, 15, 15   8, 8, 8
-Crossover (MHz)                 2.40 to 2.62 2.26 to 2.74 2.36 to 2.63
-Phase margin (°)                67.0 to 67.3 67.5 to 68.9 64.7 to 64.8
-Boosted crossover (MHz)         3.69 to 3.84 3.58 to 3.89 3.62 to 3.96
-Boosted phase margin (°)        56.5 to 56.6 60.1 to 60.4 51.1 to 51.7
-Relock from standby (ns)        260 to 480   460 to 620   300 to 380
-Random jitter at N = 20 (ps)    9.30         10.95        7.72
-CPU time of the bench (minutes) 7.8          7.2          10.9
+Crossover (MHz)                 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63
+Phase margin (°)                66.7 to 67.1 67.2 to 68.7 64.5 to 64.7
+Boosted crossover (MHz)         3.69 to 3.84 3.57 to 3.89 3.61 to 3.96
+Boosted phase margin (°)        56.4 to 56.5 60.0 to 60.3 51.0 to 51.6
+Relock, residual cases (ns)     240 to 518   319 to 639   280 to 422
+Relock, worst of all cases (ns) 1424         1884         884
+Random jitter at N = 20 (ps)    9.49         11.04        7.78
+CPU time of the bench (minutes) 8.7          8.6          11.3
 =============================== ============ ============ ============
 
-The figures come from the model bench in the last sign-off run of ``.ci/run`` before layout
-(revision ``74e0d31``, sheets with estimated wire loads). In the sign-off run on revision
-``40923ca``, with the detector and pump extracted, the crossover, margin, relock and jitter are
-those of section 3. Relock is timed from ``stby`` and is slowest at ss_hot in both runs, 620 ns for
-the N = 18 case in band 27 with a +3.56% residual, which leaves 380 ns to the specification's limit.
-The pump and filter leave less than 2 fC on vctl in the cycle that boost falls (section 4.5), so no
-relock waits for a boost-off kick to settle, and section 6.1 gives relock against the boost length.
-The boosted crossover and margin are printed and have no row.
+The figures come from the model bench in the sign-off run of ``.ci/run`` on revision ``240deca``,
+with the detector and pump extracted. Relock is timed from ``stby`` and is slowest where a drifted
+held band locks at 0.7·VDD, 1424 ns at tt (N = 18, band 19, fdiv leading), 1884 ns at ss_hot
+(N = 18, band 26) and 884 ns at ff_cold (N = 20, band 8), and section 6.2 gives it over the whole
+window. The pump and filter leave less than 2 fC on vctl in the cycle that boost falls (section
+4.5), so no relock waits for a boost-off kick to settle, and section 6.1 gives relock against the
+boost length. The boosted crossover and margin are printed and have no row.
 
 The bench's CPU time at ss_hot went to the decks below (7.20 CPU minutes in all, as the log of the
-same run before layout prints them). The rest is Python and the Icarus runs.
+last run before layout prints them, revision ``74e0d31``). The rest is Python and the Icarus runs.
 
 =============================== ===== ===============
 Decks (model bench, ss_hot)     Runs  CPU (minutes)
@@ -362,23 +374,32 @@ run. The logic then sequences the wake itself. ``en_vco`` rises on edge k = 0, t
 preset release, pump enable and boost follow on k = 2, the detector is enabled on the next falling
 edge, and boost falls 36 cycles later.
 
-At each corner the bench wakes the model bench's worst relock case, so that the transistors check
-the model where relock is slowest. The plan gives the divide ratio, the side of the target on which
-the band sits at mid-rail, and the sign of the start error. The band is the nearest one on that
-side of the ring's mid-rail column, scaled to the settled ring, and the pump code is the one that
-the calibration rule gives for that band. vctl is preset to mid-rail by the filter's own ladder and
-released by the logic. The release falls on a reference edge, so the ring alone sets where the
-first ``fdiv`` edge lands. A short probe run finds that edge, and the reference edges from k = 3 on
-are then moved by a step, so that the first detector error is 1.2 ns with the planned sign. The
-model's comparison run gets the same step. The plan is listed below.
+At each corner the bench wakes the band nearest the model bench's worst relock case that its run
+can judge, so that the transistors check the model where relock is slow. The plan gives the divide
+ratio, the lock point as a fraction of VDD and the sign of the start error. The band is the one,
+among the two either side of the target at mid-rail, whose lock point on the bench's own settled
+ring lies nearest the planned point, and the pump code is the one that the calibration rule gives
+for that band. vctl is preset to mid-rail by the filter's own ladder and released by the logic.
+The release falls on a reference edge, so the ring alone sets where the first ``fdiv`` edge lands.
+A short probe run finds that edge, and the reference edges from k = 3 on are then moved by a step,
+so that the first detector error is 1.2 ns with the planned sign. The model's comparison run gets
+the same step. The plan is listed below with the band that the run took.
 
-======= ===== ========== ======================================= =========== ===============
-Corner  N     Band side  Model's relock from standby exit        Start       Reference step
-======= ===== ========== ======================================= =========== ===============
-tt      22    above      500 ns (band 26, +3.45%)                ref leads   −1.412 ns
-ss_hot  18    above      620 ns (band 27, +3.56%)                fdiv leads  +1.381 ns
-ff_cold 18    above      380 ns (band 3, +0.33%)                 ref leads   −1.507 ns
-======= ===== ========== ======================================= =========== ===============
+The model's worst case at every corner is a held band locked at 0.7·VDD. At tt and ff_cold the
+plan aims there, and the nearest band in reach locks at 0.59 and 0.55·VDD. At ff_cold the worst
+case's own divide (N = 20 in this run, N = 22 on the earlier pump) is replaced by N = 18, because
+the N = 22 wake took 306,910 Newton iterations against the goal of 295,000. At ss_hot the band
+nearest 0.7·VDD (band 25, 0.61·VDD) was still 163 ps off when the run ended, and a run long enough
+to judge it exceeds the goal, so ss_hot keeps the band above the target at mid-rail
+(``signoff/attempts/relock.md``, ``loop_work.md``).
+
+======= ===== =========== =========== ====================== =========== ===============
+Corner  N     Plan's lock Band taken  Lock point on the ring Start       Reference step
+======= ===== =========== =========== ====================== =========== ===============
+tt      18    0.70·VDD    17, −4.88%  0.588·VDD              fdiv leads  +2.323 ns
+ss_hot  18    0.435·VDD   27, +3.67%  0.433·VDD              fdiv leads  +1.380 ns
+ff_cold 18    0.70·VDD    1, −2.95%   0.551·VDD              ref leads   −0.640 ns
+======= ===== =========== =========== ====================== =========== ===============
 
 ``stby`` falls at the logic's pin just after the reference edge three cycles before the wake edge
 (k = 0), which is the slowest path through the logic's two synchroniser flip-flops, and relock is
@@ -395,31 +416,32 @@ the run holds about 60 cycles after the release.
 The reference spur is read over the ten judged cycles. A settling tail reads as a spur, so the
 bench fits a line to the errors of those cycles and prints ``spur_settled = 1`` only where the
 error moves by less than 1 ps a cycle. The figures are listed below, from the sign-off run of
-``.ci/run`` on a clean clone of revision ``655fa31``, with the detector and pump extracted and the
+``.ci/run`` on a clean clone of revision ``240deca``, with the detector and pump extracted and the
 other blocks schematic.
 
 ==================================== ============= ============= =============
 Quantity (loop bench)                tt            ss_hot        ff_cold
 ==================================== ============= ============= =============
-Divide ratio N                       22            18            18
-Band, residual once settled          26, +3.36%    27, +3.63%    3, +0.41%
-Pump code                            8             12            8
-Error at start (ps)                  1199          −1201         1201
-Relock from standby exit (ns)        559           601           519
-Model's relock, same start (ns)      519           581           439
-Worst error, last 10 cycles (ps)     13.0          24.5          5.2
-Error drift, last 10 cycles (ps)     +0.01         −0.51         +0.26
-Reference spur (dBc)                 −54.1         −55.7         −66.7
+Divide ratio N                       18            18            18
+Band, residual at mid-rail           17, −4.88%    27, +3.67%    1, −2.95%
+Lock point (fraction of VDD)         0.587         0.430         0.551
+Pump code                            9             12            8
+Error at start (ps)                  −1200         −1201         1200
+Relock from standby exit (ns)        782           621           559
+Model's relock, same start (ns)      722           581           539
+Worst error, last 10 cycles (ps)     11.2          29.3          2.7
+Error drift, last 10 cycles (ps)     −0.06         −0.16         +0.02
+Reference spur (dBc)                 −62.0         −52.0         −66.0
 Spur settled                         yes           yes           yes
-Output over reference                21.9997       18.0004       17.9997
-Power, buffer loaded (mW)            5.87          4.71          7.63
-Model against transistors (%)        42.2          33.9          30.9
+Output over reference                17.99996      18.00012      18.00004
+Power, buffer loaded (mW)            6.16          4.71          7.90
+Model against transistors (%)        34.5          9.6           31.6
 ``lock`` at the end of the run       0             0             0
-Newton iterations of the wake run    281106        249287        294827
-CPU minutes of the wake run          21.9          19.4          23.2
-CPU minutes of the probe             1.48          1.38          1.68
-CPU minutes of the block tables      6.40          5.69          6.62
-CPU minutes of the bench             29.8          26.5          31.5
+Newton iterations of the wake run    269949        249293        294284
+CPU minutes of the wake run          8.31          7.50          8.41
+CPU minutes of the probe             0.93          0.86          0.77
+CPU minutes of the block tables      4.02          3.79          4.54
+CPU minutes of the bench             13.3          12.2          13.7
 ==================================== ============= ============= =============
 
 The control edges that the logic produced in those runs are listed below, at the control nodes,
@@ -429,30 +451,29 @@ against the times that the testbench's own sources gave them before the logic ac
 Edge (ns)     tt         ss_hot     ff_cold    Testbench sources, tt (earlier runs)
 ============= ========== ========== ========== =======================================
 en_vco rises  10.406     10.442     10.380     10.405
-rst_div falls 50.419     50.452     50.392     chosen from the probe, 50.416 nominal
-preset falls  50.423     50.457     50.396     50.420 nominal
-en_cp rises   50.432     50.470     50.397     50.429 nominal
-boost rises   50.418     50.454     50.385     50.415 nominal
-en_pfd rises  60.407     60.442     60.394     ramp from 60.3
-boost falls   779.013    781.840    778.908    ramp from 780.3
+rst_div falls 50.419     50.452     50.395     chosen from the probe, 50.416 nominal
+preset falls  50.423     50.457     50.399     50.420 nominal
+en_cp rises   50.431     50.469     50.399     50.429 nominal
+boost rises   50.418     50.454     50.388     50.415 nominal
+en_pfd rises  60.407     60.442     60.390     ramp from 60.3
+boost falls   782.748    781.839    779.775    ramp from 780.3
 ============= ========== ========== ========== =======================================
 
-The edges come from the ``signoff sim`` runs of the loop bench on the same netlists, which gave the
-same figures as the sign-off run. The sign-off run shares the machine with the sign-off's other
-benches, and CPU time varies with the machine's load: the same wake runs took 9.4 to 10.7 CPU
-minutes in the sign-off run on ``40923ca`` with their Newton iterations within 0.4% of these, so
-the work is bounded by the iterations. Their goal of 295,000 is met at every corner, by 0.06% at
-ff_cold (``signoff/attempts/loop_work.md``).
+The sign-off run shares the machine with the sign-off's other benches, and CPU time varies with
+the machine's load, so the work is bounded by the iterations. Their goal of 295,000 is met at every
+corner, by 0.24% at ff_cold (``signoff/attempts/loop_work.md``).
 
-Boost falls 830 ns after standby exit (section 5.2), after the relock at every corner, and the
-error stays within 100 ps through it. The error drifts by 0.51 ps a cycle at most over the judged
-cycles, so every spur is read on a settled loop. The model relocks 20 to 80 ns earlier than the
-transistors from the same start.
+Boost falls about 830 ns after standby exit (section 5.2), after the relock at every corner, and
+the error stays within 100 ps through it. The wake at tt, a step of −4.9% to 0.59·VDD, is the
+slowest at 782 ns. The error drifts by 0.16 ps a cycle at most over the judged cycles, so
+every spur is read on a settled loop. The model relocks 20 to 60 ns earlier than the transistors
+from the same start.
 
 .. figure:: lock_transient.png
 
-   Wake from standby to lock at tt, N = 22, band 26, sequenced by ``pll_ctrl`` (loop bench in the
-   sign-off run of ``.ci/run`` on ``655fa31``, extracted detector and pump, other blocks schematic).
+   Wake from standby to lock at tt, N = 18, band 17, lock point 0.59·VDD, sequenced by ``pll_ctrl``
+   (loop bench in the sign-off run of ``.ci/run`` on ``240deca``, extracted detector and pump, other
+   blocks schematic).
 
 4.3 Ring
 --------
@@ -1178,22 +1199,24 @@ at 25% utilisation and a density of 0.45, which cut the detailed router's work b
 Quantity (flow bench)        Limit           Value
 ============================ =============== ========
 Routing violations           0               0
-Setup slack, slow corner     ≥ 0 ns          1.372
-Hold slack, slow corner      ≥ 0 ns          0.600
-Setup slack, fast corner     ≥ 0 ns          1.797
-Hold slack, fast corner      ≥ 0 ns          0.145
-Standard cells                               4161
+Setup slack, slow            ≥ 0 ns          1.394
+Hold slack, slow             ≥ 0 ns          0.626
+Setup slack, slow and cold   ≥ 0 ns          1.280
+Hold slack, slow and cold    ≥ 0 ns          0.643
+Setup slack, fast            ≥ 0 ns          1.806
+Hold slack, fast             ≥ 0 ns          0.156
+Standard cells                               4191
 Flip-flops                                   320
-Timing repair buffers                        192
-Cell area (µm²)                              27399
+Timing repair buffers                        221
+Cell area (µm²)                              27600
 Core area (µm²)                              95011
 ============================ =============== ========
 
-The figures come from the sign-off run of ``.ci/run`` on revision ``655fa31`` (routed layout of the
+The figures come from the sign-off run of ``.ci/run`` on revision ``240deca`` (routed layout of the
 logic, the flow's own reports). The cell count includes 1,265 tap cells. In that run the sign-off
-gave the command one core, and the flow took 1,395 s, of which detailed routing took 991 s and
-global routing with its repair 224 s. The flow takes its thread count from ``nproc``, which the
-sign-off holds at one for a command bench.
+gave the command one core, and the flow took 732 s, of which detailed routing took 454 s. The flow
+takes its thread count from ``nproc``, which the sign-off holds at one for a command bench. The
+slow and cold view is the slower of the two slow views by 0.11 ns of setup slack.
 
 6. Loop model
 =============
@@ -1278,6 +1301,13 @@ the start error at tt and 135 ps at ff_cold, where the model takes 960 and 410 p
 down pulses take vctl far below the window, where the ring's response to the spikes is not modelled
 beyond its static row, and which part of the new start moves the boosted cycles was not run. The
 relock of the two runs from the same start differs by 80 ns at most (section 4.2).
+
+With the model's zero-offset charges, the wakes nearest each corner's worst relock case (section
+4.2) and the pump whose boost switches take the detector's outputs through pass gates, the row
+reads 34.5% at tt, 9.6% at ss_hot and 31.6% at ff_cold (sign-off run on ``240deca``, eight attempts
+in ``signoff/attempts/agreement.md``). At ss_hot, on the same case as before, the matched boosted
+chain takes it from 34.6 to 9.6%. At tt and ff_cold the wakes run to 0.59 and 0.55·VDD, where the
+transistors overshoot further than the model. The row stands in ``signoff/pending``.
 
 6.1 Boost length
 ----------------
@@ -1545,18 +1575,18 @@ project, rebuilds, and runs against the check that must fail. Two faults aim at 
 that the project adds with the same bound as a row of the specification (``phase_margin_typical``
 at tt, ``static_phase_worst_point`` at ss_hot and 0.3·VDD with its 12 samples), because a fault
 reruns its row at every corner and control voltage of that row. The faults are listed below with
-their results in the sign-off run of ``.ci/run`` on revision ``655fa31``.
+their results in the sign-off run of ``.ci/run`` on revision ``240deca``.
 
 ===================== ========= ============================================ ============================ ==========================================
 Fault                 Block     Slip                                         Check that must fail         Result
 ===================== ========= ============================================ ============================ ==========================================
-pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``static_phase_worst_point`` Caught, 77.6 ps worst of 12 samples at
+pfd_no_reset_delay    pfd       The NAND drives the reset directly, without  ``static_phase_worst_point`` Caught, 75.3 ps worst of 12 samples at
                                 its delay chain, in the sheet and the        (``signoff/pfdcp.toml``)     ss_hot and 0.3·VDD (sample 9)
                                 layout script
 lf_boost_gate_swapped lf        The boost switch's NMOS and PMOS gates are   ``boost_r_ratio``            Caught, boosted R over R 2.79 to 2.80
                                 swapped, so R1 alone (0.35 R) is in the loop (``signoff/pll.toml``)
                                 outside boost and the whole R in boost
-lf_c1_single_unit     lf        C1 keeps the MiM symbol's default multiplier ``phase_margin_typical``     Caught, margin 34.3 to 34.9° at tt
+lf_c1_single_unit     lf        C1 keeps the MiM symbol's default multiplier ``phase_margin_typical``     Caught, margin 34.5 to 35.1° at tt
                                 of 1, one 4 pF unit in place of six, which   (``signoff/pll.toml``)
                                 moves the zero close to the crossover
 logic_carry_dropped   pll_ctrl  Each lock window is judged alone, without    ``logic_failures``           Caught, 4 failures (logic bench)

@@ -6,7 +6,8 @@ design_review.rst: review findings and the runs behind them
 =====================
 
 The plan was reviewed twice before circuit work, against the specification alone, and the first
-closed loop on transistors and the self-calibrating loop were each reviewed once more. Each finding below is a concrete failing case,
+closed loop on transistors, the self-calibrating loop and the drawn and sequenced loop were each
+reviewed once more. Each finding below is a concrete failing case,
 its severity, the change made, and the test or run that shows it. The status column gives the
 state of the runs named, as fixed, partly or open, with the figure and its source. Every open case
 is also listed in ``signoff/pending``.
@@ -366,7 +367,102 @@ the logic's pin, just after a reference edge, three reference cycles before the 
        ``signoff/attempts/reset_pulse.md``, scratch copies, extracted). Listed in
        ``signoff/pending``
 
-6. Runs behind the findings
+6. Review of the drawn and sequenced loop
+=========================================
+
+The loop with its drawn detector and pump, its logic in the transistor wake and its stock flow was
+reviewed by a clean-clone sign-off run, by reading the changed sheets, benches, logic, constraints
+and model, and by transistor wake runs that the project's benches did not make at the time. It
+found six faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 25
+     - Relock was judged only near mid-rail, where the boosted chain happened to be matched. A
+       held band whose ring drifted locks anywhere in 0.3 to 0.7·VDD, and there the boosted chain
+       was off by +131.5 ps (0.3·VDD) to −270 ps (0.7·VDD). A wake at ss_hot, N = 18, with its
+       lock point at 0.36·VDD relocked in 920 ns on transistors against 620 ns in the model.
+     - Misses a limit
+     - The boost switches take the detector's own outputs through pass gates held by ``boost``
+       and ``en``, so they switch on the same edges as the normal pair. The model takes the
+       chain's charge at zero offset, boosted and not, against vctl and code
+       (``table_zero_offset.sp``). Its relock cases add a held band moved to lock at 0.3 and
+       0.7·VDD at every N and start sign. The loop bench wakes the band nearest the model's worst
+       case that its run can judge.
+     - ``boost_static_phase`` and ``boost_dead_zone`` (``pfdcp_boost`` bench) at every corner and
+       vfrac; ``model.relock_ns`` over the window; the loop bench's wake;
+       ``make relock-window``.
+     - Partly. The boosted chain reads 44.4 ps at worst (ss_hot, 0.7·VDD, code 0) and a dead-zone
+       gain of 102.8 to 117.7% at every corner and vfrac (``pfdcp_boost``, extracted, nominal).
+       The worst model relock over the window is 1424, 1884 and 884 ns at tt, ss_hot and ff_cold,
+       each with the held band locked at 0.7·VDD, where the wake's frequency step of 8 to 10%
+       drives the boosted vctl to the rail (model bench). The transistor wakes relock in 782, 621
+       and 559 ns (bands 17, 27 and 1 at N = 18, lock points 0.59, 0.43 and 0.55·VDD), against
+       722, 581 and 539 ns in the model from the same start (loop bench). Relock is listed in
+       ``signoff/pending`` until the held band is re-centred (finding 28)
+   * - 26
+     - The model disagreed on large boosted pulses. Boosted Icp·R is wider than the window, so
+       the first pulses take vctl out of it, where the pump delivers 0.56 to 0.79 of its table's
+       charge and the ring lags vctl by about 14%. Agreement was 42.2, 33.9 and 30.9%.
+     - Misses a limit
+     - Pump charge per pulse into the real filter against width and starting vctl, normal and
+       boosted, and the ring's lag from a vctl step, in the model.
+     - ``loop.agree_pct`` at every corner.
+     - Open. 34.5, 9.6 and 31.6% at tt, ss_hot and ff_cold on the wakes of finding 25 (loop
+       bench, extracted detector and pump). The pulse-charge tables and the ring's lag are not
+       built. Listed in ``signoff/pending``
+   * - 27
+     - The logic's delays to the analog controls were assumed (0.3 ns in the model, 0.19 ns in
+       the wake run's bridges), and the constraint on those ports did not bound the delay after
+       the edge, which moves the first ``fdiv`` edge one for one.
+     - Costs margin
+     - Report each control's routed clock-to-output at every flow view, bound it in the
+       constraints and give the bound to the model and the wake run, or retime the divider's
+       release on ``ref`` at the analog side.
+     - Flow figures of each control's clock-to-output; ``model.relock_ns`` on them.
+     - Open. Not built yet
+   * - 28
+     - The host could not see the relock. ``lock`` came five count windows after the close,
+       12.8 µs, although the loop relocks within 1 µs. A loop locked outside the control window
+       was not flagged, and nothing kept the held band centred, so the wake's frequency step grew
+       with drift.
+     - Fails the product's concern
+     - A lock monitor (phase window on ``up`` and ``dn`` and a vctl window comparator), lock after
+       a set count of in-window cycles, ``lol`` outside the window, and a held band stepped
+       towards mid-rail at standby entry.
+     - ``loop.lock_ns`` from the transistor wake at every corner; logic-bench cases.
+     - Open. Not built yet. The relock cases of finding 25 show what re-centring is worth: relock
+       stays within 1 µs from 0.30 to 0.60·VDD and misses beyond about 0.62·VDD
+       (``doc/relock_window.txt``)
+   * - 29
+     - The logic was timed at one slow view, ss 1.60 V at 100 °C. At 1.60 V SKY130 cells can be
+       slower cold, and ss at −40 °C was not timed.
+     - Costs margin
+     - The stock flow times ss, 1.60 V, −40 °C as a third view, with its own setup and hold rows.
+     - ``flow_setup_slow_cold`` and ``flow_hold_slow_cold``.
+     - Fixed. Setup slack 1.280 ns and hold slack 0.643 ns at the slow and cold view, with
+       1.394 and 0.626 ns at the slow view (``flow/run.sh`` on one core, routed logic)
+   * - 30
+     - CI took 4886 s of its 7200 on eight cores. The static phase row ran twice on the same
+       extracted blocks, and the stock flow, started last, ran alone on one core for 18 minutes.
+     - Blocks landing
+     - The static phase row is held once, in ``signoff/pfdcp.toml``, with its one-point fault row
+       beside it, and the loop's rows start the flow and the transistor loop first.
+     - The CI wall time.
+     - Fixed. The whole of ``.ci/run`` took 1609 s on eight cores on a clean clone of
+       ``240deca``, with the flow's 732 s on one core overlapping the other benches. The sign-off
+       is still estimated at about 195 CPU minutes against the 120 CPU-minute aim, which stands in
+       ``signoff/pending`` (``loop_cost``)
+
+7. Runs behind the findings
 ===========================
 
 The wake bench was also run with the detector left enabled through standby, in a scratch copy of

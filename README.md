@@ -31,14 +31,15 @@ after a wake the pump runs at four times its current and the filter keeps R/2.75
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of revision `655fa31`
+The figures below come from the sign-off run of `.ci/run` on a clean clone of revision `240deca`
 (the datasheet, section 3, names each bench and gives every row). The detector and pump are drawn in
 Magic, and every bench that holds them runs their extracted layouts (capacitance only), marked
 "extracted". The other blocks are schematics with junction areas and estimated wire loads, and
 model figures come from the loop model on parameters measured from those netlists at the same
 corner in the same run. The loop's run (`signoff/pll.toml`) ended `SIGNOFF OPEN`, because every
 check that failed stands in `signoff/pending`, and the drawn blocks' run (`signoff/pfdcp.toml`:
-DRC, LVS and the static phase row) ended `SIGNOFF PASS`.
+DRC, LVS and the static phase row) ended `SIGNOFF PASS`. The whole of `.ci/run` took 1609 s on
+eight cores.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -49,29 +50,31 @@ DRC, LVS and the static phase row) ended `SIGNOFF PASS`.
 | Ring gain at mid-rail | 250 to 400 MHz/V | 339 | 283 | 336 | `vco`, schematic | met |
 | Ring gain departure over the window | ≤ 25 % | 25.1 | 22.2 | 27.5 | `vco`, schematic | not met at tt and ff_cold, pending |
 | Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.35 to 2.63 | `model`, model | met |
-| Phase margin, N = 18 to 22 | ≥ 55° | 66.6 to 67.0 | 67.0 to 68.5 | 64.4 to 64.5 | `model`, model | met |
-| Relock from standby | ≤ 1000 ns | 260 to 500 | 460 to 620 | 300 to 380 | `model`, model | met |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | met |
-| Random jitter, stretch | ≤ 9 ps | 9.50 | 11.05 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
-| Model against transistors | ≤ 20 % | 42.2 | 33.9 | 30.9 | `loop`, model | not met, pending |
-| Static phase error, worst of 12 samples | ≤ 60 ps | 42.1 | 55.9 | 38.4 | `pfdcp`, extracted | met |
-| Dead-zone gain | 50 to 150 % | 107 to 114 | 110 to 120 | 103 to 109 | `pfdcp`, extracted | met |
-| Lock, last 10 reference cycles | ≤ 100 ps | 13.0 | 24.5 | 5.2 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
-| Phase error at start | ≥ 1000 ps | 1199 | 1201 | 1201 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
-| Output over reference, less N | ±0.05 | −0.0003 | 0.0004 | −0.0003 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
-| Reference spur | ≤ −35 dBc | −54.1 | −55.7 | −66.7 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
-| Power, buffer loaded | ≤ 14 mW | 5.87 | | | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Phase margin, N = 18 to 22 | ≥ 55° | 66.7 to 67.1 | 67.2 to 68.7 | 64.5 to 64.7 | `model`, model | met |
+| Relock from standby, lock points over the window | ≤ 1000 ns | 1424 | 1884 | 884 | `model`, model | not met at tt and ss_hot (lock at 0.7·VDD), pending |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | met |
+| Random jitter, stretch | ≤ 9 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
+| Model against transistors | ≤ 20 % | 34.5 | 9.6 | 31.6 | `loop`, model | not met at tt and ff_cold, pending |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 42.4 | 58.8 | 37.5 | `pfdcp`, extracted | met |
+| Dead-zone gain | 50 to 150 % | 106 to 115 | 109 to 116 | 102 to 108 | `pfdcp`, extracted | met |
+| Static phase error in boost, nominal | ≤ 60 ps | 34.5 | 44.4 | 34.0 | `pfdcp_boost`, extracted | met |
+| Dead-zone gain in boost | 50 to 150 % | 104 to 112 | 105 to 118 | 103 to 112 | `pfdcp_boost`, extracted | met |
+| Lock, last 10 reference cycles | ≤ 100 ps | 11.2 | 29.3 | 2.7 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Phase error at start | ≥ 1000 ps | 1200 | 1201 | 1200 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Output over reference, less N | ±0.05 | 0.0000 | 0.0001 | 0.0000 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Reference spur | ≤ −35 dBc | −62.0 | −52.0 | −66.0 | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
+| Power, buffer loaded | ≤ 14 mW | 6.16 | | | `loop`, whole loop on transistors with `pll_ctrl`, extracted | met |
 | Divider count at lock and at the top clock | exactly N | exact | exact | exact | `divider`, schematic | met |
 | Boosted filter R over R | 0.345 to 0.385 | 0.364 | 0.366 | 0.363 | `lf`, schematic | met |
-| Pump up and down match, normal and boosted | ≤ 3 % | 0.47 | 0.50 | 0.56 | `pump`, extracted | met |
-| Pump on after enable | ≤ 5 ns | 0.90 | 1.19 | 0.69 | `wake`, extracted | met |
+| Pump up and down match, normal and boosted | ≤ 3 % | 0.50 | 0.95 | 0.55 | `pump`, extracted | met |
+| Pump on after enable | ≤ 5 ns | 1.07 | 1.40 | 0.86 | `wake`, extracted | met |
 | Logic bench failures | 0 | 0 of 35 cases, 3 listed misses | | | `logic`, model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | `logic`, RTL | met |
-| Logic flow: routing violations; setup and hold slack at the slow and fast corners, 5% derate | 0; ≥ 0 ns | 0; 1.372 and 0.600 (slow), 1.797 and 0.145 (fast) | | | `flow`, routed logic | met |
-| Wake run's Newton iterations (goal) | ≤ 295000 | 281106 | 249287 | 294827 | `loop`, extracted | met |
+| Logic flow: routing violations; setup and hold slack at the slow, slow and cold, and fast views, 5% derate | 0; ≥ 0 ns | 0; 1.394 and 0.626 (slow), 1.280 and 0.643 (slow and cold), 1.806 and 0.156 (fast) | | | `flow`, routed logic | met |
+| Wake run's Newton iterations (goal) | ≤ 295000 | 269949 | 249293 | 294284 | `loop`, extracted | met |
 | Detector and pump DRC and LVS | 0 errors, match | pass | | | `signoff/pfdcp.toml`, layout | met |
 
-The drawn detector is 1405 µm² and the pump 54190 µm² (datasheet, section 4.8).
+The drawn detector is 1405 µm² and the pump 51273 µm² (datasheet, section 4.8).
 
 ![Charge pump layout](doc/layout_cp.png)
 
@@ -80,7 +83,7 @@ The wake run of the loop bench is sequenced by `pll_ctrl` itself, running in Ica
 list. Each has at least three recorded attempts and an analysis in `signoff/attempts/`. The stretch
 row gates nothing.
 
-![Wake to lock at tt, N = 22, sequenced by pll_ctrl, loop bench with the extracted detector and pump](doc/lock_transient.png)
+![Wake to lock at tt, N = 18, band 17, sequenced by pll_ctrl, loop bench with the extracted detector and pump](doc/lock_transient.png)
 
 ## Tools
 

@@ -96,3 +96,12 @@ Attempt 8 moves the model at every corner and the case at tt and ff_cold, so the
 told apart by it. At ss_hot the case is that of attempt 7, and the chain's charge at zero offset
 moves the row from 33.9 to 34.6%. The wakes towards 0.55 to 0.61·VDD overshoot further on
 transistors than in the model, and one such wake at ss_hot (band 25, 0.61·VDD) gives 72.2%.
+
+With the pump whose boost switches take the detector's outputs through pass gates
+(`signoff/attempts/boost_case.md`, attempt 6), the same wake cases give 34.5% at tt, 9.6% at
+ss_hot and 31.6% at ff_cold (sign-off run of `.ci/run` on `240deca`, extracted detector and pump).
+At ss_hot, whose case is that of attempt 7, the matched boosted chain takes the row from 34.6 to
+9.6%, so most of the miss there was the boosted chain's offset, which the transistors carried and
+the model did not. The wakes at tt and ff_cold run towards 0.59 and 0.55·VDD and still overshoot
+further on transistors than in the model. The pulse-charge tables and the ring's lag are not in
+the model yet.

@@ -34,3 +34,14 @@ stock flow about 23 on one core, and the logic 2.7. The flow ran on the one thre
 gives a command bench (NUM_CORES and `nproc` of 1) and took 1395 s at the end of the run, while
 the other cores stood idle. Overriding that count would take cores that the sign-off has given to
 other runs, so it is left as the sign-off sets it.
+
+Attempt 8 was judged by the sign-off run of `.ci/run` on a clean clone of `240deca`, which took
+1609 s of wall time on eight cores: 418 s for the 108 static phase runs of `signoff/pfdcp.toml`
+and 100 s for its two faults, then 845 s for the rows of `signoff/pll.toml` and 178 s for its
+three faults. The stock flow took 732 s on its one core and no longer ran alone at the end. The
+machine ran about 2.5 times faster than for the run on `655fa31`: the wake runs took 7.5 to 8.4
+CPU minutes for Newton iterations within 4% of that run's, against 19.4 to 23.2. The benches that
+print their CPU time took 39.2 (loop), 28.6 (model) and 12.2 CPU minutes (flow). The deck benches
+do not print theirs, and from the static phase run's wall time a detector-and-pump run took about
+31 s, so the whole sign-off is estimated at about 195 CPU minutes. On two cores that is about
+100 minutes, inside CI's 120 but over the 120 CPU-minute aim, so the case stays open.
