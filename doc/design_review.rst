@@ -220,11 +220,13 @@ short runs of single blocks. It found seven faults.
      - Misses a limit
      - A boost array of three times the normal one, with its own cascodes and switches.
      - Pump bench rows ``boost_match``, ``boost_ratio_low`` and ``boost_ratio_high``, boosted
-       tables in every parameter file, and ``make pfdcp-boost`` (outside CI).
-     - Partly. Ratio 4.000 and match within 0.55% at every corner (pump bench). Boosted, the
-       detector and pump have no dead zone (86.4 to 119.6%), but their static phase is 131.5 ps
-       at ss_hot and 0.3·VDD and 189.2 ps to over 200 ps at 0.7·VDD (``make pfdcp-boost``,
-       extracted, nominal, ``signoff/attempts/boost_case.md``). Listed in ``signoff/pending``
+       tables in every parameter file, and the rows ``boost_static_phase`` and
+       ``boost_dead_zone`` of the ``pfdcp_boost`` bench.
+     - Fixed. Ratio 3.989 to 4.000 and match within 0.95% at every corner (pump bench). The
+       boost switches now take the detector's outputs through pass gates (finding 25), and the
+       boosted chain's static phase is 44.4 ps at worst and its dead-zone gain 102.8 to 117.7%
+       at every corner and vfrac (``pfdcp_boost``, extracted, nominal, sign-off run of
+       ``.ci/run`` on ``240deca``)
    * - 15
      - The divider's count was never judged, so a divider counting 19 or 21 passed every lock row.
      - Misses a limit

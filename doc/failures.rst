@@ -628,7 +628,9 @@ Each note gives what failed, its cause and the fix.
   side, 0.42 µm NOR pull-downs on the down side), so the switch whose gate has further to travel
   at that end of the window stays on longer. At 2 and 1 µm the error at 0.3·VDD halves to 68.8 ps,
   but 165.2 ps is left at 0.7·VDD, and boost switches 1.5 times wider on top read worse (76.9 ps
-  at 0.3·VDD, scratch copies, ss_hot). It is open (``signoff/attempts/boost_case.md``).
+  at 0.3·VDD, scratch copies, ss_hot). The boost switches were then driven from the detector's
+  own outputs through pass gates, which gives 44.4 ps at worst (section 9,
+  ``signoff/attempts/boost_case.md``).
 
 14. Stock flow
 ==============

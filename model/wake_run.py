@@ -22,13 +22,13 @@ from model_runs import (JUDGE_CYCLES, LOGIC_DELAY, NEVER_NS, RELOCK_LIMIT, START
 # its start error (+1: ref leads). The band run is the one whose lock point on
 # the loop bench's own ring lies nearest the planned point. The model bench's
 # worst relock case at every corner is the held band moved to lock at 0.7 VDD
-# (make params on the extracted detector and pump), and tt runs it. At ff_cold
-# its N = 22 wake takes 306910 Newton iterations against the loop_work goal of
-# 295000, so the plan takes N = 18 at the same point and sign (1201 ns in the
-# model against 1221). At ss_hot the wake nearest 0.7 VDD (band 25, 0.61 VDD)
-# is still 163 ps off when the run ends, and a run long enough to judge it
-# exceeds the goal, so the plan keeps its earlier case, the band above 0.9 GHz
-# at mid-rail (0.435 VDD), with the worst case's start sign.
+# (sign-off run on 240deca, extracted detector and pump), and the plan aims
+# there at tt and ff_cold. At ff_cold an N = 22 wake took 306910 Newton
+# iterations against the loop_work goal of 295000, so the plan takes N = 18,
+# which relocks within 25 ns of the worst case in the model (861 against
+# 884 ns). At ss_hot the wake nearest 0.7 VDD (band 25, 0.61 VDD) is still
+# 163 ps off when the run ends, and a run long enough to judge it exceeds the
+# goal, so the plan keeps the band above 0.9 GHz at mid-rail (0.435 VDD).
 LOCK_PLAN = {"tt": (18, 0.70, -1), "ss_hot": (18, 0.435, -1), "ff_cold": (18, 0.70, +1)}
 
 
