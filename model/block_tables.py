@@ -307,18 +307,24 @@ PUMP_KINDS = [("up", 0), ("dn", 0), ("up", 1), ("dn", 1)]
 ICP_OFFSET = 12
 
 
+def rising_grid(output, tag, what):
+    """The vctl grid that a table deck echoes on its line TAG, rising."""
+    grid = None
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            grid = rows(line, tag, 1, len(fields) - 1)[0]
+    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise RunError(f"{what}: no rising vctl grid")
+    return grid
+
+
 def pump_table(setup, first=0, last=31):
     """Up and down currents (A, positive) at codes first to last, normal and
     boosted, over the deck's vctl grid. Codes not run hold 0."""
     output = run(setup, "table_pump", {"code_first": first, "code_last": last},
                  tag=f"table_pump_{first}_{last}")
-    grid = None
-    for line in output.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "pump_vctl":
-            grid = rows(line, "pump_vctl", 1, len(fields) - 1)[0]
-    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
-        raise RunError("pump: no rising vctl grid")
+    grid = rising_grid(output, "pump_vctl", "pump")
     count = last - first + 1
     tables = {}
     for direction, boost in PUMP_KINDS:
@@ -551,13 +557,7 @@ ZERO_LARGEST = 1e-13          # a charge this large is no offset of a matched ch
 def zero_offset_charges(output):
     """Charge per detector cycle at zero phase offset (C, into vctl) by
     (boost, code), over the deck's vctl grid (V)."""
-    grid = None
-    for line in output.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "zero_offset_vctl":
-            grid = rows(line, "zero_offset_vctl", 1, len(fields) - 1)[0]
-    if grid is None or grid.size < 2 or np.any(np.diff(grid) <= 0):
-        raise RunError("zero offset: no rising vctl grid")
+    grid = rising_grid(output, "zero_offset_vctl", "zero offset")
     table = rows(output, "zero_offset", len(ZERO_KINDS), grid.size + 2)
     if [tuple(line) for line in table[:, :2].astype(int).tolist()] != ZERO_KINDS:
         raise RunError("zero offset: rows out of order")

@@ -583,3 +583,17 @@ def test_zero_offset_charges_known():
 def test_zero_offset_charges_garbled(output):
     with pytest.raises(RunError):
         block_tables.zero_offset_charges(output)
+
+
+# ---- vctl grid of a table deck --------------------------------------------------
+
+def test_rising_grid_read():
+    output = "x 1\npump_vctl 0.54 0.72 0.9\npump 1 2 3\n"
+    assert block_tables.rising_grid(output, "pump_vctl", "pump").tolist() == [0.54, 0.72, 0.9]
+
+
+def test_rising_grid_missing_or_falling_fails():
+    with pytest.raises(RunError, match="pump: no rising vctl grid"):
+        block_tables.rising_grid("pump 1 2 3\n", "pump_vctl", "pump")
+    with pytest.raises(RunError, match="zero offset: no rising vctl grid"):
+        block_tables.rising_grid("zero_offset_vctl 0.9 0.72 0.54\n", "zero_offset_vctl", "zero offset")
