@@ -430,7 +430,11 @@ found six faults.
        constraints and give the bound to the model and the wake run, or retime the divider's
        release on ``ref`` at the analog side.
      - Flow figures of each control's clock-to-output; ``model.relock_ns`` on them.
-     - Open. Not built yet
+     - Open. Not built yet. A query of the routed block of the sign-off run on ``240deca``
+       (OpenSTA on the flow's final database, parasitics and constraints, outside the flow
+       bench) puts the controls 2.5 to 4.0 ns after their reference edge at the slow views and
+       0.9 to 1.2 ns at the fast view, clock tree included, against the 0.3 ns that the model
+       assumes
    * - 28
      - The host could not see the relock. ``lock`` came five count windows after the close,
        12.8 µs, although the loop relocks within 1 µs. A loop locked outside the control window
