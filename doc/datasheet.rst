@@ -1513,18 +1513,17 @@ ss_rc_low  ss      1.71 V 125 °C      low
 ff_rc_high ff      1.89 V −40 °C      high
 ========== ======= ====== =========== ========================
 
-The runs used the sheets committed before the detector's output stages, the clean boost exit and
-R/2.75 in boost, and were not repeated on the present sheets. The ring runs were repeated once
-after a ring deck fix (the first ss_cold run was voided by a failed measure in a short first try).
-The results are listed below, all on the schematics, and the model figures on parameters measured
-at the crossing.
+The runs below were made on revision ``d736897`` with the drawn detector and pump (extracted) and
+the other blocks' schematics, and the model figures on parameters measured at the crossing
+(``benches/crossings.py --jobs 6 --samples 1``). The pfdcp bench ran nominal and one mismatch
+sample at each control voltage, and its figure is the worst of the two.
 
 ======= ========== ============================================================================
 Block   Crossing   Result
 ======= ========== ============================================================================
 bias    all four   Starts, 6.19, 17.30, 17.76 and 6.47 µA out
-vco     ss_cold    0.312 to 1.269 GHz, band 31 at mid-rail 1.078 GHz, overlap 26.2%, step 5.60%,
-                   gain 483 MHz/V, spread 24.5%
+vco     ss_cold    No figures: the pushing run at 1.685 V does not settle within the check of
+                   ``model/ring_figures.py``
 vco     ff_hot     0.653 to 1.530 GHz, band 31 at mid-rail 1.457 GHz, overlap 9.5%, step 3.16%,
                    gain 202 MHz/V, spread 30.3%
 vco     ss_rc_low  0.535 to 1.264 GHz, band 31 at mid-rail 1.193 GHz, overlap 10.7%, step 3.27%,
@@ -1532,40 +1531,36 @@ vco     ss_rc_low  0.535 to 1.264 GHz, band 31 at mid-rail 1.193 GHz, overlap 10
 vco     ff_rc_high 0.520 to 1.935 GHz, band 31 at mid-rail 1.749 GHz, overlap 20.0%, step 5.52%,
                    gain 360 MHz/V, spread 26.9%
 divider all four   Exact at lock and at 1.25 times band 31 at 0.7·VDD, latency 0
-lf      all four   Leakage 0.25 ps or less, settling up to 1281 ns, switch up to 272 Ω
-pfdcp   ss_cold    Dead-zone gain 110 to 118%, static phase 30.4 ps nominal, 26.9 ps sampled
-pfdcp   ff_hot     Dead-zone gain 108 to 114%, static phase 15.1 ps nominal, 15.1 ps sampled
-pfdcp   ss_rc_low  Dead-zone gain 108 to 116%, static phase 33.7 ps nominal, 33.5 ps sampled
-pfdcp   ff_rc_high Dead-zone gain 106 to 116%, static phase 14.8 ps nominal, 11.2 ps sampled
-model   ss_cold    Crossover 2.13 to 2.67 MHz, margin 67.7 to 68.8°, relock 560 to 920 ns,
-                   jitter 14.9 ps
-model   ff_hot     Crossover 2.09 to 2.81 MHz, margin 65.2 to 65.5°, relock 920 to 940 ns,
-                   jitter 7.2 ps
-model   ss_rc_low  Crossover 2.29 to 2.79 MHz, margin 65.0 to 65.4°, relock 920 to 940 ns,
-                   jitter 9.7 ps, two rail assertions before the pump fix (below)
-model   ff_rc_high Crossover 2.20 to 2.81 MHz, margin 67.4 to 68.8°, relock 900 to 960 ns,
-                   jitter 7.6 ps
+lf      all four   Leakage 0.41 ps or less, settling up to 1291 ns, switch up to 267 Ω
+pfdcp   ss_cold    Dead-zone gain 106 to 110%, static phase 29.8 ps, dummy 17.8 mV
+pfdcp   ff_hot     Dead-zone gain 106 to 114%, static phase 42.4 ps, dummy 65.5 mV
+pfdcp   ss_rc_low  Dead-zone gain 104 to 112%, static phase 28.0 ps, dummy 64.4 mV
+pfdcp   ff_rc_high Dead-zone gain 105 to 115%, static phase 15.0 ps, dummy 19.4 mV
+model   ss_cold    No figures: the noise budget's supply pushing run fails as the ring bench's
+                   does. Crossover 2.13 to 2.67 MHz and margin 67.8 to 68.9° were logged first
+model   ff_hot     Crossover 2.09 to 2.81 MHz, margin 65.4 to 65.7°, relock 1483 ns (N = 18,
+                   lock at 0.7·VDD), jitter 7.5 ps
+model   ss_rc_low  Crossover 2.29 to 2.79 MHz, margin 65.2 to 65.5°, relock 1323 ns (N = 22,
+                   lock at 0.7·VDD), jitter 10.0 ps
+model   ff_rc_high Crossover 2.20 to 2.82 MHz, margin 67.5 to 69.0°, relock 1804 ns (N = 18,
+                   lock at 0.7·VDD), jitter 7.9 ps
 ======= ========== ============================================================================
 
-Every range, overlap, step, divider, filter, dead-zone, static phase and dummy row holds at the
-crossings, and the model's crossover and margin hold as well, because the gain calibration follows
-the ring's gain. The ring's gain itself misses ``ring_gain`` at three crossings (202 to 483 MHz/V)
-and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. The model's jitter estimate is
-14.9 ps at ss_cold against 12 ps, almost all of it from the ring (L(1 MHz) −80.6 dBc/Hz). At
-ss_rc_low the relock at N = 20 in band 26 (+2.78% residual, icp 21) pulled the model's vctl 6.7 mV
-below ground during the boosted pulses, because the model then held the pump current flat below the
-table's grid. With the current taken to zero at the rails, a rerun of that relock on the crossing's
-saved parameter file gives the same 940 ns and no assertion. The ring gain and jitter misses stand
-in ``signoff/pending`` as cases, each with its attempts (``signoff/attempts/crossing_ring_gain.md``
-and ``crossing_jitter.md``). Every one of the three ring changes tried for the jitter gives under
-12 ps at ss_cold (best 5.79 ps, noise budget on a scratch copy, estimate), but none keeps every ring
-row at the three sign-off corners. The ring bench was rerun at ss_cold and ff_hot on the committed
-sheet with the same gain and spread (482.7 MHz/V and 24.47%, 202.1 MHz/V and 30.33%). At ss_cold its
-supply pushing runs do not settle within the check of ``model/ring_figures.py``, so the bench
-prints no figures there today, and those two were read from its run table. The bias falls to
-6.19 µA at the slow and cold crossing, a spread
-that belongs to the beta multiplier itself. The lock run, the wake bench, the pump bench and 11 of
-the 12 mismatch samples were not run at the crossings.
+Every range, overlap, step, divider, filter, dead-zone and dummy row holds at the crossings where
+its bench ran, and the model's crossover and margin hold as well, because the gain calibration
+follows the ring's gain. The ring's gain misses ``ring_gain`` at ff_hot and ss_rc_low (202 and
+217 MHz/V) and its spread misses ``ring_gain_spread`` at ff_hot and ff_rc_high. Relock misses
+1 µs at every crossing that ran, each with the held band moved to lock at 0.7·VDD, as at the
+sign-off corners (section 6.2). With its 12 samples the static phase at the ss, 1.71 V, −40 °C
+crossing is 61.0 ps (0.5·VDD, sample 4, ``signoff sim signoff/pfdcp.toml pfdcp --corner ss_hot
+--at temp=-40``, extracted), against 60 ps (section 4.8). The ring gain, jitter and static phase
+misses stand in ``signoff/pending`` as cases, each with its attempts
+(``signoff/attempts/crossing_ring_gain.md``, ``crossing_jitter.md`` and ``boost_case.md``). On the
+earlier sheets, whose ss_cold ring bench read its figures from the run table, the ring gained
+483 MHz/V there and the model's jitter estimate was 14.9 ps against 12 ps. The bias falls to
+6.19 µA at the slow and cold crossing, a spread that belongs to the beta multiplier itself. The
+lock run, the wake bench, the pump bench and 11 of the 12 mismatch samples were not run at the
+crossings, except the static phase case above.
 
 10. Planted faults
 ==================
