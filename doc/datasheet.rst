@@ -308,9 +308,11 @@ from ``rtl/pll_ctrl.sv``). Its figures are listed below.
 
 The bench runs up to four decks at a time, but starts more than one only while the machine has a
 processor free, so under the sign-off's full load it runs them one after another. The ring table
-runs as its mid-rail column and one run a band row, and each band row in reach of a target again
-from 0.05 to 0.95·VDD (0.05, 0.10, 0.175 and 0.25 below the window, 0.75, 0.825, 0.90 and 0.95
-above it). Each pump code is a run of its own, and the kick reference run of the noise budget
+runs as its mid-rail column and one run a band row, and each band row again from 0.05 to
+0.95·VDD (0.05, 0.10, 0.175 and 0.25 below the window, 0.75, 0.825, 0.90 and 0.95 above it). The
+rows run for every band that a ring moved by up to 20% either way after calibration can take onto
+a target, with one band beyond each end, so that the logic bench's moved-ring cases find a whole
+row wherever their search goes. Each pump code is a run of its own, and the kick reference run of the noise budget
 starts at the band that the calibration rule picks for N = 20, before the cold start confirms it.
 The printed figures do not depend on the order in which the runs finish. Past the ends of the pump
 table's grid (0.05 and 0.95·VDD) the model takes the up current linearly to zero at VDD and the
@@ -1248,7 +1250,8 @@ ss_hot and 249 fF at ff_cold, the boosted down branch 41, 40 and 53 fF, and each
 about 1.1 pF near its own far rail (model bench tables, schematic). A file without the rows loads
 with zero capacitance, which counts as four defaults.
 
-The ring rows of the bands in reach of a target run from 0.05 to 0.95·VDD, so that a boosted pulse
+The ring rows of the bands in reach of a target, with the ring moved by up to 20% either way, run
+from 0.05 to 0.95·VDD, so that a boosted pulse
 that takes vctl out of the window meets the ring's own gain there. Band 27 at ss_hot, for example,
 runs at 0.722 GHz at 0.05·VDD and 1.074 GHz at 0.95·VDD against 0.834 and 1.018 GHz at the window's
 ends. The other bands hold only their mid-rail point, and every row holds 0 where it was not run.

@@ -9,7 +9,7 @@ from block_tables import (CAP_KINDS, FILTER_FRACTIONS, FILTER_SWEEP, F_REF, ICP_
                           ZERO_CODES, boost_off_table, code_ranges, delivery_delay, divider_table, exact_mids,
                           filter_table, fit_filter, full_bands, merge_pump, merge_row, pfd_table,
                           preset_resistance, preset_table, pump_cap_run, pump_capacitance, pump_on_run,
-                          pump_table, reach_bands, ring_grid, ring_outer_run, ring_row_run, ring_table,
+                          pump_table, moved_reach_bands, ring_grid, ring_outer_run, ring_row_run, ring_table,
                           settled_ratio, wake_table, wide_table, zero_offset_table)
 from calibration import band_search
 
@@ -29,8 +29,8 @@ def ring_blocks(setup, runner, targets, wake_n, early=None):
 
     The mid-rail column runs first. The wake then runs in the band that the
     search picks for wake_n, beside the rows of the bands in reach of
-    targets, each row a run of its own, and each of those rows again on the
-    OUTER grid. early(blocks, table) is called once the wake is in, with the table as far as it is
+    targets with the ring moved by up to MOVED_SPREAD either way, each row a
+    run of its own, and each of those rows again on the OUTER grid. early(blocks, table) is called once the wake is in, with the table as far as it is
     known (the mid-rail column).
     """
     blocks = {"preset": runner.result("preset")}
@@ -44,7 +44,7 @@ def ring_blocks(setup, runner, targets, wake_n, early=None):
     band, _ = band_search(frequency[:, MID], wake_n)
     runner.submit("wake", 0, wake_table, setup, band)
     # the row nearest the wake's ratio first, as the noise runs wait for it
-    reach = sorted(reach_bands(exact_mids(setup), targets),
+    reach = sorted(moved_reach_bands(exact_mids(setup), targets),
                    key=lambda row: abs(frequency[row, MID] - wake_n * F_REF))
     for row in reach:
         runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)

@@ -213,6 +213,24 @@ def reach_bands(mids, targets):
     return sorted(reach)
 
 
+# A held band whose ring moves after calibration (temperature, supply) can
+# take the band search up to this far from the bands in reach of a target.
+MOVED_SPREAD = 0.2
+
+
+def moved_reach_bands(mids, targets, spread=MOVED_SPREAD):
+    """Bands in reach of a target once the ring has moved by up to spread
+    either way: every band whose mid-rail point a moved ring takes onto a
+    target, the bands either side of those, and the bands in reach as the
+    deck picks them."""
+    reach = set(reach_bands(mids, targets))
+    for target in targets:
+        low, high = target / (1 + spread), target / (1 - spread)
+        reach.update(band for band in range(32) if low <= mids[band] <= high)
+        reach.update(reach_bands(mids, [low, high]))
+    return sorted(reach)
+
+
 def ring_row_run(setup, grid, band, mid_tag="table_ring"):
     """Band's whole row, run from the mid-rail column of an earlier run."""
     return ring_run(setup, grid, [0.0], band, tag=f"table_ring_{band}",

@@ -42,14 +42,15 @@ def test_ring_blocks_scales_ring(monkeypatch, runner):
     blocks = block_jobs.ring_blocks(setup, runner, [1e9], 20)
     assert seen["rows_in_reach"] is False
     assert seen["band"] == 16
-    # band 16 sits exactly on 1 GHz, so it is the nearest on both sides
-    assert sorted(seen["rows"]) == [15, 16, 17] and seen["rows"][0] == 16
+    # band 16 sits exactly on 1 GHz, so it is the nearest on both sides, and a
+    # ring moved 20% either way reaches from band 8 to band 25
+    assert sorted(seen["rows"]) == list(range(8, 26)) and seen["rows"][0] == 16
     assert blocks["ring_settled"] == pytest.approx(0.98, rel=1e-9)
-    assert block_tables.full_bands(blocks["ring"]) == [15, 16, 17]
+    assert block_tables.full_bands(blocks["ring"]) == list(range(8, 26))
     assert np.array_equal(blocks["ring"][15], ring[15])
     assert np.array_equal(blocks["ring"][:, block_tables.MID], ring[:, block_tables.MID])
-    assert sorted(seen["outer"]) == [15, 16, 17]
-    assert block_tables.full_bands(blocks["ring_wide"]) == [15, 16, 17]
+    assert sorted(seen["outer"]) == list(range(8, 26))
+    assert block_tables.full_bands(blocks["ring_wide"]) == list(range(8, 26))
     assert blocks["ring_wide_vctl"][0] == OUTER_GRID[0] and blocks["ring_wide_vctl"][-1] == OUTER_GRID[-1]
 
 

@@ -247,6 +247,18 @@ def test_ring_table_mids_only(monkeypatch):
     assert seen["row_band"] == block_tables.NO_ROWS
 
 
+def test_moved_reach_bands_cover_a_ring_moved_either_way():
+    # 1 GHz from a ring 20% slow needs a band 1.25 GHz at mid-rail (band 23
+    # of a 3% ladder), and from one 20% fast a band at 0.833 GHz (band 10)
+    assert block_tables.moved_reach_bands(LADDER, [1e9]) == list(range(8, 26))
+    assert block_tables.moved_reach_bands(LADDER, [0.9e9, 1e9, 1.1e9]) == list(range(5, 29))
+
+
+def test_moved_reach_bands_without_a_move_are_the_deck_reach():
+    assert block_tables.moved_reach_bands(LADDER, [1e9], spread=0) == block_tables.reach_bands(LADDER, [1e9])
+    assert block_tables.moved_reach_bands(LADDER, [1e9], spread=0.1) == list(range(11, 22))
+
+
 def test_reach_bands_as_the_deck_picks():
     # nearest below and above each target and one more beyond each
     assert block_tables.reach_bands(LADDER, [0.9e9, 1e9, 1.1e9]) == list(range(11, 22))
