@@ -231,7 +231,10 @@ with its 12 samples at every corner and control voltage, with the project's one-
 The benches that the sign-off run ran are listed below. The run of ``signoff/pll.toml`` ended
 ``SIGNOFF OPEN``, because every check that failed stands in ``signoff/pending``. The whole of
 ``.ci/run`` took 1609 s on eight cores, against 5317 s for the run on ``655fa31`` before the static
-phase row was held in one configuration alone (``signoff/attempts/loop_cost.md``).
+phase row was held in one configuration alone (``signoff/attempts/loop_cost.md``). A last run on
+``b5423d2``, whose model bench runs the whole ring rows of the moved-ring reach, took 1716 s with
+the same verdicts and row figures, but for 294,259 Newton iterations of the ff_cold wake against
+294,284.
 
 =========== =================================================================================
 Bench       Run
@@ -334,7 +337,9 @@ CPU time of the bench (minutes) 8.7          8.6          11.3
 =============================== ============ ============ ============
 
 The figures come from the model bench in the sign-off run of ``.ci/run`` on revision ``240deca``,
-with the detector and pump extracted. Relock is timed from ``stby`` and is slowest where a drifted
+with the detector and pump extracted. With the whole rows of the moved-ring reach (revision
+``b5423d2``) the bench took 10.7, 9.2 and 13.4 CPU minutes in the sign-off run, with every other
+figure the same. Relock is timed from ``stby`` and is slowest where a drifted
 held band locks at 0.7·VDD, 1424 ns at tt (N = 18, band 19, fdiv leading), 1884 ns at ss_hot
 (N = 18, band 26) and 884 ns at ff_cold (N = 20, band 8), and section 6.2 gives it over the whole
 window. The pump and filter leave less than 2 fC on vctl in the cycle that boost falls (section

@@ -39,7 +39,7 @@ model figures come from the loop model on parameters measured from those netlist
 corner in the same run. The loop's run (`signoff/pll.toml`) ended `SIGNOFF OPEN`, because every
 check that failed stands in `signoff/pending`, and the drawn blocks' run (`signoff/pfdcp.toml`:
 DRC, LVS and the static phase row) ended `SIGNOFF PASS`. The whole of `.ci/run` took 1609 s on
-eight cores.
+eight cores, and 1716 s on `b5423d2`, whose model bench runs more ring rows, with the same figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source | Status |
 |---|---|---|---|---|---|---|
