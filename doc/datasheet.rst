@@ -233,8 +233,9 @@ The benches that the sign-off run ran are listed below. The run of ``signoff/pll
 ``.ci/run`` took 1609 s on eight cores, against 5317 s for the run on ``655fa31`` before the static
 phase row was held in one configuration alone (``signoff/attempts/loop_cost.md``). A last run on
 ``b5423d2``, whose model bench runs the whole ring rows of the moved-ring reach, took 1716 s with
-the same verdicts and row figures, but for 294,259 Newton iterations of the ff_cold wake against
-294,284.
+the same verdicts and row figures, but for the ff_cold wake, which moved by a hair (294,259
+Newton iterations against 294,284, lock 2.740 against 2.742 ps, spur −66.028 against
+−66.032 dBc).
 
 =========== =================================================================================
 Bench       Run
