@@ -902,7 +902,9 @@ is shorted. The ``pfdcp_boost`` bench of ``signoff/pll.toml`` runs the pfdcp ben
 the extracted detector and pump, nominal, at every corner and control voltage, and its rows
 ``boost_static_phase`` (at most 60 ps) and ``boost_dead_zone`` (50 to 150%) hold the boosted chain
 to the normal chain's bounds over the whole window, where a drifted held band can lock. The
-boosted static phase at codes 0 and 31 is listed below (``make pfdcp-boost``, extracted, nominal).
+boosted static phase at codes 0 and 31 is listed below (``make pfdcp-boost`` on the pump as
+committed, extracted, nominal; the rows read the same 44.4 ps worst and 102.8 to 117.7% in the
+sign-off run of ``.ci/run`` on ``240deca``).
 With the earlier boost switches, gated by a NAND and a NOR from the detector's outputs, it was
 131.5 ps late at 0.3·VDD and up to about 270 ps early at 0.7·VDD (``signoff/attempts/boost_case.md``).
 

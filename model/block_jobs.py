@@ -10,7 +10,7 @@ from block_tables import (CAP_KINDS, FILTER_FRACTIONS, FILTER_SWEEP, F_REF, ICP_
                           filter_table, fit_filter, full_bands, merge_pump, merge_row, pfd_table,
                           preset_resistance, preset_table, pump_cap_run, pump_capacitance, pump_on_run,
                           pump_table, moved_reach_bands, ring_grid, ring_outer_run, ring_row_run, ring_table,
-                          settled_ratio, wake_table, wide_table, zero_offset_table)
+                          collect_wake, wake_table, wide_table, zero_offset_table)
 from calibration import band_search
 
 
@@ -50,10 +50,7 @@ def ring_blocks(setup, runner, targets, wake_n, early=None):
         runner.submit(("ring", row), 1, ring_row_run, setup, grid, row)
     for row in reach:
         runner.submit(("ring_outer", row), 1, ring_outer_run, setup, outer_grid, row)
-    blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
-    blocks["ring_settled"] = settled_ratio(frequency, band, settled)
-    log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
-        f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+    collect_wake(runner, blocks, frequency, band)
     if early:
         early(blocks, frequency)
 

@@ -534,6 +534,15 @@ def settled_ratio(frequency, band, settled):
     return float(settled / table)
 
 
+def collect_wake(runner, blocks, frequency, band):
+    """The wake run of band from the runner, with the ring's settled ratio to
+    the table, into blocks."""
+    blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
+    blocks["ring_settled"] = settled_ratio(frequency, band, settled)
+    log(f"ring wake in band {band}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
+        f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+
+
 def wake_table(setup, band):
     run(setup, "table_wake", code_values("b", band, 5))
     table = measure.read_wrdata(deck_file(setup, "table_wake", "wake.txt"))

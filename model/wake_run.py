@@ -12,7 +12,7 @@ import measure
 from job_runner import RunError, log
 from block_tables import (F_REF, ITERATIONS, MID, OUTER, ROOT, TIMING_POINTS, T_REF, deck_file, either_side,
                           lock_voltage, merge_row, ring_grid, ring_outer_run, ring_row_run, ring_table, rows,
-                          run, settled_ratio, wake_table, wide_table, within_row)
+                          run, collect_wake, wake_table, wide_table, within_row)
 from calibration import DIVIDES, logic_default
 from model_runs import (JUDGE_CYCLES, LOGIC_DELAY, NEVER_NS, RELOCK_LIMIT, START_ERROR, STBY_CYCLES,
                         WAKE_CYCLES, WAKE_EDGE, choose_ref_step)
@@ -94,10 +94,7 @@ def loop_ring(setup, runner, n, point):
     runner.submit("wake", 0, wake_table, setup, first)
     for band in candidates:
         runner.submit(("ring", band), 0, ring_row_run, setup, grid, band)
-    blocks["wake_t"], blocks["wake_ratio"], settled = runner.result("wake")
-    blocks["ring_settled"] = settled_ratio(frequency, first, settled)
-    log(f"ring wake in band {first}: ratio {blocks['wake_ratio'][0]:.4f} at {blocks['wake_t'][0] * 1e9:.2f} ns, "
-        f"settled {settled / 1e9:.5f} GHz, {blocks['ring_settled']:.5f} of the table")
+    collect_wake(runner, blocks, frequency, first)
 
     for band in candidates:
         frequency = merge_row(frequency, band, runner.result(("ring", band)))

@@ -609,3 +609,19 @@ def test_rising_grid_missing_or_falling_fails():
         block_tables.rising_grid("pump 1 2 3\n", "pump_vctl", "pump")
     with pytest.raises(RunError, match="zero offset: no rising vctl grid"):
         block_tables.rising_grid("zero_offset_vctl 0.9 0.72 0.54\n", "zero_offset_vctl", "zero offset")
+
+
+# ---- wake run into the blocks -----------------------------------------------
+
+def test_collect_wake_scales_to_the_table():
+    class Done:
+        def result(self, key):
+            assert key == "wake"
+            return np.array([1e-9, 5e-9]), np.array([0.9, 1.0]), 0.98e9
+
+    table = np.zeros((32, 9))
+    table[7] = 1e9
+    blocks = {}
+    block_tables.collect_wake(Done(), blocks, table, 7)
+    assert blocks["ring_settled"] == pytest.approx(0.98, rel=1e-9)
+    assert blocks["wake_ratio"].tolist() == [0.9, 1.0]
