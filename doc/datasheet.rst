@@ -63,7 +63,10 @@ The ports of ``pll_core`` (``spice/pll_core.spice``) are listed below.
 =========== ========= ===== ==============================================================
 Port        Direction Width Function
 =========== ========= ===== ==============================================================
-ref         in        1     50 MHz reference clock
+ref         in        1     50 MHz reference clock, driven by a CMOS inverter next to the
+                            core as the static phase figures assume (section 3). A slower
+                            edge at the pin makes ``fdiv`` later and adds to the static
+                            phase error
 fdiv        out       1     Divided clock, ``ck``/N, to the detector and to ``pll_ctrl``
 out         out       1     0.9 to 1.1 GHz output, drives 100 fF
 band        in        5     Ring band, ``band[4:0]``, 32 switched MIM bands
@@ -128,7 +131,9 @@ en_cp          out       1     Pump enable to the core
 rst_div        out       1     Divider hold to the core
 lock           out       1     Lock declared (section 5.1)
 lol            out       1     Loss of lock, held until a 1 is written to ``STATUS[1]``
-cal_fail       out       1     Band search or gain calibration out of tolerance or range
+cal_fail       out       1     Band search or gain calibration out of tolerance or range.
+                               The sequence goes on, and the loop closes in the kept band
+                               (section 5)
 ============== ========= ===== ==============================================================
 
 2.3 Leaf blocks
@@ -168,9 +173,9 @@ parameters measured from those netlists at the same corner in the same run. A ra
 spread over divide ratios, control voltages or samples. The status says whether the row is met in
 that run or not met, and a row that stands in ``signoff/pending`` is marked pending.
 
-=================== ================ ============ ============ ============ =========== ========= =================
+=================== ================ ============ ============ ============ =========== ========= ====================================
 Row                 Limit            tt           ss_hot       ff_cold      Bench       Source    Status
-=================== ================ ============ ============ ============ =========== ========= =================
+=================== ================ ============ ============ ============ =========== ========= ====================================
 range_low           ≤ 0.9 GHz        0.494        0.358        0.734        vco         schematic met
 range_high          ≥ 1.1 GHz        1.520        1.217        1.965        vco         schematic met
 band_overlap        ≥ 5 %            18.8         13.0         20.3         vco         schematic met
@@ -183,10 +188,15 @@ bandwidth           1.75 to 3.25 MHz 2.40 to 2.62 2.26 to 2.74 2.35 to 2.63 mode
 phase_margin        ≥ 55°            66.7 to 67.1 67.2 to 68.7 64.5 to 64.7 model       model     met
 phase_margin_typ.   ≥ 55°            66.7 to 67.1 (tt only)    (tt only)    model       model     met
 relock              ≤ 1000 ns        1424         1884         884          model       model     not met, pending
-jitter              ≤ 12 ps          9.49         11.04        7.78         model       model     met
+jitter              ≤ 12 ps          9.49         11.04        7.78         model       model     met at the three corners, not met at
+                                                                                                  the ss, 1.71 V, −40 °C crossing
+                                                                                                  (14.9 ps, estimate), pending
 jitter_stretch      ≤ 9 ps (stretch) 9.49         11.04        7.78         model       model     not met (stretch)
 agreement           ≤ 20 %           34.5         9.6          31.6         loop        model     not met, pending
-static_phase        ≤ 60 ps          42.4         58.8         37.5         pfdcp       extracted met (pfdcp.toml)
+static_phase        ≤ 60 ps          42.4         58.8         37.5         pfdcp       extracted met (pfdcp.toml) for the sign-off's
+                                                                                                  draw of 12 samples, not met at the
+                                                                                                  ss, 1.71 V, −40 °C crossing
+                                                                                                  (61.0 ps), pending
 static_phase_worst. ≤ 60 ps          (ss_hot)     58.8         (ss_hot)     pfdcp       extracted met (pfdcp.toml)
 dead_zone           50 to 150 %      106 to 115   109 to 116   102 to 108   pfdcp       extracted met
 boost_static_phase  ≤ 60 ps          7.6 to 34.5  2.8 to 44.4  11.7 to 34.0 pfdcp_boost extracted met
@@ -220,7 +230,7 @@ flow_hold_slow_c.   ≥ 0 ns           0.643        (one run)    (one run)    fl
 flow_setup_fast     ≥ 0 ns           1.806        (one run)    (one run)    flow        layout    met
 flow_hold_fast      ≥ 0 ns           0.156        (one run)    (one run)    flow        layout    met
 loop_work           ≤ 295000 (goal)  269949       249293       294284       loop        extracted met
-=================== ================ ============ ============ ============ =========== ========= =================
+=================== ================ ============ ============ ============ =========== ========= ====================================
 
 ``signoff/pfdcp.toml`` holds the drawn detector and pump to zero DRC errors in Magic's full rules
 and the kit's KLayout deck, to an LVS match of each against its sheet, and to the static phase row
@@ -259,16 +269,29 @@ flow        ``flow/run.sh`` once, the stock OpenROAD flow of ``pll_ctrl`` at its
 =========== =================================================================================
 
 The specification asks for the static phase error on an extracted detector-and-pump bench. The
-worst of the 12 samples is 58.8 ps at ss_hot (code 0, 0.3·VDD, sample 4) against a design target
-of 40 ps, and 61.0 ps at the ss, 1.71 V, −40 °C crossing, which stands in ``signoff/pending``
-(section 4.8). Relock misses its row at tt and ss_hot where a drifted held band locks near
-0.7·VDD (section 6.2). The agreement row misses at tt and ff_cold (section 6), and the ring's gain
-spread at tt and ff_cold (section 4.3). The jitter stretch row misses by 0.49 ps at tt and by
-2.04 ps at ss_hot. The rows ``phase_margin_typical`` and ``static_phase_worst_point`` are the
-project's own, with the bounds of ``phase_margin`` and ``static_phase`` at one point, for the
-planted faults, and ``boost_static_phase`` and ``boost_dead_zone`` hold the boosted chain to the
-normal chain's bounds. The planted faults and their results are listed in section 10, and every
-key of ``signoff/pending`` in section 11.
+worst of the 12 samples is 58.8 ps at ss_hot (code 0, 0.3·VDD, sample 4) against a design target of
+40 ps. That figure holds for the sign-off's fixed draw of 12 samples, because the worst sample
+follows the draw of the pump's current sources (section 4.8). At the ss, 1.71 V, −40 °C crossing
+the worst sample is 61.0 ps, and the row is not met there. The jitter estimate misses its row at
+the same crossing as well (14.9 ps against 12 ps, section 9), and both crossing misses stand in
+``signoff/pending``.
+
+The static phase is read at the detector's pins, 50% to 50%, with ``ref`` driven by a CMOS inverter
+next to the core, as the pfdcp bench drives it (1 kΩ into two kit inverters). A slower ``ref`` edge
+at the pin, such as one from a pad or a long clock route, makes ``fdiv`` later and adds to the
+static phase error. At ss_hot, 0.3·VDD and code 0, nominal, the bench's drive gives a 21 ps rise
+(20 to 80%) at the pin and a static phase of 40.3 ps, and 0.3 pF added on ``ref`` gives a 689 ps
+rise and 200.4 ps, with ``fdiv`` late in both (pfdcp bench on the extracted detector and pump,
+scratch copy of the deck on ``83daff1``).
+
+Relock misses its row at tt and ss_hot where a drifted held band locks near 0.7·VDD (section 6.2).
+The agreement row misses at tt and ff_cold (section 6), and the ring's gain spread at tt and
+ff_cold (section 4.3). The jitter stretch row misses by 0.49 ps at tt and by 2.04 ps at ss_hot. The
+rows ``phase_margin_typical`` and ``static_phase_worst_point`` are the project's own, with the
+bounds of ``phase_margin`` and ``static_phase`` at one point, for the planted faults, and
+``boost_static_phase`` and ``boost_dead_zone`` hold the boosted chain to the normal chain's bounds.
+The planted faults and their results are listed in section 10, and every key of ``signoff/pending``
+in section 11.
 
 4. Loop parameters
 ==================
@@ -957,6 +980,17 @@ held as 161 units of 8 counts. A code beyond either end is clipped and sets ``ca
 settles for 32 cycles before every window. The pump never drives vctl during calibration, and
 vctl stays within 0.35 to 0.65·VDD.
 
+``cal_fail`` does not stop the sequence. The gain calibration, the close and tracking follow in the
+kept band with the pump code found, and the loop locks wherever that band reaches the target within
+the control window, so ``lock`` and ``lol`` tell whether the part runs. At the ss, 1.71 V, −40 °C
+crossing band 31 settles at 1.078 GHz at 0.5·VDD, 2.0% (2.6 counts) below 1.1 GHz, and reaches
+1.269 GHz at 0.7·VDD (ring bench, schematic, ``benches/crossings.py --only ss_cold --benches vco``
+on ``83daff1``, read from its run table because its supply pushing run does not settle). A cold
+start at N = 22 there keeps band 31 with 0.4 counts to spare within the tolerance, and a ring
+slightly slower than on the ring bench, for instance with more load on ``ck``, sets ``cal_fail``.
+Either way the loop closes in band 31, whose lock point lies above mid-rail, between 0.5 and
+0.7·VDD. No closed-loop run was made at this crossing.
+
 The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
 released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at
 the falling edge after it, and boost runs until the falling edge after k = W + B, where B is the
@@ -1064,7 +1098,9 @@ Address Name     Fields                                Reset Access Write check,
 0xB     DELTA    [7:0] ΔC of the last gain calibration 0     R      Clipped to 0 to 255
 0xC     STATUS   [0] lock                              0     R      Writes are always accepted
 0xC     STATUS   [1] lol                               0     W1C
-0xC     STATUS   [2] cal_fail                          0     R
+0xC     STATUS   [2] cal_fail                          0     R      Set without stopping the sequence,
+                                                                    which closes the loop in the kept
+                                                                    band (section 5)
 0xC     STATUS   [3] cal_valid                         0     R
 0xC     STATUS   [4] reg_err                           0     W1C
 0xD     STATE    [2:0] state                           0     R      Coded as below

@@ -52,10 +52,10 @@ eight cores, and 1716 s on `b5423d2`, whose model bench runs more ring rows, wit
 | Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.35 to 2.63 | `model`, model | met |
 | Phase margin, N = 18 to 22 | ≥ 55° | 66.7 to 67.1 | 67.2 to 68.7 | 64.5 to 64.7 | `model`, model | met |
 | Relock from standby, lock points over the window | ≤ 1000 ns | 1424 | 1884 | 884 | `model`, model | not met at tt and ss_hot (lock at 0.7·VDD), pending |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | met |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | met at the three corners, not met at the ss, 1.71 V, −40 °C crossing (14.9 ps, estimate), pending |
 | Random jitter, stretch | ≤ 9 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
 | Model against transistors | ≤ 20 % | 34.5 | 9.6 | 31.6 | `loop`, model | not met at tt and ff_cold, pending |
-| Static phase error, worst of 12 samples | ≤ 60 ps | 42.4 | 58.8 | 37.5 | `pfdcp`, extracted | met |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 42.4 | 58.8 | 37.5 | `pfdcp`, extracted | met at the three corners for the sign-off's draw of 12 samples, not met at the ss, 1.71 V, −40 °C crossing (61.0 ps), pending |
 | Dead-zone gain | 50 to 150 % | 106 to 115 | 109 to 116 | 102 to 108 | `pfdcp`, extracted | met |
 | Static phase error in boost, nominal | ≤ 60 ps | 34.5 | 44.4 | 34.0 | `pfdcp_boost`, extracted | met |
 | Dead-zone gain in boost | 50 to 150 % | 104 to 112 | 105 to 118 | 103 to 112 | `pfdcp_boost`, extracted | met |
@@ -73,6 +73,11 @@ eight cores, and 1716 s on `b5423d2`, whose model bench runs more ring rows, wit
 | Logic flow: routing violations; setup and hold slack at the slow, slow and cold, and fast views, 5% derate | 0; ≥ 0 ns | 0; 1.394 and 0.626 (slow), 1.280 and 0.643 (slow and cold), 1.806 and 0.156 (fast) | | | `flow`, routed logic | met |
 | Wake run's Newton iterations (goal) | ≤ 295000 | 269949 | 249293 | 294284 | `loop`, extracted | met |
 | Detector and pump DRC and LVS | 0 errors, match | pass | | | `signoff/pfdcp.toml`, layout | met |
+
+The static phase figures assume `ref` driven by a CMOS inverter next to the core, as the pfdcp
+bench drives it. A slower `ref` edge at the pin makes `fdiv` later and adds to the static phase
+error (datasheet, section 3). `cal_fail` does not stop the calibration, and the loop closes in the
+kept band, so `lock` and `lol` tell whether the part runs (datasheet, section 5).
 
 The drawn detector is 1405 µm² and the pump 51273 µm² (datasheet, section 4.8).
 
