@@ -273,16 +273,18 @@ worst of the 12 samples is 58.8 ps at ss_hot (code 0, 0.3·VDD, sample 4) agains
 40 ps. That figure holds for the sign-off's fixed draw of 12 samples, because the worst sample
 follows the draw of the pump's current sources (section 4.8). At the ss, 1.71 V, −40 °C crossing
 the worst sample is 61.0 ps, and the row is not met there. The jitter estimate misses its row at
-the same crossing as well (14.9 ps against 12 ps, section 9), and both crossing misses stand in
-``signoff/pending``.
+the same crossing as well, 14.9 ps against 12 ps in the crossing run on the earlier sheets and
+15.03 ps from the noise budget on the committed ring (section 9 and
+``signoff/attempts/crossing_jitter.md``). Both crossing misses stand in ``signoff/pending``.
 
 The static phase is read at the detector's pins, 50% to 50%, with ``ref`` driven by a CMOS inverter
-next to the core, as the pfdcp bench drives it (1 kΩ into two kit inverters). A slower ``ref`` edge
-at the pin, such as one from a pad or a long clock route, makes ``fdiv`` later and adds to the
-static phase error. At ss_hot, 0.3·VDD and code 0, nominal, the bench's drive gives a 21 ps rise
-(20 to 80%) at the pin and a static phase of 40.3 ps, and 0.3 pF added on ``ref`` gives a 689 ps
-rise and 200.4 ps, with ``fdiv`` late in both (pfdcp bench on the extracted detector and pump,
-scratch copy of the deck on ``83daff1``).
+next to the core, as the pfdcp bench drives it (1 kΩ into two kit inverters, the second 4 µm over
+2 µm at L = 0.15 µm). A slower ``ref`` edge at the pin, such as one from a pad or a long clock
+route, makes ``fdiv`` later and adds to the static phase error. At ss_hot, 0.3·VDD and code 0,
+nominal, the bench's drive gives a 21 ps rise (20 to 80%) at the pin and a static phase of 40.3 ps.
+With 0.3 pF added on ``ref`` the rise is 689 ps and the static phase 200.4 ps, with ``fdiv`` late
+in both (pfdcp bench on the extracted detector and pump, scratch copy of the deck on ``83daff1``
+with the ``fdiv`` offset steps moved 460 ps later so that they span the zero of the charge).
 
 Relock misses its row at tt and ss_hot where a drifted held band locks near 0.7·VDD (section 6.2).
 The agreement row misses at tt and ff_cold (section 6), and the ring's gain spread at tt and
@@ -983,13 +985,15 @@ vctl stays within 0.35 to 0.65·VDD.
 ``cal_fail`` does not stop the sequence. The gain calibration, the close and tracking follow in the
 kept band with the pump code found, and the loop locks wherever that band reaches the target within
 the control window, so ``lock`` and ``lol`` tell whether the part runs. At the ss, 1.71 V, −40 °C
-crossing band 31 settles at 1.078 GHz at 0.5·VDD, 2.0% (2.6 counts) below 1.1 GHz, and reaches
-1.269 GHz at 0.7·VDD (ring bench, schematic, ``benches/crossings.py --only ss_cold --benches vco``
-on ``83daff1``, read from its run table because its supply pushing run does not settle). A cold
-start at N = 22 there keeps band 31 with 0.4 counts to spare within the tolerance, and a ring
-slightly slower than on the ring bench, for instance with more load on ``ck``, sets ``cal_fail``.
-Either way the loop closes in band 31, whose lock point lies above mid-rail, between 0.5 and
-0.7·VDD. No closed-loop run was made at this crossing.
+crossing band 31 settles at 1.078 GHz at 0.5·VDD, 2.0% (2.6 counts) below 1.1 GHz (ring bench,
+schematic, ``benches/crossings.py --only ss_cold --benches vco`` on ``83daff1``, read from the
+bench's own output files because its supply pushing run does not settle). The bench's shorter table
+runs read band 31 at 1.128 GHz at 0.5·VDD and 1.269 GHz at 0.7·VDD, so settled it reaches about
+1.21 GHz at 0.7·VDD (estimate, scaled by the ratio at 0.5·VDD). A cold start at N = 22 there keeps
+band 31 with 0.4 counts to spare within the tolerance, and a ring slightly slower than on the ring
+bench, for instance with more load on ``ck``, sets ``cal_fail``. Either way the loop closes in
+band 31, whose lock point lies above mid-rail, between 0.5 and 0.7·VDD. No closed-loop run was made
+at this crossing.
 
 The loop is closed as on a wake. With the divider held and vctl at mid-rail, the divider is
 released, the preset opened and the pump enabled at edge k = W (W = 2), the detector is enabled at

@@ -52,10 +52,10 @@ eight cores, and 1716 s on `b5423d2`, whose model bench runs more ring rows, wit
 | Loop bandwidth, N = 18 to 22 | 1.75 to 3.25 MHz | 2.40 to 2.62 | 2.26 to 2.74 | 2.35 to 2.63 | `model`, model | met |
 | Phase margin, N = 18 to 22 | ≥ 55° | 66.7 to 67.1 | 67.2 to 68.7 | 64.5 to 64.7 | `model`, model | met |
 | Relock from standby, lock points over the window | ≤ 1000 ns | 1424 | 1884 | 884 | `model`, model | not met at tt and ss_hot (lock at 0.7·VDD), pending |
-| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | met at the three corners, not met at the ss, 1.71 V, −40 °C crossing (14.9 ps, estimate), pending |
+| Random jitter, 10 kHz to 25 MHz | ≤ 12 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | met at the three corners, not met at the ss, 1.71 V, −40 °C crossing (14.9 ps, estimate, datasheet section 9), pending |
 | Random jitter, stretch | ≤ 9 ps | 9.49 | 11.04 | 7.78 | `model`, model (estimate) | not met at tt and ss_hot (stretch) |
 | Model against transistors | ≤ 20 % | 34.5 | 9.6 | 31.6 | `loop`, model | not met at tt and ff_cold, pending |
-| Static phase error, worst of 12 samples | ≤ 60 ps | 42.4 | 58.8 | 37.5 | `pfdcp`, extracted | met at the three corners for the sign-off's draw of 12 samples, not met at the ss, 1.71 V, −40 °C crossing (61.0 ps), pending |
+| Static phase error, worst of 12 samples | ≤ 60 ps | 42.4 | 58.8 | 37.5 | `pfdcp`, extracted | met at the three corners for the sign-off's draw of 12 samples, not met at the ss, 1.71 V, −40 °C crossing (61.0 ps, datasheet section 9), pending |
 | Dead-zone gain | 50 to 150 % | 106 to 115 | 109 to 116 | 102 to 108 | `pfdcp`, extracted | met |
 | Static phase error in boost, nominal | ≤ 60 ps | 34.5 | 44.4 | 34.0 | `pfdcp_boost`, extracted | met |
 | Dead-zone gain in boost | 50 to 150 % | 104 to 112 | 105 to 118 | 103 to 112 | `pfdcp_boost`, extracted | met |
